@@ -4,23 +4,28 @@ sg13g2_LevelUp alike), run through spice.simulate().
 
 Stimulus: the reference documents' pulse (000_*.txt, LC.FIG3: PULSE(0 V 5n 1n
 1n 4n 10n), 50 ns) with V = the corner's VDDL (1.2 V typ, 1.08 V slow), from an
-ideal source straight into the input.  Load: LOAD_F (5 fF, a plain capacitor
-from the output to ground, about the input of four sg13g2_inv_1).
+ideal source straight into the input of the "pulse" instance; and two more
+instances with the same 1 ns edge, one rising and one falling at EDGE_START,
+each from the settled DC state (the transient's operating point) of the level
+it leaves.  Load: LOAD_F (5 fF, a plain capacitor from the output to ground,
+about the input of four sg13g2_inv_1).  Every instance has its own supplies.
 
 Figures (all from one ngspice run per netlist and corner):
-  delay_rise/fall  input crossing VDDL/2 -> output crossing VDDH/2 on the second
-                   rising edge (15 ns) and the second falling edge (20 ns);
+  delay_rise/fall  edge instances: input crossing VDDL/2 -> output crossing VDDH/2;
                    at typ that is the issue's 0.6 V -> 1.65 V, at slow 0.54 V -> 1.5 V.
-  e_<supply>_rise/fall  dynamic energy from that supply per transition: the
-                   supply's energy over the 5 ns after the input edge, less the
-                   static power of the state the cell settles in times 5 ns.
-  i_<supply>_hi/lo static supply current with the input held high / low (two
-                   extra copies of the cell, DC input, same load, same deck).
-  samples          output voltage 4 ns after every input edge (and before the
-                   first one), for the model check and the full-swing check.
-Supplies are named vddl (the cell's VDD pin) and vddh (VDDH / iovdd).
+  e_<supply>_rise/fall  energy drawn from that supply per input edge: the supply's
+                   energy over spice.ENERGY_WINDOW_NS from the edge start, less the
+                   settled static current of the state before the input's 50 %
+                   point and of the state after it (their operating points).
+  i_<supply>_hi/lo static supply current with the input high / low: the edge
+                   instances' operating points (settled DC).
+  samples          the pulse instance's output voltage 4 ns after every input edge
+                   (and before the first one), for the model check and the full-swing check.
+The 1 ns 0-100 % edge is a 0.6 ns 20-80 % slew: (BENCH_SLEW_NS, BENCH_LOAD_PF) is an
+index point of flow/char.py's tables, so these figures meet the Liberty without
+interpolation.  Supplies are named vddl (the cell's VDD pin) and vddh (VDDH / iovdd).
 
-Usage: bench.py NETLIST SUBCKT --pins A=..,X=..,VDD=..,VDDH=..,VSS=.. [--corner C]
+Usage: bench.py NETLIST SUBCKT --pins A=..,X=..,VDD=..,VDDH=..,VSS=.. [--corner C] [--model V]
 """
 import argparse
 import fcntl
@@ -34,21 +39,25 @@ from common import BUILD, FlowError, kit, main_guard, tool  # noqa: E402
 import spice  # noqa: E402
 
 LOAD_F = 5e-15
-PERIOD = 10e-9
+RAMP = 1e-9                                        # the document's 0-100 % edge
+BENCH_SLEW_NS = round(RAMP * 0.6 * 1e9, 6)         # its 20-80 % time
+BENCH_LOAD_PF = round(LOAD_F * 1e12, 6)
 TSTOP = 50e-9
-EDGE_TIMES = [5e-9 + 5e-9 * k for k in range(9)]   # input edges: rise at 5, 15, ...; fall at 10, 20, ...
+EDGE_TIMES = [5e-9 + 5e-9 * k for k in range(9)]   # pulse input edges: rise at 5, 15, ...; fall at 10, 20, ...
 SETTLE = 4e-9                                      # sample the output this long after an edge starts
 SAMPLE_TIMES = [EDGE_TIMES[0] - 1e-9] + [t + SETTLE for t in EDGE_TIMES]
-RISE_EDGE, FALL_EDGE = 15e-9, 20e-9                # the measured edges (second cycle, as the document's td=13ns)
-WINDOW = 5e-9                                      # energy window: edge start to next edge start
+EDGE_START = 5e-9                                  # the edge instances' input edge
+WINDOW = spice.ENERGY_WINDOW_NS * 1e-9             # energy window from the edge start
 SLOTS = 2                                          # at most this many of our ngspice runs at once
 ROLES = ("A", "X", "VDD", "VDDH", "VSS")
 KIT_LEVELUP = dict(netlist="libs.ref/sg13g2_io/spice/sg13g2_io.spi", subckt="sg13g2_LevelUp",
                    pins=dict(A="i", X="o", VDD="vdd", VDDH="iovdd", VSS="vss"))
+EDGES = ("rise", "fall")                           # of the input
+SUPPLY_NETS = ("vddl", "vddh")
 
 
 def input_level(t):
-    """Logic value the stimulus settles to after time t (0 before the first edge)."""
+    """Logic value the pulse settles to after time t (0 before the first edge)."""
     n = sum(1 for e in EDGE_TIMES if e <= t)
     return n % 2
 
@@ -79,7 +88,7 @@ def instance(inst, netlist, subckt, pins, nets):
 
 
 def ns(t):
-    return f"{t * 1e9:.4g}n"
+    return f"{t * 1e9:.6g}n"
 
 
 def deck(netlist, subckt, pins, corner_name):
@@ -87,27 +96,23 @@ def deck(netlist, subckt, pins, corner_name):
     vl, vh = c["vddl"], c["vddh"]
     d = [f"* coshift bench: {subckt} from {netlist}, corner {corner_name}\n",
          spice.header(corner_name), f'.include "{Path(netlist).resolve()}"\n']
-    nets = dict(A="a", X="x", VDD="vddl", VDDH="vddh", VSS="0")
-    d += [f"Vvddl vddl 0 {vl}\n", f"Vvddh vddh 0 {vh}\n",
-          f"Vin a 0 PULSE(0 {vl} 5n 1n 1n 4n 10n)\n",
-          instance("dut", netlist, subckt, pins, nets), f"Cload x 0 {LOAD_F}\n"]
-    for state, va in (("hi", vl), ("lo", 0.0)):
-        n = {r: (f"{v}_{state}" if v != "0" else "0") for r, v in nets.items()}
-        d += [f"Vvddl_{state} {n['VDD']} 0 {vl}\n", f"Vvddh_{state} {n['VDDH']} 0 {vh}\n",
-              f"Vin_{state} {n['A']} 0 {va}\n", instance(f"dut_{state}", netlist, subckt, pins, n),
-              f"Cload_{state} {n['X']} 0 {LOAD_F}\n"]
+    start = {"pulse": "PULSE(0 {vl} 5n 1n 1n 4n 10n)".format(vl=vl),
+             "rise": f"PWL(0 0 {ns(EDGE_START)} 0 {ns(EDGE_START + RAMP)} {vl})",
+             "fall": f"PWL(0 {vl} {ns(EDGE_START)} {vl} {ns(EDGE_START + RAMP)} 0)"}
+    for tag, source in start.items():
+        sfx = "" if tag == "pulse" else f"_{tag}"
+        n = dict(A=f"a{sfx}", X=f"x{sfx}", VDD=f"vddl{sfx}", VDDH=f"vddh{sfx}", VSS="0")
+        d += [f"Vvddl{sfx} {n['VDD']} 0 {vl}\n", f"Vvddh{sfx} {n['VDDH']} 0 {vh}\n",
+              f"Vin{sfx} {n['A']} 0 {source}\n", instance(f"dut{sfx}", netlist, subckt, pins, n),
+              f"Cload{sfx} {n['X']} 0 {LOAD_F}\n"]
     d.append(f".tran 10p {ns(TSTOP)} 0 10p\n")
-    td = ns(RISE_EDGE - 1e-9)
-    d.append(f".meas tran bm_delay_rise trig v(a) val={vl / 2} td={td} rise=1 "
-             f"targ v(x) val={vh / 2} td={td} rise=1\n")
-    td = ns(FALL_EDGE - 1e-9)
-    d.append(f".meas tran bm_delay_fall trig v(a) val={vl / 2} td={td} fall=1 "
-             f"targ v(x) val={vh / 2} td={td} fall=1\n")
-    for sup in ("vddl", "vddh"):
-        for edge, t0 in (("rise", RISE_EDGE), ("fall", FALL_EDGE)):
-            d.append(f".meas tran bm_q_{sup}_{edge} integ i(V{sup}) from={ns(t0)} to={ns(t0 + WINDOW)}\n")
-        for state in ("hi", "lo"):
-            d.append(f".meas tran bm_i_{sup}_{state} avg i(V{sup}_{state}) from={ns(TSTOP - 10e-9)} to={ns(TSTOP)}\n")
+    t0, t1 = ns(EDGE_START), ns(EDGE_START + WINDOW)
+    for e in EDGES:
+        d.append(f".meas tran bm_delay_{e} trig v(a_{e}) val={vl / 2} cross=1 "
+                 f"targ v(x_{e}) val={vh / 2} cross=1\n")
+        for sup in SUPPLY_NETS:
+            d.append(f".meas tran bm_q_{sup}_{e} integ i(V{sup}_{e}) from={t0} to={t1}\n")
+            d.append(f".meas tran bm_i_{sup}_{e} find i(V{sup}_{e}) at=0\n")
     for k, t in enumerate(SAMPLE_TIMES):
         d.append(f".meas tran bm_s{k} find v(x) at={ns(t)}\n")
     d.append(".end\n")
@@ -147,38 +152,46 @@ def measure(netlist, subckt, pins, corner_name, run_dir):
             m = spice.simulate(text, run_dir, name=f"bench_{subckt}_{corner_name}")
         except FlowError as e:
             raise FlowError(f"netlist {netlist} at {corner_name}: {e}") from None
-    need = ["bm_delay_rise", "bm_delay_fall"] + [f"bm_s{k}" for k in range(len(SAMPLE_TIMES))]
-    need += [f"bm_{q}_{s}_{e}" for q, e in (("q", "rise"), ("q", "fall"), ("i", "hi"), ("i", "lo"))
-             for s in ("vddl", "vddh")]
+    need = [f"bm_delay_{e}" for e in EDGES] + [f"bm_s{k}" for k in range(len(SAMPLE_TIMES))]
+    need += [f"bm_{q}_{s}_{e}" for q in ("q", "i") for s in SUPPLY_NETS for e in EDGES]
     r = dict(corner=corner_name, vddl=c["vddl"], vddh=c["vddh"],
              missing=[k[3:] for k in need if k not in m])
+    if r["missing"]:
+        r["samples"] = [(t, input_level(t), m.get(f"bm_s{k}")) for k, t in enumerate(SAMPLE_TIMES)]
+        return r
     # ngspice's source current is positive into the + node: a supplying source reads negative.
     v = dict(vddl=c["vddl"], vddh=c["vddh"])
-    for s in v:
-        for st in ("hi", "lo"):
-            if f"bm_i_{s}_{st}" in m:
-                r[f"i_{s}_{st}"] = -m[f"bm_i_{s}_{st}"]
-        for e, st in (("rise", "hi"), ("fall", "lo")):
-            if f"bm_q_{s}_{e}" in m and f"i_{s}_{st}" in r:
-                r[f"e_{s}_{e}"] = v[s] * (-m[f"bm_q_{s}_{e}"] - r[f"i_{s}_{st}"] * WINDOW)
-    for e in ("rise", "fall"):
-        if f"bm_delay_{e}" in m:
-            r[f"delay_{e}"] = m[f"bm_delay_{e}"]
+    t50 = RAMP / 2                      # a linear ramp crosses its 50 % point half-way
+    for s in SUPPLY_NETS:
+        # the rising instance starts with the input low, the falling one with it high
+        r[f"i_{s}_lo"], r[f"i_{s}_hi"] = -m[f"bm_i_{s}_rise"], -m[f"bm_i_{s}_fall"]
+        for e, before, after in (("rise", "lo", "hi"), ("fall", "hi", "lo")):
+            static_q = r[f"i_{s}_{before}"] * t50 + r[f"i_{s}_{after}"] * (WINDOW - t50)
+            r[f"e_{s}_{e}"] = v[s] * (-m[f"bm_q_{s}_{e}"] - static_q)
+    for e in EDGES:
+        r[f"delay_{e}"] = m[f"bm_delay_{e}"]
     r["samples"] = [(t, input_level(t), m.get(f"bm_s{k}")) for k, t in enumerate(SAMPLE_TIMES)]
     return r
 
 
-def model_values(verilog, module, run_dir, inp="A", out="X"):
-    """Evaluate the Verilog model with iverilog on the bench's stimulus: the
-    model's output at every sample time (list of '0'/'1'/'x'/'z')."""
+def input_events():
+    """(time s, input edge 'rise'/'fall') of the pulse input's mid-swing crossings:
+    edge start + half the 1 ns ramp, where the Verilog model's input switches."""
+    return [(t + RAMP / 2, "rise" if input_level(t) else "fall") for t in EDGE_TIMES]
+
+
+def model_run(verilog, module, run_dir, inp="A", out="X"):
+    """Evaluate the Verilog model with iverilog, specify delays applied
+    (-gspecify), on the bench's pulse stimulus.  Returns {'samples': the model's
+    output at every sample time ('0'/'1'/'x'/'z'), 'changes': [(time s, value)]
+    of every output change}."""
     verilog = Path(verilog)
     if not verilog.is_file():
         raise FlowError(f"missing Verilog model {verilog}")
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     ps = lambda t: round(t * 1e12)  # noqa: E731
-    # the input switches at its mid-swing crossing: edge start + half the 1 ns ramp
-    ev = [(ps(t + 0.5e-9), f"{inp}_r = 1'b{input_level(t)};") for t in EDGE_TIMES]
+    ev = [(ps(t), f"{inp}_r = 1'b{int(e == 'rise')};") for t, e in input_events()]
     ev += [(ps(t), f'$display("S %b", {out}_w);') for t in SAMPLE_TIMES]
     ev.sort(key=lambda e: e[0])
     body, now = [], 0
@@ -189,9 +202,10 @@ def model_values(verilog, module, run_dir, inp="A", out="X"):
     tb.write_text("`timescale 1ps/1ps\nmodule coshift_model_tb;\n"
                   f"  reg {inp}_r = 1'b0;\n  wire {out}_w;\n"
                   f"  {module} dut (.{inp}({inp}_r), .{out}({out}_w));\n"
+                  f'  always @({out}_w) $display("C %0t %b", $time, {out}_w);\n'
                   "  initial begin\n" + "\n".join(body) + "\n    $finish;\n  end\nendmodule\n")
     sim = run_dir / "model_tb.vvp"
-    p = subprocess.run([tool("iverilog"), "-g2005", "-o", str(sim), "-s", "coshift_model_tb",
+    p = subprocess.run([tool("iverilog"), "-g2005", "-gspecify", "-o", str(sim), "-s", "coshift_model_tb",
                         str(tb), str(verilog)], capture_output=True, text=True)
     if p.returncode != 0:
         raise FlowError(f"iverilog cannot compile model {verilog}: {(p.stderr or p.stdout).strip().splitlines()[0]}")
@@ -199,16 +213,31 @@ def model_values(verilog, module, run_dir, inp="A", out="X"):
     vals = re.findall(r"^S (\S)", p.stdout, re.M)
     if p.returncode != 0 or len(vals) != len(SAMPLE_TIMES):
         raise FlowError(f"vvp failed on model {verilog}")
-    return vals
+    changes = [(int(t) * 1e-12, v) for t, v in re.findall(r"^C (\d+) (\S)", p.stdout, re.M)]
+    return {"samples": vals, "changes": changes}
 
 
-def check(result, expected):
-    """Problems (list of one-line strings) with a bench result: every sample
-    must be a full-swing level (within 10 % of a rail) equal to the expected
-    model value; every figure must have been measured."""
+def model_delays(model):
+    """[(input edge time s, input edge, delay s or None)]: for each input edge the
+    model's first output change before the next input edge."""
+    events = input_events()
+    out = []
+    for k, (t, e) in enumerate(events):
+        t_next = events[k + 1][0] if k + 1 < len(events) else float("inf")
+        after = [tc for tc, _ in model["changes"] if t <= tc < t_next]
+        out.append((t, e, after[0] - t if after else None))
+    return out
+
+
+def check(result, model, delay_tol=None):
+    """Problems (list of one-line strings) with a bench result against a model run:
+    every sample must be a full-swing level (within 10 % of a rail) equal to the
+    model's value; every figure must have been measured; with delay_tol = (rel,
+    abs), the model's output must follow each input edge after the delay the
+    bench measured for that edge, within the tolerance."""
     bad = [f"not measured: {', '.join(result['missing'])}"] if result["missing"] else []
     vh = result["vddh"]
-    for (t, a, vx), want in zip(result["samples"], expected):
+    for (t, a, vx), want in zip(result["samples"], model["samples"]):
         if vx is None:
             continue
         got = "1" if vx >= 0.9 * vh else "0" if vx <= 0.1 * vh else "x"
@@ -216,6 +245,15 @@ def check(result, expected):
             bad.append(f"t={t * 1e9:.0f} ns: X={vx:.3f} V not within 10 % of a rail (0..{vh} V)")
         elif got != want:
             bad.append(f"t={t * 1e9:.0f} ns: A={a}, X={vx:.3f} V is {got}, model says {want}")
+    if delay_tol and not result["missing"]:
+        rel, floor = delay_tol
+        for t, e, d in model_delays(model):
+            spice_d = result[f"delay_{e}"]
+            if d is None:
+                bad.append(f"t={t * 1e9:.1f} ns: model output does not follow the input {e}")
+            elif abs(d - spice_d) > max(floor, rel * spice_d):
+                bad.append(f"t={t * 1e9:.1f} ns: model delay after input {e} {d * 1e12:.1f} ps, "
+                           f"extracted netlist {spice_d * 1e12:.1f} ps")
     return bad
 
 
@@ -233,14 +271,17 @@ def main():
         raise FlowError(f"--pins must map exactly {' '.join(ROLES)}")
     d = BUILD / "bench" / f"{a.subckt}_{a.corner}"   # kept: deck and log for a look
     r = measure(a.netlist, a.subckt, pins, a.corner, d)
-    exp = model_values(a.model, a.subckt, d) if a.model else None
+    model = model_run(a.model, a.subckt, d) if a.model else None
     for k, v in r.items():
         if k != "samples":
             print(f"{k}: {v}")
     for t, ai, vx in r["samples"]:
         print(f"sample t={t * 1e9:.0f}ns A={ai} X={vx}")
-    if exp:
-        bad = check(r, exp)
+    if model:
+        for t, e, dm in model_delays(model):
+            print(f"model: input {e} at {t * 1e9:.1f} ns, output "
+                  + (f"{dm * 1e12:.1f} ps later" if dm is not None else "does not follow"))
+        bad = check(r, model)
         print("model check: " + ("ok" if not bad else "; ".join(bad)))
         return 1 if bad else 0
 

@@ -4,16 +4,19 @@ netlists in build/pex, with ngspice through flow/spice.py.
 
 usage: char.py --corner CORNER --out FILE [--jobs N] CELL...
 
-What is measured (one transient per input-slew index, every load index in it as
-its own instance with its own supplies, so the instances do not interact):
+One transient per input-slew index; in it every load index has two instances,
+each with its own supplies so their currents stay apart: one whose input rises
+and one whose input falls, each starting from the settled DC state (the
+transient's operating point) of the level it leaves.  Per instance:
   * delay: input at 50 % of its own supply (VDD) to output at 50 % of its own
     supply (VDDH); transition: 20 % to 80 % of the output's supply;
-  * input capacitance: charge drawn through the input during an edge / VDD;
-  * internal energy per output edge and per supply: the supply's charge over the
-    edge window times its voltage, less its static current (state before the
-    input's 50 % point, state after it), less 1/2 C V^2 of the load for VDDH
-    (OpenSTA adds that switching energy itself);
-  * leakage per state and per supply (the static currents at the end of each half).
+  * input capacitance: charge drawn through the input over the edge window / VDD;
+  * internal energy per output edge and per supply (spice.ENERGY_WINDOW_NS after
+    the edge starts): the supply's charge times its voltage, less its settled
+    static current (the DC state before the input's 50 % point, the DC state
+    after it), less 1/2 C V^2 of the load for the output's supply (OpenSTA adds
+    that switching energy itself);
+  * leakage per state and per supply: the operating-point currents (settled DC).
 The input is a linear ramp whose 20-80 % time is the slew index, so its 0-100 %
 time is slew / 0.6.  Every stop time and step is fixed by count: the same inputs
 give the same file.
@@ -28,18 +31,22 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import common  # noqa: E402
 from common import BUILD, FlowError, check_cell, kit, main_guard, publish  # noqa: E402
-from spice import corner, header, simulate  # noqa: E402
+from spice import ENERGY_WINDOW_NS, corner, header, simulate  # noqa: E402
 
-# Index values: a 5x5 subset of the kit's sg13g2_stdcell 7x7 X1 tables (ns, pF).
-SLEWS = (0.0186, 0.0966, 0.3294, 1.263, 2.5074)
-LOADS = (0.001, 0.0234, 0.039, 0.0648, 0.108)
+# Index values: the kit's sg13g2_stdcell X1 slews and loads (a subset of its 7x7
+# tables) plus the report bench's point, 0.6 ns (its 1 ns 0-100 % ramp) and 5 fF,
+# so that the report and the Verilog model meet the tables on an index point.
+SLEWS = (0.0186, 0.0966, 0.3294, 0.6, 1.263, 2.5074)
+LOADS = (0.001, 0.005, 0.0234, 0.039, 0.0648, 0.108)
+BENCH_POINT = (0.6, 0.005)             # (slew ns, load pF) of flow/bench.py
 SLEW_LO, SLEW_HI = 0.2, 0.8            # transition thresholds, fraction of the pin's supply
 RAMP_PER_SLEW = 1.0 / (SLEW_HI - SLEW_LO)   # 0-100 % ramp time per 20-80 % slew
-# Each edge gets HALF ns to settle; the static currents are averaged over the last
-# SETTLE ns of each half.  TSTEP is ngspice's step (and step ceiling).
+# The edge starts at T_EDGE; the energy window ends at T_END; the run goes on a
+# little past it (ngspice refuses a measure at its very last point).  TSTEP is
+# ngspice's step, TMAX its ceiling.
 T_EDGE = 1.0
-HALF = 15.0
-SETTLE = 1.0
+T_END = T_EDGE + ENERGY_WINDOW_NS
+T_STOP = T_END + 0.1
 TSTEP = 0.001
 TMAX = 0.005
 # Operating range the cell is characterised for (the kit's Liberty corners).
@@ -52,6 +59,10 @@ RECIPES = {
                        function="A", shifter="LH", footprint="lsup"),
 }
 PINS = ("A", "X", "VDD", "VDDH", "VSS")  # subckt pin order (flow/README.md)
+SUPPLIES = ("VDD", "VDDH")
+DELAY_TEMPLATE = f"coshift_delay_{len(SLEWS)}x{len(LOADS)}"
+ENERGY_TEMPLATE = f"coshift_energy_{len(SLEWS)}x{len(LOADS)}"
+EDGES = ("rise", "fall")                 # of the input; the instance's start state is the other level
 
 
 def recipe(cell):
@@ -102,83 +113,84 @@ def area_um2(cell, gds_dir):
 
 
 def deck(cell, netlist, corner_name, slew):
-    """One transient: every load index as its own instance, input rise at T_EDGE,
-    fall at T_EDGE + HALF, stop at T_EDGE + 2 HALF."""
+    """One transient: per load index a rising-input and a falling-input instance,
+    each from its settled DC state, the edge at T_EDGE."""
     r = recipe(cell)
     v = supplies(corner_name)
     vin, vout = v[r["in_supply"]], v[r["out_supply"]]
     ramp = slew * RAMP_PER_SLEW
-    t_r, t_f = T_EDGE, T_EDGE + HALF
-    t_end = T_EDGE + 2 * HALF
-    lines = [f"* {cell} {corner_name} slew {slew} ns", f".include {netlist}", header(corner_name),
-             f"Vin in 0 PWL(0 0 {t_r}n 0 {t_r + ramp:.6g}n {vin} {t_f}n {vin} {t_f + ramp:.6g}n 0)"]
+    start = {"rise": 0.0, "fall": vin}
+    lines = [f"* {cell} {corner_name} slew {slew} ns", f".include {netlist}", header(corner_name)]
+    for e in EDGES:
+        v0 = start[e]
+        lines.append(f"Vin_{e} in_{e} 0 PWL(0 {v0} {T_EDGE}n {v0} {T_EDGE + ramp:.6g}n {vin - v0})")
     meas = []
+    lo, mid, hi = SLEW_LO * vout, 0.5 * vout, SLEW_HI * vout
     for j, load in enumerate(LOADS):
-        pins = {"A": f"a{j}", "X": f"x{j}", "VDD": f"vdd{j}", "VDDH": f"vddh{j}", "VSS": "0"}
-        lines += [f"Va{j} in a{j} 0",
-                  f"Vvdd{j} vdd{j} 0 {v['VDD']}",
-                  f"Vvddh{j} vddh{j} 0 {v['VDDH']}",
-                  f"XU{j} {' '.join(pins[p] for p in PINS)} {cell}",
-                  f"CL{j} x{j} 0 {load}p"]
-        x = f"v(x{j})"
-        lo, mid, hi = SLEW_LO * vout, 0.5 * vout, SLEW_HI * vout
-        meas += [
-            f".meas tran rise{j} trig v(in) val={vin / 2} rise=1 targ {x} val={mid} rise=1",
-            f".meas tran fall{j} trig v(in) val={vin / 2} fall=1 targ {x} val={mid} fall=1",
-            f".meas tran rtr{j} trig {x} val={lo} rise=1 targ {x} val={hi} rise=1",
-            f".meas tran ftr{j} trig {x} val={hi} fall=1 targ {x} val={lo} fall=1",
-            f".meas tran xhi{j} avg {x} from={t_f - SETTLE}n to={t_f}n",
-            f".meas tran xlo{j} avg {x} from={t_end - SETTLE}n to={t_end}n",
-            f".meas tran qar{j} integ i(va{j}) from={t_r}n to={t_f}n",
-            f".meas tran qaf{j} integ i(va{j}) from={t_f}n to={t_end}n",
-        ]
-        for s in ("vdd", "vddh"):
+        for e in EDGES:
+            k = f"{e[0]}{j}"                       # instance tag: r0, f0, r1, ...
+            pins = {"A": f"a{k}", "X": f"x{k}", "VDD": f"vdd{k}", "VDDH": f"vddh{k}", "VSS": "0"}
+            lines += [f"Va{k} in_{e} a{k} 0",
+                      f"Vvdd{k} vdd{k} 0 {v['VDD']}",
+                      f"Vvddh{k} vddh{k} 0 {v['VDDH']}",
+                      f"XU{k} {' '.join(pins[p] for p in PINS)} {cell}",
+                      f"CL{k} x{k} 0 {load}p"]
+            x = f"v(x{k})"
             meas += [
-                f".meas tran q{s}r{j} integ i(v{s}{j}) from={t_r}n to={t_f}n",
-                f".meas tran q{s}f{j} integ i(v{s}{j}) from={t_f}n to={t_end}n",
-                f".meas tran i{s}hi{j} avg i(v{s}{j}) from={t_f - SETTLE}n to={t_f}n",
-                f".meas tran i{s}lo{j} avg i(v{s}{j}) from={t_end - SETTLE}n to={t_end}n",
+                f".meas tran delay{k} trig v(in_{e}) val={vin / 2} cross=1 targ {x} val={mid} cross=1",
+                f".meas tran tr{k} trig {x} val={lo if e == 'rise' else hi} cross=1 "
+                f"targ {x} val={hi if e == 'rise' else lo} cross=1",
+                f".meas tran xend{k} find {x} at={T_END}n",
+                f".meas tran qa{k} integ i(va{k}) from={T_EDGE}n to={T_END}n",
             ]
-    lines += [f".tran {TSTEP}n {t_end}n 0 {TMAX}n"] + meas + [".end", ""]
+            for s in ("vdd", "vddh"):
+                meas += [f".meas tran q{s}{k} integ i(v{s}{k}) from={T_EDGE}n to={T_END}n",
+                         f".meas tran i{s}{k} find i(v{s}{k}) at=0"]
+    lines += [f".tran {TSTEP}n {T_STOP}n 0 {TMAX}n"] + meas + [".end", ""]
     return "\n".join(lines)
 
 
 def characterise_slew(cell, netlist, corner_name, i, slew, run_dir):
-    """Run one slew index; return per-load rows of figures (ns, pF, pJ, A)."""
+    """Run one slew index; return per-load rows of figures (ns, pF, pJ, pW)."""
     r = recipe(cell)
     v = supplies(corner_name)
     vin, vout = v[r["in_supply"]], v[r["out_supply"]]
-    m = simulate(deck(cell, netlist, corner_name, slew), Path(run_dir) / f"slew{i}", name=cell)
-    ramp = slew * RAMP_PER_SLEW
+    log = Path(run_dir) / f"slew{i}" / f"{cell}.log"
+    m = simulate(deck(cell, netlist, corner_name, slew), log.parent, name=cell)
+    t50 = slew * RAMP_PER_SLEW / 2     # ns from the edge start to the input's 50 % point
     rows = []
     for j, load in enumerate(LOADS):
-        def get(key):
-            if f"{key}{j}" not in m:
-                raise FlowError(f"{cell} {corner_name}: measure {key} failed at slew {slew} ns, "
-                                f"load {load} pF (log: {run_dir}/slew{i}/{cell}.log)")
-            return m[f"{key}{j}"]
-        # The output must reach its rails, else the next edge is measured from a wrong state.
-        if abs(get("xhi") - vout) > 0.01 * vout or abs(get("xlo")) > 0.01 * vout:
-            raise FlowError(f"{cell} {corner_name}: output did not settle to its rails "
-                            f"at slew {slew} ns, load {load} pF")
-        row = {"cell_rise": get("rise") * 1e9, "cell_fall": get("fall") * 1e9,
-               "rise_transition": get("rtr") * 1e9, "fall_transition": get("ftr") * 1e9,
-               # ngspice: current into a source's + node, so charge drawn is -integ
-               "cap_rise": get("qar") / vin * 1e12, "cap_fall": -get("qaf") / vin * 1e12}
-        t50 = ramp / 2 * 1e-9          # input's 50 % point after the edge start
-        win = HALF * 1e-9
-        for s, pg in (("vdd", "VDD"), ("vddh", "VDDH")):
+        def get(key, e):
+            name = f"{key}{e[0]}{j}"
+            if name not in m:
+                raise FlowError(f"{cell} {corner_name}: measure {key} ({e} input) failed at slew "
+                                f"{slew} ns, load {load} pF (log: {log})")
+            return m[name]
+        # Each edge must end on the output's far rail, else its figures are not of a full edge.
+        end = {"rise": vout, "fall": 0.0}        # positive-unate (recipe function = input)
+        for e in EDGES:
+            if abs(get("xend", e) - end[e]) > 0.01 * vout:
+                raise FlowError(f"{cell} {corner_name}: output did not settle to its rail after the "
+                                f"{e} input edge at slew {slew} ns, load {load} pF (log: {log})")
+        # settled DC current delivered by each supply: input low (the rising
+        # instance's start) and input high (the falling one's)
+        static = {st: {pg: -get(f"i{pg.lower()}", e) for pg in SUPPLIES}
+                  for st, e in (("lo", "rise"), ("hi", "fall"))}
+        row = {"cell_rise": get("delay", "rise") * 1e9, "cell_fall": get("delay", "fall") * 1e9,
+               "rise_transition": get("tr", "rise") * 1e9, "fall_transition": get("tr", "fall") * 1e9,
+               # Va's current runs from the stimulus into the pin: charge in is +integ
+               "cap_rise": get("qa", "rise") / vin * 1e12, "cap_fall": -get("qa", "fall") / vin * 1e12}
+        for pg in SUPPLIES:
             volt = v[pg]
-            i_hi, i_lo = -get(f"i{s}hi"), -get(f"i{s}lo")    # static, input high / low
-            e_rise = volt * (-get(f"q{s}r") - i_lo * t50 - i_hi * (win - t50))
-            e_fall = volt * (-get(f"q{s}f") - i_hi * t50 - i_lo * (win - t50))
-            if pg == r["out_supply"]:
-                e_rise -= 0.5 * load * 1e-12 * volt ** 2
-                e_fall -= 0.5 * load * 1e-12 * volt ** 2
-            row[f"rise_power_{pg}"] = e_rise * 1e12
-            row[f"fall_power_{pg}"] = e_fall * 1e12
-            row[f"leak_hi_{pg}"] = i_hi * volt
-            row[f"leak_lo_{pg}"] = i_lo * volt
+            for e, before, after in (("rise", "lo", "hi"), ("fall", "hi", "lo")):
+                drawn = -get(f"q{pg.lower()}", e)
+                static_q = (static[before][pg] * t50 + static[after][pg] * (ENERGY_WINDOW_NS - t50)) * 1e-9
+                energy = volt * (drawn - static_q)
+                if pg == r["out_supply"]:
+                    energy -= 0.5 * load * 1e-12 * volt ** 2
+                row[f"{e}_power_{pg}"] = energy * 1e12
+            for st in ("hi", "lo"):
+                row[f"leak_{st}_{pg}"] = static[st][pg] * volt * 1e12
         rows.append(row)
     return rows
 
@@ -212,8 +224,8 @@ def cell_text(cell, data, corner_name):
     i, o = r["inp"], r["out"]
     rows = [row for rs in grid for row in rs]
     mean = lambda k: sum(row[k] for row in rows) / len(rows)   # noqa: E731
-    # Leakage per state from the fastest, lightest instance (state-only figures).
-    leak = {st: {pg: grid[0][0][f"leak_{st}_{pg}"] * 1e12 for pg in ("VDD", "VDDH")}
+    # Leakage per state: the operating point, the same in every instance (load is open at DC).
+    leak = {st: {pg: grid[0][0][f"leak_{st}_{pg}"] for pg in SUPPLIES}
             for st in ("hi", "lo")}
     when = {"hi": f"{i}", "lo": f"!{i}"}
     total = sum(sum(d.values()) for d in leak.values()) / 2
@@ -249,12 +261,12 @@ def cell_text(cell, data, corner_name):
           "      timing () {\n", f'        related_pin : "{i}";\n',
           "        timing_sense : positive_unate;\n        timing_type : combinational;\n"]
     for key in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-        s.append(table(key, "coshift_delay_5x5", grid, key, "        "))
+        s.append(table(key, DELAY_TEMPLATE, grid, key, "        "))
     s.append("      }\n")
     for pg in (r["in_supply"], r["out_supply"]):
         s.append(f'      internal_power () {{\n        related_pin : "{i}";\n        related_pg_pin : {pg};\n')
         for edge in ("rise", "fall"):
-            s.append(table(f"{edge}_power", "coshift_energy_5x5", grid, f"{edge}_power_{pg}", "        "))
+            s.append(table(f"{edge}_power", ENERGY_TEMPLATE, grid, f"{edge}_power_{pg}", "        "))
         s.append("      }\n")
     s.append("    }\n  }\n")
     return "".join(s)
@@ -268,10 +280,13 @@ def library_text(corner_name, cells_data):
     head = f"""/* coshift level-shifter library, corner {corner_name}: mos {c['mos'][4:]}, {c['temp']} C,
    VDD (VDDL) {c['vddl']} V, VDDH {c['vddh']} V.  Written by flow/char.py from the Magic-extracted
    netlists (build/pex) with ngspice; do not edit by hand.
+   Every edge starts from the settled DC state (operating point) of the level it leaves.
    Thresholds: delays from an input at 50 % of its own supply (A: VDD) to an output at
    50 % of its own supply (X: VDDH); transitions 20 % to 80 % of the pin's own supply.
-   internal_power: energy per output edge drawn from each supply (related_pg_pin), static
-   current removed, and 1/2 C V^2 of the load removed from the output's supply. */
+   internal_power: energy per output edge drawn from each supply (related_pg_pin) over
+   {fmt(ENERGY_WINDOW_NS)} ns from the start of the input edge, the settled static current of the
+   state before and after the input's 50 % point removed, and 1/2 C V^2 of the load removed
+   from the output's supply.  leakage_power: operating-point currents per state. */
 library ({name}) {{
   comment : "coshift level shifters, {corner_name}";
   delay_model : table_lookup;
@@ -308,11 +323,11 @@ library ({name}) {{
     voltage : {fmt(c['vddl'])};
   }}
   default_operating_conditions : {name};
-  lu_table_template (coshift_delay_5x5) {{
+  lu_table_template ({DELAY_TEMPLATE}) {{
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
 {idx}  }}
-  power_lut_template (coshift_energy_5x5) {{
+  power_lut_template ({ENERGY_TEMPLATE}) {{
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
 {idx}  }}

@@ -12,6 +12,12 @@ CORNERS = {
     "slow_1p08V_3p00V_125C": dict(mos="mos_ss", temp=125, vddl=1.08, vddh=3.00),
 }
 
+# Energy per transition is drawn over this long from the start of the input edge
+# (flow/char.py and flow/bench.py alike): the slowest edge has ended by then, and
+# a current-mirror node's 1/t settling tail (KIT_NOTES.md) makes any energy
+# figure depend on its window, so the window is part of the figure's definition.
+ENERGY_WINDOW_NS = 20.0
+
 MEASURE_RE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)", re.M)
 # A failed .meas is reported per measure (absent from the result); anything
 # else that ngspice calls an error, or an aborted analysis, fails the run.

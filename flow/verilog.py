@@ -6,7 +6,11 @@ usage: verilog.py --lib LIB --out FILE CELL...
 
 Each timing arc of the Liberty becomes `(IN => OUT) = (rise, fall);` with rise and
 fall the arc's cell_rise and cell_fall at the nominal point NOMINAL_SLEW (ns) and
-NOMINAL_LOAD (pF), both index points of the characterisation tables, in ns.
+NOMINAL_LOAD (pF), in ns.  The nominal point is the report bench's (flow/bench.py:
+the reference documents' 1 ns edge, 0.6 ns 20-80 %, into 5 fF, about four
+sg13g2_inv_1 inputs), an index point of the tables, so no interpolation enters, and
+the model's edges can be checked against the extracted netlist on the same stimulus
+(tests/gates/sim.py).
 """
 import argparse
 import re
@@ -15,10 +19,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from common import CELLS_DIR, FlowError, check_cell, main_guard, publish  # noqa: E402
+from bench import BENCH_LOAD_PF as NOMINAL_LOAD, BENCH_SLEW_NS as NOMINAL_SLEW  # noqa: E402
 from libcheck import lookup, parse  # noqa: E402
-
-NOMINAL_SLEW = 0.0966   # ns, index_1 point of char.py's tables
-NOMINAL_LOAD = 0.0234   # pF, index_2 point
 MODULE_RE = re.compile(r"^\s*module\s+(\w+)\b.*?^\s*endmodule\b", re.S | re.M)
 SPECIFY_RE = re.compile(r"^\s*specify\b.*?^\s*endspecify\b[^\n]*\n", re.S | re.M)
 ARC_RE = re.compile(r"\(\s*(\w+)\s*=>\s*(\w+)\s*\)\s*=\s*\(\s*([-+0-9.eE]+)\s*,\s*([-+0-9.eE]+)\s*\)\s*;")

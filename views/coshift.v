@@ -1,6 +1,6 @@
 // coshift cells: functional models from cells/*/*.v; specify delays (ns) are
-// coshift_typ_1p20V_3p30V_25C cell_rise / cell_fall at input slew 0.0966 ns and load
-// 0.0234 pF.  Written by flow/verilog.py; do not edit by hand.
+// coshift_typ_1p20V_3p30V_25C cell_rise / cell_fall at input slew 0.6 ns and load
+// 0.005 pF.  Written by flow/verilog.py; do not edit by hand.
 `timescale 1ns/1ps
 
 `celldefine
@@ -13,7 +13,7 @@ module lsup_cm_x1 (X, A);
 
 	buf (X, A);
   specify
-    (A => X) = (0.61344, 0.670455);
+    (A => X) = (0.677853, 0.67311);
   endspecify
 endmodule
 `endcelldefine

@@ -1,10 +1,13 @@
 /* coshift level-shifter library, corner slow_1p08V_3p00V_125C: mos ss, 125 C,
    VDD (VDDL) 1.08 V, VDDH 3.0 V.  Written by flow/char.py from the Magic-extracted
    netlists (build/pex) with ngspice; do not edit by hand.
+   Every edge starts from the settled DC state (operating point) of the level it leaves.
    Thresholds: delays from an input at 50 % of its own supply (A: VDD) to an output at
    50 % of its own supply (X: VDDH); transitions 20 % to 80 % of the pin's own supply.
-   internal_power: energy per output edge drawn from each supply (related_pg_pin), static
-   current removed, and 1/2 C V^2 of the load removed from the output's supply. */
+   internal_power: energy per output edge drawn from each supply (related_pg_pin) over
+   20 ns from the start of the input edge, the settled static current of the
+   state before and after the input's 50 % point removed, and 1/2 C V^2 of the load removed
+   from the output's supply.  leakage_power: operating-point currents per state. */
 library (coshift_slow_1p08V_3p00V_125C) {
   comment : "coshift level shifters, slow_1p08V_3p00V_125C";
   delay_model : table_lookup;
@@ -41,17 +44,17 @@ library (coshift_slow_1p08V_3p00V_125C) {
     voltage : 1.08;
   }
   default_operating_conditions : coshift_slow_1p08V_3p00V_125C;
-  lu_table_template (coshift_delay_5x5) {
+  lu_table_template (coshift_delay_6x6) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-    index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108");
+    index_1 ("0.0186, 0.0966, 0.3294, 0.6, 1.263, 2.5074");
+    index_2 ("0.001, 0.005, 0.0234, 0.039, 0.0648, 0.108");
   }
-  power_lut_template (coshift_energy_5x5) {
+  power_lut_template (coshift_energy_6x6) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-    index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108");
+    index_1 ("0.0186, 0.0966, 0.3294, 0.6, 1.263, 2.5074");
+    index_2 ("0.001, 0.005, 0.0234, 0.039, 0.0648, 0.108");
   }
   cell (lsup_cm_x1) {
     area : 39.9168;
@@ -60,7 +63,7 @@ library (coshift_slow_1p08V_3p00V_125C) {
     level_shifter_type : LH;
     input_voltage_range (1.08, 1.32);
     output_voltage_range (3, 3.6);
-    cell_leakage_power : 1.71316e+07;
+    cell_leakage_power : 1.70474e+07;
     leakage_power () {
       when : "!A";
       related_pg_pin : VDD;
@@ -74,12 +77,12 @@ library (coshift_slow_1p08V_3p00V_125C) {
     leakage_power () {
       when : "A";
       related_pg_pin : VDD;
-      value : 375.174;
+      value : 404.296;
     }
     leakage_power () {
       when : "A";
       related_pg_pin : VDDH;
-      value : 168469;
+      value : 134.704;
     }
     pg_pin (VDD) {
       pg_type : primary_power;
@@ -101,9 +104,9 @@ library (coshift_slow_1p08V_3p00V_125C) {
       input_signal_level : VDD;
       level_shifter_data_pin : true;
       max_transition : 2.5074;
-      capacitance : 0.00847155;
-      rise_capacitance : 0.0084728;
-      fall_capacitance : 0.0084703;
+      capacitance : 0.00846484;
+      rise_capacitance : 0.00847236;
+      fall_capacitance : 0.00845731;
     }
     pin (X) {
       direction : output;
@@ -117,100 +120,108 @@ library (coshift_slow_1p08V_3p00V_125C) {
         related_pin : "A";
         timing_sense : positive_unate;
         timing_type : combinational;
-        cell_rise (coshift_delay_5x5) {
-          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108");
+        cell_rise (coshift_delay_6x6) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6, 1.263, 2.5074");
+          index_2 ("0.001, 0.005, 0.0234, 0.039, 0.0648, 0.108");
           values ( \
-            "0.774224, 1.13404, 1.32417, 1.63737, 2.16381", \
-            "0.801773, 1.16148, 1.35162, 1.66486, 2.19133", \
-            "0.881437, 1.2403, 1.4305, 1.74391, 2.27051", \
-            "1.33235, 1.68541, 1.8752, 2.18874, 2.71551", \
-            "1.99509, 2.34571, 2.53252, 2.84309, 3.36744" \
+            "0.774228, 0.864276, 1.13405, 1.32417, 1.63738, 2.16382", \
+            "0.801775, 0.891778, 1.16148, 1.35162, 1.66486, 2.19133", \
+            "0.881437, 0.971096, 1.2403, 1.4305, 1.74391, 2.27051", \
+            "0.997864, 1.08695, 1.35518, 1.54538, 1.85896, 2.38569", \
+            "1.33235, 1.42009, 1.68541, 1.8752, 2.18874, 2.71551", \
+            "1.99506, 2.08419, 2.34568, 2.53249, 2.84306, 3.36741" \
           );
         }
-        rise_transition (coshift_delay_5x5) {
-          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108");
+        rise_transition (coshift_delay_6x6) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6, 1.263, 2.5074");
+          index_2 ("0.001, 0.005, 0.0234, 0.039, 0.0648, 0.108");
           values ( \
-            "0.140589, 0.488685, 0.734589, 1.16978, 1.91844", \
-            "0.14047, 0.4885, 0.734471, 1.16973, 1.91842", \
-            "0.139096, 0.487217, 0.733643, 1.16938, 1.91825", \
-            "0.132215, 0.480596, 0.729401, 1.16741, 1.91716", \
-            "0.145379, 0.483073, 0.729517, 1.16623, 1.91603" \
+            "0.140587, 0.214326, 0.488683, 0.734588, 1.16978, 1.91844", \
+            "0.140469, 0.214132, 0.4885, 0.734471, 1.16973, 1.91842", \
+            "0.139096, 0.212697, 0.487217, 0.733643, 1.16938, 1.91825", \
+            "0.136894, 0.210394, 0.485135, 0.732309, 1.1688, 1.91795", \
+            "0.132215, 0.205354, 0.480596, 0.729401, 1.16741, 1.91716", \
+            "0.14538, 0.215528, 0.483074, 0.729517, 1.16623, 1.91603" \
           );
         }
-        cell_fall (coshift_delay_5x5) {
-          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108");
+        cell_fall (coshift_delay_6x6) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6, 1.263, 2.5074");
+          index_2 ("0.001, 0.005, 0.0234, 0.039, 0.0648, 0.108");
           values ( \
-            "0.931722, 1.211, 1.33928, 1.53686, 1.86456", \
-            "0.962371, 1.24172, 1.37001, 1.5676, 1.89531", \
-            "1.02867, 1.30789, 1.43617, 1.63376, 1.96149", \
-            "1.15436, 1.43368, 1.56196, 1.75951, 2.08722", \
-            "1.24716, 1.52777, 1.65642, 1.85424, 2.18225" \
+            "1.03995, 1.11483, 1.31909, 1.4473, 1.64473, 1.9721", \
+            "1.07064, 1.14553, 1.34985, 1.47807, 1.67551, 2.00289", \
+            "1.13698, 1.21178, 1.41603, 1.54424, 1.74168, 2.06906", \
+            "1.18491, 1.25972, 1.46394, 1.59213, 1.78955, 2.11693", \
+            "1.26393, 1.33877, 1.54299, 1.67116, 1.86855, 2.1959", \
+            "1.35866, 1.43384, 1.63894, 1.76746, 1.96508, 2.2926" \
           );
         }
-        fall_transition (coshift_delay_5x5) {
-          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108");
+        fall_transition (coshift_delay_6x6) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6, 1.263, 2.5074");
+          index_2 ("0.001, 0.005, 0.0234, 0.039, 0.0648, 0.108");
           values ( \
-            "0.12018, 0.333468, 0.466322, 0.708931, 1.14343", \
-            "0.120206, 0.33352, 0.466352, 0.70895, 1.14344", \
-            "0.120377, 0.333607, 0.466425, 0.708981, 1.14344", \
-            "0.121101, 0.334261, 0.466851, 0.709169, 1.14349", \
-            "0.121869, 0.335632, 0.468107, 0.710181, 1.14411" \
+            "0.120135, 0.173555, 0.333366, 0.466255, 0.708904, 1.14343", \
+            "0.120184, 0.173606, 0.333427, 0.466293, 0.708916, 1.14343", \
+            "0.120216, 0.173681, 0.333515, 0.466345, 0.708947, 1.14344", \
+            "0.120329, 0.173763, 0.333566, 0.466396, 0.708965, 1.14344", \
+            "0.120565, 0.174041, 0.333858, 0.466589, 0.709047, 1.14346", \
+            "0.121571, 0.175297, 0.335333, 0.467902, 0.710015, 1.14399" \
           );
         }
       }
       internal_power () {
         related_pin : "A";
         related_pg_pin : VDD;
-        rise_power (coshift_energy_5x5) {
-          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108");
+        rise_power (coshift_energy_6x6) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6, 1.263, 2.5074");
+          index_2 ("0.001, 0.005, 0.0234, 0.039, 0.0648, 0.108");
           values ( \
-            "-0.00052389, -0.000523811, -0.000523808, -0.000523811, -0.000523824", \
-            "-0.000779346, -0.000779353, -0.000779355, -0.00077936, -0.000779375", \
-            "-0.000704276, -0.000704281, -0.000704285, -0.000704294, -0.000704309", \
-            "0.000351067, 0.00035106, 0.000351055, 0.000351047, 0.000351028", \
-            "0.00205945, 0.00205943, 0.00205943, 0.00205942, 0.0020594" \
+            "-0.000524388, -0.000524342, -0.000524305, -0.0005243, -0.000524298, -0.0005243", \
+            "-0.00077986, -0.000779864, -0.000779864, -0.000779863, -0.000779864, -0.000779868", \
+            "-0.000704837, -0.000704837, -0.000704839, -0.000704841, -0.000704844, -0.000704849", \
+            "-0.000446967, -0.000446967, -0.000446968, -0.000446969, -0.000446972, -0.000446978", \
+            "0.000350934, 0.000350934, 0.000350932, 0.00035093, 0.000350927, 0.000350922", \
+            "0.00205919, 0.00205919, 0.00205918, 0.00205918, 0.00205918, 0.00205916" \
           );
         }
-        fall_power (coshift_energy_5x5) {
-          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108");
+        fall_power (coshift_energy_6x6) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6, 1.263, 2.5074");
+          index_2 ("0.001, 0.005, 0.0234, 0.039, 0.0648, 0.108");
           values ( \
-            "0.0053653, 0.00536556, 0.00536562, 0.00536574, 0.00536597", \
-            "0.00517705, 0.00517718, 0.00517724, 0.00517736, 0.00517759", \
-            "0.0052804, 0.00528049, 0.00528055, 0.00528067, 0.00528089", \
-            "0.00632204, 0.00632213, 0.0063222, 0.00632233, 0.00632256", \
-            "0.00801178, 0.0080119, 0.00801196, 0.0080121, 0.00801236" \
+            "0.00544225, 0.00544236, 0.00544244, 0.00544245, 0.00544246, 0.00544246", \
+            "0.0052537, 0.00525371, 0.00525374, 0.00525374, 0.00525375, 0.00525375", \
+            "0.00535757, 0.00535757, 0.00535757, 0.00535757, 0.00535757, 0.00535757", \
+            "0.00561424, 0.00561424, 0.00561424, 0.00561424, 0.00561424, 0.00561424", \
+            "0.0063999, 0.0063999, 0.0063999, 0.0063999, 0.0063999, 0.0063999", \
+            "0.00809015, 0.00809015, 0.00809015, 0.00809015, 0.00809015, 0.00809015" \
           );
         }
       }
       internal_power () {
         related_pin : "A";
         related_pg_pin : VDDH;
-        rise_power (coshift_energy_5x5) {
-          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108");
+        rise_power (coshift_energy_6x6) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6, 1.263, 2.5074");
+          index_2 ("0.001, 0.005, 0.0234, 0.039, 0.0648, 0.108");
           values ( \
-            "0.0933989, 0.18224, 0.250874, 0.365849, 0.559541", \
-            "0.0927397, 0.181621, 0.250273, 0.365262, 0.558966", \
-            "0.0886963, 0.177858, 0.246608, 0.361688, 0.555454", \
-            "0.0794937, 0.169783, 0.23877, 0.354063, 0.547991", \
-            "0.0809295, 0.168763, 0.23685, 0.351293, 0.544283" \
+            "0.0965908, 0.108749, 0.185407, 0.254025, 0.368967, 0.562605", \
+            "0.0959467, 0.108115, 0.184802, 0.253438, 0.368395, 0.562042", \
+            "0.0919413, 0.104188, 0.181076, 0.249808, 0.364855, 0.558565", \
+            "0.0882758, 0.10065, 0.177824, 0.246677, 0.361826, 0.55562", \
+            "0.0829256, 0.0955727, 0.17318, 0.242144, 0.357401, 0.551294", \
+            "0.0846918, 0.0967011, 0.172478, 0.240536, 0.354926, 0.548126" \
           );
         }
-        fall_power (coshift_energy_5x5) {
-          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108");
+        fall_power (coshift_energy_6x6) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6, 1.263, 2.5074");
+          index_2 ("0.001, 0.005, 0.0234, 0.039, 0.0648, 0.108");
           values ( \
-            "0.0499634, -0.0604365, -0.13178, -0.24877, -0.443875", \
-            "0.0485115, -0.0619004, -0.133249, -0.25024, -0.445345", \
-            "0.0456268, -0.0648298, -0.136191, -0.253184, -0.448285", \
-            "0.0408539, -0.069805, -0.141225, -0.258255, -0.453368", \
-            "0.0371829, -0.0735618, -0.145, -0.262044, -0.457196" \
+            "0.0492953, 0.0269243, -0.0610687, -0.132394, -0.249373, -0.444478", \
+            "0.0478454, 0.0254744, -0.0625336, -0.133862, -0.250841, -0.445946", \
+            "0.0449766, 0.0225936, -0.0654414, -0.136784, -0.253769, -0.448871", \
+            "0.0430198, 0.0206338, -0.0674222, -0.138777, -0.255768, -0.45087", \
+            "0.0400888, 0.0176818, -0.0704522, -0.141837, -0.258846, -0.453951", \
+            "0.0365553, 0.0141093, -0.0741207, -0.145539, -0.262572, -0.457689" \
           );
         }
       }

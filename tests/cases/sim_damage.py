@@ -6,6 +6,13 @@ follow every re-extraction.  Each must make the bench check fail.
                     node AN (the input inverter's output) on its gate instead
   supplies_swap     VDD and VDDH exchanged inside the cell (pins keep their names)
   model_inverted    the Verilog model says X = !A (buf -> not)
+  input_delayed     a matched lossless line of delay TD and a unit buffer between the
+                    pin A and the cell's A net: every delay grows by TD, the supplies see
+                    the same edges
+                    (the gate passes the cell's own delay: a copy with 2x the delay)
+  vddh_doubled      a current-controlled source draws from VDDH again whatever the
+                    cell draws: 2x the VDDH energy and static current, same delays
+  specify_scaled    the Verilog view's specify delays of the cell times a factor
 Works on a flat netlist or on one whose devices are subcells named after the
 kit device (Magic's gencell cells): the device is found by the called name.
 """
@@ -75,10 +82,61 @@ def supplies_swap(src, dst, cell, a="VDD", b="VDDH"):
     return f"nets {a} <-> {b} on {n} lines"
 
 
-def model_inverted(src, dst):
+def _edit_module(src, dst, module, pattern, repl, what):
+    """Copy src to dst with `pattern` replaced inside `module` only; ValueError if absent."""
     text = Path(src).read_text()
-    new, n = re.subn(r"\bbuf\s*\(", "not (", text)
+    m = re.search(rf"module\s+{re.escape(module)}\b.*?endmodule", text, re.S)
+    if not m:
+        raise ValueError(f"{src}: no module {module}")
+    body, n = re.subn(pattern, repl, m.group(0))
+    if not n:
+        raise ValueError(f"{src}: module {module} has no {what}")
+    Path(dst).write_text(text[:m.start()] + body + text[m.end():])
+    return n
+
+
+def model_inverted(src, dst, module):
+    n = _edit_module(src, dst, module, r"\bbuf\s*\(", "not (", "buf primitive")
     if n != 1:
-        raise ValueError(f"{src}: expected one buf primitive, found {n}")
-    Path(dst).write_text(new)
+        raise ValueError(f"{src}: expected one buf primitive in {module}, found {n}")
     return "buf -> not"
+
+def _rename_net(lines, start, end, net, new):
+    """Rename `net` to `new` on every line inside the subckt body (ports keep their name)."""
+    n = 0
+    for i in range(start + 1, end):
+        tok = lines[i].split()
+        renamed = [new if x == net else x for x in tok]
+        n += renamed != tok
+        lines[i] = " ".join(renamed)
+    if not n:
+        raise ValueError(f"subckt has no net {net} inside")
+
+
+def input_delayed(src, dst, cell, td, inp="A"):
+    lines = _join(Path(src).read_text()).splitlines()
+    s, e = _top(lines, cell)
+    _rename_net(lines, s, e, inp, f"{inp}_late")
+    # the line ends in its own resistance only (no reflection); a unit buffer
+    # drives the cell's net, so the cell's input capacitance does not load the line
+    z0 = "1k"
+    lines[e:e] = [f"T_late {inp} 0 {inp}_line 0 Z0={z0} TD={td:.6g}", f"R_late {inp}_line 0 {z0}",
+                  f"E_late {inp}_late 0 {inp}_line 0 1"]
+    Path(dst).write_text("\n".join(lines) + "\n")
+    return f"{inp} delayed by {td * 1e12:.1f} ps through a matched line"
+
+
+def vddh_doubled(src, dst, cell, supply="VDDH"):
+    lines = _join(Path(src).read_text()).splitlines()
+    s, e = _top(lines, cell)
+    _rename_net(lines, s, e, supply, f"{supply}_in")
+    lines[e:e] = [f"V_sense {supply} {supply}_in 0", f"F_twice {supply} 0 V_sense 1"]
+    Path(dst).write_text("\n".join(lines) + "\n")
+    return f"{supply} current drawn twice"
+
+
+def specify_scaled(src, dst, module, factor):
+    _edit_module(src, dst, module, r"(=>\s*\w+\s*\)\s*=\s*\()([-+0-9.eE]+)\s*,\s*([-+0-9.eE]+)",
+                 lambda d: f"{d.group(1)}{float(d.group(2)) * factor:.6g}, {float(d.group(3)) * factor:.6g}",
+                 "specify delay")
+    return f"specify delays x{factor}"

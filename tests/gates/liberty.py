@@ -1,8 +1,8 @@
 """Liberty gates: the committed views/coshift_CORNER.lib pass the checker, agree
 with a fresh characterisation (build/views, made by `make lib` from build/pex),
-one arc re-simulated on its own bench lands on the table, OpenSTA times a path
-through the cell with the table's delay, and the Verilog view's specify delays
-are the Liberty's.  Each check is also run on a damaged copy made here by a
+OpenSTA times a path through the cell with the table's delay, and the Verilog
+view's specify delays are the Liberty's.  (Every entry re-simulated on a second
+code path: tests/gates/xcheck.py.)  Each check is also run on a damaged copy made here by a
 scripted edit, and must catch it."""
 import re
 import subprocess
@@ -13,7 +13,6 @@ import common
 import char
 import libcheck
 import verilog
-from spice import header, simulate
 
 FLOW = common.ROOT / "flow"
 CORNERS = ("typ_1p20V_3p30V_25C", "slow_1p08V_3p00V_125C")
@@ -21,10 +20,8 @@ KIT_LIBS = {"typ_1p20V_3p30V_25C": "sg13g2_stdcell_typ_1p20V_25C.lib",
             "slow_1p08V_3p00V_125C": "sg13g2_stdcell_slow_1p08V_125C.lib"}
 REL_TOL = 0.01          # committed vs fresh, every figure
 TIME_ABS_TOL = 0.0005   # ns (0.5 ps), for times
-ARC_REL, ARC_ABS = 0.05, 0.002   # re-simulated arc: 5 % or 2 ps, the larger
 STA_TOL = 1e-5          # ns: OpenSTA's report (6 digits) against our own table lookup
-ARC_CELL, ARC_OUT, ARC_KIND = "lsup_cm_x1", "X", "cell_rise"
-ARC_SLEW, ARC_LOAD = char.SLEWS[2], char.LOADS[2]   # an interior index point
+ARC_CELL, ARC_OUT = "lsup_cm_x1", "X"
 
 
 def committed(corner):
@@ -138,46 +135,6 @@ def gate_liberty_fresh_matches_committed(run_dir):
     bad.write_text(damage_halve_delay(fresh(CORNERS[0]).read_text()))
     diff = compare(libcheck.parse(bad), libcheck.parse(committed(CORNERS[0])))
     assert any("cell_rise" in d for d in diff), "a halved cell_rise value was not caught"
-
-
-# ------------------------------------------------------------ (c) one arc, own bench
-def arc_delay(corner, run_dir):
-    """cell_rise of ARC_CELL at (ARC_SLEW, ARC_LOAD) from a one-instance, one-edge
-    bench (finer step than char.py), ns."""
-    v = char.supplies(corner)
-    net = char.pex_netlist(ARC_CELL, common.BUILD / "pex").resolve()
-    ramp = ARC_SLEW / 0.6                     # 20-80 % slew -> 0-100 % ramp
-    deck = (f"* {ARC_CELL} {ARC_KIND} alone\n.include {net}\n{header(corner)}"
-            f"VDD vdd 0 {v['VDD']}\nVDDH vddh 0 {v['VDDH']}\n"
-            f"VA a 0 PWL(0 0 0.5n 0 {0.5 + ramp:.6g}n {v['VDD']})\n"
-            f"XU a x vdd vddh 0 {ARC_CELL}\nC1 x 0 {ARC_LOAD}p\n"
-            f".tran 0.5p 8n 0 1p\n"
-            f".meas tran d trig v(a) val={v['VDD'] / 2} rise=1 targ v(x) val={v['VDDH'] / 2} rise=1\n"
-            f".end\n")
-    m = simulate(deck, Path(run_dir) / corner, name="arc")
-    assert "d" in m, f"{corner}: the arc bench's output never crossed VDDH/2"
-    return m["d"] * 1e9
-
-
-def arc_problem(simulated, table_value, what):
-    tol = max(ARC_REL * abs(table_value), ARC_ABS)
-    if abs(simulated - table_value) > tol:
-        return (f"{what}: re-simulated {simulated * 1e3:.1f} ps vs table {table_value * 1e3:.1f} ps "
-                f"(tolerance {tol * 1e3:.1f} ps)")
-    return None
-
-
-def gate_liberty_arc_resimulated(run_dir):
-    """cell_rise at an interior index point, re-simulated alone, within 5 % or 2 ps
-    of the fresh table; the same comparison catches a halved table value."""
-    for c in CORNERS:
-        lib = libcheck.parse(fresh(c))
-        value = libcheck.lookup(lib, libcheck.arc_tables(lib, ARC_CELL, ARC_OUT, ARC_KIND),
-                                ARC_SLEW, ARC_LOAD)
-        sim = arc_delay(c, run_dir)
-        p = arc_problem(sim, value, f"{c} {ARC_CELL} {ARC_KIND}")
-        assert p is None, p
-        assert arc_problem(sim, value / 2, "halved") is not None, "a halved arc was not caught"
 
 
 # ------------------------------------------------------------ (d) OpenSTA

@@ -1,8 +1,13 @@
 """Simulation gates: the Magic-extracted netlist (build/pex/CELL.spice) at typ
-and slow follows the cell's Verilog model on every input edge with full swing
-(flow/bench.py); damaged copies (tests/cases/sim_damage.py) are caught; the
-committed report and unmet rows agree with a fresh measurement (flow/report.py)."""
+and slow follows the Verilog view (views/coshift.v, specify delays applied) on
+every input edge with full swing, and its bench figures agree with the committed
+Liberty at the bench point (flow/bench.py against flow/char.py's tables: upper and
+lower bounds on delay, energy per supply per edge and static current); damaged
+copies (tests/cases/sim_damage.py) are caught; the committed report and unmet
+rows agree with a fresh measurement and with the Liberty (flow/report.py)."""
 import importlib.util
+import subprocess
+import sys
 from pathlib import Path
 
 import bench
@@ -11,7 +16,9 @@ import report
 
 CELL = "lsup_cm_x1"
 TYP, SLOW = "typ_1p20V_3p30V_25C", "slow_1p08V_3p00V_125C"
+VERILOG_CORNER = TYP          # flow/verilog.py takes the specify delays from the typ Liberty
 PEX = common.BUILD / "pex"
+VERILOG_VIEW = common.VIEWS / "coshift.v"
 _spec = importlib.util.spec_from_file_location("sim_damage", common.ROOT / "tests" / "cases" / "sim_damage.py")
 damage = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(damage)
@@ -25,18 +32,24 @@ def extracted(cell):
     return path
 
 
-def model(cell):
-    return common.CELLS_DIR / cell / f"{cell}.v"
+def liberty(corner):
+    return common.VIEWS / f"coshift_{corner}.lib"
 
 
-def problems(netlist, corner, run_dir, verilog, cell=CELL):
-    """Bench check of one netlist against one model: list of one-line problems."""
+def problems(netlist, corner, run_dir, verilog=VERILOG_VIEW, cell=CELL):
+    """Bench check of one netlist at one corner: against the Verilog view (levels,
+    and at the view's corner the delays of its output edges) and against the
+    committed Liberty's figures at the bench point.  List of one-line problems."""
     r = bench.measure(netlist, cell, report.OUR_PINS, corner, Path(run_dir) / "sim")
-    return bench.check(r, bench.model_values(verilog, cell, Path(run_dir) / "model"))
+    model = bench.model_run(verilog, cell, Path(run_dir) / "model")
+    bad = bench.check(r, model, report.AGREE["s"] if corner == VERILOG_CORNER else None)
+    if not r["missing"]:
+        bad += report.liberty_problems(cell, corner, r, liberty(corner))
+    return bad
 
 
 def follows_model(run_dir, corner):
-    bad = problems(extracted(CELL), corner, run_dir, model(CELL))
+    bad = problems(extracted(CELL), corner, run_dir)
     assert not bad, f"{CELL} at {corner}: {bad[0]}" + (f" (+{len(bad) - 1} more)" if len(bad) > 1 else "")
 
 
@@ -49,65 +62,103 @@ def gate_sim_slow(run_dir):
 
 
 def gate_sim_damaged_copies_fail(run_dir):
-    """Each damaged copy must fail the check that the real cell passes."""
+    """Each damaged copy must fail the check that the real cell passes, on the
+    figure it damages: a swapped input and inner node, swapped supplies, an
+    inverted model, 2x the delay, 2x the VDDH energy, specify delays 10 % off."""
     run_dir = Path(run_dir)
-    pex, v = extracted(CELL), model(CELL)
-    bad = problems(pex, TYP, run_dir / "real", v)
+    pex = extracted(CELL)
+    bad = problems(pex, TYP, run_dir / "real")
     assert not bad, f"real {CELL} fails the check, so the damaged copies prove nothing: {bad[0]}"
+    real = bench.measure(pex, CELL, report.OUR_PINS, TYP, run_dir / "real" / "again")
     cases = run_dir / "cases"
     cases.mkdir()
-    for name, make, which in (
-            ("input_inner_swap", damage.input_inner_swap, "netlist"),
-            ("supplies_swap", damage.supplies_swap, "netlist"),
-            ("model_inverted", damage.model_inverted, "model")):
-        if which == "netlist":
-            dst = cases / f"{name}.spice"
-            what = make(pex, dst, CELL)
-            bad = problems(dst, TYP, run_dir / name, v)
-        else:
-            dst = cases / f"{name}.v"
-            what = make(v, dst)
-            bad = problems(pex, TYP, run_dir / name, dst)
-        assert bad, f"damaged copy {name} ({what}) passes the simulation check"
+    # (name, what is damaged, how, the word a problem must carry)
+    damaged = (
+        ("input_inner_swap", "netlist", lambda d: damage.input_inner_swap(pex, d, CELL), "X="),
+        ("supplies_swap", "netlist", lambda d: damage.supplies_swap(pex, d, CELL), ""),
+        ("delay_doubled", "netlist", lambda d: damage.input_delayed(pex, d, CELL, real["delay_rise"]), "delay"),
+        ("vddh_energy_doubled", "netlist", lambda d: damage.vddh_doubled(pex, d, CELL), "energy from VDDH"),
+        ("model_inverted", "model", lambda d: damage.model_inverted(VERILOG_VIEW, d, CELL), "model says"),
+        ("specify_plus_10pct", "model", lambda d: damage.specify_scaled(VERILOG_VIEW, d, CELL, 1.1), "model delay"),
+        ("specify_minus_10pct", "model", lambda d: damage.specify_scaled(VERILOG_VIEW, d, CELL, 0.9), "model delay"),
+    )
+    for name, kind, make, expect in damaged:
+        dst = cases / f"{name}{'.v' if kind == 'model' else '.spice'}"
+        what = make(dst)
+        bad = (problems(pex, TYP, run_dir / name, verilog=dst) if kind == "model"
+               else problems(dst, TYP, run_dir / name))
+        assert any(expect in b for b in bad), \
+            f"damaged copy {name} ({what}) is not caught on '{expect}': {bad[:2]}"
 
 
 def gate_sim_report_fresh(run_dir):
-    """reports/CELL.md and CELL's rows of tests/unmet.tsv match a fresh measurement;
-    a figure changed by 2 % in the report, or a missing unmet row, is caught."""
+    """reports/CELL.md and CELL's rows of tests/unmet.tsv match a fresh measurement
+    within report.FRESH; each floor of FRESH lies below 1 % of the smallest fresh
+    figure of its kind; a figure moved 1.5x its tolerance either way, a missing
+    and a stale unmet row are caught, 0.5x its tolerance is not."""
     extracted(CELL)
     res, areas = report.measure_all([CELL], run_dir)
     committed = report.REPORTS / f"{CELL}.md"
     assert committed.is_file(), f"missing committed report {committed} (run flow/report.py {CELL})"
-    text = committed.read_text()
     unmet = report.read_unmet()[1]
-    bad = report.compare(CELL, res, areas, text, unmet)
+    bad = report.compare(CELL, res, areas, committed.read_text(), unmet)
     assert not bad, f"{committed.name} / tests/unmet.tsv stale: {bad[0]}" + (
         f" (+{len(bad) - 1} more)" if len(bad) > 1 else "")
-    # damaged copies of the committed outputs must be caught by the same compare()
+    for unit, (_, floor) in report.FRESH.items():
+        if unit == "um2":
+            continue
+        smallest = min(abs(r[k]) for r in res.values() for k, u in report.UNITS.items() if u == unit)
+        assert floor < 0.01 * smallest, \
+            f"FRESH floor {floor:g} {unit} is not below 1 % of the smallest figure {smallest:g} {unit}"
     fresh = report.render(CELL, res, areas)
     rows = report.unmet_rows(CELL, res, areas)
-    row = next(ln for ln in fresh.splitlines() if ln.startswith(f"| {report.FIGURES[0][1]} |"))
-    parts = row.split("|")
-    v = report.unfmt(parts[2])
-    parts[2] = f" {report.fmt(v * 1.02, 's')} "
-    assert report.compare(CELL, res, areas, fresh.replace(row, "|".join(parts)), rows), \
-        "report check misses a delay changed by 2 %"
     assert not report.compare(CELL, res, areas, fresh, rows), "fresh report disagrees with itself"
+    for key, _, unit in report.FIGURES:
+        rel = report.FRESH[unit][0]
+        for corner in (TYP, SLOW):
+            for k, must_fail in ((1.5, True), (-1.5, True), (0.5, False), (-0.5, False)):
+                moved = {n: dict(r) for n, r in res.items()}
+                moved[(CELL, corner)][key] *= 1 + k * rel
+                caught = bool(report.compare(CELL, res, areas, report.render(CELL, moved, areas), rows))
+                assert caught == must_fail, \
+                    f"{key} at {corner} moved by {k:+g}x its tolerance: compare says {'caught' if caught else 'fine'}"
     if rows:
         assert report.compare(CELL, res, areas, fresh, rows[1:]), \
             "report check misses a deleted tests/unmet.tsv row"
     want = {(r[0], r[3]) for r in rows}
-    extra = next([label, "<= 0 s", "1 s", f"{CELL}/{c}"] for c in (TYP, SLOW)
-                 for _, label, _, _ in report.FIGURES if (label, f"{CELL}/{c}") not in want)
+    extra = next([report.LABELS[k], "<= 0 s", "1 s", f"{CELL}/{c}"] for c in (TYP, SLOW)
+                 for k in report.UNMET_KEYS if (report.LABELS[k], f"{CELL}/{c}") not in want)
     assert report.compare(CELL, res, areas, fresh, rows + [extra]), \
         "report check misses a stale tests/unmet.tsv row"
+
+
+def gate_sim_report_matches_liberty(run_dir):
+    """Every figure of CELL in reports/CELL.md (delays, energy per supply per edge,
+    static currents) agrees with the committed Liberty at the bench point within
+    report.AGREE (static currents 3 %): two code paths, flow/bench.py and
+    flow/char.py.  Each figure moved 1.5x its tolerance either way must fail,
+    0.5x must pass."""
+    common.kit()
+    text = (report.REPORTS / f"{CELL}.md").read_text()
+    figures, _, bad = report.read_report(CELL, text)
+    assert not bad, bad[0]
+    for corner in (TYP, SLOW):
+        bad = report.liberty_problems(CELL, corner, figures[(CELL, corner)], liberty(corner))
+        assert not bad, bad[0]
+    corner = TYP
+    ours = figures[(CELL, corner)]
+    for key in (k for k, _, _ in report.FIGURES if not k.endswith("_cycle")):
+        rel = report.AGREE[report.UNITS[key]][0]
+        for k, must_fail in ((1.5, True), (-1.5, True), (0.5, False), (-0.5, False)):
+            moved = dict(ours, **{key: ours[key] * (1 + k * rel)})
+            caught = bool(report.liberty_problems(CELL, corner, moved, liberty(corner)))
+            assert caught == must_fail, \
+                f"{key} moved by {k:+g}x the tolerance {rel:g}: the Liberty check says {'caught' if caught else 'fine'}"
 
 
 def gate_sim_bad_input(run_dir):
     """bench.py / report.py on a missing netlist, an unknown cell and a netlist
     ngspice rejects: one line naming the bad thing, exit 2."""
-    import subprocess
-    import sys
     common.kit()
     bad_net = common.ROOT / "tests" / "cases" / "bad_netlist.spice"
     missing = Path(run_dir) / "no_such_netlist.spice"
