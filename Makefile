@@ -50,7 +50,7 @@ build/views/coshift.lef: $(CELLS:%=build/gds/%.gds) flow/lef.py $(foreach c,$(CE
 build/views/coshift_%.lib: $(CELLS:%=build/pex/%.spice) flow/char.py flow/spice.py
 	@$(PY) flow/char.py --corner $* --out $@ $(CELLS)
 
-build/views/coshift.v: build/views/coshift_typ_1p20V_3p30V_25C.lib flow/verilog.py $(foreach c,$(CELLS),cells/$(c)/$(c).v)
+build/views/coshift.v: build/views/coshift_typ_1p20V_3p30V_25C.lib flow/verilog.py flow/bench.py $(foreach c,$(CELLS),cells/$(c)/$(c).v)
 	@$(PY) flow/verilog.py --lib $< --out $@ $(CELLS)
 
 lef:     build/views/coshift.lef

@@ -49,6 +49,8 @@ SAMPLE_TIMES = [EDGE_TIMES[0] - 1e-9] + [t + SETTLE for t in EDGE_TIMES]
 EDGE_START = 5e-9                                  # the edge instances' input edge
 WINDOW = spice.ENERGY_WINDOW_NS * 1e-9             # energy window from the edge start
 SLOTS = 2                                          # at most this many of our ngspice runs at once
+TSTEP, TMAX = "1p", "2p"                           # step and its ceiling: delays and energies within
+                                                   # 0.1 % of flow/char.py's 1 ps run
 ROLES = ("A", "X", "VDD", "VDDH", "VSS")
 KIT_LEVELUP = dict(netlist="libs.ref/sg13g2_io/spice/sg13g2_io.spi", subckt="sg13g2_LevelUp",
                    pins=dict(A="i", X="o", VDD="vdd", VDDH="iovdd", VSS="vss"))
@@ -105,7 +107,7 @@ def deck(netlist, subckt, pins, corner_name):
         d += [f"Vvddl{sfx} {n['VDD']} 0 {vl}\n", f"Vvddh{sfx} {n['VDDH']} 0 {vh}\n",
               f"Vin{sfx} {n['A']} 0 {source}\n", instance(f"dut{sfx}", netlist, subckt, pins, n),
               f"Cload{sfx} {n['X']} 0 {LOAD_F}\n"]
-    d.append(f".tran 10p {ns(TSTOP)} 0 10p\n")
+    d.append(f".tran {TSTEP} {ns(TSTOP)} 0 {TMAX}\n")
     t0, t1 = ns(EDGE_START), ns(EDGE_START + WINDOW)
     for e in EDGES:
         d.append(f".meas tran bm_delay_{e} trig v(a_{e}) val={vl / 2} cross=1 "

@@ -48,7 +48,7 @@ T_EDGE = 1.0
 T_END = T_EDGE + ENERGY_WINDOW_NS
 T_STOP = T_END + 0.1
 TSTEP = 0.001
-TMAX = 0.005
+TMAX = 0.001    # 1 ps: delays within 0.02 %, fast-slew energies within 0.2 % of a 0.25 ps run
 # Operating range the cell is characterised for (the kit's Liberty corners).
 INPUT_VOLTAGE_RANGE = (1.08, 1.32)
 OUTPUT_VOLTAGE_RANGE = (3.0, 3.6)

@@ -13,7 +13,7 @@ module lsup_cm_x1 (X, A);
 
 	buf (X, A);
   specify
-    (A => X) = (0.677853, 0.67311);
+    (A => X) = (0.677923, 0.67306);
   endspecify
 endmodule
 `endcelldefine

@@ -104,9 +104,9 @@ library (coshift_slow_1p08V_3p00V_125C) {
       input_signal_level : VDD;
       level_shifter_data_pin : true;
       max_transition : 2.5074;
-      capacitance : 0.00846484;
-      rise_capacitance : 0.00847236;
-      fall_capacitance : 0.00845731;
+      capacitance : 0.00846643;
+      rise_capacitance : 0.00847282;
+      fall_capacitance : 0.00846004;
     }
     pin (X) {
       direction : output;
@@ -124,48 +124,48 @@ library (coshift_slow_1p08V_3p00V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.0234, 0.039, 0.0648, 0.108");
           values ( \
-            "0.774228, 0.864276, 1.13405, 1.32417, 1.63738, 2.16382", \
-            "0.801775, 0.891778, 1.16148, 1.35162, 1.66486, 2.19133", \
-            "0.881437, 0.971096, 1.2403, 1.4305, 1.74391, 2.27051", \
-            "0.997864, 1.08695, 1.35518, 1.54538, 1.85896, 2.38569", \
-            "1.33235, 1.42009, 1.68541, 1.8752, 2.18874, 2.71551", \
-            "1.99506, 2.08419, 2.34568, 2.53249, 2.84306, 3.36741" \
+            "0.774601, 0.864642, 1.1344, 1.32453, 1.63773, 2.16417", \
+            "0.801935, 0.891932, 1.16163, 1.35177, 1.66501, 2.19147", \
+            "0.88152, 0.971175, 1.24037, 1.43057, 1.74398, 2.27058", \
+            "0.997995, 1.08708, 1.3553, 1.54551, 1.85908, 2.38582", \
+            "1.33239, 1.42012, 1.68545, 1.87524, 2.18877, 2.71554", \
+            "1.9951, 2.08422, 2.3457, 2.53251, 2.84308, 3.36743" \
           );
         }
         rise_transition (coshift_delay_6x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.0234, 0.039, 0.0648, 0.108");
           values ( \
-            "0.140587, 0.214326, 0.488683, 0.734588, 1.16978, 1.91844", \
-            "0.140469, 0.214132, 0.4885, 0.734471, 1.16973, 1.91842", \
-            "0.139096, 0.212697, 0.487217, 0.733643, 1.16938, 1.91825", \
-            "0.136894, 0.210394, 0.485135, 0.732309, 1.1688, 1.91795", \
-            "0.132215, 0.205354, 0.480596, 0.729401, 1.16741, 1.91716", \
-            "0.14538, 0.215528, 0.483074, 0.729517, 1.16623, 1.91603" \
+            "0.140544, 0.214273, 0.488661, 0.734575, 1.16978, 1.91844", \
+            "0.140358, 0.21408, 0.488485, 0.73446, 1.16973, 1.91842", \
+            "0.138993, 0.212649, 0.487198, 0.733632, 1.16938, 1.91825", \
+            "0.136801, 0.210333, 0.485116, 0.732302, 1.1688, 1.91795", \
+            "0.132123, 0.205297, 0.480588, 0.729389, 1.16741, 1.91716", \
+            "0.145275, 0.215478, 0.483051, 0.729501, 1.16623, 1.91603" \
           );
         }
         cell_fall (coshift_delay_6x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.0234, 0.039, 0.0648, 0.108");
           values ( \
-            "1.03995, 1.11483, 1.31909, 1.4473, 1.64473, 1.9721", \
-            "1.07064, 1.14553, 1.34985, 1.47807, 1.67551, 2.00289", \
-            "1.13698, 1.21178, 1.41603, 1.54424, 1.74168, 2.06906", \
-            "1.18491, 1.25972, 1.46394, 1.59213, 1.78955, 2.11693", \
-            "1.26393, 1.33877, 1.54299, 1.67116, 1.86855, 2.1959", \
-            "1.35866, 1.43384, 1.63894, 1.76746, 1.96508, 2.2926" \
+            "1.04012, 1.115, 1.31925, 1.44745, 1.64488, 1.97225", \
+            "1.07069, 1.14557, 1.34988, 1.4781, 1.67554, 2.00292", \
+            "1.13697, 1.21178, 1.41603, 1.54423, 1.74167, 2.06905", \
+            "1.18481, 1.25962, 1.46383, 1.59201, 1.78944, 2.11681", \
+            "1.26377, 1.33859, 1.54279, 1.67095, 1.86834, 2.1957", \
+            "1.35864, 1.43379, 1.63887, 1.76737, 1.96497, 2.29249" \
           );
         }
         fall_transition (coshift_delay_6x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.0234, 0.039, 0.0648, 0.108");
           values ( \
-            "0.120135, 0.173555, 0.333366, 0.466255, 0.708904, 1.14343", \
-            "0.120184, 0.173606, 0.333427, 0.466293, 0.708916, 1.14343", \
-            "0.120216, 0.173681, 0.333515, 0.466345, 0.708947, 1.14344", \
-            "0.120329, 0.173763, 0.333566, 0.466396, 0.708965, 1.14344", \
-            "0.120565, 0.174041, 0.333858, 0.466589, 0.709047, 1.14346", \
-            "0.121571, 0.175297, 0.335333, 0.467902, 0.710015, 1.14399" \
+            "0.120015, 0.173481, 0.333341, 0.46623, 0.708889, 1.14342", \
+            "0.120068, 0.17354, 0.333393, 0.466265, 0.708905, 1.14342", \
+            "0.120158, 0.173634, 0.333481, 0.466328, 0.708933, 1.14343", \
+            "0.120211, 0.173691, 0.333537, 0.46637, 0.708952, 1.14344", \
+            "0.12049, 0.174001, 0.333819, 0.466565, 0.709039, 1.14346", \
+            "0.121479, 0.175246, 0.335306, 0.467875, 0.709996, 1.14398" \
           );
         }
       }
@@ -176,24 +176,24 @@ library (coshift_slow_1p08V_3p00V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.0234, 0.039, 0.0648, 0.108");
           values ( \
-            "-0.000524388, -0.000524342, -0.000524305, -0.0005243, -0.000524298, -0.0005243", \
-            "-0.00077986, -0.000779864, -0.000779864, -0.000779863, -0.000779864, -0.000779868", \
-            "-0.000704837, -0.000704837, -0.000704839, -0.000704841, -0.000704844, -0.000704849", \
-            "-0.000446967, -0.000446967, -0.000446968, -0.000446969, -0.000446972, -0.000446978", \
-            "0.000350934, 0.000350934, 0.000350932, 0.00035093, 0.000350927, 0.000350922", \
-            "0.00205919, 0.00205919, 0.00205918, 0.00205918, 0.00205918, 0.00205916" \
+            "-0.000522068, -0.000522029, -0.000521995, -0.00052199, -0.000521989, -0.000521991", \
+            "-0.000780283, -0.000780286, -0.000780285, -0.000780285, -0.000780286, -0.000780289", \
+            "-0.000704871, -0.000704872, -0.000704873, -0.000704875, -0.000704877, -0.000704882", \
+            "-0.000447173, -0.000447173, -0.000447175, -0.000447177, -0.000447179, -0.000447184", \
+            "0.000350922, 0.000350922, 0.00035092, 0.000350919, 0.000350916, 0.00035091", \
+            "0.00205931, 0.00205931, 0.00205931, 0.00205929, 0.00205929, 0.00205929" \
           );
         }
         fall_power (coshift_energy_6x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.0234, 0.039, 0.0648, 0.108");
           values ( \
-            "0.00544225, 0.00544236, 0.00544244, 0.00544245, 0.00544246, 0.00544246", \
-            "0.0052537, 0.00525371, 0.00525374, 0.00525374, 0.00525375, 0.00525375", \
-            "0.00535757, 0.00535757, 0.00535757, 0.00535757, 0.00535757, 0.00535757", \
-            "0.00561424, 0.00561424, 0.00561424, 0.00561424, 0.00561424, 0.00561424", \
-            "0.0063999, 0.0063999, 0.0063999, 0.0063999, 0.0063999, 0.0063999", \
-            "0.00809015, 0.00809015, 0.00809015, 0.00809015, 0.00809015, 0.00809015" \
+            "0.00545229, 0.0054524, 0.00545247, 0.00545248, 0.00545248, 0.00545249", \
+            "0.00525523, 0.00525524, 0.00525528, 0.00525528, 0.00525529, 0.00525529", \
+            "0.0053574, 0.0053574, 0.0053574, 0.0053574, 0.0053574, 0.00535741", \
+            "0.0056144, 0.0056144, 0.0056144, 0.0056144, 0.0056144, 0.0056144", \
+            "0.00639932, 0.00639932, 0.00639932, 0.00639932, 0.00639932, 0.00639932", \
+            "0.00808969, 0.00808969, 0.00808969, 0.00808969, 0.00808969, 0.00808969" \
           );
         }
       }
@@ -204,24 +204,24 @@ library (coshift_slow_1p08V_3p00V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.0234, 0.039, 0.0648, 0.108");
           values ( \
-            "0.0965908, 0.108749, 0.185407, 0.254025, 0.368967, 0.562605", \
-            "0.0959467, 0.108115, 0.184802, 0.253438, 0.368395, 0.562042", \
-            "0.0919413, 0.104188, 0.181076, 0.249808, 0.364855, 0.558565", \
-            "0.0882758, 0.10065, 0.177824, 0.246677, 0.361826, 0.55562", \
-            "0.0829256, 0.0955727, 0.17318, 0.242144, 0.357401, 0.551294", \
-            "0.0846918, 0.0967011, 0.172478, 0.240536, 0.354926, 0.548126" \
+            "0.0966286, 0.108786, 0.185443, 0.254061, 0.369003, 0.562638", \
+            "0.0959611, 0.108129, 0.184815, 0.25345, 0.36841, 0.562054", \
+            "0.0919521, 0.104198, 0.181085, 0.249817, 0.364864, 0.558574", \
+            "0.0882944, 0.100667, 0.177842, 0.246692, 0.361844, 0.555635", \
+            "0.0829358, 0.0955823, 0.173189, 0.242153, 0.357407, 0.551303", \
+            "0.0846951, 0.0967044, 0.172481, 0.240539, 0.354929, 0.548129" \
           );
         }
         fall_power (coshift_energy_6x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.0234, 0.039, 0.0648, 0.108");
           values ( \
-            "0.0492953, 0.0269243, -0.0610687, -0.132394, -0.249373, -0.444478", \
-            "0.0478454, 0.0254744, -0.0625336, -0.133862, -0.250841, -0.445946", \
-            "0.0449766, 0.0225936, -0.0654414, -0.136784, -0.253769, -0.448871", \
-            "0.0430198, 0.0206338, -0.0674222, -0.138777, -0.255768, -0.45087", \
-            "0.0400888, 0.0176818, -0.0704522, -0.141837, -0.258846, -0.453951", \
-            "0.0365553, 0.0141093, -0.0741207, -0.145539, -0.262572, -0.457689" \
+            "0.0492863, 0.0269183, -0.0610777, -0.132403, -0.249379, -0.444484", \
+            "0.0478454, 0.0254744, -0.0625306, -0.133862, -0.250838, -0.445943", \
+            "0.0449766, 0.0225966, -0.0654414, -0.136781, -0.253766, -0.448868", \
+            "0.0430198, 0.0206338, -0.0674222, -0.138774, -0.255765, -0.450867", \
+            "0.0400918, 0.0176848, -0.0704492, -0.141837, -0.258846, -0.453951", \
+            "0.0365643, 0.0141183, -0.0741207, -0.145536, -0.262569, -0.457689" \
           );
         }
       }

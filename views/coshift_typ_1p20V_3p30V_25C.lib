@@ -104,9 +104,9 @@ library (coshift_typ_1p20V_3p30V_25C) {
       input_signal_level : VDD;
       level_shifter_data_pin : true;
       max_transition : 2.5074;
-      capacitance : 0.00874977;
-      rise_capacitance : 0.0087574;
-      fall_capacitance : 0.00874215;
+      capacitance : 0.00875078;
+      rise_capacitance : 0.00875749;
+      fall_capacitance : 0.00874407;
     }
     pin (X) {
       direction : output;
@@ -124,48 +124,48 @@ library (coshift_typ_1p20V_3p30V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.0234, 0.039, 0.0648, 0.108");
           values ( \
-            "0.386135, 0.435322, 0.588525, 0.70642, 0.90239, 1.23099", \
-            "0.411185, 0.46029, 0.61344, 0.731396, 0.92742, 1.25605", \
-            "0.50151, 0.550103, 0.702731, 0.820866, 1.01706, 1.34583", \
-            "0.629879, 0.677853, 0.829368, 0.947423, 1.1436, 1.47237", \
-            "0.951703, 1.00174, 1.15255, 1.2685, 1.46275, 1.79005", \
-            "1.42292, 1.48267, 1.65364, 1.76883, 1.95905, 2.28255" \
+            "0.38649, 0.435668, 0.588857, 0.706753, 0.902725, 1.23132", \
+            "0.411252, 0.460346, 0.613483, 0.731438, 0.927466, 1.2561", \
+            "0.501544, 0.550137, 0.702753, 0.820889, 1.01709, 1.34585", \
+            "0.629963, 0.677923, 0.82943, 0.947491, 1.14366, 1.47244", \
+            "0.951739, 1.00177, 1.15256, 1.26852, 1.46277, 1.79007", \
+            "1.42296, 1.4827, 1.65367, 1.76885, 1.95907, 2.28258" \
           );
         }
         rise_transition (coshift_delay_6x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.0234, 0.039, 0.0648, 0.108");
           values ( \
-            "0.0724386, 0.114047, 0.284415, 0.443606, 0.717628, 1.17998", \
-            "0.0720943, 0.113712, 0.284177, 0.443481, 0.71757, 1.17994", \
-            "0.070202, 0.111689, 0.282774, 0.44274, 0.717204, 1.17971", \
-            "0.0680183, 0.109512, 0.281248, 0.441894, 0.716719, 1.17939", \
-            "0.0785093, 0.118853, 0.284155, 0.441976, 0.715977, 1.17877", \
-            "0.109897, 0.154327, 0.315121, 0.459158, 0.719894, 1.17899" \
+            "0.0722699, 0.113925, 0.284398, 0.443587, 0.717622, 1.17998", \
+            "0.0719389, 0.11359, 0.284156, 0.443461, 0.717564, 1.17994", \
+            "0.0699827, 0.111602, 0.282746, 0.442723, 0.717199, 1.17971", \
+            "0.0678578, 0.109402, 0.281225, 0.441878, 0.716719, 1.17939", \
+            "0.0783198, 0.11875, 0.284113, 0.441958, 0.715971, 1.17877", \
+            "0.1098, 0.15425, 0.315075, 0.459127, 0.71988, 1.17899" \
           );
         }
         cell_fall (coshift_delay_6x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.0234, 0.039, 0.0648, 0.108");
           values ( \
-            "0.525456, 0.569049, 0.693523, 0.778573, 0.915554, 1.14482", \
-            "0.552697, 0.596207, 0.720677, 0.805725, 0.942702, 1.17197", \
-            "0.597654, 0.64116, 0.76556, 0.850579, 0.98754, 1.21681", \
-            "0.629567, 0.67311, 0.797499, 0.882495, 1.01944, 1.2487", \
-            "0.680359, 0.724064, 0.848891, 0.934009, 1.07105, 1.30033", \
-            "0.751906, 0.795748, 0.920746, 1.00583, 1.14279, 1.37211" \
+            "0.525612, 0.569183, 0.693639, 0.778687, 0.915669, 1.14494", \
+            "0.552682, 0.596201, 0.720648, 0.805693, 0.942673, 1.17195", \
+            "0.597627, 0.641129, 0.765512, 0.850529, 0.987491, 1.21676", \
+            "0.629545, 0.67306, 0.797431, 0.882426, 1.01937, 1.24863", \
+            "0.680257, 0.723963, 0.848771, 0.933885, 1.07093, 1.30021", \
+            "0.75183, 0.795661, 0.920633, 1.00572, 1.14268, 1.37199" \
           );
         }
         fall_transition (coshift_delay_6x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.0234, 0.039, 0.0648, 0.108");
           values ( \
-            "0.0640854, 0.0959866, 0.204099, 0.301635, 0.47584, 0.778467", \
-            "0.0642712, 0.0960103, 0.204164, 0.30166, 0.475844, 0.778466", \
-            "0.0643589, 0.0961032, 0.204223, 0.301708, 0.475863, 0.778471", \
-            "0.0644402, 0.0963283, 0.204359, 0.301788, 0.475893, 0.778477", \
-            "0.0650872, 0.0969797, 0.205058, 0.302363, 0.476251, 0.778659", \
-            "0.0655936, 0.0975815, 0.205452, 0.302498, 0.476299, 0.778826" \
+            "0.0639808, 0.095849, 0.204044, 0.301599, 0.475823, 0.77846", \
+            "0.064058, 0.0959305, 0.204107, 0.301635, 0.475835, 0.778462", \
+            "0.0641444, 0.0960235, 0.204184, 0.30168, 0.47585, 0.778465", \
+            "0.0643081, 0.0962019, 0.204317, 0.301755, 0.475876, 0.77847", \
+            "0.0648686, 0.0968748, 0.205023, 0.302331, 0.476237, 0.778652", \
+            "0.0654371, 0.0974849, 0.205394, 0.302461, 0.476285, 0.778821" \
           );
         }
       }
@@ -176,24 +176,24 @@ library (coshift_typ_1p20V_3p30V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.0234, 0.039, 0.0648, 0.108");
           values ( \
-            "-0.000905998, -0.000905961, -0.000905914, -0.000905904, -0.000905899, -0.000905898", \
-            "-0.00112423, -0.00112424, -0.00112424, -0.00112424, -0.00112424, -0.00112424", \
-            "-0.000688084, -0.000688083, -0.000688084, -0.000688084, -0.000688085, -0.000688087", \
-            "7.0557e-05, 7.0557e-05, 7.05562e-05, 7.05552e-05, 7.05539e-05, 7.05508e-05", \
-            "0.00222775, 0.00222776, 0.00222775, 0.00222775, 0.00222775, 0.00222775", \
-            "0.00663306, 0.00663306, 0.00663304, 0.00663304, 0.00663304, 0.00663304" \
+            "-0.000898194, -0.000898165, -0.000898128, -0.000898121, -0.000898116, -0.000898116", \
+            "-0.00112484, -0.00112484, -0.00112484, -0.00112484, -0.00112484, -0.00112485", \
+            "-0.000688477, -0.000688477, -0.000688477, -0.000688479, -0.00068848, -0.000688483", \
+            "7.03127e-05, 7.03125e-05, 7.03117e-05, 7.0311e-05, 7.03096e-05, 7.03066e-05", \
+            "0.00222772, 0.00222772, 0.00222771, 0.00222771, 0.00222771, 0.00222771", \
+            "0.00663314, 0.00663314, 0.00663314, 0.00663314, 0.00663314, 0.00663313" \
           );
         }
         fall_power (coshift_energy_6x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.0234, 0.039, 0.0648, 0.108");
           values ( \
-            "0.00679271, 0.00679281, 0.0067929, 0.00679291, 0.00679294, 0.00679294", \
-            "0.00671311, 0.00671311, 0.00671313, 0.00671313, 0.00671314, 0.00671314", \
-            "0.00722675, 0.00722675, 0.00722675, 0.00722675, 0.00722676, 0.00722676", \
-            "0.00802797, 0.00802797, 0.00802797, 0.00802797, 0.00802797, 0.00802797", \
-            "0.0102408, 0.0102408, 0.0102408, 0.0102408, 0.0102408, 0.0102408", \
-            "0.0146959, 0.0146959, 0.0146959, 0.0146959, 0.0146959, 0.0146959" \
+            "0.00681831, 0.00681841, 0.0068185, 0.00681852, 0.00681853, 0.00681853", \
+            "0.00670955, 0.00670955, 0.00670956, 0.00670956, 0.00670957, 0.00670957", \
+            "0.00722609, 0.00722609, 0.00722609, 0.00722609, 0.00722609, 0.00722609", \
+            "0.00802719, 0.00802719, 0.00802719, 0.00802719, 0.00802719, 0.00802719", \
+            "0.0102393, 0.0102393, 0.0102393, 0.0102393, 0.0102393, 0.0102393", \
+            "0.0146955, 0.0146955, 0.0146955, 0.0146955, 0.0146955, 0.0146955" \
           );
         }
       }
@@ -204,24 +204,24 @@ library (coshift_typ_1p20V_3p30V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.0234, 0.039, 0.0648, 0.108");
           values ( \
-            "0.119752, 0.135788, 0.230369, 0.314017, 0.45365, 0.688373", \
-            "0.117303, 0.133386, 0.228087, 0.311795, 0.451477, 0.686226", \
-            "0.109273, 0.125639, 0.220928, 0.304864, 0.444731, 0.679618", \
-            "0.104083, 0.120748, 0.216366, 0.300378, 0.440321, 0.675288", \
-            "0.106769, 0.122096, 0.214949, 0.297766, 0.436643, 0.670808", \
-            "0.120885, 0.132602, 0.219531, 0.300081, 0.436625, 0.668681" \
+            "0.11984, 0.135873, 0.230451, 0.314097, 0.453733, 0.688455", \
+            "0.117321, 0.133401, 0.2281, 0.311808, 0.45149, 0.686242", \
+            "0.109285, 0.125649, 0.220935, 0.304874, 0.444741, 0.679628", \
+            "0.104106, 0.120769, 0.216386, 0.300398, 0.440341, 0.675307", \
+            "0.106773, 0.122101, 0.214956, 0.297773, 0.43665, 0.670815", \
+            "0.120888, 0.132602, 0.219534, 0.300077, 0.436628, 0.668684" \
           );
         }
         fall_power (coshift_energy_6x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.0234, 0.039, 0.0648, 0.108");
           values ( \
-            "0.0555733, 0.0290941, -0.0757634, -0.161626, -0.302833, -0.538648", \
-            "0.052176, 0.0256737, -0.0792267, -0.165106, -0.306316, -0.542128", \
-            "0.0472304, 0.0207116, -0.0842614, -0.17017, -0.31139, -0.547195", \
-            "0.0441098, 0.0175646, -0.0874975, -0.173439, -0.314673, -0.550478", \
-            "0.0390688, 0.0124642, -0.0927233, -0.178702, -0.319958, -0.555773", \
-            "0.0322035, 0.00553955, -0.0997998, -0.185821, -0.327107, -0.562935" \
+            "0.0555469, 0.0290677, -0.0757898, -0.161652, -0.302856, -0.538671", \
+            "0.0521826, 0.0256803, -0.0792234, -0.165103, -0.30631, -0.542121", \
+            "0.0472337, 0.0207149, -0.0842581, -0.170167, -0.311387, -0.547192", \
+            "0.0441098, 0.0175646, -0.0875008, -0.173439, -0.314673, -0.550478", \
+            "0.0390688, 0.0124675, -0.09272, -0.178698, -0.319955, -0.555769", \
+            "0.0322068, 0.00553955, -0.0997998, -0.185824, -0.327107, -0.562935" \
           );
         }
       }

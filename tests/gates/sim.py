@@ -93,8 +93,8 @@ def gate_sim_damaged_copies_fail(run_dir):
 
 def gate_sim_report_fresh(run_dir):
     """reports/CELL.md and CELL's rows of tests/unmet.tsv match a fresh measurement
-    within report.FRESH; each floor of FRESH lies below 1 % of the smallest fresh
-    figure of its kind; a figure moved 1.5x its tolerance either way, a missing
+    within report.FRESH; each floor of FRESH and AGREE lies below 1 % of the
+    smallest fresh figure of its kind; a figure moved 1.5x its tolerance either way, a missing
     and a stale unmet row are caught, 0.5x its tolerance is not."""
     extracted(CELL)
     res, areas = report.measure_all([CELL], run_dir)
@@ -104,12 +104,13 @@ def gate_sim_report_fresh(run_dir):
     bad = report.compare(CELL, res, areas, committed.read_text(), unmet)
     assert not bad, f"{committed.name} / tests/unmet.tsv stale: {bad[0]}" + (
         f" (+{len(bad) - 1} more)" if len(bad) > 1 else "")
-    for unit, (_, floor) in report.FRESH.items():
-        if unit == "um2":
-            continue
-        smallest = min(abs(r[k]) for r in res.values() for k, u in report.UNITS.items() if u == unit)
-        assert floor < 0.01 * smallest, \
-            f"FRESH floor {floor:g} {unit} is not below 1 % of the smallest figure {smallest:g} {unit}"
+    for name, tols in (("FRESH", report.FRESH), ("AGREE", report.AGREE)):
+        for unit, (_, floor) in tols.items():
+            if unit == "um2":
+                continue
+            smallest = min(abs(r[k]) for r in res.values() for k, u in report.UNITS.items() if u == unit)
+            assert floor < 0.01 * smallest, \
+                f"{name} floor {floor:g} {unit} is not below 1 % of the smallest figure {smallest:g} {unit}"
     fresh = report.render(CELL, res, areas)
     rows = report.unmet_rows(CELL, res, areas)
     assert not report.compare(CELL, res, areas, fresh, rows), "fresh report disagrees with itself"

@@ -1,0 +1,343 @@
+"""Cross-check gates (issue 5): the committed Liberty against a second,
+independent measurement path (tests/xcheck: own decks, ngspice runner, waveform
+measurement and Liberty reader; shares only the extracted netlists, the kit
+models and common.py with flow/).
+
+gate_xcheck_<first word of the corner>, one per corner of spice.CORNERS (made in
+a loop below, so a new corner gets its gate): reads views/coshift_<corner>.lib,
+simulates every cell at the five index points of its tables, and fails on any
+problem; on the same measurements every damaged copy of tests/cases/liberty_damage.py
+must be caught by a problem naming the damaged entry.
+gate_xcheck_waveform_math: the crossing and integral code against an RC circuit's
+analytic response.  gate_xcheck_bad_input: a missing Liberty, a missing netlist and
+a failing ngspice run each give one line naming the file (and the log)."""
+import importlib.util
+import math
+import re
+import sys
+from pathlib import Path
+
+import common
+from common import FlowError
+from spice import CORNERS            # the corner names only
+
+sys.path.insert(0, str(common.ROOT / "tests"))
+from xcheck import compare as xc     # noqa: E402
+from xcheck import liberty, sim      # noqa: E402
+
+_spec = importlib.util.spec_from_file_location("liberty_damage",
+                                               common.ROOT / "tests" / "cases" / "liberty_damage.py")
+damage = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(damage)
+
+SHOWN = 5                            # problem lines quoted in a failure
+
+
+def liberty_path(corner_name):
+    return common.VIEWS / f"coshift_{corner_name}.lib"
+
+
+def read_liberty(path):
+    path = Path(path)
+    if not path.is_file():
+        raise FlowError(f"missing Liberty {path}")
+    try:
+        return liberty.parse(path)
+    except liberty.LibertyError as e:
+        raise FlowError(f"unreadable Liberty: {e}") from None
+
+
+def measure(lib, corner_name, run_dir):
+    """The `measured` dict of compare.compare() for every cell of lib (netlists from build/pex)."""
+    u = xc.units(lib)
+    measured = {"corner": corner_name, "cells": {}}
+    for name, (shape, points) in xc.plan(lib).items():
+        netlist = common.BUILD / "pex" / f"{name}.spice"
+        if not netlist.is_file():
+            raise FlowError(f"missing netlist {netlist} (make pex)")
+        ports = sim.subckt_ports(netlist, name)
+        m = {"ports": ports, "inp": shape.inp.name, "out": shape.out.name,
+             "in_supply": shape.in_supply, "out_supply": shape.out_supply, "points": {}}
+        measured["cells"][name] = m
+        if set(ports) != set(shape.pins) | set(shape.pg):
+            continue                 # compare() reports the port mismatch
+        for k, (slew, load) in enumerate(points):
+            m["points"][slew, load] = sim.measure_edges(
+                netlist, name, {p: p for p in ports}, shape.inp.name, shape.out.name,
+                shape.in_supply, shape.out_supply, corner_name, slew * u["time"] / 1e-9,
+                load * u["cap"] / 1e-12, Path(run_dir) / name / f"point{k}")
+    return measured
+
+
+def damage_misses(text, measured, corner_name):
+    """[label] of the damaged copies of `text` that no problem line names."""
+    missed = []
+    for make in damage.ALL:
+        for label, bad, pattern in make(text):
+            problems = xc.compare(liberty.parse_text(bad, label), measured, corner_name)
+            if not any(re.search(pattern, p) for p in problems):
+                missed.append(f"{make.__name__}: {label} ({len(problems)} other problems)")
+    return missed
+
+
+def check_corner(corner_name, run_dir):
+    """The whole gate for one corner, on the committed Liberty."""
+    unknown = sorted(p.name for p in common.VIEWS.glob("coshift_*.lib")
+                     if p.name[len("coshift_"):-len(".lib")] not in CORNERS)
+    assert not unknown, f"Liberty of an unknown corner in views/: {' '.join(unknown)}"
+    path = liberty_path(corner_name)
+    lib = read_liberty(path)
+    cells = sorted(g.name for g in lib.sub("cell"))
+    assert cells == common.cells(), \
+        f"{path.name}: cells {' '.join(cells)}, but cells/ holds {' '.join(common.cells())}"
+    measured = measure(lib, corner_name, run_dir)
+    problems = xc.compare(lib, measured, corner_name)
+    assert not problems, (f"{path.name}: {len(problems)} problems against the cross-check, first:\n"
+                          + "\n".join(problems[:SHOWN]))
+    missed = damage_misses(path.read_text(), measured, corner_name)
+    assert not missed, (f"{path.name}: {len(missed)} damaged copies not caught, first:\n"
+                        + "\n".join(missed[:SHOWN]))
+    return measured
+
+
+def _corner_gate(corner_name):
+    def gate(run_dir):
+        check_corner(corner_name, run_dir)
+    gate.__name__ = f"gate_xcheck_{corner_name.split('_')[0]}"
+    gate.__doc__ = f"views/coshift_{corner_name}.lib against the cross-check, and its damaged copies caught."
+    return gate
+
+
+for _corner in CORNERS:
+    _gate = _corner_gate(_corner)
+    assert _gate.__name__ not in globals(), f"two corners named {_gate.__name__}"
+    globals()[_gate.__name__] = _gate
+
+
+# ---------------------------------------------------------------- the measurement code itself
+RC_R, RC_C, RC_V = 2e3, 100e-15, 1.0          # tau = 200 ps
+RC_RAMP = 100e-12
+RC_TOL = 1e-4                                  # relative, of tau (times) or of C V (charge)
+
+
+def _rc_out(t):
+    """Analytic output of an RC low-pass driven by a 0 -> RC_V ramp from T0 over RC_RAMP."""
+    tau, x = RC_R * RC_C, t - sim.T0
+    if x <= 0:
+        return 0.0
+    if x <= RC_RAMP:
+        return RC_V / RC_RAMP * (x - tau * (1 - math.exp(-x / tau)))
+    return RC_V - RC_V * tau / RC_RAMP * (math.exp(-(x - RC_RAMP) / tau) - math.exp(-x / tau))
+
+
+def _rc_time(level):
+    lo, hi = sim.T0, sim.TSTOP
+    for _ in range(200):
+        mid = (lo + hi) / 2
+        lo, hi = (mid, hi) if _rc_out(mid) < level else (lo, mid)
+    return lo
+
+
+def gate_xcheck_waveform_math(run_dir):
+    """sim.crossings/integral on an ngspice RC run: 50 %, 20 % and 80 % crossing times
+    and the charge delivered over the window agree with the analytic response."""
+    common.kit()
+    deck = "\n".join([
+        "* RC check of the cross-check's waveform measurement",
+        f"vin in 0 PWL(0 0 {sim.T0:.9g} 0 {sim.T0 + RC_RAMP:.9g} {RC_V})",
+        f"r1 in out {RC_R}", f"c1 out 0 {RC_C}",
+        ".control", f"set numdgt={sim.DIGITS}", "set wr_singlescale", "set wr_vecnames",
+        f"tran {sim.TMAX:.9g} {sim.TEND:.9g} 0 {sim.TMAX:.9g}", "wrdata tran.dat v(out) i(vin)",
+        "quit", ".endc", ".end", ""])
+    sim.run_ngspice(deck, run_dir, "rc", ["tran.dat"])
+    w = sim.read_wrdata(Path(run_dir) / "tran.dat", ["v(out)", "i(vin)"])
+    t, v = w["scale"], w["v(out)"]
+    tau = RC_R * RC_C
+    for pct in (20, 50, 80):
+        got = sim.last_crossing(t, v, RC_V * pct / 100, 1)
+        want = _rc_time(RC_V * pct / 100)
+        assert got is not None and abs(got - want) <= RC_TOL * tau, \
+            f"RC {pct} % crossing at {got} s, analytic {want} s"
+    q = sim.integral(t, [-i for i in w["i(vin)"]], sim.T0, sim.TSTOP)
+    want = RC_C * _rc_out(sim.TSTOP)
+    assert abs(q - want) <= RC_TOL * RC_C * RC_V, f"RC charge {q} C, analytic {want} C"
+
+
+def _one_line_error(fn):
+    """The message of the FlowError that fn() raises (AssertionError if none, or not one line)."""
+    try:
+        fn()
+    except FlowError as e:
+        msg = str(e)
+        assert msg and "\n" not in msg, f"not a one-line error: {msg!r}"
+        return msg
+    raise AssertionError(f"no FlowError from {fn}")
+
+
+def gate_xcheck_bad_input(run_dir):
+    """Missing Liberty, missing netlist (a Liberty cell without build/pex netlist) and
+    an ngspice failure (tests/cases/bad_netlist.spice) each raise a one-line FlowError
+    naming the file; the ngspice one names a log that exists."""
+    common.kit()
+    run_dir = Path(run_dir)
+    missing = run_dir / "coshift_typ_1p20V_3p30V_25C.lib"
+    msg = _one_line_error(lambda: read_liberty(missing))
+    assert str(missing) in msg, f"missing Liberty: {msg}"
+
+    corner_name = next(iter(CORNERS))
+    text = liberty_path(corner_name).read_text()
+    cell = liberty.parse_text(text).sub("cell")[0]
+    renamed = "xcheck_no_such_cell"
+    a = cell.args[0].span
+    lib = liberty.parse_text(text[:a[0]] + renamed + text[a[1]:])
+    msg = _one_line_error(lambda: measure(lib, corner_name, run_dir / "no_netlist"))
+    assert str(common.BUILD / "pex" / f"{renamed}.spice") in msg, f"missing netlist: {msg}"
+
+    bad, bad_cell = common.ROOT / "tests" / "cases" / "bad_netlist.spice", "lsup_cm_x1"
+    pins = {p: p for p in sim.subckt_ports(bad, bad_cell)}
+    msg = _one_line_error(lambda: sim.measure_edges(bad, bad_cell, pins, "A", "X", "VDD", "VDDH",
+                                                    corner_name, 0.1, 0.01, run_dir / "ngspice_fails"))
+    log = re.search(r"\(log: (.*)\)$", msg)
+    assert log and Path(log.group(1)).is_file(), f"ngspice failure names no existing log: {msg}"
+
+
+# ---------------------------------------------------------------- the reports' figures
+# Each reports/CELL.md table (flow/report.py from flow/bench.py) re-measured here:
+# both columns (our cell and the kit cell it is compared with) at every corner, at
+# the bench's point, with this path's own decks, and read with this path's own
+# reader of the table.  The kit cells' netlists and port names:
+KIT_CELLS = {"sg13g2_LevelUp": ("libs.ref/sg13g2_io/spice/sg13g2_io.spi",
+                                {"A": "i", "X": "o", "VDD": "vdd", "VDDH": "iovdd", "VSS": "vss"})}
+REPORT_POINT = (0.6, 0.005)          # ns, pF: the documents' 1 ns edge (20-80 % 0.6 ns) into 5 fF
+# (relative, absolute floor): the report prints 4 digits (0.05 %); measured agreement
+# is 0.02 % for delays and currents, 0.3 % for the smallest energy (VDDL, A rising).
+REPORT_TOL = {"s": (0.002, 0.0), "J": (0.01, 5e-19), "A": (0.002, 0.0), "um2": (0.0, 0.01)}
+SI_TEXT = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+SUPPLY_NAMES = {"VDDL": "VDD", "VDDH": "VDDH"}
+EDGE_WORDS = {"rising": "rise", "falling": "fall"}
+STATE_WORDS = {"high": "hi", "low": "lo"}
+
+
+def report_figure(label, r, area):
+    """(unit, value) of a report row label from measure_edges() result r (SI), or None."""
+    m = re.match(r"delay (rise|fall)\b", label)
+    if m:
+        return "s", r[m.group(1)]["delay"]
+    m = re.match(r"energy from (VDDL|VDDH), (A (rising|falling)|full cycle)$", label)
+    if m:
+        pin = SUPPLY_NAMES[m.group(1)]
+        edges = [EDGE_WORDS[m.group(3)]] if m.group(3) else ["rise", "fall"]
+        return "J", sum(r[e]["energy"][pin] for e in edges)
+    m = re.match(r"static current from (VDDL|VDDH), A (high|low)$", label)
+    if m:
+        return "A", r["static"][STATE_WORDS[m.group(2)]][SUPPLY_NAMES[m.group(1)]]
+    if label.startswith("area (layout bounding box"):
+        return "um2", area
+    return None
+
+
+def read_report_table(text):
+    """({row label: [cell texts]}, [(name, corner word)] of the value columns)."""
+    rows = [[c.strip() for c in ln.strip().strip("|").split("|")]
+            for ln in text.splitlines() if ln.startswith("|")]
+    if len(rows) < 3 or rows[0][0] != "figure":
+        raise FlowError("report has no figure table")
+    cols = [tuple(h.rsplit(" ", 1)) for h in rows[0][1:]]
+    return {r[0]: r[1:] for r in rows[2:] if len(r) == len(cols) + 1}, cols
+
+
+def si_value(text):
+    m = re.fullmatch(r"([-+0-9.eE]+) ?([afpnum]?)(s|J|A|um2)", text.strip())
+    if not m:
+        raise FlowError(f"report value '{text}' is not a number with a unit")
+    return float(m.group(1)) * (1.0 if m.group(3) == "um2" else SI_TEXT[m.group(2)])
+
+
+def bbox_area(gds, cell):
+    import klayout.db as kdb
+    if not Path(gds).is_file():
+        raise FlowError(f"missing layout {gds}")
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    c = ly.cell(cell)
+    if c is None:
+        raise FlowError(f"no cell {cell} in {gds}")
+    box = c.dbbox()
+    return box.width() * box.height()
+
+
+def report_measurements(cell, kit_cell, cols, run_dir):
+    """{(name, corner word): (measure_edges result, area)} for every column."""
+    k = common.kit()
+    if kit_cell not in KIT_CELLS:
+        raise FlowError(f"report compares {cell} with unknown kit cell {kit_cell}")
+    corners = {c.split("_")[0]: c for c in CORNERS}
+    out = {}
+    for name, word in cols:
+        if word not in corners or name not in (cell, kit_cell):
+            raise FlowError(f"report column '{name} {word}' is not {cell} or {kit_cell} at a known corner")
+        if name == cell:
+            netlist, ports = common.BUILD / "pex" / f"{cell}.spice", None
+            gds = common.BUILD / "gds" / f"{cell}.gds"
+        else:
+            netlist, ports = k / KIT_CELLS[kit_cell][0], KIT_CELLS[kit_cell][1]
+            gds = k / "libs.ref" / "sg13g2_io" / "gds" / "sg13g2_io.gds"
+        ports = ports or {p: p for p in sim.subckt_ports(netlist, name)}
+        r = sim.measure_edges(netlist, name, ports, "A", "X", "VDD", "VDDH", corners[word],
+                              REPORT_POINT[0], REPORT_POINT[1], Path(run_dir) / f"{name}_{word}")
+        out[name, word] = (r, bbox_area(gds, name))
+    return out
+
+
+def report_problems(table, cols, measured):
+    """One line per report figure outside REPORT_TOL of this path's measurement."""
+    bad = []
+    known = 0
+    for label, texts in table.items():
+        for col, text in zip(cols, texts):
+            r, area = measured[col]
+            fig = report_figure(label, r, area)
+            if fig is None:
+                continue
+            known += 1
+            unit, want = fig
+            got = si_value(text)
+            rel, floor = REPORT_TOL[unit]
+            if want is None or abs(got - want) > max(floor, rel * abs(want)):
+                bad.append(f"report {label}, {' '.join(col)}: {text}, cross-check {want:.6g} {unit}")
+    if known == 0:
+        bad.append("report table holds no figure this cross-check knows")
+    return bad
+
+
+def gate_xcheck_report(run_dir):
+    """Every figure of every reports/CELL.md, both columns and corners, re-measured at
+    the bench point on this path's decks within REPORT_TOL; each figure moved by 1.5x
+    its tolerance either way fails, by 0.5x passes; the two cells' columns swapped fail."""
+    for cell in common.cells():
+        path = common.ROOT / "reports" / f"{cell}.md"
+        assert path.is_file(), f"missing report {path}"
+        text = path.read_text()
+        title = re.match(r"# (\S+) vs the kit's (\S+)", text)
+        assert title and title.group(1) == cell, f"{path.name}: no title '# {cell} vs the kit's CELL'"
+        table, cols = read_report_table(text)
+        measured = report_measurements(cell, title.group(2), cols, Path(run_dir) / cell)
+        bad = report_problems(table, cols, measured)
+        assert not bad, f"{path.name}: {len(bad)} figures disagree, first: " + "; ".join(bad[:SHOWN])
+        for label, texts in table.items():
+            for i, col in enumerate(cols):
+                fig = report_figure(label, *measured[col])
+                if fig is None:
+                    continue
+                value = si_value(texts[i])
+                rel, floor = REPORT_TOL[fig[0]]
+                tol = max(floor, rel * abs(value))
+                for k, must_fail in ((1.5, True), (-1.5, True), (0.5, False), (-0.5, False)):
+                    moved = dict(table)
+                    moved[label] = texts[:i] + [f"{value + k * tol:.9g} {fig[0]}"] + texts[i + 1:]
+                    caught = bool(report_problems(moved, cols, measured))
+                    assert caught == must_fail, \
+                        f"{path.name}: {label}, {' '.join(col)} moved by {k:+g}x its tolerance: " \
+                        f"{'caught' if caught else 'not caught'}"
+        swapped = [cols[1], cols[0]] + cols[2:]
+        assert report_problems(table, swapped, measured), f"{path.name}: swapped columns not caught"

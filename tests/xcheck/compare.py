@@ -1,0 +1,413 @@
+"""A parsed Liberty against the cross-check's own measurements: one line per
+problem, naming cell, entry, its related pin/edge/state, the index point, the
+Liberty value, the measured value and the tolerance.
+
+`plan(lib)` says what to simulate (per cell: pins, supplies and the distinct
+(slew, load) index points); `compare(lib, measured, corner_name)` checks every
+entry against `measured` = {'corner': name, 'cells': {cell: {'ports': [...],
+'inp', 'out', 'in_supply', 'out_supply', 'points': {(slew, load): measure_edges()}}}}.
+Index points are taken by position: (first, first), (middle, middle) with
+middle = len // 2, (last, last), (first slew, last load), (last slew, first load)."""
+import re
+from dataclasses import dataclass
+
+from . import liberty
+from .liberty import LibertyError
+from .sim import corner
+
+
+@dataclass(frozen=True)
+class Tol:
+    rel: float                # of the measured value
+    floor: float = 0.0        # absolute, SI (J); used only where a table's values cross zero
+
+    def limit(self, measured, scale, crosses_zero=False):
+        """Allowed |liberty - measured| in Liberty units (scale: SI per Liberty unit)."""
+        return max(self.rel * abs(measured), self.floor / scale if crosses_zero else 0.0)
+
+    def __str__(self):
+        return f"{self.rel * 100:g} %"
+
+
+# One tolerance per entry type, from the agreement measured against the Liberty
+# (flow/char.py at a 1 ps step, this path at 2 ps) with a margin of 3x or more;
+# each still catches every damaged copy of tests/cases/liberty_damage.py.
+#  delays 0.1 %: worst 0.015 % (slow cell_rise at the fastest slew); rise and fall
+#    delays differ by 3.0 % or more at every checked point (least: the middle one).
+#  transitions 0.2 %: worst 0.04 %; rise and fall transitions differ by 13 % or more.
+#  energies 1 %: worst 0.34 % (VDD rise_power at the fastest slew, where both paths
+#    still move with the step: a 0.25 ps run lies between them).  A table whose
+#    values change sign (VDD rise_power, VDDH fall_power) also gets a 5e-19 J floor,
+#    below 1 % of its smallest magnitude at a checked point (7.0e-17 J).
+#  leakage 0.1 %: worst 2.6e-5 (same operating point, same models).
+#  input capacitance 0.1 %: worst 0.007 %; the 5-point mean differs from a
+#    36-point mean by at most the spread over the points, 0.023 %.
+TOLERANCES = {
+    "cell_rise": Tol(0.001), "cell_fall": Tol(0.001),
+    "rise_transition": Tol(0.002), "fall_transition": Tol(0.002),
+    "rise_power": Tol(0.01, 5e-19), "fall_power": Tol(0.01, 5e-19),
+    "leakage_power": Tol(0.001), "cell_leakage_power": Tol(0.001),
+    "capacitance": Tol(0.001), "rise_capacitance": Tol(0.001), "fall_capacitance": Tol(0.001),
+}
+INDEX_MATCH = 1e-9            # relative: a limit "equal to" an index value
+THRESHOLDS = {"input_threshold_pct_rise": 50, "input_threshold_pct_fall": 50,
+              "output_threshold_pct_rise": 50, "output_threshold_pct_fall": 50,
+              "slew_lower_threshold_pct_rise": 20, "slew_lower_threshold_pct_fall": 20,
+              "slew_upper_threshold_pct_rise": 80, "slew_upper_threshold_pct_fall": 80,
+              "slew_derate_from_library": 1}
+TEMPLATE_VARIABLES = {"variable_1": ("input_net_transition", "input_transition_time"),
+                      "variable_2": ("total_output_net_capacitance",)}
+DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+POWER_TABLES = ("rise_power", "fall_power")
+SI_PREFIX = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+UNIT_RE = re.compile(r"^\s*([0-9.]+)\s*([munpf]?)(s|F|W|V)\s*$")
+STATES = {False: "lo", True: "hi"}     # input level -> measured state
+
+
+def _unit(text, base):
+    """SI value of a unit string such as '1ns', '1pW', or ('1', 'pf') joined; None if unknown."""
+    m = UNIT_RE.match(text.replace("pf", "pF").replace("ff", "fF").replace("nf", "nF"))
+    if not m or m.group(3) != base:
+        return None
+    return float(m.group(1)) * SI_PREFIX[m.group(2)]
+
+
+def units(lib):
+    """{'time', 'cap', 'energy', 'leak', 'volt'} in SI, or a LibertyError naming the unknown one."""
+    cap = liberty.complex_once(lib, "capacitive_load_unit")
+    found = {"time": _unit(lib.attr("time_unit", ""), "s"),
+             "cap": _unit("".join(v.text for v in cap), "F") if cap and len(cap) == 2 else None,
+             "leak": _unit(lib.attr("leakage_power_unit", ""), "W"),
+             "volt": _unit(lib.attr("voltage_unit", ""), "V")}
+    bad = [k for k, v in found.items() if v is None]
+    if bad:
+        raise LibertyError(f"unknown or missing unit(s): {' '.join(bad)}")
+    found["energy"] = found["cap"] * found["volt"] ** 2     # internal_power tables: C V^2
+    return found
+
+
+def five_points(tab):
+    """[(i, j)] index positions of the five checked points of a table."""
+    n1, n2 = len(tab.index_1), len(tab.index_2)
+    return sorted({(0, 0), (n1 // 2, n2 // 2), (n1 - 1, n2 - 1), (0, n2 - 1), (n1 - 1, 0)})
+
+
+# ---------------------------------------------------------------- the cell's shape
+@dataclass
+class CellShape:
+    cell: object              # the Liberty group
+    inp: object               # input pin group
+    out: object               # output pin group
+    pins: list                # signal pin names
+    pg: dict                  # pg_pin name -> voltage_name
+    in_supply: str
+    out_supply: str
+    tables: list              # [(kind, owner group, liberty.Table)] of the output pin
+
+
+def shape(lib, cell):
+    """The pins, supplies and tables of a one-input, one-output cell (LibertyError otherwise)."""
+    where = f"cell {cell.name}"
+    pins = cell.sub("pin")
+    ins = [p for p in pins if p.attr("direction") == "input"]
+    outs = [p for p in pins if p.attr("direction") == "output"]
+    if len(ins) != 1 or len(outs) != 1 or len(pins) != 2:
+        raise LibertyError(f"{where}: the cross-check handles one input and one output pin")
+    pg = {g.name: g.attr("voltage_name") for g in cell.sub("pg_pin")}
+    sup = []
+    for p in (ins[0], outs[0]):
+        s = p.attr("related_power_pin")
+        if s not in pg:
+            raise LibertyError(f"{where} pin {p.name}: related_power_pin {s} is not a pg_pin")
+        sup.append(s)
+    tables = []
+    for g in outs[0].groups:
+        if g.kind in ("timing", "internal_power"):
+            for t in g.groups:
+                if t.kind in DELAY_TABLES + POWER_TABLES:
+                    tables.append((t.kind, g, liberty.table(lib, t)))
+    return CellShape(cell, ins[0], outs[0], [p.name for p in pins], pg, sup[0], sup[1], tables)
+
+
+def plan(lib):
+    """{cell: (CellShape, sorted [(slew, load)] in Liberty units)}: what to simulate."""
+    out = {}
+    for cell in lib.sub("cell"):
+        s = shape(lib, cell)
+        pts = {(t.index_1[i], t.index_2[j]) for _, _, t in s.tables for i, j in five_points(t)}
+        out[cell.name] = (s, sorted(pts))
+    return out
+
+
+# ---------------------------------------------------------------- comparison
+def _fmt(x):
+    return f"{x:.6g}"
+
+
+class Report:
+    """Problem lines, and every numeric check made (for the agreement figures)."""
+    def __init__(self):
+        self.lines = []
+        self.checks = []      # (cell, entry, ctx, point, liberty, measured, limit)
+
+    def add(self, line):
+        self.lines.append(line)
+
+    def value(self, cell, entry, ctx, point, lib_value, measured, unit, tol, scale=1.0,
+              crosses_zero=False):
+        """One numeric check in Liberty units: a problem line if outside the tolerance."""
+        if measured is None:
+            self.add(f"{cell} {entry} [{ctx}] at {point}: liberty {_fmt(lib_value)} {unit}, "
+                     f"measured nothing (no output edge)")
+            return
+        lim = tol.limit(measured, scale, crosses_zero)
+        self.checks.append((cell, entry, ctx, point, lib_value, measured, lim))
+        if not abs(lib_value - measured) <= lim:
+            self.add(f"{cell} {entry} [{ctx}] at {point}: liberty {_fmt(lib_value)} {unit}, "
+                     f"measured {_fmt(measured)} {unit}, tolerance {tol} (= {lim:.3g} {unit})")
+
+
+def _library_checks(lib, c, rep):
+    expected = f"coshift_{c['name']}"
+    if lib.name != expected:
+        rep.add(f"library name {lib.name}: measured corner is {expected}")
+    vmap = {}
+    for args in lib.complex.get("voltage_map", []):
+        if len(args) != 2:
+            rep.add("library voltage_map: not (name, volts)")
+            continue
+        vmap[args[0].text] = float(args[1].text)
+    for name, volts in c["supplies"].items():
+        if name not in vmap or abs(vmap[name] - volts) > 1e-9:
+            rep.add(f"library voltage_map({name}): liberty {vmap.get(name)}, corner name says {volts:g} V")
+    for name in sorted(set(vmap) - set(c["supplies"])):
+        rep.add(f"library voltage_map({name}): not a supply of corner {c['name']}")
+    t = lib.attr("nom_temperature")
+    if t is None or abs(float(t) - c["temp"]) > 1e-9:
+        rep.add(f"library nom_temperature: liberty {t}, corner name says {c['temp']:g}")
+    for key, want in THRESHOLDS.items():
+        got = lib.attr(key)
+        if got is None or float(got) != want:
+            rep.add(f"library {key}: liberty {got}, the measurement uses {want}")
+    for kind in liberty.TEMPLATE_KINDS:
+        for tmpl in lib.sub(kind):
+            for var, allowed in TEMPLATE_VARIABLES.items():
+                if tmpl.attr(var) not in allowed:
+                    rep.add(f"library {kind}({tmpl.name}) {var}: liberty {tmpl.attr(var)}, "
+                            f"expected {' or '.join(allowed)}")
+    return vmap
+
+
+def _edges(cellname, m, rep):
+    """{'rise'|'fall' output edge: input edge} from the simulation; None if not clean."""
+    pairs = {}
+    for point, r in m["points"].items():
+        got = {r[e]["out_edge"]: e for e in ("rise", "fall")}
+        if set(got) != {"rise", "fall"}:
+            rep.add(f"{cellname} output edges at {point}: input rise -> {r['rise']['out_edge']}, "
+                    f"input fall -> {r['fall']['out_edge']} (not one rising and one falling)")
+            continue
+        if pairs and pairs != got:
+            rep.add(f"{cellname} output edges at {point}: the sense changes between index points")
+        pairs = pairs or got
+    return pairs or None
+
+
+def _cell_checks(lib, u, c, vmap, cellname, m, rep):
+    s = shape(lib, lib.sub("cell", cellname)[0])
+    nets = set(s.pins) | set(s.pg)
+    if set(m["ports"]) != nets:
+        rep.add(f"{cellname} netlist ports {' '.join(m['ports'])}: liberty pins and pg_pins are "
+                f"{' '.join(sorted(nets))}")
+        return
+    for p, vname in s.pg.items():
+        v = vmap.get(vname)
+        if p not in c["supplies"] or v is None or abs(v - c["supplies"][p]) > 1e-9:
+            rep.add(f"{cellname} pg_pin({p}) voltage_name {vname}: {v} V, but {p} is "
+                    f"{c['supplies'].get(p)} V at this corner")
+    for key in ("inp", "out", "in_supply", "out_supply"):
+        want = {"inp": s.inp.name, "out": s.out.name, "in_supply": s.in_supply,
+                "out_supply": s.out_supply}[key]
+        if m[key] != want:
+            rep.add(f"{cellname} {key}: liberty {want}, measured with {m[key]}")
+            return
+    vin, vout = c["supplies"][s.in_supply], c["supplies"][s.out_supply]
+    inp, points = s.inp.name, m["points"]
+    if not points:
+        rep.add(f"{cellname}: no table index points, nothing measured")
+        return
+    edges = _edges(cellname, m, rep)
+
+    # full swing at every measured point; function from the operating points
+    for point, r in sorted(points.items()):
+        for e in ("rise", "fall"):
+            if not r[e]["full_swing"]:
+                rep.add(f"{cellname} full swing [input {e}] at {point}: output does not reach "
+                        f"within 10 % of its rails (levels {r['level']})")
+    any_point = points[min(points)]
+    func = s.out.attr("function")
+    if func is None:
+        rep.add(f"{cellname} function of {s.out.name}: missing")
+    else:
+        for level in (False, True):
+            try:
+                want = liberty.evaluate(func, {inp: level})
+            except LibertyError as e:
+                rep.add(f"{cellname} function of {s.out.name}: {e}")
+                break
+            got = any_point["level"][STATES[level]] > vout / 2
+            if want != got:
+                rep.add(f"{cellname} function [{inp}={int(level)}] of {s.out.name}: liberty "
+                        f"\"{func}\" gives {int(want)}, operating point {any_point['level'][STATES[level]]:.3g} V")
+
+    # timing: sense and the four tables
+    timings = s.out.sub("timing")
+    if len(timings) != 1:
+        rep.add(f"{cellname} timing of {s.out.name}: {len(timings)} groups, expected one from {inp}")
+    for g in timings:
+        ctx = f"related_pin {g.attr('related_pin')}"
+        if g.attr("related_pin") != inp:
+            rep.add(f"{cellname} timing [{ctx}]: not the input {inp}")
+        if g.attr("timing_type", "combinational") != "combinational":
+            rep.add(f"{cellname} timing_type [{ctx}]: {g.attr('timing_type')}, measured combinational")
+        if edges:
+            sense = "positive_unate" if edges["rise"] == "rise" else "negative_unate"
+            if g.attr("timing_sense") != sense:
+                rep.add(f"{cellname} timing_sense [{ctx}]: liberty {g.attr('timing_sense')}, "
+                        f"measured {sense}")
+    for g in s.out.groups:
+        want = {"timing": DELAY_TABLES, "internal_power": POWER_TABLES}.get(g.kind, ())
+        for kind in want:
+            if len(g.sub(kind)) != 1:
+                rep.add(f"{cellname} {kind} [{g.kind} line {g.line}]: {len(g.sub(kind))} tables, expected one")
+    # internal_power groups: one per supply that has a voltage
+    powered = [p for p in s.pg if c["supplies"].get(p)]
+    ipg = [g.attr("related_pg_pin") for g in s.out.sub("internal_power")]
+    for p in powered:
+        if ipg.count(p) != 1:
+            rep.add(f"{cellname} internal_power [related_pg_pin {p}]: {ipg.count(p)} groups, expected one")
+    for kind, g, tab in s.tables:
+        out_edge = "rise" if kind.startswith("rise") or kind == "cell_rise" else "fall"
+        if g.kind == "internal_power":
+            pgp = g.attr("related_pg_pin")
+            entry, ctx = f"internal_power/{kind}", f"related_pg_pin {pgp}, output {out_edge}"
+            if g.attr("related_pin") != inp:
+                rep.add(f"{cellname} {entry} [{ctx}]: related_pin {g.attr('related_pin')}, not {inp}")
+            if pgp not in powered:
+                rep.add(f"{cellname} {entry} [{ctx}]: related_pg_pin is not a powered pg_pin")
+                continue
+        else:
+            entry, ctx = kind, f"related_pin {g.attr('related_pin')}, output {out_edge}"
+        checks = []
+        for i, j in five_points(tab):
+            point = (tab.index_1[i], tab.index_2[j])
+            where = f"index [{i}][{j}] = ({_fmt(point[0])} ns, {_fmt(point[1])} pF)"
+            r = points.get(point)
+            if r is None or not edges:
+                rep.add(f"{cellname} {entry} [{ctx}] at {where}: not measured")
+                continue
+            e = r[edges[out_edge]]
+            if kind in ("cell_rise", "cell_fall"):
+                meas, unit, scale = e["delay"], "ns", u["time"]
+            elif kind in ("rise_transition", "fall_transition"):
+                meas, unit, scale = e["transition"], "ns", u["time"]
+            else:
+                load = point[1] * u["cap"]
+                meas = e["energy"][pgp] - (0.5 * load * vout ** 2 if pgp == s.out_supply else 0.0)
+                unit, scale = "pJ" if u["energy"] == 1e-12 else f"x{u['energy']:g} J", u["energy"]
+            checks.append((where, tab.at(i, j), None if meas is None else meas / scale, unit, scale))
+        signs = {m > 0 for _, _, m, _, _ in checks if m}
+        for where, lib_value, meas, unit, scale in checks:
+            rep.value(cellname, entry, ctx, where, lib_value, meas, unit, TOLERANCES[kind], scale,
+                      crosses_zero=len(signs) == 2)
+
+    # leakage per state and supply, and the cell's mean
+    leak = {}
+    for g in s.cell.sub("leakage_power"):
+        when, pgp = g.attr("when"), g.attr("related_pg_pin")
+        ctx = f"when {when}, related_pg_pin {pgp}"
+        try:
+            states = [STATES[v] for v in (False, True) if liberty.evaluate(when or "", {inp: v})]
+        except LibertyError as e:
+            rep.add(f"{cellname} leakage_power [{ctx}]: {e}")
+            continue
+        if len(states) != 1 or pgp not in powered:
+            rep.add(f"{cellname} leakage_power [{ctx}]: not one input state of one powered supply")
+            continue
+        if (states[0], pgp) in leak:
+            rep.add(f"{cellname} leakage_power [{ctx}]: given twice")
+        leak[states[0], pgp] = g
+        meas = any_point["static"][states[0]][pgp] * c["supplies"][pgp] / u["leak"]
+        rep.value(cellname, "leakage_power", ctx, "the operating point", float(g.attr("value", "nan")),
+                  meas, "pW" if u["leak"] == 1e-12 else f"x{u['leak']:g} W", TOLERANCES["leakage_power"])
+    for st in STATES.values():
+        for p in powered:
+            if (st, p) not in leak:
+                rep.add(f"{cellname} leakage_power [state {st}, related_pg_pin {p}]: missing")
+    total = sum(any_point["static"][st][p] * c["supplies"][p] for st in STATES.values()
+                for p in powered) / len(STATES) / u["leak"]
+    rep.value(cellname, "cell_leakage_power", "mean over states", "the operating point",
+              float(s.cell.attr("cell_leakage_power", "nan")), total, "pW", TOLERANCES["cell_leakage_power"])
+
+    # input pin capacitance: mean over the measured points
+    caps = pin_caps(points, vin, u["cap"])
+    means = {k: sum(v) / len(v) for k, v in caps.items()}
+    means["capacitance"] = (means["rise_capacitance"] + means["fall_capacitance"]) / 2
+    for key, meas in means.items():
+        rep.value(cellname, key, f"pin {inp}", f"mean of {len(points)} points",
+                  float(s.inp.attr(key, "nan")), meas, "pF", TOLERANCES[key])
+
+    # limits: equal to the extreme index, and the cell shown to work there
+    slews = [x for _, _, t in s.tables for x in t.index_1]
+    loads = [x for _, _, t in s.tables for x in t.index_2]
+    for _, _, t in s.tables:
+        for name, idx in (("index_1", t.index_1), ("index_2", t.index_2)):
+            if any(b <= a for a, b in zip(idx, idx[1:])):
+                rep.add(f"{cellname} {t.group.kind} {name}: not strictly increasing")
+    limits = [(s.inp, "max_transition", max(slews), "largest slew index"),
+              (s.out, "max_capacitance", max(loads), "largest load index"),
+              (s.out, "min_capacitance", min(loads), "smallest load index"),
+              (lib, "default_max_transition", max(slews), "largest slew index")]
+    for owner, key, want, what in limits:
+        got = owner.attr(key)
+        name = f"pin {owner.name}" if owner is not lib else "library"
+        if got is None or abs(float(got) - want) > INDEX_MATCH * want:
+            rep.add(f"{cellname} {key} [{name}]: liberty {got}, {what} {_fmt(want)}")
+    corner_pt = (max(slews), max(loads))
+    r = points.get(corner_pt)
+    if r is None or not all(r[e]["full_swing"] and r[e]["delay"] is not None for e in ("rise", "fall")):
+        rep.add(f"{cellname} max_transition/max_capacitance: not shown to work at "
+                f"({_fmt(corner_pt[0])} ns, {_fmt(corner_pt[1])} pF)")
+
+
+def pin_caps(points, vin, cap_unit):
+    """{'rise_capacitance'|'fall_capacitance': [per measured point]}: charge into the
+    input over the window / the input's swing, in units of cap_unit."""
+    return {"rise_capacitance": [r["rise"]["charge_in"] / vin / cap_unit for r in points.values()],
+            "fall_capacitance": [-r["fall"]["charge_in"] / vin / cap_unit for r in points.values()]}
+
+
+def compare(lib, measured, corner_name):
+    """[problem line] of the Liberty `lib` against `measured` (see the module text)."""
+    return check(lib, measured, corner_name).lines
+
+
+def check(lib, measured, corner_name):
+    """The Report of the Liberty `lib` against `measured`."""
+    rep = Report()
+    c = corner(corner_name)
+    try:
+        u = units(lib)
+    except LibertyError as e:
+        rep.add(f"library units: {e}")
+        return rep
+    vmap = _library_checks(lib, c, rep)
+    libcells = {g.name for g in lib.sub("cell")}
+    for name in sorted(libcells ^ set(measured["cells"])):
+        rep.add(f"{name}: in {'the Liberty' if name in libcells else 'the measurements'} only")
+    for name in sorted(libcells & set(measured["cells"])):
+        try:
+            _cell_checks(lib, u, c, vmap, name, measured["cells"][name], rep)
+        except LibertyError as e:
+            rep.add(f"{name}: {e}")
+    return rep

@@ -1,0 +1,312 @@
+"""The cross-check's own simulation: corner from its name, a two-instance deck
+per (slew, load), its own ngspice runner, waveforms written by `wrdata` and
+measured here (crossings by linear interpolation, integrals by trapezoid over
+the simulator's own time points).
+
+The definitions (restated, not imported): input a linear ramp rail to rail of
+its own supply, 0-100 % in slew/0.6, from T0 = 1 ns; both instances start from
+the DC operating point; delay 50 % in -> 50 % out, transition 20-80 % of the
+output's supply; energy per supply over T0..T0+W (W = 20 ns) with the settled
+static currents removed before and after the input's 50 % crossing."""
+import contextlib
+import fcntl
+import os
+import re
+import subprocess
+from pathlib import Path
+
+from common import BUILD, FlowError, kit
+
+T0 = 1e-9                 # s, start of the input ramp
+WINDOW = 20e-9            # s, energy and charge window after T0
+TSTOP = T0 + WINDOW
+# Largest simulator step: against a 0.25 ps run of lsup_cm_x1, 2 ps moved delays by
+# 0.02 %, transitions by 0.05 %, energies by 0.3 % at most (fastest slew), 2.5 s a point.
+TMAX = 2e-12
+# ngspice 45 stops with "Timestep too small" when tstop lands on a whole number of
+# TMAX steps (21 ns and 21.1 ns both did); the transient runs past the window by
+# a fraction of a step more, and the window's end is interpolated.
+TEND = TSTOP + 50.35 * TMAX
+RAMP_PER_SLEW = 1 / 0.6   # 0-100 % ramp time per 20-80 % slew
+DELAY_PCT = 50.0
+SLEW_LOW_PCT, SLEW_HIGH_PCT = 20.0, 80.0
+SWING_MARGIN = 0.10       # full swing: within 10 % of the rail
+START_MATCH_V = 1e-3      # tran's first point must be the op (V)
+SLOTS = 2                 # ngspice runs at once from this path, machine-wide
+DIGITS = 15               # digits ngspice writes (numdgt)
+
+PROCESS_MODELS = {"typ": "mos_tt", "slow": "mos_ss", "fast": "mos_ff"}
+CORNER_RE = re.compile(r"^(typ|slow|fast)_(\d+p\d+)V_(\d+p\d+)V_(m?\d+)C$")
+GROUND = "VSS"
+
+
+def corner(name):
+    """{'name', 'model', 'temp', 'supplies': {VDD, VDDH, VSS}} from a corner name
+    such as typ_1p20V_3p30V_25C (first voltage VDD, second VDDH, m40C = -40 C)."""
+    m = CORNER_RE.match(name)
+    if not m:
+        raise FlowError(f"corner name '{name}' is not PROC_<v>V_<v>V_<t>C with PROC typ, slow or fast")
+    volts = [float(v.replace("p", ".")) for v in m.group(2, 3)]
+    temp = float(m.group(4).replace("m", "-"))
+    return {"name": name, "model": PROCESS_MODELS[m.group(1)], "temp": temp,
+            "supplies": {"VDD": volts[0], "VDDH": volts[1], GROUND: 0.0}}
+
+
+# ---------------------------------------------------------------- netlist
+def subckt_ports(netlist, subckt):
+    """Port names of `.subckt subckt` in the netlist file, in order."""
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise FlowError(f"missing netlist {netlist}")
+    text = re.sub(r"\n\s*\+", " ", netlist.read_text(errors="replace"))
+    for line in text.splitlines():
+        tok = line.split()
+        if len(tok) >= 2 and tok[0].lower() == ".subckt" and tok[1].lower() == subckt.lower():
+            ports = []
+            for t in tok[2:]:
+                if "=" in t or t.lower() == "params:":
+                    break
+                ports.append(t)
+            return ports
+    raise FlowError(f"no .subckt {subckt} in {netlist}")
+
+
+# ---------------------------------------------------------------- ngspice
+@contextlib.contextmanager
+def _slot():
+    """Hold one of SLOTS lock files, so at most SLOTS of our ngspice runs go at once."""
+    lockdir = BUILD / "locks"
+    lockdir.mkdir(parents=True, exist_ok=True)
+    handles = [open(lockdir / f"xcheck_ngspice.{i}", "w") for i in range(SLOTS)]
+    try:
+        held = None
+        for f in handles:
+            try:
+                fcntl.flock(f, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                held = f
+                break
+            except BlockingIOError:
+                pass
+        if held is None:
+            held = handles[os.getpid() % SLOTS]
+            fcntl.flock(held, fcntl.LOCK_EX)
+        yield
+    finally:
+        for f in handles:
+            f.close()
+
+
+FATAL_RE = re.compile(r"^\s*(Error|Fatal)\b|Timestep too small|simulation\(s\) aborted|"
+                      r"no such vector|can't find|could not find|unknown subckt|singular matrix",
+                      re.I | re.M)
+
+
+def run_ngspice(deck, run_dir, name, outputs):
+    """Run `deck` in batch mode in run_dir (kit .spiceinit, one thread); the files
+    named in `outputs` must appear.  Returns the log path; FlowError otherwise."""
+    k = kit()
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    init = (k / "libs.tech" / "ngspice" / ".spiceinit").read_text()
+    (run_dir / ".spiceinit").write_text(init + "\nset num_threads=1\n")
+    path, log = run_dir / f"{name}.sp", run_dir / f"{name}.log"
+    path.write_text(deck)
+    for out in outputs:
+        (run_dir / out).unlink(missing_ok=True)
+    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    with _slot(), open(log, "w") as f:
+        try:
+            p = subprocess.run(["ngspice", "-b", path.name], cwd=run_dir, env=env, stdout=f,
+                               stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        except FileNotFoundError:
+            raise FlowError("missing tool 'ngspice' on PATH") from None
+    text = log.read_text(errors="replace")
+    # the first fatal line, from the match on (progress output can precede it on its line)
+    bad = next((ln[m.start():].strip()[:160] for ln in text.splitlines()
+                for m in [FATAL_RE.search(ln)] if m), None)
+    missing = [o for o in outputs if not (run_dir / o).is_file() or (run_dir / o).stat().st_size == 0]
+    if p.returncode != 0 or bad or missing:
+        why = (bad if bad else f"exit {p.returncode}" if p.returncode
+               else f"no {missing[0]} written")
+        raise FlowError(f"ngspice failed on {path}: {why} (log: {log})")
+    return log
+
+
+def read_wrdata(path, names):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames:
+    {name: [floats]} for the vectors `names` in the order they were asked for
+    (the first column, the scale, is returned as 'scale')."""
+    lines = Path(path).read_text().split("\n")
+    head = lines[0].split()
+    if len(head) != len(names) + 1:
+        raise FlowError(f"{path}: {len(head) - 1} columns, expected {len(names)} ({' '.join(names)})")
+    cols = [[] for _ in head]
+    for ln in lines[1:]:
+        vals = ln.split()
+        if not vals:
+            continue
+        if len(vals) != len(head):
+            raise FlowError(f"{path}: a row of {len(vals)} values, expected {len(head)}")
+        for c, v in zip(cols, vals):
+            c.append(float(v))
+    return dict(zip(["scale"] + list(names), cols))
+
+
+# ---------------------------------------------------------------- waveform measurement
+def crossings(t, y, level):
+    """[(time, +1 rising | -1 falling)] where y passes `level`, linearly interpolated."""
+    out = []
+    for k in range(len(t) - 1):
+        a, b = y[k] - level, y[k + 1] - level
+        if (a < 0) != (b < 0):
+            out.append((t[k] + (t[k + 1] - t[k]) * a / (a - b), 1 if b >= 0 else -1))
+    return out
+
+
+def value_at(t, y, x):
+    """y at time x, linearly interpolated (x within t)."""
+    for k in range(len(t) - 1):
+        if t[k] <= x <= t[k + 1]:
+            if t[k + 1] == t[k]:
+                return y[k + 1]
+            return y[k] + (y[k + 1] - y[k]) * (x - t[k]) / (t[k + 1] - t[k])
+    raise ValueError(f"time {x} outside the waveform")
+
+
+def integral(t, y, a, b):
+    """Trapezoid integral of y over [a, b] on the simulator's points, ends interpolated."""
+    pts = [(a, value_at(t, y, a))] + [(tk, yk) for tk, yk in zip(t, y) if a < tk < b] \
+        + [(b, value_at(t, y, b))]
+    return sum((t2 - t1) * (y1 + y2) / 2 for (t1, y1), (t2, y2) in zip(pts, pts[1:]))
+
+
+def window_crossings(t, y, level):
+    """crossings() inside the measurement window T0..TSTOP."""
+    return [(tc, d) for tc, d in crossings(t, y, level) if T0 <= tc <= TSTOP]
+
+
+def last_crossing(t, y, level, direction):
+    """The last crossing of `level` in `direction` inside the window, or None."""
+    times = [tc for tc, d in window_crossings(t, y, level) if d == direction]
+    return times[-1] if times else None
+
+
+# ---------------------------------------------------------------- the deck
+INSTANCES = {"rise": "r", "fall": "f"}        # input edge -> instance prefix
+
+
+def _node(prefix, pin):
+    return f"{prefix}_{pin.lower()}"
+
+
+def _source(prefix, pin):
+    return f"v{prefix}_{pin.lower()}"
+
+
+def _deck(netlist, subckt, order, ports, inp, out, supplies, in_supply, c, slew, load):
+    """Deck text and the vectors written for op and tran."""
+    theirs = {v: k for k, v in ports.items()}
+    vin = supplies[in_supply]
+    ramp = slew * RAMP_PER_SLEW
+    lines = [f"* xcheck {subckt} slew {slew:.6g} s, load {load:.6g} F, {c['name']}",
+             f".include \"{Path(netlist).resolve()}\"",
+             f".lib cornerMOSlv.lib {c['model']}", f".lib cornerMOShv.lib {c['model']}",
+             f".temp {c['temp']:g}"]
+    for edge, p in INSTANCES.items():
+        start, end = (0.0, vin) if edge == "rise" else (vin, 0.0)
+        lines.append(f"* input {edge}s")
+        for pin, volts in supplies.items():
+            lines.append(f"{_source(p, pin)} {_node(p, pin)} 0 {volts:.9g}")
+        lines.append(f"{_source(p, inp)} {_node(p, inp)} 0 PWL(0 {start:.9g} {T0:.9g} {start:.9g} "
+                     f"{T0 + ramp:.9g} {end:.9g})")
+        lines.append(f"x{p} " + " ".join(_node(p, theirs[port]) for port in order) + f" {subckt}")
+        lines.append(f"c{p}_load {_node(p, out)} 0 {load:.9g}")
+    currents = [f"i({_source(p, pin)})" for p in INSTANCES.values() for pin in [inp] + list(supplies)]
+    op_vecs = [f"v({_node(p, out)})" for p in INSTANCES.values()] + currents
+    tran_vecs = [f"v({_node(p, pin)})" for p in INSTANCES.values() for pin in (inp, out)] + currents
+    lines += [".control", f"set numdgt={DIGITS}", "set wr_singlescale", "set wr_vecnames",
+              "op", "wrdata op.dat " + " ".join(op_vecs),
+              f"tran {TMAX:.9g} {TEND:.9g} 0 {TMAX:.9g}", "wrdata tran.dat " + " ".join(tran_vecs),
+              "quit", ".endc", ".end", ""]
+    return "\n".join(lines), op_vecs, tran_vecs
+
+
+def _edge(edge, t, w, op, p, inp, out, supplies, in_supply, out_supply, before, after):
+    """Measurements of one instance (input edge `edge`) from its waveforms w."""
+    vin, vout = supplies[in_supply], supplies[out_supply]
+    direction = 1 if edge == "rise" else -1
+    t50 = last_crossing(t, w[f"v({_node(p, inp)})"], vin * DELAY_PCT / 100, direction)
+    x = w[f"v({_node(p, out)})"]
+    out50 = window_crossings(t, x, vout * DELAY_PCT / 100)
+    res = {"out_edge": None, "delay": None, "transition": None, "full_swing": False}
+    if out50:
+        t_out, d_out = out50[-1]
+        res["out_edge"] = "rise" if d_out > 0 else "fall"
+        res["delay"] = t_out - t50
+        lo, hi = (vout * SLEW_LOW_PCT / 100, vout * SLEW_HIGH_PCT / 100)
+        first, second = (lo, hi) if d_out > 0 else (hi, lo)
+        t1 = last_crossing(t, x, first, d_out)
+        t2 = last_crossing(t, x, second, d_out)
+        if t1 is not None and t2 is not None:
+            res["transition"] = t2 - t1
+        end, start = value_at(t, x, TSTOP), op[f"v({_node(p, out)})"]
+        rail, other = (vout, 0.0) if d_out > 0 else (0.0, vout)
+        res["full_swing"] = (abs(end - rail) <= SWING_MARGIN * vout
+                             and abs(start - other) <= SWING_MARGIN * vout)
+    res["energy"] = {}
+    for pin, volts in supplies.items():
+        if volts == 0:
+            continue
+        i = [-v for v in w[f"i({_source(p, pin)})"]]
+        q = integral(t, i, T0, TSTOP) - before[pin] * (t50 - T0) - after[pin] * (TSTOP - t50)
+        res["energy"][pin] = volts * q
+    res["charge_in"] = integral(t, [-v for v in w[f"i({_source(p, inp)})"]], T0, TSTOP)
+    return res
+
+
+def measure_edges(netlist, subckt, ports, inp, out, in_supply, out_supply, corner_name,
+                  slew_ns, load_pf, run_dir):
+    """Simulate one (slew, load) point of a one-input cell, both input edges.
+
+    ports maps our pin names (inp, out and the supplies VDD, VDDH, VSS) to the
+    subckt's port names; the port set of the subckt must be exactly these.
+    Returns (SI units):
+      {'rise'|'fall': {'out_edge': 'rise'|'fall'|None, 'delay': s, 'transition': s,
+                       'energy': {supply: J}, 'charge_in': C, 'full_swing': bool},
+       'static': {'lo'|'hi': {supply: A delivered}}, 'level': {'lo'|'hi': V},
+       'log': path}
+    'rise' is the input-rising edge; energies are the totals drawn (no 1/2 C V^2 removed)."""
+    c = corner(corner_name)
+    order = subckt_ports(netlist, subckt)
+    if sorted(order) != sorted(ports.values()) or len(set(ports.values())) != len(ports):
+        raise FlowError(f"{netlist}: .subckt {subckt} ports {' '.join(order)} are not "
+                        f"{' '.join(sorted(ports.values()))}")
+    pins = [pn for pn in ports if pn not in (inp, out)]
+    unknown = [pn for pn in pins if pn not in c["supplies"]]
+    if unknown or in_supply not in pins or out_supply not in pins:
+        raise FlowError(f"{subckt}: supplies {' '.join(pins)} / {in_supply} / {out_supply} "
+                        f"are not among {' '.join(c['supplies'])}")
+    supplies = {pn: c["supplies"][pn] for pn in pins}
+    slew, load = slew_ns * 1e-9, load_pf * 1e-12
+    text, op_vecs, tran_vecs = _deck(netlist, subckt, order, ports, inp, out, supplies,
+                                     in_supply, c, slew, load)
+    log = run_ngspice(text, run_dir, "xcheck", ["op.dat", "tran.dat"])
+    op = {k: v[0] for k, v in read_wrdata(Path(run_dir) / "op.dat", op_vecs).items()}
+    w = read_wrdata(Path(run_dir) / "tran.dat", tran_vecs)
+    t = w["scale"]
+    if t[-1] < TSTOP or t[0] != 0:
+        raise FlowError(f"transient ran {t[0]}..{t[-1]} s, not 0..{TEND} s (log: {log})")
+    state = {"rise": "lo", "fall": "hi"}          # the state each instance rests in at the op
+    static = {state[e]: {pn: -op[f"i({_source(p, pn)})"] for pn in supplies}
+              for e, p in INSTANCES.items()}
+    level = {state[e]: op[f"v({_node(p, out)})"] for e, p in INSTANCES.items()}
+    for e, p in INSTANCES.items():
+        v0 = w[f"v({_node(p, out)})"][0]
+        if abs(v0 - level[state[e]]) > START_MATCH_V:
+            raise FlowError(f"{subckt}: the transient of the {e} instance does not start at the "
+                            f"operating point ({v0:.4g} V vs {level[state[e]]:.4g} V; log: {log})")
+    result = {"static": static, "level": level, "log": str(log)}
+    for e, p in INSTANCES.items():
+        before, after = (static["lo"], static["hi"]) if e == "rise" else (static["hi"], static["lo"])
+        result[e] = _edge(e, t, w, op, p, inp, out, supplies, in_supply, out_supply, before, after)
+    return result

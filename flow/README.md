@@ -12,12 +12,12 @@ through a temporary file and `common.publish()` so that a failed run leaves no f
 | drc.py CELL... | build/gds | kit run_drc.py, counts from the lyrdb; contexts: cell alone, between kit cells (row, flipped, mirrored, stacked between flipped kit rows), 2x3 array; adds NW.b1.nets (see template/README.md) |
 | lvs.py CELL... | build/gds + build/sch/CELL.cdl | kit run_lvs.py (deep), result read from the lvsdb |
 | lef.py | build/gds | build/views/coshift.lef |
-| char.py --corner C | build/pex | build/views/coshift_C.lib |
-| verilog.py --lib L | cells/*/CELL.v + Liberty | build/views/coshift.v (specify delays from Liberty) |
+| char.py --corner C | build/pex | build/views/coshift_C.lib: 6x6 NLDM tables, every edge from the settled DC state it leaves, energy over spice.ENERGY_WINDOW_NS, leakage from the operating point |
+| verilog.py --lib L | cells/*/CELL.v + Liberty | build/views/coshift.v (specify delays: the typ Liberty at the bench point, 0.6 ns / 5 fF) |
 | block.py | build/views, build/gds, build/sch | build/block/ (OpenROAD routed block, merged GDS, its DRC and LVS) |
 | libcheck.py FILE... | Liberty | one line per missing pg_pin, voltage_map, related_power_pin, level-shifter attribute or malformed table |
-| bench.py | build/pex (or the kit's netlist for sg13g2_LevelUp) | the one pulse bench: delays, energy per supply, static currents, sampled output |
-| report.py CELL... | bench.py results | reports/CELL.md and the CELL rows of tests/unmet.tsv |
+| bench.py | build/pex (or the kit's netlist for sg13g2_LevelUp) | the one bench: the documents' pulse for the sampled output, and one settled rising and one settled falling 1 ns edge into 5 fF for delays, energy per supply per edge and static currents (operating point); runs the Verilog view with specify delays (iverilog -gspecify) on the same pulse |
+| report.py CELL... | bench.py results | reports/CELL.md and the CELL rows of tests/unmet.tsv; `--check` also compares the figures with views/ Liberty at the bench point |
 | xor_kit.py | build/gds | Activ/GatPoly/Metal1 XOR against every kit cell; exit 1 if one is equal |
 | spice.py (module) | a deck | the one ngspice runner: private folder, kit .spiceinit, one thread |
 | common.py (module) | | kit lookup (NoKit), one-line errors (FlowError), tool runs, publish() |

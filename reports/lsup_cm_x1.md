@@ -24,13 +24,13 @@ Area: bounding box of all drawn layers
 | figure | lsup_cm_x1 typ | sg13g2_LevelUp typ | lsup_cm_x1 slow | sg13g2_LevelUp slow |
 | --- | --- | --- | --- | --- |
 | area (layout bounding box, all layers) | 48.466 um2 | 95.190 um2 | 48.466 um2 | 95.190 um2 |
-| delay rise (A 50 % VDDL -> X 50 % VDDH) | 677.8 ps | 846.4 ps | 1.087 ns | 1.597 ns |
+| delay rise (A 50 % VDDL -> X 50 % VDDH) | 677.9 ps | 846.6 ps | 1.087 ns | 1.597 ns |
 | delay fall (A 50 % VDDL -> X 50 % VDDH) | 673.1 ps | 682.4 ps | 1.26 ns | 1.317 ns |
-| energy from VDDL, A rising | 71.2 aJ | 2.536 fJ | -446.7 aJ | -1.165 fJ |
-| energy from VDDL, A falling | 8.029 fJ | 33.64 fJ | 5.614 fJ | 22.07 fJ |
-| energy from VDDL, full cycle | 8.1 fJ | 36.17 fJ | 5.168 fJ | 20.9 fJ |
-| energy from VDDH, A rising | 148 fJ | 414.5 fJ | 123.2 fJ | 402 fJ |
-| energy from VDDH, A falling | 44.79 fJ | 344.4 fJ | 43.13 fJ | 287.6 fJ |
+| energy from VDDL, A rising | 70.35 aJ | 2.532 fJ | -447.1 aJ | -1.167 fJ |
+| energy from VDDL, A falling | 8.028 fJ | 33.63 fJ | 5.614 fJ | 22.07 fJ |
+| energy from VDDL, full cycle | 8.098 fJ | 36.17 fJ | 5.167 fJ | 20.9 fJ |
+| energy from VDDH, A rising | 148 fJ | 414.6 fJ | 123.2 fJ | 402 fJ |
+| energy from VDDH, A falling | 44.79 fJ | 344.3 fJ | 43.13 fJ | 287.6 fJ |
 | energy from VDDH, full cycle | 192.8 fJ | 758.9 fJ | 166.3 fJ | 689.6 fJ |
 | static current from VDDL, A high | 39.87 pA | 154.3 pA | 374.3 pA | 1.761 nA |
 | static current from VDDL, A low | 28.37 pA | 169.7 pA | 101.1 pA | 713.1 pA |
