@@ -38,7 +38,6 @@ from spice import ENERGY_WINDOW_NS, corner, header, simulate  # noqa: E402
 # so that the report and the Verilog model meet the tables on an index point.
 SLEWS = (0.0186, 0.0966, 0.3294, 0.6, 1.263, 2.5074)
 LOADS = (0.001, 0.005, 0.0234, 0.039, 0.0648, 0.108)
-BENCH_POINT = (0.6, 0.005)             # (slew ns, load pF) of flow/bench.py
 SLEW_LO, SLEW_HI = 0.2, 0.8            # transition thresholds, fraction of the pin's supply
 RAMP_PER_SLEW = 1.0 / (SLEW_HI - SLEW_LO)   # 0-100 % ramp time per 20-80 % slew
 # The edge starts at T_EDGE; the energy window ends at T_END; the run goes on a
@@ -48,7 +47,7 @@ T_EDGE = 1.0
 T_END = T_EDGE + ENERGY_WINDOW_NS
 T_STOP = T_END + 0.1
 TSTEP = 0.001
-TMAX = 0.001    # 1 ps: delays within 0.02 %, fast-slew energies within 0.2 % of a 0.25 ps run
+TMAX = 0.001    # 1 ps: the fastest slew's VDD energy moved 1 % from 5 ps; now within 0.2 % of 0.25 ps
 # Operating range the cell is characterised for (the kit's Liberty corners).
 INPUT_VOLTAGE_RANGE = (1.08, 1.32)
 OUTPUT_VOLTAGE_RANGE = (3.0, 3.6)
