@@ -89,8 +89,8 @@ are checked.
 
 ## CI time budget
 `bash .ci/run` on a fresh clone with an empty HOME (measured 2026-12-16): 6 min 11 s pinned to
-2 cores (`taskset -c 0,1`). The Liberty (two corners, six 1 ps transients each) takes about
-3 min of that; the routed block (ORFS with NUM_CORES=2, its DRC and two LVS runs) about 1 min 50 s,
+2 cores (`taskset -c 0,1`), 5 min 3 s on this 8-core machine. The Liberty (two corners, six 1 ps
+transients each, `make -j2 lib` alone: 3 min 36 s on 2 cores) takes most of the build; the routed block (ORFS with NUM_CORES=2, its DRC and two LVS runs) about 1 min 50 s,
 and the simulation gates (bench, damaged copies, cross-check) run beside it. Budget: 60 min on 2 cores. Everything runs one thread per
 tool (`--density_thr=1 --mp=1` for KLayout DRC, `num_threads=1` for ngspice); `tests/run.py` runs
 `nproc` gates at once, each in its own folder under build/tests/.
