@@ -39,17 +39,18 @@ def liberty(corner):
 def problems(netlist, corner, run_dir, verilog=VERILOG_VIEW, cell=CELL):
     """Bench check of one netlist at one corner: against the Verilog view (levels,
     and at the view's corner the delays of its output edges) and against the
-    committed Liberty's figures at the bench point.  List of one-line problems."""
+    committed Liberty's figures at the bench point.  Returns (one-line problems,
+    the bench result)."""
     r = bench.measure(netlist, cell, report.OUR_PINS, corner, Path(run_dir) / "sim")
     model = bench.model_run(verilog, cell, Path(run_dir) / "model")
     bad = bench.check(r, model, report.AGREE["s"] if corner == VERILOG_CORNER else None)
     if not r["missing"]:
         bad += report.liberty_problems(cell, corner, r, liberty(corner))
-    return bad
+    return bad, r
 
 
 def follows_model(run_dir, corner):
-    bad = problems(extracted(CELL), corner, run_dir)
+    bad, _ = problems(extracted(CELL), corner, run_dir)
     assert not bad, f"{CELL} at {corner}: {bad[0]}" + (f" (+{len(bad) - 1} more)" if len(bad) > 1 else "")
 
 
@@ -67,9 +68,8 @@ def gate_sim_damaged_copies_fail(run_dir):
     inverted model, 2x the delay, 2x the VDDH energy, specify delays 10 % off."""
     run_dir = Path(run_dir)
     pex = extracted(CELL)
-    bad = problems(pex, TYP, run_dir / "real")
+    bad, real = problems(pex, TYP, run_dir / "real")
     assert not bad, f"real {CELL} fails the check, so the damaged copies prove nothing: {bad[0]}"
-    real = bench.measure(pex, CELL, report.OUR_PINS, TYP, run_dir / "real" / "again")
     cases = run_dir / "cases"
     cases.mkdir()
     # (name, what is damaged, how, the word a problem must carry)
@@ -85,8 +85,8 @@ def gate_sim_damaged_copies_fail(run_dir):
     for name, kind, make, expect in damaged:
         dst = cases / f"{name}{'.v' if kind == 'model' else '.spice'}"
         what = make(dst)
-        bad = (problems(pex, TYP, run_dir / name, verilog=dst) if kind == "model"
-               else problems(dst, TYP, run_dir / name))
+        bad, _ = (problems(pex, TYP, run_dir / name, verilog=dst) if kind == "model"
+                  else problems(dst, TYP, run_dir / name))
         assert any(expect in b for b in bad), \
             f"damaged copy {name} ({what}) is not caught on '{expect}': {bad[:2]}"
 
