@@ -3,8 +3,13 @@
 #   make test       rebuild into build/ and run every gate (tests/run.py); views/ is not touched
 #   make drc|lvs|pex|lib|lef|verilog|report|block [CELLS="lsup_cm_x1 ..."]   one step, for all cells or the named ones
 SHELL := /bin/bash
-CELLS ?= $(notdir $(patsubst %/,%,$(dir $(wildcard cells/*/*.tcl))))
 PY    ?= python3
+ALL_CELLS := $(notdir $(patsubst %/,%,$(dir $(wildcard cells/*/*.tcl))))
+CELLS ?= $(ALL_CELLS)
+# An unknown name stops make before anything is built, with the flow's own message.
+ifneq ($(filter-out $(ALL_CELLS),$(CELLS)),)
+$(error $(shell $(PY) flow/common.py --check-cells $(CELLS) 2>&1))
+endif
 KPY   ?= $(or $(PYTHON_EXE),python3)
 MAGIC  = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 TEMPLATE = template/coshift_template.tcl
@@ -67,8 +72,11 @@ report: pex
 block: gds netlist lef lib
 	@$(PY) flow/block.py
 
+# A failed build step fails the test run: no gate runs on what an earlier build left.
 test:
-	-@$(MAKE) --no-print-directory -k -j$$(nproc) gds netlist pex lef lib verilog
+	@$(MAKE) --no-print-directory -j$$(nproc) gds netlist pex lef lib verilog || \
+	  { echo "FAIL  build: a build step failed (its error line above names its log)"; \
+	    echo "0 passed, 1 failed"; exit 1; }
 	@$(PY) tests/run.py -j$$(nproc)
 
 clean:

@@ -1,23 +1,23 @@
 # ORFS design config of coshift_block (run by flow/block.py; work folders go
 # under build/block/ through WORK_HOME, never into the repo).
-# flow/block.py exports COSHIFT_LEF, COSHIFT_GDS, COSHIFT_TYP_LIB,
-# COSHIFT_SLOW_LIB and COSHIFT_MASTERS_CDL (kit stdcell CDL + our cells' CDL).
+# flow/block.py exports COSHIFT_LEF, COSHIFT_GDS, COSHIFT_MASTERS_CDL (kit
+# stdcell CDL + our cells' CDL) and COSHIFT_SHIFTER (the shifter master), and
+# gives on make's command line every setting that block/spec decides: SDC_FILE
+# (generated from block/spec), ABC_CLOCK_PERIOD_IN_PS, ABC_DRIVER_CELL,
+# ABC_LOAD_IN_FF, CORNERS, ADDITIONAL_<CORNER>_LIBS and RCX_RULES.
 BLOCK_DIR := $(dir $(abspath $(lastword $(MAKEFILE_LIST))))
 
 export PLATFORM        = ihp-sg13g2
 export DESIGN_NAME     = coshift_block
 export DESIGN_NICKNAME = coshift_block
 export VERILOG_FILES   = $(BLOCK_DIR)coshift_block.v
-export SDC_FILE        = $(BLOCK_DIR)coshift_block.sdc
 
 # Our cell library next to the kit's.
 export ADDITIONAL_LEFS      = $(COSHIFT_LEF)
 export ADDITIONAL_GDS       = $(COSHIFT_GDS)
-export ADDITIONAL_TYP_LIBS  = $(COSHIFT_TYP_LIB)
-export ADDITIONAL_SLOW_LIBS = $(COSHIFT_SLOW_LIB)
 export CDL_FILE             = $(COSHIFT_MASTERS_CDL)
 # The shifters are instantiated by name; the resizer must never add one.
-export DONT_USE_CELLS      += lsup_cm_x1
+export DONT_USE_CELLS      += $(COSHIFT_SHIFTER)
 
 # Kit fill cells only, no decaps: fills hold no devices, so the layout and
 # the routed netlist agree for LVS without them.

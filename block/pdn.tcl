@@ -4,23 +4,28 @@
 # Why this shape: OpenROAD reads the shifter's second supply pin (VDDH, USE
 # POWER) but connects nothing to it by itself, pdngen builds per-cell grids
 # only for CLASS BLOCK masters, and the router does not route power nets. So
-# the shifters sit LOCKED in one row (R0), and their VDDH Metal2 tracks lie
-# on one line; pdngen lays a VDDH Metal3 strap exactly over that line and
-# runs it into a VDDH core ring that carries the block's VDDH pin. pdngen
-# cannot via onto a standard cell's pin (PDN-0112 "Cannot find shapes to
-# connect to on Metal2"), so block/post_pdn.tcl drops the Via2 cuts from the
-# strap onto each shifter's track.
+# the shifters sit LOCKED in R0 rows, and in each row their VDDH Metal2
+# tracks lie on one line; pdngen lays one VDDH Metal3 strap exactly over each
+# row's line and runs them into a VDDH core ring that carries the block's
+# VDDH pin. pdngen cannot via onto a standard cell's pin (PDN-0112 "Cannot
+# find shapes to connect to on Metal2"), so block/post_pdn.tcl drops the Via2
+# cuts from the straps onto each shifter's track.
+#
+# Two rows of shifters (half each), so that a VDDH open in one row cannot
+# hide behind the other row's strap: the gate opens one shifter per row.
 
 set block [ord::get_db_block]
 set dbu [$block getDbUnitsPerMicron]
-set shifter_master lsup_cm_x1
+# the shifter master comes from flow/block.py (its one constant SHIFTER)
+set shifter_master $::env(COSHIFT_SHIFTER)
+set shifter_rows 2
 
-# --- place the shifters in one R0 row near the middle, each between kit
-# logic: the cell driving its A on the left (every other one mirrored), the
-# next shifter's driver on the right, and lo_inv (block Verilog) right of the
-# last. The chain is centred in the row and LOCKED; the shifters and lo_inv
-# are dont_touch (block/pre_floorplan.tcl). The flops cannot be: CTS must
-# reconnect their clock pins.
+# --- place the shifters in R0 rows near the middle, each between kit logic:
+# the cell driving its A on the left (every other one mirrored), the next
+# shifter's driver on the right, and lo_inv (block Verilog) right of the
+# last. Each row's chain is centred in its row and LOCKED; the shifters and
+# lo_inv are dont_touch (block/pre_floorplan.tcl). The flops cannot be: CTS
+# must reconnect their clock pins.
 set shifters {}
 foreach inst [$block getInsts] {
   if { [[$inst getMaster] getName] == $shifter_master } {
@@ -46,37 +51,45 @@ proc coshift_driver { inst } {
   utl::error FLW 9004 "coshift: no kit cell drives [$inst getName]/A"
 }
 
-set chain {}
-set i 0
-foreach inst $shifters {
-  lappend chain [list [coshift_driver $inst] [expr {$i % 2 ? "MY" : "R0"}]] [list $inst R0]
-  incr i
-}
-lappend chain [list $end_cell R0]
-
 set r0_rows {}
 foreach row [$block getRows] {
   if { [$row getOrient] == "R0" } { lappend r0_rows $row }
 }
 set r0_rows [lsort -command {apply {{a b} {expr {[lindex [$a getOrigin] 1] - [lindex [$b getOrigin] 1]}}}} $r0_rows]
-set row [lindex $r0_rows [expr {[llength $r0_rows] / 2}]]
-set row_y [lindex [$row getOrigin] 1]
-set row_box [$row getBBox]
-set site_w [[$row getSite] getWidth]
-set chain_w 0
-foreach item $chain { incr chain_w [[[lindex $item 0] getMaster] getWidth] }
-set span [expr {[$row_box xMax] - [$row_box xMin]}]
-if { $chain_w > $span } {
-  utl::error FLW 9005 "coshift: shifter chain ([expr {$chain_w / $dbu}] um) is wider than the row ([expr {$span / $dbu}] um): widen DIE_AREA/CORE_AREA"
+set first_row [expr {[llength $r0_rows] / 2}]
+if { $first_row + $shifter_rows > [llength $r0_rows] } {
+  utl::error FLW 9006 "coshift: [llength $r0_rows] R0 rows, need $shifter_rows from the middle up: enlarge CORE_AREA"
 }
-set x [expr {[$row_box xMin] + (($span - $chain_w) / 2 / $site_w) * $site_w}]
-foreach item $chain {
-  lassign $item inst orient
-  # setLocation is the lower-left of the placed (oriented) box
-  $inst setOrient $orient
-  $inst setLocation $x $row_y
-  $inst setPlacementStatus LOCKED
-  incr x [[$inst getMaster] getWidth]
+set per_row [expr {([llength $shifters] + $shifter_rows - 1) / $shifter_rows}]
+set site_w [[[lindex $r0_rows 0] getSite] getWidth]
+set row_ys {}
+for { set r 0 } { $r < $shifter_rows } { incr r } {
+  set row [lindex $r0_rows [expr {$first_row + $r}]]
+  set row_y [lindex [$row getOrigin] 1]
+  lappend row_ys $row_y
+  set row_box [$row getBBox]
+  set chain {}
+  set i [expr {$r * $per_row}]
+  foreach inst [lrange $shifters $i [expr {$i + $per_row - 1}]] {
+    lappend chain [list [coshift_driver $inst] [expr {$i % 2 ? "MY" : "R0"}]] [list $inst R0]
+    incr i
+  }
+  if { $r == $shifter_rows - 1 } { lappend chain [list $end_cell R0] }
+  set chain_w 0
+  foreach item $chain { incr chain_w [[[lindex $item 0] getMaster] getWidth] }
+  set span [expr {[$row_box xMax] - [$row_box xMin]}]
+  if { $chain_w > $span } {
+    utl::error FLW 9005 "coshift: shifter chain ([expr {$chain_w / $dbu}] um) is wider than the row ([expr {$span / $dbu}] um): widen DIE_AREA/CORE_AREA"
+  }
+  set x [expr {[$row_box xMin] + (($span - $chain_w) / 2 / $site_w) * $site_w}]
+  foreach item $chain {
+    lassign $item inst orient
+    # setLocation is the lower-left of the placed (oriented) box
+    $inst setOrient $orient
+    $inst setLocation $x $row_y
+    $inst setPlacementStatus LOCKED
+    incr x [[$inst getMaster] getWidth]
+  }
 }
 set master [[lindex $shifters 0] getMaster]
 
@@ -129,14 +142,15 @@ add_pdn_stripe -grid {grid} -layer {TopMetal1} -width {2.200} -pitch {75.6} -off
   -extend_to_core_ring -nets {VDD VSS}
 add_pdn_stripe -grid {grid} -layer {TopMetal2} -width {2.200} -pitch {75.6} -offset {13.600} \
   -extend_to_core_ring -nets {VDD VSS}
-# VDDH strap: Metal3 over the shifters' Metal2 track, same width and centre.
+# VDDH straps: Metal3 over each row's shifter tracks, same width and centre.
+# pdngen places straps by their centre line from the core's lower edge, one
+# pitch apart: the rows' spacing.
 set core [$block getCoreArea]
 set strap_w [expr {double($track_y1 - $track_y0) / $dbu}]
-# pdngen places a strap by its centre line; one strap only (the pitch just
-# has to exceed the offset).
-set strap_off [expr {double($row_y + ($track_y0 + $track_y1) / 2.0 - [$core yMin]) / $dbu}]
-add_pdn_stripe -grid {grid} -layer {Metal3} -width $strap_w -pitch [expr {2 * $strap_off + 10}] \
-  -offset $strap_off -number_of_straps 1 -extend_to_core_ring -nets {VDDH}
+set strap_off [expr {double([lindex $row_ys 0] + ($track_y0 + $track_y1) / 2.0 - [$core yMin]) / $dbu}]
+set strap_pitch [expr {$shifter_rows > 1 ? double([lindex $row_ys 1] - [lindex $row_ys 0]) / $dbu : 2 * $strap_off + 10}]
+add_pdn_stripe -grid {grid} -layer {Metal3} -width $strap_w -pitch $strap_pitch \
+  -offset $strap_off -number_of_straps $shifter_rows -extend_to_core_ring -nets {VDDH}
 add_pdn_connect -grid {grid} -layers {Metal1 TopMetal1}
 add_pdn_connect -grid {grid} -layers {TopMetal1 TopMetal2}
 add_pdn_connect -grid {grid} -layers {Metal3 TopMetal1}

@@ -1,6 +1,7 @@
-# Via2 cuts from the VDDH Metal3 strap (block/pdn.tcl) down onto each
-# shifter's VDDH Metal2 track, as VDDH special wiring. Fails loudly if a
-# shifter's track is not under the strap.
+# Via2 cuts from the VDDH Metal3 straps (block/pdn.tcl, one per row of
+# shifters) down onto each shifter's VDDH Metal2 track, as VDDH special
+# wiring. Fails loudly if a shifter's track is not under a strap. The shifter
+# master comes from flow/block.py (COSHIFT_SHIFTER).
 set block [ord::get_db_block]
 set dbu [$block getDbUnitsPerMicron]
 set tech [[ord::get_db] getTech]
@@ -9,7 +10,7 @@ set via [$tech findVia Via2_XX]
 if { $via == "NULL" } { utl::error FLW 9010 "coshift: tech via Via2_XX not found" }
 set m3 [$tech findLayer Metal3]
 
-# The strap: VDDH Metal3 boxes made by pdngen.
+# The straps: VDDH Metal3 boxes made by pdngen.
 set straps {}
 foreach swire [$vddh getSWires] {
   foreach sbox [$swire getWires] {
@@ -23,7 +24,7 @@ set pitch [expr {round(0.96 * $dbu)}]
 set margin [expr {round(0.48 * $dbu)}]
 set n_cuts 0
 foreach inst [$block getInsts] {
-  if { [[$inst getMaster] getName] != "lsup_cm_x1" } { continue }
+  if { [[$inst getMaster] getName] != $::env(COSHIFT_SHIFTER) } { continue }
   set iterm [$inst findITerm VDDH]
   if { [$iterm getNet] != $vddh } {
     utl::error FLW 9011 "coshift: [$inst getName]/VDDH is not on net VDDH"

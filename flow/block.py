@@ -1,28 +1,45 @@
 #!/usr/bin/env python3
 """block.py: place and route coshift_block (block/) with OpenROAD-flow-scripts
-on the ihp-sg13g2 platform, then sign it off with the kit's KLayout decks.
+on the ihp-sg13g2 platform, time it with OpenSTA against block/spec, and sign
+it off with the kit's KLayout decks.
 
 usage: block.py [--out DIR]        (default build/block)
 
 Inputs (built by `make gds netlist lef lib`): build/views/coshift.lef,
-build/views/coshift_<corner>.lib, build/gds/CELL.gds, build/sch/CELL.cdl.
+build/views/coshift_<corner>_*.lib for each corner of block/spec,
+build/gds/CELL.gds, build/sch/CELL.cdl.
 
+block/spec is the only place the block's timing constraints are written
+(read_spec); everything below that is a constraint is derived from it.
 Steps, all inside DIR:
-  orfs/                  ORFS work folder (WORK_HOME), NUM_CORES=2, fixed seed
+  coshift_block.sdc      the SDC generated from block/spec (sdc_text), ORFS's SDC_FILE
+  orfs/                  ORFS work folder (WORK_HOME), NUM_CORES=2, fixed seed; the
+                         spec's settings (ABC clock period, driver and load, CORNERS,
+                         each corner's Liberty, RCX_RULES) on make's command line
+  orfs_*.log             make's output per target (each ORFS step logs under orfs/logs/)
+  sdc_input/, sdc_final/ OpenSTA's reading (write_sdc) of the generated SDC and of
+                         ORFS's 6_final.sdc (sta_run without SPEF)
+  timing/CORNER/         OpenSTA, one thread (block/sta.tcl): 6_final.v with
+                         6_final.spef, the corner's Liberty files and the sign-off
+                         SDC (the spec with the clock propagated, as after CTS)
   coshift_block.gds      the flow's merged final GDS
   coshift_block.cdl      the routed netlist + kit stdcell CDL + our cells' CDL
-  drc/                   flow/drc.py check_gds: run_drc.py --no_density and NW.b1.nets
+  drc/                   flow/drc.py check_gds: run_drc.py --no_density, NW.b1.nets, NW.b1.merged
   lvs/                   flow/lvs.py: run_lvs.py deep, merged GDS against coshift_block.cdl
-  vddh_open/             a copy with the Via2 cuts feeding one shifter's VDDH
-                         track removed, and its LVS: it must NOT match
+  vddh_open/rowN/        per row of shifters, a copy with the Via2 cuts feeding the
+                         row's first shifter's VDDH track removed, and its LVS: it
+                         must NOT match
   result.json            the record read by tests/gates/block.py
 result.json is removed at the start and published last, so a failed run never
-leaves one. Exit 0 only when DRC is clean, LVS matches, the VDDH-open copy
-mismatches and every shifter's VDDH pin is on net VDDH.
+leaves one. Exit 0 only when verdict() finds nothing: DRC clean, LVS match,
+every VDDH-open copy mismatches, every shifter's VDDH pin on net VDDH, the
+routed shifter count equal to block/coshift_block.v's, every constraint in
+force equal to block/spec, and the timing checks of every corner met.
 """
 import argparse
 import json
 import os
+import re
 import shutil
 import sys
 import time
@@ -30,30 +47,440 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import common  # noqa: E402
-import drc  # noqa: E402  (kit run_drc.py + NW.b1.nets, counted from the lyrdb)
+import drc  # noqa: E402  (kit run_drc.py + NW.b1.nets + NW.b1.merged, counted from the lyrdb)
 import lvs  # noqa: E402  (kit run_lvs.py deep, verdict read from the lvsdb)
-from common import BUILD, ROOT, FlowError, kit, main_guard, publish, run  # noqa: E402
+from common import BUILD, ROOT, FlowError, fresh_dir, kit, main_guard, publish, run  # noqa: E402
 
 DESIGN = "coshift_block"
+# The shifter master: the one place it is named (block/*.tcl and block/config.mk
+# get it as COSHIFT_SHIFTER).
 SHIFTER = "lsup_cm_x1"
-CORNER_LIBS = {"typ": "typ_1p20V_3p30V_25C", "slow": "slow_1p08V_3p00V_125C"}
+PLATFORM = "ihp-sg13g2"
+BLOCK = ROOT / "block"
+SPEC = BLOCK / "spec"
+STA_TCL = BLOCK / "sta.tcl"
 NUM_CORES = 2
 # GDS layers (kit layer table)
 VIA2 = (29, 0)
 METAL2 = (10, 0)
 METAL2_LABELS = (25, 2)  # text / pin datatypes of Metal2 labels
 TRACK_NET = "VDDH"
+# Numbers read back from a tool agree with the spec within this (relative,
+# absolute floor 1e-9): OpenSTA keeps constraints as 32-bit floats.
+SAME_REL = 1e-6
+
+
+# --- block/spec ----------------------------------------------------------------
+
+# key: converters of its values, in order
+SPEC_KEYS = {
+    "clock_port": (str,), "clock_period": (float,),
+    "input_delay": (float,), "output_delay": (float,), "output_load": (float,),
+    "driving_cell": (str, str),
+    "max_transition": (float,), "max_capacitance": (float,), "max_fanout": (int,),
+    "derate_early": (float,), "derate_late": (float,),
+}
+# may be absent: clock_uncertainty SETUP HOLD (ns)
+OPTIONAL_KEYS = {"clock_uncertainty": (float, float)}
+CHECKS = ("setup", "hold")
+
+
+def read_spec(path=SPEC):
+    """block/spec as a dict: one entry per key (a tuple when it has several
+    values) and "corners": {name: {"rc": rules file, "checks": [...]}}."""
+    path = Path(path)
+    if not path.is_file():
+        raise FlowError(f"missing {path}")
+    spec, corners = {}, {}
+    for n, raw in enumerate(path.read_text().splitlines(), 1):
+        f = raw.split("#", 1)[0].split()
+        if not f:
+            continue
+        key, vals, where = f[0], f[1:], f"{path}:{n}"
+        if key == "corner":
+            if len(vals) < 2 or vals[0] in corners or any(c not in CHECKS for c in vals[2:]):
+                raise FlowError(f"{where}: want `corner NAME RC_RULES [{'|'.join(CHECKS)}]...` once per NAME")
+            corners[vals[0]] = {"rc": vals[1], "checks": vals[2:]}
+            continue
+        conv = SPEC_KEYS.get(key) or OPTIONAL_KEYS.get(key)
+        if conv is None or key in spec or len(vals) != len(conv):
+            raise FlowError(f"{where}: unknown, repeated or malformed `{key}` "
+                            f"(keys: {' '.join(list(SPEC_KEYS) + list(OPTIONAL_KEYS))} corner)")
+        try:
+            v = tuple(c(x) for c, x in zip(conv, vals))
+        except ValueError:
+            raise FlowError(f"{where}: bad value in `{raw.strip()}`")
+        spec[key] = v[0] if len(v) == 1 else v
+    missing = [k for k in SPEC_KEYS if k not in spec] + ([] if corners else ["corner"])
+    if missing:
+        raise FlowError(f"{path}: missing {' '.join(missing)}")
+    spec["corners"] = corners
+    return spec
+
+
+def num(v):
+    """A number as SDC or make text: at most 10 significant digits, no trailing zeros."""
+    return f"{v:.10g}"
+
+
+def sdc_text(spec, propagated):
+    """The SDC of block/spec. propagated: the clock timed through its tree (the
+    sign-off, and ORFS from CTS on); ORFS itself is handed the ideal clock."""
+    clk = spec["clock_port"]
+    cell, pin = spec["driving_cell"]
+    clock = f"[get_clocks {{{clk}}}]"
+    data_in = f"[delete_from_list [all_inputs] [get_ports {{{clk}}}]]"
+    lines = ["# generated by flow/block.py from block/spec: edit block/spec, not this file",
+             f"create_clock -name {clk} -period {num(spec['clock_period'])} [get_ports {{{clk}}}]"]
+    if propagated:
+        lines.append(f"set_propagated_clock {clock}")
+    if "clock_uncertainty" in spec:
+        setup, hold = spec["clock_uncertainty"]
+        lines += [f"set_clock_uncertainty -setup {num(setup)} {clock}",
+                  f"set_clock_uncertainty -hold {num(hold)} {clock}"]
+    lines += [
+        f"set_input_delay {num(spec['input_delay'])} -clock {clock} {data_in}",
+        f"set_output_delay {num(spec['output_delay'])} -clock {clock} [all_outputs]",
+        f"set_load {num(spec['output_load'])} [all_outputs]",
+        f"set_driving_cell -lib_cell {cell} -pin {pin} {data_in}",
+        f"set_max_transition {num(spec['max_transition'])} [current_design]",
+        f"set_max_capacitance {num(spec['max_capacitance'])} [current_design]",
+        f"set_max_fanout {num(spec['max_fanout'])} [current_design]",
+        f"set_timing_derate -early {num(spec['derate_early'])}",
+        f"set_timing_derate -late {num(spec['derate_late'])}",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+# --- an SDC as OpenSTA reads it, against block/spec ------------------------------
+
+# Tcl words of a write_sdc line: [command ...] with braces inside, {...}, or a word
+_WORD = re.compile(r"\[(?:\{[^}]*\}|[^\]{])*\]|\{[^}]*\}|\S+")
+# options followed by a value in write_sdc's output
+VALUE_OPTIONS = {"-name", "-period", "-waveform", "-clock", "-lib_cell", "-pin", "-library",
+                 "-input_transition_rise", "-input_transition_fall", "-from", "-to", "-through"}
+# flags write_sdc always writes whose meaning is the default here (one delay per
+# port, a pin load)
+IMPLIED_FLAGS = {"-add_delay", "-pin_load"}
+
+
+def _number(word):
+    try:
+        return float(word)
+    except ValueError:
+        return None
+
+
+def _objects(word):
+    """(kind, names) of `[get_ports {a b}]`, `[current_design]`; None otherwise."""
+    m = re.fullmatch(r"\[(\w+)\s*(.*)\]", word, re.S)
+    if not m:
+        return None
+    arg = m.group(2).strip()
+    names = tuple((arg[1:-1] if arg.startswith("{") else arg).split()) or ("",)
+    return m.group(1), names
+
+
+def _value(word):
+    n = _number(word)
+    if n is not None:
+        return n
+    obj = _objects(word)
+    if obj:
+        return " ".join(obj[1])
+    if word.startswith("{"):
+        inner = word[1:-1].split()
+        nums = [_number(w) for w in inner]
+        return tuple(nums) if inner and None not in nums else " ".join(inner)
+    return word
+
+
+def parse_sdc(text):
+    """The constraints of an SDC written by OpenSTA's write_sdc, one entry per
+    object: {(command, object kind, object, flags): ((option, value)...)}, the
+    command's positional value under option ''. An unknown command is just
+    another entry (so it shows as an extra constraint)."""
+    out = {}
+    for line in re.sub(r"\\\n", " ", text).splitlines():
+        line = line.strip()
+        if not line or line.startswith("#"):
+            continue
+        words = _WORD.findall(line)
+        flags, vals, objs, i = [], [], [], 1
+        while i < len(words):
+            w = words[i]
+            if w.startswith("-") and _number(w) is None:
+                if w in VALUE_OPTIONS and i + 1 < len(words):
+                    vals.append((w, _value(words[i + 1])))
+                    i += 2
+                    continue
+                if w not in IMPLIED_FLAGS:
+                    flags.append(w)
+            elif _objects(w):
+                objs.append(_objects(w))
+            else:
+                vals.append(("", _value(w)))
+            i += 1
+        vals = tuple(sorted(vals, key=lambda kv: kv[0]))
+        for kind, name in [(k, n) for k, names in objs for n in names] or [("", "")]:
+            key = (words[0], kind, name, tuple(sorted(flags)))
+            if key in out:  # a second copy of one constraint is an extra one
+                key += (len(out),)
+            out[key] = vals
+    return out
+
+
+def expected_constraints(spec, inputs, outputs, propagated):
+    """parse_sdc's form of block/spec for a design with these ports."""
+    clk = spec["clock_port"]
+    cell, pin = spec["driving_cell"]
+    e = {("current_design", "", "", ()): (("", DESIGN),),
+         ("create_clock", "get_ports", clk, ()): (("-name", clk), ("-period", spec["clock_period"]))}
+    if propagated:
+        e[("set_propagated_clock", "get_clocks", clk, ())] = ()
+    if "clock_uncertainty" in spec:
+        # write_sdc names the clock bare: set_clock_uncertainty -setup 0.1 clk
+        for flag, v in zip(("-setup", "-hold"), spec["clock_uncertainty"]):
+            e[("set_clock_uncertainty", "", "", (flag,))] = (("", v), ("", clk))
+    for p in inputs:
+        if p == clk:
+            continue
+        e[("set_input_delay", "get_ports", p, ())] = (("", spec["input_delay"]), ("-clock", clk))
+        # a driving cell with an ideal edge at its own input (write_sdc states it)
+        e[("set_driving_cell", "get_ports", p, ())] = (
+            ("-input_transition_fall", 0.0), ("-input_transition_rise", 0.0),
+            ("-lib_cell", cell), ("-pin", pin))
+    for p in outputs:
+        e[("set_output_delay", "get_ports", p, ())] = (("", spec["output_delay"]), ("-clock", clk))
+        e[("set_load", "get_ports", p, ())] = (("", spec["output_load"]),)
+    for cmd in ("max_transition", "max_capacitance", "max_fanout"):
+        e[(f"set_{cmd}", "current_design", "", ())] = (("", float(spec[cmd])),)
+    for side in ("early", "late"):
+        e[("set_timing_derate", "", "", (f"-{side}",))] = (("", spec[f"derate_{side}"]),)
+    return e
+
+
+def same(a, b):
+    """Two spec/tool values agree (numbers within SAME_REL)."""
+    if isinstance(a, (int, float)) and isinstance(b, (int, float)):
+        return abs(a - b) <= max(SAME_REL * max(abs(a), abs(b)), 1e-9)
+    if isinstance(a, tuple) and isinstance(b, tuple):
+        return len(a) == len(b) and all(same(x, y) for x, y in zip(a, b))
+    return a == b
+
+
+def constraint_differences(expected, found):
+    """One line per constraint missing, extra or different."""
+    show = lambda k: " ".join(str(x) for x in (k[0], k[2], *k[3]) if x != "")
+    out = []
+    for k in sorted(set(expected) | set(found), key=str):
+        if k not in found:
+            out.append(f"missing {show(k)} {expected[k]}")
+        elif k not in expected:
+            out.append(f"extra {show(k)} {found[k]}")
+        elif not same(expected[k], found[k]):
+            out.append(f"{show(k)}: spec {expected[k]}, in force {found[k]}")
+    return out
+
+
+def sdc_differences(spec, sta_result, propagated):
+    """block/spec against the SDC an sta_run read (its write_sdc copy)."""
+    found = parse_sdc(Path(sta_result["sdc_as_read"]).read_text())
+    want = expected_constraints(spec, sta_result["input"], sta_result["output"], propagated)
+    return constraint_differences(want, found)
+
+
+# --- OpenSTA -----------------------------------------------------------------------
+
+def sta_run(libs, netlist, sdc, out, spef=None):
+    """block/sta.tcl on one corner, one thread, in a fresh folder `out`: reads the
+    Liberty files, the netlist and the SDC (and writes back what it read); with a
+    SPEF also times it. Returns its result.txt as a dict (see block/sta.tcl)."""
+    out = fresh_dir(out)
+    log = out / "sta.log"
+    env = {"COSHIFT_LIBERTY": " ".join(str(p) for p in libs), "COSHIFT_NETLIST": str(netlist),
+           "COSHIFT_DESIGN": DESIGN, "COSHIFT_SDC": str(sdc), "COSHIFT_SPEF": str(spef or ""),
+           "COSHIFT_OUT": str(out)}
+    run([common.tool("sta"), "-no_splash", "-threads", "1", "-exit", STA_TCL],
+        env=env, log=log, check=False)
+    res = out / "result.txt"
+    if not res.is_file():
+        first = next((ln.strip() for ln in log.read_text(errors="replace").splitlines()
+                      if ln.startswith("Error")), "no Error line")
+        raise FlowError(f"sta wrote no result: {first} (log: {log})")
+    r = {"liberty": [], "input": [], "output": [], "sdc_as_read": str(out / "sdc_as_read.sdc"),
+         "log": str(log)}
+    for line in res.read_text().splitlines():
+        key, _, val = line.partition(" ")
+        if key in ("liberty", "input", "output"):
+            r[key].append(val)
+        else:
+            n = _number(val)
+            r[key] = val if n is None else n
+    if spef:
+        rpt = (out / "annotation.rpt").read_text()
+        for key, pat in (("unannotated_drivers", r"Found (\d+) unannotated drivers"),
+                         ("partially_annotated_drivers", r"Found (\d+) partially unannotated drivers")):
+            m = re.search(pat, rpt)
+            if not m:
+                raise FlowError(f"no '{pat}' in {out / 'annotation.rpt'} (log: {log})")
+            r[key] = int(m.group(1))
+    return r
+
+
+def timing_failures(spec, timing):
+    """One line per timing check not met. timing: {corner: sta_run result with
+    SPEF}. Setup and hold are signed off at the corners block/spec names for
+    them; max transition, capacitance and fanout and the SPEF annotation at
+    every corner."""
+    bad = []
+    for corner, t in sorted(timing.items()):
+        checks = spec["corners"][corner]["checks"]
+        for check in CHECKS:
+            if check in checks and t[f"{check}_ws"] < 0:
+                bad.append(f"{corner}: {check} WNS {t[f'{check}_ws']:.4f} ns, TNS {t[f'{check}_tns']:.4f} ns "
+                           f"(report: {Path(t['log']).parent / (check + '.rpt')})")
+        for kind in ("max_slew", "max_capacitance", "max_fanout"):
+            if t[f"{kind}_violations"]:
+                bad.append(f"{corner}: {t[f'{kind}_violations']:.0f} {kind} violations "
+                           f"(report: {Path(t['log']).parent / (kind + '.rpt')})")
+        if t["unannotated_drivers"] or t["partially_annotated_drivers"]:
+            bad.append(f"{corner}: {t['unannotated_drivers']} unannotated and "
+                       f"{t['partially_annotated_drivers']} partially annotated nets in {t['spef']} "
+                       f"(report: {Path(t['log']).parent / 'annotation.rpt'})")
+    return bad
+
+
+def derate_differences(spec, corner, t):
+    """The derates in force: the arrival at one register output with the SDC's
+    derates over the arrival without them must be the spec's derate (every
+    delay on that path is a cell or net delay)."""
+    bad = []
+    for side, mm in (("late", "max"), ("early", "min")):
+        ratio = t[f"arrival_{mm}_derated"] / t[f"arrival_{mm}_underated"]
+        if not abs(ratio - spec[f"derate_{side}"]) <= 1e-5:
+            bad.append(f"{corner}: {side} derate in force {ratio:.6f} at {t['derate_pin']}, "
+                       f"spec {spec[f'derate_{side}']}")
+    return bad
+
+
+# --- flow settings ------------------------------------------------------------------
+
+def corner_views(spec):
+    """{corner: build/views/coshift_<corner>_*.lib} for every corner of the spec."""
+    out = {}
+    for corner in spec["corners"]:
+        found = sorted((BUILD / "views").glob(f"coshift_{corner}_*.lib"))
+        if len(found) != 1:
+            raise FlowError(f"want one build/views/coshift_{corner}_*.lib for corner {corner} "
+                            f"of {SPEC}, found {len(found)} (run `make lib`)")
+        out[corner] = found[0]
+    return out
+
+
+def liberty_nominal(path):
+    """(nom_process, nom_voltage, nom_temperature) of a Liberty file's header."""
+    with open(path, errors="replace") as f:
+        head = f.read(20000)
+    vals = []
+    for key in ("nom_process", "nom_voltage", "nom_temperature"):
+        m = re.search(rf"\b{key}\s*:\s*([-+0-9.eE]+)\s*;", head)
+        if not m:
+            raise FlowError(f"{path}: no {key} in its header")
+        vals.append(float(m.group(1)))
+    return tuple(vals)
+
+
+def orfs_settings(spec, views, sdc):
+    """The ORFS settings block/spec decides, given on make's command line."""
+    rcs = {c["rc"] for c in spec["corners"].values()}
+    if len(rcs) != 1:
+        raise FlowError(f"{SPEC}: ORFS extracts one SPEF, so every corner needs the same RC rules "
+                        f"(found {' '.join(sorted(rcs))})")
+    s = {"SDC_FILE": str(sdc),
+         "ABC_CLOCK_PERIOD_IN_PS": num(spec["clock_period"] * 1000),
+         "ABC_DRIVER_CELL": spec["driving_cell"][0],
+         "ABC_LOAD_IN_FF": num(spec["output_load"] * 1000),
+         "CORNERS": " ".join(spec["corners"]),
+         "RCX_RULES": str(flow_home() / "platforms" / PLATFORM / rcs.pop())}
+    for corner in spec["corners"]:
+        s[f"ADDITIONAL_{corner.upper()}_LIBS"] = str(views[f"lib_{corner}"])
+    return s
+
+
+def orfs_paths(work):
+    base = Path(PLATFORM) / DESIGN / "base"
+    return {k: Path(work) / k / base for k in ("results", "objects", "logs")}
+
+
+def orfs_observed(work):
+    """What ORFS used, read from its outputs: the ABC clock period (ps), driver
+    and load (fF) synthesis ran with; the Liberty files per corner and the RCX
+    rules of its final report (the step that extracts 6_final.spef)."""
+    p = orfs_paths(work)
+    need = [p["results"] / "clock_period.txt", p["objects"] / "abc.constr", p["logs"] / "6_report.log"]
+    for f in need:
+        if not f.is_file():
+            raise FlowError(f"ORFS left no {f}")
+    obs = {"abc_clock_period_ps": _number(need[0].read_text().strip()),
+           "abc_driver_cell": None, "abc_load_ff": None, "liberty": {}, "rcx_rules": []}
+    for line in need[1].read_text().splitlines():
+        f = line.split()
+        if f[:1] == ["set_driving_cell"] and len(f) > 1:
+            obs["abc_driver_cell"] = f[1]
+        elif f[:1] == ["set_load"] and len(f) > 1:
+            obs["abc_load_ff"] = _number(f[1])
+    report = need[2].read_text(errors="replace")
+    for m in re.finditer(r"^read_liberty(?: -corner (\S+))? (\S+)\s*$", report, re.M):
+        obs["liberty"].setdefault(m.group(1) or "", []).append(m.group(2))
+    obs["rcx_rules"] = re.findall(r"Reading extraction model file (\S+) \.\.\.", report)
+    return obs
+
+
+def settings_differences(spec, settings, observed, timing):
+    """block/spec against the flow settings in force: ABC's clock period,
+    driver and load; per corner the Liberty files ORFS's final report read and
+    those each timing run read (both the corner's <CORNER>_LIB_FILES, all at
+    one operating point, one of them our view of that corner), and the RC rules
+    ORFS extracted the SPEF with, which every corner is timed with."""
+    bad = []
+    for what, want, got in (
+            ("ABC clock period (ps)", spec["clock_period"] * 1000, observed["abc_clock_period_ps"]),
+            ("ABC driver cell", spec["driving_cell"][0], observed["abc_driver_cell"]),
+            ("ABC output load (fF)", spec["output_load"] * 1000, observed["abc_load_ff"])):
+        if got is None or not same(want, got):
+            bad.append(f"{what}: spec {want}, flow {got}")
+    if set(observed["liberty"]) != set(spec["corners"]):
+        bad.append(f"ORFS timed corners {sorted(observed['liberty'])}, spec {sorted(spec['corners'])}")
+    if set(timing) != set(spec["corners"]):
+        bad.append(f"signed off corners {sorted(timing)}, spec {sorted(spec['corners'])}")
+    for corner, c in sorted(spec["corners"].items()):
+        want = sorted(settings.get(f"{corner.upper()}_LIB_FILES", "").split())
+        for who, got in (("ORFS", observed["liberty"].get(corner)),
+                         ("sta", timing.get(corner, {}).get("liberty"))):
+            if got is not None and sorted(got) != want:
+                bad.append(f"{corner}: {who} read Liberty {sorted(got)}, flow setting {want}")
+        points = {f: liberty_nominal(f) for f in want}
+        if len(set(points.values())) != 1:
+            bad.append(f"{corner}: Liberty files at different operating points {points}")
+        if not any(Path(f).name.startswith(f"coshift_{corner}_") for f in want):
+            bad.append(f"{corner}: none of {want} is our coshift_{corner} view")
+        rcx = [Path(f).name for f in observed["rcx_rules"]]
+        if rcx != [c["rc"]]:
+            bad.append(f"{corner}: SPEF extracted with {rcx}, spec {c['rc']}")
+        t = timing.get(corner)
+        if t and Path(t["spef"]) != orfs_paths(settings["WORK_HOME"])["results"] / "6_final.spef":
+            bad.append(f"{corner}: timed with {t['spef']}, not ORFS's 6_final.spef")
+    return bad
 
 
 # --- inputs ------------------------------------------------------------------
 
-def inputs():
+def inputs(spec):
     """Paths of the views the block needs; a missing one is a one-line error."""
     views = BUILD / "views"
     need = {
         "lef": views / "coshift.lef",
-        "typ_lib": views / f"coshift_{CORNER_LIBS['typ']}.lib",
-        "slow_lib": views / f"coshift_{CORNER_LIBS['slow']}.lib",
         "gds": [BUILD / "gds" / f"{c}.gds" for c in common.cells()],
         "cdl": [BUILD / "sch" / f"{c}.cdl" for c in common.cells()],
     }
@@ -61,6 +488,7 @@ def inputs():
         for p in val if isinstance(val, list) else [val]:
             if not p.is_file():
                 raise FlowError(f"missing {p} (run `make gds netlist lef lib`)")
+    need.update({f"lib_{c}": p for c, p in corner_views(spec).items()})
     return need
 
 
@@ -71,7 +499,7 @@ def flow_home():
     return Path(home)
 
 
-# --- CDL ---------------------------------------------------------------------
+# --- netlists ----------------------------------------------------------------
 
 def cdl_lines(text):
     """Logical lines of a CDL/SPICE text ('+' continuations joined, comments dropped)."""
@@ -129,19 +557,51 @@ def check_vddh_pins(cdl_text):
     return nets
 
 
-# --- damaged copy: VDDH open on one shifter ------------------------------------
+def verilog_instances(text, master):
+    """Names of the `master` instances of a structural Verilog text."""
+    text = re.sub(r"/\*.*?\*/|//[^\n]*", " ", text, flags=re.S)
+    return sorted(re.findall(rf"^\s*{re.escape(master)}\s+(\\\S+|\w+)\s*\(", text, re.M))
 
-def open_vddh(gds, out):
-    """Write a copy of the merged GDS in which the leftmost shifter's VDDH track
-    loses every Via2 cut from the VDDH strap (the via instances of the top cell
-    over the track, and any Via2 shape there). Returns the number removed."""
+
+def shifter_count_difference(design_v, routed_v):
+    """'' when the routed netlist holds as many shifters as the design, else why."""
+    want, got = verilog_instances(design_v, SHIFTER), verilog_instances(routed_v, SHIFTER)
+    if not want:
+        return f"the design instantiates no {SHIFTER}"
+    if len(got) != len(want):
+        return (f"routed netlist has {len(got)} {SHIFTER} ({' '.join(got)}), "
+                f"the design {len(want)} ({' '.join(want)})")
+    return ""
+
+
+# --- damaged copy: VDDH open on one shifter per row ------------------------------
+
+def shifter_rows(top, shifter):
+    """The shifter instances of `top` by row (rows bottom-up, each left to right)."""
+    rows = {}
+    for i in top.each_inst():
+        if i.cell_index == shifter.cell_index():
+            rows.setdefault(i.bbox().bottom, []).append(i)
+    return [sorted(rows[y], key=lambda i: i.bbox().left) for y in sorted(rows)]
+
+
+def read_block_gds(gds):
     import klayout.db as kdb
     ly = kdb.Layout()
     ly.read(str(gds))
-    top = ly.cell(DESIGN)
-    shifter = ly.cell(SHIFTER)
+    top, shifter = ly.cell(DESIGN), ly.cell(SHIFTER)
     if top is None or shifter is None:
         raise FlowError(f"{gds}: no {DESIGN} or {SHIFTER} cell")
+    return ly, top, shifter
+
+
+def open_vddh(gds, out, row):
+    """Write a copy of the merged GDS in which the first (leftmost) shifter of
+    shifter row `row` loses every Via2 cut from the VDDH strap onto its VDDH
+    track (the via instances of the top cell over the track, and any Via2
+    shape there). Returns (number removed, the shifter's origin in um)."""
+    import klayout.db as kdb
+    ly, top, shifter = read_block_gds(gds)
     m2 = ly.find_layer(*METAL2)
     v2 = ly.find_layer(*VIA2)
     # the track: the shifter's Metal2 shape that its VDDH label sits on
@@ -159,11 +619,11 @@ def open_vddh(gds, out):
                     track = hit
     if track is None:
         raise FlowError(f"{gds}: {SHIFTER} has no Metal2 shape labelled {TRACK_NET}")
-    insts = sorted((i for i in top.each_inst() if i.cell_index == shifter.cell_index()),
-                   key=lambda i: (i.bbox().left, i.bbox().bottom))
-    if not insts:
-        raise FlowError(f"{gds}: no {SHIFTER} instance in {DESIGN}")
-    area = track.transformed(insts[0].trans).merged()
+    rows = shifter_rows(top, shifter)
+    if row >= len(rows):
+        raise FlowError(f"{gds}: no shifter row {row} ({len(rows)} rows)")
+    victim = rows[row][0]
+    area = track.transformed(victim.trans).merged()
     removed = 0
     for inst in list(top.each_inst()):
         child = ly.cell(inst.cell_index)
@@ -180,114 +640,182 @@ def open_vddh(gds, out):
                 shapes.erase(sh)
                 removed += 1
         left = kdb.Region(top.begin_shapes_rec(v2)).interacting(area)
-        own = kdb.Region(shifter.begin_shapes_rec(v2)).transformed(insts[0].trans)
+        own = kdb.Region(shifter.begin_shapes_rec(v2)).transformed(victim.trans)
         if not (left - own).is_empty():
             raise FlowError(f"{gds}: Via2 cuts remain on the opened VDDH track")
     if removed == 0:
-        raise FlowError(f"{gds}: no Via2 over the first shifter's VDDH track to remove")
+        raise FlowError(f"{gds}: no Via2 over row {row}'s first shifter's VDDH track to remove")
     Path(out).parent.mkdir(parents=True, exist_ok=True)
     tmp = Path(out).with_suffix(".tmp.gds")
     ly.write(str(tmp))
     publish(tmp, out)
-    return removed
+    origin = victim.bbox().p1
+    return removed, [round(origin.x * ly.dbu, 3), round(origin.y * ly.dbu, 3)]
 
 
 # --- the run -------------------------------------------------------------------
 
-def fresh(d):
-    """An empty run folder (a stale report must never be read as this run's)."""
-    shutil.rmtree(d, ignore_errors=True)
-    Path(d).mkdir(parents=True)
-    return Path(d)
-
-def orfs(views, out, masters_cdl, log_dir):
-    """Run ORFS to the final GDS and the routed CDL. Returns the results folder."""
-    home = flow_home()
-    work = out / "orfs"
-    shutil.rmtree(work, ignore_errors=True)
-    work.mkdir(parents=True)
+def orfs_make(out, views, settings):
+    """make's command (with block/spec's settings) and environment for ORFS."""
+    make = [common.tool("make"), "-f", flow_home() / "Makefile", f"DESIGN_CONFIG={BLOCK / 'config.mk'}"]
+    make += [f"{k}={v}" for k, v in sorted(settings.items()) if k != "WORK_HOME"]
     env = {
-        "WORK_HOME": str(work),
+        "WORK_HOME": settings["WORK_HOME"],
         "NUM_CORES": str(NUM_CORES),
         "COSHIFT_LEF": str(views["lef"]),
         "COSHIFT_GDS": " ".join(str(p) for p in views["gds"]),
-        "COSHIFT_TYP_LIB": str(views["typ_lib"]),
-        "COSHIFT_SLOW_LIB": str(views["slow_lib"]),
-        "COSHIFT_MASTERS_CDL": str(masters_cdl),
+        "COSHIFT_MASTERS_CDL": str(Path(out) / "masters.cdl"),
+        "COSHIFT_SHIFTER": SHIFTER,
     }
-    results = work / "results" / "ihp-sg13g2" / DESIGN / "base"
-    make = [common.tool("make"), "-f", home / "Makefile", f"DESIGN_CONFIG={ROOT / 'block' / 'config.mk'}"]
+    return make, env
+
+
+def orfs_print(make, env, names, log):
+    """ORFS's resolved value of each variable (make print-NAME)."""
+    p = run(make + [f"print-{n}" for n in names], env=env, log=log, check=False)
+    text = Path(log).read_text(errors="replace")
+    vals = {m.group(1): m.group(2).strip() for m in re.finditer(r"^(\w+): ?(.*)$", text, re.M)}
+    missing = [n for n in names if n not in vals]
+    if p.returncode or missing:
+        raise FlowError(f"ORFS print-{' print-'.join(missing) or names[0]} failed (log: {log})")
+    return {n: vals[n] for n in names}
+
+
+def orfs(make, env, work, log_dir):
+    """Run ORFS to the final GDS and the routed CDL. Returns the results folder.
+    On a failure the error names the ORFS step log holding the first [ERROR
+    line (or make's own log)."""
+    fresh_dir(work)
+    paths = orfs_paths(work)
+    results = paths["results"]
     for target, log in (("finish", "orfs_finish.log"), (f"{results}/6_final.cdl", "orfs_cdl.log")):
         log = log_dir / log
         if run(make + [target], cwd=work, env=env, log=log, check=False).returncode:
-            first = next((ln.strip() for ln in log.read_text(errors="replace").splitlines()
-                          if ln.startswith("[ERROR") or ln.startswith("Error")), "no [ERROR] line")
-            raise FlowError(f"ORFS {Path(target).name} failed: {first} (log: {log})")
-    for name in ("6_final.gds", "6_final.cdl"):
+            where, first = log, None
+            for step_log in sorted(paths["logs"].glob("*.log"), key=lambda p: p.stat().st_mtime):
+                first = next((ln.strip() for ln in step_log.read_text(errors="replace").splitlines()
+                              if ln.startswith("[ERROR")), None)
+                if first:
+                    where = step_log
+                    break
+            if not first:
+                first = next((ln.strip() for ln in log.read_text(errors="replace").splitlines()
+                              if ln.startswith("[ERROR") or ln.startswith("Error")), "no [ERROR] line")
+            raise FlowError(f"ORFS {Path(target).name} failed: {first} (log: {where})")
+    for name in ("6_final.gds", "6_final.cdl", "6_final.v", "6_final.spef", "6_final.sdc"):
         if not (results / name).is_file():
-            raise FlowError(f"ORFS finished without {results / name}")
+            raise FlowError(f"ORFS finished without {results / name} (log: {log_dir / 'orfs_finish.log'})")
     return results
 
 
+def write_text(path, text):
+    tmp = Path(str(path) + ".tmp")
+    tmp.write_text(text)
+    publish(tmp, path)
+
+
 def build(out):
-    out = Path(out)
+    out = Path(out).resolve()
     out.mkdir(parents=True, exist_ok=True)
     result_path = out / "result.json"
     result_path.unlink(missing_ok=True)
     kit()
-    views = inputs()
+    spec = read_spec()
+    views = inputs(spec)
     times = {}
 
     # masters for write_cdl and LVS: kit stdcells, then our cells
-    k_cdl = flow_home() / "platforms" / "ihp-sg13g2" / "cdl" / "sg13g2_stdcell.cdl"
+    k_cdl = flow_home() / "platforms" / PLATFORM / "cdl" / "sg13g2_stdcell.cdl"
     masters = out / "masters.cdl"
-    tmp = out / "masters.tmp"
-    tmp.write_text(k_cdl.read_text() + "\n" + "\n".join(p.read_text() for p in views["cdl"]))
-    publish(tmp, masters)
+    write_text(masters, k_cdl.read_text() + "\n" + "\n".join(p.read_text() for p in views["cdl"]))
+
+    # the SDCs of block/spec: ORFS's (ideal clock) and the sign-off's (propagated)
+    sdc = out / f"{DESIGN}.sdc"
+    write_text(sdc, sdc_text(spec, propagated=False))
+    signoff_sdc = out / f"{DESIGN}_signoff.sdc"
+    write_text(signoff_sdc, sdc_text(spec, propagated=True))
+
+    work = out / "orfs"
+    settings = dict(orfs_settings(spec, views, sdc), WORK_HOME=str(work))
+    make, env = orfs_make(out, views, settings)
+    resolved = orfs_print(make, env, [f"{c.upper()}_LIB_FILES" for c in spec["corners"]],
+                          out / "orfs_settings.log")
+    settings.update(resolved)
 
     t = time.monotonic()
-    results = orfs(views, out, masters, out)
+    results = orfs(make, env, work, out)
     times["orfs_s"] = round(time.monotonic() - t, 1)
 
     gds = out / f"{DESIGN}.gds"
     shutil.copyfile(results / "6_final.gds", out / "gds.tmp")
     publish(out / "gds.tmp", gds)
-    routed = (results / "6_final.cdl").read_text()
     cdl = out / f"{DESIGN}.cdl"
-    (out / "cdl.tmp").write_text(routed + "\n" + masters.read_text())
-    publish(out / "cdl.tmp", cdl)
-
+    write_text(cdl, (results / "6_final.cdl").read_text() + "\n" + masters.read_text())
     vddh = check_vddh_pins(cdl.read_text())
+    routed_v = results / "6_final.v"
+    count_bad = shifter_count_difference((BLOCK / f"{DESIGN}.v").read_text(), routed_v.read_text())
+
+    # constraints and timing: OpenSTA, one run at a time
+    t = time.monotonic()
+    corners = list(spec["corners"])
+    libs = {c: settings[f"{c.upper()}_LIB_FILES"].split() for c in corners}
+    constraint_bad = []
+    for name, path, propagated in (("input", sdc, False), ("final", results / "6_final.sdc", True)):
+        r = sta_run(libs[corners[0]], routed_v, path, out / f"sdc_{name}")
+        constraint_bad += [f"{name} SDC ({path.name}): {d}" for d in sdc_differences(spec, r, propagated)]
+    timing = {}
+    for c in corners:
+        timing[c] = sta_run(libs[c], routed_v, signoff_sdc, out / "timing" / c, results / "6_final.spef")
+        constraint_bad += [f"sign-off SDC at {c}: {d}" for d in sdc_differences(spec, timing[c], True)]
+        constraint_bad += derate_differences(spec, c, timing[c])
+    observed = orfs_observed(work)
+    constraint_bad += settings_differences(spec, settings, observed, timing)
+    times["sta_s"] = round(time.monotonic() - t, 1)
 
     t = time.monotonic()
-    n_drc, drc_by_rule = drc.check_gds(gds, DESIGN, fresh(out / "drc"))
+    n_drc, drc_by_rule = drc.check_gds(gds, DESIGN, fresh_dir(out / "drc"))
     times["drc_s"] = round(time.monotonic() - t, 1)
 
     t = time.monotonic()
-    lvs_match, lvs_why = lvs.run(DESIGN, gds, cdl, fresh(out / "lvs"))
+    lvs_match, lvs_why = lvs.run(DESIGN, gds, cdl, fresh_dir(out / "lvs"))
     times["lvs_s"] = round(time.monotonic() - t, 1)
 
     t = time.monotonic()
-    open_gds = out / "vddh_open" / f"{DESIGN}.gds"
-    cuts = open_vddh(gds, open_gds)
-    open_match, _ = lvs.run(DESIGN, open_gds, cdl, fresh(out / "vddh_open" / "lvs"))
+    _, top, shifter = read_block_gds(gds)
+    vddh_open = []
+    for row in range(len(shifter_rows(top, shifter))):
+        d = out / "vddh_open" / f"row{row}"
+        cuts, at = open_vddh(gds, d / f"{DESIGN}.gds", row)
+        match, _ = lvs.run(DESIGN, d / f"{DESIGN}.gds", cdl, fresh_dir(d / "lvs"))
+        vddh_open.append({"row": row, "shifter_origin_um": at, "cuts_removed": cuts, "lvs_match": match})
     times["vddh_open_lvs_s"] = round(time.monotonic() - t, 1)
 
+    keep = ("setup_ws", "setup_tns", "hold_ws", "hold_tns", "max_slew_violations",
+            "max_capacitance_violations", "max_fanout_violations", "worst_slew", "worst_load",
+            "worst_fanout", "unannotated_drivers", "partially_annotated_drivers", "derate_pin",
+            "arrival_max_derated", "arrival_max_underated", "arrival_min_derated",
+            "arrival_min_underated", "liberty", "spef", "log")
     result = {
         "design": DESIGN,
+        "spec": {k: v for k, v in spec.items()},
+        "flow_settings": settings,
+        "flow_observed": observed,
+        "constraint_differences": constraint_bad,
+        "timing": {c: {k: timing[c][k] for k in keep} for c in corners},
+        "timing_failures": timing_failures(spec, timing),
+        "shifters_design": len(verilog_instances((BLOCK / f"{DESIGN}.v").read_text(), SHIFTER)),
+        "shifters_routed": len(verilog_instances(routed_v.read_text(), SHIFTER)),
+        "shifter_count_difference": count_bad,
         "drc_violations": n_drc,
         "drc_by_rule": drc_by_rule,
         "lvs_match": lvs_match,
         "lvs_mismatches": lvs_why[:20],
-        "vddh_open_cuts_removed": cuts,
-        "vddh_open_lvs_match": open_match,
+        "vddh_open": vddh_open,
         "shifter_vddh_nets": vddh,
         "times": times,
         "num_cores": NUM_CORES,
     }
-    tmp = out / "result.tmp"
-    tmp.write_text(json.dumps(result, indent=1, sort_keys=True) + "\n")
-    publish(tmp, result_path)
+    write_text(result_path, json.dumps(result, indent=1, sort_keys=True) + "\n")
     return result
 
 
@@ -298,8 +826,13 @@ def verdict(r):
         bad.append(f"DRC {r['drc_violations']} violations {r['drc_by_rule']}")
     if not r["lvs_match"]:
         bad.append("LVS mismatch: " + "; ".join(r["lvs_mismatches"][:4]))
-    if r["vddh_open_lvs_match"]:
-        bad.append("LVS matched a copy with one shifter's VDDH open")
+    for v in r["vddh_open"]:
+        if v["lvs_match"]:
+            bad.append(f"LVS matched a copy with VDDH open on row {v['row']}'s first shifter")
+    if r["shifter_count_difference"]:
+        bad.append(r["shifter_count_difference"])
+    bad += [f"constraint: {d}" for d in r["constraint_differences"]]
+    bad += [f"timing: {d}" for d in r["timing_failures"]]
     return bad
 
 
@@ -308,9 +841,13 @@ def main():
     ap.add_argument("--out", default=str(BUILD / "block"))
     a = ap.parse_args()
     r = build(a.out)
+    summary = " ".join(f"{c}: setup WNS {t['setup_ws']:.3f} TNS {t['setup_tns']:.3f}, "
+                       f"hold WNS {t['hold_ws']:.3f} TNS {t['hold_tns']:.3f} ns;"
+                       for c, t in r["timing"].items())
     print(f"block: DRC {r['drc_violations']}, LVS {'match' if r['lvs_match'] else 'MISMATCH'}, "
-          f"VDDH open {'caught' if not r['vddh_open_lvs_match'] else 'NOT CAUGHT'}, "
-          f"{len(r['shifter_vddh_nets'])} shifters on VDDH, times {r['times']}")
+          f"VDDH open caught on {sum(not v['lvs_match'] for v in r['vddh_open'])} of "
+          f"{len(r['vddh_open'])} rows, {r['shifters_routed']} shifters routed, "
+          f"{len(r['constraint_differences'])} constraint differences, {summary} times {r['times']}")
     bad = verdict(r)
     if bad:
         raise FlowError("block not signed off: " + "; ".join(bad))

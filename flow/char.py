@@ -352,6 +352,7 @@ def main():
         recipe(cell)
     common.tool("ngspice")
     out = Path(a.out)
+    common.retire(out)
     # One private folder per corner: make runs the corners in parallel.
     run_dir = Path(a.run_dir) if a.run_dir else BUILD / "char" / a.corner
     shutil.rmtree(run_dir, ignore_errors=True)

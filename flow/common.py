@@ -76,6 +76,22 @@ def run(cmd, cwd=None, log=None, env=None, check=True):
     return p
 
 
+def retire(*finals):
+    """Remove outputs that are about to be rebuilt, so a failed rebuild leaves
+    none behind to be read as current.  Call it after the inputs and tools are
+    known good (bad input must change nothing)."""
+    for f in finals:
+        Path(f).unlink(missing_ok=True)
+
+
+def fresh_dir(path):
+    """An emptied run folder, kept after the run so that a log an error names
+    still exists (and a stale report is never read as this run's)."""
+    shutil.rmtree(path, ignore_errors=True)
+    Path(path).mkdir(parents=True)
+    return Path(path)
+
+
 def publish(tmp, final):
     """Move a finished output into place in one step, so no half-written file
     ever carries the final name."""
@@ -94,3 +110,17 @@ def main_guard(fn):
     except FlowError as e:
         print(f"error: {e}", file=sys.stderr)
         sys.exit(2)
+
+
+def _check_cells(names):
+    """`common.py --check-cells NAME...`: the Makefile's unknown-cell check
+    (prints the same one-line message as every flow script)."""
+    for n in names:
+        check_cell(n)
+
+
+if __name__ == "__main__":
+    if sys.argv[1:2] == ["--check-cells"]:
+        main_guard(lambda: _check_cells(sys.argv[2:]))
+    else:
+        sys.exit("usage: common.py --check-cells CELL...")

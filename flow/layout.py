@@ -8,9 +8,8 @@ usage: layout.py CELL... [--edit TCL --out DIR]
               damaged copy never lands where a real view is expected).
 """
 import argparse
-import os
+import re
 import sys
-import tempfile
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -38,29 +37,35 @@ def postprocess(gds, post, cell):
     ly.write(str(gds))
 
 
+def magic_errors(text):
+    """Error lines of a Magic log before its GDS output (file paths, which may
+    contain the word, are not read)."""
+    head = text.split("Generating output")[0]
+    words = lambda ln: " ".join(w for w in ln.split() if "/" not in w)  # noqa: E731
+    return [ln.strip() for ln in head.splitlines() if re.search(r"\berror\b", words(ln), re.I)]
+
+
 def build(cell, edit=None, out=None):
     k = common.kit()
     common.check_cell(cell)
+    cmd = magic_cmd(k, common.ROOT / "flow" / "layout.tcl")
     out_gds = Path(out) / f"{cell}.gds" if out else common.BUILD / "gds" / f"{cell}.gds"
     out_mag = None if out else common.BUILD / "mag" / f"{cell}.mag"
-    common.BUILD.mkdir(exist_ok=True)
-    with tempfile.TemporaryDirectory(dir=common.BUILD, prefix=f".layout_{cell}_") as tmp:
-        env = {"COSHIFT_ROOT": str(common.ROOT), "COSHIFT_CELL": cell,
-               "COSHIFT_OUT": tmp, "COSHIFT_EDIT": str(Path(edit).resolve()) if edit else ""}
-        log = Path(tmp) / "magic.log"
-        common.run(magic_cmd(k, common.ROOT / "flow" / "layout.tcl"), cwd=tmp, env=env, log=log)
-        gds = Path(tmp) / f"{cell}.gds"
-        text = log.read_text(errors="replace")
-        if not gds.is_file() or "Error" in text or "error" in text.split("Generating output")[0]:
-            bad = [ln for ln in text.splitlines() if "rror" in ln][:1]
-            keep = common.BUILD / "logs" / f"layout_{cell}.log"
-            keep.parent.mkdir(parents=True, exist_ok=True)
-            keep.write_text(text)
-            raise common.FlowError(f"Magic failed on {cell}: {bad[0] if bad else 'no GDS'} (log: {keep})")
-        postprocess(gds, Path(tmp) / f"{cell}.post", cell)
-        common.publish(gds, out_gds)
-        if out_mag:
-            common.publish(Path(tmp) / f"{cell}.mag", out_mag)
+    common.retire(out_gds, *([out_mag] if out_mag else []))
+    work = common.fresh_dir(out_gds.parent / f".layout_{cell}")
+    env = {"COSHIFT_ROOT": str(common.ROOT), "COSHIFT_CELL": cell,
+           "COSHIFT_OUT": str(work), "COSHIFT_EDIT": str(Path(edit).resolve()) if edit else ""}
+    log = work / "magic.log"
+    rc = common.run(cmd, cwd=work, env=env, log=log, check=False).returncode
+    gds = work / f"{cell}.gds"
+    bad = magic_errors(log.read_text(errors="replace"))
+    if rc or not gds.is_file() or bad:
+        why = bad[0] if bad else (f"exit {rc}" if rc else "no GDS")
+        raise common.FlowError(f"Magic failed on {cell}: {why} (log: {log})")
+    postprocess(gds, work / f"{cell}.post", cell)
+    common.publish(gds, out_gds)
+    if out_mag:
+        common.publish(work / f"{cell}.mag", out_mag)
     return out_gds
 
 

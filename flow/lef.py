@@ -282,8 +282,9 @@ def main():
     common.kit()  # the LEF is only meaningful with the kit's tech LEF (CoreSite, layers)
     for c in a.cells:
         common.check_cell(c)
-    text = library(a.cells, a.gds_dir)
     out = Path(a.out)
+    common.retire(out)
+    text = library(a.cells, a.gds_dir)
     out.parent.mkdir(parents=True, exist_ok=True)
     fd, tmp = tempfile.mkstemp(dir=out.parent, prefix=f".{out.name}.")
     try:

@@ -6,11 +6,11 @@ sg13g2_stdcell.cdl, which the KLayout LVS deck's reader takes as --netlist)."""
 import argparse
 import re
 import sys
-import tempfile
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from common import BUILD, CELLS_DIR, FlowError, check_cell, kit, main_guard, publish, run, tool  # noqa: E402
+from common import (BUILD, CELLS_DIR, FlowError, check_cell, kit, main_guard, publish,  # noqa: E402
+                    fresh_dir, retire, run, tool)
 
 SCH = BUILD / "sch"
 
@@ -64,20 +64,23 @@ def main():
     a = ap.parse_args()
     for cell in a.cells:
         check_cell(cell)
+    kit()
+    tool("xschem")
+    for cell in a.cells:
         pins = symbol_pins(cell)
-        SCH.mkdir(parents=True, exist_ok=True)
-        with tempfile.TemporaryDirectory(prefix=f"netlist_{cell}_", dir=SCH) as work:
-            work = Path(work)
-            outs = {}
-            for lvs, ext in ((False, "spice"), (True, "cdl")):
-                text = xschem_netlist(cell, work, lvs)
-                check_netlist(cell, text, pins, CELLS_DIR / cell / f"{cell}.sch")
-                tmp = work / f"final.{ext}"
-                tmp.write_text(text)
-                outs[ext] = tmp
-            for ext, tmp in outs.items():
-                publish(tmp, SCH / f"{cell}.{ext}")
-                print(f"netlist: {SCH / f'{cell}.{ext}'}")
+        finals = {ext: SCH / f"{cell}.{ext}" for ext in ("spice", "cdl")}
+        retire(*finals.values())
+        work = fresh_dir(SCH / f".netlist_{cell}")
+        outs = {}
+        for lvs, ext in ((False, "spice"), (True, "cdl")):
+            text = xschem_netlist(cell, work, lvs)
+            check_netlist(cell, text, pins, CELLS_DIR / cell / f"{cell}.sch")
+            tmp = work / f"final.{ext}"
+            tmp.write_text(text)
+            outs[ext] = tmp
+        for ext, tmp in outs.items():
+            publish(tmp, finals[ext])
+            print(f"netlist: {finals[ext]}")
 
 
 if __name__ == "__main__":

@@ -9,7 +9,6 @@ usage: pex.py CELL... [--gds FILE --out DIR]
 import argparse
 import re
 import sys
-import tempfile
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -43,21 +42,23 @@ def extract(cell, gds=None, out=None):
         raise common.FlowError(f"missing layout {gds} (run flow/layout.py {cell} first)")
     pins = port_order(cell)
     final = Path(out) / f"{cell}.spice" if out else common.BUILD / "pex" / f"{cell}.spice"
-    common.BUILD.mkdir(exist_ok=True)
-    with tempfile.TemporaryDirectory(dir=common.BUILD, prefix=f".pex_{cell}_") as tmp:
-        env = {"COSHIFT_GDS": str(gds.resolve()), "COSHIFT_CELL": cell,
-               "COSHIFT_PINS": " ".join(pins), "COSHIFT_OUT": tmp}
-        log = Path(tmp) / "magic.log"
-        common.run(magic_cmd(k, common.ROOT / "flow" / "pex.tcl"), cwd=tmp, env=env, log=log)
-        spice = Path(tmp) / f"{cell}.spice"
-        text = spice.read_text() if spice.is_file() else ""
-        m = re.search(rf"^\.subckt {re.escape(cell)} (.*)$", text, re.M)
-        if not m or m.group(1).split() != pins:
-            got = m.group(1) if m else "no subckt"
-            raise common.FlowError(f"extraction of {cell}: pins '{got}', expected '{' '.join(pins)}'")
-        if not re.search(r"^X\S* .* sg13_(lv|hv)_[np]mos ", text, re.M):
-            raise common.FlowError(f"extraction of {cell}: no sg13 MOS devices")
-        common.publish(spice, final)
+    cmd = magic_cmd(k, common.ROOT / "flow" / "pex.tcl")
+    common.retire(final)
+    work = common.fresh_dir(final.parent / f".pex_{cell}")
+    env = {"COSHIFT_GDS": str(gds.resolve()), "COSHIFT_CELL": cell,
+           "COSHIFT_PINS": " ".join(pins), "COSHIFT_OUT": str(work)}
+    log = work / "magic.log"
+    common.run(cmd, cwd=work, env=env, log=log)
+    spice = work / f"{cell}.spice"
+    text = spice.read_text() if spice.is_file() else ""
+    m = re.search(rf"^\.subckt {re.escape(cell)} (.*)$", text, re.M)
+    if not m or m.group(1).split() != pins:
+        got = m.group(1) if m else "no subckt"
+        raise common.FlowError(f"extraction of {cell}: pins '{got}', expected '{' '.join(pins)}' "
+                               f"(log: {log})")
+    if not re.search(r"^X\S* .* sg13_(lv|hv)_[np]mos ", text, re.M):
+        raise common.FlowError(f"extraction of {cell}: no sg13 MOS devices (log: {log})")
+    common.publish(spice, final)
     return final
 
 

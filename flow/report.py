@@ -13,7 +13,6 @@ import argparse
 import re
 import subprocess
 import sys
-import tempfile
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -21,7 +20,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import bench  # noqa: E402
 import libcheck  # noqa: E402
 import spice  # noqa: E402
-from common import BUILD, ROOT, VIEWS, FlowError, check_cell, kit, main_guard, publish, python_exe  # noqa: E402
+from common import (BUILD, ROOT, VIEWS, FlowError, check_cell, kit, main_guard, publish,  # noqa: E402
+                    fresh_dir, python_exe)
 from spice import CORNERS  # noqa: E402
 
 REPORTS = ROOT / "reports"
@@ -364,9 +364,8 @@ def main():
     a = ap.parse_args()
     for cell in a.cells:
         check_cell(cell)
-    BUILD.mkdir(exist_ok=True)
-    with tempfile.TemporaryDirectory(prefix="report_", dir=BUILD) as d:
-        res, areas = measure_all(a.cells, d)
+    # kept after the run: a failed bench names its log in here
+    res, areas = measure_all(a.cells, fresh_dir(BUILD / "report"))
     status = 0
     for cell in a.cells:
         final = REPORTS / f"{cell}.md"

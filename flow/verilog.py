@@ -18,7 +18,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from common import CELLS_DIR, FlowError, check_cell, main_guard, publish  # noqa: E402
+from common import CELLS_DIR, FlowError, check_cell, main_guard, publish, retire  # noqa: E402
 from bench import BENCH_LOAD_PF as NOMINAL_LOAD, BENCH_SLEW_NS as NOMINAL_SLEW  # noqa: E402
 from libcheck import lookup, parse  # noqa: E402
 MODULE_RE = re.compile(r"^\s*module\s+(\w+)\b.*?^\s*endmodule\b", re.S | re.M)
@@ -81,12 +81,13 @@ def main():
     for cell in a.cells:
         check_cell(cell)
     lib = parse(a.lib)
+    out = Path(a.out)
+    retire(out)
     text = (f"// coshift cells: functional models from cells/*/*.v; specify delays (ns) are\n"
             f"// {lib.name} cell_rise / cell_fall at input slew {NOMINAL_SLEW} ns and load\n"
             f"// {NOMINAL_LOAD} pF.  Written by flow/verilog.py; do not edit by hand.\n"
             f"`timescale 1ns/1ps\n\n"
             + "\n".join(cell_verilog(cell, lib) for cell in a.cells))
-    out = Path(a.out)
     out.parent.mkdir(parents=True, exist_ok=True)
     tmp = out.with_name(out.name + ".tmp")
     tmp.write_text(text)

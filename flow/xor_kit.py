@@ -3,13 +3,16 @@
 Metal1 of each cell against every cell of the kit's sg13g2_stdcell GDS and the
 level shifters of sg13g2_io.
 
-usage: xor_kit.py [--gds-dir DIR] CELL...     exit 1 if a cell equals a kit cell
+usage: xor_kit.py [--gds-dir DIR] CELL...     exit 1 if a cell copies a kit cell
 
-A cell equals a kit cell when the XOR is empty on all three layers for one of
-the orientations R0, MX, MY, R180, the two aligned either on the prBoundary
-lower-left or on the lower-left of the three layers' bounding box (a copy moved
-off its boundary is still caught).  Flat per cell, single thread.  The closest
-kit cell (smallest XOR area) is printed as information.
+A cell copies a kit cell when, for one of the orientations R0, MX, MY, R180,
+the two aligned either on the prBoundary lower-left or on the lower-left of the
+three layers' bounding box (a copy moved off its boundary is still caught), the
+XOR area of the three layers is below COPY_FRACTION of the two cells' summed
+area: an exact copy has none, a traced one with shapes nudged or a few added
+little.  Independently drawn cells lie far above (lsup_cm_x1: 0.43 at its
+closest, sg13g2_mux4_1).  Flat per cell, single thread.  The closest kit cell
+is printed as information.
 """
 import argparse
 import sys
@@ -20,6 +23,7 @@ import common
 DBU = 0.001  # um; every Signature is held in this unit whatever its file uses
 LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Metal1": (8, 0)}
 BOUNDARY = (189, 4)
+COPY_FRACTION = 0.10  # XOR area / (our area + kit cell area), three layers
 ORIENTATIONS = {"R0": (0, False), "MX": (0, True), "MY": (2, True), "R180": (2, False)}
 # (rotation in 90 degree steps, mirror about the x axis): MY = R180 then MX
 
@@ -91,18 +95,19 @@ def kit_signatures():
 
 
 def compare(ours, kit):
-    """(equal matches [(kit cell, orientation, alignment)], (closest kit cell, XOR area um2))
-    of one Signature against the kit's."""
-    equal, closest = [], (None, float("inf"))
+    """(copies [(kit cell, orientation, alignment)], (closest kit cell, XOR fraction))
+    of one Signature against the kit's; fraction = XOR area / summed area."""
+    copies, closest = [], (None, float("inf"))
     for other in kit:
+        total = sum(ours.areas) + sum(other.areas)
         for orientation in ORIENTATIONS:
             for align, layers in ours.placed(orientation, other).items():
-                area = sum((layers[n] ^ other.layers[n]).area() for n in LAYERS)
-                if area == 0:
-                    equal.append((other.name, orientation, align))
-                if area < closest[1]:
-                    closest = (f"{other.name} {orientation} {align}", area)
-    return equal, closest
+                fraction = sum((layers[n] ^ other.layers[n]).area() for n in LAYERS) / total
+                if fraction < COPY_FRACTION:
+                    copies.append((other.name, orientation, align))
+                if fraction < closest[1]:
+                    closest = (f"{other.name} {orientation} {align}", fraction)
+    return copies, closest
 
 
 def check_gds(gds, cell, kit):
@@ -126,10 +131,11 @@ def main():
         gds = Path(a.gds_dir) / f"{c}.gds"
         if not gds.is_file():
             raise common.FlowError(f"missing layout {gds} (run `make gds`)")
-        equal, (near, area) = check_gds(gds, c, kit)
-        verdict = "EQUALS " + ", ".join(" ".join(e) for e in equal) if equal else "no kit cell equal"
-        print(f"{c}: {verdict} (closest {near}, XOR area {area * DBU * DBU:.3f} um2)")
-        copies += bool(equal)
+        found, (near, fraction) = check_gds(gds, c, kit)
+        verdict = "COPIES " + ", ".join(" ".join(e) for e in found) if found else "copies no kit cell"
+        print(f"{c}: {verdict} (closest {near}, XOR {fraction:.3f} of the summed area, "
+              f"limit {COPY_FRACTION})")
+        copies += bool(found)
     return 1 if copies else 0
 
 

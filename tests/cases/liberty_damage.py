@@ -11,18 +11,24 @@ must match for the damage to count as caught (it names the damaged entry).
   sense_inverted            positive_unate <-> negative_unate
   power_pg_swapped          internal_power related_pg_pin VDD <-> VDDH
   limits_smallest           max_capacitance = smallest load index; max_transition = smallest slew index
-  leakage_x2                one leakage_power value x2 (one copy per group)
-  pin_cap_x2                capacitance, rise_capacitance, fall_capacitance x2 (one copy each)
+  values_x2                 each leakage_power value, cell_leakage_power, and each input pin's
+                            capacitance, rise_capacitance, fall_capacitance x2 (one copy each)
+  just_past                 every table and value 1.5x its tolerance (compare.TOLERANCES) up and
+                            down, one copy each; every delay table +6 % and -6 %
   function_inverted         the output's function F -> !(F)
   voltage_map_swapped       voltage_map VDD and VDDH volts exchanged
   limits_beyond             max_capacitance, max_transition, default_max_transition x1.5 (beyond the last index)
+PASSING (within): every table and value 0.5x its tolerance up and down; the cross-check
+must name none of them.
 Reads the text with the cross-check's Liberty reader (tests/xcheck/liberty.py),
 whose spans say exactly which characters belong to an entry."""
 import re
 
 from xcheck import liberty
+from xcheck.compare import TOLERANCES
 
-TABLE_KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")
+POWER_KINDS = ("rise_power", "fall_power")
+TABLE_KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition") + POWER_KINDS
 
 
 def _edit(text, edits):
@@ -58,24 +64,26 @@ def _set_rows(t, rows):
     return [(v.span, '"' + ", ".join(r) + '"') for v, r in zip(liberty.complex_once(t, "values"), rows)]
 
 
-def _scaled_power(text, factor, tag):
+def _scaled_tables(text, factor, tag, kinds):
+    """One copy per table of `kinds` with every value x factor."""
     lib = liberty.parse_text(text)
     out = []
     for cell, owner, t in _tables(lib):
-        if owner.kind != "internal_power":
+        if t.kind not in kinds:
             continue
         rows = [[f"{float(x) * factor:.9g}" for x in r] for r in _rows(t)]
-        label = f"{cell.name} internal_power {owner.attr('related_pg_pin')} {t.kind} {tag}"
+        pg = f" {owner.attr('related_pg_pin')}" if owner.kind == "internal_power" else ""
+        label = f"{cell.name} {owner.kind}{pg} {t.kind} {tag}"
         out.append((label, _edit(text, _set_rows(t, rows)), cell.name + " " + _context(owner, t)))
     return out
 
 
 def power_x2(text):
-    return _scaled_power(text, 2.0, "x2")
+    return _scaled_tables(text, 2.0, "x2", POWER_KINDS)
 
 
 def power_half(text):
-    return _scaled_power(text, 0.5, "x0.5")
+    return _scaled_tables(text, 0.5, "x0.5", POWER_KINDS)
 
 
 def _renamed(text, a, b):
@@ -177,32 +185,62 @@ def limits_beyond(text):
     return out
 
 
-def leakage_x2(text):
+def _scaled_values(text, factor):
+    """One copy per simple value the cross-check measures, x factor(entry):
+    each leakage_power value (per group), cell_leakage_power, and each input
+    pin's capacitance, rise_capacitance and fall_capacitance."""
     lib = liberty.parse_text(text)
     out = []
+
+    def copy(label, groups, key, entry, pattern):
+        f = factor(entry)
+        edits = _attr_edits(groups, key, lambda g, old: f"{float(old) * f:.9g}")
+        assert edits, f"{label}: no {key}"
+        out.append((f"{label} x{f:.4g}", _edit(text, edits), pattern))
+
     for cell in lib.sub("cell"):
         for g in cell.sub("leakage_power"):
             when, pg = g.attr("when"), g.attr("related_pg_pin")
-            edits = _attr_edits([g], "value", lambda g, old: f"{float(old) * 2:.9g}")
-            out.append((f"{cell.name} leakage_power when {when} {pg} x2", _edit(text, edits),
-                        rf"{cell.name} leakage_power \[when {re.escape(when)}, related_pg_pin {pg}\]"))
-    assert out, "no leakage_power groups"
-    return out
-
-
-def pin_cap_x2(text):
-    lib = liberty.parse_text(text)
-    out = []
-    for cell in lib.sub("cell"):
+            copy(f"{cell.name} leakage_power when {when} {pg}", [g], "value", "leakage_power",
+                 rf"{cell.name} leakage_power \[when {re.escape(when)}, related_pg_pin {pg}\]")
+        copy(f"{cell.name} cell_leakage_power", [cell], "cell_leakage_power", "cell_leakage_power",
+             rf"{cell.name} cell_leakage_power \[")
         for pin in cell.sub("pin"):
             if pin.attr("direction") != "input":
                 continue
             for key in ("capacitance", "rise_capacitance", "fall_capacitance"):
-                edits = _attr_edits([pin], key, lambda g, old: f"{float(old) * 2:.9g}")
-                assert edits, f"pin {pin.name} has no {key}"
-                out.append((f"{cell.name} pin {pin.name} {key} x2", _edit(text, edits),
-                            rf"{cell.name} {key} \[pin {pin.name}\]"))
+                copy(f"{cell.name} pin {pin.name} {key}", [pin], key, key,
+                     rf"{cell.name} {key} \[pin {pin.name}\]")
+    assert any("leakage_power when" in o[0] for o in out), "no leakage_power groups"
     return out
+
+
+def values_x2(text):
+    return _scaled_values(text, lambda entry: 2.0)
+
+
+def _near_limit(text, k):
+    """Every table and every value moved k times its own tolerance (relative)."""
+    out = []
+    for kind in TABLE_KINDS:
+        f = 1 + k * TOLERANCES[kind].rel
+        out += _scaled_tables(text, f, f"x{f:.4f} ({k:+g} x tolerance)", (kind,))
+    return out + _scaled_values(text, lambda entry: 1 + k * TOLERANCES[entry].rel)
+
+
+def just_past(text):
+    """Each entry 1.5x its tolerance off, both ways; and every delay table +6 %
+    and -6 % (the issue's probe of a re-simulated arc, far past 0.1 %)."""
+    out = _near_limit(text, 1.5) + _near_limit(text, -1.5)
+    for f in (1.06, 0.94):
+        out += _scaled_tables(text, f, f"x{f:g}", ("cell_rise", "cell_fall"))
+    return out
+
+
+def within(text):
+    """Each entry 0.5x its tolerance off, both ways: the cross-check must still
+    pass it (no problem line may name the entry)."""
+    return _near_limit(text, 0.5) + _near_limit(text, -0.5)
 
 
 def function_inverted(text):
@@ -222,5 +260,7 @@ def voltage_map_swapped(text):
 
 
 ALL = (power_x2, power_half, delays_swapped, transitions_swapped, transposed, sense_inverted,
-       power_pg_swapped, limits_smallest, leakage_x2, pin_cap_x2, function_inverted,
-       voltage_map_swapped, limits_beyond)
+       power_pg_swapped, limits_smallest, values_x2, function_inverted,
+       voltage_map_swapped, limits_beyond, just_past)
+# copies the cross-check must pass: no problem line may match their pattern
+PASSING = (within,)

@@ -1,25 +1,49 @@
-"""Gate: coshift_block, placed and routed by OpenROAD, signs off with the kit's
-decks, and VDDH really reaches every lsup_cm_x1 (flow/block.py).
+"""Gate: coshift_block, placed and routed by OpenROAD, meets block/spec, times
+clean, holds every shifter of the design, signs off with the kit's decks, and
+VDDH really reaches every lsup_cm_x1 (flow/block.py).
 
-One gate runs the flow once (about 4 min on 2 cores) and checks, each with a
-damaged copy it must catch:
-- every shifter's VDDH pin is on net VDDH in the routed netlist
-  (damage: one shifter's VDDH renamed in a copy of the netlist);
+One gate runs the flow once (about 2 min on 2 cores) and checks, each with
+the damaged copies or just-past probes it must catch (tests/cases/block_damage.py
+makes them from this run's outputs):
+- constraints: the generated SDC as OpenSTA reads it, ORFS's final SDC, the
+  sign-off SDC of each corner, the flow settings (ABC period, driver, load;
+  Liberty files and RC rules per corner) and the derates in force equal
+  block/spec (damage: every spec value one step up and down, each SDC command
+  missing, three extra constraints, each flow setting one step off, a derate
+  one step off measured through a path's arrival);
+- timing (OpenSTA on 6_final.v + 6_final.spef, typ and slow): setup WNS >= 0
+  and hold WNS >= 0 at the corners block/spec names, no max transition,
+  capacitance or fanout violation, every net annotated (probes: the period,
+  a hold uncertainty and each limit 1 ps / 0.1 fF / 1 past the measured
+  worst fails, at it passes; a SPEF with one net unannotated fails);
+- the routed netlist holds as many shifters as block/coshift_block.v (damage:
+  one removed, one added);
+- every shifter's VDDH pin is on net VDDH in the routed netlist (damage: one
+  shifter's VDDH renamed);
 - the merged GDS is DRC clean (damage: a clip around the first shifter with
   two Metal2 squares 0.10 um apart, below M2.b 0.21);
-- LVS of the merged GDS against the routed netlist matches (damage: the same
-  GDS with one shifter's VDDH Via2 cuts removed must mismatch).
+- LVS of the merged GDS against the routed netlist matches, and in every row
+  of shifters a copy with the row's first shifter's VDDH Via2 cuts removed
+  mismatches.
 """
+import importlib.util
+import math
 import re
 from pathlib import Path
 
 import block as flow_block  # flow/ is on sys.path (tests/run.py)
 
 common = flow_block.common
+_spec = importlib.util.spec_from_file_location("block_damage", common.ROOT / "tests" / "cases" / "block_damage.py")
+damage = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(damage)
 
 CLIP_MARGIN_UM = 4.0
 DAMAGE_GAP_UM = 0.10
 DAMAGE_RULE = "M2.b"  # Metal2 space 0.21
+# the limit probes set a limit at the measured worst value rounded up to this
+# (the value is read with 9 decimals from 32-bit floats)
+AT_LIMIT_RES = 1e-6
 
 
 def drc_damaged_clip(gds, run_dir):
@@ -64,6 +88,157 @@ def drc_damaged_clip(gds, run_dir):
     return by_rule.get(DAMAGE_RULE, 0)
 
 
+class Run:
+    """The fresh run's inputs to OpenSTA, for the damaged copies and probes."""
+
+    def __init__(self, run_dir, r):
+        self.dir = Path(run_dir)
+        self.spec = flow_block.read_spec()
+        self.settings = r["flow_settings"]
+        self.results = flow_block.orfs_paths(self.settings["WORK_HOME"])["results"]
+        self.netlist = self.results / "6_final.v"
+        self.spef = self.results / "6_final.spef"
+        self.corners = list(self.spec["corners"])
+        self.libs = {c: self.settings[f"{c.upper()}_LIB_FILES"].split() for c in self.corners}
+        self.n = 0
+
+    def sta(self, name, sdc_text, corner, spef=None):
+        """flow_block.sta_run on an SDC text; spef True: this run's SPEF."""
+        self.n += 1
+        d = self.dir / "cases" / f"{self.n:03d}_{re.sub(r'[^A-Za-z0-9_.+=-]+', '_', name)}"
+        d.mkdir(parents=True, exist_ok=True)
+        sdc = d / "case.sdc"
+        sdc.write_text(sdc_text)
+        spef = self.spef if spef is True else spef
+        return flow_block.sta_run(self.libs[corner], self.netlist, sdc, d / corner, spef)
+
+    def timing(self, name, spec, corners=None, spef=True):
+        """The one timing routine and its verdict on a spec copy: failure lines."""
+        text = flow_block.sdc_text(spec, propagated=True)
+        runs = {c: self.sta(name, text, c, spef) for c in corners or self.corners}
+        return flow_block.timing_failures(spec, runs)
+
+
+def constraint_cases(run, problems):
+    """Each damaged SDC copy must differ from block/spec."""
+    spec = run.spec
+    first = run.corners[0]
+    text = flow_block.sdc_text(spec, propagated=False)
+    r = run.sta("clean", text, first)
+    clean = flow_block.sdc_differences(spec, r, False)
+    if clean:
+        problems.append(f"constraints: the clean SDC differs from block/spec: {clean[:3]}")
+    cases = [(n, flow_block.sdc_text(s, propagated=False), cmd)
+             for n, s, cmd in damage.spec_nudges(spec, run.libs[first])]
+    cases += damage.sdc_missing(text) + damage.sdc_extra(text, spec)
+    for name, damaged, cmd in cases:
+        r = run.sta(name, damaged, first)
+        diffs = flow_block.sdc_differences(spec, r, False)
+        # the damaged command itself must be among the differences
+        if not any(cmd in re.split(r"[\s:]+", d)[:2] for d in diffs):
+            problems.append(f"constraints: SDC with {name}: no {cmd} difference ({diffs[:2]})")
+    return len(cases)
+
+
+def derate_cases(run, problems):
+    """The derate measured through a path's arrival must catch a derate one
+    step off (the damaged SDC timed like the real one)."""
+    spec, first = run.spec, run.corners[0]
+    n = 0
+    for name, s, _ in damage.spec_nudges(spec, run.libs[first]):
+        if not name.startswith("derate_"):
+            continue
+        r = run.sta(name, flow_block.sdc_text(s, propagated=True), first, spef=True)
+        n += 1
+        if not flow_block.derate_differences(spec, first, r):
+            problems.append(f"derates: {name} not seen in the arrival at {r['derate_pin']}")
+    return n
+
+
+def settings_cases(run, r, problems):
+    """Each flow setting one off must differ from block/spec."""
+    spec = run.spec
+    first = run.corners[0]
+    kit_lib = next(Path(f) for f in run.libs[first] if not Path(f).name.startswith("coshift_"))
+    prefix = kit_lib.name[:kit_lib.name.index(f"_{first}_") + len(first) + 2]
+    others = [p for p in sorted(kit_lib.parent.glob(prefix + "*.lib"))
+              if flow_block.liberty_nominal(p) != flow_block.liberty_nominal(kit_lib)]
+    assert others, f"no kit Liberty {prefix}*.lib at another operating point than {kit_lib.name}"
+    timing = r["timing"]
+    cases = damage.settings_damages(spec, run.settings, r["flow_observed"], timing, str(others[0]))
+    for name, s, o, t in cases:
+        if not flow_block.settings_differences(spec, s, o, t):
+            problems.append(f"flow settings: {name} passed")
+    return len(cases)
+
+
+def probe(run, problems, what, kind, spec_at, spec_past, corners=None, spef=True):
+    """At the limit the timing verdict is clean; just past it, it names `kind`."""
+    at = run.timing(f"{what}_at", spec_at, corners, spef)
+    past = run.timing(f"{what}_past", spec_past, corners, spef)
+    if at:
+        problems.append(f"timing probe {what}: at the limit it fails: {at[:2]}")
+    if not any(kind in p for p in past):
+        problems.append(f"timing probe {what}: just past the limit no {kind} failure ({past[:2]})")
+
+
+def timing_probes(run, timing, problems):
+    spec = run.spec
+    w = damage.with_value
+    step = damage.TIME_STEP
+    # setup: the period at which the worst setup slack of the setup corners is 0
+    setup_corners = [c for c in run.corners if "setup" in spec["corners"][c]["checks"]]
+    hold_corners = [c for c in run.corners if "hold" in spec["corners"][c]["checks"]]
+    assert setup_corners and hold_corners, "block/spec signs off no setup or no hold corner"
+    p0 = spec["clock_period"] - min(timing[c]["setup_ws"] for c in setup_corners)
+    probe(run, problems, "period", "setup", w(spec, "clock_period", round(p0 + step, 6)),
+          w(spec, "clock_period", round(p0 - step, 6)), setup_corners)
+    # hold: an extra hold uncertainty equal to the worst hold slack
+    su, hu = spec.get("clock_uncertainty", (0.0, 0.0))
+    h0 = hu + min(timing[c]["hold_ws"] for c in hold_corners)
+    probe(run, problems, "hold_uncertainty", "hold", w(spec, "clock_uncertainty", (su, round(h0 - step, 6))),
+          w(spec, "clock_uncertainty", (su, round(h0 + step, 6))), hold_corners)
+    # each limit at the worst value any corner has, and one step below it
+    for key, worst, step_, kind in (("max_transition", "worst_slew", step, "max_slew"),
+                                    ("max_capacitance", "worst_load", damage.CAP_STEP, "max_capacitance"),
+                                    ("max_fanout", "worst_fanout", damage.FANOUT_STEP, "max_fanout")):
+        v = max(timing[c][worst] for c in run.corners)
+        if isinstance(spec[key], int):
+            at, past = int(round(v)), int(round(v)) - step_
+        else:
+            at = round(math.ceil(v / AT_LIMIT_RES) * AT_LIMIT_RES, 9)
+            past = round(at - step_, 9)
+        probe(run, problems, key, kind, w(spec, key, at), w(spec, key, past))
+    # a SPEF with one net unannotated
+    cut = run.dir / "cases" / "spef_unannotated.spef"
+    net = damage.spef_unannotated(run.spef, cut)
+    past = run.timing("spef_unannotated", spec, spef=cut)
+    if not any("annotated" in p for p in past):
+        problems.append(f"timing probe SPEF without net {net}: not caught ({past[:2]})")
+
+
+def netlist_cases(run, cdl, problems):
+    # the shifter count
+    design_v = (flow_block.BLOCK / f"{flow_block.DESIGN}.v").read_text()
+    routed_v = run.netlist.read_text()
+    if flow_block.shifter_count_difference(design_v, routed_v):
+        problems.append(flow_block.shifter_count_difference(design_v, routed_v))
+    for name, fn in (("removed", damage.verilog_shifter_removed), ("added", damage.verilog_shifter_added)):
+        if not flow_block.shifter_count_difference(design_v, fn(routed_v, flow_block.SHIFTER)):
+            problems.append(f"shifter count: a routed netlist with one shifter {name} passed")
+    # the VDDH pins
+    nets = flow_block.check_vddh_pins(cdl)
+    first = sorted(nets)[0]
+    damaged = re.sub(rf"^(X{re.escape(first)} .*) VDDH (.*{flow_block.SHIFTER})$",
+                     r"\1 VDDH_cut \2", cdl, count=1, flags=re.M)
+    assert damaged != cdl, f"could not damage {first}'s VDDH in the routed netlist"
+    try:
+        flow_block.check_vddh_pins(damaged)
+        problems.append("VDDH pin check missed a shifter whose VDDH is off net VDDH")
+    except common.FlowError:
+        pass
+
+
 def gate_block_signoff(run_dir):
     common.kit()
     run_dir = Path(run_dir)
@@ -71,28 +246,27 @@ def gate_block_signoff(run_dir):
         r = flow_block.build(run_dir / "block")
     except common.FlowError as e:
         raise AssertionError(f"block flow: {e}")
+    run = Run(run_dir, r)
+    problems = [f"sign-off: {b}" for b in flow_block.verdict(r)]
 
-    # 1. VDDH pins in the routed netlist
-    cdl = (run_dir / "block" / f"{flow_block.DESIGN}.cdl").read_text()
-    nets = flow_block.check_vddh_pins(cdl)
-    assert len(nets) >= 4, f"only {len(nets)} shifters in the routed block"
-    first = sorted(nets)[0]
-    damaged = re.sub(rf"^(X{re.escape(first)} .*) VDDH (.*{flow_block.SHIFTER})$",
-                     r"\1 VDDH_cut \2", cdl, count=1, flags=re.M)
-    assert damaged != cdl, f"could not damage {first}'s VDDH in the routed netlist"
-    try:
-        flow_block.check_vddh_pins(damaged)
-    except common.FlowError:
-        pass
-    else:
-        raise AssertionError("VDDH pin check missed a shifter whose VDDH is off net VDDH")
+    constraint_cases(run, problems)
+    derate_cases(run, problems)
+    settings_cases(run, r, problems)
+    timing_probes(run, r["timing"], problems)
+    netlist_cases(run, (run_dir / "block" / f"{flow_block.DESIGN}.cdl").read_text(), problems)
 
-    # 2. DRC
-    assert r["drc_violations"] == 0, f"block DRC: {r['drc_violations']} violations {r['drc_by_rule']}"
+    # DRC
     n = drc_damaged_clip(run_dir / "block" / f"{flow_block.DESIGN}.gds", run_dir)
-    assert n > 0, f"block DRC missed a Metal2 space cut to {DAMAGE_GAP_UM} um ({DAMAGE_RULE}) beside a shifter"
+    if n == 0:
+        problems.append(f"block DRC missed a Metal2 space cut to {DAMAGE_GAP_UM} um ({DAMAGE_RULE}) beside a shifter")
 
-    # 3. LVS, and the VDDH-open copy that must fail it
-    assert r["lvs_match"], "block LVS: merged GDS does not match the routed netlist"
-    assert r["vddh_open_cuts_removed"] > 0, "VDDH-open copy removed no Via2"
-    assert not r["vddh_open_lvs_match"], "block LVS matched a copy with one shifter's VDDH open"
+    # VDDH open: one copy per row of shifters, each must fail LVS
+    _, top, shifter = flow_block.read_block_gds(run_dir / "block" / f"{flow_block.DESIGN}.gds")
+    rows = len(flow_block.shifter_rows(top, shifter))
+    if [v["row"] for v in r["vddh_open"]] != list(range(rows)) or rows < 2:
+        problems.append(f"VDDH open: copies for rows {[v['row'] for v in r['vddh_open']]}, "
+                        f"the layout has {rows} shifter rows (the block wants 2)")
+    for v in r["vddh_open"]:
+        if v["cuts_removed"] <= 0:
+            problems.append(f"VDDH open row {v['row']}: no Via2 removed")
+    assert not problems, f"{len(problems)} problem(s): " + "; ".join(problems)

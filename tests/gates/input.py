@@ -122,17 +122,40 @@ def gate_input_no_kit(run_dir):
     each_script(scripts, check)
 
 
+def unknown_names():
+    """Names that are not cells: one far off, and a real cell's name one
+    character short and one character long (no prefix matching)."""
+    return ["no_such_cell", cell()[:-1], cell() + "x"]
+
+
 def gate_input_unknown_cell(run_dir):
     """An unknown cell name: `error: unknown cell ...`, exit 2, nothing written."""
     common.kit()
     before, scripts = build_files(), kit_scripts(run_dir)
 
     def check(script):
-        rc, lines = run_script(script, scripts[script] + ["no_such_cell"], dict(os.environ))
-        one_line(script, rc, lines, "error: unknown cell", "no_such_cell")
-        assert rc == 2, f"flow/{script} exited {rc} on an unknown cell, not 2"
-        no_new_outputs(before, run_dir, f"flow/{script} (unknown cell)")
+        for name in unknown_names():
+            rc, lines = run_script(script, scripts[script] + [name], dict(os.environ))
+            one_line(script, rc, lines, "error: unknown cell", f"'{name}'")
+            assert rc == 2, f"flow/{script} exited {rc} on unknown cell {name}, not 2"
+            no_new_outputs(before, run_dir, f"flow/{script} (unknown cell {name})")
     each_script(scripts, check)
+
+
+def path_without(run_dir, missing):
+    """A PATH folder with every program of the real PATH except `missing`."""
+    bin_dir = Path(run_dir) / f"path_without_{missing}"
+    bin_dir.mkdir(exist_ok=True)
+    for d in os.environ.get("PATH", "").split(os.pathsep):
+        if not os.path.isdir(d):
+            continue
+        for exe in os.scandir(d):
+            link = bin_dir / exe.name
+            if exe.name != missing and exe.is_file() and not os.path.lexists(link) \
+                    and os.access(exe.path, os.X_OK):
+                link.symlink_to(exe.path)
+    assert shutil.which(missing, path=str(bin_dir)) is None
+    return str(bin_dir)
 
 
 def gate_input_missing_tool(run_dir):
@@ -142,23 +165,109 @@ def gate_input_missing_tool(run_dir):
 
     def check(script):
         missing = SCRIPT_TOOL[script]
-        # a PATH folder with every program of the real PATH except the missing one
-        bin_dir = Path(run_dir) / f"path_without_{missing}"
-        bin_dir.mkdir(exist_ok=True)
-        for d in os.environ.get("PATH", "").split(os.pathsep):
-            if not os.path.isdir(d):
-                continue
-            for exe in os.scandir(d):
-                link = bin_dir / exe.name
-                if exe.name != missing and exe.is_file() and not os.path.lexists(link) \
-                        and os.access(exe.path, os.X_OK):
-                    link.symlink_to(exe.path)
-        assert shutil.which(missing, path=str(bin_dir)) is None
-        env = dict(os.environ, PATH=str(bin_dir))
+        env = dict(os.environ, PATH=path_without(run_dir, missing))
         rc, lines = run_script(script, kit_scripts(run_dir)[script] + [name], env)
         one_line(script, rc, lines, "error:", missing)
         no_new_outputs(before, run_dir, f"flow/{script} (no {missing})")
     each_script(SCRIPT_TOOL, check)
+
+
+CI_RUN = common.ROOT / ".ci" / "run"
+
+
+def ci_tools():
+    """The TOOLS list of .ci/run (the one list of programs CI checks)."""
+    import re
+    m = re.search(r'^TOOLS="([^"]+)"', CI_RUN.read_text(), re.M)
+    assert m, f"{CI_RUN} has no TOOLS list"
+    return m.group(1).split()
+
+
+def gate_input_ci_missing_tool(run_dir):
+    """.ci/run stops with one line naming the tool when any one of its tools is
+    missing from PATH (each tool in turn), and passes its check with all present."""
+    def check_tools(env):
+        p = subprocess.run(["bash", str(CI_RUN), "--check-tools"], env=env, capture_output=True,
+                           text=True, stdin=subprocess.DEVNULL)
+        return p.returncode, [l for l in (p.stdout + p.stderr).splitlines() if l.strip()]
+
+    rc, lines = check_tools(dict(os.environ))
+    assert rc == 0, f".ci/run --check-tools failed with every tool present: {lines}"
+    problems = []
+    for tool in ci_tools():
+        rc, lines = check_tools(dict(os.environ, PATH=path_without(run_dir, tool)))
+        if rc == 0 or not lines or not lines[0].startswith("ci: missing tools:") \
+                or tool not in lines[0].split(":", 2)[2].split():
+            problems.append(f"no {tool}: exit {rc}, {lines[:1]}")
+        elif lines[-1] != "0 passed, 1 failed":
+            problems.append(f"no {tool}: last line {lines[-1]!r}, not the summary")
+    env = dict(os.environ, FLOW_HOME=str(Path(run_dir) / "no_orfs"))
+    rc, lines = check_tools(env)
+    if rc == 0 or "FLOW_HOME" not in lines[0]:
+        problems.append(f"no ORFS: exit {rc}, {lines[:1]}")
+    assert not problems, f"{len(problems)} problem(s): " + "; ".join(problems)
+
+
+def run_make(args, cwd=common.ROOT):
+    """(exit, stdout lines, stderr lines), empty lines dropped."""
+    p = subprocess.run(["make", "--no-print-directory"] + args, cwd=cwd, capture_output=True,
+                       text=True, stdin=subprocess.DEVNULL)
+    lines = lambda t: [l for l in t.splitlines() if l.strip()]  # noqa: E731
+    return p.returncode, lines(p.stdout), lines(p.stderr)
+
+
+def gate_input_make_unknown_cell(run_dir):
+    """`make lvs CELLS=nosuch` (and a good cell beside an unknown one) stops before
+    building anything with the flow's unknown-cell message; a known cell passes."""
+    common.kit()
+    before = build_files()
+    for cells in unknown_names() + [f"{cell()} nosuch"]:
+        bad = next(n for n in cells.split() if n != cell())
+        try:
+            common.check_cell(bad)
+        except common.FlowError as e:
+            message = f"error: {e}"
+        else:
+            raise AssertionError(f"common.check_cell accepted '{bad}'")
+        rc, out, err = run_make(["lvs", f"CELLS={cells}"])
+        lines = out + err
+        assert rc != 0, f"make lvs CELLS='{cells}' exited 0"
+        assert len(lines) == 1 and message in lines[0], \
+            f"make lvs CELLS='{cells}': {lines[:2]} is not the one line {message!r}"
+    no_new_outputs(before, run_dir, "make lvs CELLS=nosuch")
+    rc, out, err = run_make(["-n", "lvs", f"CELLS={cell()}"])
+    assert rc == 0, f"make -n lvs CELLS={cell()} failed: {err[:2]}"
+
+
+def gate_input_make_test_fails_on_build_error(run_dir):
+    """In a copy of the tree whose extraction fails (flow/pex.tcl raises first),
+    `make test` exits non-zero with `0 passed, 1 failed` as its last line, runs
+    no gate, names a log that exists, and leaves no stale extracted netlist
+    (one from an earlier build is planted and must be gone)."""
+    common.kit()
+    name = cell()
+    copy = Path(run_dir) / "repo"
+    shutil.copytree(common.ROOT, copy, symlinks=True,
+                    ignore=shutil.ignore_patterns(".git", "build", "__pycache__"))
+    # the copy's runner only says it ran (no recursion into this gate)
+    (copy / "tests" / "run.py").write_text('print("GATES RAN")\nprint("1 passed, 0 failed")\n')
+    pex_tcl = copy / "flow" / "pex.tcl"
+    pex_tcl.write_text('error "planted failure: extraction broken"\n' + pex_tcl.read_text())
+    stale = copy / "build" / "pex" / f"{name}.spice"
+    stale.parent.mkdir(parents=True)
+    stale.write_text(f".subckt {name} stale\n.ends\n")
+    rc, out, err = run_make(["test"], cwd=copy)
+    assert rc != 0, "make test exited 0 with extraction broken"
+    # (make's own "*** [Makefile:N: test] Error 1" goes to stderr)
+    assert out and out[-1] == "0 passed, 1 failed", f"make test's output ended with {out[-1:]}"
+    lines = out + err
+    assert "GATES RAN" not in lines, "make test ran the gates after a failed build"
+    import re
+    logs = [Path(m) for l in lines for m in re.findall(r"\(log: ([^)]+)\)", l)]
+    assert logs, f"no error names a log: {[l for l in lines if 'rror' in l][:2]}"
+    gone = [str(p) for p in logs if not p.is_file()]
+    assert not gone, f"error names a log that does not exist: {gone[0]}"
+    assert not stale.exists(), f"stale {stale.relative_to(copy)} left after the failed extraction"
 
 
 def gate_input_bad_netlist(run_dir):

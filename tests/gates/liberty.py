@@ -21,6 +21,7 @@ KIT_LIBS = {"typ_1p20V_3p30V_25C": "sg13g2_stdcell_typ_1p20V_25C.lib",
 REL_TOL = 0.01          # committed vs fresh, every figure
 TIME_ABS_TOL = 0.0005   # ns (0.5 ps), for times
 STA_TOL = 1e-5          # ns: OpenSTA's report (6 digits) against our own table lookup
+VERILOG_TOL = 1e-6      # relative: a specify delay is the Liberty's number
 ARC_CELL, ARC_OUT = "lsup_cm_x1", "X"
 
 
@@ -46,22 +47,61 @@ def run_libcheck(*files):
 
 
 # ------------------------------------------------------------ (a), (f) checker
+def _sub1(text, pattern, repl, flags=re.M):
+    out, n = re.subn(pattern, repl, text, count=1, flags=flags)
+    assert n == 1, f"libcheck probe: pattern {pattern!r} not found in the committed Liberty"
+    return out
+
+
+def _values_row(text, change):
+    """The first values row of the first table changed by change(list of numbers)."""
+    m = re.search(r'values\s*\(\s*\\?\s*"([^"]*)"', text)
+    assert m, "no values row"
+    row = [v.strip() for v in m.group(1).split(",")]
+    return text[:m.start(1)] + ", ".join(change(row)) + text[m.end(1):]
+
+
+def libcheck_probes(text):
+    """{name: (damaged text, word the problem line carries)}: one copy per kind
+    of thing libcheck checks, missing and wrong (or extra) where both exist."""
+    without = lambda attr: _sub1(text, rf"^[ \t]*{attr}\s*:[^;]*;[ \t]*\n", "")  # noqa: E731
+    unknown = lambda attr, v: _sub1(text, rf"({attr}\s*:\s*)\"?\w+\"?", rf"\g<1>{v}")  # noqa: E731
+    return {
+        "related_power_pin missing": (without("related_power_pin"), "missing related_power_pin"),
+        "related_power_pin unknown": (unknown("related_power_pin", "VDDX"), "related_power_pin 'VDDX'"),
+        "related_ground_pin missing": (without("related_ground_pin"), "missing related_ground_pin"),
+        "related_pg_pin unknown": (unknown("related_pg_pin", "VDDX"), "related_pg_pin 'VDDX'"),
+        "voltage_map missing": (_sub1(text, r"^[ \t]*voltage_map\s*\([^)]*\)\s*;[ \t]*\n", ""),
+                                "voltage_name"),
+        "pg_type missing": (without("pg_type"), "pg_type"),
+        "values row one short": (_values_row(text, lambda r: r[:-1]), "values are not"),
+        "values row one extra": (_values_row(text, lambda r: r + [r[-1]]), "values are not"),
+        "index not increasing": (_sub1(text, r'(index_1\s*\(\s*"\s*)([^,"]+),\s*([^,"]+)',
+                                       lambda m: f"{m.group(1)}{m.group(3)}, {m.group(2)}"),
+                                 "not strictly increasing"),
+        "is_level_shifter missing": (without("is_level_shifter"), "is_level_shifter"),
+        "level_shifter_type unknown": (unknown("level_shifter_type", "UP"), "level_shifter_type"),
+        "output function missing": (without("function"), "output without function"),
+    }
+
+
 def gate_liberty_libcheck(run_dir):
-    """libcheck passes on the committed and fresh files; a copy with one
-    related_power_pin removed fails it."""
+    """libcheck passes on the committed and fresh files; each copy of
+    libcheck_probes() (each kind of check, missing and wrong) fails it with the
+    problem its damage must cause."""
     files = [f(c) for c in CORNERS for f in (committed, fresh)]
     for f in files:
         assert f.is_file(), f"missing {f}"
     rc, out = run_libcheck(*files)
     assert rc == 0, f"libcheck: {out.splitlines()[0] if out else f'exit {rc}'}"
-    text = committed(CORNERS[0]).read_text()
-    damaged, n = re.subn(r"^[ \t]*related_power_pin\s*:[^;]*;[ \t]*\n", "", text, count=1, flags=re.M)
-    assert n == 1, "no related_power_pin to remove in the committed Liberty"
-    bad = Path(run_dir) / "no_related_power_pin.lib"
-    bad.write_text(damaged)
-    rc, out = run_libcheck(bad)
-    assert rc == 1 and "missing related_power_pin" in out, \
-        f"libcheck missed a removed related_power_pin (exit {rc}: {out[:120]})"
+    missed = []
+    for i, (name, (text, word)) in enumerate(libcheck_probes(committed(CORNERS[0]).read_text()).items()):
+        bad = Path(run_dir) / f"probe{i}.lib"
+        bad.write_text(text)
+        rc, out = run_libcheck(bad)
+        if rc != 1 or word not in out:
+            missed.append(f"{name} (exit {rc}: {out[:100]})")
+    assert not missed, f"libcheck missed {len(missed)} damaged copies: " + "; ".join(missed)
 
 
 # ------------------------------------------------------------ (b), (f) fresh vs committed
@@ -114,27 +154,73 @@ def compare(a, b, time=False, where=""):
     return out
 
 
-def damage_halve_delay(text):
-    """The text with the middle value of the first cell_rise table halved."""
-    m = re.search(r"cell_rise\s*\([^)]*\)\s*\{.*?values\s*\(\s*\\?\s*\"([^\"]*)\"", text, re.S)
-    assert m, "no cell_rise values to damage"
-    vals = m.group(1).split(",")
-    k = len(vals) // 2
-    vals[k] = f" {float(vals[k]) / 2:.6g}"
-    return text[:m.start(1)] + ",".join(vals) + text[m.end(1):]
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+# every kind of figure the freshness check compares: tables (the value of largest
+# magnitude of the first table is moved) and simple attributes (first one)
+TABLE_KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
+               "rise_power", "fall_power")
+ATTR_KINDS = ("capacitance", "rise_capacitance", "fall_capacitance", "max_capacitance",
+              "max_transition", "cell_leakage_power", "value")
+
+
+def scale_one(text, kind, factor=None, shift=None, smallest=False):
+    """(the Liberty text with one value of the first `kind` table (the largest in
+    magnitude, or the smallest with smallest=True) or attribute multiplied by
+    factor or moved by shift, the value before)."""
+    if kind in TABLE_KINDS:
+        m = re.search(rf"\b{kind}\s*\([^)]*\)\s*\{{.*?values\s*\((.*?)\);", text, re.S)
+        assert m, f"no {kind} table"
+        a, body = m.start(1), m.group(1)
+        nums = list(re.finditer(NUMBER, body))
+        pick = (min if smallest else max)(nums, key=lambda v: abs(float(v.group(0))))
+        start, end = a + pick.start(), a + pick.end()
+    else:
+        m = re.search(rf"(?<![\w])\b{kind}\s*:\s*({NUMBER})\s*;", text)
+        assert m, f"no {kind} attribute"
+        start, end = m.start(1), m.end(1)
+    v = float(text[start:end])
+    new = v * factor if factor is not None else v + shift
+    return text[:start] + f"{new:.9g}" + text[end:], v
+
+
+def freshness_probes(text):
+    """{name: (text, must_pass)}: every kind of figure moved 1.5x the freshness
+    tolerance up and down (must fail) and 0.5x (must pass); and, on each time
+    table whose smallest value is below 50 ps (there the 0.5 ps floor, not 1 %,
+    is the limit), that value moved by 1.5x and 0.5x the floor (lsup_cm_x1's
+    smallest time is 68 ps, so today only the 1 % side exists)."""
+    out = {}
+    for kind in TABLE_KINDS + ATTR_KINDS:
+        for k in (1.5, -1.5, 0.5, -0.5):
+            out[f"{kind} x(1{k * REL_TOL:+.3f})"] = (scale_one(text, kind, factor=1 + k * REL_TOL)[0],
+                                                     abs(k) < 1)
+    for kind in TABLE_KINDS[:4]:
+        for k in (1.5, -1.5, 0.5, -0.5):
+            moved, v = scale_one(text, kind, shift=k * TIME_ABS_TOL, smallest=True)
+            if abs(v) * REL_TOL < TIME_ABS_TOL:
+                out[f"{kind} smallest ({v} ns) {k * TIME_ABS_TOL * 1e3:+.2f} ps"] = (moved, abs(k) < 1)
+    return out
 
 
 def gate_liberty_fresh_matches_committed(run_dir):
     """Every figure of views/coshift_CORNER.lib within 1 % (0.5 ps for times) of
-    the fresh build/views file; a copy with one delay halved is caught."""
+    the fresh build/views file.  The comparison itself is probed at its limit on
+    the fresh file: each kind of figure moved 1.5x the tolerance either way is
+    caught, 0.5x passes (freshness_probes)."""
     for c in CORNERS:
         assert committed(c).is_file(), f"missing {committed(c)}"
         diff = compare(libcheck.parse(fresh(c)), libcheck.parse(committed(c)))
         assert not diff, f"{committed(c).name} vs fresh: {len(diff)} differences, first {diff[0]}"
-    bad = Path(run_dir) / f"halved_{committed(CORNERS[0]).name}"
-    bad.write_text(damage_halve_delay(fresh(CORNERS[0]).read_text()))
-    diff = compare(libcheck.parse(bad), libcheck.parse(committed(CORNERS[0])))
-    assert any("cell_rise" in d for d in diff), "a halved cell_rise value was not caught"
+    base_text = fresh(CORNERS[0]).read_text()
+    base = libcheck.parse(fresh(CORNERS[0]))
+    wrong = []
+    for i, (name, (text, must_pass)) in enumerate(freshness_probes(base_text).items()):
+        probe = Path(run_dir) / f"probe{i}.lib"
+        probe.write_text(text)
+        diff = compare(libcheck.parse(probe), base)
+        if bool(diff) == must_pass:
+            wrong.append(f"{name}: {'caught' if diff else 'passed'}")
+    assert not wrong, f"freshness check wrong on {len(wrong)} probes: " + "; ".join(wrong[:4])
 
 
 # ------------------------------------------------------------ (d) OpenSTA
@@ -190,24 +276,36 @@ def sta_problem(corner, sta_lib, table_lib, run_dir):
     return None
 
 
+def delays_changed(text, change):
+    """The text with every cell_rise / cell_fall value v replaced by change(v)."""
+    return re.sub(r"(cell_(?:rise|fall)\s*\([^)]*\)\s*\{.*?values\s*\()(.*?)(\);)",
+                  lambda m: m.group(1) + re.sub(r"[-+0-9.eE]+(?=[,\"])",
+                                                lambda v: f"{change(float(v.group(0))):.9g}",
+                                                m.group(2)) + m.group(3),
+                  text, flags=re.S)
+
+
 def gate_liberty_sta_path(run_dir):
     """OpenSTA reads each committed Liberty with the kit's stdcell Liberty and times
-    flip-flop -> lsup_cm_x1 -> output with the table's A->X delay; fed a copy with
-    the cell's delay tables halved, the comparison fails."""
+    flip-flop -> lsup_cm_x1 -> output with the table's A->X delay (within STA_TOL).
+    Fed copies whose delay tables are moved by 1.5x STA_TOL either way (and
+    halved) the comparison fails; moved by 0.5x it passes."""
     for c in CORNERS:
         p = sta_problem(c, committed(c), committed(c), Path(run_dir) / "views")
         assert p is None, p
     text = committed(CORNERS[0]).read_text()
-    halved = re.sub(r"(cell_(?:rise|fall)\s*\([^)]*\)\s*\{.*?values\s*\()(.*?)(\);)",
-                    lambda m: m.group(1) + re.sub(r"[-+0-9.eE]+(?=[,\"])",
-                                                  lambda v: f"{float(v.group(0)) / 2:.6g}",
-                                                  m.group(2)) + m.group(3),
-                    text, flags=re.S)
-    bad = Path(run_dir) / "damaged" / f"halved_{committed(CORNERS[0]).name}"
-    bad.parent.mkdir(parents=True)
-    bad.write_text(halved)
-    assert sta_problem(CORNERS[0], bad, committed(CORNERS[0]), bad.parent) is not None, \
-        "OpenSTA with halved delays was not caught"
+    probes = {"halved": (lambda v: v / 2, True)}
+    for k in (1.5, -1.5, 0.5, -0.5):
+        probes[f"shift{k:+g}tol"] = (lambda v, k=k: v + k * STA_TOL, abs(k) > 1)
+    wrong = []
+    for name, (change, must_fail) in probes.items():
+        bad = Path(run_dir) / name / committed(CORNERS[0]).name
+        bad.parent.mkdir(parents=True)
+        bad.write_text(delays_changed(text, change))
+        problem = sta_problem(CORNERS[0], bad, committed(CORNERS[0]), bad.parent)
+        if (problem is not None) != must_fail:
+            wrong.append(f"{name}: {problem or 'passed'}")
+    assert not wrong, "OpenSTA path check judged wrong: " + "; ".join(wrong)
 
 
 # ------------------------------------------------------------ (e), (f) Verilog
@@ -229,7 +327,7 @@ def verilog_problems(vfile, lib_file):
                     want.append(rows[i1.index(verilog.NOMINAL_SLEW)][i2.index(verilog.NOMINAL_LOAD)])
                 if key not in got:
                     out.append(f"{Path(vfile).name}: {cell.name} has no specify arc {key[0]} => {key[1]}")
-                elif any(abs(g - w) > 1e-6 * abs(w) for g, w in zip(got[key], want)):
+                elif any(abs(g - w) > VERILOG_TOL * abs(w) for g, w in zip(got[key], want)):
                     out.append(f"{Path(vfile).name}: {cell.name} ({key[0]} => {key[1]}) = {got[key]} "
                                f"but {Path(lib_file).name} gives {tuple(want)}")
     return out
@@ -237,7 +335,8 @@ def verilog_problems(vfile, lib_file):
 
 def gate_liberty_verilog_delays(run_dir):
     """The specify delays of views/coshift.v and build/views/coshift.v equal the
-    typical Liberty's at the nominal point; a copy with one delay changed is caught."""
+    typical Liberty's at the nominal point; a copy with one delay moved 1.5x the
+    tolerance either way (and x1.1) is caught, 0.5x is not."""
     typ = CORNERS[0]
     pairs = [(common.VIEWS / "coshift.v", committed(typ)),
              (common.BUILD / "views" / "coshift.v", fresh(typ))]
@@ -246,9 +345,14 @@ def gate_liberty_verilog_delays(run_dir):
         bad = verilog_problems(v, lib)
         assert not bad, bad[0]
     text = pairs[0][0].read_text()
-    damaged, n = re.subn(r"(=>\s*\w+\s*\)\s*=\s*\()([-+0-9.eE]+)",
-                         lambda m: m.group(1) + f"{float(m.group(2)) * 1.1:.6g}", text, count=1)
-    assert n == 1, "no specify delay to damage in views/coshift.v"
-    bad = Path(run_dir) / "changed_delay.v"
-    bad.write_text(damaged)
-    assert verilog_problems(bad, committed(typ)), "a changed specify delay was not caught"
+    wrong = []
+    for f in (1.1, 1 + 1.5 * VERILOG_TOL, 1 - 1.5 * VERILOG_TOL, 1 + 0.5 * VERILOG_TOL, 1 - 0.5 * VERILOG_TOL):
+        damaged, n = re.subn(r"(=>\s*\w+\s*\)\s*=\s*\()([-+0-9.eE]+)",
+                             lambda m: m.group(1) + f"{float(m.group(2)) * f:.12g}", text, count=1)
+        assert n == 1, "no specify delay to damage in views/coshift.v"
+        bad = Path(run_dir) / f"delay_x{f:.7f}.v"
+        bad.write_text(damaged)
+        caught = bool(verilog_problems(bad, committed(typ)))
+        if caught != (abs(f - 1) > VERILOG_TOL):
+            wrong.append(f"x{f:.7f} {'caught' if caught else 'passed'}")
+    assert not wrong, "specify delay check judged wrong: " + "; ".join(wrong)

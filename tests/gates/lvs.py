@@ -1,9 +1,22 @@
-"""Gates: the kit's KLayout LVS (flow/lvs.py, run_lvs.py --run_mode=deep, verdict
-read from the lvsdb) matches lsup_cm_x1's layout with its xschem netlist, and
-reports a mismatch on the damaged copies: the only contact of net NET to the
-MP1/MP2A/MP2B gates removed, and the supplies VDD/VDDH swapped.  The layout is drawn
-afresh from its Tcl source and the CDL netlisted afresh from the schematic
-(flow/netlist.py's xschem run) in the gate's own folder."""
+"""Gates: the kit's KLayout LVS (flow/lvs.py: run_lvs.py --run_mode=deep, verdict
+read from the lvsdb's pairs and error entries and from the run log) matches
+lsup_cm_x1's layout with its xschem netlist, and reports a mismatch, for the
+right reason, on every copy just past a limit.  The layout is drawn afresh from
+its Tcl source and the CDL netlisted afresh from the schematic in the gate's
+own folder; each case runs in its own sub-folder.
+
+The kit deck compares MOS W and L with KLayout's default tolerance (relative
+1e-6), so each limit is the drawn value itself:
+- device sizes: MN2's W +1 % and -1 % and its L one kit grid step longer, and
+  MN1 drawn as an sg13_lv_nmos (no ThickGateOx) where an sg13_hv_nmos belongs
+  (layout edits: tests/cases/lsup_cm_x1_lvs_mn2_resize.tcl, _mn1_redraw.tcl);
+- connectivity: an extra device (MN1's line taken out of the CDL), a missing
+  device (MN1 erased from the layout), a short between A and AN, an open (the
+  only contact of NET to its gates removed), the supplies' labels swapped.
+Each reason is checked: the device or net named with its sizes, not a crash."""
+import json
+import re
+import shutil
 from pathlib import Path
 
 # flow/ is on sys.path (tests/run.py)
@@ -12,8 +25,11 @@ import lvs as flow_lvs
 import netlist as flow_netlist
 
 ROOT = Path(__file__).resolve().parents[2]
+CASES = ROOT / "tests" / "cases"
 common = flow_lvs.common
 CELL = "lsup_cm_x1"
+# Every caught mismatch must also carry the deck's own verdict from the run log.
+LOG_MISMATCH = r"^log \S+: " + re.escape(flow_lvs.LOG_MISMATCH) + "$"
 
 
 def _cdl(run_dir):
@@ -27,30 +43,181 @@ def _cdl(run_dir):
     return cdl
 
 
-def _lvs(run_dir, cdl, edit=None):
-    tag = Path(edit).stem if edit else "clean"
-    gds = flow_layout.build(CELL, edit=edit, out=Path(run_dir) / f"gds_{tag}")
-    return flow_lvs.run(CELL, gds, cdl, Path(run_dir) / f"lvs_{tag}")
-
-
-def _damaged(run_dir, case):
+def _clean(run_dir):
+    """The clean cell, drawn and compared in run_dir/clean: (cdl, gds, lvs run dir)."""
     common.kit()
     cdl = _cdl(run_dir)
-    ok, why = _lvs(run_dir, cdl)
+    d = Path(run_dir) / "clean"
+    gds = flow_layout.build(CELL, out=d)
+    ok, why = flow_lvs.run(CELL, gds, cdl, d / "lvs")
     assert ok, f"clean {CELL}: LVS mismatch: {'; '.join(why[:4])}"
-    ok, why = _lvs(run_dir, cdl, ROOT / "tests" / "cases" / f"{CELL}_{case}.tcl")
-    assert not ok, f"damaged copy {case}: LVS reports a match"
+    return cdl, gds, d / "lvs"
+
+
+def _size(cdl_text, device):
+    """(model, W um, L um) of one device of the CDL."""
+    m = re.search(rf"^M{device}\s+(?:\S+\s+){{4}}(\S+)\s+w=([\d.]+)u\s+l=([\d.]+)u", cdl_text, re.M)
+    assert m, f"no device {device} with w= and l= in the CDL"
+    return m.group(1), float(m.group(2)), float(m.group(3))
+
+
+ANY = r"\S+"  # any layout device name ($1, $2 ...)
+
+
+def _dev(name_re, model, w, l):
+    """Regex of a device as flow/lvs.py names it in a reason; name_re a regex."""
+    return name_re + re.escape(f" {model} W={w:.6g} L={l:.6g}")
+
+
+def _grid_nm():
+    """The kit's manufacturing grid (nm), from its DRC deck's rule table."""
+    path = common.kit() / "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
+    return round(json.loads(path.read_text())["drc_rules"]["grid"] * 1000)
+
+
+def _case(run_dir, clean_cdl, clean_gds, name, expect, tcl=None, params=None, cdl_text=None):
+    """Run one case in run_dir/name: the layout with `tcl` sourced after the
+    cell script (parameters as Tcl EDIT(key)), or the clean layout against
+    `cdl_text`.  Returns '' when LVS fails with every `expect` regex among its
+    reasons (and the run log's verdict), else what went wrong."""
+    d = Path(run_dir) / name
+    d.mkdir(parents=True)
+    gds, cdl = clean_gds, clean_cdl
+    if tcl:
+        edit = d / "edit.tcl"
+        edit.write_text("".join(f"set EDIT({k}) {v}\n" for k, v in (params or {}).items())
+                        + f"source {{{CASES / tcl}}}\n")
+        gds = flow_layout.build(CELL, edit=edit, out=d)
+    if cdl_text is not None:
+        cdl = d / f"{CELL}.cdl"
+        cdl.write_text(cdl_text)
+    try:
+        ok, why = flow_lvs.run(CELL, gds, cdl, d / "lvs")
+    except common.FlowError as e:
+        return f"{name}: LVS did not run: {e}"
+    if ok:
+        return f"{name}: LVS reports a match"
+    for want in list(expect) + [LOG_MISMATCH]:
+        if not any(re.search(want, w) for w in why):
+            return f"{name}: caught, but without a reason matching {want!r}: {'; '.join(why[:5])}"
+    return ""
+
+
+def _all_caught(run_dir, cases):
+    clean_cdl, clean_gds, _ = _clean(run_dir)
+    text = clean_cdl.read_text()
+    bad = [r for r in (_case(run_dir, clean_cdl, clean_gds, **c) for c in cases(text)) if r]
+    assert not bad, " | ".join(bad)
+
+
+def _device_cases(cdl_text):
+    grid = _grid_nm()
+    model2, w2, l2 = _size(cdl_text, "MN2")
+    # 1 % of MN2's W must be a whole number of grid steps to be drawn exactly
+    dw = round(w2 * 1000) // 100
+    assert dw * 100 == round(w2 * 1000) and dw % grid == 0, \
+        f"1 % of MN2's W ({w2} um) is not on the {grid} nm grid"
+    cases = []
+    for name, dw_nm, dl_nm in (("w_plus_1pct", dw, 0), ("w_minus_1pct", -dw, 0), ("l_plus_grid", 0, grid)):
+        drawn = _dev(ANY, model2, w2 + dw_nm / 1000, l2 + dl_nm / 1000)
+        cases.append(dict(name=name, tcl=f"{CELL}_lvs_mn2_resize.tcl", params={"dw": dw_nm, "dl": dl_nm},
+                          expect=[rf"^device {drawn} \(layout\) / {_dev('MN2', model2, w2, l2)} \(schematic\): "]))
+    model1, w1, l1 = _size(cdl_text, "MN1")
+    assert model1 == "sg13_hv_nmos", f"MN1 is {model1}, the lv-for-hv case needs an sg13_hv_nmos"
+    cases.append(dict(name="lv_for_hv", tcl=f"{CELL}_lvs_mn1_redraw.tcl", params={"mn1": "lv"},
+                      expect=[rf"^device {_dev(ANY, 'sg13_lv_nmos', w1, l1)} \(layout\) / "
+                              rf"{_dev('MN1', model1, w1, l1)} \(schematic\): "]))
+    return cases
+
+
+def _connectivity_cases(cdl_text):
+    model1, w1, l1 = _size(cdl_text, "MN1")
+    without_mn1, n = re.subn(r"^MMN1\s.*\n", "", cdl_text, flags=re.M)
+    assert n == 1, f"MN1's line found {n} times in the CDL"
+    return [
+        # the layout holds a device the schematic lacks
+        dict(name="extra_device", cdl_text=without_mn1,
+             expect=[rf"^device {_dev(ANY, model1, w1, l1)} \(layout\) / - \(schematic\): "]),
+        # the schematic holds a device the layout lacks
+        dict(name="missing_device", tcl=f"{CELL}_lvs_mn1_redraw.tcl", params={"mn1": "none"},
+             expect=[rf"^device - \(layout\) / {_dev('MN1', model1, w1, l1)} \(schematic\): "]),
+        # A and AN one layout net
+        dict(name="short_a_an", tcl=f"{CELL}_lvs_short.tcl",
+             expect=[r"^net (A,AN|AN,A) \(layout\) / "]),
+        # NET split: its gate side is an unnamed layout net
+        dict(name="contact_removed", tcl=f"{CELL}_lvs_contact_removed.tcl",
+             expect=[r"^net \$\d+ \(layout\) / NET \(schematic\): "]),
+        dict(name="supplies_swapped", tcl=f"{CELL}_lvs_supplies_swapped.tcl",
+             expect=[r"^pin VDD: on layout net VDDH$", r"^pin VDDH: on layout net VDD$",
+                     r"^lvsdb \S+: compare error in circuit \S+: Port mismatch"]),
+    ]
 
 
 def gate_lvs_match(run_dir):
     common.kit()
-    ok, why = _lvs(run_dir, _cdl(run_dir))
-    assert ok, f"{CELL}: LVS mismatch: {'; '.join(why[:4])}"
+    _clean(run_dir)
 
 
-def gate_lvs_damaged_contact_removed_caught(run_dir):
-    _damaged(run_dir, "lvs_contact_removed")
+def gate_lvs_device_just_past_caught(run_dir):
+    _all_caught(run_dir, _device_cases)
 
 
-def gate_lvs_damaged_supplies_swapped_caught(run_dir):
-    _damaged(run_dir, "lvs_supplies_swapped")
+def gate_lvs_connectivity_caught(run_dir):
+    _all_caught(run_dir, _connectivity_cases)
+
+
+def _doctored(src, dst, anchor, insert, before=False):
+    """Copy src to dst with `insert` placed after (or before) the first line
+    matching `anchor`; the anchor must be there, or nothing was doctored."""
+    text = Path(src).read_text()
+    m = re.search(anchor, text, re.M)
+    assert m, f"{src}: no line matching {anchor!r} to doctor"
+    at = m.start() if before else m.end()
+    Path(dst).parent.mkdir(parents=True, exist_ok=True)
+    Path(dst).write_text(text[:at] + insert + text[at:])
+    return Path(dst)
+
+
+def gate_lvs_verdict_reads_log_and_lvsdb(run_dir):
+    """Each reader of flow/lvs.py's verdict alone: a real clean run's lvsdb and
+    log, each doctored in one place, must fail with exactly one reason naming
+    the doctored file, while the untouched pair passes."""
+    _, _, clean = _clean(run_dir)
+    lvsdb, log = clean / f"{CELL}.lvsdb", clean / "run_lvs.log"
+    ok, why = flow_lvs.verdict(lvsdb, log, CELL)
+    assert ok, f"clean pair: {why}"
+    cases = {}
+    # the compare's error entry as a real run writes it (supplies swapped)
+    d = Path(run_dir) / "compare_error"
+    cases["compare_error"] = (
+        _doctored(lvsdb, d / lvsdb.name, rf"^Z\(\n X\({CELL} \S+ 1\n",
+                  "  L(\n   M(E B('Port mismatch \\'VDD\\' vs. \\'VDDH\\''))\n  )\n"),
+        shutil.copy(log, d / log.name), "lvsdb", r"compare error in circuit \S+: Port mismatch 'VDD' vs\. 'VDDH'$")
+    # an extraction error entry in the layout part
+    d = Path(run_dir) / "extraction_error"
+    cases["extraction_error"] = (
+        _doctored(lvsdb, d / lvsdb.name, r"^ K\(", f" H(E B('injected extraction error') C({CELL}))\n",
+                  before=True),
+        shutil.copy(log, d / log.name), "lvsdb", r"extraction error in \S+: injected extraction error$")
+    # the deck's verdict line turned into its mismatch line
+    d = Path(run_dir) / "log_mismatch"
+    d.mkdir()
+    text = log.read_text()
+    assert text.count(flow_lvs.LOG_MATCH) == 1, f"{log}: no single {flow_lvs.LOG_MATCH!r}"
+    (d / log.name).write_text(text.replace(f"INFO : {flow_lvs.LOG_MATCH}", f"ERROR : {flow_lvs.LOG_MISMATCH}"))
+    cases["log_mismatch"] = (shutil.copy(lvsdb, d / lvsdb.name), d / log.name, "log",
+                             re.escape(flow_lvs.LOG_MISMATCH) + "$")
+    # a log without any verdict line (a run cut short)
+    d = Path(run_dir) / "log_no_verdict"
+    d.mkdir()
+    (d / log.name).write_text("".join(ln for ln in text.splitlines(True) if flow_lvs.LOG_MATCH not in ln))
+    cases["log_no_verdict"] = (shutil.copy(lvsdb, d / lvsdb.name), d / log.name, "log", r"no verdict line")
+    bad = []
+    for name, (db_path, log_path, kind, want) in cases.items():
+        ok, why = flow_lvs.verdict(db_path, log_path, CELL)
+        named = db_path if kind == "lvsdb" else log_path
+        if ok:
+            bad.append(f"{name}: verdict match")
+        elif len(why) != 1 or not why[0].startswith(f"{kind} {named}: ") or not re.search(want, why[0]):
+            bad.append(f"{name}: expected one reason '{kind} {named}: ...{want}', got {why}")
+    assert not bad, " | ".join(bad)

@@ -62,33 +62,73 @@ def gate_sim_slow(run_dir):
     follows_model(run_dir, SLOW)
 
 
+SWING_STEP_V = 0.001   # a level 1 mV past the 10 %-of-rail limit
+
+
+def swing_probes(result):
+    """{name: (result copy, must fail)}: one high and one low sample of `result`
+    set exactly at the full-swing limit (90 % / 10 % of VDDH: passes) and 1 mV
+    past it (fails), for each rail."""
+    vh = result["vddh"]
+    out = {}
+    for rail, want, limit, past in (("high", "1", 0.9 * vh, -SWING_STEP_V), ("low", "0", 0.1 * vh, SWING_STEP_V)):
+        i = next(k for k, (_, _, vx) in enumerate(result["samples"])
+                 if vx is not None and (vx >= 0.9 * vh) == (want == "1") and (vx <= 0.1 * vh) == (want == "0"))
+        for tag, v, must_fail in (("at_limit", limit, False), ("past_limit", limit + past, True)):
+            samples = list(result["samples"])
+            t, a, _ = samples[i]
+            samples[i] = (t, a, v)
+            out[f"{rail}_{tag}"] = (dict(result, samples=samples), must_fail)
+    return out
+
+
 def gate_sim_damaged_copies_fail(run_dir):
     """Each damaged copy must fail the check that the real cell passes, on the
     figure it damages: a swapped input and inner node, swapped supplies, an
-    inverted model, 2x the delay, 2x the VDDH energy, specify delays 10 % off."""
+    inverted model, 2x the delay, 2x the VDDH energy; specify delays 1.5x the
+    1 % model tolerance off either way (and 10 %) fail, 0.5x passes; an output
+    level 1 mV past 10 % of either rail fails, at the limit passes."""
     run_dir = Path(run_dir)
     pex = extracted(CELL)
     bad, real = problems(pex, TYP, run_dir / "real")
     assert not bad, f"real {CELL} fails the check, so the damaged copies prove nothing: {bad[0]}"
     cases = run_dir / "cases"
     cases.mkdir()
-    # (name, what is damaged, how, the word a problem must carry)
-    damaged = (
-        ("input_inner_swap", "netlist", lambda d: damage.input_inner_swap(pex, d, CELL), "X="),
-        ("supplies_swap", "netlist", lambda d: damage.supplies_swap(pex, d, CELL), ""),
-        ("delay_doubled", "netlist", lambda d: damage.input_delayed(pex, d, CELL, real["delay_rise"]), "delay"),
-        ("vddh_energy_doubled", "netlist", lambda d: damage.vddh_doubled(pex, d, CELL), "energy from VDDH"),
-        ("model_inverted", "model", lambda d: damage.model_inverted(VERILOG_VIEW, d, CELL), "model says"),
-        ("specify_plus_10pct", "model", lambda d: damage.specify_scaled(VERILOG_VIEW, d, CELL, 1.1), "model delay"),
-        ("specify_minus_10pct", "model", lambda d: damage.specify_scaled(VERILOG_VIEW, d, CELL, 0.9), "model delay"),
+    rel = report.AGREE["s"][0]
+    # (name, how the netlist is damaged, the word a problem must carry)
+    netlists = (
+        ("input_inner_swap", lambda d: damage.input_inner_swap(pex, d, CELL), "X="),
+        ("supplies_swap", lambda d: damage.supplies_swap(pex, d, CELL), ""),
+        ("delay_doubled", lambda d: damage.input_delayed(pex, d, CELL, real["delay_rise"]), "delay"),
+        ("vddh_energy_doubled", lambda d: damage.vddh_doubled(pex, d, CELL), "energy from VDDH"),
     )
-    for name, kind, make, expect in damaged:
-        dst = cases / f"{name}{'.v' if kind == 'model' else '.spice'}"
+    for name, make, expect in netlists:
+        dst = cases / f"{name}.spice"
         what = make(dst)
-        bad, _ = (problems(pex, TYP, run_dir / name, verilog=dst) if kind == "model"
-                  else problems(dst, TYP, run_dir / name))
+        bad, _ = problems(dst, TYP, run_dir / name)
         assert any(expect in b for b in bad), \
             f"damaged copy {name} ({what}) is not caught on '{expect}': {bad[:2]}"
+    # Verilog model copies, judged against the real cell's bench run: (name, how,
+    # the word a problem must carry, or None when the copy must pass)
+    models = [("model_inverted", lambda d: damage.model_inverted(VERILOG_VIEW, d, CELL), "model says")]
+    for k in (10.0, 1.5, -1.5, 0.5, -0.5):
+        f = 1 + (0.1 if k == 10.0 else k * rel)
+        models.append((f"specify_x{f:.4f}", lambda d, f=f: damage.specify_scaled(VERILOG_VIEW, d, CELL, f),
+                       "model delay" if abs(k) > 1 else None))
+    models.append(("specify_x0.9", lambda d: damage.specify_scaled(VERILOG_VIEW, d, CELL, 0.9), "model delay"))
+    for name, make, expect in models:
+        dst = cases / f"{name}.v"
+        what = make(dst)
+        bad = bench.check(real, bench.model_run(dst, CELL, run_dir / name), report.AGREE["s"])
+        if expect is None:
+            assert not bad, f"model copy {name} ({what}) is within tolerance but fails: {bad[0]}"
+        else:
+            assert any(expect in b for b in bad), \
+                f"damaged model {name} ({what}) is not caught on '{expect}': {bad[:2]}"
+    model = bench.model_run(VERILOG_VIEW, CELL, run_dir / "model_for_swing")
+    for name, (result, must_fail) in swing_probes(real).items():
+        bad = bench.check(result, model)
+        assert bool(bad) == must_fail, f"output level {name}: check says {bad[:1] or 'fine'}"
 
 
 def gate_sim_report_fresh(run_dir):

@@ -70,14 +70,19 @@ def measure(lib, corner_name, run_dir):
 
 
 def damage_misses(text, measured, corner_name):
-    """[label] of the damaged copies of `text` that no problem line names."""
-    missed = []
-    for make in damage.ALL:
-        for label, bad, pattern in make(text):
-            problems = xc.compare(liberty.parse_text(bad, label), measured, corner_name)
-            if not any(re.search(pattern, p) for p in problems):
-                missed.append(f"{make.__name__}: {label} ({len(problems)} other problems)")
-    return missed
+    """[label] of the damaged copies of `text` that no problem line names, and of
+    the passing copies (within tolerance) that one does."""
+    wrong = []
+    for makers, must_fail in ((damage.ALL, True), (damage.PASSING, False)):
+        for make in makers:
+            for label, bad, pattern in make(text):
+                problems = xc.compare(liberty.parse_text(bad, label), measured, corner_name)
+                named = [p for p in problems if re.search(pattern, p)]
+                if must_fail and not named:
+                    wrong.append(f"{make.__name__}: {label} not caught ({len(problems)} other problems)")
+                elif not must_fail and named:
+                    wrong.append(f"{make.__name__}: {label} within tolerance but failed: {named[0]}")
+    return wrong
 
 
 def check_corner(corner_name, run_dir):
@@ -95,7 +100,7 @@ def check_corner(corner_name, run_dir):
     assert not problems, (f"{path.name}: {len(problems)} problems against the cross-check, first:\n"
                           + "\n".join(problems[:SHOWN]))
     missed = damage_misses(path.read_text(), measured, corner_name)
-    assert not missed, (f"{path.name}: {len(missed)} damaged copies not caught, first:\n"
+    assert not missed, (f"{path.name}: {len(missed)} probes judged wrong, first:\n"
                         + "\n".join(missed[:SHOWN]))
     return measured
 
@@ -138,9 +143,28 @@ def _rc_time(level):
     return lo
 
 
+def rc_problems(t, v, i):
+    """Disagreements of the crossing and charge code on an RC waveform (times t,
+    output v, source current i) with the analytic response, beyond RC_TOL."""
+    tau, bad = RC_R * RC_C, []
+    for pct in (20, 50, 80):
+        got = sim.last_crossing(t, v, RC_V * pct / 100, 1)
+        want = _rc_time(RC_V * pct / 100)
+        if got is None or abs(got - want) > RC_TOL * tau:
+            bad.append(f"RC {pct} % crossing at {got} s, analytic {want} s")
+    q = sim.integral(t, [-x for x in i], sim.T0, sim.TSTOP)
+    want = RC_C * _rc_out(sim.TSTOP)
+    if abs(q - want) > RC_TOL * RC_C * RC_V:
+        bad.append(f"RC charge {q} C, analytic {want} C")
+    return bad
+
+
 def gate_xcheck_waveform_math(run_dir):
-    """sim.crossings/integral on an ngspice RC run: 50 %, 20 % and 80 % crossing times
-    and the charge delivered over the window agree with the analytic response."""
+    """sim.crossings/integral on an ngspice RC run: 20 %, 50 % and 80 % crossing
+    times and the charge delivered over the window agree with the analytic
+    response within RC_TOL; the waveform delayed by 1.5x the time tolerance
+    either way, or its current scaled by 1.5x the charge tolerance, fails;
+    0.5x passes."""
     common.kit()
     deck = "\n".join([
         "* RC check of the cross-check's waveform measurement",
@@ -151,16 +175,18 @@ def gate_xcheck_waveform_math(run_dir):
         "quit", ".endc", ".end", ""])
     sim.run_ngspice(deck, run_dir, "rc", ["tran.dat"])
     w = sim.read_wrdata(Path(run_dir) / "tran.dat", ["v(out)", "i(vin)"])
-    t, v = w["scale"], w["v(out)"]
+    t, v, i = w["scale"], w["v(out)"], w["i(vin)"]
+    bad = rc_problems(t, v, i)
+    assert not bad, bad[0]
     tau = RC_R * RC_C
-    for pct in (20, 50, 80):
-        got = sim.last_crossing(t, v, RC_V * pct / 100, 1)
-        want = _rc_time(RC_V * pct / 100)
-        assert got is not None and abs(got - want) <= RC_TOL * tau, \
-            f"RC {pct} % crossing at {got} s, analytic {want} s"
-    q = sim.integral(t, [-i for i in w["i(vin)"]], sim.T0, sim.TSTOP)
-    want = RC_C * _rc_out(sim.TSTOP)
-    assert abs(q - want) <= RC_TOL * RC_C * RC_V, f"RC charge {q} C, analytic {want} C"
+    for k in (1.5, -1.5, 0.5, -0.5):
+        # charge: the current over the whole window scaled, so the charge moves k x tolerance
+        scale = 1 + k * RC_TOL * RC_C * RC_V / (RC_C * _rc_out(sim.TSTOP))
+        for what, probe in (("delayed", ([x + k * RC_TOL * tau for x in t], v, i)),
+                            ("current", (t, v, [x * scale for x in i]))):
+            got = rc_problems(*probe)
+            assert bool(got) == (abs(k) > 1), \
+                f"RC waveform {what} by {k:+g}x the tolerance: {got[:1] or 'passed'}"
 
 
 def _one_line_error(fn):

@@ -1,0 +1,8 @@
+# Damaged copy of lsup_cm_x1: the touching NWells of lsup_cm_x1_drc_nwell_touch.tcl
+# without the 1.2 V PMOS (MPI's Activ and contacts erased), so the merged well
+# mixes only ties (VDD and VDDH): NW.b1.merged by its tie nets alone.
+source [file join [file dirname [info script]] lsup_cm_x1_drc_nwell_touch.tcl]
+box [cs_um $lv_a0] [cs_um $mpi_y0] [cs_um $lv_a1] [cs_um $mpi_y1]
+erase pdiff
+erase pdc
+erase pfet

@@ -11,7 +11,13 @@ On a fresh machine of the `chip` kind (tools and the kit in `$PDK_ROOT`):
     make          # builds the library: every cell from source, then publishes views/ (LEF, Liberty, Verilog)
     make test     # rebuilds into build/ and runs every gate; ends with "N passed, N failed"
 
-`.ci/run` calls `make test` and prints `tests/unmet.tsv` (figures not yet met) at its end.
+A failed build step fails `make test` (`0 passed, 1 failed`, no gate runs on older output); the
+error line names its log, which stays in build/. An unknown name in `CELLS` stops make before
+anything is built, with the flow's `unknown cell` message.
+
+`.ci/run` installs what the run uses (`apt-get update`, then the Debian packages; klayout from
+PyPI for python3 and `$PYTHON_EXE`), stops with one line if a tool of the `chip` kind is missing,
+calls `make test`, prints `tests/unmet.tsv` (figures not yet met) and ends with the summary line.
 
 Single steps, for all cells or some (`CELLS="lsup_cm_x1"`): `make gds`, `make drc`, `make lvs`,
 `make pex`, `make lef`, `make lib`, `make verilog`, `make block`.
@@ -24,7 +30,7 @@ Single steps, for all cells or some (`CELLS="lsup_cm_x1"`): `make gds`, `make dr
 | flow/ | scripts behind the Makefile (flow/README.md) |
 | views/ | committed, generated views: coshift.lef, coshift_typ_1p20V_3p30V_25C.lib, coshift_slow_1p08V_3p00V_125C.lib, coshift.v |
 | reports/ | short committed measurement reports per cell |
-| block/ | the OpenROAD test block |
+| block/ | the OpenROAD test block; block/spec is the one place its constraints are written (clock, I/O delays, load, driver, limits, derates, Liberty corner <-> RC rules) |
 | tests/ | run.py (runner), gates/ (one file per topic), xcheck/ (the independent measurement path), cases/ (our inputs), fixtures/ (taken from elsewhere), unmet.tsv |
 | build/ | everything built (GDS, extraction, runs); never committed |
 
@@ -62,23 +68,66 @@ report) and tests/xcheck/ (the independent check, which imports neither).
 - **Steps.** char.py 1 ps, bench.py 2 ps, tests/xcheck 2 ps (against 0.25 ps runs: delays within
   0.02 %, energies within 0.3 % at the fastest slew).
 
-## What checks the characterisation
-Tolerance (relative; absolute floor where a figure crosses zero, each floor below 1 % of the
-smallest figure it guards). "1.5x/0.5x" means: every figure moved 1.5 times its tolerance either
-way fails, 0.5 times passes.
+## Gates: each limit and the cases just past it
+Every gate is a `gate_*` function in tests/gates/ (tests/run.py runs them, each in its own
+folder under build/tests/). For each: what it checks, its limit, the cases just past the limit
+that must fail (each side, each kind of thing checked) and what must pass. "1.5x/0.5x" means:
+every figure moved 1.5 times its tolerance either way fails, 0.5 times passes. Tolerances are
+relative, with an absolute floor where a figure crosses zero (each floor below 1 % of the
+smallest figure it guards).
 
-| gate | compares | two code paths | tolerance | damaged copies that must fail |
+**Layout (DRC, LVS, LEF, XOR)**
+
+| gate | checks | limit | just past: must fail | must pass |
 |---|---|---|---|---|
-| xcheck.gate_xcheck_typ, _slow (one per corner) | every entry of views/coshift_CORNER.lib: cell_rise, cell_fall, rise/fall_transition and internal_power per pg pin and edge at five index points ([0][0], [3][3], [5][5], [0][5], [5][0]); rise/fall_capacitance and capacitance; leakage_power per `when` and pg pin; cell_leakage_power; timing_sense; function; max_transition, max_capacitance, min_capacitance, default_max_transition; voltage_map, nom_temperature, thresholds | flow/char.py + libcheck reader against tests/xcheck (own decks, `wrdata` waveforms measured in Python, own Liberty reader, corner read from the library name) | delays 0.1 %, transitions 0.2 %, energies 1 % (+0.5 aJ floor), leakage 0.1 %, pin capacitance 0.1 %; limits equal to the extreme index and the cell working there | each internal_power table x2 and x0.5; cell_rise/cell_fall swapped; rise/fall_transition swapped; each table transposed; timing_sense inverted; internal_power VDD/VDDH swapped; max_capacitance and max_transition set to the smallest index, and 1.5x beyond the largest; each leakage value x2; each pin capacitance x2; function inverted; voltage_map VDD/VDDH swapped (tests/cases/liberty_damage.py, 34 copies per corner) |
-| xcheck.gate_xcheck_report | every figure of reports/CELL.md, both cells, both corners, area too | flow/bench.py against tests/xcheck at (0.6 ns, 5 fF) | delays and currents 0.2 %, energies 1 % (+0.5 aJ), area 0.01 um2 | 1.5x/0.5x on every figure; the two cells' columns swapped |
-| xcheck.gate_xcheck_waveform_math | crossing times and charge | tests/xcheck against the analytic RC response | 1e-4 of tau / of C V | |
-| sim.gate_sim_typ, _slow | extracted netlist: levels at every pulse edge; the Verilog view's output edges (typ); delay, energy per supply per edge, static current against the committed Liberty at the bench point | flow/bench.py against flow/char.py, and against the Verilog view | levels within 10 % of a rail; delays 1 % (+1 ps, the Verilog time step); energies 2 % (+0.5 aJ); currents 3 % | in gate_sim_damaged_copies_fail: A and the inner node swapped, VDD/VDDH swapped, model inverted, 2x the delay (a matched line before A), 2x the VDDH energy (VDDH current drawn twice), specify delays +10 % and -10 % |
-| sim.gate_sim_report_matches_liberty | reports/CELL.md figures of our cell against the committed Liberty at the bench point | flow/bench.py against flow/char.py | as above (static currents 3 %, the issue's figure) | 1.5x/0.5x on every figure |
-| sim.gate_sim_report_fresh | reports/CELL.md and tests/unmet.tsv against a fresh bench run | same code, re-run (freshness) | 1 % (floors 0.01 ps, 0.1 aJ, 0.1 fA); floors checked below 1 % of the smallest figure | 1.5x/0.5x on every figure; a missing and a stale unmet row |
-| liberty.gate_liberty_fresh_matches_committed | views/ Liberty against a fresh `make lib` | same code, re-run (freshness) | 1 % (0.5 ps) | one delay halved |
-| liberty.gate_liberty_verilog_delays | specify delays against the typ Liberty at the bench point | flow/verilog.py against the Liberty reader | 1e-6 | one delay x1.1 |
-| liberty.gate_liberty_sta_path | OpenSTA's A->X delay on a flop -> shifter path against the table lookup | OpenSTA against libcheck.lookup | 1e-5 ns | delay tables halved |
-| liberty.gate_liberty_libcheck | pg_pin, voltage_map, related_power_pin, level-shifter attributes, table shapes | flow/libcheck.py | | one related_power_pin removed |
+| drc.gate_drc_alone, _row, _row_flipped, _row_mirrored, _stacked, _array, _shared_vss | kit run_drc.py (all decks) + NW.b1.nets + NW.b1.merged on the cell alone, between kit cells, flipped, mirrored, stacked between flipped kit rows, 2x3 array, and two rows flipped onto one VSS rail with their VDDH tracks joined by drawn Metal2 (3.3 V NWells 0.78 um apart on one net: NW.b 0.62 applies) | 0 violations | the limits gates below; the shared_vss rows unjoined (next rows) | the clean cell in every context |
+| drc.gate_drc_limits_alone, _row, _array | four rules, one copy per side carrying all four edits (tests/cases/lsup_cm_x1_drc_limit_*.tcl), alone, in the row and in the array | M1.b 0.18 (space), M1.a 0.16 (width), Cnt.d 0.07 (GatPoly enclosure of Cont), NW.b1 1.80 (NW.b1.nets) | each dimension 5 nm under its rule: each rule reported, no other rule (kit deck alone misses the NWell one) | each dimension exactly at its rule: 0 violations |
+| drc.gate_drc_shared_vss_two_vddh_caught | the shared_vss rows with the two VDDH tracks not joined (two nets) | NW.b1 1.80 between NWells of different nets | 0.78 um on two nets: NW.b1.nets 2, no other rule (kit deck 0) | joined (gate_drc_shared_vss) |
+| drc.gate_drc_nwell_touch_caught | NW.b1.merged: one merged NWell may carry ties of one net only and hold PMOS of one kind (1.2 V or 3.3 V) only | one net, one kind | the 3.3 V and 1.2 V NWells drawn touching: NW.b1.merged only (kit deck 0, NW.b1.nets 0); ties-only and PMOS-only variants each caught | clean cell |
+| lvs.gate_lvs_match | lsup_cm_x1 layout against its xschem CDL, kit run_lvs.py deep | every circuit, net, pin pair matched, device pairs exact (the kit deck compares W/L with KLayout's default 1e-6), every pin on the same-name layout net, no error entry in the lvsdb, the log says match | the three gates below | clean cell |
+| lvs.gate_lvs_device_just_past_caught | device size and class | W and L exact, class exact | MN2 W +1 % (1.01 um) and -1 % (0.99 um), MN2 L + 5 nm (0.455 um), MN1 drawn as sg13_lv_nmos (ThickGateOx gone); each reason names the device with both sides' values | clean cell, same run |
+| lvs.gate_lvs_connectivity_caught | devices, nets, pins | every device and net paired | an extra device (MN1 out of the CDL), a missing device (MN1 erased), A shorted to AN (Metal1 bridge), an open (the only contact to the MP1/MP2 gates removed), supplies swapped | clean cell |
+| lvs.gate_lvs_verdict_reads_log_and_lvsdb | each reader of the verdict alone (flow/lvs.py) | a clean lvsdb and log | one compare error ("Port mismatch" kind) injected into a matching lvsdb; one extraction error injected; the log's match line replaced by "Netlists don't match"; the log's verdict removed; each gives one reason naming its file | the clean pair |
+| lef.gate_lef_equals_committed | views/coshift.lef against a fresh flow/lef.py | byte-equal | every copy of the damaged-LEF gate differs | fresh LEF |
+| lef.gate_lef_matches_gds, lef.gate_lef_damaged_copies_caught | the LEF against the layout (KLayout net extraction, not the label lookup that drew the pins): SIZE is the prBoundary; pins are the cell's ports with their DIRECTION and USE; every pin RECT on its net; signal pins cover all metal of their net; pins and OBS together cover all Metal1/Metal2 | exact geometry (5 nm grid), exact words | a signal pin RECT moved 5 nm, grown 5 nm, shrunk 5 nm, removed; a supply RECT removed, shrunk 5 nm; OBS removed; an OBS RECT moved 5 nm; a pin missing; an extra pin; DIRECTION wrong; USE SIGNAL on VDDH; USE POWER on VSS; SIZE 5 nm wider and narrower | fresh LEF |
+| xor.gate_xor_no_kit_copy, xor.gate_xor_catches_planted_kit_cell | Activ/GatPoly/Metal1 XOR against every kit stdcell and level shifter, 4 orientations, 2 alignments | a copy when the XOR area is under 10 % of the two cells' summed area (lsup_cm_x1: 0.43 at its closest) | sg13g2_inv_1 copied as is, mirrored and moved, one shape nudged 5 nm (0.0016), with an added Metal1 box putting the XOR one grid row under the limit (0.09985) | the box one grid row taller (0.10023): not a copy; our cells |
+
+**Characterisation (Liberty, report, Verilog)** — one definition, three code paths: flow/char.py
+(Liberty), flow/bench.py (report) and tests/xcheck (own decks, `wrdata` waveforms measured in
+Python, own Liberty reader, corner read from the library name; imports neither).
+
+| gate | checks | limit | just past: must fail | must pass |
+|---|---|---|---|---|
+| xcheck.gate_xcheck_typ, _slow (one per corner) | every entry of views/coshift_CORNER.lib at five index points ([0][0], [3][3], [5][5], [0][5], [5][0]): cell_rise/fall, rise/fall_transition, internal_power per pg pin and edge, pin capacitances, leakage per `when` and pg pin, cell_leakage_power, timing_sense, function, limits, voltage_map, thresholds | delays 0.1 %, transitions 0.2 %, energies 1 % (+0.5 aJ on sign-changing tables), leakage 0.1 %, pin capacitance 0.1 %; limits equal to the extreme index and the cell working there | every table and value 1.5x its tolerance up and down (36 copies); every delay table +6 % and -6 %; and structural damage: each power table x2 and x0.5, rise/fall swapped, transitions swapped, each table transposed, timing_sense inverted, internal_power VDD/VDDH swapped, limits at the smallest index and 1.5x the largest, each value x2, function inverted, voltage_map swapped (tests/cases/liberty_damage.py, 71 copies per corner) | every table and value 0.5x its tolerance up and down (32 copies): no problem may name it |
+| xcheck.gate_xcheck_report | every figure of reports/CELL.md, both cells, both corners, area too, re-measured at (0.6 ns, 5 fF) | delays and currents 0.2 %, energies 1 % (+0.5 aJ), area 0.01 um2 | 1.5x on every figure; the two cells' columns swapped | 0.5x |
+| xcheck.gate_xcheck_waveform_math | crossing times and charge of tests/xcheck against an RC circuit's analytic response | 1e-4 of tau / of C V | the waveform delayed by 1.5e-4 tau either way; the current scaled so the charge moves 1.5x the tolerance either way | 0.5x |
+| sim.gate_sim_typ, _slow | the extracted netlist on the bench: levels at every pulse edge; the Verilog view's output edges (typ); delay, energy per supply per edge, static current against the committed Liberty at the bench point | levels within 10 % of a rail; model delays 1 % (+1 ps, the Verilog step); energies 2 % (+0.5 aJ); currents 3 % | sim.gate_sim_damaged_copies_fail and gate_sim_report_matches_liberty | the real cell |
+| sim.gate_sim_damaged_copies_fail | the same check on damaged copies | as above | A and the inner node swapped, VDD/VDDH swapped, model inverted, 2x the delay (a matched line before A), 2x the VDDH energy; specify delays x(1 +- 1.5 %) and +-10 %; one output level 1 mV under 90 % of VDDH, one 1 mV over 10 % | specify delays x(1 +- 0.5 %); the levels exactly at 90 % and 10 % |
+| sim.gate_sim_report_matches_liberty | reports/CELL.md against the committed Liberty at the bench point | delays 1 %, energies 2 %, static currents 3 % | 1.5x on every figure | 0.5x |
+| sim.gate_sim_report_fresh | reports/CELL.md and tests/unmet.tsv against a fresh bench run | 1 % (floors 0.01 ps, 0.1 aJ, 0.1 fA, each under 1 % of the smallest figure) | 1.5x on every figure; a missing and a stale unmet row | 0.5x |
+| liberty.gate_liberty_fresh_matches_committed | views/ Liberty against a fresh `make lib` | 1 % (times: or 0.5 ps; the smallest time is 68 ps, so 1 % rules) | each kind of figure (6 tables, 7 attributes) +1.5 % and -1.5 % | +0.5 %, -0.5 % |
+| liberty.gate_liberty_libcheck | flow/libcheck.py: pg_pin, voltage_map, related power/ground/pg pins, level-shifter attributes, table shapes | no problem | related_power_pin missing and unknown, related_ground_pin missing, related_pg_pin unknown, voltage_map missing, pg_type missing, a values row one short and one long, an index not increasing, is_level_shifter missing, level_shifter_type unknown, output function missing | committed and fresh files |
+| liberty.gate_liberty_sta_path | OpenSTA's A->X delay on flop -> shifter -> output against libcheck.lookup | 1e-5 ns | every delay +1.5e-5 and -1.5e-5 ns; halved | +-0.5e-5 ns |
+| liberty.gate_liberty_verilog_delays | views/coshift.v specify delays against the typ Liberty at the bench point | 1e-6 relative | one delay x(1 +- 1.5e-6), x1.1 | x(1 +- 0.5e-6) |
+
+**Block** (one gate runs the flow once: ORFS, OpenSTA per corner, DRC, LVS)
+
+| gate | checks | limit | just past: must fail | must pass |
+|---|---|---|---|---|
+| block.gate_block_signoff | constraints in force against block/spec (the generated SDC, ORFS's 6_final.sdc and each corner's sign-off SDC as OpenSTA reads them back; ABC period, driver and load; each corner's Liberty files and RCX rules; the derates, measured as the arrival ratio with and without them) | equal (1e-6; derates 1e-5) | each spec value one step off either way (period, delays, max_transition +-1 ps; load, max_capacitance +-0.1 fF; fanout +-1; each derate +-0.001; driving cell one drive down and up, wrong pin); each of the 10 SDC commands removed; an extra clock uncertainty, false path, input transition on clk; ABC period +-1 ps, load +-0.1 fF, another driver; typ reading the slow view; a Liberty at another voltage; a corner missing or extra; RC rules renamed or listed twice; another SPEF | the flow's own files |
+| | timing of 6_final.v with 6_final.spef (OpenSTA, every net annotated) | setup WNS >= 0 at slow, hold WNS >= 0 at typ; 0 max-slew, max-capacitance, max-fanout violations at both | period 1 ps under (period - setup WNS at slow); hold uncertainty 1 ps over the hold slack at typ; max_transition 1 ps under the worst slew; max_capacitance 0.1 fF under the worst load; max_fanout 1 under the worst; a SPEF with one net removed | each probe at its limit |
+| | shifters and sign-off | routed shifter count = block/coshift_block.v's; every shifter's VDDH on net VDDH; DRC 0 (kit decks, NW.b1.nets, NW.b1.merged); LVS match | a routed netlist with one shifter fewer and one more; one shifter's VDDH renamed; a clip with two Metal2 squares 0.10 um apart (M2.b); each shifter row's first shifter with its VDDH Via2 cuts removed (LVS must mismatch) | the routed block |
+
+**Bad input and the build** (one clear line, exit 2, nothing written; a missing kit is `nokit`)
+
+| gate | checks | limit | just past: must fail | must pass |
+|---|---|---|---|---|
+| input.gate_input_no_kit | every kit script | `nokit:` in one line, nothing written | PDK_ROOT unset; PDK_ROOT an empty folder | |
+| input.gate_input_unknown_cell, input.gate_input_make_unknown_cell | every flow script, and `make lvs CELLS=...` | the flow's `error: unknown cell 'NAME' (cells: ...)`, nothing built | 'no_such_cell'; a real name one character short and one long; a good cell beside a bad one (make) | a known cell |
+| input.gate_input_missing_tool, input.gate_input_ci_missing_tool | flow scripts without their tool; `.ci/run --check-tools` | one line naming the tool | PATH without magic / ngspice / xschem; each tool of .ci/run's TOOLS missing in turn; FLOW_HOME without ORFS | every tool present |
+| input.gate_input_make_test_fails_on_build_error | `make test` in a copy of the tree whose extraction fails | exit non-zero, `0 passed, 1 failed`, no gate run, the error's log exists, no stale output | flow/pex.tcl raising first, with an old extracted netlist planted | (the real `make test`) |
+| input.gate_input_bad_netlist, xcheck.gate_xcheck_bad_input, sim.gate_sim_bad_input | a netlist ngspice rejects, a missing Liberty or netlist | one line naming the file (and an existing log) | each bad input | |
+| input.gate_input_runner_reports_nokit, input.gate_input_checks_fire | tests/run.py counts NOKIT as failed; the one-line and leftover checks themselves | | a traceback, exit 0, a wrong first word, a file left in build/, an output left in the run folder | |
 
 **Why 0.1 % still catches a swapped edge.** Where the rise and fall delays of lsup_cm_x1 are
 closest among the five checked points (the middle one) they differ by 7.4 % at typ and 3.0 % at
@@ -103,13 +152,21 @@ tool (`--density_thr=1 --mp=1` for KLayout DRC, `num_threads=1` for ngspice); `t
 - **NW.b1 by device-aware nets.** The kit deck's NW.b1 traces NWell nets through transistor
   channels, so in a level shifter the 1.2 V and 3.3 V NWells look like one net and NW.b1 never
   fires. flow/drc.py adds NW.b1.nets (nets through source/drain Activ only) to every DRC run; it is
-  stricter than the kit deck, never looser.
+  stricter than the kit deck, never looser. Two NWells drawn touching are one shape, which no
+  spacing rule sees; NW.b1.merged (also every run) fails a merged NWell with ties on two nets or
+  with both 1.2 V and 3.3 V PMOS.
 - **LVS by pin name.** KLayout pairs nets by topology; with VDD and VDDH labels swapped it still
   reports a match. flow/lvs.py also requires every schematic pin to sit on the layout net of the
   same name.
-- **VDDH in the block.** Shifters are placed (LOCKED) under a Metal3 VDDH strap from pdngen; a hook
-  drops Via2 cuts onto each shifter's VDDH Metal2 track (pdngen will not via onto a cell pin).
-  LVS of the merged GDS proves it; a copy with one shifter's cuts removed fails LVS.
+- **VDDH in the block.** Shifters are placed (LOCKED) in two rows, each under a Metal3 VDDH strap
+  from pdngen; a hook drops Via2 cuts onto each shifter's VDDH Metal2 track (pdngen will not via
+  onto a cell pin). LVS of the merged GDS proves it; for each row, a copy with its first
+  shifter's cuts removed fails LVS.
+- **Block constraints from one spec.** flow/block.py writes the SDC from block/spec and hands
+  ORFS the settings that follow from it; the gate reads back what OpenSTA and ORFS hold. The
+  platform has one RCX rule set (no RC corners), so typ and slow are both timed with its SPEF.
+  OpenSTA treats a capacitance miss under 1 fF as none, so block/sta.tcl counts `(VIOLATED)`
+  lines of every checked pin itself.
 - **Area** in reports/ is the layout bounding box for both cells, because the kit's sg13g2_LevelUp
   has neither a LEF entry nor a prBoundary; lsup_cm_x1's placement area (LEF SIZE) is 10.56 x 3.78 um.
 - Every named tool and package is used as named; no substitute was needed.

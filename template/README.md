@@ -103,4 +103,7 @@ The kit deck's NW.b1 traces NWell nets through Activ including transistor
 channels, so in a level shifter (a transistor path from VDD to VDDH) the 1.2 V
 and 3.3 V NWells are one net to it and NW.b1 never fires.  `flow/drc.py` adds
 NW.b1.nets: NW.b1 with nets traced through source/drain Activ only.  All DRC
-contexts run it; `tests/cases/lsup_cm_x1_drc_nwell_close.tcl` is caught only by it.
+contexts run it; `tests/cases/lsup_cm_x1_drc_limit_nwell_space.tcl` at 1.795 um is caught
+only by it.  Two NWells drawn touching are one shape, which no spacing rule sees:
+NW.b1.merged (also in `flow/drc.py`, every run) fails a well that carries ties of two
+nets or holds both a 1.2 V and a 3.3 V PMOS (`tests/cases/lsup_cm_x1_drc_nwell_touch.tcl`).
