@@ -137,12 +137,15 @@ by 13 % or more. A transposed table changes only the off-diagonal points, which 
 are checked.
 
 ## CI time budget
-`bash .ci/run` on a fresh clone with an empty HOME (measured 2026-12-16): 6 min 11 s pinned to
-2 cores (`taskset -c 0,1`), 5 min 3 s on this 8-core machine. The Liberty (two corners, six 1 ps
-transients each, `make -j2 lib` alone: 3 min 36 s on 2 cores) takes most of the build; the routed block (ORFS with NUM_CORES=2, its DRC and two LVS runs) about 1 min 50 s,
-and the simulation gates (bench, damaged copies, cross-check) run beside it. Budget: 60 min on 2 cores. Everything runs one thread per
-tool (`--density_thr=1 --mp=1` for KLayout DRC, `num_threads=1` for ngspice); `tests/run.py` runs
-`nproc` gates at once, each in its own folder under build/tests/.
+`bash .ci/run` on a fresh clone with an empty HOME (measured 2026-12-16): 7 min 54 s pinned to
+2 cores (`taskset -c 0,1`), 46 gates. The Liberty (two corners, six 1 ps transients each,
+`make -j2 lib` alone: 3 min 36 s on 2 cores) takes most of the build. Of the gates, the routed
+block takes 2 min 50 s (ORFS 52 s with NUM_CORES=2, DRC 65 s, three LVS runs 29 s, 58 OpenSTA
+runs for the constraint and timing probes), the simulation gates with their damaged copies
+about 1 min, the 15 DRC runs about 3 min of one core each; they run beside each other.
+Budget: 60 min on 2 cores. Everything runs one thread per tool (`--density_thr=1 --mp=1` for
+KLayout DRC, `num_threads=1` for ngspice, `sta -threads 1`); `tests/run.py` runs `nproc` gates
+at once, each in its own folder under build/tests/.
 
 ## Decisions worth knowing
 - **DigiBnd.** A 3.3 V NWell fits in a 3.78 um row only with the kit's digital-cell values
