@@ -29,13 +29,13 @@ kitcheck:
 # Second expansion: a plain `cells/%/%.tcl` substitutes only the first %, so
 # the rule never matched and an edited source did not rebuild.
 .SECONDEXPANSION:
-build/gds/%.gds: cells/$$*/$$*.tcl $(TEMPLATE) flow/layout.tcl | kitcheck
+build/gds/%.gds: cells/$$*/$$*.tcl $(TEMPLATE) flow/layout.tcl flow/layout.py | kitcheck
 	@$(PY) flow/layout.py $*
 
-build/sch/%.spice: cells/$$*/$$*.sch | kitcheck
+build/sch/%.spice: cells/$$*/$$*.sch flow/netlist.py | kitcheck
 	@$(PY) flow/netlist.py $*
 
-build/pex/%.spice: build/gds/%.gds flow/pex.tcl
+build/pex/%.spice: build/gds/%.gds flow/pex.tcl flow/pex.py
 	@$(PY) flow/pex.py $*
 
 gds:     $(CELLS:%=build/gds/%.gds)

@@ -45,23 +45,36 @@ def magic_errors(text):
     return [ln.strip() for ln in head.splitlines() if re.search(r"\berror\b", words(ln), re.I)]
 
 
+def run_magic(k, script, finals, step, env):
+    """Magic on a flow Tcl script, in a kept folder beside finals[0], after the
+    outputs `finals` are removed (once the tool is known to be there).  Returns
+    (work folder, log); a non-zero exit or an error line in the log is a
+    FlowError naming the log."""
+    cmd = magic_cmd(k, script)
+    common.retire(*finals)
+    first = Path(finals[0])
+    work = common.fresh_dir(first.parent / f".{step}_{first.stem}")
+    log = work / "magic.log"
+    rc = common.run(cmd, cwd=work, env=dict(env, COSHIFT_OUT=str(work)), log=log, check=False).returncode
+    bad = magic_errors(log.read_text(errors="replace"))
+    if rc or bad:
+        why = bad[0] if bad else f"exit {rc}"
+        raise common.FlowError(f"Magic failed on {step} of {first.stem}: {why} (log: {log})")
+    return work, log
+
+
 def build(cell, edit=None, out=None):
     k = common.kit()
     common.check_cell(cell)
-    cmd = magic_cmd(k, common.ROOT / "flow" / "layout.tcl")
     out_gds = Path(out) / f"{cell}.gds" if out else common.BUILD / "gds" / f"{cell}.gds"
     out_mag = None if out else common.BUILD / "mag" / f"{cell}.mag"
-    common.retire(out_gds, *([out_mag] if out_mag else []))
-    work = common.fresh_dir(out_gds.parent / f".layout_{cell}")
     env = {"COSHIFT_ROOT": str(common.ROOT), "COSHIFT_CELL": cell,
-           "COSHIFT_OUT": str(work), "COSHIFT_EDIT": str(Path(edit).resolve()) if edit else ""}
-    log = work / "magic.log"
-    rc = common.run(cmd, cwd=work, env=env, log=log, check=False).returncode
+           "COSHIFT_EDIT": str(Path(edit).resolve()) if edit else ""}
+    work, log = run_magic(k, common.ROOT / "flow" / "layout.tcl",
+                          [out_gds] + ([out_mag] if out_mag else []), "layout", env)
     gds = work / f"{cell}.gds"
-    bad = magic_errors(log.read_text(errors="replace"))
-    if rc or not gds.is_file() or bad:
-        why = bad[0] if bad else (f"exit {rc}" if rc else "no GDS")
-        raise common.FlowError(f"Magic failed on {cell}: {why} (log: {log})")
+    if not gds.is_file():
+        raise common.FlowError(f"Magic wrote no GDS for {cell} (log: {log})")
     postprocess(gds, work / f"{cell}.post", cell)
     common.publish(gds, out_gds)
     if out_mag:

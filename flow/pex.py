@@ -13,7 +13,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import common  # noqa: E402
-from layout import magic_cmd  # noqa: E402
+from layout import run_magic  # noqa: E402
 
 
 def port_order(cell):
@@ -42,13 +42,8 @@ def extract(cell, gds=None, out=None):
         raise common.FlowError(f"missing layout {gds} (run flow/layout.py {cell} first)")
     pins = port_order(cell)
     final = Path(out) / f"{cell}.spice" if out else common.BUILD / "pex" / f"{cell}.spice"
-    cmd = magic_cmd(k, common.ROOT / "flow" / "pex.tcl")
-    common.retire(final)
-    work = common.fresh_dir(final.parent / f".pex_{cell}")
-    env = {"COSHIFT_GDS": str(gds.resolve()), "COSHIFT_CELL": cell,
-           "COSHIFT_PINS": " ".join(pins), "COSHIFT_OUT": str(work)}
-    log = work / "magic.log"
-    common.run(cmd, cwd=work, env=env, log=log)
+    env = {"COSHIFT_GDS": str(gds.resolve()), "COSHIFT_CELL": cell, "COSHIFT_PINS": " ".join(pins)}
+    work, log = run_magic(k, common.ROOT / "flow" / "pex.tcl", [final], "pex", env)
     spice = work / f"{cell}.spice"
     text = spice.read_text() if spice.is_file() else ""
     m = re.search(rf"^\.subckt {re.escape(cell)} (.*)$", text, re.M)
