@@ -137,7 +137,7 @@ by 13 % or more. A transposed table changes only the off-diagonal points, which 
 are checked.
 
 ## CI time budget
-`bash .ci/run` on a fresh clone with an empty HOME (measured 2026-12-16): 7 min 54 s pinned to
+`bash .ci/run` on a fresh clone with an empty HOME (measured 2026-12-16, two runs): 7 min 54 s and 8 min 43 s pinned to
 2 cores (`taskset -c 0,1`), 46 gates. The Liberty (two corners, six 1 ps transients each,
 `make -j2 lib` alone: 3 min 36 s on 2 cores) takes most of the build. Of the gates, the routed
 block takes 2 min 50 s (ORFS 52 s with NUM_CORES=2, DRC 65 s, three LVS runs 29 s, 58 OpenSTA
