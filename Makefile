@@ -1,10 +1,10 @@
 # coshift: build the library views and run the sign-off gates.
 #   make            build every cell from source and publish views/ (LEF, Liberty, Verilog)
 #   make test       rebuild into build/ and run every gate (tests/run.py); views/ is not touched
-#   make drc|lvs|pex|lib|lef|verilog|report|block [CELLS="lsup_cm_x1 ..."]   one step, for all cells or the named ones
+#   make drc|lvs|pex|lib|lef|verilog|report|mc|block [CELLS="CELL ..."]   one step, for all cells or the named ones
 SHELL := /bin/bash
 PY    ?= python3
-ALL_CELLS := $(notdir $(patsubst %/,%,$(dir $(wildcard cells/*/*.tcl))))
+ALL_CELLS := $(notdir $(patsubst %/,%,$(dir $(wildcard cells/*/*.json))))
 CELLS ?= $(ALL_CELLS)
 # An unknown name stops make before anything is built, with the flow's own message.
 ifneq ($(filter-out $(ALL_CELLS),$(CELLS)),)
@@ -13,11 +13,11 @@ endif
 KPY   ?= $(or $(PYTHON_EXE),python3)
 MAGIC  = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 TEMPLATE = template/coshift_template.tcl
-CORNERS  = typ_1p20V_3p30V_25C slow_1p08V_3p00V_125C
+CORNERS  = $(shell $(PY) -c 'import sys; sys.path.insert(0, "flow"); import spice; print(*spice.CORNERS)')
 
 export PDK = ihp-sg13g2
 
-.PHONY: all views gds netlist drc lvs pex lib lef verilog report block test clean kitcheck
+.PHONY: all views gds netlist drc lvs pex lib lef verilog report mc block test clean kitcheck
 .DELETE_ON_ERROR:
 
 all: views
@@ -52,7 +52,7 @@ lvs: gds netlist
 build/views/coshift.lef: $(CELLS:%=build/gds/%.gds) flow/lef.py $(foreach c,$(CELLS),cells/$(c)/$(c).v)
 	@$(PY) flow/lef.py --out $@ $(CELLS)
 
-build/views/coshift_%.lib: $(CELLS:%=build/pex/%.spice) flow/char.py flow/spice.py
+build/views/coshift_%.lib: $(CELLS:%=build/pex/%.spice) flow/char.py flow/spice.py flow/celldef.py $(foreach c,$(CELLS),cells/$(c)/$(c).json)
 	@$(PY) flow/char.py --corner $* --out $@ $(CELLS)
 
 build/views/coshift.v: build/views/coshift_typ_1p20V_3p30V_25C.lib flow/verilog.py flow/bench.py $(foreach c,$(CELLS),cells/$(c)/$(c).v)
@@ -68,6 +68,10 @@ views: lef lib verilog
 # reports/CELL.md and the CELL rows of tests/unmet.tsv (versus the kit's sg13g2_LevelUp)
 report: pex
 	@$(PY) flow/report.py $(CELLS)
+
+# 200 Monte-Carlo samples per cell and its kit cell (slow, VDDL 0.9 V): build/mc/CELL.md only
+mc: pex
+	@$(PY) flow/report.py --mc 200 $(CELLS)
 
 block: gds netlist lef lib
 	@$(PY) flow/block.py

@@ -1,7 +1,9 @@
 # ORFS design config of coshift_block (run by flow/block.py; work folders go
 # under build/block/ through WORK_HOME, never into the repo).
 # flow/block.py exports COSHIFT_LEF, COSHIFT_GDS, COSHIFT_MASTERS_CDL (kit
-# stdcell CDL + our cells' CDL) and COSHIFT_SHIFTER (the shifter master), and
+# stdcell CDL + our cells' CDL), COSHIFT_MASTERS (the cells of cells/ the
+# design instantiates) and COSHIFT_VDDH_MASTERS (those with a VDDH supply pin,
+# as `master pin` pairs, for block/*.tcl), and
 # gives on make's command line every setting that block/spec decides: SDC_FILE
 # (generated from block/spec), ABC_CLOCK_PERIOD_IN_PS, ABC_DRIVER_CELL,
 # ABC_LOAD_IN_FF, CORNERS, ADDITIONAL_<CORNER>_LIBS and RCX_RULES.
@@ -16,8 +18,8 @@ export VERILOG_FILES   = $(BLOCK_DIR)coshift_block.v
 export ADDITIONAL_LEFS      = $(COSHIFT_LEF)
 export ADDITIONAL_GDS       = $(COSHIFT_GDS)
 export CDL_FILE             = $(COSHIFT_MASTERS_CDL)
-# The shifters are instantiated by name; the resizer must never add one.
-export DONT_USE_CELLS      += $(COSHIFT_SHIFTER)
+# Our cells are instantiated by name; the resizer must never add one.
+export DONT_USE_CELLS      += $(COSHIFT_MASTERS)
 
 # Kit fill cells only, no decaps: fills hold no devices, so the layout and
 # the routed netlist agree for LVS without them.

@@ -1,23 +1,26 @@
 # Power of coshift_block: the platform's VDD/VSS grid (ihp-sg13g2 pdn.tcl)
-# plus VDDH, the shifters' 3.3 V supply.
+# plus VDDH, the 3.3 V supply of the VDDH masters (the shifters).
 #
-# Why this shape: OpenROAD reads the shifter's second supply pin (VDDH, USE
-# POWER) but connects nothing to it by itself, pdngen builds per-cell grids
-# only for CLASS BLOCK masters, and the router does not route power nets. So
-# the shifters sit LOCKED in R0 rows, and in each row their VDDH Metal2
-# tracks lie on one line; pdngen lays one VDDH Metal3 strap exactly over each
-# row's line and runs them into a VDDH core ring that carries the block's
-# VDDH pin. pdngen cannot via onto a standard cell's pin (PDN-0112 "Cannot
-# find shapes to connect to on Metal2"), so block/post_pdn.tcl drops the Via2
-# cuts from the straps onto each shifter's track.
+# Why this shape: OpenROAD reads a cell's second supply pin (USE POWER) but
+# connects nothing to it by itself, pdngen builds per-cell grids only for
+# CLASS BLOCK masters, and the router does not route power nets. So the
+# shifters sit LOCKED in R0 rows, and in each row their VDDH Metal2 tracks
+# (one row template: the same height in every master) lie on one line; pdngen
+# lays one VDDH Metal3 strap exactly over each row's line and runs them into a
+# VDDH core ring that carries the block's VDDH pin. pdngen cannot via onto a
+# standard cell's pin (PDN-0112 "Cannot find shapes to connect to on Metal2"),
+# so block/post_pdn.tcl drops the Via2 cuts from the straps onto each
+# shifter's track.
 #
 # Two rows of shifters (half each), so that a VDDH open in one row cannot
-# hide behind the other row's strap: the gate opens one shifter per row.
+# hide behind the other row's strap: the gate opens, in every row, the first
+# instance of each master.
 
 set block [ord::get_db_block]
 set dbu [$block getDbUnitsPerMicron]
-# the shifter master comes from flow/block.py (its one constant SHIFTER)
-set shifter_master $::env(COSHIFT_SHIFTER)
+# the VDDH masters and their VDDH pin (`master pin` pairs) come from
+# flow/block.py, which reads them from the cells' definitions
+set vddh_pin [dict create {*}$::env(COSHIFT_VDDH_MASTERS)]
 set shifter_rows 2
 
 # --- place the shifters in R0 rows near the middle, each between kit logic:
@@ -28,12 +31,12 @@ set shifter_rows 2
 # must reconnect their clock pins.
 set shifters {}
 foreach inst [$block getInsts] {
-  if { [[$inst getMaster] getName] == $shifter_master } {
+  if { [dict exists $vddh_pin [[$inst getMaster] getName]] } {
     lappend shifters $inst
   }
 }
 if { [llength $shifters] == 0 } {
-  utl::error FLW 9001 "coshift: no $shifter_master instance in the design"
+  utl::error FLW 9001 "coshift: no instance of [dict keys $vddh_pin] in the design"
 }
 set shifters [lsort -command {apply {{a b} {string compare [$a getName] [$b getName]}}} $shifters]
 set end_cell [$block findInst lo_inv]
@@ -91,24 +94,33 @@ for { set r 0 } { $r < $shifter_rows } { incr r } {
     incr x [[$inst getMaster] getWidth]
   }
 }
-set master [[lindex $shifters 0] getMaster]
-
-# --- the VDDH track of the master (Metal2, USE POWER pin VDDH), in the R0 row
+# --- the VDDH track (Metal2 rectangle of the VDDH pin, in the R0 row): one
+# per master, at the same height in every master placed
 set track {}
-foreach mterm [$master getMTerms] {
-  if { [$mterm getName] != "VDDH" } { continue }
-  foreach mpin [$mterm getMPins] {
-    foreach geom [$mpin getGeometry] {
-      if { [[$geom getTechLayer] getName] == "Metal2" } {
-        lappend track [list [$geom yMin] [$geom yMax]]
+foreach inst $shifters {
+  set master [$inst getMaster]
+  set name [$master getName]
+  if { [dict exists $track $name] } { continue }
+  set rects {}
+  foreach mterm [$master getMTerms] {
+    if { [$mterm getName] != [dict get $vddh_pin $name] } { continue }
+    foreach mpin [$mterm getMPins] {
+      foreach geom [$mpin getGeometry] {
+        if { [[$geom getTechLayer] getName] == "Metal2" } {
+          lappend rects [list [$geom yMin] [$geom yMax]]
+        }
       }
     }
   }
+  if { [llength $rects] != 1 } {
+    utl::error FLW 9002 "coshift: $name needs exactly one Metal2 [dict get $vddh_pin $name] pin rectangle, found [llength $rects]"
+  }
+  dict set track $name [lindex $rects 0]
 }
-if { [llength $track] != 1 } {
-  utl::error FLW 9002 "coshift: $shifter_master needs exactly one Metal2 VDDH pin rectangle, found [llength $track]"
+if { [llength [lsort -unique [dict values $track]]] != 1 } {
+  utl::error FLW 9007 "coshift: the VDDH masters' Metal2 tracks lie at different heights (one strap per row needs one): $track"
 }
-lassign [lindex $track 0] track_y0 track_y1
+lassign [lindex [dict values $track] 0] track_y0 track_y1
 
 ####################################
 # global connections (dont_touch instances are skipped by global_connect:
@@ -124,7 +136,9 @@ if { [$block findNet VDDH] == "NULL" } {
   $vddh setSigType POWER
 }
 add_global_connection -net {VDD} -pin_pattern {^VDD$} -power
-add_global_connection -net {VDDH} -pin_pattern {^VDDH$} -power
+foreach pin [lsort -unique [dict values $vddh_pin]] {
+  add_global_connection -net {VDDH} -pin_pattern "^${pin}\$" -power
+}
 add_global_connection -net {VSS} -pin_pattern {^VSS$} -ground
 global_connect
 foreach inst $untouchable { $inst setDoNotTouch 1 }

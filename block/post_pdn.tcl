@@ -1,7 +1,9 @@
 # Via2 cuts from the VDDH Metal3 straps (block/pdn.tcl, one per row of
 # shifters) down onto each shifter's VDDH Metal2 track, as VDDH special
-# wiring. Fails loudly if a shifter's track is not under a strap. The shifter
-# master comes from flow/block.py (COSHIFT_SHIFTER).
+# wiring. Fails loudly if a shifter's track is not under a strap. The VDDH
+# masters and their VDDH pin come from flow/block.py (COSHIFT_VDDH_MASTERS,
+# `master pin` pairs read from the cells' definitions).
+set vddh_pin [dict create {*}$::env(COSHIFT_VDDH_MASTERS)]
 set block [ord::get_db_block]
 set dbu [$block getDbUnitsPerMicron]
 set tech [[ord::get_db] getTech]
@@ -24,10 +26,11 @@ set pitch [expr {round(0.96 * $dbu)}]
 set margin [expr {round(0.48 * $dbu)}]
 set n_cuts 0
 foreach inst [$block getInsts] {
-  if { [[$inst getMaster] getName] != $::env(COSHIFT_SHIFTER) } { continue }
-  set iterm [$inst findITerm VDDH]
+  set name [[$inst getMaster] getName]
+  if { ![dict exists $vddh_pin $name] } { continue }
+  set iterm [$inst findITerm [dict get $vddh_pin $name]]
   if { [$iterm getNet] != $vddh } {
-    utl::error FLW 9011 "coshift: [$inst getName]/VDDH is not on net VDDH"
+    utl::error FLW 9011 "coshift: [$inst getName]/[dict get $vddh_pin $name] ($name) is not on net VDDH"
   }
   set pin [$iterm getBBox]
   set yc [expr {([$pin yMin] + [$pin yMax]) / 2}]

@@ -1,9 +1,13 @@
 #!/usr/bin/env python3
 """The one transient bench for coshift's level shifters (ours and the kit's
-sg13g2_LevelUp alike), run through spice.simulate().
+the kit cell each definition names alike), run through spice.simulate().
+
+The cell's pins come from its definition (cells/CELL/CELL.json: one input, one
+output, the power pins and their supplies); the kit's cell is driven through the
+definition's kit_cell pin map.
 
 Stimulus: the reference documents' pulse (000_*.txt, LC.FIG3: PULSE(0 V 5n 1n
-1n 4n 10n), 50 ns) with V = the corner's VDDL (1.2 V typ, 1.08 V slow), from an
+1n 4n 10n), 50 ns) with V = the input's supply at the corner (VDDL: 1.2 V typ), from an
 ideal source straight into the input of the "pulse" instance; and two more
 instances with the same 1 ns edge, one rising and one falling at EDGE_START,
 each from the settled DC state (the transient's operating point) of the level
@@ -11,8 +15,8 @@ it leaves.  Load: LOAD_F (5 fF, a plain capacitor from the output to ground,
 about the input of four sg13g2_inv_1).  Every instance has its own supplies.
 
 Figures (all from one ngspice run per netlist and corner):
-  delay_rise/fall  edge instances: input crossing VDDL/2 -> output crossing VDDH/2;
-                   at typ that is the issue's 0.6 V -> 1.65 V, at slow 0.54 V -> 1.5 V.
+  delay_rise/fall  edge instances: input crossing half its supply -> output crossing
+                   half its own (an up-shifter at typ: the issue's 0.6 V -> 1.65 V).
   e_<supply>_rise/fall  energy drawn from that supply per input edge: the supply's
                    energy over spice.ENERGY_WINDOW_NS from the edge start, less the
                    settled static current of the state before the input's 50 %
@@ -23,9 +27,11 @@ Figures (all from one ngspice run per netlist and corner):
                    (and before the first one), for the model check and the full-swing check.
 The 1 ns 0-100 % edge is a 0.6 ns 20-80 % slew: (BENCH_SLEW_NS, BENCH_LOAD_PF) is an
 index point of flow/char.py's tables, so these figures meet the Liberty without
-interpolation.  Supplies are named vddl (the cell's VDD pin) and vddh (VDDH / iovdd).
+interpolation.  Figures name supplies by the library's supply (vddl, vddh), not by pin.
+Options: the VDDL voltage (the lowest-working-VDDL sweep) and a mismatch seed
+(the kit's mos_*_mismatch sections, Monte-Carlo).
 
-Usage: bench.py NETLIST SUBCKT --pins A=..,X=..,VDD=..,VDDH=..,VSS=.. [--corner C] [--model V]
+Usage: bench.py CELL [--kit] [--netlist N] [--corner C] [--vddl V] [--seed N] [--model V]
 """
 import argparse
 import fcntl
@@ -36,6 +42,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from common import BUILD, FlowError, kit, main_guard, tool  # noqa: E402
+import celldef  # noqa: E402
 import spice  # noqa: E402
 
 LOAD_F = 5e-15
@@ -50,12 +57,23 @@ EDGE_START = 5e-9                                  # the edge instances' input e
 WINDOW = spice.ENERGY_WINDOW_NS * 1e-9             # energy window from the edge start
 SLOTS = 2                                          # at most this many of our ngspice runs at once
 TSTEP, TMAX = "1p", "2p"                           # step and its ceiling: delays and energies within
-                                                   # 0.1 % of flow/char.py's 1 ps run
-ROLES = ("A", "X", "VDD", "VDDH", "VSS")
-KIT_LEVELUP = dict(netlist="libs.ref/sg13g2_io/spice/sg13g2_io.spi", subckt="sg13g2_LevelUp",
-                   pins=dict(A="i", X="o", VDD="vdd", VDDH="iovdd", VSS="vss"))
+                                                   # 0.1 % of a 1 ps run (flow/char.py's step is 2 ps too)
 EDGES = ("rise", "fall")                           # of the input
-SUPPLY_NETS = ("vddl", "vddh")
+SUPPLY_NETS = spice.SUPPLIES
+
+
+def kit_netlist(cdef):
+    """The kit's SPICE netlist of the definition's kit_cell library."""
+    lib = cdef.kit_cell["library"]
+    return kit() / "libs.ref" / lib / "spice" / f"{lib}.spi"
+
+
+def shifter(cdef):
+    """(input pin, output pin) of a one-input, one-output cell: what this bench drives."""
+    if len(cdef.inputs) != 1 or len(cdef.outputs) != 1:
+        raise FlowError(f"bench: {cdef.name} has {len(cdef.inputs)} inputs and {len(cdef.outputs)} "
+                        f"outputs; the bench drives one input and reads one output")
+    return cdef.inputs[0].name, cdef.outputs[0].name
 
 
 def input_level(t):
@@ -77,15 +95,15 @@ def subckt_ports(netlist, name):
 
 
 def instance(inst, netlist, subckt, pins, nets):
-    """An X line calling `subckt` in its own port order; `pins` maps our roles
-    (A X VDD VDDH VSS) to the subckt's port names, `nets` maps roles to deck nets."""
+    """An X line calling `subckt` in its own port order; `pins` maps the
+    definition's pins to the subckt's port names, `nets` maps pins to deck nets."""
     ports = subckt_ports(netlist, subckt)
-    by_port = {pins[r].lower(): nets[r] for r in ROLES}
+    by_port = {pins[r].lower(): nets[r] for r in pins}
     missing = [p for p in ports if p.lower() not in by_port]
-    absent = [pins[r] for r in ROLES if pins[r].lower() not in [p.lower() for p in ports]]
+    absent = [pins[r] for r in pins if pins[r].lower() not in [p.lower() for p in ports]]
     if missing or absent:
         raise FlowError(f"{netlist}: subckt {subckt} ports {ports} do not match pins "
-                        f"{[pins[r] for r in ROLES]}")
+                        f"{list(pins.values())}")
     return f"X{inst} {' '.join(by_port[p.lower()] for p in ports)} {subckt}\n"
 
 
@@ -93,25 +111,36 @@ def ns(t):
     return f"{t * 1e9:.6g}n"
 
 
-def deck(netlist, subckt, pins, corner_name):
+def levels(cdef, corner_name, vddl=None):
+    """{supply: volts} at a corner, VDDL optionally replaced (the VDDL sweep)."""
     c = spice.corner(corner_name)
-    vl, vh = c["vddl"], c["vddh"]
-    d = [f"* coshift bench: {subckt} from {netlist}, corner {corner_name}\n",
-         spice.header(corner_name), f'.include "{Path(netlist).resolve()}"\n']
-    start = {"pulse": "PULSE(0 {vl} 5n 1n 1n 4n 10n)".format(vl=vl),
-             "rise": f"PWL(0 0 {ns(EDGE_START)} 0 {ns(EDGE_START + RAMP)} {vl})",
-             "fall": f"PWL(0 {vl} {ns(EDGE_START)} {vl} {ns(EDGE_START + RAMP)} 0)"}
+    v = {sup: c[sup] for sup in SUPPLY_NETS}
+    if vddl is not None:
+        v["vddl"] = vddl
+    return v
+
+
+def deck(netlist, subckt, cdef, pins, corner_name, vddl=None, seed=None):
+    inp, out = shifter(cdef)
+    v = levels(cdef, corner_name, vddl)
+    vi, vo = v[cdef.supply_of(inp)], v[cdef.supply_of(out)]
+    d = [f"* coshift bench: {subckt} from {netlist}, corner {corner_name}, supplies {v}\n",
+         spice.header(corner_name, seed), f'.include "{Path(netlist).resolve()}"\n']
+    start = {"pulse": f"PULSE(0 {vi} 5n 1n 1n 4n 10n)",
+             "rise": f"PWL(0 0 {ns(EDGE_START)} 0 {ns(EDGE_START + RAMP)} {vi})",
+             "fall": f"PWL(0 {vi} {ns(EDGE_START)} {vi} {ns(EDGE_START + RAMP)} 0)"}
     for tag, source in start.items():
         sfx = "" if tag == "pulse" else f"_{tag}"
-        n = dict(A=f"a{sfx}", X=f"x{sfx}", VDD=f"vddl{sfx}", VDDH=f"vddh{sfx}", VSS="0")
-        d += [f"Vvddl{sfx} {n['VDD']} 0 {vl}\n", f"Vvddh{sfx} {n['VDDH']} 0 {vh}\n",
-              f"Vin{sfx} {n['A']} 0 {source}\n", instance(f"dut{sfx}", netlist, subckt, pins, n),
-              f"Cload{sfx} {n['X']} 0 {LOAD_F}\n"]
+        n = {p.name: f"{p.supply}{sfx}" for p in cdef.powers}
+        n.update({cdef.ground.name: "0", inp: f"a{sfx}", out: f"x{sfx}"})
+        d += [f"V{p.supply}{sfx} {p.supply}{sfx} 0 {v[p.supply]}\n" for p in cdef.powers]
+        d += [f"Vin{sfx} a{sfx} 0 {source}\n", instance(f"dut{sfx}", netlist, subckt, pins, n),
+              f"Cload{sfx} x{sfx} 0 {LOAD_F}\n"]
     d.append(f".tran {TSTEP} {ns(TSTOP)} 0 {TMAX}\n")
     t0, t1 = ns(EDGE_START), ns(EDGE_START + WINDOW)
     for e in EDGES:
-        d.append(f".meas tran bm_delay_{e} trig v(a_{e}) val={vl / 2} cross=1 "
-                 f"targ v(x_{e}) val={vh / 2} cross=1\n")
+        d.append(f".meas tran bm_delay_{e} trig v(a_{e}) val={vi / 2} cross=1 "
+                 f"targ v(x_{e}) val={vo / 2} cross=1\n")
         for sup in SUPPLY_NETS:
             d.append(f".meas tran bm_q_{sup}_{e} integ i(V{sup}_{e}) from={t0} to={t1}\n")
             d.append(f".meas tran bm_i_{sup}_{e} find i(V{sup}_{e}) at=0\n")
@@ -144,25 +173,27 @@ class _Slot:
         self.f.close()
 
 
-def measure(netlist, subckt, pins, corner_name, run_dir):
-    """Run the bench; returns a dict of figures (SI units) plus 'samples':
-    [(time, input logic value, output volts)], and the corner's supplies."""
-    c = spice.corner(corner_name)
-    text = deck(netlist, subckt, pins, corner_name)
+def measure(netlist, subckt, cdef, pins, corner_name, run_dir, vddl=None, seed=None):
+    """Run the bench on `subckt` of `netlist`, wired by `pins` ({definition pin:
+    subckt port}); returns a dict of figures (SI units) plus 'samples':
+    [(time, input logic value, output volts)], and the supplies used."""
+    text = deck(netlist, subckt, cdef, pins, corner_name, vddl, seed)
+    v = levels(cdef, corner_name, vddl)
+    inp, out = shifter(cdef)
+    tag = "" if vddl is None and seed is None else f"_{vddl}_{seed}"
     with _Slot():
         try:
-            m = spice.simulate(text, run_dir, name=f"bench_{subckt}_{corner_name}")
+            m = spice.simulate(text, run_dir, name=f"bench_{subckt}_{corner_name}{tag}")
         except FlowError as e:
             raise FlowError(f"netlist {netlist} at {corner_name}: {e}") from None
     need = [f"bm_delay_{e}" for e in EDGES] + [f"bm_s{k}" for k in range(len(SAMPLE_TIMES))]
     need += [f"bm_{q}_{s}_{e}" for q in ("q", "i") for s in SUPPLY_NETS for e in EDGES]
-    r = dict(corner=corner_name, vddl=c["vddl"], vddh=c["vddh"],
+    r = dict(corner=corner_name, vin=v[cdef.supply_of(inp)], vout=v[cdef.supply_of(out)], **v,
              missing=[k[3:] for k in need if k not in m])
+    r["samples"] = [(t, input_level(t), m.get(f"bm_s{k}")) for k, t in enumerate(SAMPLE_TIMES)]
     if r["missing"]:
-        r["samples"] = [(t, input_level(t), m.get(f"bm_s{k}")) for k, t in enumerate(SAMPLE_TIMES)]
         return r
     # ngspice's source current is positive into the + node: a supplying source reads negative.
-    v = dict(vddl=c["vddl"], vddh=c["vddh"])
     t50 = RAMP / 2                      # a linear ramp crosses its 50 % point half-way
     for s in SUPPLY_NETS:
         # the rising instance starts with the input low, the falling one with it high
@@ -172,8 +203,67 @@ def measure(netlist, subckt, pins, corner_name, run_dir):
             r[f"e_{s}_{e}"] = v[s] * (-m[f"bm_q_{s}_{e}"] - static_q)
     for e in EDGES:
         r[f"delay_{e}"] = m[f"bm_delay_{e}"]
-    r["samples"] = [(t, input_level(t), m.get(f"bm_s{k}")) for k, t in enumerate(SAMPLE_TIMES)]
     return r
+
+
+def measure_cell(cell, corner_name, run_dir, netlist=None, vddl=None, seed=None, of_kit=False):
+    """The bench on one of our cells (its extracted netlist unless `netlist` is
+    given) or, with of_kit, on the kit cell its definition compares with."""
+    cdef = celldef.load(cell)
+    if of_kit:
+        return measure(netlist or kit_netlist(cdef), cdef.kit_cell["name"], cdef, cdef.kit_cell["pins"],
+                       corner_name, run_dir, vddl, seed)
+    return measure(netlist or BUILD / "pex" / f"{cell}.spice", cell, cdef, {p: p for p in cdef.names()},
+                   corner_name, run_dir, vddl, seed)
+
+
+# The Monte-Carlo deck (flow/report.py): ONE instance of the cell, so a sample is
+# one drawn cell, with the pulse input; a functional check, so a coarser step.
+MC_TSTEP, MC_TMAX = "10p", "10p"
+
+
+def measure_pulse(netlist, subckt, cdef, pins, corner_name, run_dir, vddl=None, seed=None):
+    """One instance on the pulse alone (the Monte-Carlo sample): {'samples', 'missing',
+    'delay_rise', 'delay_fall' (first input rise at 5 ns, first fall at 10 ns), 'vout', ...}."""
+    inp, out = shifter(cdef)
+    v = levels(cdef, corner_name, vddl)
+    vi, vo = v[cdef.supply_of(inp)], v[cdef.supply_of(out)]
+    n = {p.name: p.supply for p in cdef.powers}
+    n.update({cdef.ground.name: "0", inp: "a", out: "x"})
+    d = [f"* coshift Monte-Carlo sample: {subckt} from {netlist}, corner {corner_name}, supplies {v}, seed {seed}\n",
+         spice.header(corner_name, seed), f'.include "{Path(netlist).resolve()}"\n']
+    d += [f"V{p.supply} {p.supply} 0 {v[p.supply]}\n" for p in cdef.powers]
+    d += [f"Vin a 0 PULSE(0 {vi} 5n 1n 1n 4n 10n)\n", instance("dut", netlist, subckt, pins, n),
+          f"Cload x 0 {LOAD_F}\n", f".tran {MC_TSTEP} {ns(TSTOP)} 0 {MC_TMAX}\n"]
+    for e, t in zip(EDGES, EDGE_TIMES):
+        d.append(f".meas tran bm_delay_{e} trig v(a) val={vi / 2} {e}=1 "
+                 f"targ v(x) val={vo / 2} cross=1 td={ns(t)}\n")
+    d += [f".meas tran bm_s{k} find v(x) at={ns(t)}\n" for k, t in enumerate(SAMPLE_TIMES)]
+    d.append(".end\n")
+    with _Slot():
+        try:
+            m = spice.simulate("".join(d), run_dir, name=f"pulse_{subckt}_{corner_name}_{vddl}_{seed}")
+        except FlowError as e:
+            raise FlowError(f"netlist {netlist} at {corner_name}: {e}") from None
+    need = [f"bm_delay_{e}" for e in EDGES] + [f"bm_s{k}" for k in range(len(SAMPLE_TIMES))]
+    r = dict(corner=corner_name, vin=vi, vout=vo, **v, missing=[k[3:] for k in need if k not in m])
+    r["samples"] = [(t, input_level(t), m.get(f"bm_s{k}")) for k, t in enumerate(SAMPLE_TIMES)]
+    for e in EDGES:
+        r[f"delay_{e}"] = m.get(f"bm_delay_{e}")
+    return r
+
+
+def function_model(cdef, result):
+    """The definition's function as a model run: the output value ('0'/'1') each
+    sample of `result` must show (for check() without a Verilog view)."""
+    inp, out = shifter(cdef)
+    return {"samples": [str(cdef.output_value(out, {inp: a})) for _, a, _ in result["samples"]]}
+
+
+def function_problems(cdef, result):
+    """Problems of a bench or pulse result as a working cell: every figure measured,
+    every sample within 10 % of the rail the definition's function gives."""
+    return check(result, function_model(cdef, result))
 
 
 def input_events():
@@ -182,7 +272,7 @@ def input_events():
     return [(t + RAMP / 2, "rise" if input_level(t) else "fall") for t in EDGE_TIMES]
 
 
-def model_run(verilog, module, run_dir, inp="A", out="X"):
+def model_run(verilog, module, run_dir, inp, out):
     """Evaluate the Verilog model with iverilog, specify delays applied
     (-gspecify), on the bench's pulse stimulus.  Returns {'samples': the model's
     output at every sample time ('0'/'1'/'x'/'z'), 'changes': [(time s, value)]
@@ -238,15 +328,15 @@ def check(result, model, delay_tol=None):
     abs), the model's output must follow each input edge after the delay the
     bench measured for that edge, within the tolerance."""
     bad = [f"not measured: {', '.join(result['missing'])}"] if result["missing"] else []
-    vh = result["vddh"]
+    vh = result["vout"]
     for (t, a, vx), want in zip(result["samples"], model["samples"]):
         if vx is None:
             continue
         got = "1" if vx >= 0.9 * vh else "0" if vx <= 0.1 * vh else "x"
         if got == "x":
-            bad.append(f"t={t * 1e9:.0f} ns: X={vx:.3f} V not within 10 % of a rail (0..{vh} V)")
+            bad.append(f"t={t * 1e9:.0f} ns: output {vx:.3f} V not within 10 % of a rail (0..{vh} V)")
         elif got != want:
-            bad.append(f"t={t * 1e9:.0f} ns: A={a}, X={vx:.3f} V is {got}, model says {want}")
+            bad.append(f"t={t * 1e9:.0f} ns: input {a}, output {vx:.3f} V is {got}, model says {want}")
     if delay_tol and not result["missing"]:
         rel, floor = delay_tol
         for t, e, d in model_delays(model):
@@ -261,24 +351,26 @@ def check(result, model, delay_tol=None):
 
 def main():
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    ap.add_argument("netlist")
-    ap.add_argument("subckt")
-    ap.add_argument("--pins", default="A=A,X=X,VDD=VDD,VDDH=VDDH,VSS=VSS")
+    ap.add_argument("cell")
+    ap.add_argument("--kit", action="store_true", help="the kit cell the definition compares with")
+    ap.add_argument("--netlist", help="default: build/pex/CELL.spice (with --kit: the kit's netlist)")
     ap.add_argument("--corner", default="typ_1p20V_3p30V_25C")
-    ap.add_argument("--model", help="Verilog model file; the module is SUBCKT")
+    ap.add_argument("--vddl", type=float)
+    ap.add_argument("--seed", type=int, help="Monte-Carlo: mismatch models with this seed")
+    ap.add_argument("--model", help="Verilog model file; the module is CELL")
     a = ap.parse_args()
     kit()
-    pins = dict(p.split("=", 1) for p in a.pins.split(","))
-    if sorted(pins) != sorted(ROLES):
-        raise FlowError(f"--pins must map exactly {' '.join(ROLES)}")
-    d = BUILD / "bench" / f"{a.subckt}_{a.corner}"   # kept: deck and log for a look
-    r = measure(a.netlist, a.subckt, pins, a.corner, d)
-    model = model_run(a.model, a.subckt, d) if a.model else None
+    cdef = celldef.load(a.cell)
+    inp, out = shifter(cdef)
+    name = cdef.kit_cell["name"] if a.kit else a.cell
+    d = BUILD / "bench" / f"{name}_{a.corner}"   # kept: deck and log for a look
+    r = measure_cell(a.cell, a.corner, d, a.netlist, a.vddl, a.seed, a.kit)
+    model = model_run(a.model, a.cell, d, inp, out) if a.model else None
     for k, v in r.items():
         if k != "samples":
             print(f"{k}: {v}")
     for t, ai, vx in r["samples"]:
-        print(f"sample t={t * 1e9:.0f}ns A={ai} X={vx}")
+        print(f"sample t={t * 1e9:.0f}ns {inp}={ai} {out}={vx}")
     if model:
         for t, e, dm in model_delays(model):
             print(f"model: input {e} at {t * 1e9:.1f} ns, output "

@@ -3,11 +3,22 @@
 on the ihp-sg13g2 platform, time it with OpenSTA against block/spec, and sign
 it off with the kit's KLayout decks.
 
-usage: block.py [--out DIR]        (default build/block)
+usage: block.py [--out DIR] [--library LIB]   (defaults build/block and build;
+                                               COSHIFT_LIBRARY, when set, is
+                                               LIB's default)
 
-Inputs (built by `make gds netlist lef lib`): build/views/coshift.lef,
-build/views/coshift_<corner>_*.lib for each corner of block/spec,
-build/gds/CELL.gds, build/sch/CELL.cdl.
+Inputs, from the library's build folder LIB (build/, made by `make gds netlist
+lef lib`): LIB/views/coshift.lef, LIB/views/coshift_<corner>_*.lib for each
+corner of block/spec, and for every cell of cells/ that block/coshift_block.v
+instantiates (the block's masters) LIB/gds/CELL.gds and LIB/sch/CELL.cdl.
+Another LIB (a copy of one moment's cells with their views) keeps a run apart
+from builds going on in build/.
+
+The masters come from the design Verilog and cells/; those whose definition
+(cells/CELL/CELL.json, flow/celldef.py) has a power pin on supply vddh are the
+VDDH masters, which block/*.tcl place under the VDDH straps (COSHIFT_MASTERS
+and COSHIFT_VDDH_MASTERS, `master pin` pairs, in the environment). No cell is
+named here.
 
 block/spec is the only place the block's timing constraints are written
 (read_spec); everything below that is a constraint is derived from it.
@@ -26,15 +37,16 @@ Steps, all inside DIR:
   coshift_block.cdl      the routed netlist + kit stdcell CDL + our cells' CDL
   drc/                   flow/drc.py check_gds: run_drc.py --no_density, NW.b1.nets, NW.b1.merged
   lvs/                   flow/lvs.py: run_lvs.py deep, merged GDS against coshift_block.cdl
-  vddh_open/rowN/        per row of shifters, a copy with the Via2 cuts feeding the
-                         row's first shifter's VDDH track removed, and its LVS: it
-                         must NOT match
+  vddh_open/rowN_MASTER/ per row of VDDH masters and per master in it, a copy with
+                         the Via2 cuts feeding that master's first instance's VDDH
+                         track removed, and its LVS: it must NOT match
   result.json            the record read by tests/gates/block.py
 result.json is removed at the start and published last, so a failed run never
 leaves one. Exit 0 only when verdict() finds nothing: DRC clean, LVS match,
-every VDDH-open copy mismatches, every shifter's VDDH pin on net VDDH, the
-routed shifter count equal to block/coshift_block.v's, every constraint in
-force equal to block/spec, and the timing checks of every corner met.
+every VDDH-open copy mismatches, every VDDH master instance's VDDH pin on net
+VDDH, every cell of cells/ instantiated and each master's routed instance count
+equal to block/coshift_block.v's, every constraint in force equal to
+block/spec, and the timing checks of every corner met.
 """
 import argparse
 import json
@@ -46,15 +58,13 @@ import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import celldef  # noqa: E402  (cells/CELL/CELL.json)
 import common  # noqa: E402
 import drc  # noqa: E402  (kit run_drc.py + NW.b1.nets + NW.b1.merged, counted from the lyrdb)
 import lvs  # noqa: E402  (kit run_lvs.py deep, verdict read from the lvsdb)
 from common import BUILD, ROOT, FlowError, fresh_dir, kit, main_guard, publish, run  # noqa: E402
 
 DESIGN = "coshift_block"
-# The shifter master: the one place it is named (block/*.tcl and block/config.mk
-# get it as COSHIFT_SHIFTER).
-SHIFTER = "lsup_cm_x1"
 PLATFORM = "ihp-sg13g2"
 BLOCK = ROOT / "block"
 SPEC = BLOCK / "spec"
@@ -64,7 +74,9 @@ NUM_CORES = 2
 VIA2 = (29, 0)
 METAL2 = (10, 0)
 METAL2_LABELS = (25, 2)  # text / pin datatypes of Metal2 labels
+# the block's 3.3 V net, and the library supply (celldef) its masters' pins carry
 TRACK_NET = "VDDH"
+TRACK_SUPPLY = "vddh"
 # Numbers read back from a tool agree with the spec within this (relative,
 # absolute floor 1e-9): OpenSTA keeps constraints as 32-bit floats.
 SAME_REL = 1e-6
@@ -366,13 +378,13 @@ def derate_differences(spec, corner, t):
 
 # --- flow settings ------------------------------------------------------------------
 
-def corner_views(spec):
-    """{corner: build/views/coshift_<corner>_*.lib} for every corner of the spec."""
+def corner_views(spec, views_dir):
+    """{corner: LIB/views/coshift_<corner>_*.lib} for every corner of the spec."""
     out = {}
     for corner in spec["corners"]:
-        found = sorted((BUILD / "views").glob(f"coshift_{corner}_*.lib"))
+        found = sorted(Path(views_dir).glob(f"coshift_{corner}_*.lib"))
         if len(found) != 1:
-            raise FlowError(f"want one build/views/coshift_{corner}_*.lib for corner {corner} "
+            raise FlowError(f"want one {views_dir}/coshift_{corner}_*.lib for corner {corner} "
                             f"of {SPEC}, found {len(found)} (run `make lib`)")
         out[corner] = found[0]
     return out
@@ -476,19 +488,25 @@ def settings_differences(spec, settings, observed, timing):
 
 # --- inputs ------------------------------------------------------------------
 
-def inputs(spec):
+def default_library():
+    """The library's build folder: build/ (`make`), or COSHIFT_LIBRARY when set."""
+    return Path(os.environ.get("COSHIFT_LIBRARY") or BUILD)
+
+
+def inputs(spec, library, masters):
     """Paths of the views the block needs; a missing one is a one-line error."""
-    views = BUILD / "views"
+    library = Path(library).resolve()
+    views_dir = library / "views"
     need = {
-        "lef": views / "coshift.lef",
-        "gds": [BUILD / "gds" / f"{c}.gds" for c in common.cells()],
-        "cdl": [BUILD / "sch" / f"{c}.cdl" for c in common.cells()],
+        "lef": views_dir / "coshift.lef",
+        "gds": [library / "gds" / f"{c}.gds" for c in masters],
+        "cdl": [library / "sch" / f"{c}.cdl" for c in masters],
     }
     for key, val in need.items():
         for p in val if isinstance(val, list) else [val]:
             if not p.is_file():
                 raise FlowError(f"missing {p} (run `make gds netlist lef lib`)")
-    need.update({f"lib_{c}": p for c, p in corner_views(spec).items()})
+    need.update({f"lib_{c}": p for c, p in corner_views(spec, views_dir).items()})
     return need
 
 
@@ -541,19 +559,42 @@ def instance_pins(text, top, master):
     return found
 
 
-def check_vddh_pins(cdl_text):
-    """Every shifter instance of the routed netlist has VDDH on net VDDH, and the
-    top cell has a VDDH port. Returns {instance: net}; raises on a miss."""
+def design_masters(design_v):
+    """The cells of cells/ the design Verilog instantiates, in cells/ order."""
+    return [c for c in common.cells() if verilog_instances(design_v, c)]
+
+
+def vddh_masters(masters):
+    """{master: its VDDH pin} for every master whose definition has a power pin
+    on supply vddh (the pin's name is the definition's)."""
+    out = {}
+    for m in masters:
+        pin = celldef.load(m).supply_pin(TRACK_SUPPLY)
+        if pin is not None:
+            out[m] = pin.name
+    return out
+
+
+def check_vddh_pins(cdl_text, vddh):
+    """Every instance of every VDDH master (vddh: {master: pin}) in the routed
+    netlist has its VDDH pin on net VDDH, and the top cell has a VDDH port.
+    Returns {instance: net}; raises on a miss."""
     top_pins = subckt_pins(cdl_text, DESIGN)
     if TRACK_NET not in top_pins:
         raise FlowError(f"routed netlist: {DESIGN} has no {TRACK_NET} port")
-    shifters = instance_pins(cdl_text, DESIGN, SHIFTER)
-    if not shifters:
-        raise FlowError(f"routed netlist: no {SHIFTER} instance in {DESIGN}")
-    nets = {inst: pins.get("VDDH") for inst, pins in sorted(shifters.items())}
-    bad = [f"{i}:{n}" for i, n in nets.items() if n != TRACK_NET]
+    if not vddh:
+        raise FlowError(f"routed netlist: the design has no master with a {TRACK_SUPPLY} power pin")
+    nets, bad = {}, []
+    for master, pin in sorted(vddh.items()):
+        found = instance_pins(cdl_text, DESIGN, master)
+        if not found:
+            raise FlowError(f"routed netlist: no {master} instance in {DESIGN}")
+        for inst, pins in sorted(found.items()):
+            nets[inst] = pins.get(pin)
+            if nets[inst] != TRACK_NET:
+                bad.append(f"{inst}({master}).{pin}:{nets[inst]}")
     if bad:
-        raise FlowError(f"routed netlist: shifter VDDH not on {TRACK_NET}: {' '.join(bad)}")
+        raise FlowError(f"routed netlist: VDDH pins not on {TRACK_NET}: {' '.join(bad)}")
     return nets
 
 
@@ -563,71 +604,92 @@ def verilog_instances(text, master):
     return sorted(re.findall(rf"^\s*{re.escape(master)}\s+(\\\S+|\w+)\s*\(", text, re.M))
 
 
-def shifter_count_difference(design_v, routed_v):
-    """'' when the routed netlist holds as many shifters as the design, else why."""
-    want, got = verilog_instances(design_v, SHIFTER), verilog_instances(routed_v, SHIFTER)
-    if not want:
-        return f"the design instantiates no {SHIFTER}"
-    if len(got) != len(want):
-        return (f"routed netlist has {len(got)} {SHIFTER} ({' '.join(got)}), "
-                f"the design {len(want)} ({' '.join(want)})")
-    return ""
+def instance_counts(design_v, routed_v):
+    """{cell: {"design": n, "routed": n}} for every cell of cells/."""
+    return {c: {"design": len(verilog_instances(design_v, c)), "routed": len(verilog_instances(routed_v, c))}
+            for c in common.cells()}
 
 
-# --- damaged copy: VDDH open on one shifter per row ------------------------------
+def instance_differences(design_v, routed_v):
+    """One line per cell of cells/ the design does not instantiate, and per
+    master whose routed instance count differs from the design's."""
+    bad = []
+    for c in common.cells():
+        want, got = verilog_instances(design_v, c), verilog_instances(routed_v, c)
+        if not want:
+            bad.append(f"the design instantiates no {c} (every cell of cells/ belongs in the block)")
+        elif len(got) != len(want):
+            bad.append(f"routed netlist has {len(got)} {c} ({' '.join(got)}), "
+                       f"the design {len(want)} ({' '.join(want)})")
+    return bad
 
-def shifter_rows(top, shifter):
-    """The shifter instances of `top` by row (rows bottom-up, each left to right)."""
-    rows = {}
-    for i in top.each_inst():
-        if i.cell_index == shifter.cell_index():
-            rows.setdefault(i.bbox().bottom, []).append(i)
-    return [sorted(rows[y], key=lambda i: i.bbox().left) for y in sorted(rows)]
 
+# --- damaged copy: VDDH open on one instance per row and VDDH master ------------
 
-def read_block_gds(gds):
+def read_block_gds(gds, masters):
+    """(layout, top cell, {master: cell}) of the merged GDS."""
     import klayout.db as kdb
     ly = kdb.Layout()
     ly.read(str(gds))
-    top, shifter = ly.cell(DESIGN), ly.cell(SHIFTER)
-    if top is None or shifter is None:
-        raise FlowError(f"{gds}: no {DESIGN} or {SHIFTER} cell")
-    return ly, top, shifter
+    top = ly.cell(DESIGN)
+    cells = {m: ly.cell(m) for m in masters}
+    missing = [m for m, c in cells.items() if c is None]
+    if top is None or missing:
+        raise FlowError(f"{gds}: no {' '.join(([DESIGN] if top is None else []) + missing)} cell")
+    return ly, top, cells
 
 
-def open_vddh(gds, out, row):
-    """Write a copy of the merged GDS in which the first (leftmost) shifter of
-    shifter row `row` loses every Via2 cut from the VDDH strap onto its VDDH
-    track (the via instances of the top cell over the track, and any Via2
-    shape there). Returns (number removed, the shifter's origin in um)."""
+def master_rows(top, cells):
+    """The instances of the masters (cells: {master: cell}) in `top` by row:
+    rows bottom-up, each [(master, instance)] left to right."""
+    by_index = {c.cell_index(): m for m, c in cells.items()}
+    rows = {}
+    for i in top.each_inst():
+        if i.cell_index in by_index:
+            rows.setdefault(i.bbox().bottom, []).append((by_index[i.cell_index], i))
+    return [sorted(rows[y], key=lambda mi: mi[1].bbox().left) for y in sorted(rows)]
+
+
+def vddh_open_cases(gds, vddh):
+    """[(row, master)]: every VDDH master in every row of VDDH masters."""
+    _, top, cells = read_block_gds(gds, vddh)
+    return [(r, m) for r, row in enumerate(master_rows(top, cells)) for m in sorted({m for m, _ in row})]
+
+
+def open_vddh(gds, out, vddh, row, master):
+    """Write a copy of the merged GDS in which the first (leftmost) instance of
+    `master` in row `row` of VDDH masters (vddh: {master: pin}) loses every
+    Via2 cut from the VDDH strap onto its VDDH track, the Metal2 shape its pin
+    label sits on (the via instances of the top cell over the track, and any
+    Via2 shape there). Returns (number removed, the instance's origin in um)."""
     import klayout.db as kdb
-    ly, top, shifter = read_block_gds(gds)
+    ly, top, cells = read_block_gds(gds, vddh)
+    cell, pin = cells[master], vddh[master]
     m2 = ly.find_layer(*METAL2)
     v2 = ly.find_layer(*VIA2)
-    # the track: the shifter's Metal2 shape that its VDDH label sits on
     track = None
-    metal2 = kdb.Region(shifter.begin_shapes_rec(m2)).merged()
+    metal2 = kdb.Region(cell.begin_shapes_rec(m2)).merged()
     for li in ly.layer_indexes():
         info = ly.get_info(li)
         if info.layer != METAL2[0] or info.datatype not in METAL2_LABELS:
             continue
-        for sh in shifter.shapes(li).each(kdb.Shapes.STexts):
-            if sh.text_string == TRACK_NET:
+        for sh in cell.shapes(li).each(kdb.Shapes.STexts):
+            if sh.text_string == pin:
                 p = sh.text.position()
                 hit = metal2.interacting(kdb.Region(kdb.Box(p.x - 1, p.y - 1, p.x + 1, p.y + 1)))
                 if not hit.is_empty():
                     track = hit
     if track is None:
-        raise FlowError(f"{gds}: {SHIFTER} has no Metal2 shape labelled {TRACK_NET}")
-    rows = shifter_rows(top, shifter)
-    if row >= len(rows):
-        raise FlowError(f"{gds}: no shifter row {row} ({len(rows)} rows)")
-    victim = rows[row][0]
+        raise FlowError(f"{gds}: {master} has no Metal2 shape labelled {pin}")
+    rows = master_rows(top, cells)
+    victim = next((i for m, i in (rows[row] if row < len(rows) else []) if m == master), None)
+    if victim is None:
+        raise FlowError(f"{gds}: no {master} in row {row} of VDDH masters ({len(rows)} rows)")
     area = track.transformed(victim.trans).merged()
     removed = 0
     for inst in list(top.each_inst()):
         child = ly.cell(inst.cell_index)
-        if child.cell_index() == shifter.cell_index() or v2 is None:
+        if child.cell_index() == cell.cell_index() or v2 is None:
             continue
         cuts = kdb.Region(child.begin_shapes_rec(v2)).transformed(inst.trans)
         if not cuts.interacting(area).is_empty():
@@ -640,11 +702,11 @@ def open_vddh(gds, out, row):
                 shapes.erase(sh)
                 removed += 1
         left = kdb.Region(top.begin_shapes_rec(v2)).interacting(area)
-        own = kdb.Region(shifter.begin_shapes_rec(v2)).transformed(victim.trans)
+        own = kdb.Region(cell.begin_shapes_rec(v2)).transformed(victim.trans)
         if not (left - own).is_empty():
             raise FlowError(f"{gds}: Via2 cuts remain on the opened VDDH track")
     if removed == 0:
-        raise FlowError(f"{gds}: no Via2 over row {row}'s first shifter's VDDH track to remove")
+        raise FlowError(f"{gds}: no Via2 over the VDDH track of row {row}'s first {master} to remove")
     Path(out).parent.mkdir(parents=True, exist_ok=True)
     tmp = Path(out).with_suffix(".tmp.gds")
     ly.write(str(tmp))
@@ -655,8 +717,10 @@ def open_vddh(gds, out, row):
 
 # --- the run -------------------------------------------------------------------
 
-def orfs_make(out, views, settings):
-    """make's command (with block/spec's settings) and environment for ORFS."""
+def orfs_make(out, views, settings, masters, vddh):
+    """make's command (with block/spec's settings) and environment for ORFS:
+    the masters (cells of cells/ in the design) and the VDDH masters with
+    their VDDH pin (`master pin` pairs) for block/*.tcl and config.mk."""
     make = [common.tool("make"), "-f", flow_home() / "Makefile", f"DESIGN_CONFIG={BLOCK / 'config.mk'}"]
     make += [f"{k}={v}" for k, v in sorted(settings.items()) if k != "WORK_HOME"]
     env = {
@@ -665,7 +729,8 @@ def orfs_make(out, views, settings):
         "COSHIFT_LEF": str(views["lef"]),
         "COSHIFT_GDS": " ".join(str(p) for p in views["gds"]),
         "COSHIFT_MASTERS_CDL": str(Path(out) / "masters.cdl"),
-        "COSHIFT_SHIFTER": SHIFTER,
+        "COSHIFT_MASTERS": " ".join(masters),
+        "COSHIFT_VDDH_MASTERS": " ".join(f"{m} {p}" for m, p in sorted(vddh.items())),
     }
     return make, env
 
@@ -700,7 +765,7 @@ def orfs(make, env, work, log_dir):
                     break
             if not first:
                 first = next((ln.strip() for ln in log.read_text(errors="replace").splitlines()
-                              if ln.startswith("[ERROR") or ln.startswith("Error")), "no [ERROR] line")
+                              if ln.startswith(("[ERROR", "Error", "make: ***"))), "no [ERROR] line")
             raise FlowError(f"ORFS {Path(target).name} failed: {first} (log: {where})")
     for name in ("6_final.gds", "6_final.cdl", "6_final.v", "6_final.spef", "6_final.sdc"):
         if not (results / name).is_file():
@@ -714,20 +779,23 @@ def write_text(path, text):
     publish(tmp, path)
 
 
-def build(out):
+def build(out, library=None):
     out = Path(out).resolve()
     out.mkdir(parents=True, exist_ok=True)
     result_path = out / "result.json"
     result_path.unlink(missing_ok=True)
     kit()
     spec = read_spec()
-    views = inputs(spec)
+    design_v = (BLOCK / f"{DESIGN}.v").read_text()
+    masters = design_masters(design_v)
+    vddh = vddh_masters(masters)
+    views = inputs(spec, library or default_library(), masters)
     times = {}
 
     # masters for write_cdl and LVS: kit stdcells, then our cells
     k_cdl = flow_home() / "platforms" / PLATFORM / "cdl" / "sg13g2_stdcell.cdl"
-    masters = out / "masters.cdl"
-    write_text(masters, k_cdl.read_text() + "\n" + "\n".join(p.read_text() for p in views["cdl"]))
+    masters_cdl = out / "masters.cdl"
+    write_text(masters_cdl, k_cdl.read_text() + "\n" + "\n".join(p.read_text() for p in views["cdl"]))
 
     # the SDCs of block/spec: ORFS's (ideal clock) and the sign-off's (propagated)
     sdc = out / f"{DESIGN}.sdc"
@@ -737,7 +805,7 @@ def build(out):
 
     work = out / "orfs"
     settings = dict(orfs_settings(spec, views, sdc), WORK_HOME=str(work))
-    make, env = orfs_make(out, views, settings)
+    make, env = orfs_make(out, views, settings, masters, vddh)
     resolved = orfs_print(make, env, [f"{c.upper()}_LIB_FILES" for c in spec["corners"]],
                           out / "orfs_settings.log")
     settings.update(resolved)
@@ -750,10 +818,10 @@ def build(out):
     shutil.copyfile(results / "6_final.gds", out / "gds.tmp")
     publish(out / "gds.tmp", gds)
     cdl = out / f"{DESIGN}.cdl"
-    write_text(cdl, (results / "6_final.cdl").read_text() + "\n" + masters.read_text())
-    vddh = check_vddh_pins(cdl.read_text())
+    write_text(cdl, (results / "6_final.cdl").read_text() + "\n" + masters_cdl.read_text())
+    vddh_nets = check_vddh_pins(cdl.read_text(), vddh)
     routed_v = results / "6_final.v"
-    count_bad = shifter_count_difference((BLOCK / f"{DESIGN}.v").read_text(), routed_v.read_text())
+    routed_text = routed_v.read_text()
 
     # constraints and timing: OpenSTA, one run at a time
     t = time.monotonic()
@@ -781,13 +849,13 @@ def build(out):
     times["lvs_s"] = round(time.monotonic() - t, 1)
 
     t = time.monotonic()
-    _, top, shifter = read_block_gds(gds)
     vddh_open = []
-    for row in range(len(shifter_rows(top, shifter))):
-        d = out / "vddh_open" / f"row{row}"
-        cuts, at = open_vddh(gds, d / f"{DESIGN}.gds", row)
+    for row, master in vddh_open_cases(gds, vddh):
+        d = out / "vddh_open" / f"row{row}_{master}"
+        cuts, at = open_vddh(gds, d / f"{DESIGN}.gds", vddh, row, master)
         match, _ = lvs.run(DESIGN, d / f"{DESIGN}.gds", cdl, fresh_dir(d / "lvs"))
-        vddh_open.append({"row": row, "shifter_origin_um": at, "cuts_removed": cuts, "lvs_match": match})
+        vddh_open.append({"row": row, "master": master, "origin_um": at, "cuts_removed": cuts,
+                          "lvs_match": match})
     times["vddh_open_lvs_s"] = round(time.monotonic() - t, 1)
 
     keep = ("setup_ws", "setup_tns", "hold_ws", "hold_tns", "max_slew_violations",
@@ -798,20 +866,22 @@ def build(out):
     result = {
         "design": DESIGN,
         "spec": {k: v for k, v in spec.items()},
+        "views": {k: [str(p) for p in v] if isinstance(v, list) else str(v) for k, v in views.items()},
         "flow_settings": settings,
         "flow_observed": observed,
         "constraint_differences": constraint_bad,
         "timing": {c: {k: timing[c][k] for k in keep} for c in corners},
         "timing_failures": timing_failures(spec, timing),
-        "shifters_design": len(verilog_instances((BLOCK / f"{DESIGN}.v").read_text(), SHIFTER)),
-        "shifters_routed": len(verilog_instances(routed_v.read_text(), SHIFTER)),
-        "shifter_count_difference": count_bad,
+        "masters": masters,
+        "vddh_masters": vddh,
+        "instances": instance_counts(design_v, routed_text),
+        "instance_differences": instance_differences(design_v, routed_text),
         "drc_violations": n_drc,
         "drc_by_rule": drc_by_rule,
         "lvs_match": lvs_match,
         "lvs_mismatches": lvs_why[:20],
         "vddh_open": vddh_open,
-        "shifter_vddh_nets": vddh,
+        "vddh_nets": vddh_nets,
         "times": times,
         "num_cores": NUM_CORES,
     }
@@ -828,9 +898,8 @@ def verdict(r):
         bad.append("LVS mismatch: " + "; ".join(r["lvs_mismatches"][:4]))
     for v in r["vddh_open"]:
         if v["lvs_match"]:
-            bad.append(f"LVS matched a copy with VDDH open on row {v['row']}'s first shifter")
-    if r["shifter_count_difference"]:
-        bad.append(r["shifter_count_difference"])
+            bad.append(f"LVS matched a copy with VDDH open on row {v['row']}'s first {v['master']}")
+    bad += r["instance_differences"]
     bad += [f"constraint: {d}" for d in r["constraint_differences"]]
     bad += [f"timing: {d}" for d in r["timing_failures"]]
     return bad
@@ -839,14 +908,17 @@ def verdict(r):
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--out", default=str(BUILD / "block"))
+    ap.add_argument("--library", default=str(default_library()),
+                    help="the library's build folder: views/ (coshift.lef, coshift_<corner>_*.lib), gds/, sch/")
     a = ap.parse_args()
-    r = build(a.out)
+    r = build(a.out, a.library)
     summary = " ".join(f"{c}: setup WNS {t['setup_ws']:.3f} TNS {t['setup_tns']:.3f}, "
                        f"hold WNS {t['hold_ws']:.3f} TNS {t['hold_tns']:.3f} ns;"
                        for c, t in r["timing"].items())
+    routed = ", ".join(f"{n['routed']} {c}" for c, n in r["instances"].items())
     print(f"block: DRC {r['drc_violations']}, LVS {'match' if r['lvs_match'] else 'MISMATCH'}, "
-          f"VDDH open caught on {sum(not v['lvs_match'] for v in r['vddh_open'])} of "
-          f"{len(r['vddh_open'])} rows, {r['shifters_routed']} shifters routed, "
+          f"VDDH open caught in {sum(not v['lvs_match'] for v in r['vddh_open'])} of "
+          f"{len(r['vddh_open'])} copies (row x master), routed {routed}, "
           f"{len(r['constraint_differences'])} constraint differences, {summary} times {r['times']}")
     bad = verdict(r)
     if bad:

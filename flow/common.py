@@ -32,8 +32,8 @@ def kit():
 
 
 def cells():
-    """Cell names: one source folder each under cells/."""
-    return sorted(p.name for p in CELLS_DIR.iterdir() if (p / f"{p.name}.tcl").is_file())
+    """Cell names: one folder each under cells/, holding its definition CELL.json."""
+    return sorted(p.name for p in CELLS_DIR.iterdir() if (p / f"{p.name}.json").is_file())
 
 
 def check_cell(name):

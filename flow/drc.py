@@ -32,14 +32,14 @@ Metal1-5 and Via1-4, and not through the NWell (nwells()):
                 with a transistor path from VDD to VDDH (every level shifter)
                 both NWells are one "net" for it and its NW.b1 never fires: a
                 3.3 V NWell 5 nm closer than 1.80 um to the row's 1.2 V NWell
-                passes the kit deck (tests/cases/lsup_cm_x1_drc_limit_nwell_space.tcl).
+                passes the kit deck (tests/cases/*_drc_limit_nwell_space.tcl).
   NW.b1.merged  one NWell (touching or overlapping wells merge into one shape)
                 that holds ties of two or more nets, or both a 1.2 V PMOS
                 (sg13_lv_pmos: Activ in pSD under GatPoly, outside ThickGateOx)
                 and a 3.3 V PMOS (sg13_hv_pmos: inside ThickGateOx).  Two
                 NWells drawn touching are one shape: no spacing check sees
                 them, neither the kit deck nor NW.b1.nets
-                (tests/cases/lsup_cm_x1_drc_nwell_touch.tcl); only LVS would, as
+                (tests/cases/*_drc_nwell_touch.tcl); only LVS would, as
                 a VDD-VDDH short.  Counted once per well and kind.
 
 usage: drc.py CELL... [--context NAME]... [--gds FILE] [--run-dir DIR]

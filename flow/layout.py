@@ -13,6 +13,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import celldef  # noqa: E402
 import common  # noqa: E402
 
 
@@ -68,7 +69,9 @@ def build(cell, edit=None, out=None):
     common.check_cell(cell)
     out_gds = Path(out) / f"{cell}.gds" if out else common.BUILD / "gds" / f"{cell}.gds"
     out_mag = None if out else common.BUILD / "mag" / f"{cell}.mag"
+    cdef = celldef.load(cell)
     env = {"COSHIFT_ROOT": str(common.ROOT), "COSHIFT_CELL": cell,
+           "COSHIFT_PORTS": " ".join(f"{p.name}:{p.direction}:{p.supply or ''}" for p in cdef.pins),
            "COSHIFT_EDIT": str(Path(edit).resolve()) if edit else ""}
     work, log = run_magic(k, common.ROOT / "flow" / "layout.tcl",
                           [out_gds] + ([out_mag] if out_mag else []), "layout", env)

@@ -158,9 +158,9 @@ def run(cell, gds, cdl, run_dir):
         raise common.FlowError(f"missing layout {gds} (run flow/layout.py {cell})")
     if not cdl.is_file():
         raise common.FlowError(f"missing schematic netlist {cdl} (run flow/netlist.py {cell})")
-    run_dir.mkdir(parents=True, exist_ok=True)
-    for old in run_dir.glob("*.lvsdb"):
-        old.unlink()
+    # emptied first: the kit deck appends to its own logs in run_dir, and a
+    # mismatch line left from an earlier run would be read as this run's
+    common.fresh_dir(run_dir)
     deck = k / "libs.tech" / "klayout" / "tech" / "lvs" / "run_lvs.py"
     log = run_dir / "run_lvs.log"
     # run_lvs.py exits 0 on a mismatch and non-zero only when the run broke

@@ -9,6 +9,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import celldef  # noqa: E402
 from common import (BUILD, CELLS_DIR, FlowError, check_cell, kit, main_guard, publish,  # noqa: E402
                     fresh_dir, retire, run, tool)
 
@@ -16,11 +17,17 @@ SCH = BUILD / "sch"
 
 
 def symbol_pins(cell):
-    """Pin names of cells/CELL/CELL.sym in their drawn order (= subckt order)."""
+    """Pin names of cells/CELL/CELL.sym in their drawn order (= subckt order),
+    which must be the definition's pin order."""
     sym = CELLS_DIR / cell / f"{cell}.sym"
     if not sym.is_file():
         raise FlowError(f"missing symbol {sym}")
-    return re.findall(r"^B 5 .*\{name=(\S+) dir=", sym.read_text(), re.M)
+    pins = re.findall(r"^B 5 .*\{name=(\S+) dir=", sym.read_text(), re.M)
+    want = celldef.load(cell).names()
+    if pins != want:
+        raise FlowError(f"symbol {sym}: pins {' '.join(pins)} differ from the definition's "
+                        f"{' '.join(want)} (cells/{cell}/{cell}.json)")
+    return pins
 
 
 def xschem_netlist(cell, work, lvs):
@@ -56,6 +63,17 @@ def check_netlist(cell, text, pins, src):
         raise FlowError(f"{src}: subckt pins {head.group(1).split()} differ from symbol pins {pins}")
     if not re.search(r"^[MX]\S+\s", text, re.M):
         raise FlowError(f"{src}: netlist has no devices")
+
+
+def cdl_in(cell, work):
+    """The cell's CDL netlisted afresh into the folder `work` (a gate's own copy)."""
+    work = Path(work)
+    work.mkdir(parents=True, exist_ok=True)
+    text = xschem_netlist(cell, work, True)
+    check_netlist(cell, text, symbol_pins(cell), CELLS_DIR / cell / f"{cell}.sch")
+    cdl = work / f"{cell}.cdl"
+    cdl.write_text(text)
+    return cdl
 
 
 def main():

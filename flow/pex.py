@@ -12,6 +12,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import celldef  # noqa: E402
 import common  # noqa: E402
 from layout import run_magic  # noqa: E402
 
@@ -31,7 +32,12 @@ def port_order(cell):
             name = None
     if not ports:
         raise common.FlowError(f"no ports in {mag}")
-    return [ports[i] for i in sorted(ports)]
+    order = [ports[i] for i in sorted(ports)]
+    want = celldef.load(cell).names()
+    if order != want:
+        raise common.FlowError(f"{mag}: ports {' '.join(order)} differ from the definition's "
+                               f"{' '.join(want)} (cells/{cell}/{cell}.json)")
+    return order
 
 
 def extract(cell, gds=None, out=None):

@@ -1,15 +1,35 @@
 #!/usr/bin/env python3
 """report.py CELL...: measure each cell (build/pex/CELL.spice, Magic-extracted)
-and the kit's sg13g2_LevelUp (the kit's own sg13g2_io.spi) on the one bench
-(flow/bench.py) at typ and slow; write reports/CELL.md and the cell's rows of
-tests/unmet.tsv (every figure where ours is worse than the kit's).
+and the kit cell its definition compares with (kit_cell: the kit's own netlist)
+on the one bench (flow/bench.py) at every corner of spice.CORNERS; write
+reports/CELL.md, the cell's rows of tests/unmet.tsv (every figure where ours is
+worse than the kit's) and reports/README.md (every measured cell ranked).
 
-Both outputs are committed; tests/gates/sim.py re-measures and fails when
-either disagrees with a fresh run (compare()), so neither can go stale.
+Besides the bench figures, per cell and kit cell:
+  lowest VDDL   at the slow corner (VDDH at its slow value) the lowest VDDL on a
+                VDDL_GRID_V grid at which the bench still works (bench.function_problems:
+                every figure measured, every pulse sample within 10 % of the
+                rail the function gives); bisection by count between VDDL_FLOOR_V
+                and the corner's VDDL, both ends simulated first; the value
+                works and 10 mV below fails, both simulated.
+  Monte-Carlo   slow corner, VDDL MC_VDDL_V: seeds 1..N (`.option seed` through
+                spice.header), one instance of the cell per deck on the pulse
+                (bench.measure_pulse); a sample fails when function_problems finds
+                anything.  The committed reports hold N = MC_N; `--mc N CELL`
+                writes N samples to build/mc/CELL.md only.
+  estimates     flow/estimate.py (F7's alpha C V^2 f and short-circuit energy from
+                the extracted capacitances), ours only, context only.
+  document      the figures (tr, tf, pwr) that follow the definition's `document`
+                label in the reference document, context only.
 
-usage: report.py [--check] CELL...   (--check: compare only, write nothing)
+Every output is committed; tests/gates/sim.py re-measures and fails when any
+table figure disagrees with a fresh run (compare()), so none can go stale.
+
+usage: report.py [--check] CELL...     (--check: compare only, write nothing)
+       report.py --mc N CELL...        (N Monte-Carlo samples to build/mc/CELL.md)
 """
 import argparse
+import math
 import re
 import subprocess
 import sys
@@ -18,6 +38,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import bench  # noqa: E402
+import celldef  # noqa: E402
+import estimate  # noqa: E402
 import libcheck  # noqa: E402
 import spice  # noqa: E402
 from common import (BUILD, ROOT, VIEWS, FlowError, check_cell, kit, main_guard, publish,  # noqa: E402
@@ -25,45 +47,61 @@ from common import (BUILD, ROOT, VIEWS, FlowError, check_cell, kit, main_guard, 
 from spice import CORNERS  # noqa: E402
 
 REPORTS = ROOT / "reports"
+RANKING = REPORTS / "README.md"
 UNMET = ROOT / "tests" / "unmet.tsv"
-DOC = ROOT.parent / "shared" / "docs" / "000_da6a7fede14959c3.txt"
-KIT = "sg13g2_LevelUp"
-OUR_PINS = dict(A="A", X="X", VDD="VDD", VDDH="VDDH", VSS="VSS")
+MC_DIR = BUILD / "mc"
+DOCS = ROOT.parent / "shared" / "docs"
+SLOW = next(c for c in CORNERS if c.startswith("slow"))
+VDDL_GRID_V = 0.01                 # the lowest-VDDL grid
+VDDL_FLOOR_V = 0.30                # the search's lower end (must fail)
+MC_VDDL_V = 0.90
+MC_N = 50                          # Monte-Carlo samples in the committed reports (CI)
+MC_LISTED = 10                     # seeds 1..MC_LISTED listed one by one (and every failing seed)
 # Two tolerances per kind of figure (unit), each (relative, absolute floor):
 # FRESH: a committed figure against a fresh run of the same code (deterministic;
-#   the report prints 4 digits); each floor below 1 % of the smallest figure of its kind.
+#   the report prints 4 digits); each floor below 1 % of the smallest figure of its
+#   kind; volts: 1 mV (the lowest-VDDL grid is 10 mV).
 # AGREE: a figure against the same figure from another code path (flow/char.py's
 #   Liberty, the Verilog model, tests/xcheck); also the measurement tolerance: a
 #   gap to the kit cell inside it is no row of tests/unmet.tsv.  Measured
 #   agreement is in README.md; static currents: the issue's 3 %.
-FRESH = {"s": (0.01, 1e-14), "J": (0.01, 1e-19), "A": (0.01, 1e-16), "um2": (0.0, 1e-3)}
+FRESH = {"s": (0.01, 1e-14), "J": (0.01, 1e-19), "A": (0.01, 1e-16), "um2": (0.0, 1e-3),
+         "V": (0.0, 1e-3), "A/V2": (0.01, 1e-9), "F": (0.01, 1e-20), "W": (0.01, 1e-12)}
 AGREE = {"s": (0.01, 1e-12), "J": (0.02, 5e-19), "A": (0.03, 1e-16)}
-# (key, label, unit); one row each in the report.
-FIGURES = [
-    ("delay_rise", "delay rise (A 50 % VDDL -> X 50 % VDDH)", "s"),
-    ("delay_fall", "delay fall (A 50 % VDDL -> X 50 % VDDH)", "s"),
-    ("e_vddl_rise", "energy from VDDL, A rising", "J"),
-    ("e_vddl_fall", "energy from VDDL, A falling", "J"),
-    ("e_vddl_cycle", "energy from VDDL, full cycle", "J"),
-    ("e_vddh_rise", "energy from VDDH, A rising", "J"),
-    ("e_vddh_fall", "energy from VDDH, A falling", "J"),
-    ("e_vddh_cycle", "energy from VDDH, full cycle", "J"),
-    ("i_vddl_hi", "static current from VDDL, A high", "A"),
-    ("i_vddl_lo", "static current from VDDL, A low", "A"),
-    ("i_vddh_hi", "static current from VDDH, A high", "A"),
-    ("i_vddh_lo", "static current from VDDH, A low", "A"),
-]
+PREFIX = [(1e-18, "a"), (1e-15, "f"), (1e-12, "p"), (1e-9, "n"), (1e-6, "u"), (1e-3, "m"), (1, "")]
+SI = {p: f for f, p in PREFIX}
+NUMBER_RE = re.compile(r"([-+0-9.eE]+) ?([afpnum]?)(s|J|A/V2|A|um2|V|F|W)")
+
+
+def figures(cdef):
+    """[(key, label, unit)] of the bench table, labels in the cell's own pin names."""
+    inp, out = bench.shifter(cdef)
+    lo, hi = "VDDL", "VDDH"                       # the library's supplies (each power pin's `supply`)
+    si, so = cdef.supply_of(inp).upper(), cdef.supply_of(out).upper()
+    rows = [(f"delay_{e}", f"delay {e} ({inp} 50 % {si} -> {out} 50 % {so})", "s") for e in bench.EDGES]
+    for sup, pin in (("vddl", lo), ("vddh", hi)):
+        rows += [(f"e_{sup}_rise", f"energy from {pin}, {inp} rising", "J"),
+                 (f"e_{sup}_fall", f"energy from {pin}, {inp} falling", "J"),
+                 (f"e_{sup}_cycle", f"energy from {pin}, full cycle", "J")]
+    for sup, pin in (("vddl", lo), ("vddh", hi)):
+        rows += [(f"i_{sup}_hi", f"static current from {pin}, {inp} high", "A"),
+                 (f"i_{sup}_lo", f"static current from {pin}, {inp} low", "A")]
+    return rows
+
+
 AREA = ("area", "area (layout bounding box, all layers)", "um2")
 # compared with the kit cell (tests/unmet.tsv): energy per full cycle only, since
 # per edge two negative numbers can make the better figure look worse
 UNMET_KEYS = ("delay_rise", "delay_fall", "e_vddl_cycle", "e_vddh_cycle",
               "i_vddl_hi", "i_vddl_lo", "i_vddh_hi", "i_vddh_lo")
-PREFIX = [(1e-18, "a"), (1e-15, "f"), (1e-12, "p"), (1e-9, "n"), (1e-6, "u"), (1e-3, "m"), (1, "")]
-SI = {p: f for f, p in PREFIX}
+UNITS = {"delay_rise": "s", "delay_fall": "s", "e_vddl_rise": "J", "e_vddl_fall": "J", "e_vddl_cycle": "J",
+         "e_vddh_rise": "J", "e_vddh_fall": "J", "e_vddh_cycle": "J", "i_vddl_hi": "A", "i_vddl_lo": "A",
+         "i_vddh_hi": "A", "i_vddh_lo": "A"}
 
 
 def fmt(v, unit):
-    """4 significant digits with an SI prefix ("563.1 ps"); area plain in um2."""
+    """4 significant digits with an SI prefix ("563.1 ps"); area plain in um2; lowest
+    VDDL values are grid points, printed as such."""
     if v is None:
         return "-"
     if unit == "um2":
@@ -76,15 +114,23 @@ def fmt(v, unit):
 
 
 def unfmt(text):
-    text = text.strip()
-    m = re.fullmatch(r"([-+0-9.eE]+) ?([afpnum]?)(s|J|A|um2)", text)
+    m = NUMBER_RE.fullmatch(text.strip())
     if not m:
         raise FlowError(f"cannot read figure '{text}'")
     return float(m.group(1)) * (1 if m.group(3) == "um2" else SI[m.group(2)])
 
 
+def unit_of(text):
+    m = NUMBER_RE.fullmatch(text.strip())
+    return m.group(3) if m else None
+
+
+def short(corner):
+    return corner.split("_")[0]
+
+
 def gds_area(gds, cell):
-    """Bounding box of all layers of `cell` in `gds`, um2 (the kit's LevelUp has
+    """Bounding box of all layers of `cell` in `gds`, um2 (the kit's I/O level shifter has
     no prBoundary and is not in the kit LEF, so both cells are measured this way)."""
     if not Path(gds).is_file():
         raise FlowError(f"missing layout {gds} (run make gds)")
@@ -98,91 +144,380 @@ def gds_area(gds, cell):
     return float(out[0]), float(out[1]), float(out[2])
 
 
-def doc_figures():
-    """The reference document's LC.FIG3 results (context only), read from the file."""
-    if not DOC.is_file():
+def doc_file():
+    found = sorted(DOCS.glob("000_*.txt"))
+    return found[0] if found else None
+
+
+def doc_figures(label):
+    """{'tr', 'tf', 'pwr' (those present), 'period', 'sources'} that follow `*label`
+    in the reference document, up to the next netlist label; None when absent."""
+    path = doc_file()
+    if label is None or path is None:
         return None
-    text = DOC.read_text(errors="replace")
-    i = text.find("*LC.FIG3")
-    got = {k: re.search(rf"\({k}\)\s*=\s*([-+0-9.eE]+)", text[i:]) for k in ("tr", "tf", "pwr")}
-    return {k: float(m.group(1)) for k, m in got.items() if m} if i >= 0 else None
+    text = path.read_text(errors="replace")
+    m = re.search(rf"^\*{re.escape(label)}\s*$", text, re.M)
+    if not m:
+        return None
+    nxt = re.search(r"^\*LC\.\S+\s*$", text[m.end():], re.M)
+    part = text[m.end():m.end() + nxt.start()] if nxt else text[m.end():]
+    got = {k: float(x.group(1)) for k in ("tr", "tf", "pwr")
+           for x in [re.search(rf"\({k}\)\s*=\s*([-+0-9.eE]+)", part)] if x}
+    pulse = re.search(r"PULSE\(([^)]*)\)", part, re.I)
+    if pulse:
+        period = pulse.group(1).split()[-1]
+        got["period"] = estimate.number(period.rstrip("sS"))
+    got["sources"] = ", ".join(f"{a} {b}" for a, b in re.findall(r"^\s*(V\w+)\s+\w+\s+0\s+([0-9.]+[vV])\s*$",
+                                                                   part, re.M))
+    return got
 
 
-def measure_all(cells, run_dir):
-    """{(name, corner): bench result} for every cell and the kit's LevelUp, plus areas.
-    A result holds the bench's figures and the per-cycle energies (rise + fall)."""
-    k = kit()
-    run_dir = Path(run_dir)
-    jobs = {}
+# ---------------------------------------------------------------- measurement
+class Subject:
+    """One column: one of our cells or a kit cell, with the netlist and pin map the bench drives."""
+    def __init__(self, name, cdef, of_kit):
+        self.name, self.cdef, self.of_kit = name, cdef, of_kit
+        k = kit()
+        if of_kit:
+            lib = cdef.kit_cell["library"]
+            self.netlist = bench.kit_netlist(cdef)
+            self.pins = cdef.kit_cell["pins"]
+            self.gds = k / "libs.ref" / lib / "gds" / f"{lib}.gds"
+        else:
+            self.netlist = BUILD / "pex" / f"{name}.spice"
+            self.pins = {p: p for p in cdef.names()}
+            self.gds = BUILD / "gds" / f"{name}.gds"
+
+    def bench(self, corner, run_dir, vddl=None):
+        return bench.measure(self.netlist, self.name, self.cdef, self.pins, corner, run_dir, vddl)
+
+    def pulse(self, corner, run_dir, vddl, seed):
+        return bench.measure_pulse(self.netlist, self.name, self.cdef, self.pins, corner, run_dir, vddl, seed)
+
+
+def subjects(cells):
+    """{name: Subject} of the cells and, once each, the kit cells they compare with."""
+    out = {}
+    for cell in cells:
+        cdef = celldef.load(cell)
+        out[cell] = Subject(cell, cdef, False)
+        out.setdefault(cdef.kit_cell["name"], Subject(cdef.kit_cell["name"], cdef, True))
+    return out
+
+
+def grid(v):
+    return round(v / VDDL_GRID_V)
+
+
+def lowest_vddl(subj, run_dir):
+    """{'value': V, 'steps', 'tried': [(V, problems)]}: bisection on the grid at SLOW.
+    value None when the cell fails at its corner's VDDL, or works at the floor."""
+    tried = {}
+
+    def works(k):
+        if k not in tried:
+            r = subj.bench(SLOW, Path(run_dir) / f"vddl_{k}", vddl=k * VDDL_GRID_V)
+            tried[k] = bench.function_problems(subj.cdef, r)
+        return not tried[k]
+
+    lo, hi = grid(VDDL_FLOOR_V), grid(spice.corner(SLOW)["vddl"])
+    steps = math.ceil(math.log2(hi - lo))        # fixed by the range: the count of bisections
+    value = None
+    if works(hi) and not works(lo):
+        for _ in range(steps):
+            if hi - lo <= 1:
+                break
+            mid = (lo + hi) // 2
+            lo, hi = (lo, mid) if works(mid) else (mid, hi)
+        assert hi - lo == 1, "bisection did not close in its step count"
+        value = hi * VDDL_GRID_V
+    return {"value": value, "steps": steps,
+            "tried": [(k * VDDL_GRID_V, tried[k]) for k in sorted(tried)]}
+
+
+def vddl_problems(cdef, value, measure):
+    """The lowest-VDDL claim itself: works at value and fails one grid step below;
+    measure(vddl) -> bench result.  One line per broken half."""
+    bad = []
+    if bench.function_problems(cdef, measure(value)):
+        bad.append(f"does not work at VDDL {value:.2f} V")
+    if not bench.function_problems(cdef, measure(round(value - VDDL_GRID_V, 6))):
+        bad.append(f"still works at VDDL {value - VDDL_GRID_V:.2f} V, 10 mV below")
+    return bad
+
+
+def mc_sample(subj, seed, run_dir):
+    """(seed, passes, delay_rise, delay_fall, first problem or '')."""
+    r = subj.pulse(SLOW, Path(run_dir) / f"mc_{seed}", MC_VDDL_V, seed)
+    bad = bench.function_problems(subj.cdef, r)
+    return (seed, not bad, r.get("delay_rise"), r.get("delay_fall"), bad[0] if bad else "")
+
+
+def measure_all(cells, run_dir, mc_n=MC_N, only_mc=False):
+    """Every figure of the reports of `cells` (and their kit cells) in one dict:
+    bench {(name, corner): result with e_<supply>_cycle}, areas {name: (um2, w, h)},
+    vddl {name: lowest_vddl()}, mc {name: [mc_sample()]}, est {(cell, corner): estimate},
+    with subjects {name: Subject} and mc_n."""
     for cell in cells:
         check_cell(cell)
-        for c in CORNERS:
-            jobs[(cell, c)] = (BUILD / "pex" / f"{cell}.spice", cell, OUR_PINS)
-    for c in CORNERS:
-        jobs[(KIT, c)] = (k / bench.KIT_LEVELUP["netlist"], KIT, bench.KIT_LEVELUP["pins"])
+    subs = subjects(cells)
+    run_dir = Path(run_dir)
+    jobs = {}
+    for name, sj in subs.items():
+        if not Path(sj.netlist).is_file():
+            raise FlowError(f"missing netlist {sj.netlist} (make pex)")
+        d = run_dir / name
+        jobs.update({("mc", name, s): (mc_sample, sj, s, d) for s in range(1, mc_n + 1)})
+        if only_mc:
+            continue
+        jobs[("vddl", name)] = (lowest_vddl, sj, d)
+        jobs.update({("bench", name, c): (sj.bench, c, d / c) for c in CORNERS})
+        if not sj.of_kit:
+            jobs.update({("est", name, c): (estimate.estimate, sj.netlist, name, sj.cdef, c, d / f"est_{c}")
+                         for c in CORNERS})
     with ThreadPoolExecutor(max_workers=bench.SLOTS) as pool:
-        futures = {key: pool.submit(bench.measure, *args, key[1], run_dir / f"{key[0]}_{key[1]}")
-                   for key, args in jobs.items()}
-        res = {key: f.result() for key, f in futures.items()}
-    for key, r in res.items():
-        if r["missing"]:
-            raise FlowError(f"{key[0]} at {key[1]}: bench could not measure {', '.join(r['missing'])}")
-        for sup in bench.SUPPLY_NETS:
-            r[f"e_{sup}_cycle"] = r[f"e_{sup}_rise"] + r[f"e_{sup}_fall"]
-    areas = {cell: gds_area(BUILD / "gds" / f"{cell}.gds", cell) for cell in cells}
-    areas[KIT] = gds_area(k / "libs.ref/sg13g2_io/gds/sg13g2_io.gds", KIT)
-    return res, areas
+        futures = {key: pool.submit(job[0], *job[1:]) for key, job in jobs.items()}
+        done = {key: f.result() for key, f in futures.items()}
+    res = {"subjects": subs, "mc_n": mc_n, "bench": {}, "vddl": {}, "est": {}, "areas": {},
+           "mc": {n: [done[("mc", n, s)] for s in range(1, mc_n + 1)] for n in subs}}
+    for key, r in done.items():
+        if key[0] == "bench":
+            if r["missing"]:
+                raise FlowError(f"{key[1]} at {key[2]}: bench could not measure {', '.join(r['missing'])}")
+            for sup in bench.SUPPLY_NETS:
+                r[f"e_{sup}_cycle"] = r[f"e_{sup}_rise"] + r[f"e_{sup}_fall"]
+            res["bench"][key[1:]] = r
+        elif key[0] == "vddl":
+            res["vddl"][key[1]] = r
+        elif key[0] == "est":
+            res["est"][key[1:]] = r
+    if not only_mc:
+        res["areas"] = {n: gds_area(sj.gds, n) for n, sj in subs.items()}
+    return res
 
 
-def short(corner):
-    return corner.split("_")[0]
+# ---------------------------------------------------------------- rendering
+def table(rows):
+    head = rows[0]
+    return "\n".join("| " + " | ".join(r) + " |" for r in [head, ["---"] * len(head)] + rows[1:])
 
 
-def render(cell, res, areas):
-    cs = list(CORNERS)
-    head = ["figure"] + [f"{n} {short(c)}" for c in cs for n in (cell, KIT)]
-    rows = [head, ["---"] * len(head)]
-    rows.append([AREA[1]] + [fmt(areas[n][0], "um2") for c in cs for n in (cell, KIT)])
-    for key, label, unit in FIGURES:
-        rows.append([label] + [fmt(res[(n, c)].get(key), unit) for c in cs for n in (cell, KIT)])
-    table = "\n".join("| " + " | ".join(r) + " |" for r in rows)
+def mc_stats(samples, key):
+    vals = [s[key] for s in samples if s[1] and s[key] is not None]
+    if not vals:
+        return None, None, None
+    mean = sum(vals) / len(vals)
+    sd = (sum((v - mean) ** 2 for v in vals) / (len(vals) - 1)) ** 0.5 if len(vals) > 1 else 0.0
+    return mean, sd, max(vals)
+
+
+def failing(samples):
+    return [s[0] for s in samples if not s[1]]
+
+
+def mc_section(cell, res):
+    kitname = res["subjects"][cell].cdef.kit_cell["name"]
+    names = (cell, kitname)
+    inp, out = bench.shifter(res["subjects"][cell].cdef)
+    n = res["mc_n"]
+    c = spice.corner(SLOW)
+    rows = [["figure"] + list(names),
+            [f"samples (seeds 1..{n})"] + [str(len(res["mc"][x])) for x in names],
+            ["functional failures"] + [str(len(failing(res["mc"][x]))) for x in names],
+            ["failing seeds"] + [" ".join(map(str, failing(res["mc"][x]))) or "none" for x in names]]
+    for key, e in ((2, "rise"), (3, "fall")):
+        stats = {x: mc_stats(res["mc"][x], key) for x in names}
+        for i, what in enumerate(("mean", "standard deviation", "largest")):
+            rows.append([f"delay {e}, {what} of the passing samples"] + [fmt(stats[x][i], "s") for x in names])
+    listed = sorted(set(range(1, min(MC_LISTED, n) + 1)) | {s for x in names for s in failing(res["mc"][x])})
+    seeds = [["seed"] + [f"{x} {w}" for x in names for w in ("delay rise", "delay fall", "result")]]
+    for s in listed:
+        row = [str(s)]
+        for x in names:
+            _, ok, dr, df, why = res["mc"][x][s - 1]
+            row += [fmt(dr, "s"), fmt(df, "s"), "pass" if ok else "fail"]
+        seeds.append(row)
+    return f"""## Monte-Carlo mismatch (slow corner, VDDL {MC_VDDL_V:.2f} V, VDDH {c['vddh']:g} V)
+
+The kit's {c['mos']}_mismatch sections, `.option seed=N` in the deck for seeds 1..{n}: each
+sample is ONE instance of the cell (one drawn cell) on the pulse input (10 ps step), 5 fF load.
+A sample fails when a pulse sample ({len(bench.SAMPLE_TIMES)} of them, 4 ns after each input edge
+and before the first) is not within 10 % of the rail the function {out} = {res['subjects'][cell].cdef.pin(out).function}
+gives, or a delay (first input rise, first input fall) is not measured.
+`python3 flow/report.py --mc 200 {cell}` (make mc) writes 200 samples to build/mc/{cell}.md.
+
+{table(rows)}
+
+Seeds 1..{min(MC_LISTED, n)} and every failing seed (tests/xcheck re-runs these on its own decks):
+
+{table(seeds)}
+"""
+
+
+def vddl_section(cell, res):
+    kitname = res["subjects"][cell].cdef.kit_cell["name"]
+    c = spice.corner(SLOW)
+    rows = [["cell", "lowest working VDDL", "bisection steps", "simulated VDDL points"]]
+    for x in (cell, kitname):
+        v = res["vddl"][x]
+        rows.append([x, f"{v['value']:.2f} V" if v["value"] is not None else "none",
+                     str(v["steps"]), " ".join(f"{t:.2f}{'' if not p else 'x'}" for t, p in v["tried"])])
+    return f"""## Lowest working VDDL (slow corner, VDDH {c['vddh']:g} V)
+
+The full bench (both settled edges and the pulse) at {c['mos']}, {c['temp']} C, VDDH {c['vddh']:g} V,
+with VDDL on a {VDDL_GRID_V * 1e3:g} mV grid: bisection by count between {VDDL_FLOOR_V:.2f} V (must fail) and
+{c['vddl']:g} V (must work); the cell works when every figure is measured and every pulse sample lies
+within 10 % of the rail its function gives. The value works and {VDDL_GRID_V * 1e3:g} mV below fails
+(both simulated; an x marks a point that failed).
+
+{table(rows)}
+"""
+
+
+def estimate_section(cell, res):
+    cdef = res["subjects"][cell].cdef
+    lo, hi = "VDDL", "VDDH"
+    rows = [["figure"] + [short(c) for c in CORNERS]]
+    for key, what in (("e_dyn", "alpha C V^2 (extracted C + load)"), ("e_sc", "short-circuit (F7, pairs)")):
+        for sup, pin in (("vddl", lo), ("vddh", hi)):
+            rows.append([f"{what}, from {pin}, per cycle"] + [fmt(res["est"][(cell, c)][f"{key}_{sup}"], "J")
+                                                              for c in CORNERS])
+    for sup, pin in (("vddl", lo), ("vddh", hi)):
+        rows.append([f"estimate total, from {pin}, per cycle"]
+                    + [fmt(res["est"][(cell, c)][f"e_dyn_{sup}"] + res["est"][(cell, c)][f"e_sc_{sup}"], "J")
+                       for c in CORNERS])
+        rows.append([f"simulated (bench), from {pin}, full cycle"]
+                    + [fmt(res["bench"][(cell, c)][f"e_{sup}_cycle"], "J") for c in CORNERS])
+    typ = next(iter(CORNERS))
+    e = res["est"][(cell, typ)]
+    nodes = [["node", "capacitance", "level, input low", "input high", "charged from"]]
+    for n, ctot, vlo, vhi, sup in e["nodes"]:
+        nodes.append([n, fmt(ctot, "F"), fmt(vlo, "V"), fmt(vhi, "V"),
+                      sup.upper() if sup else "does not swing"])
+    pairs = [["pair (gate -> output)", "supply", "beta", "VT"]]
+    for g, o, sup, beta, vt in e["pairs"]:
+        pairs.append([f"{g} -> {o}", sup.upper(), fmt(beta, "A/V2"), fmt(vt, "V")])
+    return f"""## Energy per cycle: estimates from the extracted capacitances (context only)
+
+Never a pass mark. Formulas from F7 (../shared/docs/003_*.txt), as flow/estimate.py applies them:
+- alpha C V^2 f: every node that swings (more than {estimate.SWING_FRAC:.0%} of the lower supply between the
+  operating points with the input low and high) charges once per input cycle (alpha = 1 per cycle),
+  from the supply nearest its high level; a capacitor C from it to a node o draws C (dV - dV_o) V_s
+  on its rising edge. E = sum over nodes, P = E f. Capacitors: build/pex/{cell}.spice plus the 5 fF load;
+  device (gate, junction) capacitances are inside the models and not counted.
+- short-circuit: F7's Imean = 2 (2/T) int beta/2 (Vin - VT)^2 dt over a linear edge gives
+  P_sc = beta/12 (V - 2 VT)^3 t_rf / T, so E_sc = beta/12 (V - 2 VT)^3 t_rf per cycle, for each complementary
+  pair (beta the smaller device's, VT the mean of VTn and |VTp|, both fitted to the square law at
+  |Vgs| = 3V/8 and V/2; t_rf = the bench's {bench.RAMP * 1e9:g} ns input ramp). Ratioed stages (the mirror) have
+  no F7 formula: their crowbar charge is in the gap to the simulated energy.
+
+{table(rows)}
+
+Nodes and pairs at {short(typ)}:
+
+{table(nodes)}
+
+{table(pairs)}
+"""
+
+
+def doc_line(cdef):
+    d = doc_figures(cdef.document)
+    if d is None:
+        return f"{cdef.document or 'no document label'}: not found in ../shared/docs/000_*.txt"
+    parts = [f"{k} {fmt(d[k], 's')}" for k in ("tr", "tf") if k in d]
+    if "pwr" in d:
+        parts.append(f"average power {fmt(d['pwr'], 'W')}")
+        if "period" in d:
+            parts.append(f"times the pulse period {fmt(d['period'], 's')}: {fmt(d['pwr'] * d['period'], 'J')} per cycle")
+    return (f"{cdef.document} (0.35 um process, the deck's sources {d['sources']}, no load, the whole deck's "
+            f"average power): " + ", ".join(parts))
+
+
+def main_table(cell, res):
+    cdef = res["subjects"][cell].cdef
+    kitname = cdef.kit_cell["name"]
+    head = ["figure"] + [f"{n} {short(c)}" for c in CORNERS for n in (cell, kitname)]
+    rows = [head, [AREA[1]] + [fmt(res["areas"][n][0], "um2") for c in CORNERS for n in (cell, kitname)]]
+    for key, label, unit in figures(cdef):
+        rows.append([label] + [fmt(res["bench"][(n, c)].get(key), unit) for c in CORNERS for n in (cell, kitname)])
+    return table(rows)
+
+
+def render(cell, res):
+    cdef = res["subjects"][cell].cdef
+    kitname = cdef.kit_cell["name"]
+    inp, out = bench.shifter(cdef)
+    areas = res["areas"]
     corners = "; ".join(f"{short(c)} = {CORNERS[c]['mos']}, {CORNERS[c]['temp']} C, "
-                        f"VDDL {CORNERS[c]['vddl']} V, VDDH {CORNERS[c]['vddh']} V" for c in cs)
-    d = doc_figures()
-    docline = ("LC.FIG3 (0.35 um process, 1.8 V -> 3.3 V, no load, delay from IN 0.9 V): "
-               f"tr {fmt(d.get('tr'), 's')}, tf {fmt(d.get('tf'), 's')}, average power {d.get('pwr', 0) * 1e3:.4g} mW"
-               if d else "not found (../shared/docs/000_da6a7fede14959c3.txt)")
-    unmet = unmet_rows(cell, res, areas)
+                        + ", ".join(f"{p.name} {CORNERS[c][p.supply]} V" for p in cdef.powers) for c in CORNERS)
+    unmet = unmet_rows(cell, res)
     window = f"{spice.ENERGY_WINDOW_NS:g} ns"
-    return f"""# {cell} vs the kit's {KIT}
+    return f"""# {cell} vs the kit's {kitname}
 
+{cdef.title}.
 Written by `python3 flow/report.py {cell}`; `tests/gates/sim.py` re-measures and
-fails when this file or the {cell} rows of tests/unmet.tsv disagree with a fresh run,
-and when {cell}'s figures disagree with its Liberty at the bench point
-({bench.BENCH_SLEW_NS:g} ns, {bench.BENCH_LOAD_PF:g} pF); tests/gates/xcheck.py re-simulates every
-figure of both columns on its own decks.
+fails when any table of this file, reports/README.md or the {cell} rows of tests/unmet.tsv
+disagree with a fresh run, and when {cell}'s figures disagree with its Liberty at the bench
+point ({bench.BENCH_SLEW_NS:g} ns, {bench.BENCH_LOAD_PF:g} pF); tests/gates/xcheck.py re-simulates every
+figure of both columns, the lowest VDDL, the Monte-Carlo seeds it lists and the estimates on its own decks.
 
 Bench (flow/bench.py), the same for both cells: the input from an ideal source with the
 reference documents' 1 ns edge (0.6 ns 20-80 %), starting from the settled DC state of the
 level it leaves; load 5 fF to ground at the output; {cell} from its Magic-extracted netlist
-(build/pex, with parasitic C), {KIT} from the kit's own netlist
-(libs.ref/sg13g2_io/spice/sg13g2_io.spi; an I/O-ring cell, not a row cell, no LEF in the kit).
+(build/pex, with parasitic C), {kitname} from the kit's own netlist
+({cdef.kit_cell['library']}.spi, pins {' '.join(f'{a}={b}' for a, b in cdef.kit_cell['pins'].items())}).
 Corners: {corners}.
-Delays from the input's VDDL/2 to the output's VDDH/2 (typ 0.6 V -> 1.65 V,
-slow 0.54 V -> 1.5 V). Energy per transition, per supply: the supply's energy over the
-{window} after the input edge starts, less its settled static current (before the input's
-50 % point that of the state left, after it that of the state reached); it includes the
-load's charge (C V^2 from VDDH when X rises). A full cycle is the sum of both edges; the
-comparison with {KIT} uses it, not single edges. Static currents: operating point (settled DC).
-Area: bounding box of all drawn layers
-({cell} {areas[cell][1]:.3f} x {areas[cell][2]:.3f} um, {KIT} {areas[KIT][1]:.3f} x {areas[KIT][2]:.3f} um).
+Delays from the input's 50 % to the output's 50 %, each of its own supply. Energy per transition,
+per supply: the supply's energy over the {window} after the input edge starts, less its settled
+static current (before the input's 50 % point that of the state left, after it that of the state
+reached); it includes the load's charge (C V^2 from the output's supply when {out} rises). A full
+cycle is the sum of both edges; the comparison with {kitname} uses it, not single edges. Static
+currents: operating point (settled DC). Area: bounding box of all drawn layers
+({cell} {areas[cell][1]:.3f} x {areas[cell][2]:.3f} um, {kitname} {areas[kitname][1]:.3f} x {areas[kitname][2]:.3f} um).
 
-{table}
+{main_table(cell, res)}
 
-Worse than {KIT} by more than the measurement tolerance (also rows of tests/unmet.tsv):
-{', '.join(sorted({f'{r[0]} ({short(r[3].split("/")[1])})' for r in unmet})) or 'none'}.
+{vddl_section(cell, res)}
+{mc_section(cell, res)}
+{estimate_section(cell, res)}
+Worse than {kitname} by more than the measurement tolerance (also rows of tests/unmet.tsv):
+{', '.join(sorted({f'{r[0]} ({r[3].split("/")[1].split("_")[0]})' for r in unmet})) or 'none'}.
 
-Reference document, for context only (never a pass mark): {docline}.
+Reference document, for context only (never a pass mark): {doc_line(cdef)}.
+"""
+
+
+def ranking(res, cells):
+    """reports/README.md: every cell and kit cell of `cells`' reports, one row each."""
+    typ = next(iter(CORNERS))
+    names = list(cells) + sorted({res["subjects"][c].cdef.kit_cell["name"] for c in cells})
+    cols = [("area", "um2", lambda n: res["areas"][n][0])]
+    for key, what in (("delay_rise", "delay rise"), ("delay_fall", "delay fall"),
+                      ("e_vddl_cycle", "energy/cycle VDDL"), ("e_vddh_cycle", "energy/cycle VDDH"),
+                      ("i_vddh_lo", "static VDDH, input low"), ("i_vddh_hi", "static VDDH, input high")):
+        cols.append((f"{what} {short(typ)}", UNITS[key], lambda n, key=key: res["bench"][(n, typ)][key]))
+    cols.append((f"static VDDH, input low {short(SLOW)}", "A", lambda n: res["bench"][(n, SLOW)]["i_vddh_lo"]))
+    cols.append(("lowest VDDL (slow)", "V", lambda n: res["vddl"][n]["value"]))
+    cols.append((f"MC failures /{res['mc_n']}", "", lambda n: len(failing(res["mc"][n]))))
+    rows = [["cell"] + [c[0] for c in cols]]
+    for n in names:
+        row = [n]
+        for _, unit, get in cols:
+            vals = [get(x) for x in names]
+            v = get(n)
+            rank = 1 + sum(1 for x in vals if x is not None and v is not None and x < v)
+            text = f"{v:.2f} V" if unit == "V" and v is not None else str(v) if unit == "" else fmt(v, unit)
+            row.append(f"{text} ({rank})" if v is not None else "-")
+        rows.append(row)
+    return f"""# coshift cells ranked
+
+Written by `python3 flow/report.py {' '.join(cells)}`; tests/gates/sim.py checks it against a
+fresh run like the per-cell reports. Each figure with its rank in parentheses (1 = smallest =
+best; energy per cycle is the bench's full cycle, both edges). The per-cell reports (reports/CELL.md)
+hold every corner, the definitions and the context (estimates, the documents' figures).
+
+{table(rows)}
 """
 
 
@@ -196,23 +531,36 @@ def close(a, b, tol):
     return not beyond(a, b, tol) and not beyond(b, a, tol)
 
 
-UNITS = {key: unit for key, _, unit in FIGURES}
-LABELS = {key: label for key, label, _ in FIGURES}
+VDDL_LABEL = "lowest working VDDL (slow)"
+MC_LABEL = f"Monte-Carlo functional failures (slow, VDDL {MC_VDDL_V:.2f} V)"
 
 
-def unmet_rows(cell, res, areas):
+def unmet_rows(cell, res):
     """[figure, goal, measured, cell/corner] for every figure where ours exceeds the
-    kit's by more than the measurement tolerance (AGREE)."""
+    kit's by more than the measurement tolerance (AGREE); lowest VDDL and
+    Monte-Carlo failures: any excess (grid points and counts)."""
+    cdef = res["subjects"][cell].cdef
+    kitname = cdef.kit_cell["name"]
+    labels = {k: lab for k, lab, _ in figures(cdef)}
     rows = []
-    if areas[cell][0] > areas[KIT][0]:
-        rows.append([AREA[1], f"<= {fmt(areas[KIT][0], 'um2')} ({KIT})", fmt(areas[cell][0], "um2"),
+    areas = res["areas"]
+    if areas[cell][0] > areas[kitname][0]:
+        rows.append([AREA[1], f"<= {fmt(areas[kitname][0], 'um2')} ({kitname})", fmt(areas[cell][0], "um2"),
                      f"{cell}/all"])
     for c in CORNERS:
         for key in UNMET_KEYS:
-            ours, kits = res[(cell, c)][key], res[(KIT, c)][key]
+            ours, kits = res["bench"][(cell, c)][key], res["bench"][(kitname, c)][key]
             if beyond(ours, kits, AGREE[UNITS[key]]):
-                rows.append([LABELS[key], f"<= {fmt(kits, UNITS[key])} ({KIT})", fmt(ours, UNITS[key]),
+                rows.append([labels[key], f"<= {fmt(kits, UNITS[key])} ({kitname})", fmt(ours, UNITS[key]),
                              f"{cell}/{c}"])
+    ours, kits = res["vddl"][cell]["value"], res["vddl"][kitname]["value"]
+    if ours is None or (kits is not None and ours > kits + VDDL_GRID_V / 2):
+        rows.append([VDDL_LABEL, f"<= {kits:.2f} V ({kitname})" if kits is not None else "a value",
+                     f"{ours:.2f} V" if ours is not None else "none", f"{cell}/{SLOW}"])
+    ours, kits = len(failing(res["mc"][cell])), len(failing(res["mc"][kitname]))
+    if ours > kits:
+        rows.append([MC_LABEL, f"<= {kits} of {res['mc_n']} ({kitname})", f"{ours} of {res['mc_n']}",
+                     f"{cell}/{SLOW}"])
     return rows
 
 
@@ -230,21 +578,92 @@ def write_unmet(cell, rows, path=UNMET):
     publish(tmp, path)
 
 
-def read_report(cell, text):
-    """({(name, corner): {key: value}}, {name: area}, problems) from a report's table."""
-    cs = list(CORNERS)
-    cols = [(n, c) for c in cs for n in (cell, KIT)]
-    table, bad = {}, []
+# ---------------------------------------------------------------- reading back
+def tables(text):
+    """{header row (tuple): {row label: [cells]}} of every markdown table in text."""
+    out, head = {}, None
     for ln in text.splitlines():
-        cells_ = [x.strip() for x in ln.strip().strip("|").split("|")] if ln.startswith("|") else []
-        if len(cells_) == len(cols) + 1:
-            table[cells_[0]] = cells_[1:]
-    figures, areas = {col: {} for col in cols}, {}
-    for key, label, _ in [AREA] + FIGURES:
-        if label not in table:
+        if not ln.startswith("|"):
+            head = None
+            continue
+        cells_ = [x.strip() for x in ln.strip().strip("|").split("|")]
+        if head is None:
+            head = tuple(cells_)
+            out[head] = {}
+        elif set(cells_) != {"---"}:
+            out[head][cells_[0]] = cells_[1:]
+    return out
+
+
+def same_cell(a, b):
+    """A committed table cell against a fresh one: numbers with a unit within FRESH
+    (a trailing rank "(n)" must be equal), anything else equal."""
+    rank = re.compile(r"^(.*?)( \(\d+\))?$")
+    (va, ra), (vb, rb) = rank.match(a).groups(), rank.match(b).groups()
+    ua, ub = unit_of(va), unit_of(vb)
+    if ua and ua == ub and ra == rb:
+        return close(unfmt(va), unfmt(vb), FRESH[ua])
+    return a == b
+
+
+def compare_text(name, committed, fresh):
+    """Problems (one line each) between the tables of a committed file and a fresh rendering."""
+    bad = []
+    old, new = tables(committed), tables(fresh)
+    for head, rows in new.items():
+        if head not in old:
+            bad.append(f"{name}: no table '{' | '.join(head)}'")
+            continue
+        for label in old[head].keys() - rows.keys():
+            bad.append(f"{name}: extra row '{label}' in table '{head[0]} | {head[1]}'")
+        for label, cells_ in rows.items():
+            have = old[head].get(label)
+            if have is None:
+                bad.append(f"{name}: no row '{label}' in table '{head[0]} | {head[1]}'")
+                continue
+            for col, a, b in zip(head[1:], have, cells_):
+                if not same_cell(a, b):
+                    bad.append(f"{name}: {label}, {col}: committed {a}, fresh {b}")
+            if len(have) != len(cells_):
+                bad.append(f"{name}: row '{label}' has {len(have)} cells, fresh {len(cells_)}")
+    for head in old.keys() - new.keys():
+        bad.append(f"{name}: stale table '{' | '.join(head)}'")
+    return bad
+
+
+def compare(cell, res, report_text, unmet_lines):
+    """Problems (one line each) between a fresh measurement and the committed
+    report text and unmet rows (list of column lists)."""
+    bad = compare_text(f"{cell}.md", report_text, render(cell, res))
+    want = {(r[0], r[3]): r for r in unmet_rows(cell, res)}
+    have = {(r[0], r[3]): r for r in unmet_lines if len(r) == 4 and r[3].startswith(f"{cell}/")}
+    for k in want.keys() - have.keys():
+        bad.append(f"tests/unmet.tsv lacks row: {k[0]} at {k[1]} (measured {want[k][2]}, goal {want[k][1]})")
+    for k in have.keys() - want.keys():
+        bad.append(f"tests/unmet.tsv has a stale row: {k[0]} at {k[1]}")
+    for k in want.keys() & have.keys():
+        for i, what in ((1, "goal"), (2, "measured")):
+            a, b = (x[i].split(" (")[0].removeprefix("<= ") for x in (have[k], want[k]))
+            if not same_cell(a, b):
+                bad.append(f"tests/unmet.tsv {k[0]} at {k[1]}: {what} {have[k][i]}, fresh {want[k][i]}")
+    return bad
+
+
+def read_report(cell, text):
+    """({(name, corner): {key: value}}, {name: area}, problems) from a report's bench table."""
+    cdef = celldef.load(cell)
+    kitname = cdef.kit_cell["name"]
+    cols = [(n, c) for c in CORNERS for n in (cell, kitname)]
+    head = tuple(["figure"] + [f"{n} {short(c)}" for n, c in cols])
+    rows = tables(text).get(head, {})
+    figs, areas, bad = {col: {} for col in cols}, {}, []
+    if not rows:
+        return figs, areas, [f"report has no table '{' | '.join(head)}'"]
+    for key, label, _ in [AREA] + figures(cdef):
+        if label not in rows:
             bad.append(f"report has no row '{label}'")
             continue
-        for (n, c), text_ in zip(cols, table[label]):
+        for (n, c), text_ in zip(cols, rows[label]):
             try:
                 value = unfmt(text_)
             except FlowError as e:
@@ -253,41 +672,12 @@ def read_report(cell, text):
             if key == "area":
                 areas[n] = value
             else:
-                figures[(n, c)][key] = value
-    return figures, areas, bad
+                figs[(n, c)][key] = value
+    return figs, areas, bad
 
 
-def compare(cell, res, areas, report_text, unmet_lines):
-    """Problems (one line each) between a fresh measurement and the committed
-    report text and unmet rows (list of column lists)."""
-    figures, old_areas, bad = read_report(cell, report_text)
-    for (n, c), old in figures.items():
-        for key, value in old.items():
-            fresh = res[(n, c)][key]
-            if not close(value, fresh, FRESH[UNITS[key]]):
-                bad.append(f"report: {LABELS[key]}, {n} {short(c)}: committed {fmt(value, UNITS[key])}, "
-                           f"fresh {fmt(fresh, UNITS[key])}")
-    for n, value in old_areas.items():
-        if not close(value, areas[n][0], FRESH["um2"]):
-            bad.append(f"report: {AREA[1]}, {n}: committed {fmt(value, 'um2')}, fresh {fmt(areas[n][0], 'um2')}")
-    tols = {LABELS[k]: FRESH[UNITS[k]] for k in UNMET_KEYS} | {AREA[1]: FRESH["um2"]}
-    want = {(r[0], r[3]): r for r in unmet_rows(cell, res, areas)}
-    have = {(r[0], r[3]): r for r in unmet_lines if len(r) == 4 and r[3].startswith(f"{cell}/")}
-    for k in want.keys() - have.keys():
-        bad.append(f"tests/unmet.tsv lacks row: {k[0]} at {k[1]} (measured {want[k][2]}, goal {want[k][1]})")
-    for k in have.keys() - want.keys():
-        bad.append(f"tests/unmet.tsv has a stale row: {k[0]} at {k[1]}")
-    for k in want.keys() & have.keys():
-        for i, what in ((1, "goal"), (2, "measured")):
-            try:
-                ok = close(unfmt(have[k][i].split("(")[0].lstrip("<= ")), unfmt(want[k][i].split("(")[0].lstrip("<= ")),
-                           tols[k[0]])
-            except FlowError as e:
-                bad.append(f"tests/unmet.tsv {k[0]} at {k[1]}: {e}")
-                continue
-            if not ok:
-                bad.append(f"tests/unmet.tsv {k[0]} at {k[1]}: {what} {have[k][i]}, fresh {want[k][i]}")
-    return bad
+def labels(cell):
+    return {k: lab for k, lab, _ in figures(celldef.load(cell))}
 
 
 def liberty_problems(cell, corner, figures, lib_path):
@@ -323,10 +713,12 @@ def liberty_problems(cell, corner, figures, lib_path):
 
     def expect(key, lib_value, what):
         if lib_value is not None and not close(figures[key], lib_value, AGREE[UNITS[key]]):
-            bad.append(f"{where}: {LABELS[key]} {fmt(figures[key], UNITS[key])}, {what} "
+            bad.append(f"{where}: {label[key]} {fmt(figures[key], UNITS[key])}, {what} "
                        f"{fmt(lib_value, UNITS[key])}")
 
-    supply_pin = {"vddl": "VDD", "vddh": "VDDH"}
+    cdef = celldef.load(cell)
+    supply_pin = {s: cdef.supply_pin(s).name for s in bench.SUPPLY_NETS}
+    label = labels(cell)
     for e in bench.EDGES:
         g = timing.sub(f"cell_{out_edge[e]}")
         value = at_point(g[0]) if g else None
@@ -357,32 +749,52 @@ def liberty_problems(cell, corner, figures, lib_path):
     return bad
 
 
+def write(final, text):
+    tmp = final.with_suffix(final.suffix + ".tmp")
+    tmp.parent.mkdir(parents=True, exist_ok=True)
+    tmp.write_text(text)
+    publish(tmp, final)
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("cells", nargs="+")
     ap.add_argument("--check", action="store_true")
+    ap.add_argument("--mc", type=int, metavar="N", help="Monte-Carlo only, N samples, to build/mc/CELL.md")
     a = ap.parse_args()
     for cell in a.cells:
         check_cell(cell)
+    if a.mc is not None and a.mc < 1:
+        raise FlowError(f"--mc {a.mc}: the sample count must be 1 or more")
     # kept after the run: a failed bench names its log in here
-    res, areas = measure_all(a.cells, fresh_dir(BUILD / "report"))
+    run_dir = fresh_dir(BUILD / ("mc_runs" if a.mc else "report"))
+    if a.mc:
+        res = measure_all(a.cells, run_dir, mc_n=a.mc, only_mc=True)
+        for cell in a.cells:
+            final = MC_DIR / f"{cell}.md"
+            write(final, f"# {cell}: {a.mc} Monte-Carlo samples\n\n" + mc_section(cell, res))
+            print(f"mc: {final}, {len(failing(res['mc'][cell]))} of {a.mc} samples fail")
+        return 0
+    res = measure_all(a.cells, run_dir)
     status = 0
     for cell in a.cells:
         final = REPORTS / f"{cell}.md"
         if a.check:
-            bad = compare(cell, res, areas, final.read_text() if final.is_file() else "",
-                          read_unmet()[1])
-            bad += [p for c in CORNERS for p in liberty_problems(cell, c, res[(cell, c)],
+            bad = compare(cell, res, final.read_text() if final.is_file() else "", read_unmet()[1])
+            bad += [p for c in CORNERS for p in liberty_problems(cell, c, res["bench"][(cell, c)],
                                                                  VIEWS / f"coshift_{c}.lib")]
             print(f"{cell}: " + ("report and unmet rows agree" if not bad else "; ".join(bad)))
             status |= bool(bad)
             continue
-        tmp = final.with_suffix(".md.tmp")
-        tmp.parent.mkdir(parents=True, exist_ok=True)
-        tmp.write_text(render(cell, res, areas))
-        publish(tmp, final)
-        write_unmet(cell, unmet_rows(cell, res, areas))
-        print(f"report: {final}, {len(unmet_rows(cell, res, areas))} rows in {UNMET}")
+        write(final, render(cell, res))
+        write_unmet(cell, unmet_rows(cell, res))
+        print(f"report: {final}, {len(unmet_rows(cell, res))} rows in {UNMET}")
+    if a.check:
+        bad = compare_text(RANKING.name, RANKING.read_text() if RANKING.is_file() else "", ranking(res, a.cells))
+        print("README.md: " + ("agrees" if not bad else "; ".join(bad)))
+        return status | bool(bad)
+    write(RANKING, ranking(res, a.cells))
+    print(f"ranking: {RANKING}")
     return status
 
 

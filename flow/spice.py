@@ -7,10 +7,13 @@ from pathlib import Path
 from common import FlowError, kit, run
 
 # Kit Liberty corners (KIT_NOTES.md); names follow the kit's Liberty naming.
+# vddl / vddh are the library's supplies (cells/*/CELL.json power pins name them).
 CORNERS = {
     "typ_1p20V_3p30V_25C": dict(mos="mos_tt", temp=25, vddl=1.20, vddh=3.30),
     "slow_1p08V_3p00V_125C": dict(mos="mos_ss", temp=125, vddl=1.08, vddh=3.00),
+    "fast_1p32V_3p60V_m40C": dict(mos="mos_ff", temp=-40, vddl=1.32, vddh=3.60),
 }
+SUPPLIES = ("vddl", "vddh")
 
 # Energy per transition is drawn over this long from the start of the input edge
 # (flow/char.py and flow/bench.py alike): the slowest edge has ended by then, and
@@ -35,12 +38,21 @@ def corner(name):
     return CORNERS[name]
 
 
-def header(corner_name):
-    """Model and temperature lines for a corner."""
+def voltage_range(supply):
+    """(lowest, highest) voltage of a library supply over the corners."""
+    vs = [c[supply] for c in CORNERS.values()]
+    return min(vs), max(vs)
+
+
+def header(corner_name, mismatch_seed=None):
+    """Model and temperature lines for a corner; with mismatch_seed, the kit's
+    mos_*_mismatch sections and `.option seed` (the one way to repeat the draws)."""
     c = corner(corner_name)
-    return (f".lib cornerMOSlv.lib {c['mos']}\n"
-            f".lib cornerMOShv.lib {c['mos']}\n"
-            f".temp {c['temp']}\n")
+    mos = c["mos"] + ("_mismatch" if mismatch_seed is not None else "")
+    seed = f".option seed={int(mismatch_seed)}\n" if mismatch_seed is not None else ""
+    return (f".lib cornerMOSlv.lib {mos}\n"
+            f".lib cornerMOShv.lib {mos}\n"
+            f".temp {c['temp']}\n" + seed)
 
 
 def simulate(deck, run_dir, name="deck"):

@@ -18,6 +18,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import celldef  # noqa: E402
 from common import CELLS_DIR, FlowError, check_cell, main_guard, publish, retire  # noqa: E402
 from bench import BENCH_LOAD_PF as NOMINAL_LOAD, BENCH_SLEW_NS as NOMINAL_SLEW  # noqa: E402
 from libcheck import lookup, parse  # noqa: E402
@@ -49,18 +50,36 @@ def arcs(lib, cell_name):
 
 
 def specify_arcs(text):
-    """{(in, out): (rise, fall)} from the specify blocks of a Verilog text."""
-    return {(m.group(1), m.group(2)): (float(m.group(3)), float(m.group(4)))
-            for m in ARC_RE.finditer(text)}
+    """{(module, in, out): (rise, fall)} from the specify blocks of a Verilog text."""
+    return {(mod.group(1), m.group(1), m.group(2)): (float(m.group(3)), float(m.group(4)))
+            for mod in MODULE_RE.finditer(text) for m in ARC_RE.finditer(mod.group(0))}
+
+
+def model_ports(text):
+    """{port: 'input'|'output'} declared in a module's text, in order."""
+    body = re.sub(r"//[^\n]*|/\*.*?\*/", " ", text, flags=re.S)
+    ports = {}
+    for m in re.finditer(r"\b(input|output|inout)\b([^;]*);", body):
+        for name in re.findall(r"\w+", re.sub(r"\b(wire|reg|logic)\b", " ", m.group(2))):
+            ports.setdefault(name, m.group(1))
+    return ports
 
 
 def module_text(cell):
+    """The model's module, without a specify block; its ports must be the
+    definition's signal pins with their directions."""
     src = CELLS_DIR / cell / f"{cell}.v"
     if not src.is_file():
         raise FlowError(f"missing Verilog model {src}")
     m = next((m for m in MODULE_RE.finditer(src.read_text()) if m.group(1) == cell), None)
     if m is None:
         raise FlowError(f"unparsable Verilog model {src}: no module {cell}")
+    cdef = celldef.load(cell)
+    want = {p.name: p.direction for p in cdef.pins if p.is_signal}
+    got = model_ports(m.group(0))
+    if got != want:
+        raise FlowError(f"Verilog model {src}: ports {got} differ from the definition's signal pins "
+                        f"{want} ({cdef.path.name})")
     return SPECIFY_RE.sub("", m.group(0))
 
 

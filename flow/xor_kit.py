@@ -10,8 +10,8 @@ the two aligned either on the prBoundary lower-left or on the lower-left of the
 three layers' bounding box (a copy moved off its boundary is still caught), the
 XOR area of the three layers is below COPY_FRACTION of the two cells' summed
 area: an exact copy has none, a traced one with shapes nudged or a few added
-little.  Independently drawn cells lie far above (lsup_cm_x1: 0.43 at its
-closest, sg13g2_mux4_1).  Flat per cell, single thread.  The closest kit cell
+little.  Independently drawn cells lie far above (README.md gives each
+cell's closest).  Flat per cell, single thread.  The closest kit cell
 is printed as information.
 """
 import argparse

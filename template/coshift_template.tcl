@@ -192,12 +192,109 @@ proc cs_row {width} {
     set ROW(width) $width
 }
 
-# Pins every row cell has: rails and the VDDH track.
-proc cs_supply_pins {width idx_vdd idx_vddh idx_vss} {
-    global ROW
-    set H $ROW(height)
+# The cell's ports, in its definition's order (cells/CELL/CELL.json; flow/layout.py
+# passes its pins as COSHIFT_PORTS, "NAME:DIRECTION:SUPPLY" each): a signal pin
+# on the Metal1 rectangle the cell gives in `rects` (a dict pin -> x0 y0 x1 y1),
+# a power pin on the row's rail (vddl) or VDDH track (vddh) of its supply, the
+# ground pin on the VSS rail.  A signal pin without a rectangle, or a rectangle
+# for no pin of the definition, is an error.
+proc cs_pins {rects} {
+    global env ROW
+    set w $ROW(width)
     set rw $ROW(rail_hw)
-    cs_pin VDD  metal1 $idx_vdd  power  inout 0 $ROW(vdd_rail_lo) $width [expr {$H + $rw}]
-    cs_pin VSS  metal1 $idx_vss  ground inout 0 -$rw $width $rw
-    cs_pin VDDH metal2 $idx_vddh power  inout 0 [expr {$ROW(vddh_y) - $ROW(vddh_hw)}] $width [expr {$ROW(vddh_y) + $ROW(vddh_hw)}]
+    set idx 0
+    foreach entry $env(COSHIFT_PORTS) {
+        lassign [split $entry :] name dir supply
+        incr idx
+        switch -- $dir {
+            input - output {
+                if {![dict exists $rects $name]} { error "cs_pins: no rectangle for signal pin $name" }
+                cs_pin $name metal1 $idx signal $dir {*}[dict get $rects $name]
+                dict unset rects $name
+            }
+            power {
+                switch -- $supply {
+                    vddl { cs_pin $name metal1 $idx power inout 0 $ROW(vdd_rail_lo) $w [expr {$ROW(height) + $rw}] }
+                    vddh { cs_pin $name metal2 $idx power inout 0 [expr {$ROW(vddh_y) - $ROW(vddh_hw)}] $w [expr {$ROW(vddh_y) + $ROW(vddh_hw)}] }
+                    default { error "cs_pins: power pin $name on unknown supply '$supply'" }
+                }
+            }
+            ground { cs_pin $name metal1 $idx ground inout 0 -$rw $w $rw }
+            default { error "cs_pins: pin $name has unknown direction '$dir'" }
+        }
+    }
+    if {[dict size $rects]} { error "cs_pins: [dict keys $rects] not signal pins of the definition" }
+}
+
+# An internal net's name (a plain label, not a port) on Metal1 at x,y, for
+# readable extraction and LVS reports.
+proc cs_netlabel {name x y} {
+    box [cs_um $x] [cs_um $y] [cs_um $x] [cs_um $y]
+    label $name c metal1
+}
+
+# The 1.2 V input inverter every up-shifter starts with, in the column at the
+# cell's left edge: MN (W 0.64) above the VSS tie, MP (W 0.96) in the row's LV
+# NWell, one lv gate (the input) between a source and a drain contact column.
+# Sources strap to the rails; the drain strap is the inverted input.  Sets in
+# the caller: xs xg xd (source, gate, drain centres), lv_a0 lv_a1 (Activ x),
+# mni_y0 mni_y1 mpi_y0 mpi_y1 (NMOS/PMOS Activ y), mni_cy mpi_cy (contact
+# rows), lv_nw_hi (the LV NWell's right edge), vss_strap_hi (top of the
+# source's VSS strap); the input's poly pad at a_pc_x a_pc_y (its poly from
+# a_py0 to a_py1, running right to the gate), a_m1_y0 (bottom of its Metal1,
+# which ends at 1.99 um) and a_pin (the pin rectangle).  Where the input goes
+# on from there (a Via1 to a Metal2 track, or poly) is the cell's own.
+proc cs_lv_inverter {} {
+    global RULE ROW
+    upvar 1 xs xs xg xg xd xd lv_a0 lv_a0 lv_a1 lv_a1 mni_y0 mni_y0 mni_y1 mni_y1 \
+        mpi_y0 mpi_y0 mpi_y1 mpi_y1 mni_cy mni_cy mpi_cy mpi_cy lv_nw_hi lv_nw_hi vss_strap_hi vss_strap_hi \
+        a_pc_x a_pc_x a_pc_y a_pc_y a_py0 a_py0 a_py1 a_py1 a_m1_y0 a_m1_y0 a_pin a_pin
+    set h [expr {$RULE(Cnt.a) / 2}]
+    set Lv $RULE(Gat.a)
+    set c1 $RULE(M1.c1)
+    set xs [expr {180 + $h}]
+    set xg [expr {$xs + $h + $RULE(Cnt.f) + $Lv / 2}]
+    set xd [expr {$xg + $Lv / 2 + $RULE(Cnt.f) + $h}]
+    set lv_a0 [expr {$xs - $h - $RULE(Cnt.c)}]
+    # Activ enclosure of the drain contact in x: Cnt.c inside DigiBnd
+    set lv_a1 [expr {$xd + $h + $RULE(Cnt.c.dig)}]
+    # MN: its gate keeps pSD.j from the VSS tie's pSD
+    set mni_y0 [expr {$ROW(tie_psd_hw) + $RULE(pSD.j)}]
+    set mni_y1 [expr {$mni_y0 + 640}]
+    cs_box ndiff $lv_a0 $mni_y0 $lv_a1 $mni_y1
+    # MP in the LV column NWell (NW.c)
+    set lv_nw_hi [expr {$lv_a1 + $RULE(NW.c)}]
+    set mpi_y0 [expr {$ROW(nwell_lo) + $RULE(NW.c) + 40}]
+    set mpi_y1 [expr {$mpi_y0 + 960}]
+    cs_box nwell -$ROW(nwell_ovh) $ROW(nwell_lo) $lv_nw_hi $ROW(lv_strip_lo)
+    cs_box pdiff $lv_a0 $mpi_y0 $lv_a1 $mpi_y1
+    # pSD band over the LV PMOS to the cell edge, as the kit cells draw it
+    cs_implant 14 0 -$ROW(psd_ovh) $ROW(psd_lo) [expr {$lv_a1 + 180}] $ROW(psd_hi)
+    # the input gate
+    cs_box poly [expr {$xg - $Lv / 2}] [expr {$mni_y0 - $RULE(Gat.c)}] [expr {$xg + $Lv / 2}] [expr {$mpi_y1 + $RULE(Gat.c)}]
+    set mni_cy [list [expr {$mni_y0 + $RULE(Cnt.c) + $h}] [expr {$mni_y1 - $RULE(Cnt.c) - $h}]]
+    set mpi_cy {2330 2820}
+    # one source contact (the lower): the VSS strap stays low and the input's
+    # Metal1 reaches below it
+    cs_cut ndc $xs [lindex $mni_cy 0]
+    foreach cy $mni_cy { cs_cut ndc $xd $cy }
+    foreach cy $mpi_cy { cs_cut pdc $xs $cy; cs_cut pdc $xd $cy }
+    # source straps to the rails, the drain strap (the inverted input)
+    set vss_strap_hi [expr {[lindex $mni_cy 0] + $h + $c1}]
+    cs_box metal1 [expr {$xs - $h}] 0 [expr {$xs + $h}] $vss_strap_hi
+    cs_box metal1 [expr {$xs - $h}] [expr {[lindex $mpi_cy 0] - $h - $c1}] [expr {$xs + $h}] $ROW(height)
+    cs_box metal1 [expr {$xd - $h}] [expr {[lindex $mni_cy 0] - $h - $c1}] [expr {$xd + $h}] [expr {[lindex $mpi_cy 1] + $h + $c1}]
+    # the input: poly pad and contact left of the gate; its Metal1 reaches from
+    # M1.b above the VSS strap to 1.99 (at most 1.0 um of parallel run beside the
+    # drain strap: M1.e); the pin is its plain Metal1 left of the contact (Magic
+    # clips a port label at a contact)
+    set a_pc_x 410
+    set a_pc_y 1600
+    set a_py0 [expr {$a_pc_y - $h - $RULE(Cnt.d)}]
+    set a_py1 [expr {$a_pc_y + $h + $RULE(Cnt.d)}]
+    cs_box poly [expr {$a_pc_x - $h - $RULE(Cnt.d)}] $a_py0 [expr {$xg + $Lv / 2}] $a_py1
+    cs_cut pc $a_pc_x $a_pc_y
+    set a_m1_y0 [expr {max($vss_strap_hi + $RULE(M1.b), 1990 - 1000)}]
+    cs_box metal1 110 $a_m1_y0 510 1990
+    set a_pin [list 110 $a_m1_y0 [expr {$a_pc_x - $h}] 1990]
 }

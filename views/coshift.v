@@ -13,7 +13,37 @@ module lsup_cm_x1 (X, A);
 
 	buf (X, A);
   specify
-    (A => X) = (0.677923, 0.67306);
+    (A => X) = (0.677853, 0.673107);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module lsup_fb_x1 (X, A);
+
+	output X;
+	input A;
+
+	// Function
+
+	buf (X, A);
+  specify
+    (A => X) = (0.988468, 0.730473);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module lsup_kp_x1 (X, A);
+
+	output X;
+	input A;
+
+	// Function
+
+	buf (X, A);
+  specify
+    (A => X) = (0.908418, 0.66139);
   endspecify
 endmodule
 `endcelldefine

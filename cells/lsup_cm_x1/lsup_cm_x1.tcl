@@ -30,50 +30,11 @@ set P [expr {$ca + 2 * $RULE(Cnt.f) + $L}]
 cs_row $W
 
 # ---------------------------------------------------------------- LV column
-# source contact, gate, drain contact at x = xs, xg, xd (centres)
-set xs [expr {180 + $h}]
-set xg [expr {$xs + $h + $RULE(Cnt.f) + $Lv / 2}]
-set xd [expr {$xg + $Lv / 2 + $RULE(Cnt.f) + $h}]
-set lv_a0 [expr {$xs - $h - $RULE(Cnt.c)}]
-set lv_a1 [expr {$xd + $h + $cc}]
-# MNI: its gate keeps pSD.j from the VSS tie's pSD
-set mni_y0 [expr {$ROW(tie_psd_hw) + $RULE(pSD.j)}]
-set mni_y1 [expr {$mni_y0 + 640}]
-cs_box ndiff $lv_a0 $mni_y0 $lv_a1 $mni_y1
-# MPI in the LV column NWell (NW.c)
-set lv_nw_hi [expr {$lv_a1 + $RULE(NW.c)}]
-set mpi_y0 [expr {$ROW(nwell_lo) + $RULE(NW.c) + 40}]
-set mpi_y1 [expr {$mpi_y0 + 960}]
-cs_box nwell -$ROW(nwell_ovh) $ROW(nwell_lo) $lv_nw_hi $ROW(lv_strip_lo)
-cs_box pdiff $lv_a0 $mpi_y0 $lv_a1 $mpi_y1
-# pSD band over the LV PMOS to the cell edge, as the kit cells draw it
-cs_implant 14 0 -$ROW(psd_ovh) $ROW(psd_lo) [expr {$lv_a1 + 180}] $ROW(psd_hi)
-# gate A
-cs_box poly [expr {$xg - $Lv / 2}] [expr {$mni_y0 - $RULE(Gat.c)}] [expr {$xg + $Lv / 2}] [expr {$mpi_y1 + $RULE(Gat.c)}]
-set mni_cy [list [expr {$mni_y0 + $RULE(Cnt.c) + $h}] [expr {$mni_y1 - $RULE(Cnt.c) - $h}]]
-# one source contact (the lower): the VSS strap stays low and A's Metal1
-# reaches below it
-cs_cut ndc $xs [lindex $mni_cy 0]
-foreach cy $mni_cy { cs_cut ndc $xd $cy }
-foreach cy {2330 2820} { cs_cut pdc $xs $cy; cs_cut pdc $xd $cy }
-# source straps to the rails, drain strap AN
-set vss_strap_hi [expr {[lindex $mni_cy 0] + $h + $RULE(M1.c1)}]
-cs_box metal1 [expr {$xs - $h}] 0 [expr {$xs + $h}] $vss_strap_hi
-cs_box metal1 [expr {$xs - $h}] [expr {2330 - $h - $RULE(M1.c1)}] [expr {$xs + $h}] $ROW(height)
-cs_box metal1 [expr {$xd - $h}] [expr {[lindex $mni_cy 0] - $h - $RULE(M1.c1)}] [expr {$xd + $h}] [expr {2820 + $h + $RULE(M1.c1)}]
-# A: poly pad with contact left of the gate, the Metal1 pin, Via1 to the A
-# Metal2 wire (M2 track 4 of the 0.42 grid).  The Metal1 reaches from M1.b
-# above the VSS strap to 1.99; the pin rectangle is its plain Metal1 left of
-# the contact (Magic clips a port label at a contact): 0.22 wide, 1.0 high.
+# the input inverter (template: cs_lv_inverter)
+cs_lv_inverter
+# A (template: the pad and pin) on to its Metal2 wire: Via1 at the Metal1's
+# right end to M2 track 4 of the 0.42 grid
 set a_m2_y [expr {4 * $ROW(m2_pitch)}]
-set a_pc_x 410
-set a_pc_y 1600
-cs_box poly [expr {$a_pc_x - $h - $RULE(Cnt.d)}] [expr {$a_pc_y - $h - $RULE(Cnt.d)}] [expr {$xg + $Lv / 2}] [expr {$a_pc_y + $h + $RULE(Cnt.d)}]
-cs_cut pc $a_pc_x $a_pc_y
-# (at most 1.0 um of parallel run beside the AN strap: M1.e)
-set a_m1_y0 [expr {max($vss_strap_hi + $RULE(M1.b), 1990 - 1000)}]
-cs_box metal1 110 $a_m1_y0 510 1990
-set a_pin [list 110 $a_m1_y0 [expr {$a_pc_x - $h}] 1990]
 cs_via1 [expr {510 - $V1E}] $a_m2_y y
 
 # ---------------------------------------------------------------- 3.3 V NWell + PMOS chain
@@ -203,16 +164,10 @@ cs_box metal1 [expr {$px(3) - $h}] [expr {$ncy3 - $top_ext}] [expr {$px(3) + $h}
 cs_box metal1 [expr {$vssl_x - $h}] $bus_y0 [expr {$px(3) + $h}] $bus_y1
 cs_box metal1 [expr {$mn2_s - $h}] 0 [expr {$mn2_s + $h}] [expr {[lindex $mn2_cys end] + $top_ext}]
 
-# ---------------------------------------------------------------- pins (order A X VDD VDDH VSS)
-cs_pin A metal1 1 signal input {*}$a_pin
-cs_pin X metal1 2 signal output {*}$x_pin
-cs_supply_pins $W 3 4 5
+# ---------------------------------------------------------------- pins (order: the definition's)
+cs_pins [dict create A $a_pin X $x_pin]
 
 # Internal net names (plain labels, not ports) for readable extraction and LVS reports
-proc cs_netlabel {name x y} {
-    box [cs_um $x] [cs_um $y] [cs_um $x] [cs_um $y]
-    label $name c metal1
-}
 cs_netlabel AN   $xd 1400
 cs_netlabel NET  $px(0) 1800
 cs_netlabel OUTB $px(4) 1250

@@ -8,10 +8,13 @@ so they follow every run.
                      kit Liberty, its pin another pin of that cell)
   sdc_missing        the generated SDC without one of its constraints
   sdc_extra          the generated SDC with one constraint block/spec does not state
-  settings_damages   the flow settings and what ORFS used, one field off each
+  settings_damages   the flow settings and what ORFS used, one field off each,
+                     for every corner of block/spec
   spef_unannotated   a SPEF without one net's parasitics
-  verilog_shifter_removed / verilog_shifter_added
-                     the routed netlist with one shifter instance less / more
+  verilog_instance_removed / verilog_instance_added
+                     a netlist with one instance of a master less / more
+  verilog_master_removed
+                     a netlist without any instance of a master
 """
 import copy
 import re
@@ -103,9 +106,15 @@ def sdc_extra(sdc_text, spec):
     return [(f"extra {name}", sdc_text + line + "\n", line.split()[0]) for name, line in extras.items()]
 
 
-def settings_damages(spec, settings, observed, timing, other_point_lib):
-    """[(name, settings, observed, timing)]: one field off each. other_point_lib:
-    a kit Liberty of the same corner name at another operating point."""
+def our_view(files, corner):
+    """Our coshift_<corner>_*.lib among a corner's Liberty files."""
+    return next(f for f in files if Path(f).name.startswith(f"coshift_{corner}_"))
+
+
+def settings_damages(spec, settings, observed, timing, other_point_libs):
+    """[(name, settings, observed, timing)]: one field off each, every corner
+    in turn. other_point_libs: {corner: a kit Liberty of that corner's name at
+    another operating point}."""
     out = []
 
     def add(name, s=settings, o=observed, t=timing):
@@ -115,31 +124,36 @@ def settings_damages(spec, settings, observed, timing, other_point_lib):
             add(f"{key}{tag}{step:g}", o=dict(observed, **{key: observed[key] + sign * step}))
     add("abc_driver_cell other", o=dict(observed, abc_driver_cell=observed["abc_driver_cell"] + "_x"))
     corners = list(spec["corners"])
-    first, last = corners[0], corners[-1]
-    # a corner's Liberty list with the other corner's coshift view in it
-    ours_last = next(f for f in observed["liberty"][last] if Path(f).name.startswith(f"coshift_{last}_"))
-    swapped = [ours_last if Path(f).name.startswith(f"coshift_{first}_") else f
-               for f in observed["liberty"][first]]
-    add(f"ORFS {first} read {Path(ours_last).name}",
-        o=dict(observed, liberty=dict(observed["liberty"], **{first: swapped})))
-    add(f"sta {first} read {Path(ours_last).name}",
-        t=dict(timing, **{first: dict(timing[first], liberty=swapped)}))
-    # the setting itself at another operating point (kit Liberty of the same corner name)
-    key = f"{first.upper()}_LIB_FILES"
-    kit_first = [f for f in settings[key].split() if not Path(f).name.startswith("coshift_")]
-    moved = " ".join(other_point_lib if f in kit_first else f for f in settings[key].split())
-    add(f"{key} with {Path(other_point_lib).name}", s=dict(settings, **{key: moved}),
-        o=dict(observed, liberty=dict(observed["liberty"], **{first: moved.split()})),
-        t=dict(timing, **{first: dict(timing[first], liberty=moved.split())}))
-    add(f"ORFS missing corner {last}",
-        o=dict(observed, liberty={c: v for c, v in observed["liberty"].items() if c != last}))
-    add("ORFS extra corner fast", o=dict(observed, liberty=dict(observed["liberty"], fast=observed["liberty"][first])))
-    add(f"sta missing corner {last}", t={c: v for c, v in timing.items() if c != last})
+    for i, corner in enumerate(corners):
+        # the corner's Liberty list with the next corner's coshift view for its own
+        other = corners[(i + 1) % len(corners)]
+        theirs = our_view(observed["liberty"][other], other)
+        swapped = [theirs if f == our_view(observed["liberty"][corner], corner) else f
+                   for f in observed["liberty"][corner]]
+        add(f"ORFS {corner} read {Path(theirs).name}",
+            o=dict(observed, liberty=dict(observed["liberty"], **{corner: swapped})))
+        add(f"sta {corner} read {Path(theirs).name}",
+            t=dict(timing, **{corner: dict(timing[corner], liberty=swapped)}))
+        # the setting itself with the kit Liberty of another operating point
+        key = f"{corner.upper()}_LIB_FILES"
+        kit_libs = [f for f in settings[key].split() if not Path(f).name.startswith("coshift_")]
+        moved = " ".join(other_point_libs[corner] if f in kit_libs else f for f in settings[key].split())
+        add(f"{key} with {Path(other_point_libs[corner]).name}", s=dict(settings, **{key: moved}),
+            o=dict(observed, liberty=dict(observed["liberty"], **{corner: moved.split()})),
+            t=dict(timing, **{corner: dict(timing[corner], liberty=moved.split())}))
+        add(f"ORFS missing corner {corner}",
+            o=dict(observed, liberty={c: v for c, v in observed["liberty"].items() if c != corner}))
+        add(f"sta missing corner {corner}", t={c: v for c, v in timing.items() if c != corner})
+        add(f"{corner} timed with another SPEF",
+            t=dict(timing, **{corner: dict(timing[corner], spef=timing[corner]["spef"] + ".old")}))
+    # a corner block/spec does not name, with the first corner's files
+    extra = "extra_" + "_".join(corners)
+    add(f"ORFS extra corner {extra}",
+        o=dict(observed, liberty=dict(observed["liberty"], **{extra: observed["liberty"][corners[0]]})))
+    add(f"sta extra corner {extra}", t=dict(timing, **{extra: timing[corners[0]]}))
     rules = observed["rcx_rules"][0]
     add("RC rules other", o=dict(observed, rcx_rules=[str(Path(rules).with_name("other_" + Path(rules).name))]))
     add("RC rules twice", o=dict(observed, rcx_rules=[rules, rules]))
-    add(f"{first} timed with another SPEF",
-        t=dict(timing, **{first: dict(timing[first], spef=timing[first]["spef"] + ".old")}))
     return out
 
 
@@ -155,19 +169,31 @@ def spef_unannotated(src, dst):
 
 
 def _statement(text, master):
-    """(start, end) of the first `master NAME (...);` statement."""
+    """(start, end) of the first `master NAME (...);` statement, or None."""
     m = re.search(rf"^\s*{re.escape(master)}\s+\S+\s*\(.*?\);\s*$\n?", text, re.M | re.S)
-    if not m:
+    return (m.start(), m.end()) if m else None
+
+
+def verilog_instance_removed(text, master):
+    span = _statement(text, master)
+    if span is None:
         raise ValueError(f"no {master} instance")
-    return m.start(), m.end()
+    return text[:span[0]] + text[span[1]:]
 
 
-def verilog_shifter_removed(text, master):
-    s, e = _statement(text, master)
-    return text[:s] + text[e:]
-
-
-def verilog_shifter_added(text, master):
-    s, e = _statement(text, master)
+def verilog_instance_added(text, master):
+    span = _statement(text, master)
+    if span is None:
+        raise ValueError(f"no {master} instance")
+    s, e = span
     stmt = re.sub(rf"^(\s*{re.escape(master)}\s+)(\S+)", r"\1\2_extra", text[s:e], count=1)
     return text[:e] + stmt + text[e:]
+
+
+def verilog_master_removed(text, master):
+    """The netlist without any `master` instance (the design missing a cell)."""
+    if _statement(text, master) is None:
+        raise ValueError(f"no {master} instance")
+    while _statement(text, master) is not None:
+        text = verilog_instance_removed(text, master)
+    return text

@@ -18,14 +18,16 @@ must match for the damage to count as caught (it names the damaged entry).
   function_inverted         the output's function F -> !(F)
   voltage_map_swapped       voltage_map VDD and VDDH volts exchanged
   limits_beyond             max_capacitance, max_transition, default_max_transition x1.5 (beyond the last index)
-PASSING (within): every table and value 0.5x its tolerance up and down; the cross-check
-must name none of them.
+  limits_in_table_past      a max_capacitance inside the table (below the largest load index)
+                            x(1 +- 1.5 LIMIT_TOL)
+PASSING (within, limits_in_table_within): every table and value 0.5x its tolerance up and
+down, a max_capacitance inside the table x(1 +- 0.5 LIMIT_TOL); the cross-check must name none.
 Reads the text with the cross-check's Liberty reader (tests/xcheck/liberty.py),
 whose spans say exactly which characters belong to an entry."""
 import re
 
 from xcheck import liberty
-from xcheck.compare import TOLERANCES
+from xcheck.compare import LIMIT_TOL, TOLERANCES
 
 POWER_KINDS = ("rise_power", "fall_power")
 TABLE_KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition") + POWER_KINDS
@@ -185,6 +187,33 @@ def limits_beyond(text):
     return out
 
 
+def _in_table_caps(text, k):
+    """One copy per output whose max_capacitance lies inside its table (below the
+    largest load index), that value x(1 + k LIMIT_TOL) for k = +-`k`."""
+    lib = liberty.parse_text(text)
+    out = []
+    for cell in lib.sub("cell"):
+        loads = _indices(lib, cell)[1]
+        for pin in cell.sub("pin"):
+            cap = pin.attr("max_capacitance")
+            if pin.attr("direction") != "output" or cap is None or not float(cap) < max(loads):
+                continue
+            for sign in (1, -1):
+                f = 1 + sign * k * LIMIT_TOL
+                edits = _attr_edits([pin], "max_capacitance", lambda g, old, f=f: f"{float(old) * f:.9g}")
+                out.append((f"{cell.name} max_capacitance inside the table x{f:.6g}", _edit(text, edits),
+                            rf"{cell.name} max_capacitance \[pin {pin.name}\]"))
+    return out
+
+
+def limits_in_table_past(text):
+    return _in_table_caps(text, 1.5)
+
+
+def limits_in_table_within(text):
+    return _in_table_caps(text, 0.5)
+
+
 def _scaled_values(text, factor):
     """One copy per simple value the cross-check measures, x factor(entry):
     each leakage_power value (per group), cell_leakage_power, and each input
@@ -261,6 +290,6 @@ def voltage_map_swapped(text):
 
 ALL = (power_x2, power_half, delays_swapped, transitions_swapped, transposed, sense_inverted,
        power_pg_swapped, limits_smallest, values_x2, function_inverted,
-       voltage_map_swapped, limits_beyond, just_past)
+       voltage_map_swapped, limits_beyond, limits_in_table_past, just_past)
 # copies the cross-check must pass: no problem line may match their pattern
-PASSING = (within,)
+PASSING = (within, limits_in_table_within)

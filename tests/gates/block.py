@@ -1,30 +1,39 @@
 """Gate: coshift_block, placed and routed by OpenROAD, meets block/spec, times
-clean, holds every shifter of the design, signs off with the kit's decks, and
-VDDH really reaches every lsup_cm_x1 (flow/block.py).
+clean, holds every cell of cells/ as often as the design says, signs off with
+the kit's decks, and VDDH really reaches every instance of every master with
+a VDDH supply pin (flow/block.py). The cells' views, GDS and CDL come from
+build/ (`make`), or from the library build folder COSHIFT_LIBRARY names.
 
-One gate runs the flow once (about 2 min on 2 cores) and checks, each with
-the damaged copies or just-past probes it must catch (tests/cases/block_damage.py
-makes them from this run's outputs):
+One gate runs the flow once (about 5 min on 2 cores: ORFS, DRC, LVS and six
+VDDH-open LVS copies) and checks, each with the damaged copies or just-past
+probes it must catch (tests/cases/block_damage.py makes them from this run's
+outputs):
 - constraints: the generated SDC as OpenSTA reads it, ORFS's final SDC, the
   sign-off SDC of each corner, the flow settings (ABC period, driver, load;
   Liberty files and RC rules per corner) and the derates in force equal
   block/spec (damage: every spec value one step up and down, each SDC command
   missing, three extra constraints, each flow setting one step off, a derate
   one step off measured through a path's arrival);
-- timing (OpenSTA on 6_final.v + 6_final.spef, typ and slow): setup WNS >= 0
-  and hold WNS >= 0 at the corners block/spec names, no max transition,
-  capacitance or fanout violation, every net annotated (probes: the period,
-  a hold uncertainty and each limit 1 ps / 0.1 fF / 1 past the measured
-  worst fails, at it passes; a SPEF with one net unannotated fails);
-- the routed netlist holds as many shifters as block/coshift_block.v (damage:
+  (damage, every corner in turn: the corner missing in ORFS and in the
+  sign-off, its coshift view swapped for the next corner's, its kit Liberty at
+  another operating point, another SPEF; an extra corner);
+- timing (OpenSTA on 6_final.v + 6_final.spef, every corner of block/spec):
+  setup WNS >= 0 at the setup corner (slow), hold WNS >= 0 at the hold corner
+  (fast), no max transition, capacitance or fanout violation and every net
+  annotated at every corner (probes: the period, a hold uncertainty and each
+  limit 1 ps / 0.1 fF / 1 past the measured worst fails, at it passes; a SPEF
+  with one net unannotated fails);
+- every cell of cells/ is instantiated in block/coshift_block.v (damage: the
+  design without one cell's instances, for each cell), and the routed netlist
+  holds as many instances of each master as the design (damage per master:
   one removed, one added);
-- every shifter's VDDH pin is on net VDDH in the routed netlist (damage: one
-  shifter's VDDH renamed);
-- the merged GDS is DRC clean (damage: a clip around the first shifter with
-  two Metal2 squares 0.10 um apart, below M2.b 0.21);
-- LVS of the merged GDS against the routed netlist matches, and in every row
-  of shifters a copy with the row's first shifter's VDDH Via2 cuts removed
-  mismatches.
+- every VDDH master instance's VDDH pin is on net VDDH in the routed netlist
+  (damage per master: its first instance's VDDH renamed);
+- the merged GDS is DRC clean (damage: a clip around the first master
+  instance with two Metal2 squares 0.10 um apart, below M2.b 0.21);
+- LVS of the merged GDS against the routed netlist matches, and for every row
+  of VDDH masters and every master in it, a copy with that master's first
+  instance's VDDH Via2 cuts removed mismatches.
 """
 import importlib.util
 import math
@@ -46,16 +55,13 @@ DAMAGE_RULE = "M2.b"  # Metal2 space 0.21
 AT_LIMIT_RES = 1e-6
 
 
-def drc_damaged_clip(gds, run_dir):
-    """Violations found in a clip of the first shifter and its neighbours with
-    two Metal2 squares 0.10 um apart (M2.b is 0.21)."""
+def drc_damaged_clip(gds, masters, run_dir):
+    """Violations found in a clip of the first (lowest, leftmost) instance of
+    our masters and its neighbours with two Metal2 squares 0.10 um apart (M2.b
+    is 0.21)."""
     import klayout.db as kdb
-    ly = kdb.Layout()
-    ly.read(str(gds))
-    top = ly.cell(flow_block.DESIGN)
-    shifter = ly.cell(flow_block.SHIFTER)
-    inst = min((i for i in top.each_inst() if i.cell_index == shifter.cell_index()),
-               key=lambda i: (i.bbox().left, i.bbox().bottom))
+    ly, top, cells = flow_block.read_block_gds(gds, masters)
+    inst = flow_block.master_rows(top, cells)[0][0][1]
     box = inst.bbox().enlarged(int(CLIP_MARGIN_UM / ly.dbu), int(CLIP_MARGIN_UM / ly.dbu))
     clip_index = ly.clip(top.cell_index(), box)
     clip = ly.cell(clip_index)
@@ -155,17 +161,23 @@ def derate_cases(run, problems):
     return n
 
 
-def settings_cases(run, r, problems):
-    """Each flow setting one off must differ from block/spec."""
-    spec = run.spec
-    first = run.corners[0]
-    kit_lib = next(Path(f) for f in run.libs[first] if not Path(f).name.startswith("coshift_"))
-    prefix = kit_lib.name[:kit_lib.name.index(f"_{first}_") + len(first) + 2]
+def other_point_lib(libs, corner):
+    """A kit Liberty of the corner's name (FAMILY_<corner>_*.lib) at another
+    operating point than the one the corner reads."""
+    kit_lib = next(Path(f) for f in libs if not Path(f).name.startswith("coshift_"))
+    prefix = kit_lib.name[:kit_lib.name.index(f"_{corner}_") + len(corner) + 2]
     others = [p for p in sorted(kit_lib.parent.glob(prefix + "*.lib"))
               if flow_block.liberty_nominal(p) != flow_block.liberty_nominal(kit_lib)]
     assert others, f"no kit Liberty {prefix}*.lib at another operating point than {kit_lib.name}"
+    return str(others[0])
+
+
+def settings_cases(run, r, problems):
+    """Each flow setting one off must differ from block/spec."""
+    spec = run.spec
+    others = {c: other_point_lib(run.libs[c], c) for c in run.corners}
     timing = r["timing"]
-    cases = damage.settings_damages(spec, run.settings, r["flow_observed"], timing, str(others[0]))
+    cases = damage.settings_damages(spec, run.settings, r["flow_observed"], timing, others)
     for name, s, o, t in cases:
         if not flow_block.settings_differences(spec, s, o, t):
             problems.append(f"flow settings: {name} passed")
@@ -217,26 +229,40 @@ def timing_probes(run, timing, problems):
         problems.append(f"timing probe SPEF without net {net}: not caught ({past[:2]})")
 
 
-def netlist_cases(run, cdl, problems):
-    # the shifter count
+def netlist_cases(run, r, cdl, problems):
+    """Every cell of cells/ in the design, each master's count, each VDDH
+    master's VDDH pins: the clean netlists pass, each damaged copy fails."""
     design_v = (flow_block.BLOCK / f"{flow_block.DESIGN}.v").read_text()
     routed_v = run.netlist.read_text()
-    if flow_block.shifter_count_difference(design_v, routed_v):
-        problems.append(flow_block.shifter_count_difference(design_v, routed_v))
-    for name, fn in (("removed", damage.verilog_shifter_removed), ("added", damage.verilog_shifter_added)):
-        if not flow_block.shifter_count_difference(design_v, fn(routed_v, flow_block.SHIFTER)):
-            problems.append(f"shifter count: a routed netlist with one shifter {name} passed")
-    # the VDDH pins
-    nets = flow_block.check_vddh_pins(cdl)
-    first = sorted(nets)[0]
-    damaged = re.sub(rf"^(X{re.escape(first)} .*) VDDH (.*{flow_block.SHIFTER})$",
-                     r"\1 VDDH_cut \2", cdl, count=1, flags=re.M)
-    assert damaged != cdl, f"could not damage {first}'s VDDH in the routed netlist"
-    try:
-        flow_block.check_vddh_pins(damaged)
-        problems.append("VDDH pin check missed a shifter whose VDDH is off net VDDH")
-    except common.FlowError:
-        pass
+    # (the clean design and routed netlist: verdict's instance_differences)
+    for cell in r["masters"]:
+        # the design without this cell, the routed netlist as it is
+        without = damage.verilog_master_removed(design_v, cell)
+        if not any(f"instantiates no {cell} " in d for d in flow_block.instance_differences(without, routed_v)):
+            problems.append(f"cell check: the design without {cell} passed")
+    for master in r["masters"]:
+        for name, fn in (("removed", damage.verilog_instance_removed), ("added", damage.verilog_instance_added)):
+            diffs = flow_block.instance_differences(design_v, fn(routed_v, master))
+            if not any(f" {master} (" in d for d in diffs):
+                problems.append(f"instance count: a routed netlist with one {master} {name} passed")
+    # the VDDH pins: each VDDH master's first instance with its VDDH pin off net VDDH
+    vddh = r["vddh_masters"]
+    nets = flow_block.check_vddh_pins(cdl, vddh)
+    for master, pin in sorted(vddh.items()):
+        first = sorted(flow_block.instance_pins(cdl, flow_block.DESIGN, master))[0]
+        pins = flow_block.subckt_pins(cdl, master)
+        damaged = re.sub(rf"^(X{re.escape(first)}(?: \S+){{{pins.index(pin)}}}) {flow_block.TRACK_NET} (.*{re.escape(master)})$",
+                         rf"\1 {flow_block.TRACK_NET}_cut \2", cdl, count=1, flags=re.M)
+        assert damaged != cdl, f"could not damage {first}'s {pin} in the routed netlist"
+        try:
+            flow_block.check_vddh_pins(damaged, vddh)
+            problems.append(f"VDDH pin check missed {first} ({master}) with {pin} off net {flow_block.TRACK_NET}")
+        except common.FlowError as e:
+            if first not in str(e):
+                problems.append(f"VDDH pin check on {first} ({master}) off VDDH named something else: {e}")
+    if len(nets) != sum(n["design"] for m, n in r["instances"].items() if m in vddh):
+        problems.append(f"VDDH pins checked on {len(nets)} instances, the design has "
+                        f"{sum(n['design'] for m, n in r['instances'].items() if m in vddh)} of {sorted(vddh)}")
 
 
 def gate_block_signoff(run_dir):
@@ -253,20 +279,24 @@ def gate_block_signoff(run_dir):
     derate_cases(run, problems)
     settings_cases(run, r, problems)
     timing_probes(run, r["timing"], problems)
-    netlist_cases(run, (run_dir / "block" / f"{flow_block.DESIGN}.cdl").read_text(), problems)
+    netlist_cases(run, r, (run_dir / "block" / f"{flow_block.DESIGN}.cdl").read_text(), problems)
 
     # DRC
-    n = drc_damaged_clip(run_dir / "block" / f"{flow_block.DESIGN}.gds", run_dir)
+    gds = run_dir / "block" / f"{flow_block.DESIGN}.gds"
+    n = drc_damaged_clip(gds, r["masters"], run_dir)
     if n == 0:
-        problems.append(f"block DRC missed a Metal2 space cut to {DAMAGE_GAP_UM} um ({DAMAGE_RULE}) beside a shifter")
+        problems.append(f"block DRC missed a Metal2 space cut to {DAMAGE_GAP_UM} um ({DAMAGE_RULE}) beside our cell")
 
-    # VDDH open: one copy per row of shifters, each must fail LVS
-    _, top, shifter = flow_block.read_block_gds(run_dir / "block" / f"{flow_block.DESIGN}.gds")
-    rows = len(flow_block.shifter_rows(top, shifter))
-    if [v["row"] for v in r["vddh_open"]] != list(range(rows)) or rows < 2:
-        problems.append(f"VDDH open: copies for rows {[v['row'] for v in r['vddh_open']]}, "
-                        f"the layout has {rows} shifter rows (the block wants 2)")
+    # VDDH open: one copy per row and VDDH master (each must fail LVS, verdict);
+    # the block wants two rows or more, each holding every VDDH master
+    found = flow_block.vddh_open_cases(gds, r["vddh_masters"])
+    rows = sorted({row for row, _ in found})
+    want = [(row, m) for row in rows for m in sorted(r["vddh_masters"])]
+    got = [(v["row"], v["master"]) for v in r["vddh_open"]]
+    if len(rows) < 2 or found != want or got != want:
+        problems.append(f"VDDH open: copies for {got}, the layout's rows hold {found}, "
+                        f"want {want} (2 rows or more, each with every VDDH master)")
     for v in r["vddh_open"]:
         if v["cuts_removed"] <= 0:
-            problems.append(f"VDDH open row {v['row']}: no Via2 removed")
+            problems.append(f"VDDH open row {v['row']} {v['master']}: no Via2 removed")
     assert not problems, f"{len(problems)} problem(s): " + "; ".join(problems)

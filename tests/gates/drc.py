@@ -33,9 +33,9 @@ LIMIT_EDITS = {
 PAST = -5  # nm: one step of the kit's 5 nm grid past each rule
 
 
-def _gds(run_dir, edit=None):
-    out = Path(run_dir) / ("gds_" + (Path(edit).stem if edit else "clean"))
-    return flow_layout.build(CELL, edit=edit, out=out)
+def _gds(run_dir, edit=None, cell=CELL):
+    out = Path(run_dir) / ("gds_" + (Path(edit).stem if edit else f"clean_{cell}"))
+    return flow_layout.build(cell, edit=edit, out=out)
 
 
 def _case(name):
@@ -43,8 +43,13 @@ def _case(name):
 
 
 def _context(run_dir, name):
-    total, by_rule = flow_drc.check_context(CELL, name, _gds(run_dir), Path(run_dir) / "drc")
-    assert total == 0, f"{CELL} {name}: {total} DRC violation(s): {by_rule}"
+    """Every cell of cells/, drawn afresh, clean in context `name`."""
+    cells = flow_layout.common.cells()
+    assert cells, "no cells under cells/"
+    for cell in cells:
+        total, by_rule = flow_drc.check_context(cell, name, _gds(run_dir, cell=cell),
+                                                Path(run_dir) / f"drc_{cell}")
+        assert total == 0, f"{cell} {name}: {total} DRC violation(s): {by_rule}"
 
 
 def _limit_copy(run_dir, offset):

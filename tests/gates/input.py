@@ -338,3 +338,78 @@ def gate_input_checks_fire(run_dir):
         except AssertionError:
             continue
         raise AssertionError(f"leftover check missed {what}")
+
+
+def definition_damage(d):
+    """{name: (damaged definition dict, word the one error line must carry)}: every
+    kind of fault flow/celldef.py checks, each side (missing and extra, a wrong
+    name and a wrong kind of pin)."""
+    import copy
+    import json
+
+    def edit(change):
+        x = copy.deepcopy(d)
+        change(x)
+        return x
+
+    def pin(x, name):
+        return next(p for p in x["pins"] if p["name"] == name)
+    sig_in = next(p["name"] for p in d["pins"] if p["direction"] == "input")
+    sig_out = next(p["name"] for p in d["pins"] if p["direction"] == "output")
+    gnd = next(p["name"] for p in d["pins"] if p["direction"] == "ground")
+    pwr = [p["name"] for p in d["pins"] if p["direction"] == "power"]
+    cases = {
+        "key_missing": (edit(lambda x: x.pop("kind")), "missing key 'kind'"),
+        "key_extra": (edit(lambda x: x.update(drive=1)), "unknown key 'drive'"),
+        "cell_name": (edit(lambda x: x.update(cell=x["cell"] + "x")), "folder"),
+        "kind_unknown": (edit(lambda x: x.update(kind="LHX")), "unknown kind"),
+        "related_power_missing": (edit(lambda x: pin(x, sig_in).pop("related_power")), "has no related_power"),
+        "related_power_unknown": (edit(lambda x: pin(x, sig_in).update(related_power="VDDX")),
+                                  "'VDDX' is not a pin"),
+        "related_power_is_ground": (edit(lambda x: pin(x, sig_out).update(related_power=gnd)),
+                                    "is not a power pin"),
+        "related_ground_missing": (edit(lambda x: pin(x, sig_out).pop("related_ground")),
+                                   "has no related_ground"),
+        "related_ground_is_power": (edit(lambda x: pin(x, sig_in).update(related_ground=pwr[0])),
+                                    "is not a ground pin"),
+        "function_missing": (edit(lambda x: pin(x, sig_out).pop("function")), "has no function"),
+        "function_unknown_pin": (edit(lambda x: pin(x, sig_out).update(function=sig_in + "&Q")),
+                                 "names 'Q'"),
+        "function_bad": (edit(lambda x: pin(x, sig_out).update(function=sig_in + "$")), "bad function"),
+        "pin_twice": (edit(lambda x: x["pins"].append(dict(pin(x, gnd)))), "listed twice"),
+        "direction_unknown": (edit(lambda x: pin(x, sig_in).update(direction="inout")), "unknown direction"),
+        "supply_missing": (edit(lambda x: pin(x, pwr[0]).pop("supply")), "has no supply"),
+        "supply_unknown": (edit(lambda x: pin(x, pwr[0]).update(supply="vddx")), "unknown supply"),
+        "ground_missing": (edit(lambda x: x.update(pins=[p for p in x["pins"] if p["name"] != gnd])),
+                           "0 ground pins"),
+        "shifter_supplies_swapped": (edit(lambda x: [pin(x, q).update(supply=s) for q, s in
+                                                     zip(pwr, [pin(x, q)["supply"] for q in reversed(pwr)])]),
+                                     "needs the input on"),
+        "kit_pin_missing": (edit(lambda x: x["kit_cell"]["pins"].pop(gnd)), "one to one"),
+        "kit_pin_extra": (edit(lambda x: x["kit_cell"]["pins"].update(Q="q")), "one to one"),
+    }
+    return {name: (json.dumps(x, indent=1), word) for name, (x, word) in cases.items()} | \
+        {"not_json": (json.dumps(d)[:-1], "not JSON")}
+
+
+def gate_input_bad_definition(run_dir):
+    """flow/celldef.py on damaged copies of every cell's definition: each kind of
+    fault it checks gives one `error: bad cell definition PATH: ...` line (exit 2)
+    naming the fault; the cell's own definition passes."""
+    import json
+    each_script(common.cells(), lambda c: _bad_definitions(run_dir, c, json))
+
+
+def _bad_definitions(run_dir, cell_name, json):
+    src = common.CELLS_DIR / cell_name / f"{cell_name}.json"
+    d = json.loads(src.read_text())
+    for name, (text, word) in definition_damage(d).items():
+        path = Path(run_dir) / name / src.name
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(text)
+        rc, lines = run_script("celldef.py", ["--file", str(path)], os.environ)
+        assert rc == 2, f"{cell_name} {name}: exit {rc}, not 2 ({lines[:1]})"
+        one_line("celldef.py", rc, lines, f"error: bad cell definition {path}", word)
+    rc, lines = run_script("celldef.py", ["--file", str(src)], os.environ)
+    assert rc == 0 and len(lines) == 1 and lines[0].startswith(f"{cell_name}:"), \
+        f"{cell_name}: its own definition fails: {lines[:2]}"

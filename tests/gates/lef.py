@@ -103,8 +103,8 @@ def check(lef_path, gds_dir):
         if width % to_dbu(lefgen.SITE_WIDTH_UM) or height != to_dbu(lefgen.ROW_HEIGHT_UM):
             problems.append(f"{cell}: SIZE {m['size']} not k x {lefgen.SITE_WIDTH_UM} by "
                             f"{lefgen.ROW_HEIGHT_UM}")
-        expected = {p: (d, "SIGNAL") for p, d in lefgen.signal_directions(cell).items()}
-        expected.update(lefgen.SUPPLY_PINS)
+        expected = lefgen.lef_pins(cell)
+        supplies = [p for p, (_, use) in expected.items() if use != "SIGNAL"]
         for pin, (direction, use) in expected.items():
             if not m["pins"].get(pin):
                 problems.append(f"{cell}: pin {pin} missing or without shapes")
@@ -122,10 +122,10 @@ def check(lef_path, gds_dir):
                 if layer not in lefgen.METALS or not (rect - nets.shapes(pin, layer)).is_empty():
                     problems.append(f"{cell}: pin {pin} RECT {' '.join(map(str, r))} on {layer} "
                                     f"is not on the {pin} net of the layout")
-            if pin in lefgen.SUPPLY_PINS and not any(
+            if pin in supplies and not any(
                     to_dbu(r[0]) <= 0 and to_dbu(r[2]) >= box.width() for _, r in shapes):
                 problems.append(f"{cell}: supply pin {pin} has no shape across the cell width")
-            if pin in expected and pin not in lefgen.SUPPLY_PINS:
+            if pin in expected and pin not in supplies:
                 for layer in lefgen.METALS:
                     left = nets.shapes(pin, layer) - region_of(shapes, layer)
                     if not left.is_empty():
@@ -190,7 +190,7 @@ def damaged_lefs(text, cell):
     the LEF/GDS check looks for, just past its limit (one 5 nm grid step, one
     rectangle, one pin, one word), on each side (missing and extra, too small
     and too large)."""
-    signals = list(lefgen.signal_directions(cell))
+    signals = [p for p, (_, use) in lefgen.lef_pins(cell).items() if use == "SIGNAL"]
     sig = signals[0]
     first = lambda rs: rs[0]  # noqa: E731
     partial = lambda rs: next(m for m in rs if float(m.group(1)) > 0)  # a supply rect short of the width  # noqa: E731

@@ -9,20 +9,25 @@ import subprocess
 import sys
 from pathlib import Path
 
+import celldef
 import common
 import char
 import libcheck
+import spice
 import verilog
 
 FLOW = common.ROOT / "flow"
-CORNERS = ("typ_1p20V_3p30V_25C", "slow_1p08V_3p00V_125C")
-KIT_LIBS = {"typ_1p20V_3p30V_25C": "sg13g2_stdcell_typ_1p20V_25C.lib",
-            "slow_1p08V_3p00V_125C": "sg13g2_stdcell_slow_1p08V_125C.lib"}
+CORNERS = tuple(spice.CORNERS)
 REL_TOL = 0.01          # committed vs fresh, every figure
 TIME_ABS_TOL = 0.0005   # ns (0.5 ps), for times
 STA_TOL = 1e-5          # ns: OpenSTA's report (6 digits) against our own table lookup
 VERILOG_TOL = 1e-6      # relative: a specify delay is the Liberty's number
-ARC_CELL, ARC_OUT = "lsup_cm_x1", "X"
+
+
+def kit_stdcell_lib(corner):
+    """The kit stdcell Liberty of a corner: typ_1p20V_3p30V_25C -> sg13g2_stdcell_typ_1p20V_25C.lib."""
+    kind, vddl, _, temp = corner.split("_")
+    return common.kit() / "libs.ref" / "sg13g2_stdcell" / "lib" / f"sg13g2_stdcell_{kind}_{vddl}_{temp}.lib"
 
 
 def committed(corner):
@@ -227,19 +232,31 @@ def gate_liberty_fresh_matches_committed(run_dir):
 PATH_LINE = re.compile(r"^\s*([-0-9.]+)?\s+([-0-9.]+)\s+([-0-9.]+)\s+([-0-9.]+)\s+([\^v])\s+(\S+)\s+\((\w+)\)")
 
 
-def sta_paths(corner, lib, run_dir):
-    """Run OpenSTA on tests/cases/lsup_path.v with the kit's stdcell Liberty and `lib`;
-    returns [(edge, slew at A, load at X, delay A->X)] for the max and min paths."""
-    k = common.kit()
+def path_verilog(cell):
+    """A timing case: a kit flip-flop in the row domain drives `cell`'s input;
+    its output is a primary output (the pins from the cell's definition)."""
+    cdef = celldef.load(cell)
+    (i, o), = [(a[0], a[1]) for a in cdef.arcs()]
+    return (f"module coshift_path (clk, d, rst_n, x);\n  input clk, d, rst_n;\n  output x;\n  wire q;\n"
+            f"  sg13g2_dfrbp_1 u_ff (.CLK(clk), .D(d), .RESET_B(rst_n), .Q(q), .Q_N());\n"
+            f"  {cell} u_ls (.{i}(q), .{o}(x));\nendmodule\n"), i, o
+
+
+def sta_paths(corner, lib, run_dir, cell):
+    """Run OpenSTA on flip-flop -> cell -> output with the kit's stdcell Liberty and `lib`;
+    returns [(edge, slew at the input, load at the output, delay)] for the max and min paths."""
     common.tool("sta")
-    kit_lib = k / "libs.ref" / "sg13g2_stdcell" / "lib" / KIT_LIBS[corner]
+    kit_lib = kit_stdcell_lib(corner)
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
-    tcl = run_dir / f"{corner}.tcl"
+    text, i, o = path_verilog(cell)
+    design = run_dir / f"{cell}_path.v"
+    design.write_text(text)
+    tcl = run_dir / f"{corner}_{cell}.tcl"
     tcl.write_text(f"""read_liberty {kit_lib}
 read_liberty {lib}
-read_verilog {common.ROOT / 'tests' / 'cases' / 'lsup_path.v'}
-link_design lsup_path
+read_verilog {design}
+link_design coshift_path
 create_clock -name clk -period 20 [get_ports clk]
 set_input_delay 0 -clock clk [get_ports {{d rst_n}}]
 set_output_delay 0 -clock clk [get_ports x]
@@ -247,32 +264,34 @@ set_load {char.LOADS[2]} [get_ports x]
 report_checks -path_delay max -fields {{slew cap input_pins}} -digits 6 -to [get_ports x]
 report_checks -path_delay min -fields {{slew cap input_pins}} -digits 6 -to [get_ports x]
 """)
+    log = run_dir / f"{corner}_{cell}.log"
     p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(tcl)], cwd=run_dir,
                        capture_output=True, text=True, stdin=subprocess.DEVNULL)
-    (run_dir / f"{corner}.log").write_text(p.stdout + p.stderr)
-    assert p.returncode == 0, f"sta failed on {lib.name} (log {run_dir / f'{corner}.log'})"
+    log.write_text(p.stdout + p.stderr)
+    assert p.returncode == 0, f"sta failed on {lib.name} (log {log})"
     assert "Warning" not in p.stdout + p.stderr and "Error" not in p.stdout + p.stderr, \
-        f"sta warned reading {lib.name}: see {run_dir / f'{corner}.log'}"
+        f"sta warned reading {lib.name}: see {log}"
     paths = []
     for report in p.stdout.split("Startpoint:")[1:]:
         rows = {m.group(6): m for m in map(PATH_LINE.match, report.splitlines()) if m}
-        a, x = rows.get("u_ls/A"), rows.get("u_ls/X")
-        assert a and x and x.group(7) == ARC_CELL, \
-            f"{corner}: OpenSTA path does not go through u_ls A->X ({lib.name})"
+        a, x = rows.get(f"u_ls/{i}"), rows.get(f"u_ls/{o}")
+        assert a and x and x.group(7) == cell, \
+            f"{corner}: OpenSTA path does not go through u_ls {i}->{o} ({lib.name})"
         paths.append((x.group(5), float(a.group(2)), float(x.group(1)), float(x.group(3))))
     assert len(paths) == 2, f"{corner}: OpenSTA reported {len(paths)} paths, want max and min"
-    return paths
+    return paths, o
 
 
-def sta_problem(corner, sta_lib, table_lib, run_dir):
-    """None when OpenSTA's A->X delays on the path equal the table lookup of table_lib."""
+def sta_problem(corner, sta_lib, table_lib, run_dir, cell):
+    """None when OpenSTA's delays through `cell` on the path equal the table lookup of table_lib."""
     lib = libcheck.parse(table_lib)
-    for edge, slew, load, delay in sta_paths(corner, sta_lib, run_dir):
+    paths, out = sta_paths(corner, sta_lib, run_dir, cell)
+    for edge, slew, load, delay in paths:
         kind = "cell_rise" if edge == "^" else "cell_fall"
-        want = libcheck.lookup(lib, libcheck.arc_tables(lib, ARC_CELL, ARC_OUT, kind), slew, load)
+        want = libcheck.lookup(lib, libcheck.arc_tables(lib, cell, out, kind), slew, load)
         if abs(delay - want) > STA_TOL:
-            return (f"{corner}: OpenSTA {kind} of u_ls {delay:.6f} ns at slew {slew} ns, load {load} pF; "
-                    f"{Path(table_lib).name} gives {want:.6f} ns")
+            return (f"{corner}: OpenSTA {kind} of u_ls ({cell}) {delay:.6f} ns at slew {slew} ns, "
+                    f"load {load} pF; {Path(table_lib).name} gives {want:.6f} ns")
     return None
 
 
@@ -287,12 +306,14 @@ def delays_changed(text, change):
 
 def gate_liberty_sta_path(run_dir):
     """OpenSTA reads each committed Liberty with the kit's stdcell Liberty and times
-    flip-flop -> lsup_cm_x1 -> output with the table's A->X delay (within STA_TOL).
-    Fed copies whose delay tables are moved by 1.5x STA_TOL either way (and
-    halved) the comparison fails; moved by 0.5x it passes."""
+    flip-flop -> CELL -> output, for every cell, with the table's delay (within
+    STA_TOL).  Fed copies whose delay tables are moved by 1.5x STA_TOL either way
+    (and halved) the comparison fails; moved by 0.5x it passes."""
+    cells = common.cells()
     for c in CORNERS:
-        p = sta_problem(c, committed(c), committed(c), Path(run_dir) / "views")
-        assert p is None, p
+        for cell in cells:
+            p = sta_problem(c, committed(c), committed(c), Path(run_dir) / "views", cell)
+            assert p is None, p
     text = committed(CORNERS[0]).read_text()
     probes = {"halved": (lambda v: v / 2, True)}
     for k in (1.5, -1.5, 0.5, -0.5):
@@ -302,7 +323,7 @@ def gate_liberty_sta_path(run_dir):
         bad = Path(run_dir) / name / committed(CORNERS[0]).name
         bad.parent.mkdir(parents=True)
         bad.write_text(delays_changed(text, change))
-        problem = sta_problem(CORNERS[0], bad, committed(CORNERS[0]), bad.parent)
+        problem = sta_problem(CORNERS[0], bad, committed(CORNERS[0]), bad.parent, cells[0])
         if (problem is not None) != must_fail:
             wrong.append(f"{name}: {problem or 'passed'}")
     assert not wrong, "OpenSTA path check judged wrong: " + "; ".join(wrong)
@@ -318,7 +339,7 @@ def verilog_problems(vfile, lib_file):
     for cell in lib.sub("cell"):
         for pin in cell.sub("pin"):
             for t in pin.sub("timing"):
-                key = (t.attrs["related_pin"], pin.name)
+                key = (cell.name, t.attrs["related_pin"], pin.name)
                 want = []
                 for kind in ("cell_rise", "cell_fall"):
                     i1, i2, rows = libcheck.table(lib, t.sub(kind)[0])
@@ -326,9 +347,9 @@ def verilog_problems(vfile, lib_file):
                         f"{Path(lib_file).name}: the nominal point is not an index point"
                     want.append(rows[i1.index(verilog.NOMINAL_SLEW)][i2.index(verilog.NOMINAL_LOAD)])
                 if key not in got:
-                    out.append(f"{Path(vfile).name}: {cell.name} has no specify arc {key[0]} => {key[1]}")
+                    out.append(f"{Path(vfile).name}: {cell.name} has no specify arc {key[1]} => {key[2]}")
                 elif any(abs(g - w) > VERILOG_TOL * abs(w) for g, w in zip(got[key], want)):
-                    out.append(f"{Path(vfile).name}: {cell.name} ({key[0]} => {key[1]}) = {got[key]} "
+                    out.append(f"{Path(vfile).name}: {cell.name} ({key[1]} => {key[2]}) = {got[key]} "
                                f"but {Path(lib_file).name} gives {tuple(want)}")
     return out
 
@@ -356,3 +377,45 @@ def gate_liberty_verilog_delays(run_dir):
         if caught != (abs(f - 1) > VERILOG_TOL):
             wrong.append(f"x{f:.7f} {'caught' if caught else 'passed'}")
     assert not wrong, "specify delay check judged wrong: " + "; ".join(wrong)
+
+
+def gate_liberty_limits_rule(run_dir):
+    """char.limits() on synthetic grids of one arc: output transitions reaching the
+    largest slew index exactly at a load index give that load as max_capacitance,
+    1 ps past it a load below it (interpolated), never past the last index; a
+    grid point whose output misses its rail is an error naming its log; the
+    input's max_transition is the largest slew index."""
+    cdef = celldef.load(common.cells()[0])
+    (arc,) = cdef.arcs()[:1]
+    top = char.SLEWS[-1]
+
+    def grid(worst_at, excess=0.0, broken=None):
+        """Transitions growing with load; the worst equals `top` + excess at load index worst_at."""
+        rows = []
+        for i, s in enumerate(char.SLEWS):
+            rs = []
+            for j, ld in enumerate(char.LOADS):
+                t = top * (ld / char.LOADS[worst_at]) + (excess if j >= worst_at else 0.0)
+                rs.append({"works": (i, j) != broken, "slew": s, "load": ld, "log": "L",
+                           "rise_transition": t * (0.5 if i else 1.0), "fall_transition": t * 0.4})
+            rows.append(rs)
+        return [(arc, rows)]
+    wrong = []
+    j = 3
+    _, cap = char.limits(cdef, grid(j), "typ")
+    if abs(cap[arc[1]] - char.LOADS[j]) > 1e-12:
+        wrong.append(f"at the limit: max_capacitance {cap[arc[1]]}, want {char.LOADS[j]}")
+    _, cap = char.limits(cdef, grid(j, excess=0.001), "typ")
+    if not char.LOADS[j - 1] < cap[arc[1]] < char.LOADS[j]:
+        wrong.append(f"1 ps past: max_capacitance {cap[arc[1]]}, want between "
+                     f"{char.LOADS[j - 1]} and {char.LOADS[j]}")
+    tr, cap = char.limits(cdef, grid(len(char.LOADS) - 1, excess=-0.001), "typ")
+    if cap[arc[1]] != char.LOADS[-1] or tr[arc[0]] != top:
+        wrong.append(f"within the table: limits {tr} {cap}, want the last indices")
+    try:
+        char.limits(cdef, grid(j, broken=(5, 5)), "typ")
+        wrong.append("a point missing its rail passed")
+    except common.FlowError as e:
+        if "(log: L)" not in str(e):
+            wrong.append(f"a point missing its rail: {e}")
+    assert not wrong, "; ".join(wrong)

@@ -32,25 +32,14 @@ CELL = "lsup_cm_x1"
 LOG_MISMATCH = r"^log \S+: " + re.escape(flow_lvs.LOG_MISMATCH) + "$"
 
 
-def _cdl(run_dir):
-    work = Path(run_dir) / "sch"
-    work.mkdir(parents=True, exist_ok=True)
-    text = flow_netlist.xschem_netlist(CELL, work, True)
-    flow_netlist.check_netlist(CELL, text, flow_netlist.symbol_pins(CELL),
-                               common.CELLS_DIR / CELL / f"{CELL}.sch")
-    cdl = work / f"{CELL}.cdl"
-    cdl.write_text(text)
-    return cdl
-
-
-def _clean(run_dir):
+def _clean(run_dir, cell=CELL):
     """The clean cell, drawn and compared in run_dir/clean: (cdl, gds, lvs run dir)."""
     common.kit()
-    cdl = _cdl(run_dir)
+    cdl = flow_netlist.cdl_in(cell, Path(run_dir) / "sch")
     d = Path(run_dir) / "clean"
-    gds = flow_layout.build(CELL, out=d)
-    ok, why = flow_lvs.run(CELL, gds, cdl, d / "lvs")
-    assert ok, f"clean {CELL}: LVS mismatch: {'; '.join(why[:4])}"
+    gds = flow_layout.build(cell, out=d)
+    ok, why = flow_lvs.run(cell, gds, cdl, d / "lvs")
+    assert ok, f"clean {cell}: LVS mismatch: {'; '.join(why[:4])}"
     return cdl, gds, d / "lvs"
 
 
@@ -154,8 +143,12 @@ def _connectivity_cases(cdl_text):
 
 
 def gate_lvs_match(run_dir):
+    """Every cell of cells/ matches its schematic."""
     common.kit()
-    _clean(run_dir)
+    cells = common.cells()
+    assert cells, "no cells under cells/"
+    for cell in cells:
+        _clean(Path(run_dir) / cell, cell)
 
 
 def gate_lvs_device_just_past_caught(run_dir):
@@ -221,3 +214,4 @@ def gate_lvs_verdict_reads_log_and_lvsdb(run_dir):
         elif len(why) != 1 or not why[0].startswith(f"{kind} {named}: ") or not re.search(want, why[0]):
             bad.append(f"{name}: expected one reason '{kind} {named}: ...{want}', got {why}")
     assert not bad, " | ".join(bad)
+

@@ -1,5 +1,5 @@
-"""Simulation gates: the Magic-extracted netlist (build/pex/CELL.spice) at typ
-and slow follows the Verilog view (views/coshift.v, specify delays applied) on
+"""Simulation gates: the Magic-extracted netlist (build/pex/CELL.spice) of every
+cell at typ, slow and fast follows the Verilog view (views/coshift.v, specify delays applied) on
 every input edge with full swing, and its bench figures agree with the committed
 Liberty at the bench point (flow/bench.py against flow/char.py's tables: upper and
 lower bounds on delay, energy per supply per edge and static current); damaged
@@ -14,8 +14,8 @@ import bench
 import common
 import report
 
-CELL = "lsup_cm_x1"
-TYP, SLOW = "typ_1p20V_3p30V_25C", "slow_1p08V_3p00V_125C"
+CELL = "lsup_cm_x1"     # the cell the damaged copies are made of
+TYP, SLOW, FAST = "typ_1p20V_3p30V_25C", "slow_1p08V_3p00V_125C", "fast_1p32V_3p60V_m40C"
 VERILOG_CORNER = TYP          # flow/verilog.py takes the specify delays from the typ Liberty
 PEX = common.BUILD / "pex"
 VERILOG_VIEW = common.VIEWS / "coshift.v"
@@ -41,17 +41,27 @@ def problems(netlist, corner, run_dir, verilog=VERILOG_VIEW, cell=CELL):
     and at the view's corner the delays of its output edges) and against the
     committed Liberty's figures at the bench point.  Returns (one-line problems,
     the bench result)."""
-    r = bench.measure(netlist, cell, report.OUR_PINS, corner, Path(run_dir) / "sim")
-    model = bench.model_run(verilog, cell, Path(run_dir) / "model")
+    r = bench.measure_cell(cell, corner, Path(run_dir) / "sim", netlist=netlist)
+    model = model_of(verilog, cell, Path(run_dir) / "model")
     bad = bench.check(r, model, report.AGREE["s"] if corner == VERILOG_CORNER else None)
     if not r["missing"]:
         bad += report.liberty_problems(cell, corner, r, liberty(corner))
     return bad, r
 
 
+def model_of(verilog, cell, run_dir):
+    """The Verilog model of `cell` on the bench's pulse (its pins from the definition)."""
+    inp, out = bench.shifter(bench.celldef.load(cell))
+    return bench.model_run(verilog, cell, run_dir, inp, out)
+
+
 def follows_model(run_dir, corner):
-    bad, _ = problems(extracted(CELL), corner, run_dir)
-    assert not bad, f"{CELL} at {corner}: {bad[0]}" + (f" (+{len(bad) - 1} more)" if len(bad) > 1 else "")
+    """Every cell: the bench check at `corner`, each cell in its own folder."""
+    cells = common.cells()
+    assert cells, "no cells under cells/"
+    for cell in cells:
+        bad, _ = problems(extracted(cell), corner, Path(run_dir) / cell, cell=cell)
+        assert not bad, f"{cell} at {corner}: {bad[0]}" + (f" (+{len(bad) - 1} more)" if len(bad) > 1 else "")
 
 
 def gate_sim_typ(run_dir):
@@ -62,6 +72,10 @@ def gate_sim_slow(run_dir):
     follows_model(run_dir, SLOW)
 
 
+def gate_sim_fast(run_dir):
+    follows_model(run_dir, FAST)
+
+
 SWING_STEP_V = 0.001   # a level 1 mV past the 10 %-of-rail limit
 
 
@@ -69,7 +83,7 @@ def swing_probes(result):
     """{name: (result copy, must fail)}: one high and one low sample of `result`
     set exactly at the full-swing limit (90 % / 10 % of VDDH: passes) and 1 mV
     past it (fails), for each rail."""
-    vh = result["vddh"]
+    vh = result["vout"]
     out = {}
     for rail, want, limit, past in (("high", "1", 0.9 * vh, -SWING_STEP_V), ("low", "0", 0.1 * vh, SWING_STEP_V)):
         i = next(k for k, (_, _, vx) in enumerate(result["samples"])
@@ -97,7 +111,7 @@ def gate_sim_damaged_copies_fail(run_dir):
     rel = report.AGREE["s"][0]
     # (name, how the netlist is damaged, the word a problem must carry)
     netlists = (
-        ("input_inner_swap", lambda d: damage.input_inner_swap(pex, d, CELL), "X="),
+        ("input_inner_swap", lambda d: damage.input_inner_swap(pex, d, CELL), "output "),
         ("supplies_swap", lambda d: damage.supplies_swap(pex, d, CELL), ""),
         ("delay_doubled", lambda d: damage.input_delayed(pex, d, CELL, real["delay_rise"]), "delay"),
         ("vddh_energy_doubled", lambda d: damage.vddh_doubled(pex, d, CELL), "energy from VDDH"),
@@ -119,82 +133,155 @@ def gate_sim_damaged_copies_fail(run_dir):
     for name, make, expect in models:
         dst = cases / f"{name}.v"
         what = make(dst)
-        bad = bench.check(real, bench.model_run(dst, CELL, run_dir / name), report.AGREE["s"])
+        bad = bench.check(real, model_of(dst, CELL, run_dir / name), report.AGREE["s"])
         if expect is None:
             assert not bad, f"model copy {name} ({what}) is within tolerance but fails: {bad[0]}"
         else:
             assert any(expect in b for b in bad), \
                 f"damaged model {name} ({what}) is not caught on '{expect}': {bad[:2]}"
-    model = bench.model_run(VERILOG_VIEW, CELL, run_dir / "model_for_swing")
+    model = model_of(VERILOG_VIEW, CELL, run_dir / "model_for_swing")
     for name, (result, must_fail) in swing_probes(real).items():
         bad = bench.check(result, model)
         assert bool(bad) == must_fail, f"output level {name}: check says {bad[:1] or 'fine'}"
 
 
-def gate_sim_report_fresh(run_dir):
-    """reports/CELL.md and CELL's rows of tests/unmet.tsv match a fresh measurement
-    within report.FRESH; each floor of FRESH and AGREE lies below 1 % of the
-    smallest fresh figure of its kind; a figure moved 1.5x its tolerance either way, a missing
-    and a stale unmet row are caught, 0.5x its tolerance is not."""
-    extracted(CELL)
-    res, areas = report.measure_all([CELL], run_dir)
-    committed = report.REPORTS / f"{CELL}.md"
-    assert committed.is_file(), f"missing committed report {committed} (run flow/report.py {CELL})"
+def _moved(res, where, key, factor):
+    """A copy of report.measure_all()'s result with one figure scaled: where is
+    ('bench', (name, corner)) or ('est', (cell, corner))."""
+    out = dict(res, **{where[0]: {k: dict(v) for k, v in res[where[0]].items()}})
+    out[where[0]][where[1]][key] *= factor
+    return out
+
+
+def _mc_flipped(res, name, seed):
+    """A copy with one Monte-Carlo sample's verdict flipped (the failure count moves by one)."""
+    s = list(res["mc"][name][seed - 1])
+    s[1] = not s[1]
+    return dict(res, mc=dict(res["mc"], **{name: res["mc"][name][:seed - 1] + [tuple(s)] + res["mc"][name][seed:]}))
+
+
+def _vddl_moved(res, name, steps):
+    v = dict(res["vddl"][name])
+    v["value"] = round(v["value"] + steps * report.VDDL_GRID_V, 6)
+    return dict(res, vddl=dict(res["vddl"], **{name: v}))
+
+
+def report_problems(res, cells, committed):
+    """Problems of the committed reports {cell or 'README': text} against `res`."""
     unmet = report.read_unmet()[1]
-    bad = report.compare(CELL, res, areas, committed.read_text(), unmet)
-    assert not bad, f"{committed.name} / tests/unmet.tsv stale: {bad[0]}" + (
-        f" (+{len(bad) - 1} more)" if len(bad) > 1 else "")
+    bad = [p for c in cells for p in report.compare(c, res, committed[c], unmet)]
+    return bad + report.compare_text("README.md", committed["README"], report.ranking(res, cells))
+
+
+def gate_sim_report_fresh(run_dir):
+    """Every table of reports/CELL.md (every cell of cells/), reports/README.md and the
+    cells' rows of tests/unmet.tsv match a fresh measurement (bench at every corner,
+    lowest VDDL, Monte-Carlo, estimates) within report.FRESH; each floor of FRESH and
+    AGREE lies below 1 % of the smallest fresh figure of its kind.  Just past: every
+    bench figure and every estimate moved 1.5x its tolerance either way, a lowest
+    VDDL one grid step (10 mV) up and down, a Monte-Carlo failure count one up and
+    one down, one Monte-Carlo delay 1.5x, a missing and a stale unmet row: each
+    caught; 0.5x is not."""
+    cells = common.cells()
+    for cell in cells:
+        extracted(cell)
+    res = report.measure_all(cells, run_dir)
+    committed = {"README": report.RANKING}
+    committed.update({c: report.REPORTS / f"{c}.md" for c in cells})
+    for path in committed.values():
+        assert path.is_file(), f"missing committed report {path} (run flow/report.py {' '.join(cells)})"
+    committed = {k: p.read_text() for k, p in committed.items()}
+    bad = report_problems(res, cells, committed)
+    assert not bad, f"reports / tests/unmet.tsv stale: {bad[0]}" + (f" (+{len(bad) - 1} more)" if len(bad) > 1 else "")
     for name, tols in (("FRESH", report.FRESH), ("AGREE", report.AGREE)):
-        for unit, (_, floor) in tols.items():
-            if unit == "um2":
-                continue
-            smallest = min(abs(r[k]) for r in res.values() for k, u in report.UNITS.items() if u == unit)
-            assert floor < 0.01 * smallest, \
-                f"{name} floor {floor:g} {unit} is not below 1 % of the smallest figure {smallest:g} {unit}"
-    fresh = report.render(CELL, res, areas)
-    rows = report.unmet_rows(CELL, res, areas)
-    assert not report.compare(CELL, res, areas, fresh, rows), "fresh report disagrees with itself"
-    for key, _, unit in report.FIGURES:
-        rel = report.FRESH[unit][0]
-        for corner in (TYP, SLOW):
-            for k, must_fail in ((1.5, True), (-1.5, True), (0.5, False), (-0.5, False)):
-                moved = {n: dict(r) for n, r in res.items()}
-                moved[(CELL, corner)][key] *= 1 + k * rel
-                caught = bool(report.compare(CELL, res, areas, report.render(CELL, moved, areas), rows))
-                assert caught == must_fail, \
-                    f"{key} at {corner} moved by {k:+g}x its tolerance: compare says {'caught' if caught else 'fine'}"
+        for unit in ("s", "J", "A"):
+            smallest = min(abs(r[k]) for r in res["bench"].values() for k, u in report.UNITS.items() if u == unit)
+            assert tols[unit][1] < 0.01 * smallest, \
+                f"{name} floor {tols[unit][1]:g} {unit} is not below 1 % of the smallest figure {smallest:g} {unit}"
+    fresh = {c: report.render(c, res) for c in cells}
+    fresh["README"] = report.ranking(res, cells)
+    rows = [r for c in cells for r in report.unmet_rows(c, res)]
+
+    def caught(moved):
+        # the unmet rows that follow from the moved figures: a move within tolerance
+        # may rightly flip a borderline row (the row probes below test the rows)
+        moved_rows = [r for c in cells for r in report.unmet_rows(c, moved)]
+        bad = [p for c in cells for p in report.compare(c, moved, fresh[c], moved_rows)]
+        return bool(bad + report.compare_text("README.md", fresh["README"], report.ranking(moved, cells)))
+    assert not caught(res), "fresh reports disagree with themselves"
+    probes = []        # (what, moved result, must fail)
+    for cell in cells:
+        for corner in report.CORNERS:
+            for key, unit in report.UNITS.items():
+                for k in (1.5, -1.5, 0.5, -0.5):
+                    for name in (cell, res["subjects"][cell].cdef.kit_cell["name"]):
+                        probes.append((f"{key} of {name} at {corner} x(1{k * report.FRESH[unit][0]:+g})",
+                                       _moved(res, ("bench", (name, corner)), key, 1 + k * report.FRESH[unit][0]),
+                                       abs(k) > 1))
+            for key in ("e_dyn_vddl", "e_dyn_vddh", "e_sc_vddl", "e_sc_vddh"):
+                if res["est"][(cell, corner)][key] == 0:
+                    continue                  # no pair on that supply: nothing to move
+                for k in (1.5, -1.5, 0.5, -0.5):
+                    probes.append((f"estimate {key} of {cell} at {corner} {k:+g}x",
+                                   _moved(res, ("est", (cell, corner)), key, 1 + k * report.FRESH["J"][0]),
+                                   abs(k) > 1))
+    for name in res["subjects"]:
+        if res["vddl"][name]["value"] is not None:
+            probes += [(f"lowest VDDL of {name} {s:+d} grid step", _vddl_moved(res, name, s), True) for s in (1, -1)]
+        passing = [s[0] for s in res["mc"][name] if s[1]]
+        fails = [s[0] for s in res["mc"][name] if not s[1]]
+        if passing:
+            probes.append((f"Monte-Carlo failures of {name} one more", _mc_flipped(res, name, passing[-1]), True))
+            for k in (1.5, -1.5, 0.5, -0.5):
+                # every sample's rise delay, so that mean, deviation and largest move alike
+                f = 1 + k * report.FRESH["s"][0]
+                scaled = [(s[0], s[1], s[2] * f if s[2] is not None else None) + tuple(s[3:])
+                          for s in res["mc"][name]]
+                probes.append((f"Monte-Carlo rise delays of {name} {k:+g}x", dict(res, mc=dict(res["mc"], **{name: scaled})),
+                               abs(k) > 1))
+        if fails:
+            probes.append((f"Monte-Carlo failures of {name} one fewer", _mc_flipped(res, name, fails[-1]), True))
+    assert any("one fewer" in p[0] for p in probes) or all(
+        not any(not s[1] for s in res["mc"][n]) for n in res["subjects"]), "no Monte-Carlo probe one fewer"
+    for what, moved, must_fail in probes:
+        got = caught(moved)
+        assert got == must_fail, f"{what}: compare says {'caught' if got else 'fine'}"
     if rows:
-        assert report.compare(CELL, res, areas, fresh, rows[1:]), \
+        assert any(report.compare(c, res, fresh[c], rows[1:]) for c in cells), \
             "report check misses a deleted tests/unmet.tsv row"
     want = {(r[0], r[3]) for r in rows}
-    extra = next([report.LABELS[k], "<= 0 s", "1 s", f"{CELL}/{c}"] for c in (TYP, SLOW)
-                 for k in report.UNMET_KEYS if (report.LABELS[k], f"{CELL}/{c}") not in want)
-    assert report.compare(CELL, res, areas, fresh, rows + [extra]), \
-        "report check misses a stale tests/unmet.tsv row"
+    cell = cells[0]
+    labels = report.labels(cell)
+    extra = next([labels[k], "<= 0 s", "1 s", f"{cell}/{c}"] for c in report.CORNERS
+                 for k in report.UNMET_KEYS if (labels[k], f"{cell}/{c}") not in want)
+    assert report.compare(cell, res, fresh[cell], rows + [extra]), "report check misses a stale tests/unmet.tsv row"
 
 
 def gate_sim_report_matches_liberty(run_dir):
-    """Every figure of CELL in reports/CELL.md (delays, energy per supply per edge,
+    """Every figure of each cell in reports/CELL.md (delays, energy per supply per edge,
     static currents) agrees with the committed Liberty at the bench point within
-    report.AGREE (static currents 3 %): two code paths, flow/bench.py and
-    flow/char.py.  Each figure moved 1.5x its tolerance either way must fail,
+    report.AGREE (static currents 3 %) at every corner: two code paths, flow/bench.py
+    and flow/char.py.  Each figure moved 1.5x its tolerance either way must fail,
     0.5x must pass."""
     common.kit()
-    text = (report.REPORTS / f"{CELL}.md").read_text()
-    figures, _, bad = report.read_report(CELL, text)
-    assert not bad, bad[0]
-    for corner in (TYP, SLOW):
-        bad = report.liberty_problems(CELL, corner, figures[(CELL, corner)], liberty(corner))
-        assert not bad, bad[0]
-    corner = TYP
-    ours = figures[(CELL, corner)]
-    for key in (k for k, _, _ in report.FIGURES if not k.endswith("_cycle")):
-        rel = report.AGREE[report.UNITS[key]][0]
-        for k, must_fail in ((1.5, True), (-1.5, True), (0.5, False), (-0.5, False)):
-            moved = dict(ours, **{key: ours[key] * (1 + k * rel)})
-            caught = bool(report.liberty_problems(CELL, corner, moved, liberty(corner)))
-            assert caught == must_fail, \
-                f"{key} moved by {k:+g}x the tolerance {rel:g}: the Liberty check says {'caught' if caught else 'fine'}"
+    for cell in common.cells():
+        path = report.REPORTS / f"{cell}.md"
+        assert path.is_file(), f"missing committed report {path}"
+        figures, _, bad = report.read_report(cell, path.read_text())
+        assert not bad, f"{path.name}: {bad[0]}"
+        for corner in report.CORNERS:
+            bad = report.liberty_problems(cell, corner, figures[(cell, corner)], liberty(corner))
+            assert not bad, bad[0]
+        corner = next(iter(report.CORNERS))
+        ours = figures[(cell, corner)]
+        for key in (k for k in report.UNITS if not k.endswith("_cycle")):
+            rel = report.AGREE[report.UNITS[key]][0]
+            for k, must_fail in ((1.5, True), (-1.5, True), (0.5, False), (-0.5, False)):
+                moved = dict(ours, **{key: ours[key] * (1 + k * rel)})
+                caught = bool(report.liberty_problems(cell, corner, moved, liberty(corner)))
+                assert caught == must_fail, \
+                    f"{cell}: {key} moved by {k:+g}x the tolerance {rel:g}: the Liberty check says " \
+                    f"{'caught' if caught else 'fine'}"
 
 
 def gate_sim_bad_input(run_dir):
@@ -204,8 +291,9 @@ def gate_sim_bad_input(run_dir):
     bad_net = common.ROOT / "tests" / "cases" / "bad_netlist.spice"
     missing = Path(run_dir) / "no_such_netlist.spice"
     for args, name in (
-            (["bench.py", str(missing), CELL], str(missing)),
-            (["bench.py", str(bad_net), CELL], bad_net.stem),
+            (["bench.py", CELL, "--netlist", str(missing)], str(missing)),
+            (["bench.py", CELL, "--netlist", str(bad_net)], bad_net.stem),
+            (["bench.py", "no_such_cell"], "no_such_cell"),
             (["report.py", "no_such_cell"], "no_such_cell"),
             (["netlist.py", "no_such_cell"], "no_such_cell")):
         p = subprocess.run([sys.executable, str(common.ROOT / "flow" / args[0])] + args[1:],

@@ -24,6 +24,7 @@ from spice import CORNERS            # the corner names only
 sys.path.insert(0, str(common.ROOT / "tests"))
 from xcheck import compare as xc     # noqa: E402
 from xcheck import liberty, sim      # noqa: E402
+from xcheck import report as xr      # noqa: E402
 
 _spec = importlib.util.spec_from_file_location("liberty_damage",
                                                common.ROOT / "tests" / "cases" / "liberty_damage.py")
@@ -61,11 +62,17 @@ def measure(lib, corner_name, run_dir):
         measured["cells"][name] = m
         if set(ports) != set(shape.pins) | set(shape.pg):
             continue                 # compare() reports the port mismatch
-        for k, (slew, load) in enumerate(points):
-            m["points"][slew, load] = sim.measure_edges(
+        def at(slew, load, tag):
+            return sim.measure_edges(
                 netlist, name, {p: p for p in ports}, shape.inp.name, shape.out.name,
                 shape.in_supply, shape.out_supply, corner_name, slew * u["time"] / 1e-9,
-                load * u["cap"] / 1e-12, Path(run_dir) / name / f"point{k}")
+                load * u["cap"] / 1e-12, Path(run_dir) / name / tag)
+        for k, (slew, load) in enumerate(points):
+            m["points"][slew, load] = at(slew, load, f"point{k}")
+        # a max_capacitance inside the table is simulated where it is claimed
+        limit = xc.claimed_limit(lib, shape)
+        if limit is not None:
+            m["limit_point"] = (limit, at(*limit, "limit_point"))
     return measured
 
 
@@ -231,9 +238,8 @@ def gate_xcheck_bad_input(run_dir):
 # Each reports/CELL.md table (flow/report.py from flow/bench.py) re-measured here:
 # both columns (our cell and the kit cell it is compared with) at every corner, at
 # the bench's point, with this path's own decks, and read with this path's own
-# reader of the table.  The kit cells' netlists and port names:
-KIT_CELLS = {"sg13g2_LevelUp": ("libs.ref/sg13g2_io/spice/sg13g2_io.spi",
-                                {"A": "i", "X": "o", "VDD": "vdd", "VDDH": "iovdd", "VSS": "vss"})}
+# reader of the table; the columns' netlists and ports from the cell's definition
+# (tests/xcheck/report.py Column).
 REPORT_POINT = (0.6, 0.005)          # ns, pF: the documents' 1 ns edge (20-80 % 0.6 ns) into 5 fF
 # (relative, absolute floor): the report prints 4 digits (0.05 %); measured agreement
 # is 0.02 % for delays and currents, 0.3 % for the smallest energy (VDDL, A rising).
@@ -249,12 +255,12 @@ def report_figure(label, r, area):
     m = re.match(r"delay (rise|fall)\b", label)
     if m:
         return "s", r[m.group(1)]["delay"]
-    m = re.match(r"energy from (VDDL|VDDH), (A (rising|falling)|full cycle)$", label)
+    m = re.match(r"energy from (VDDL|VDDH), (\w+ (rising|falling)|full cycle)$", label)
     if m:
         pin = SUPPLY_NAMES[m.group(1)]
         edges = [EDGE_WORDS[m.group(3)]] if m.group(3) else ["rise", "fall"]
         return "J", sum(r[e]["energy"][pin] for e in edges)
-    m = re.match(r"static current from (VDDL|VDDH), A (high|low)$", label)
+    m = re.match(r"static current from (VDDL|VDDH), \w+ (high|low)$", label)
     if m:
         return "A", r["static"][STATE_WORDS[m.group(2)]][SUPPLY_NAMES[m.group(1)]]
     if label.startswith("area (layout bounding box"):
@@ -295,22 +301,22 @@ def bbox_area(gds, cell):
 def report_measurements(cell, kit_cell, cols, run_dir):
     """{(name, corner word): (measure_edges result, area)} for every column."""
     k = common.kit()
-    if kit_cell not in KIT_CELLS:
-        raise FlowError(f"report compares {cell} with unknown kit cell {kit_cell}")
+    columns = {c.name: c for c in (xr.Column(cell, False), xr.Column(cell, True))}
+    if kit_cell not in columns:
+        raise FlowError(f"report compares {cell} with {kit_cell}, its definition with another kit cell")
     corners = {c.split("_")[0]: c for c in CORNERS}
     out = {}
     for name, word in cols:
-        if word not in corners or name not in (cell, kit_cell):
+        if word not in corners or name not in columns:
             raise FlowError(f"report column '{name} {word}' is not {cell} or {kit_cell} at a known corner")
+        col = columns[name]
         if name == cell:
-            netlist, ports = common.BUILD / "pex" / f"{cell}.spice", None
             gds = common.BUILD / "gds" / f"{cell}.gds"
         else:
-            netlist, ports = k / KIT_CELLS[kit_cell][0], KIT_CELLS[kit_cell][1]
-            gds = k / "libs.ref" / "sg13g2_io" / "gds" / "sg13g2_io.gds"
-        ports = ports or {p: p for p in sim.subckt_ports(netlist, name)}
-        r = sim.measure_edges(netlist, name, ports, "A", "X", "VDD", "VDDH", corners[word],
-                              REPORT_POINT[0], REPORT_POINT[1], Path(run_dir) / f"{name}_{word}")
+            lib = xr.definition(cell)["kit_cell"]["library"]
+            gds = k / "libs.ref" / lib / "gds" / f"{lib}.gds"
+        r = sim.measure_edges(col.netlist, name, col.ports, col.inp, col.out, col.in_supply, col.out_supply,
+                              corners[word], REPORT_POINT[0], REPORT_POINT[1], Path(run_dir) / f"{name}_{word}")
         out[name, word] = (r, bbox_area(gds, name))
     return out
 
@@ -367,3 +373,186 @@ def gate_xcheck_report(run_dir):
                         f"{'caught' if caught else 'not caught'}"
         swapped = [cols[1], cols[0]] + cols[2:]
         assert report_problems(table, swapped, measured), f"{path.name}: swapped columns not caught"
+
+
+# ---------------------------------------------------------------- the reports' lowest VDDL, Monte-Carlo, estimates
+# tests/xcheck/report.py re-simulates them on its own decks.  Tolerances: MC delays
+# (this path's 10 ps pulse deck against the flow's, same seed, same extracted
+# netlist, same draws) and the estimates (same formulas, own parser and deck).
+
+SLOW_CORNER = next(c for c in CORNERS if c.startswith("slow"))
+MC_DELAY_TOL = 0.002                 # relative
+ESTIMATE_TOL = (0.005, 1e-19)        # relative, absolute floor (J)
+
+
+def _reports():
+    """{cell: report text} of every cell of cells/."""
+    out = {}
+    for cell in common.cells():
+        path = common.ROOT / "reports" / f"{cell}.md"
+        assert path.is_file(), f"missing report {path}"
+        out[cell] = path.read_text()
+    return out
+
+
+def _columns(cell):
+    return {c.name: c for c in (xr.Column(cell, False), xr.Column(cell, True))}
+
+
+def vddl_claim_problems(value, works):
+    """The lowest-VDDL claim: works(value) and not works(value - 10 mV); works(v) -> bool."""
+    bad = []
+    if not works(round(value, 2)):
+        bad.append(f"does not work at {value:.2f} V")
+    if works(round(value - xr.GRID, 2)):
+        bad.append(f"still works at {value - xr.GRID:.2f} V, 10 mV below")
+    return bad
+
+
+def gate_xcheck_report_vddl(run_dir):
+    """Each report's lowest working VDDL (slow), ours and the kit cell's, on this path's
+    decks: works at the value, fails 10 mV below.  Just past: the value 10 mV higher
+    (then it works 10 mV below) and 10 mV lower (it does not work there) are caught."""
+    memo = {}
+    for cell, text in _reports().items():
+        claims = xr.read_vddl(text)
+        cols = _columns(cell)
+        assert set(claims) == set(cols), f"{cell}.md: lowest-VDDL rows {sorted(claims)}, expected {sorted(cols)}"
+        for name, value in claims.items():
+            assert value is not None, f"{cell}.md: {name} has no lowest working VDDL"
+            col = cols[name]
+
+            def works(v, col=col):
+                if (col.name, v) not in memo:
+                    memo[col.name, v] = not xr.works(col, SLOW_CORNER, v, Path(run_dir) / col.name)
+                return memo[col.name, v]
+            bad = vddl_claim_problems(value, works)
+            assert not bad, f"{cell}.md: {name} lowest VDDL {value:.2f} V: {bad[0]}"
+            for step in (1, -1):
+                assert vddl_claim_problems(value + step * xr.GRID, works), \
+                    f"{cell}.md: {name} lowest VDDL moved {step * 10:+d} mV is not caught"
+
+
+def mc_problems(claim, reruns):
+    """A column's Monte-Carlo claim {'n', 'failures', 'failing', 'seeds'} against this
+    path's reruns {seed: (passes, rise, fall)}."""
+    bad = []
+    if claim["failures"] != len(claim["failing"]) or claim["failures"] < 0:
+        bad.append(f"{claim['failures']} failures, {len(claim['failing'])} failing seeds listed")
+    # the seed table is shared by the report's columns: it holds at least seeds 1..10
+    # and every failing seed of this column
+    must = set(range(1, min(10, claim["n"]) + 1)) | set(claim["failing"])
+    if must - set(claim["seeds"]):
+        bad.append(f"seed table lacks seeds {sorted(must - set(claim['seeds']))}")
+    listed = must | set(claim["seeds"])
+    for seed, (rise, fall, passes) in claim["seeds"].items():
+        if passes == (seed in claim["failing"]):
+            bad.append(f"seed {seed}: table says {'pass' if passes else 'fail'}, failing list disagrees")
+    for seed in sorted(listed):
+        ok, rise, fall = reruns[seed]
+        said = seed not in claim["failing"]
+        if ok != said:
+            bad.append(f"seed {seed}: report says {'pass' if said else 'fail'}, cross-check {'pass' if ok else 'fail'}")
+        elif ok and seed in claim["seeds"]:
+            for what, got, want in (("rise", claim["seeds"][seed][0], rise), ("fall", claim["seeds"][seed][1], fall)):
+                if got is None or abs(got - want) > MC_DELAY_TOL * abs(want):
+                    bad.append(f"seed {seed}: delay {what} {got}, cross-check {want:.6g} s")
+    return bad
+
+
+def _mc_damaged(claim):
+    """[(label, damaged claim)] just past: the count one up and one down, a passing seed
+    listed as failing, a failing seed listed as passing (count moved with them)."""
+    import copy
+    out = []
+    for k in (1, -1):
+        c = copy.deepcopy(claim)
+        c["failures"] += k
+        out.append((f"count {k:+d}", c))
+    passing = [s for s in sorted(claim["seeds"]) if claim["seeds"][s][2]]
+    if passing:
+        c = copy.deepcopy(claim)
+        c["failing"] = sorted(c["failing"] + [passing[0]])
+        c["failures"] += 1
+        r, f, _ = c["seeds"][passing[0]]
+        c["seeds"][passing[0]] = (r, f, False)
+        out.append((f"seed {passing[0]} listed as failing", c))
+    if claim["failing"]:
+        c = copy.deepcopy(claim)
+        s = c["failing"].pop()
+        c["failures"] -= 1
+        r, f, _ = c["seeds"][s]
+        c["seeds"][s] = (r, f, True)
+        out.append((f"seed {s} listed as passing", c))
+    return out
+
+
+def gate_xcheck_report_mc(run_dir):
+    """Each report's Monte-Carlo result, both columns: seeds 1..10 and every failing seed
+    re-run on this path's one-instance pulse deck (same seed, same netlist: the same
+    draws) give the same verdict, and passing seeds the same delays within
+    MC_DELAY_TOL.  Just past: the failure count one up and one down, a passing seed
+    listed as failing and a failing one as passing, each caught; every listed delay
+    moved 1.5x the tolerance either way caught, 0.5x not."""
+    memo = {}
+    for cell, text in _reports().items():
+        claims = xr.read_mc(text)
+        cols = _columns(cell)
+        assert set(claims) == set(cols), f"{cell}.md: Monte-Carlo columns {sorted(claims)}, expected {sorted(cols)}"
+        for name, claim in claims.items():
+            col = cols[name]
+            seeds = set(range(1, min(10, claim["n"]) + 1)) | set(claim["failing"]) | set(claim["seeds"])
+            for s in sorted(seeds):
+                if (name, s) not in memo:
+                    r = xr.pulse(col, xr.corner_name(SLOW_CORNER, xr.MC_VDDL), Path(run_dir) / name / f"seed{s}", s)
+                    memo[name, s] = (not xr.pulse_problems(col, r), r["delays"]["rise"], r["delays"]["fall"])
+            reruns = {s: memo[name, s] for s in seeds}
+            bad = mc_problems(claim, reruns)
+            assert not bad, f"{cell}.md: Monte-Carlo of {name}: {bad[0]}" + (
+                f" (+{len(bad) - 1} more)" if len(bad) > 1 else "")
+            for label, damaged in _mc_damaged(claim):
+                assert mc_problems(damaged, reruns), f"{cell}.md: {name} Monte-Carlo {label} not caught"
+            for k in (1.5, -1.5, 0.5, -0.5):
+                moved = dict(claim, seeds={s: ((r * (1 + k * MC_DELAY_TOL) if r else r), f, p)
+                                           for s, (r, f, p) in claim["seeds"].items()})
+                moved_ok = [s for s, v in claim["seeds"].items() if v[2]]
+                caught = bool(mc_problems(moved, reruns))
+                assert caught == (abs(k) > 1 and bool(moved_ok)), \
+                    f"{cell}.md: {name} Monte-Carlo rise delays moved {k:+g}x the tolerance: " \
+                    f"{'caught' if caught else 'not caught'}"
+
+
+def estimate_problems(claims, recomputed):
+    """One line per reported estimate outside ESTIMATE_TOL of this path's."""
+    bad = []
+    for key, got in claims.items():
+        want = recomputed.get(key)
+        if want is None or abs(got - want) > max(ESTIMATE_TOL[1], ESTIMATE_TOL[0] * abs(want)):
+            bad.append(f"estimate {key}: report {got:.6g} J, cross-check {want}")
+    return bad
+
+
+def gate_xcheck_report_estimates(run_dir):
+    """Each report's F7 estimates (alpha C V^2 and short-circuit, per supply, every
+    corner) recomputed from the extracted netlist by this path's own parser and
+    deck within ESTIMATE_TOL; every estimate moved 1.5x the tolerance either way is
+    caught, 0.5x is not."""
+    words = {c.split("_")[0]: c for c in CORNERS}
+    for cell, text in _reports().items():
+        claims = xr.read_estimates(text)
+        assert {k[2] for k in claims} == set(words), f"{cell}.md: estimate columns {sorted({k[2] for k in claims})}"
+        recomputed = {}
+        for word, corner in words.items():
+            for (kind, pin), v in xr.recompute_estimates(cell, corner, Path(run_dir) / cell / word).items():
+                recomputed[kind, pin, word] = v
+        bad = estimate_problems(claims, recomputed)
+        assert not bad, f"{cell}.md: {bad[0]}" + (f" (+{len(bad) - 1} more)" if len(bad) > 1 else "")
+        for key, v in claims.items():
+            if v == 0:
+                continue
+            for k in (1.5, -1.5, 0.5, -0.5):
+                moved = dict(claims)
+                moved[key] = v + k * max(ESTIMATE_TOL[1], ESTIMATE_TOL[0] * abs(recomputed[key]))
+                caught = bool(estimate_problems(moved, recomputed))
+                assert caught == (abs(k) > 1), f"{cell}.md: estimate {key} moved {k:+g}x: " \
+                                               f"{'caught' if caught else 'not caught'}"

@@ -50,6 +50,12 @@ TOLERANCES = {
     "capacitance": Tol(0.001), "rise_capacitance": Tol(0.001), "fall_capacitance": Tol(0.001),
 }
 INDEX_MATCH = 1e-9            # relative: a limit "equal to" an index value
+# A max_capacitance inside the table: simulated here at the claimed load and the
+# largest slew, the output's transition t there gives this path's own limit,
+# claim x (largest slew index / t) (transition near-proportional to load there;
+# lsup_fb_x1 at slow: t within 0.002 % of the index, so the estimate is the claim
+# itself).  The claim must lie within LIMIT_TOL of it.
+LIMIT_TOL = 0.005
 THRESHOLDS = {"input_threshold_pct_rise": 50, "input_threshold_pct_fall": 50,
               "output_threshold_pct_rise": 50, "output_threshold_pct_fall": 50,
               "slew_lower_threshold_pct_rise": 20, "slew_lower_threshold_pct_fall": 20,
@@ -364,10 +370,34 @@ def _cell_checks(lib, u, c, vmap, cellname, m, rep):
         for name, idx in (("index_1", t.index_1), ("index_2", t.index_2)):
             if any(b <= a for a, b in zip(idx, idx[1:])):
                 rep.add(f"{cellname} {t.group.kind} {name}: not strictly increasing")
+    # max_capacitance: the largest load, within the table, at which the output's
+    # transition stays within the largest slew index (the table's own limit for
+    # the next stage); measured here at the largest load.  When it is met there the
+    # limit is the largest load index; otherwise it lies below it.
+    at_max_load = [r[e]["transition"] for (sl, ld), r in points.items() if ld == max(loads)
+                   for e in ("rise", "fall") if r[e]["transition"] is not None]
+    cap_ok = bool(at_max_load) and max(at_max_load) / u["time"] <= max(slews)
     limits = [(s.inp, "max_transition", max(slews), "largest slew index"),
-              (s.out, "max_capacitance", max(loads), "largest load index"),
               (s.out, "min_capacitance", min(loads), "smallest load index"),
               (lib, "default_max_transition", max(slews), "largest slew index")]
+    if cap_ok:
+        limits.append((s.out, "max_capacitance", max(loads), "largest load index (output transition "
+                       f"{_fmt(max(at_max_load) / u['time'])} <= largest slew index there)"))
+    else:
+        got = s.out.attr("max_capacitance")
+        claimed = m.get("limit_point")
+        if got is None or not float(got) < max(loads) * (1 - INDEX_MATCH) or claimed is None:
+            rep.add(f"{cellname} max_capacitance [pin {s.out.name}]: liberty {got}, but the output "
+                    f"transition at the largest load exceeds the largest slew index")
+        else:
+            # this path's limit from its simulation at the claimed load (largest slew)
+            (sl, ld), r = claimed
+            worst = max((r[e]["transition"] or float("inf")) for e in ("rise", "fall")) / u["time"]
+            own = ld * max(slews) / worst
+            if not all(r[e]["full_swing"] for e in ("rise", "fall")) or \
+                    abs(float(got) / own - 1) > LIMIT_TOL:
+                rep.add(f"{cellname} max_capacitance [pin {s.out.name}]: liberty {got}, this path "
+                        f"{_fmt(own)} (output transition {_fmt(worst)} at {_fmt(ld)}; tolerance {LIMIT_TOL:g})")
     for owner, key, want, what in limits:
         got = owner.attr(key)
         name = f"pin {owner.name}" if owner is not lib else "library"
@@ -378,6 +408,20 @@ def _cell_checks(lib, u, c, vmap, cellname, m, rep):
     if r is None or not all(r[e]["full_swing"] and r[e]["delay"] is not None for e in ("rise", "fall")):
         rep.add(f"{cellname} max_transition/max_capacitance: not shown to work at "
                 f"({_fmt(corner_pt[0])} ns, {_fmt(corner_pt[1])} pF)")
+
+
+def claimed_limit(lib, s):
+    """(largest slew, max_capacitance) when the Liberty claims a max_capacitance
+    below the largest load index (the output's transition reaches the largest
+    slew index inside the table), else None."""
+    loads = [x for _, _, t in s.tables for x in t.index_2]
+    slews = [x for _, _, t in s.tables for x in t.index_1]
+    got = s.out.attr("max_capacitance")
+    try:
+        cap = float(got)
+    except (TypeError, ValueError):
+        return None
+    return (max(slews), cap) if loads and min(loads) < cap < max(loads) * (1 - INDEX_MATCH) else None
 
 
 def pin_caps(points, vin, cap_unit):

@@ -23,6 +23,7 @@ TSTOP = T0 + WINDOW
 # Largest simulator step: against a 0.25 ps run of lsup_cm_x1, 2 ps moved delays by
 # 0.02 %, transitions by 0.05 %, energies by 0.3 % at most (fastest slew), 2.5 s a point.
 TMAX = 2e-12
+OP_RELTOL = 1e-5       # ngspice reltol of the operating point (see _deck)
 # ngspice 45 stops with "Timestep too small" when tstop lands on a whole number of
 # TMAX steps (21 ns and 21.1 ns both did); the transient runs past the window by
 # a fraction of a step more, and the window's end is interpolated.
@@ -224,8 +225,12 @@ def _deck(netlist, subckt, order, ports, inp, out, supplies, in_supply, c, slew,
     currents = [f"i({_source(p, pin)})" for p in INSTANCES.values() for pin in [inp] + list(supplies)]
     op_vecs = [f"v({_node(p, out)})" for p in INSTANCES.values()] + currents
     tran_vecs = [f"v({_node(p, pin)})" for p in INSTANCES.values() for pin in (inp, out)] + currents
+    # The operating point at OP_RELTOL: at ngspice's default 1e-3 a mirror gate held by
+    # fA currents leaves the supply current 0.1-0.2 % short of converged (fb-type cells);
+    # the transient runs at the default again.
     lines += [".control", f"set numdgt={DIGITS}", "set wr_singlescale", "set wr_vecnames",
-              "op", "wrdata op.dat " + " ".join(op_vecs),
+              f"option reltol={OP_RELTOL:g}", "op", "wrdata op.dat " + " ".join(op_vecs),
+              "option reltol=1e-3",
               f"tran {TMAX:.9g} {TEND:.9g} 0 {TMAX:.9g}", "wrdata tran.dat " + " ".join(tran_vecs),
               "quit", ".endc", ".end", ""]
     return "\n".join(lines), op_vecs, tran_vecs

@@ -1,0 +1,331 @@
+"""The cross-check of the reports' new figures (lowest working VDDL, Monte-Carlo
+mismatch, energy estimates) on this path's own decks, reader and parser; it
+imports nothing from flow/ (the cell's definition is read with json.load).
+
+Definitions restated:
+  works at VDDL v (slow corner, VDDH at its slow value): both settled edges
+    (sim.measure_edges at a corner named with v) give the right output edge with
+    full swing, and one instance on the documents' pulse (PULSE(0 v 5n 1n 1n 4n 10n),
+    5 fF) sits within 10 % of the right rail 4 ns after every input edge and at 4 ns.
+  Monte-Carlo sample: the same pulse deck at VDDL 0.9 V with the kit's mismatch
+    sections and `.option seed=N`, ONE instance of the cell; it fails when a sample
+    is off or a delay (first rise, first fall of the input) is not found.
+  estimates: F7's alpha C V^2 and short-circuit energy per cycle (flow/estimate.py's
+    docstring, restated in the report), recomputed from the extracted netlist."""
+import json
+import re
+from pathlib import Path
+
+from common import BUILD, ROOT, FlowError, kit
+
+from . import sim
+
+PULSE = (5e-9, 1e-9, 1e-9, 4e-9, 10e-9)     # delay, rise, fall, width, period
+PULSE_STOP = 50e-9
+PULSE_STEP = 10e-12
+SAMPLE_AFTER = 4e-9
+LOAD = 5e-15
+MC_VDDL = 0.9
+GRID = 0.01
+SUPPLY_OF = {"vddl": "VDD", "vddh": "VDDH"}   # the definition's supplies -> sim.corner()'s names
+SWING = 0.10
+VGS_FRAC = (0.375, 0.5)
+
+
+def definition(cell):
+    path = ROOT / "cells" / cell / f"{cell}.json"
+    if not path.is_file():
+        raise FlowError(f"no cell definition {path}")
+    return json.loads(path.read_text())
+
+
+class Column:
+    """A report column: our cell (extracted netlist) or its kit cell (kit netlist)."""
+    def __init__(self, cell, of_kit):
+        d = definition(cell)
+        pins = {p["name"]: p for p in d["pins"]}
+        self.inp = next(n for n, p in pins.items() if p["direction"] == "input")
+        self.out = next(n for n, p in pins.items() if p["direction"] == "output")
+        self.invert = {self.inp: False, f"!{self.inp}": True}.get(pins[self.out]["function"].replace(" ", ""))
+        if self.invert is None:
+            raise FlowError(f"{cell}: the cross-check handles a buffer or an inverter, not "
+                            f"{pins[self.out]['function']}")
+        names = {n: n for n in pins}
+        if of_kit:
+            self.name = d["kit_cell"]["name"]
+            lib = d["kit_cell"]["library"]
+            self.netlist = kit() / "libs.ref" / lib / "spice" / f"{lib}.spi"
+            names = d["kit_cell"]["pins"]
+        else:
+            self.name = cell
+            self.netlist = BUILD / "pex" / f"{cell}.spice"
+        # sim.measure_edges' pin names: input, output, VDD, VDDH, VSS -> subckt ports
+        self.ports = {self.inp: names[self.inp], self.out: names[self.out]}
+        for n, p in pins.items():
+            if p["direction"] == "power":
+                self.ports[SUPPLY_OF[p["supply"]]] = names[n]
+            elif p["direction"] == "ground":
+                self.ports["VSS"] = names[n]
+        self.in_supply = SUPPLY_OF[pins[pins[self.inp]["related_power"]]["supply"]]
+        self.out_supply = SUPPLY_OF[pins[pins[self.out]["related_power"]]["supply"]]
+
+
+def corner_name(base, vdd):
+    """A sim.corner() name with VDD replaced: slow_1p08V_3p00V_125C, 0.62 -> slow_0p62V_3p00V_125C."""
+    parts = base.split("_")
+    parts[1] = f"{vdd:.2f}".replace(".", "p") + "V"
+    return "_".join(parts)
+
+
+# ---------------------------------------------------------------- the pulse deck
+def pulse(col, corner, run_dir, seed=None):
+    """One instance on the pulse: {'samples': [(t, input, v)], 'delays': {rise, fall}, 'vout'}."""
+    c = sim.corner(corner)
+    s = c["supplies"]
+    vin, vout = s[col.in_supply], s[col.out_supply]
+    model = c["model"] + ("_mismatch" if seed is not None else "")
+    order = sim.subckt_ports(col.netlist, col.name)
+    net = {port: pin for pin, port in col.ports.items()}
+    node = {col.inp: "in", col.out: "out", "VSS": "0", "VDD": "vdd", "VDDH": "vddh"}
+    d, r, f, w, per = PULSE
+    lines = [f"* xcheck pulse {col.name} {corner} seed {seed}", f'.include "{Path(col.netlist).resolve()}"',
+             f".lib cornerMOSlv.lib {model}", f".lib cornerMOShv.lib {model}", f".temp {c['temp']:g}"]
+    if seed is not None:
+        lines.append(f".option seed={int(seed)}")
+    lines += [f"vvdd vdd 0 {s['VDD']:.9g}", f"vvddh vddh 0 {s['VDDH']:.9g}",
+              f"vin in 0 PULSE(0 {vin:.9g} {d:.9g} {r:.9g} {f:.9g} {w:.9g} {per:.9g})",
+              "xdut " + " ".join(node[net[p]] for p in order) + f" {col.name}", f"cload out 0 {LOAD:.9g}",
+              ".control", f"set numdgt={sim.DIGITS}", "set wr_singlescale", "set wr_vecnames",
+              f"tran {PULSE_STEP:.9g} {PULSE_STOP:.9g} 0 {PULSE_STEP:.9g}", "wrdata pulse.dat v(in) v(out)",
+              "quit", ".endc", ".end", ""]
+    sim.run_ngspice("\n".join(lines), run_dir, "pulse", ["pulse.dat"])
+    wv = sim.read_wrdata(Path(run_dir) / "pulse.dat", ["v(in)", "v(out)"])
+    t, a, x = wv["scale"], wv["v(in)"], wv["v(out)"]
+    edges = [d + k * per / 2 for k in range(round((PULSE_STOP - d) / (per / 2)))]
+    times = [d - 1e-9] + [e + SAMPLE_AFTER for e in edges if e + SAMPLE_AFTER <= PULSE_STOP]
+    samples = [(tt, sum(1 for e in edges if e <= tt) % 2, sim.value_at(t, x, tt)) for tt in times]
+    delays = {}
+    for edge, k, direction in (("rise", 0, 1), ("fall", 1, -1)):
+        tin = [tc for tc, dd in sim.crossings(t, a, vin / 2) if dd == direction and tc >= edges[k]]
+        tout = [tc for tc, _ in sim.crossings(t, x, vout / 2) if tc >= edges[k]]
+        delays[edge] = tout[0] - tin[0] if tin and tout and tout[0] < edges[k] + per / 2 else None
+    return {"samples": samples, "delays": delays, "vout": vout}
+
+
+def pulse_problems(col, r):
+    bad = [f"delay {e} not found" for e, v in r["delays"].items() if v is None]
+    for t, a, v in r["samples"]:
+        want = r["vout"] if bool(a) != col.invert else 0.0
+        if abs(v - want) > SWING * r["vout"]:
+            bad.append(f"t={t * 1e9:.0f} ns: output {v:.3f} V, expected {want:g} V")
+    return bad
+
+
+def works(col, base_corner, vdd, run_dir):
+    """Problems of the column as a working cell at VDD vdd (empty list: it works)."""
+    corner = corner_name(base_corner, vdd)
+    run_dir = Path(run_dir) / f"{col.name}_{corner}"
+    e = sim.measure_edges(col.netlist, col.name, col.ports, col.inp, col.out, col.in_supply, col.out_supply,
+                          corner, 0.6, 0.005, run_dir / "edges")
+    bad = []
+    for edge in ("rise", "fall"):
+        want = edge if not col.invert else {"rise": "fall", "fall": "rise"}[edge]
+        if e[edge]["out_edge"] != want or not e[edge]["full_swing"]:
+            bad.append(f"input {edge}: output edge {e[edge]['out_edge']}, full swing {e[edge]['full_swing']}")
+    return bad + pulse_problems(col, pulse(col, corner, run_dir / "pulse"))
+
+
+# ---------------------------------------------------------------- the report's tables
+def tables(text):
+    """[(header cells, [row cells])] of every markdown table, in order."""
+    found, cur = [], None
+    for ln in text.splitlines():
+        if not ln.startswith("|"):
+            cur = None
+            continue
+        cells = [c.strip() for c in ln.strip().strip("|").split("|")]
+        if cur is None:
+            cur = (cells, [])
+            found.append(cur)
+        elif not all(re.fullmatch(r"-+", c) for c in cells):
+            cur[1].append(cells)
+    return found
+
+
+def find_table(text, first):
+    for head, rows in tables(text):
+        if head[0] == first:
+            return head, rows
+    raise FlowError(f"report has no table starting '{first}'")
+
+
+SI_TEXT = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+
+
+def value(text):
+    m = re.fullmatch(r"([-+0-9.eE]+) ?([afpnum]?)(s|J|V)", text.strip())
+    if not m:
+        raise FlowError(f"report value '{text}' is not a number with a unit")
+    return float(m.group(1)) * SI_TEXT[m.group(2)]
+
+
+def read_vddl(text):
+    """{column name: lowest VDDL (V) or None}."""
+    head, rows = find_table(text, "cell")
+    col = head.index("lowest working VDDL")
+    return {r[0]: (None if r[col] == "none" else value(r[col])) for r in rows}
+
+
+def read_mc(text):
+    """{column: {'n', 'failures', 'failing': [seeds], 'seeds': {seed: (rise, fall, passes)}}}."""
+    found = [(h, rows) for h, rows in tables(text)
+             if h[0] == "figure" and any(r[0].startswith("samples (seeds 1..") for r in rows)]
+    if len(found) != 1:
+        raise FlowError("report has no Monte-Carlo summary table")
+    head, rows = found[0]
+    out = {}
+    by = {r[0]: r[1:] for r in rows}
+    n_label = next(k for k in by if k.startswith("samples (seeds 1.."))
+    if "functional failures" not in by or "failing seeds" not in by:
+        raise FlowError("report's Monte-Carlo table has no failure rows")
+    for i, name in enumerate(head[1:]):
+        fs = by["failing seeds"][i]
+        out[name] = {"n": int(by[n_label][i]), "failures": int(by["functional failures"][i]),
+                     "failing": [] if fs == "none" else [int(s) for s in fs.split()], "seeds": {}}
+    head, rows = find_table(text, "seed")
+    for name in out:
+        cols = [head.index(f"{name} {w}") for w in ("delay rise", "delay fall", "result")]
+        for r in rows:
+            rise, fall, res = (r[c] for c in cols)
+            out[name]["seeds"][int(r[0])] = (None if rise == "-" else value(rise),
+                                             None if fall == "-" else value(fall), res == "pass")
+    return out
+
+
+# (label prefix, key) of the estimate table rows this path recomputes
+ESTIMATE_ROWS = (("alpha C V^2", "dyn"), ("short-circuit", "sc"))
+
+
+def read_estimates(text):
+    """{(kind 'dyn'|'sc', supply VDDL|VDDH, corner word): J} from the estimate table."""
+    for head, rows in tables(text):
+        if head[0] == "figure" and rows and rows[0][0].startswith("alpha C V^2"):
+            out = {}
+            for r in rows:
+                for prefix, key in ESTIMATE_ROWS:
+                    m = re.match(rf"{re.escape(prefix)}.*, from (\w+), per cycle$", r[0])
+                    if m:
+                        for word, cell in zip(head[1:], r[1:]):
+                            out[key, m.group(1), word] = value(cell)
+            return out
+    raise FlowError("report has no estimate table")
+
+
+# ---------------------------------------------------------------- estimates, recomputed
+def spice_number(text):
+    m = re.fullmatch(r"([-+0-9.eE]+)([afpnum]?)[a-z]*", text.strip(), re.I)
+    if not m:
+        raise FlowError(f"not a number: {text}")
+    return float(m.group(1)) * SI_TEXT[m.group(2).lower()]
+
+
+def read_netlist(path, name):
+    """(ports, devices [(kind, d, g, s, b, model, param text)], caps [(a, b, F)])."""
+    text = re.sub(r"\n\s*\+", " ", Path(path).read_text(errors="replace"))
+    body = re.search(rf"^\.subckt\s+{re.escape(name)}\s+(.*?)$(.*?)^\.ends", text, re.M | re.S | re.I)
+    if not body:
+        raise FlowError(f"no .subckt {name} in {path}")
+    ports = body.group(1).split()
+    devices, caps = [], []
+    for ln in body.group(2).splitlines():
+        t = ln.split()
+        if not t:
+            continue
+        if t[0][0] in "Xx":
+            pos = [x for x in t[1:] if "=" not in x]
+            kind = "n" if pos[4].endswith("nmos") else "p"
+            devices.append((kind, *pos[:5], " ".join(x for x in t[1:] if "=" in x)))
+        elif t[0][0] in "Cc":
+            caps.append((t[1], t[2], spice_number(t[3])))
+    return ports, devices, caps
+
+
+def recompute_estimates(cell, corner, run_dir):
+    """{('dyn'|'sc', 'VDDL'|'VDDH'): J per cycle} of our cell at a corner."""
+    d = definition(cell)
+    pins = {p["name"]: p for p in d["pins"]}
+    inp = next(n for n, p in pins.items() if p["direction"] == "input")
+    out = next(n for n, p in pins.items() if p["direction"] == "output")
+    gnd = next(n for n, p in pins.items() if p["direction"] == "ground")
+    c = sim.corner(corner)
+    volts = {n: c["supplies"][SUPPLY_OF[p["supply"]]] for n, p in pins.items() if p["direction"] == "power"}
+    ports, devices, caps = read_netlist(BUILD / "pex" / f"{cell}.spice", cell)
+    caps = caps + [(out, gnd, LOAD)]
+    nodes = sorted({x for dv in devices for x in dv[1:5]} | {x for a, b, _ in caps for x in (a, b)})
+    # complementary pairs: {(gate, node): {'n': [...], 'p': [...], 'rail': supply pin}}
+    groups = {}
+    for dv in devices:
+        kind, dr, g, s, b, model, prm = dv
+        for end, other in ((dr, s), (s, dr)):
+            if (kind == "n" and other == gnd) or (kind == "p" and other in volts):
+                groups.setdefault((g, end), {"n": [], "p": [], "rail": None})[kind].append(dv)
+                if kind == "p":
+                    groups[(g, end)]["rail"] = other
+    pairs = {k: v for k, v in groups.items() if v["n"] and v["p"]}
+    name = {n: ("0" if n == gnd else f"rail_{n}" if n in volts else f"node{k}") for k, n in enumerate(nodes)}
+    lines = [f"* xcheck estimate {cell} {corner}", f".lib cornerMOSlv.lib {c['model']}",
+             f".lib cornerMOShv.lib {c['model']}", f".temp {c['temp']:g}"]
+    lines += [f"vrail_{n} rail_{n} 0 {v:.9g}" for n, v in volts.items()]
+    vin = volts[pins[inp]["related_power"]]
+    for st, level in (("l", 0.0), ("h", vin)):
+        nn = lambda n: name[n] if name[n] == "0" or n in volts else f"{st}{name[n]}"  # noqa: E731
+        lines.append(f"vin{st} {nn(inp)} 0 {level:.9g}")
+        lines += [f"x{st}{k} {nn(dv[1])} {nn(dv[2])} {nn(dv[3])} {nn(dv[4])} {dv[5]} {dv[6]}"
+                  for k, dv in enumerate(devices)]
+    probes = []
+    for j, ((g, node), grp) in enumerate(sorted(pairs.items())):
+        v = volts[grp["rail"]]
+        for kind in ("n", "p"):
+            for q, frac in enumerate(VGS_FRAC):
+                for k, dv in enumerate(grp[kind]):
+                    tag = f"{j}{kind}{q}x{k}"
+                    if kind == "n":
+                        lines += [f"vd{tag} d{tag} 0 {v:.9g}", f"vg{tag} g{tag} 0 {frac * v:.9g}",
+                                  f"xm{tag} d{tag} g{tag} 0 0 {dv[5]} {dv[6]}"]
+                    else:
+                        lines += [f"vd{tag} rail_{grp['rail']} d{tag} {v:.9g}",
+                                  f"vg{tag} g{tag} 0 {v - frac * v:.9g}",
+                                  f"xm{tag} d{tag} g{tag} rail_{grp['rail']} rail_{grp['rail']} {dv[5]} {dv[6]}"]
+                    probes.append(f"i(vd{tag})")
+    vecs = [f"v(l{name[n]})" for n in nodes if name[n].startswith("node")] + \
+           [f"v(h{name[n]})" for n in nodes if name[n].startswith("node")] + probes
+    lines.insert(1, f'.include "{(BUILD / "pex" / f"{cell}.spice").resolve()}"')
+    lines += [".control", f"set numdgt={sim.DIGITS}", "set wr_singlescale", "set wr_vecnames", "op", "wrdata op.dat " + " ".join(vecs),
+              "quit", ".endc", ".end", ""]
+    sim.run_ngspice("\n".join(lines), run_dir, "estimate", ["op.dat"])
+    op = {k: v[0] for k, v in sim.read_wrdata(Path(run_dir) / "op.dat", vecs).items()}
+
+    def level(n, st):
+        return 0.0 if n == gnd else volts[n] if n in volts else op[f"v({st}{name[n]})"]
+    # the report names supplies by the library's supply: VDDL, VDDH
+    SUPPLY_WORD = {n: pins[n]["supply"].upper() for n in volts}
+    res = {(k, SUPPLY_WORD[p]): 0.0 for k in ("dyn", "sc") for p in volts}
+    change = {n: level(n, "h") - level(n, "l") for n in nodes}
+    for n in nodes:
+        if n in volts or n == gnd or n == inp or abs(change[n]) <= SWING * min(volts.values()):
+            continue
+        top = max(level(n, "l"), level(n, "h"))
+        rail = min(volts, key=lambda p: abs(volts[p] - top))
+        up = 1.0 if change[n] > 0 else -1.0
+        q = sum(cap * up * (change[n] - change[b if a == n else a]) for a, b, cap in caps if n in (a, b) and a != b)
+        res["dyn", SUPPLY_WORD[rail]] += q * volts[rail]
+    for j, ((g, node), grp) in enumerate(sorted(pairs.items())):
+        v = volts[grp["rail"]]
+        fit = []
+        for kind in ("n", "p"):
+            i1, i2 = (abs(sum(op[f"i(vd{j}{kind}{q}x{k})"] for k in range(len(grp[kind])))) for q in (0, 1))
+            slope = (i2 ** 0.5 - i1 ** 0.5) / ((VGS_FRAC[1] - VGS_FRAC[0]) * v)
+            fit.append((2 * slope ** 2, VGS_FRAC[0] * v - i1 ** 0.5 / slope))
+        beta, vt = min(f[0] for f in fit), sum(f[1] for f in fit) / 2
+        res["sc", SUPPLY_WORD[grp["rail"]]] += beta / 12 * max(v - 2 * vt, 0.0) ** 3 * (PULSE[1])
+    return res

@@ -19,17 +19,19 @@ anything is built, with the flow's `unknown cell` message.
 PyPI for python3 and `$PYTHON_EXE`), stops with one line if a tool of the `chip` kind is missing,
 calls `make test`, prints `tests/unmet.tsv` (figures not yet met) and ends with the summary line.
 
-Single steps, for all cells or some (`CELLS="lsup_cm_x1"`): `make gds`, `make drc`, `make lvs`,
-`make pex`, `make lef`, `make lib`, `make verilog`, `make block`.
+Single steps, for all cells or some (`CELLS="lsup_cm_x1 lsup_kp_x1"`): `make gds`, `make drc`,
+`make lvs`, `make pex`, `make lef`, `make lib`, `make verilog`, `make report` (reports/ and the
+cells' rows of tests/unmet.tsv), `make mc` (200 Monte-Carlo samples per cell into build/mc/),
+`make block`.
 
 ## Layout of the tree
 | path | what |
 |---|---|
 | template/coshift_template.tcl | the one rule table (kit rule names -> nm) and the row/rail/well helpers; template/README.md has the dimensioned sketch |
-| cells/CELL/ | one folder per cell: xschem schematic and symbol, Magic layout script, functional Verilog |
+| cells/CELL/ | one folder per cell: its definition CELL.json (pins in subcircuit order with direction, related power and ground, the supply of each power pin, function, kind LH/HL/iso/tie/fill/tap, the kit cell it is compared with, the reference document's netlist), xschem schematic and symbol, Magic layout script, functional Verilog. Adding a cell is adding a folder (and its instances in block/coshift_block.v) |
 | flow/ | scripts behind the Makefile (flow/README.md) |
-| views/ | committed, generated views: coshift.lef, coshift_typ_1p20V_3p30V_25C.lib, coshift_slow_1p08V_3p00V_125C.lib, coshift.v |
-| reports/ | short committed measurement reports per cell |
+| views/ | committed, generated views: coshift.lef, coshift_typ_1p20V_3p30V_25C.lib, coshift_slow_1p08V_3p00V_125C.lib, coshift_fast_1p32V_3p60V_m40C.lib, coshift.v |
+| reports/ | committed measurement reports: reports/CELL.md per cell against its kit cell at typ, slow and fast; reports/README.md ranks all cells |
 | block/ | the OpenROAD test block; block/spec is the one place its constraints are written (clock, I/O delays, load, driver, limits, derates, Liberty corner <-> RC rules) |
 | tests/ | run.py (runner), gates/ (one file per topic), xcheck/ (the independent measurement path), cases/ (our inputs), fixtures/ (taken from elsewhere), unmet.tsv |
 | build/ | everything built (GDS, extraction, runs); never committed |
@@ -37,7 +39,12 @@ Single steps, for all cells or some (`CELLS="lsup_cm_x1"`): `make gds`, `make dr
 ## Cells
 | cell | function | width | status |
 |---|---|---|---|
-| lsup_cm_x1 | 1.2 V -> 3.3 V current-mirror up-shifter, X = A | 22 sites (10.56 um) | see reports/lsup_cm_x1.md |
+| lsup_cm_x1 | 1.2 V -> 3.3 V current-mirror up-shifter (LC.FIG3), X = A | 22 sites (10.56 um) | fastest and smallest; draws 27 uA from VDDH with A low; reports/lsup_cm_x1.md |
+| lsup_fb_x1 | lsup_cm_x1's mirror plus the feedback PMOS MP31 (gate X) that cuts the diode branch once X has switched (LC.FIG5), X = A | 24 sites (11.52 um) | no static mirror current (VDDH 0.92 / 0.44 pA typ, A low / high); MIR held high by the mirror of leakage (weak diode MP11 W0.3/L0.8, small MN12); slower than LevelUp at typ; works at the documents' 100 MHz pulse only down to VDDL 0.99 V at slow (the diode node recovers slowly after the feedback cut); reports/lsup_fb_x1.md |
+| lsup_kp_x1 | adds the mirror-disable PMOS MP42 and the keeper MP41 (LC.FIG7), X = A | 41 sites (19.68 um) | MIR (NM) held by the keeper; narrow, long keepers (0.15/1.0) so both input NMOS win down to VDDL 0.88 V at slow; VDDH 1.53 / 0.68 pA typ; reports/lsup_kp_x1.md |
+
+reports/README.md ranks the three cells and the kit's sg13g2_LevelUp on area, delays, energy,
+static VDDH current, lowest working VDDL and Monte-Carlo failures.
 
 ## How a figure is measured
 One definition, written three times on purpose: flow/char.py (the Liberty), flow/bench.py (the
@@ -57,7 +64,44 @@ report) and tests/xcheck/ (the independent check, which imports neither).
   after A rises, the mirror node of lsup_cm_x1 settles as 1/t (KIT_NOTES), about 2 fC (2 % of the
   VDDH rise energy) per decade of time.
 - **Leakage** per state and per supply is the operating point (before, the Liberty took the VDDH
-  current 14-15 ns after the edge: 153474 pW for state A at typ against 1.93 pW settled).
+  current 14-15 ns after the edge: 153474 pW for state A at typ against 1.93 pW settled). The
+  operating point is solved at ngspice reltol 1e-5 (char.py's leakage deck, tests/xcheck's op):
+  at the default 1e-3 a node held by fA currents (lsup_fb_x1's diode node with A high) left the
+  VDDH current 0.2 % short of converged in one path and 0.05 % over in the other (0.4371 and
+  0.4380 pA against 0.4378 pA at 3e-6); at 1e-6 ngspice returned a non-solution (uA).
+- **Limits.** max_transition of an input is the largest slew index (every point of the table must
+  reach its rail, or char.py stops naming the point and its log); max_capacitance of an output is
+  the largest load, inside the table, at which its worst transition over all slews stays within
+  the largest slew index (the next stage stays inside its own table), interpolated linearly
+  between load indices. lsup_fb_x1 at slow: 0.0692 pF (its rise transition reaches 2.51 ns
+  there); every other cell and corner: the last index, 0.108 pF. tests/xcheck re-simulates the
+  claimed point (largest slew, max_capacitance): full swing, and its own limit from the
+  transition there (claim x 2.5074 ns / transition) within 0.5 % of the claim (measured: the
+  transition is 2.50736 ns, 0.002 % off).
+- **Lowest working VDDL** (reports/). Slow corner, VDDH at its slow value: the full bench (both
+  settled edges and the documents' pulse) with VDDL on a 10 mV grid, bisection by count between
+  0.30 V (must fail) and the corner's VDDL (must work), 7 steps. The cell works when every figure
+  is measured and every pulse sample (4 ns after each edge of the 5 ns-high, 10 ns-period pulse)
+  lies within 10 % of the rail its function gives: a working point is one that runs at the
+  documents' 100 MHz pulse, not only one whose settled edges switch. The reported value works
+  and 10 mV below fails; both points are simulated and listed.
+- **Monte-Carlo** (reports/). Slow corner, VDDL 0.9 V, the kit's `mos_ss_mismatch` sections
+  with `.option seed=N` in the deck for seeds 1..N (N = 50 in reports/, 200 with `make mc` into
+  build/mc/). Each sample is one instance of the cell on the pulse (10 ps step; delays within
+  0.02 % of a 1 ps run); it fails when a pulse sample is off its rail by more than 10 % or a
+  delay is not found. The same seed on the same extracted netlist draws the same devices in
+  tests/xcheck's own deck (delays agree within 0.02 %).
+- **Estimates (context only).** From build/pex capacitors plus the 5 fF load. A node that swings
+  between the input-low and input-high operating points (more than 10 % of the lower supply)
+  charges once per cycle from the supply nearest its high level: E = sum C (dV - dV_other) V_s
+  (alpha C V^2 f per cycle). Short-circuit per complementary pair: the mean current of
+  ../shared/docs/003 (F7) integrated over a linear edge gives E_sc = beta/12 (V - 2 VT)^3 t_rf
+  per cycle (the extracted text prints beta/2; integrating its own mean-current line gives
+  beta/12), with beta and VT fitted at |Vgs| = 3V/8 and V/2 and t_rf = 1 ns. Ratioed (mirror)
+  stages and device capacitances are not in the estimate.
+- **Document figure.** tr, tf and pwr are read after the definition's `document` label in
+  ../shared/docs/000_*.txt (0.35 um, 1.8 V -> 3.3 V); pwr times the 10 ns pulse period is shown
+  as energy per cycle. Context only.
 - **The bench point is an index point.** The tables are 6x6: the kit's stdcell X1 slews and loads
   plus the report's point, 0.6 ns (the documents' 1 ns edge) and 5 fF (about four sg13g2_inv_1
   inputs). The report meets the Liberty there without interpolation.
@@ -65,8 +109,11 @@ report) and tests/xcheck/ (the independent check, which imports neither).
   so its edges can be set against the extracted netlist on the same stimulus: the sim gate runs
   the view with `iverilog -gspecify` and requires each output edge of the model within 1 % of the
   delay the bench measures.
-- **Steps.** char.py 1 ps, bench.py 2 ps, tests/xcheck 2 ps (against 0.25 ps runs: delays within
-  0.02 %, energies within 0.3 % at the fastest slew).
+- **Steps.** char.py 2 ps (against its 1 ps run: delays within 0.012 %, transitions 0.05 %,
+  energies 0.3 % on a -0.9 fJ figure and 0.07 % elsewhere, at 45 % of the time), bench.py 2 ps,
+  tests/xcheck 2 ps (against 0.25 ps runs: delays within 0.02 %, energies within 0.3 % at the
+  fastest slew). A stop time that is a whole number of 2 ps steps ends in "Timestep too small"
+  at the stop (ngspice 45), so char.py stops 0.1013 ns after its window.
 
 ## Gates: each limit and the cases just past it
 Every gate is a `gate_*` function in tests/gates/ (tests/run.py runs them, each in its own
@@ -80,14 +127,16 @@ smallest figure it guards).
 
 | gate | checks | limit | just past: must fail | must pass |
 |---|---|---|---|---|
-| drc.gate_drc_alone, _row, _row_flipped, _row_mirrored, _stacked, _array, _shared_vss | kit run_drc.py (all decks) + NW.b1.nets + NW.b1.merged on the cell alone, between kit cells, flipped, mirrored, stacked between flipped kit rows, 2x3 array, and two rows flipped onto one VSS rail with their VDDH tracks joined by drawn Metal2 (3.3 V NWells 0.78 um apart on one net: NW.b 0.62 applies) | 0 violations | the limits gates below; the shared_vss rows unjoined (next rows) | the clean cell in every context |
+| drc.gate_drc_alone, _row, _row_flipped, _row_mirrored, _stacked, _array, _shared_vss | every cell of cells/: kit run_drc.py (all decks) + NW.b1.nets + NW.b1.merged on the cell alone, between kit cells, flipped, mirrored, stacked between flipped kit rows, 2x3 array, and two rows flipped onto one VSS rail with their VDDH tracks joined by drawn Metal2 (3.3 V NWells 0.78 um apart on one net: NW.b 0.62 applies) | 0 violations | the limits gates below; the shared_vss rows unjoined (next rows) | the clean cell in every context |
 | drc.gate_drc_limits_alone, _row, _array | four rules, one copy per side carrying all four edits (tests/cases/lsup_cm_x1_drc_limit_*.tcl), alone, in the row and in the array | M1.b 0.18 (space), M1.a 0.16 (width), Cnt.d 0.07 (GatPoly enclosure of Cont), NW.b1 1.80 (NW.b1.nets) | each dimension 5 nm under its rule: each rule reported, no other rule (kit deck alone misses the NWell one) | each dimension exactly at its rule: 0 violations |
 | drc.gate_drc_shared_vss_two_vddh_caught | the shared_vss rows with the two VDDH tracks not joined (two nets) | NW.b1 1.80 between NWells of different nets | 0.78 um on two nets: NW.b1.nets 2, no other rule (kit deck 0) | joined (gate_drc_shared_vss) |
 | drc.gate_drc_nwell_touch_caught | NW.b1.merged: one merged NWell may carry ties of one net only and hold PMOS of one kind (1.2 V or 3.3 V) only | one net, one kind | the 3.3 V and 1.2 V NWells drawn touching: NW.b1.merged only (kit deck 0, NW.b1.nets 0); ties-only and PMOS-only variants each caught | clean cell |
-| lvs.gate_lvs_match | lsup_cm_x1 layout against its xschem CDL, kit run_lvs.py deep | every circuit, net, pin pair matched, device pairs exact (the kit deck compares W/L with KLayout's default 1e-6), every pin on the same-name layout net, no error entry in the lvsdb, the log says match | the three gates below | clean cell |
+| lvs.gate_lvs_match | every cell's layout against its xschem CDL, kit run_lvs.py deep | every circuit, net, pin pair matched, device pairs exact (the kit deck compares W/L with KLayout's default 1e-6), every pin on the same-name layout net, no error entry in the lvsdb, the log says match | the three gates below | clean cell |
 | lvs.gate_lvs_device_just_past_caught | device size and class | W and L exact, class exact | MN2 W +1 % (1.01 um) and -1 % (0.99 um), MN2 L + 5 nm (0.455 um), MN1 drawn as sg13_lv_nmos (ThickGateOx gone); each reason names the device with both sides' values | clean cell, same run |
 | lvs.gate_lvs_connectivity_caught | devices, nets, pins | every device and net paired | an extra device (MN1 out of the CDL), a missing device (MN1 erased), A shorted to AN (Metal1 bridge), an open (the only contact to the MP1/MP2 gates removed), supplies swapped | clean cell |
 | lvs.gate_lvs_verdict_reads_log_and_lvsdb | each reader of the verdict alone (flow/lvs.py) | a clean lvsdb and log | one compare error ("Port mismatch" kind) injected into a matching lvsdb; one extraction error injected; the log's match line replaced by "Netlists don't match"; the log's verdict removed; each gives one reason naming its file | the clean pair |
+| fault.gate_fault_fb_gate_mirror_lvs | the user's planted fault: lsup_fb_x1 with the feedback PMOS MP31's gate moved from X to the mirror node MIR (tests/cases/lsup_fb_x1_lvs_fb_gate_mirror.tcl: one Via1 erased, one Metal2 wire) | LVS match | the faulted copy: mismatch naming MP31 and the nets MIR and X, with the log's verdict | the clean cell, same run |
+| fault.gate_fault_fb_gate_mirror_static_current | the faulted copy's VDDH current held 1 us after A rises (both extracted afresh, typ and slow) against the clean cell's: its MIR stalls near 2.1 V and the buffer draws crowbar current until leakage lifts MIR over milliseconds, so the operating point (the state after that) does not show it | faulted > clean x 1.03 | the comparison fed the clean current x(1 + 1.5 x 0.03): a rise | x(1 + 0.5 x 0.03): no rise; measured typ 35.7 pA clean against 998 nA faulted, slow 32 pA against 111 nA |
 | lef.gate_lef_equals_committed | views/coshift.lef against a fresh flow/lef.py | byte-equal | every copy of the damaged-LEF gate differs | fresh LEF |
 | lef.gate_lef_matches_gds, lef.gate_lef_damaged_copies_caught | the LEF against the layout (KLayout net extraction, not the label lookup that drew the pins): SIZE is the prBoundary; pins are the cell's ports with their DIRECTION and USE; every pin RECT on its net; signal pins cover all metal of their net; pins and OBS together cover all Metal1/Metal2 | exact geometry (5 nm grid), exact words | a signal pin RECT moved 5 nm, grown 5 nm, shrunk 5 nm, removed; a supply RECT removed, shrunk 5 nm; OBS removed; an OBS RECT moved 5 nm; a pin missing; an extra pin; DIRECTION wrong; USE SIGNAL on VDDH; USE POWER on VSS; SIZE 5 nm wider and narrower | fresh LEF |
 | xor.gate_xor_no_kit_copy, xor.gate_xor_catches_planted_kit_cell | Activ/GatPoly/Metal1 XOR against every kit stdcell and level shifter, 4 orientations, 2 alignments | a copy when the XOR area is under 10 % of the two cells' summed area (lsup_cm_x1: 0.43 at its closest) | sg13g2_inv_1 copied as is, mirrored and moved, one shape nudged 5 nm (0.0016), with an added Metal1 box putting the XOR one grid row under the limit (0.09985) | the box one grid row taller (0.10023): not a copy; our cells |
@@ -98,25 +147,29 @@ Python, own Liberty reader, corner read from the library name; imports neither).
 
 | gate | checks | limit | just past: must fail | must pass |
 |---|---|---|---|---|
-| xcheck.gate_xcheck_typ, _slow (one per corner) | every entry of views/coshift_CORNER.lib at five index points ([0][0], [3][3], [5][5], [0][5], [5][0]): cell_rise/fall, rise/fall_transition, internal_power per pg pin and edge, pin capacitances, leakage per `when` and pg pin, cell_leakage_power, timing_sense, function, limits, voltage_map, thresholds | delays 0.1 %, transitions 0.2 %, energies 1 % (+0.5 aJ on sign-changing tables), leakage 0.1 %, pin capacitance 0.1 %; limits equal to the extreme index and the cell working there | every table and value 1.5x its tolerance up and down (36 copies); every delay table +6 % and -6 %; and structural damage: each power table x2 and x0.5, rise/fall swapped, transitions swapped, each table transposed, timing_sense inverted, internal_power VDD/VDDH swapped, limits at the smallest index and 1.5x the largest, each value x2, function inverted, voltage_map swapped (tests/cases/liberty_damage.py, 71 copies per corner) | every table and value 0.5x its tolerance up and down (32 copies): no problem may name it |
-| xcheck.gate_xcheck_report | every figure of reports/CELL.md, both cells, both corners, area too, re-measured at (0.6 ns, 5 fF) | delays and currents 0.2 %, energies 1 % (+0.5 aJ), area 0.01 um2 | 1.5x on every figure; the two cells' columns swapped | 0.5x |
+| xcheck.gate_xcheck_typ, _slow, _fast (one per corner) | every entry of views/coshift_CORNER.lib, every cell, at five index points ([0][0], [3][3], [5][5], [0][5], [5][0]): cell_rise/fall, rise/fall_transition, internal_power per pg pin and edge, pin capacitances, leakage per `when` and pg pin, cell_leakage_power, timing_sense, function, limits, voltage_map, thresholds | delays 0.1 %, transitions 0.2 %, energies 1 % (+0.5 aJ on sign-changing tables), leakage 0.1 %, pin capacitance 0.1 %; limits: max_transition the largest slew index; max_capacitance the largest load index when the output transition there is within the largest slew index, else the claimed load re-simulated at the largest slew: full swing, and the claim within 0.5 % of this path's own limit (claim x largest slew index / transition measured there); the cell working at the extreme point | every table and value 1.5x its tolerance up and down (36 copies); every delay table +6 % and -6 %; and structural damage: each power table x2 and x0.5, rise/fall swapped, transitions swapped, each table transposed, timing_sense inverted, internal_power VDD/VDDH swapped, limits at the smallest index and 1.5x the largest, a max_capacitance inside the table x(1 +- 0.75 %), each value x2, function inverted, voltage_map swapped (tests/cases/liberty_damage.py, 71 copies per corner) | every table and value 0.5x its tolerance up and down (32 copies), a max_capacitance inside the table x(1 +- 0.25 %): no problem may name it |
+| xcheck.gate_xcheck_report | every bench-table figure of reports/CELL.md, every cell and its kit cell, three corners, area too, re-measured at (0.6 ns, 5 fF) on own decks (ports from the definition) | delays and currents 0.2 %, energies 1 % (+0.5 aJ), area 0.01 um2 | 1.5x on every figure; the two columns swapped | 0.5x |
+| xcheck.gate_xcheck_report_vddl | each column's lowest working VDDL at slow on own decks (two settled edges, full swing, right sense; the pulse's 10 samples within 10 % of the right rail) | works at the value, fails 10 mV below | value +10 mV (it works 10 mV below); value -10 mV (it does not work) | the reported value |
+| xcheck.gate_xcheck_report_mc | per column: seeds 1..10, every failing seed and every seed in the table, re-run on its own one-instance pulse deck with the same seed | same verdict per seed; delays of passing seeds 0.2 %; count = number of failing seeds listed | count +1 and -1; a passing seed listed as failing; a failing seed listed as passing; listed delays +-1.5x | delays +-0.5x |
+| xcheck.gate_xcheck_report_estimates | the F7 dynamic and short-circuit energy per supply and corner, recomputed with its own netlist parser, operating-point deck and square-law fit | 0.5 % (+0.1 aJ) | each estimate +-1.5x | +-0.5x |
 | xcheck.gate_xcheck_waveform_math | crossing times and charge of tests/xcheck against an RC circuit's analytic response | 1e-4 of tau / of C V | the waveform delayed by 1.5e-4 tau either way; the current scaled so the charge moves 1.5x the tolerance either way | 0.5x |
-| sim.gate_sim_typ, _slow | the extracted netlist on the bench: levels at every pulse edge; the Verilog view's output edges (typ); delay, energy per supply per edge, static current against the committed Liberty at the bench point | levels within 10 % of a rail; model delays 1 % (+1 ps, the Verilog step); energies 2 % (+0.5 aJ); currents 3 % | sim.gate_sim_damaged_copies_fail and gate_sim_report_matches_liberty | the real cell |
+| sim.gate_sim_typ, _slow, _fast | every cell's extracted netlist on the bench: levels at every pulse edge; the Verilog view's output edges (typ); delay, energy per supply per edge, static current against the committed Liberty at the bench point | levels within 10 % of a rail; model delays 1 % (+1 ps, the Verilog step); energies 2 % (+0.5 aJ); currents 3 % | sim.gate_sim_damaged_copies_fail and gate_sim_report_matches_liberty | the real cell |
 | sim.gate_sim_damaged_copies_fail | the same check on damaged copies | as above | A and the inner node swapped, VDD/VDDH swapped, model inverted, 2x the delay (a matched line before A), 2x the VDDH energy; specify delays x(1 +- 1.5 %) and +-10 %; one output level 1 mV under 90 % of VDDH, one 1 mV over 10 % | specify delays x(1 +- 0.5 %); the levels exactly at 90 % and 10 % |
-| sim.gate_sim_report_matches_liberty | reports/CELL.md against the committed Liberty at the bench point | delays 1 %, energies 2 %, static currents 3 % | 1.5x on every figure | 0.5x |
-| sim.gate_sim_report_fresh | reports/CELL.md and tests/unmet.tsv against a fresh bench run | 1 % (floors 0.01 ps, 0.1 aJ, 0.1 fA, each under 1 % of the smallest figure) | 1.5x on every figure; a missing and a stale unmet row | 0.5x |
+| sim.gate_sim_report_matches_liberty | each cell's report against the committed Liberty at the bench point, every corner | delays 1 %, energies 2 %, static currents 3 % | 1.5x on every figure | 0.5x |
+| sim.gate_sim_report_fresh | every table of reports/CELL.md (every cell), reports/README.md and the unmet rows against a fresh run: bench at typ/slow/fast, lowest VDDL, Monte-Carlo, estimates | 1 % (floors 0.01 ps, 0.1 aJ, 0.1 fA, each under 1 % of the smallest figure); volts 1 mV; counts, seed lists and ranks exact | every bench figure of both columns and every estimate +-1.5x; lowest VDDL one grid step (10 mV) up and down; Monte-Carlo failure count +1 (a passing seed flipped) and -1 (a failing seed flipped); all Monte-Carlo rise delays +-1.5x; a missing and a stale unmet row | +-0.5x (the unmet rows then follow the moved figures: a borderline row may flip) |
 | liberty.gate_liberty_fresh_matches_committed | views/ Liberty against a fresh `make lib` | 1 % (times: or 0.5 ps; the smallest time is 68 ps, so 1 % rules) | each kind of figure (6 tables, 7 attributes) +1.5 % and -1.5 % | +0.5 %, -0.5 % |
 | liberty.gate_liberty_libcheck | flow/libcheck.py: pg_pin, voltage_map, related power/ground/pg pins, level-shifter attributes, table shapes | no problem | related_power_pin missing and unknown, related_ground_pin missing, related_pg_pin unknown, voltage_map missing, pg_type missing, a values row one short and one long, an index not increasing, is_level_shifter missing, level_shifter_type unknown, output function missing | committed and fresh files |
-| liberty.gate_liberty_sta_path | OpenSTA's A->X delay on flop -> shifter -> output against libcheck.lookup | 1e-5 ns | every delay +1.5e-5 and -1.5e-5 ns; halved | +-0.5e-5 ns |
+| liberty.gate_liberty_limits_rule | char.limits() on synthetic grids | max_capacitance where the worst output transition reaches the largest slew index, never past the last load index; every point working | transitions 1 ps past the largest slew index at a load index: a limit below that index; a point missing its rail: an error naming its log | the transition exactly at the index: that load; within the table: the last indices |
+| liberty.gate_liberty_sta_path | OpenSTA's delay on flop -> CELL -> output (every cell, every corner; the path written from the cell's definition) against libcheck.lookup | 1e-5 ns | every delay +1.5e-5 and -1.5e-5 ns; halved | +-0.5e-5 ns |
 | liberty.gate_liberty_verilog_delays | views/coshift.v specify delays against the typ Liberty at the bench point | 1e-6 relative | one delay x(1 +- 1.5e-6), x1.1 | x(1 +- 0.5e-6) |
 
-**Block** (one gate runs the flow once: ORFS, OpenSTA per corner, DRC, LVS)
+**Block** (one gate runs the flow once: ORFS, OpenSTA at typ, slow and fast, DRC, LVS and one VDDH-open LVS copy per row and master)
 
 | gate | checks | limit | just past: must fail | must pass |
 |---|---|---|---|---|
-| block.gate_block_signoff | constraints in force against block/spec (the generated SDC, ORFS's 6_final.sdc and each corner's sign-off SDC as OpenSTA reads them back; ABC period, driver and load; each corner's Liberty files and RCX rules; the derates, measured as the arrival ratio with and without them) | equal (1e-6; derates 1e-5) | each spec value one step off either way (period, delays, max_transition +-1 ps; load, max_capacitance +-0.1 fF; fanout +-1; each derate +-0.001; driving cell one drive down and up, wrong pin); each of the 10 SDC commands removed; an extra clock uncertainty, false path, input transition on clk; ABC period +-1 ps, load +-0.1 fF, another driver; typ reading the slow view; a Liberty at another voltage; a corner missing or extra; RC rules renamed or listed twice; another SPEF | the flow's own files |
-| | timing of 6_final.v with 6_final.spef (OpenSTA, every net annotated) | setup WNS >= 0 at slow, hold WNS >= 0 at typ; 0 max-slew, max-capacitance, max-fanout violations at both | period 1 ps under (period - setup WNS at slow); hold uncertainty 1 ps over the hold slack at typ; max_transition 1 ps under the worst slew; max_capacitance 0.1 fF under the worst load; max_fanout 1 under the worst; a SPEF with one net removed | each probe at its limit |
-| | shifters and sign-off | routed shifter count = block/coshift_block.v's; every shifter's VDDH on net VDDH; DRC 0 (kit decks, NW.b1.nets, NW.b1.merged); LVS match | a routed netlist with one shifter fewer and one more; one shifter's VDDH renamed; a clip with two Metal2 squares 0.10 um apart (M2.b); each shifter row's first shifter with its VDDH Via2 cuts removed (LVS must mismatch) | the routed block |
+| block.gate_block_signoff | constraints in force against block/spec (the generated SDC, ORFS's 6_final.sdc and each corner's sign-off SDC as OpenSTA reads them back; ABC period, driver and load; each corner's Liberty files and RCX rules, for typ, slow and fast; the derates, measured as the arrival ratio with and without them) | equal (1e-6; derates 1e-5) | each spec value one step off either way (period, delays, max_transition +-1 ps; load, max_capacitance +-0.1 fF; fanout +-1; each derate +-0.001; driving cell one drive down and up, wrong pin); each of the 10 SDC commands removed; an extra clock uncertainty, false path, input transition on clk; ABC period +-1 ps, load +-0.1 fF, another driver; per corner (typ, slow, fast): its coshift view swapped for the next corner's (fast reads typ's), in ORFS and in OpenSTA; its kit Liberty at another voltage (fast: 1p65V); the corner missing in ORFS and in the sign-off; timed with another SPEF; an extra corner in ORFS and in the sign-off; RC rules renamed or listed twice | the flow's own files |
+| | timing of 6_final.v with 6_final.spef (OpenSTA, every net annotated, every corner) | setup WNS >= 0 at slow, hold WNS >= 0 at fast; 0 max-slew, max-capacitance, max-fanout violations at typ, slow and fast | period 1 ps under (period - setup WNS at slow); hold uncertainty 1 ps over the hold slack at fast; max_transition 1 ps under the worst slew; max_capacitance 0.1 fF under the worst load; max_fanout 1 under the worst; a SPEF with one net removed | each probe at its limit |
+| | cells, instances, VDDH, sign-off | every cell of cells/ instantiated in block/coshift_block.v; each master's routed count = the design's; every VDDH master instance's VDDH pin (from its definition) on net VDDH; DRC 0 (kit decks, NW.b1.nets, NW.b1.merged); LVS match | the design without one cell's instances (each cell); a routed netlist with one instance fewer and one more (each master); each VDDH master's first instance with its VDDH pin renamed; a clip with two Metal2 squares 0.10 um apart (M2.b); in each of the two rows, each master's first instance with its VDDH Via2 cuts removed (6 copies: LVS must mismatch) | the routed block with every cell |
 
 **Bad input and the build** (one clear line, exit 2, nothing written; a missing kit is `nokit`)
 
@@ -127,6 +180,7 @@ Python, own Liberty reader, corner read from the library name; imports neither).
 | input.gate_input_missing_tool, input.gate_input_ci_missing_tool | flow scripts without their tool; `.ci/run --check-tools` | one line naming the tool | PATH without magic / ngspice / xschem; each tool of .ci/run's TOOLS missing in turn; FLOW_HOME without ORFS | every tool present |
 | input.gate_input_make_test_fails_on_build_error | `make test` in a copy of the tree whose extraction fails | exit non-zero, `0 passed, 1 failed`, no gate run, the error's log exists, no stale output | flow/pex.tcl raising first, with an old extracted netlist planted | (the real `make test`) |
 | input.gate_input_bad_netlist, xcheck.gate_xcheck_bad_input, sim.gate_sim_bad_input | a netlist ngspice rejects, a missing Liberty or netlist | one line naming the file (and an existing log) | each bad input | |
+| input.gate_input_bad_definition | flow/celldef.py on damaged copies of every cell's CELL.json (`celldef.py --file PATH`) | one line `error: bad cell definition PATH: ...` naming the fault, exit 2 | a key missing and an unknown key; the cell name not the folder's; an unknown kind; a signal pin without related_power, with an unknown one, with a ground pin as related_power; related_ground missing and a power pin as related_ground; an output without function, naming an unknown pin, with a bad character; a pin listed twice; an unknown direction; a power pin without supply and with an unknown one; no ground pin; the two supplies swapped (LH needs the input on vddl); a kit_cell pin map one short and one long; not JSON | the cell's own definition |
 | input.gate_input_runner_reports_nokit, input.gate_input_checks_fire | tests/run.py counts NOKIT as failed; the one-line and leftover checks themselves | | a traceback, exit 0, a wrong first word, a file left in build/, an output left in the run folder | |
 
 **Why 0.1 % still catches a swapped edge.** Where the rise and fall delays of lsup_cm_x1 are
@@ -161,15 +215,39 @@ at once, each in its own folder under build/tests/.
 - **LVS by pin name.** KLayout pairs nets by topology; with VDD and VDDH labels swapped it still
   reports a match. flow/lvs.py also requires every schematic pin to sit on the layout net of the
   same name.
-- **VDDH in the block.** Shifters are placed (LOCKED) in two rows, each under a Metal3 VDDH strap
-  from pdngen; a hook drops Via2 cuts onto each shifter's VDDH Metal2 track (pdngen will not via
-  onto a cell pin). LVS of the merged GDS proves it; for each row, a copy with its first
-  shifter's cuts removed fails LVS.
+- **A cell is its folder.** cells/CELL/CELL.json is the one description of a cell's ports
+  (flow/celldef.py checks it; a bad one is one line naming the file and the fault). flow/ names
+  no cell and no pin of one cell: the Liberty's pins, pg_pins, voltage_map, arcs, timing sense,
+  when-states and level-shifter attributes, the LEF's pins, the benches' wiring, the reports'
+  labels and kit cell, and the block's masters all come from the definitions; the symbol, the
+  extracted netlist and the Verilog model are checked against them.
+- **VDDH in the block.** Every cell of cells/ is in the block (block/coshift_block.v: two of
+  each, one per row); the gate fails when one is missing. flow/block.py names no cell: the
+  masters are the cells the design instantiates, and those whose definition has a power pin on
+  supply vddh (with that pin's name) go to block/*.tcl as COSHIFT_VDDH_MASTERS. They are placed
+  LOCKED in two rows, each under a Metal3 VDDH strap from pdngen; every master's VDDH track must
+  lie at one height, and a hook drops Via2 cuts onto each track (pdngen will not via onto a cell
+  pin). LVS of the merged GDS proves it; for each row and each master in it, a copy with that
+  master's first instance's cuts removed fails LVS.
 - **Block constraints from one spec.** flow/block.py writes the SDC from block/spec and hands
-  ORFS the settings that follow from it; the gate reads back what OpenSTA and ORFS hold. The
-  platform has one RCX rule set (no RC corners), so typ and slow are both timed with its SPEF.
-  OpenSTA treats a capacitance miss under 1 fF as none, so block/sta.tcl counts `(VIOLATED)`
-  lines of every checked pin itself.
+  ORFS the settings that follow from it, including each corner's Liberty
+  (ADDITIONAL_TYP/SLOW/FAST_LIBS next to the platform's sg13g2_stdcell typ_1p20V_25C,
+  slow_1p08V_125C and fast_1p32V_m40C); the gate reads back what OpenSTA and ORFS hold. Setup
+  signs off at slow, hold at fast, the transition/capacitance/fanout limits at all three. The
+  platform has one RCX rule set (no RC corners), so every corner is timed with its SPEF. In this
+  block the only hold paths are inputs into flops, and the smallest hold slack is at slow (1.944
+  ns against 1.971 ns at fast). OpenSTA treats a capacitance miss under 1 fF as none, so
+  block/sta.tcl counts `(VIOLATED)` lines of every checked pin itself. block.py reads the library
+  from build/ (`--library DIR` or COSHIFT_LIBRARY), so a run can work from a copy that others'
+  builds cannot change.
+- **The planted fault is seen in the held current, not in the operating point.** With MP31's
+  gate on MIR instead of X, lsup_fb_x1's diode branch is cut while MIR is still rising; MIR
+  stalls near 2.1 V and the output buffer draws crowbar current (about 1 uA typ) until leakage
+  lifts MIR over milliseconds. The settled operating point is the state after that (0.38 pA,
+  like the clean cell's 0.44 pA), so tests/gates/fault.py reads the VDDH current 1 us after the
+  edge. A mirror strong enough to make lsup_fb_x1 faster than LevelUp lets the faulted copy's
+  MIR reach its rail too, and the fault then shows only in LVS and in the rise delay (measured
+  while sizing: 4 nA to 8.7 pA held current with MP12 0.5 to 1.0 um in a 27-site version).
 - **Area** in reports/ is the layout bounding box for both cells, because the kit's sg13g2_LevelUp
   has neither a LEF entry nor a prBoundary; lsup_cm_x1's placement area (LEF SIZE) is 10.56 x 3.78 um.
 - Every named tool and package is used as named; no substitute was needed.

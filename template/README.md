@@ -4,7 +4,8 @@
 `cells/CELL/CELL.tcl`.  It holds the one rule table (`RULE`, keyed by the kit's
 rule names, nm), the kit row edges a neighbour sees (`ROW`), the edges derived
 from both, and the drawing helpers (`cs_box`, `cs_cut`, `cs_via1`, `cs_pin`,
-`cs_implant`, `cs_row`, `cs_supply_pins`).  Rule values: the kit's KLayout deck
+`cs_implant`, `cs_row`, `cs_pins` (the ports in the definition's order),
+`cs_netlabel`, `cs_lv_inverter` (the 1.2 V input inverter column)).  Rule values: the kit's KLayout deck
 (`libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json`) and
 `SG13G2_os_layout_rules.pdf`; `.dig` values are the DigiBnd relaxations of
 section 8.1.  Kit row edges were measured on `sg13g2_inv_1` with klayout.db
