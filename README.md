@@ -191,12 +191,15 @@ by 13 % or more. A transposed table changes only the off-diagonal points, which 
 are checked.
 
 ## CI time budget
-`bash .ci/run` on a fresh clone with an empty HOME (measured 2026-12-16, two runs): 7 min 54 s and 8 min 43 s pinned to
-2 cores (`taskset -c 0,1`), 46 gates. The Liberty (two corners, six 1 ps transients each,
-`make -j2 lib` alone: 3 min 36 s on 2 cores) takes most of the build. Of the gates, the routed
-block takes 2 min 50 s (ORFS 52 s with NUM_CORES=2, DRC 65 s, three LVS runs 29 s, 58 OpenSTA
-runs for the constraint and timing probes), the simulation gates with their damaged copies
-about 1 min, the 15 DRC runs about 3 min of one core each; they run beside each other.
+`bash .ci/run` on a fresh clone with an empty HOME (measured 2026-12-16): 33 min 53 s pinned to
+2 cores (`taskset -c 0,1`), 55 gates, three cells, three corners. The Liberty (three corners x
+three cells, six 2 ps transients each; about 23 min of one core) takes most of the build. The
+longest gates: sim.gate_sim_report_fresh 680 s (the whole report afresh: bench at three
+corners for four columns, the lowest-VDDL bisections, 50 Monte-Carlo samples per column, at
+most two ngspice runs at once), xcheck.gate_xcheck_report_mc 367 s (every listed seed again on
+its own decks; lsup_fb_x1 and LevelUp list all 50), the routed block 232 s (ORFS about 65 s
+with NUM_CORES=2, DRC about 60 s, LVS 9 s, six VDDH-open LVS copies about 52 s, 70 OpenSTA
+runs), the per-corner xchecks 75-110 s each, the DRC contexts 45-50 s each (three cells).
 Budget: 60 min on 2 cores. Everything runs one thread per tool (`--density_thr=1 --mp=1` for
 KLayout DRC, `num_threads=1` for ngspice, `sta -threads 1`); `tests/run.py` runs `nproc` gates
 at once, each in its own folder under build/tests/.
@@ -235,8 +238,8 @@ at once, each in its own folder under build/tests/.
   slow_1p08V_125C and fast_1p32V_m40C); the gate reads back what OpenSTA and ORFS hold. Setup
   signs off at slow, hold at fast, the transition/capacitance/fanout limits at all three. The
   platform has one RCX rule set (no RC corners), so every corner is timed with its SPEF. In this
-  block the only hold paths are inputs into flops, and the smallest hold slack is at slow (1.944
-  ns against 1.971 ns at fast). OpenSTA treats a capacitance miss under 1 fF as none, so
+  block the only hold paths are inputs into flops, and the smallest hold slack is at slow (1.946
+  ns against 1.972 ns at fast). OpenSTA treats a capacitance miss under 1 fF as none, so
   block/sta.tcl counts `(VIOLATED)` lines of every checked pin itself. block.py reads the library
   from build/ (`--library DIR` or COSHIFT_LIBRARY), so a run can work from a copy that others'
   builds cannot change.
