@@ -25,7 +25,6 @@ depends only on the geometry.
 """
 import argparse
 import os
-import re
 import sys
 import tempfile
 from pathlib import Path

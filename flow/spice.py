@@ -1,7 +1,6 @@
 """One way to run ngspice for coshift: a deck in a private run folder, the
 kit's .spiceinit beside it, one thread, measures parsed into a dict."""
 import re
-import shutil
 from pathlib import Path
 
 from common import FlowError, kit, run
