@@ -251,6 +251,7 @@ at once, each in its own folder under build/tests/.
   edge. A mirror strong enough to make lsup_fb_x1 faster than LevelUp lets the faulted copy's
   MIR reach its rail too, and the fault then shows only in LVS and in the rise delay (measured
   while sizing: 4 nA to 8.7 pA held current with MP12 0.5 to 1.0 um in a 27-site version).
-- **Area** in reports/ is the layout bounding box for both cells, because the kit's sg13g2_LevelUp
-  has neither a LEF entry nor a prBoundary; lsup_cm_x1's placement area (LEF SIZE) is 10.56 x 3.78 um.
+- **Area** in reports/ is the layout bounding box for every column, because the kit's
+  sg13g2_LevelUp has neither a LEF entry nor a prBoundary; the placement areas (LEF SIZE) are
+  10.56, 11.52 and 19.68 x 3.78 um (lsup_cm_x1, lsup_fb_x1, lsup_kp_x1).
 - Every named tool and package is used as named; no substitute was needed.

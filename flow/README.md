@@ -28,8 +28,9 @@ log an error names still exists after the run.
 | verilog.py --lib L | cells/*/CELL.v + Liberty | build/views/coshift.v (specify delays: the typ Liberty at the bench point, 0.6 ns / 5 fF) |
 | block.py [--library build] | block/spec + LIB/views (LEF, three corners' Liberty), LIB/gds, LIB/sch; masters and VDDH pins from the cells' definitions | build/block/: the SDC generated from block/spec, the ORFS run, OpenSTA per corner (typ, slow, fast) with the SPEF (block/sta.tcl), merged GDS with DRC and LVS, a VDDH-open copy per row and master, result.json |
 | libcheck.py FILE... | Liberty | one line per missing pg_pin, voltage_map, related_power_pin, level-shifter attribute or malformed table |
-| bench.py CELL [--kit] | build/pex (or, with --kit, the kit cell of the definition from the kit's netlist) | the one bench: the documents' pulse for the sampled output, and one settled rising and one settled falling 1 ns edge into 5 fF for delays, energy per supply per edge and static currents (operating point); runs the Verilog view with specify delays (iverilog -gspecify) on the same pulse |
-| report.py CELL... | bench.py results | reports/CELL.md and the CELL rows of tests/unmet.tsv; `--check` also compares the figures with views/ Liberty at the bench point |
+| bench.py CELL [--kit] | build/pex (or, with --kit, the kit cell of the definition from the kit's netlist) | the one bench: the documents' pulse for the sampled output, and one settled rising and one settled falling 1 ns edge into 5 fF for delays, energy per supply per edge and static currents (operating point); runs the Verilog view with specify delays (iverilog -gspecify) on the same pulse; measure_pulse: one instance on the pulse (Monte-Carlo) |
+| report.py [--check] [--mc N] CELL... | bench.py results on build/pex and the kit cell of each definition | reports/CELL.md (typ, slow, fast beside the kit cell; lowest working VDDL at slow by bisection on a 10 mV grid; Monte-Carlo, 50 one-instance pulse samples with `.option seed=N`; the estimates; the document's figure), reports/README.md (ranking) and the CELL rows of tests/unmet.tsv; `--check` compares with views/ Liberty at the bench point; `--mc N` writes N samples to build/mc/CELL.md only (`make mc`: 200) |
+| estimate.py (module) | build/pex + operating points | alpha C V^2 f and short-circuit (F7) energy per cycle per supply, context for reports/ |
 | xor_kit.py | build/gds | Activ/GatPoly/Metal1 XOR against every kit cell; exit 1 if one is equal |
 | spice.py (module) | a deck | the one ngspice runner: private folder, kit .spiceinit, one thread |
 | celldef.py [CELL... \| --file PATH] (module) | cells/CELL/CELL.json | the checked definition; the CLI prints each cell's pins and arcs |
