@@ -7,7 +7,7 @@ worse than the kit's) and reports/README.md (every measured cell ranked).
 
 Besides the bench figures, per cell and kit cell:
   lowest VDDL   at the slow corner (VDDH at its slow value) the lowest VDDL on a
-                VDDL_GRID_V grid at which the bench still works (bench.function_problems:
+                VDDL_GRID_V grid at which the bench still works (verilog_model.function_problems:
                 every figure measured, every pulse sample within 10 % of the
                 rail the function gives); bisection by count between VDDL_FLOOR_V
                 and the corner's VDDL, both ends simulated first; the value
@@ -38,6 +38,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import bench  # noqa: E402
+import verilog_model  # noqa: E402
 import celldef  # noqa: E402
 import estimate  # noqa: E402
 import libcheck  # noqa: E402
@@ -217,7 +218,7 @@ def lowest_vddl(subj, run_dir):
     def works(k):
         if k not in tried:
             r = subj.bench(SLOW, Path(run_dir) / f"vddl_{k}", vddl=k * VDDL_GRID_V)
-            tried[k] = bench.function_problems(subj.cdef, r)
+            tried[k] = verilog_model.function_problems(subj.cdef, r)
         return not tried[k]
 
     lo, hi = grid(VDDL_FLOOR_V), grid(spice.corner(SLOW)["vddl"])
@@ -239,9 +240,9 @@ def vddl_problems(cdef, value, measure):
     """The lowest-VDDL claim itself: works at value and fails one grid step below;
     measure(vddl) -> bench result.  One line per broken half."""
     bad = []
-    if bench.function_problems(cdef, measure(value)):
+    if verilog_model.function_problems(cdef, measure(value)):
         bad.append(f"does not work at VDDL {value:.2f} V")
-    if not bench.function_problems(cdef, measure(round(value - VDDL_GRID_V, 6))):
+    if not verilog_model.function_problems(cdef, measure(round(value - VDDL_GRID_V, 6))):
         bad.append(f"still works at VDDL {value - VDDL_GRID_V:.2f} V, 10 mV below")
     return bad
 
@@ -249,7 +250,7 @@ def vddl_problems(cdef, value, measure):
 def mc_sample(subj, seed, run_dir):
     """(seed, passes, delay_rise, delay_fall, first problem or '')."""
     r = subj.pulse(SLOW, Path(run_dir) / f"mc_{seed}", MC_VDDL_V, seed)
-    bad = bench.function_problems(subj.cdef, r)
+    bad = verilog_model.function_problems(subj.cdef, r)
     return (seed, not bad, r.get("delay_rise"), r.get("delay_fall"), bad[0] if bad else "")
 
 

@@ -11,6 +11,7 @@ import sys
 from pathlib import Path
 
 import bench
+import verilog_model
 import common
 import report
 
@@ -43,7 +44,7 @@ def problems(netlist, corner, run_dir, verilog=VERILOG_VIEW, cell=CELL):
     the bench result)."""
     r = bench.measure_cell(cell, corner, Path(run_dir) / "sim", netlist=netlist)
     model = model_of(verilog, cell, Path(run_dir) / "model")
-    bad = bench.check(r, model, report.AGREE["s"] if corner == VERILOG_CORNER else None)
+    bad = verilog_model.check(r, model, report.AGREE["s"] if corner == VERILOG_CORNER else None)
     if not r["missing"]:
         bad += report.liberty_problems(cell, corner, r, liberty(corner))
     return bad, r
@@ -52,7 +53,7 @@ def problems(netlist, corner, run_dir, verilog=VERILOG_VIEW, cell=CELL):
 def model_of(verilog, cell, run_dir):
     """The Verilog model of `cell` on the bench's pulse (its pins from the definition)."""
     inp, out = bench.shifter(bench.celldef.load(cell))
-    return bench.model_run(verilog, cell, run_dir, inp, out)
+    return verilog_model.model_run(verilog, cell, run_dir, inp, out)
 
 
 def follows_model(run_dir, corner):
@@ -133,7 +134,7 @@ def gate_sim_damaged_copies_fail(run_dir):
     for name, make, expect in models:
         dst = cases / f"{name}.v"
         what = make(dst)
-        bad = bench.check(real, model_of(dst, CELL, run_dir / name), report.AGREE["s"])
+        bad = verilog_model.check(real, model_of(dst, CELL, run_dir / name), report.AGREE["s"])
         if expect is None:
             assert not bad, f"model copy {name} ({what}) is within tolerance but fails: {bad[0]}"
         else:
@@ -141,7 +142,7 @@ def gate_sim_damaged_copies_fail(run_dir):
                 f"damaged model {name} ({what}) is not caught on '{expect}': {bad[:2]}"
     model = model_of(VERILOG_VIEW, CELL, run_dir / "model_for_swing")
     for name, (result, must_fail) in swing_probes(real).items():
-        bad = bench.check(result, model)
+        bad = verilog_model.check(result, model)
         assert bool(bad) == must_fail, f"output level {name}: check says {bad[:1] or 'fine'}"
 
 
