@@ -237,3 +237,142 @@ def gate_xcheck_bad_input(run_dir):
 # ---------------------------------------------------------------- the reports' figures
 # Each reports/CELL.md table (flow/report.py from flow/bench.py) re-measured here:
 # both columns (our cell and the kit cell it is compared with) at every corner, at
+
+
+# ---------------------------------------------------------------- the reports' bench table
+# the bench's point, with this path's own decks, and read with this path's own
+# reader of the table; the columns' netlists and ports from the cell's definition
+# (tests/xcheck/report.py Column).
+REPORT_POINT = (0.6, 0.005)          # ns, pF: the documents' 1 ns edge (20-80 % 0.6 ns) into 5 fF
+# (relative, absolute floor): the report prints 4 digits (0.05 %); measured agreement
+# is 0.02 % for delays and currents, 0.3 % for the smallest energy (VDDL, A rising).
+REPORT_TOL = {"s": (0.002, 0.0), "J": (0.01, 5e-19), "A": (0.002, 0.0), "um2": (0.0, 0.01)}
+SI_TEXT = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+SUPPLY_NAMES = {"VDDL": "VDD", "VDDH": "VDDH"}
+EDGE_WORDS = {"rising": "rise", "falling": "fall"}
+STATE_WORDS = {"high": "hi", "low": "lo"}
+
+
+def report_figure(label, r, area):
+    """(unit, value) of a report row label from measure_edges() result r (SI), or None."""
+    m = re.match(r"delay (rise|fall)\b", label)
+    if m:
+        return "s", r[m.group(1)]["delay"]
+    m = re.match(r"energy from (VDDL|VDDH), (\w+ (rising|falling)|full cycle)$", label)
+    if m:
+        pin = SUPPLY_NAMES[m.group(1)]
+        edges = [EDGE_WORDS[m.group(3)]] if m.group(3) else ["rise", "fall"]
+        return "J", sum(r[e]["energy"][pin] for e in edges)
+    m = re.match(r"static current from (VDDL|VDDH), \w+ (high|low)$", label)
+    if m:
+        return "A", r["static"][STATE_WORDS[m.group(2)]][SUPPLY_NAMES[m.group(1)]]
+    if label.startswith("area (layout bounding box"):
+        return "um2", area
+    return None
+
+
+def read_report_table(text):
+    """({row label: [cell texts]}, [(name, corner word)] of the value columns)."""
+    rows = [[c.strip() for c in ln.strip().strip("|").split("|")]
+            for ln in text.splitlines() if ln.startswith("|")]
+    if len(rows) < 3 or rows[0][0] != "figure":
+        raise FlowError("report has no figure table")
+    cols = [tuple(h.rsplit(" ", 1)) for h in rows[0][1:]]
+    return {r[0]: r[1:] for r in rows[2:] if len(r) == len(cols) + 1}, cols
+
+
+def si_value(text):
+    m = re.fullmatch(r"([-+0-9.eE]+) ?([afpnum]?)(s|J|A|um2)", text.strip())
+    if not m:
+        raise FlowError(f"report value '{text}' is not a number with a unit")
+    return float(m.group(1)) * (1.0 if m.group(3) == "um2" else SI_TEXT[m.group(2)])
+
+
+def bbox_area(gds, cell):
+    import klayout.db as kdb
+    if not Path(gds).is_file():
+        raise FlowError(f"missing layout {gds}")
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    c = ly.cell(cell)
+    if c is None:
+        raise FlowError(f"no cell {cell} in {gds}")
+    box = c.dbbox()
+    return box.width() * box.height()
+
+
+def report_measurements(cell, kit_cell, cols, run_dir):
+    """{(name, corner word): (measure_edges result, area)} for every column."""
+    k = common.kit()
+    columns = {c.name: c for c in (xr.Column(cell, False), xr.Column(cell, True))}
+    if kit_cell not in columns:
+        raise FlowError(f"report compares {cell} with {kit_cell}, its definition with another kit cell")
+    corners = {c.split("_")[0]: c for c in CORNERS}
+    out = {}
+    for name, word in cols:
+        if word not in corners or name not in columns:
+            raise FlowError(f"report column '{name} {word}' is not {cell} or {kit_cell} at a known corner")
+        col = columns[name]
+        if name == cell:
+            gds = common.BUILD / "gds" / f"{cell}.gds"
+        else:
+            lib = xr.definition(cell)["kit_cell"]["library"]
+            gds = k / "libs.ref" / lib / "gds" / f"{lib}.gds"
+        r = sim.measure_edges(col.netlist, name, col.ports, col.inp, col.out, col.in_supply, col.out_supply,
+                              corners[word], REPORT_POINT[0], REPORT_POINT[1], Path(run_dir) / f"{name}_{word}")
+        out[name, word] = (r, bbox_area(gds, name))
+    return out
+
+
+def report_problems(table, cols, measured):
+    """One line per report figure outside REPORT_TOL of this path's measurement."""
+    bad = []
+    known = 0
+    for label, texts in table.items():
+        for col, text in zip(cols, texts):
+            r, area = measured[col]
+            fig = report_figure(label, r, area)
+            if fig is None:
+                continue
+            known += 1
+            unit, want = fig
+            got = si_value(text)
+            rel, floor = REPORT_TOL[unit]
+            if want is None or abs(got - want) > max(floor, rel * abs(want)):
+                bad.append(f"report {label}, {' '.join(col)}: {text}, cross-check {want:.6g} {unit}")
+    if known == 0:
+        bad.append("report table holds no figure this cross-check knows")
+    return bad
+
+
+def gate_xcheck_report(run_dir):
+    """Every figure of every reports/CELL.md, both columns and corners, re-measured at
+    the bench point on this path's decks within REPORT_TOL; each figure moved by 1.5x
+    its tolerance either way fails, by 0.5x passes; the two cells' columns swapped fail."""
+    for cell in common.cells():
+        path = common.ROOT / "reports" / f"{cell}.md"
+        assert path.is_file(), f"missing report {path}"
+        text = path.read_text()
+        title = re.match(r"# (\S+) vs the kit's (\S+)", text)
+        assert title and title.group(1) == cell, f"{path.name}: no title '# {cell} vs the kit's CELL'"
+        table, cols = read_report_table(text)
+        measured = report_measurements(cell, title.group(2), cols, Path(run_dir) / cell)
+        bad = report_problems(table, cols, measured)
+        assert not bad, f"{path.name}: {len(bad)} figures disagree, first: " + "; ".join(bad[:SHOWN])
+        for label, texts in table.items():
+            for i, col in enumerate(cols):
+                fig = report_figure(label, *measured[col])
+                if fig is None:
+                    continue
+                value = si_value(texts[i])
+                rel, floor = REPORT_TOL[fig[0]]
+                tol = max(floor, rel * abs(value))
+                for k, must_fail in ((1.5, True), (-1.5, True), (0.5, False), (-0.5, False)):
+                    moved = dict(table)
+                    moved[label] = texts[:i] + [f"{value + k * tol:.9g} {fig[0]}"] + texts[i + 1:]
+                    caught = bool(report_problems(moved, cols, measured))
+                    assert caught == must_fail, \
+                        f"{path.name}: {label}, {' '.join(col)} moved by {k:+g}x its tolerance: " \
+                        f"{'caught' if caught else 'not caught'}"
+        swapped = [cols[1], cols[0]] + cols[2:]
+        assert report_problems(table, swapped, measured), f"{path.name}: swapped columns not caught"
