@@ -83,5 +83,11 @@ test:
 	    echo "0 passed, 1 failed"; exit 1; }
 	@$(PY) tests/run.py -j$$(nproc)
 
+# tests/fixtures/roadmap.tsv: the deliverables table of ../shared/ROADMAP.md with its origin;
+# then one row of tests/unmet.tsv per deliverable not built (decided from the tree)
+.PHONY: roadmap
+roadmap:
+	@$(PY) flow/roadmap.py
+
 clean:
 	rm -rf build
