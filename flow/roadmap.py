@@ -158,8 +158,12 @@ def _cell_definition(path):
 
 
 def _python_names(path):
-    """(top-level function names, every name and attribute used, every string) of a Python file."""
-    tree = ast.parse(Path(path).read_text())
+    """(top-level function names, every name and attribute used, every string) of a
+    Python file; none when it does not parse (its gates cannot run)."""
+    try:
+        tree = ast.parse(Path(path).read_text())
+    except SyntaxError:
+        return set(), set(), set()
     tops = {n.name for n in tree.body if isinstance(n, ast.FunctionDef)}
     used, strings = set(), set()
     for n in ast.walk(tree):
@@ -298,7 +302,7 @@ def _split(arg):
 # [(label, relative path, new text or None = removed)], each of which makes a
 # holding line fail.  row is the deliverable's (ID, release, kind, deliverable).
 
-def _cell_name(row, args):
+def cell_name(row, args):
     if args:
         return args[0]
     m = NAME_RE.match(row[3])
@@ -308,13 +312,13 @@ def _cell_name(row, args):
 
 
 def check_cell(tree, row, args):
-    name = _cell_name(row, args)
+    name = cell_name(row, args)
     return in_views(tree, name) or (None if tree.path(f"reports/{name}.md").is_file()
                                     else f"no reports/{name}.md")
 
 
 def damage_cell(tree, row, args):
-    name = _cell_name(row, args)
+    name = cell_name(row, args)
     return view_damages(tree, name) + [(f"{name}: report removed", f"reports/{name}.md", None)]
 
 
@@ -567,7 +571,7 @@ def damage_lib_pin_attr(tree, row, args):
     return out
 
 
-def _drive_sets(tree, kinds, base, others):
+def drive_sets(tree, kinds, base, others):
     """{base cell: [its cell of each other drive]} for every cell of the kinds whose
     name ends in _BASE (lsx_x1 -> lsx_x2, lsx_x4)."""
     good = tree.good_cells()
@@ -577,7 +581,7 @@ def _drive_sets(tree, kinds, base, others):
 
 def check_drives(tree, row, args):
     kinds, base, others = _split(args[0]), args[1], args[2:]
-    sets = _drive_sets(tree, kinds, base, others)
+    sets = drive_sets(tree, kinds, base, others)
     if not sets:
         return f"no *_{base} cell of kind {' '.join(kinds)}"
     for n, drives in sets.items():
@@ -589,7 +593,7 @@ def check_drives(tree, row, args):
 
 
 def damage_drives(tree, row, args):
-    sets = _drive_sets(tree, _split(args[0]), args[1], args[2:])
+    sets = drive_sets(tree, _split(args[0]), args[1], args[2:])
     return [d for drives in sets.values() for o in drives for d in view_damages(tree, o)]
 
 
@@ -768,10 +772,19 @@ def problems(root=ROOT, source=SOURCE, unmet=None, fixture=None, evidence=None):
 
 
 def write_fixture(source, root=ROOT):
+    """The fresh copy; its date is today's unless the copy already holds this very
+    table from this very source (then nothing changes)."""
     sha, rows = extract(source)
     final = Path(root) / FIXTURE
+    date = datetime.datetime.now(datetime.timezone.utc).date().isoformat()
+    try:
+        meta, old = read_fixture(final)
+        if meta.get("sha256") == sha and old == rows:
+            date = meta.get("date", date)
+    except FlowError:
+        pass                # no copy yet, or a broken one: replaced
     tmp = final.with_suffix(".tsv.tmp")
-    tmp.write_text(fixture_text(sha, rows, datetime.datetime.now(datetime.timezone.utc).date().isoformat()))
+    tmp.write_text(fixture_text(sha, rows, date))
     publish(tmp, final)
     return final, rows
 

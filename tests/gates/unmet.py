@@ -13,13 +13,22 @@ gate_unmet_evidence        in a copy of the tree, each damage of each evidence l
                            a gate renamed, a cell missing from one view, a report row
                            or value removed, a block instance removed ...) makes
                            that ID unbuilt, so the committed tests/unmet.tsv, which
-                           lacks its row, fails; the restored copy passes again."""
+                           lacks its row, fails; the restored copy passes again.
+gate_unmet_evidence_planted  the other side: each unbuilt ID's evidence planted in
+                           a copy of the tree (tests/cases/roadmap_plant.py) makes
+                           it built, so its committed row fails the gate; each
+                           damage of the planted evidence makes it unbuilt again."""
+import importlib.util
 import shutil
 from pathlib import Path
 
 import common
 import report
 import roadmap
+
+_spec = importlib.util.spec_from_file_location("roadmap_plant", common.ROOT / "tests" / "cases" / "roadmap_plant.py")
+plants = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(plants)
 
 
 def _fails_with(bad, word):
@@ -41,20 +50,25 @@ def _clean(root=common.ROOT):
 
 def row_probes(rm, status, head, rows):
     """{name: (unmet rows, word the problems must carry)}: each unbuilt ID's row
-    dropped; a row added for each built ID; an ID changed to an unknown one and to
-    another unbuilt one; each column of a row changed."""
+    dropped; a row added for each built ID; an unbuilt ID's row with its ID changed
+    to an unknown one and to another unbuilt one; each column of that row changed.
+    (With every ID built, the unknown ID is an added row.)"""
     built = [i for i, w in status.items() if w is None]
     unbuilt = [i for i, w in status.items() if w is not None]
-    assert built and unbuilt, "the probes need a built and an unbuilt ID"
-    mine = {r[-1]: r for r in rows}
-    first = mine[f"{roadmap.PREFIX}/{unbuilt[0]}"]
     out = {}
     for i in unbuilt:
         out[f"{i} row dropped"] = ([r for r in rows if r[-1] != f"{roadmap.PREFIX}/{i}"],
                                    f"lacks the row of unbuilt {i}")
     for i in built:
         out[f"row added for built {i}"] = (rows + [roadmap.unmet_row(rm.by_id[i])], f"{i} is built")
-    for new, word in ((unbuilt[0] + "9", f"unknown ID '{unbuilt[0]}9'"), (unbuilt[1], f"two rows for {unbuilt[1]}")):
+    if not unbuilt:
+        bogus = roadmap.unmet_row(rm.rows[0])[:3] + [f"{roadmap.PREFIX}/{rm.rows[0][0]}9"]
+        out["row added for an unknown ID"] = (rows + [bogus], f"unknown ID '{rm.rows[0][0]}9'")
+        return out
+    first = next(r for r in rows if r[-1] == f"{roadmap.PREFIX}/{unbuilt[0]}")
+    changes = [(unbuilt[0] + "9", f"unknown ID '{unbuilt[0]}9'")]
+    changes += [(unbuilt[1], f"two rows for {unbuilt[1]}")] if len(unbuilt) > 1 else []
+    for new, word in changes:
         changed = first[:3] + [f"{roadmap.PREFIX}/{new}"]
         out[f"{unbuilt[0]} row's ID changed to {new}"] = ([changed if r is first else r for r in rows], word)
     for col in range(3):
@@ -66,8 +80,9 @@ def row_probes(rm, status, head, rows):
 
 
 def fixture_probes(text):
-    """{name: damaged roadmap copy}: one row removed, one extra row, one
-    deliverable changed by one character, the recorded sha256 changed."""
+    """{name: damaged roadmap copy}: one row removed, one extra row, both at once
+    (as many lines as the fresh copy), one deliverable changed by one character,
+    the recorded sha256 changed."""
     lines = text.splitlines(keepends=True)
     rows = [i for i, ln in enumerate(lines) if not ln.startswith("#") and not ln.startswith("ID\t")]
     sha = next(i for i, ln in enumerate(lines) if ln.startswith("# sha256:"))
@@ -76,26 +91,25 @@ def fixture_probes(text):
     return {
         "one row removed": "".join(lines[:rows[-1]] + lines[rows[-1] + 1:]),
         "one extra row": "".join(lines + [extra]),
+        "one row removed, one extra row (same length)": "".join(lines[:rows[0]] + lines[rows[0] + 1:] + [extra]),
         "a deliverable changed": "".join(lines[:rows[0]] + [lines[rows[0]].replace("\n", ".\n")] + lines[rows[0] + 1:]),
         "sha256 changed": "".join(lines[:sha] + [lines[sha].replace("# sha256: ", "# sha256: 0")] + lines[sha + 1:]),
     }
 
 
-def evidence_probes(text, built, unbuilt):
-    """{name: (damaged evidence table, word)}: a built and an unbuilt ID's lines
-    removed; a line for an ID not in the roadmap; an unknown rule; a rule with one
-    argument too many."""
+def evidence_probes(text, ids):
+    """{name: (damaged evidence table, word)}: the lines of each of `ids` (a built
+    and an unbuilt ID) removed; a line for an ID not in the roadmap; an unknown
+    rule; a rule with one argument too many."""
     lines = text.splitlines(keepends=True)
-
-    def without(i):
-        return "".join(ln for ln in lines if not ln.startswith(i + "\t"))
-    return {
-        f"{built} evidence removed": (without(built), f"{built}: no evidence rule"),
-        f"{unbuilt} evidence removed": (without(unbuilt), f"{unbuilt}: no evidence rule"),
+    out = {f"{i} evidence removed": ("".join(ln for ln in lines if not ln.startswith(i + "\t")),
+                                     f"{i}: no evidence rule") for i in ids}
+    out.update({
         "evidence for Z1": (text + "Z1\tfiles\tREADME.md\n", "Z1: evidence for an ID not in the roadmap"),
-        "unknown rule": (text + f"{built}\tfile\tREADME.md\n", "unknown rule 'file'"),
-        "argument too many": (text + f"{built}\tbuilt\tT1\tC1\n", "rule built takes"),
-    }
+        "unknown rule": (text + f"{ids[0]}\tfile\tREADME.md\n", "unknown rule 'file'"),
+        "argument too many": (text + f"{ids[0]}\tbuilt\tT1\tC1\n", "rule built takes"),
+    })
+    return out
 
 
 def source_probes(text):
@@ -132,9 +146,9 @@ def gate_unmet_rows_and_copy(run_dir):
         bad = roadmap.problems(fixture=run_dir / "roadmap.tsv")
         if not _fails_with(bad, "stale roadmap copy"):
             missed.append(f"roadmap copy {name}: {bad[:2]}")
-    built = next(i for i, w in status.items() if w is None)
-    unbuilt = next(i for i, w in status.items() if w is not None)
-    for name, (text, word) in evidence_probes((common.ROOT / roadmap.EVIDENCE).read_text(), built, unbuilt).items():
+    ids = [next((i for i, w in status.items() if (w is None) == built), None) for built in (True, False)]
+    for name, (text, word) in evidence_probes((common.ROOT / roadmap.EVIDENCE).read_text(),
+                                              [i for i in ids if i]).items():
         (run_dir / "evidence.tsv").write_text(text)
         bad = roadmap.problems(evidence=run_dir / "evidence.tsv")
         if not _fails_with(bad, word):
@@ -158,6 +172,36 @@ def tree_copy(dst):
     return Path(dst)
 
 
+def damage_misses(root, ident, has_row=False):
+    """Apply each damage of ID's holding evidence to the tree at root, one at a time,
+    each restored after; (one line per damage that leaves ID built, number of
+    damages applied).  The committed tests/unmet.tsv lacks ID's row (a built ID):
+    the damaged tree must fail on it; it has the row (planted evidence): the
+    problem that the built ID keeps its row must go."""
+    missed, count = [], 0
+    damages = roadmap.Roadmap(root).damages(ident)
+    if not damages:
+        missed.append(f"{ident}: no damage for its evidence")
+    for label, rel, new in damages:
+        path = Path(root) / rel
+        old = path.read_bytes()
+        if new is not None and new.encode() == old:
+            missed.append(f"{ident}: damage '{label}' changes nothing")
+            continue
+        path.unlink() if new is None else path.write_text(new)
+        try:
+            now = roadmap.Roadmap(root).status()[ident]
+            bad = roadmap.problems(root)
+        finally:
+            path.write_bytes(old)
+        count += 1
+        caught = (not _fails_with(bad, f"{ident} is built") if has_row
+                  else _fails_with(bad, f"lacks the row of unbuilt {ident}"))
+        if now is None or not caught:
+            missed.append(f"{ident}: '{label}' still counts as built ({bad[:1]})")
+    return missed, count
+
+
 def gate_unmet_evidence(run_dir):
     """A copy of the tree decides every ID as the tree does and passes; for each
     built ID each damage of its holding evidence (roadmap.Roadmap.damages) turns it
@@ -165,32 +209,48 @@ def gate_unmet_evidence(run_dir):
     the copy passes again."""
     _, status = _clean()
     root = tree_copy(Path(run_dir) / "tree")
-    rm, copied = _clean(root)
+    _, copied = _clean(root)
     assert copied == status, f"the copy of the tree decides otherwise: {copied} against {status}"
     missed, count = [], 0
     for ident in [i for i, w in status.items() if w is None]:
-        damages = rm.damages(ident)
-        if not damages:
-            missed.append(f"{ident}: no damage for its evidence")
-        for label, rel, new in damages:
-            path = root / rel
-            old = path.read_bytes()
-            if new is None:
-                path.unlink()
-            elif new.encode() == old:
-                missed.append(f"{ident}: damage '{label}' changes nothing")
-                continue
-            else:
-                path.write_text(new)
-            try:
-                now = roadmap.Roadmap(root).status()[ident]
-                bad = roadmap.problems(root)
-            finally:
-                path.write_bytes(old)
-            count += 1
-            if now is None or not _fails_with(bad, f"lacks the row of unbuilt {ident}"):
-                missed.append(f"{ident}: '{label}' still counts as built ({bad[:1]})")
+        m, n = damage_misses(root, ident)
+        missed, count = missed + m, count + n
     _, after = _clean(root)
     assert after == status, "the restored copy decides otherwise"
     assert count, "no damage applied"
     assert not missed, f"{len(missed)} of {count} damages missed: " + "; ".join(missed)
+
+
+def gate_unmet_evidence_planted(run_dir):
+    """The other side: for each unbuilt ID and each set of its evidence lines, a copy
+    of the tree with that evidence planted (tests/cases/roadmap_plant.py) decides
+    the ID built, so the gate fails on the row the ID keeps; each damage of the
+    planted evidence turns it unbuilt again.  An ID whose evidence uses a rule of
+    roadmap_plant.UNPLANTABLE is named in no probe (the plant says why)."""
+    run_dir = Path(run_dir)
+    _, status = _clean()
+    base = tree_copy(run_dir / "base")
+    rm = roadmap.Roadmap(base)
+    missed, planted, count = [], 0, 0
+    for ident in [i for i, w in status.items() if w is not None]:
+        for alt, lines in enumerate(rm.evidence[ident]):
+            if any(rule in plants.UNPLANTABLE for rule, _ in lines):
+                continue
+            work = run_dir / f"{ident}_{alt}"
+            shutil.copytree(base, work, symlinks=True)
+            try:
+                plants.plant(work, rm, ident, alt)
+            except plants.NotPlantable as e:
+                missed.append(f"{ident}: {e}")
+                continue
+            planted += 1
+            why = roadmap.Roadmap(work).status()[ident]
+            bad = roadmap.problems(work)
+            if why is not None or not _fails_with(bad, f"{ident} is built"):
+                missed.append(f"{ident} evidence set {alt + 1} planted: still unbuilt ({why}; {bad[:1]})")
+            else:
+                m, n = damage_misses(work, ident, has_row=True)
+                missed, count = missed + m, count + n
+            shutil.rmtree(work)
+    assert planted or all(w is None for w in status.values()), "nothing planted"
+    assert not missed, f"{len(missed)} misses ({planted} plantings, {count} damages): " + "; ".join(missed)
