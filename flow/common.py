@@ -1,9 +1,12 @@
 """Shared helpers for coshift's flow scripts and test gates: kit lookup,
 tool runs with one-line errors, and outputs that appear only when complete."""
+import json
 import os
 import shutil
 import subprocess
 import sys
+import tempfile
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -31,14 +34,26 @@ def kit():
     return k
 
 
-def cells():
-    """Cell names: one folder each under cells/, holding its definition CELL.json."""
+# A run over some of the library's cells (the test stages, a cost comparison):
+# the names in this variable, else every cell.
+CELLS_ENV = "COSHIFT_CELLS"
+
+
+def library_cells():
+    """Every cell of the library: one folder each under cells/, holding its definition CELL.json."""
     return sorted(p.name for p in CELLS_DIR.iterdir() if (p / f"{p.name}.json").is_file())
 
 
+def cells():
+    """The cells this run works on: those named in $COSHIFT_CELLS (each must be a
+    library cell), else every library cell."""
+    chosen = os.environ.get(CELLS_ENV, "").split()
+    return sorted(check_cell(c) for c in chosen) if chosen else library_cells()
+
+
 def check_cell(name):
-    if name not in cells():
-        raise FlowError(f"unknown cell '{name}' (cells: {' '.join(cells())})")
+    if name not in library_cells():
+        raise FlowError(f"unknown cell '{name}' (cells: {' '.join(library_cells())})")
     return name
 
 
@@ -62,18 +77,60 @@ def run(cmd, cwd=None, log=None, env=None, check=True):
     Returns the CompletedProcess; on non-zero exit with check=True raises FlowError."""
     tool(cmd[0]) if os.sep not in str(cmd[0]) else None
     e = dict(os.environ, **(env or {}))
+    argv = [str(c) for c in cmd]
+    t0 = time.monotonic()
     if log:
         Path(log).parent.mkdir(parents=True, exist_ok=True)
         with open(log, "w") as f:
-            p = subprocess.run([str(c) for c in cmd], cwd=cwd, env=e, stdout=f,
-                               stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+            p = subprocess.Popen(argv, cwd=cwd, env=e, stdout=f, stderr=subprocess.STDOUT,
+                                 stdin=subprocess.DEVNULL)
+            usage = _wait(p)
     else:
-        p = subprocess.run([str(c) for c in cmd], cwd=cwd, env=e, capture_output=True,
-                           text=True, stdin=subprocess.DEVNULL)
+        with tempfile.TemporaryFile() as out, tempfile.TemporaryFile() as err:
+            proc = subprocess.Popen(argv, cwd=cwd, env=e, stdout=out, stderr=err, stdin=subprocess.DEVNULL)
+            usage = _wait(proc)
+            out.seek(0)
+            err.seek(0)
+            p = subprocess.CompletedProcess(argv, proc.returncode, out.read().decode(errors="replace"),
+                                            err.read().decode(errors="replace"))
+    record_cost("run", argv, cwd, time.monotonic() - t0, usage)
     if check and p.returncode != 0:
         where = f" (log: {log})" if log else ""
         raise FlowError(f"{Path(str(cmd[0])).name} failed with exit {p.returncode}{where}")
     return p
+
+
+# Cost records (flow/cost.py): one JSON line per tool run, appended to the file
+# this variable names (set by tests/run.py and by flow/cost.py around build steps).
+COST_LOG_ENV = "COSHIFT_COST_LOG"
+COST_TAG_ENV = "COSHIFT_COST_TAG"      # the build step or gate the run belongs to
+
+
+def _wait(p):
+    """Wait for Popen p; its resource usage, its own descendants' included (wait4)."""
+    _, status, usage = os.wait4(p.pid, 0)
+    p.returncode = os.waitstatus_to_exitcode(status)
+    return usage
+
+
+def record_cost(kind, argv, cwd, wall, usage, cpu=None):
+    """Append one record {kind, tag, argv, cwd, wall, cpu} to $COSHIFT_COST_LOG, if set.
+    CPU seconds from usage (a resource.struct_rusage) or given as cpu."""
+    path = os.environ.get(COST_LOG_ENV)
+    if not path:
+        return
+    if usage is not None:
+        cpu = usage.ru_utime + usage.ru_stime
+    line = json.dumps({"kind": kind, "tag": os.environ.get(COST_TAG_ENV, ""), "argv": [str(a) for a in argv],
+                       "cwd": str(cwd or os.getcwd()), "wall": round(wall, 3),
+                       "cpu": None if cpu is None else round(cpu, 3),
+                       "cores": len(os.sched_getaffinity(0))}) + "\n"
+    # one write of one line with O_APPEND: parallel writers never interleave a line
+    fd = os.open(path, os.O_WRONLY | os.O_APPEND | os.O_CREAT, 0o644)
+    try:
+        os.write(fd, line.encode())
+    finally:
+        os.close(fd)
 
 
 def retire(*finals):

@@ -307,6 +307,64 @@ def gate_input_runner_reports_nokit(run_dir):
     assert p.returncode != 0, "run.py exited 0 with a NOKIT gate"
 
 
+STUB_GATES = """import time
+def gate_a_long(run_dir):
+    time.sleep(0.3)
+def gate_b_short(run_dir):
+    pass
+def gate_c_unmeasured(run_dir):
+    pass
+def gate_d_fails(run_dir):
+    import os
+    assert os.environ.get("COSHIFT_FAIL") != "1", "planted failure"
+"""
+
+
+def runner_copy(run_dir, cost_table):
+    """A copy of the runner, flow/ and the cells' definitions with stub gates and
+    the gate times `cost_table` ({gate: seconds}) in its tests/cost.tsv."""
+    copy = Path(run_dir) / "repo"
+    shutil.copytree(FLOW, copy / "flow", ignore=shutil.ignore_patterns("__pycache__"))
+    shutil.copytree(common.CELLS_DIR, copy / "cells")
+    (copy / "tests" / "gates").mkdir(parents=True)
+    shutil.copy2(common.ROOT / "tests" / "run.py", copy / "tests" / "run.py")
+    (copy / "tests" / "gates" / "stub.py").write_text(STUB_GATES)
+    (copy / "tests" / "cost.tsv").write_text(
+        "gate\tseconds\n" + "".join(f"stub.{g}\t{s}\n" for g, s in cost_table.items()))
+    return copy
+
+
+def run_runner(copy, args, **env):
+    p = subprocess.run([sys.executable, str(copy / "tests" / "run.py"), "-j", "1"] + args,
+                       env=dict(os.environ, **env), capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    return p.returncode, p.stdout.strip().splitlines()
+
+
+def gate_input_runner_stages(run_dir):
+    """tests/run.py's stages and order, on stub gates in a copy: gates start longest
+    first by tests/cost.tsv, unmeasured ones before all (one worker: the printed
+    order is the start order); a failing stage-1 gate ends the run with the summary
+    line and no stage-1 record, so stage 2 then refuses to run; a passing stage 1
+    hands its count to stage 2, whose summary counts both; stage 2 with no cell of
+    its kinds runs no gate and says so; a failed stage-2 build counts as one failure."""
+    copy = runner_copy(run_dir, {"gate_a_long": 9, "gate_b_short": 1, "gate_d_fails": 5})
+    rc, out = run_runner(copy, ["--stage", "1"])
+    order = [l.split()[1] for l in out if l.startswith("PASS")]
+    assert order == ["stub.gate_c_unmeasured", "stub.gate_a_long", "stub.gate_d_fails", "stub.gate_b_short"], \
+        f"gates did not start longest first: {order}"
+    assert rc == 0 and out[-1].startswith("stage 1 done"), f"stage 1 ended {rc}, {out[-1:]}"
+    rc, out = run_runner(copy, ["--stage", "2"])
+    assert rc == 0 and out[-1] == "4 passed, 0 failed", f"stage 2 after stage 1: {rc}, {out[-2:]}"
+    assert any("no gate runs" in l for l in out), f"stage 2 with no other cell did not say so: {out}"
+    rc, out = run_runner(copy, ["--stage", "1"], COSHIFT_FAIL="1")
+    assert rc != 0 and out[-1] == "3 passed, 1 failed", f"failing stage 1 ended {rc}, {out[-1:]}"
+    rc, out = run_runner(copy, ["--stage", "2"])
+    assert rc != 0 and out[-1] == "0 passed, 1 failed", f"stage 2 ran after a failed stage 1: {rc}, {out[-2:]}"
+    run_runner(copy, ["--stage", "1"])
+    rc, out = run_runner(copy, ["--stage", "2", "--build-failed"])
+    assert rc != 0 and out[-1] == "4 passed, 1 failed", f"failed stage-2 build: {rc}, {out[-2:]}"
+
+
 def gate_input_checks_fire(run_dir):
     """Damaged scripts the checks above must reject: a traceback instead of one
     line, exit 0 on bad input, a wrong first word, and a file left in build/."""
