@@ -122,8 +122,8 @@ def read_fixture(path):
 
 def copy_problems(fixture, source):
     """[] when the fixture is what extract() gives now (its own date kept), else one line."""
+    sha, rows = extract(source)          # first: without ../shared, that is the one line
     meta, _ = read_fixture(fixture)
-    sha, rows = extract(source)
     want = fixture_text(sha, rows, meta.get("date", "")).splitlines()
     have = Path(fixture).read_text().splitlines()
     for i, (w, h) in enumerate(zip(want, have)):
