@@ -58,10 +58,29 @@ def _dev(name_re, model, w, l):
     return name_re + re.escape(f" {model} W={w:.6g} L={l:.6g}")
 
 
-def _grid_nm():
-    """The kit's manufacturing grid (nm), from its DRC deck's rule table."""
+def kit_rule_nm(name):
+    """One value of the kit's DRC rule table (its deck's JSON: grid, V1_c1, ...), in nm."""
     path = common.kit() / "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
-    return round(json.loads(path.read_text())["drc_rules"]["grid"] * 1000)
+    return round(json.loads(path.read_text())["drc_rules"][name] * 1000)
+
+
+def build_copy(cell, tcl, params, out):
+    """A damaged layout: `cell` drawn with tests/cases/`tcl` sourced after its
+    script, each parameter set as Tcl EDIT(key) by the wrapper out/edit.tcl.
+    Returns out/CELL.gds.  The one way every damaged layout copy is built."""
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    edit = out / "edit.tcl"
+    edit.write_text("".join(f"set EDIT({k}) {v}\n" for k, v in params.items()) + f"source {{{CASES / tcl}}}\n")
+    return flow_layout.build(cell, edit=edit, out=out)
+
+
+def damaged_layouts(cdl_text):
+    """Every damaged layout of the LVS gates, as (name, cell, case Tcl, params)
+    for build_copy; cdl_text is the cell's CDL (the device sizes set the edits).
+    Each is kit-DRC clean: it carries its LVS damage only."""
+    return [(c["name"], CELL, c["tcl"], c.get("params", {}))
+            for c in _device_cases(cdl_text) + _connectivity_cases(cdl_text) if c.get("tcl")]
 
 
 def _case(run_dir, clean_cdl, clean_gds, name, expect, tcl=None, params=None, cdl_text=None):
@@ -73,10 +92,7 @@ def _case(run_dir, clean_cdl, clean_gds, name, expect, tcl=None, params=None, cd
     d.mkdir(parents=True)
     gds, cdl = clean_gds, clean_cdl
     if tcl:
-        edit = d / "edit.tcl"
-        edit.write_text("".join(f"set EDIT({k}) {v}\n" for k, v in (params or {}).items())
-                        + f"source {{{CASES / tcl}}}\n")
-        gds = flow_layout.build(CELL, edit=edit, out=d)
+        gds = build_copy(CELL, tcl, params or {}, d)
     if cdl_text is not None:
         cdl = d / f"{CELL}.cdl"
         cdl.write_text(cdl_text)
@@ -100,7 +116,7 @@ def _all_caught(run_dir, cases):
 
 
 def _device_cases(cdl_text):
-    grid = _grid_nm()
+    grid = kit_rule_nm("grid")
     model2, w2, l2 = _size(cdl_text, "MN2")
     # 1 % of MN2's W must be a whole number of grid steps to be drawn exactly
     dw = round(w2 * 1000) // 100

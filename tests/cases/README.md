@@ -7,11 +7,21 @@ Parameterised edits: a gate writes a small wrapper Tcl that sets the parameters 
 the case, so each kind of damage is written once:
 - `lsup_cm_x1_drc_limit_*.tcl` draw one dimension at its rule value + `EDIT(offset)` nm
   (0: at the limit, must pass; -5: one grid step past, must fail);
-- `lsup_cm_x1_lvs_mn2_resize.tcl` (`dw`, `dl` in nm) and `lsup_cm_x1_lvs_mn1_redraw.tcl`
+- `lsup_cm_x1_lvs_mn2_resize.tcl` (`dw`, `dl` in nm, one at a time; a longer gate moves
+  the source column with it, so the contacts keep Cnt.f) and `lsup_cm_x1_lvs_mn1_redraw.tcl`
   (`mn1` = `lv` or `none`).
 - `lsup_fb_x1_lvs_fb_gate_mirror.tcl`: the user's planted fault, lsup_fb_x1's feedback PMOS
-  MP31 with its gate moved from X to the mirror node MIR (`node` = `mir`, default, or `dio`,
-  the diode node); tests/gates/fault.py: LVS must mismatch, the VDDH current held 1 us after
-  A rises must exceed the clean cell's.
+  MP31 with its gate moved from X to the mirror node MIR (one Via1 moved to a Metal2 wire
+  on the free track 4); tests/gates/fault.py: the copy differs from the clean cell only
+  there, LVS must mismatch, the VDDH current held 1 us after A rises must exceed the
+  clean cell's.
+
+Every damaged layout meant for LVS or simulation is kit-DRC clean (run_drc.py, all
+decks, plus NW.b1.nets and NW.b1.merged): it carries its damage and nothing a DRC run
+would flag, so LVS alone has to catch it.  Magic erases a contact (pc, via1, hvndc) from
+every plane it spans: an edit that takes a cut out paints the metal and poly it leaves
+holed back whole.  tests/gates/drc.py DRC-checks every such copy, built the way its LVS or
+fault gate builds it.
+
 `liberty_damage.py` and `sim_damage.py` edit the built Liberty / netlists / Verilog in Python;
 `block_damage.py` the block's SDC and routed netlist.
