@@ -17,15 +17,24 @@ and one placement that must fail, run by the gates only (FAILING_CONTEXTS):
   shared_vss_two_vddh  shared_vss with the VDDH tracks not joined: two VDDH
                nets 0.78 um apart, below NW.b1 (1.80): NW.b1.nets
 
-Kit cells are placed by reference from the kit's GDS into a context layout
-written under build/drc/CELL/CONTEXT/ (nothing is copied into the sources).
-Violations are counted from the lyrdb with klayout.rdb.  One line per context;
-exit 1 when any count is above zero.
+Batches.  The deck costs about 8 s per run whatever the layout, so every
+placement of one check (each a copy of a cell in one context, any number of
+cells, clean or damaged) goes into one layout and one run (check_batch): each
+placement's context layout, with its own copy of every cell it uses (so a
+marker inside a cell has one placement), side by side REGION_GAP apart, more
+than twice the longest reach of any rule on the layers the cells and the kit
+rows draw (LU.a / LU.b: 20 um from a device to its nearest tie; another
+placement's ties must not stand in).  Each marker is mapped back by location
+(through the report's instance references) to the one placement whose area
+holds it; a marker in none is an error.  Kit cells are placed by reference
+from the kit's GDS (nothing is copied into the sources); the batch layout is
+written under the run folder (build/drc/ for `make drc`).  One line per cell
+and context; exit 1 when any count is above zero.
 
-Two NWell rules are checked here in addition to the kit's decks (check_gds, so
-in every context and in the block's DRC), both from one net extraction in
-which nets are traced through Activ *minus GatPoly* (source/drain), Cont,
-Metal1-5 and Via1-4, and not through the NWell (nwells()):
+Two NWell rules are checked here in addition to the kit's decks (check_gds and
+check_batch, so in every context and in the block's DRC), both from one net
+extraction in which nets are traced through Activ *minus GatPoly*
+(source/drain), Cont, Metal1-5 and Via1-4, and not through the NWell (nwells()):
   NW.b1.nets    NW.b1 (1.80 um between NWells of different nets); a well's net
                 is that of its ties.  The kit deck traces NWell nets through
                 Activ including the channels under the gates, so in any cell
@@ -45,9 +54,9 @@ Metal1-5 and Via1-4, and not through the NWell (nwells()):
 usage: drc.py CELL... [--context NAME]... [--gds FILE] [--run-dir DIR]
 """
 import argparse
+import json
 import sys
-from collections import namedtuple
-from concurrent.futures import ThreadPoolExecutor
+from collections import Counter, namedtuple
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -69,11 +78,30 @@ L_NWELL, L_ACTIV, L_PSD, L_POLY, L_CONT, L_TGO = (31, 0), (1, 0), (14, 0), (5, 0
 L_METALS = ((8, 0), (10, 0), (30, 0), (50, 0), (67, 0))
 L_VIAS = ((19, 0), (29, 0), (49, 0), (66, 0))
 L_M2_TEXT = (10, 25)
-PARALLEL = 2  # kit DRC runs at once (single-threaded each)
+BATCH_TOP = "drc_batch"
+# the kit rules with the longest reach on the layers our cells and the kit rows
+# draw: latch-up, the largest distance from a device to its tie
+REACH_RULES = ("LU_a", "LU_b")
+
+# one layout copy in one context: `name` is how it is reported (a cell, or a
+# damaged copy), `cell` the cell inside `gds`
+Placement = namedtuple("Placement", "name cell gds context")
 
 
 def kit_gds():
     return common.kit() / "libs.ref" / "sg13g2_stdcell" / "gds" / "sg13g2_stdcell.gds"
+
+
+def kit_rules():
+    """The kit deck's rule table (um): {rule: value}."""
+    path = common.kit() / "libs.tech" / "klayout" / "tech" / "drc" / "rule_decks" / "sg13g2_tech_default.json"
+    return json.loads(path.read_text())["drc_rules"]
+
+
+def region_gap_um():
+    """Space between the placements of a batch: twice the longest rule reach."""
+    rules = kit_rules()
+    return 2 * max(float(rules[r]) for r in REACH_RULES)
 
 
 def width(ly, cell):
@@ -102,8 +130,9 @@ def vddh_track(ly, cell):
     raise common.FlowError(f"cell {cell.name} has no VDDH label on a Metal2 track")
 
 
-def build_context(name, cell, gds, out_gds):
-    """Write the context layout for `name`; returns its top cell name."""
+def context_layout(name, cell, gds):
+    """The context layout `name` of `cell` (from `gds`) in a Layout of its own,
+    holding only the cells it uses: (layout, its top cell)."""
     import klayout.db as db
     check_context_name(name)
     ly = db.Layout()
@@ -113,7 +142,6 @@ def build_context(name, cell, gds, out_gds):
     if me is None:
         raise common.FlowError(f"{gds} has no cell {cell}")
     W, H = width(ly, me)
-    top_name = cell if name == "alone" else f"ctx_{name}_{cell}"
     top = ly.create_cell(f"ctx_{name}_{cell}") if name != "alone" else None
 
     def put(c, x, y, flip_x=False, mirror_y=False):
@@ -175,24 +203,86 @@ def build_context(name, cell, gds, out_gds):
     keep = me if top is None else top
     for t in [c for c in ly.top_cells() if c.cell_index() != keep.cell_index()]:
         ly.prune_cell(t.cell_index(), -1)
+    return ly, keep
+
+
+def build_batch(placements, out_gds):
+    """Write every placement's context layout into one GDS (top cell BATCH_TOP),
+    left to right, region_gap_um() apart, each with its own renamed copy of
+    every cell it uses.  Returns [(placement, its area in um)] in order."""
+    import klayout.db as db
+    keys = [(p.name, p.context) for p in placements]
+    if len(set(keys)) != len(keys):
+        raise common.FlowError(f"a DRC batch names a copy and context twice: {keys}")
+    gap = region_gap_um()
+    batch = db.Layout()
+    top, x, areas = None, 0.0, []
+    for i, p in enumerate(placements):
+        ly, ctx = context_layout(p.context, p.cell, p.gds)
+        if top is None:
+            batch.dbu = ly.dbu
+            top = batch.create_cell(BATCH_TOP)
+        for c in ly.each_cell():
+            c.name = f"p{i}_{c.name}"
+        holder = batch.create_cell(ctx.name)
+        holder.copy_tree(ctx)
+        box = holder.dbbox()
+        # whole micrometres: every copy keeps its grid
+        dx = -(-(x - box.left) // 1)
+        top.insert(db.DCellInstArray(holder.cell_index(), db.DTrans(dx, 0)))
+        areas.append((p, box.moved(dx, 0)))
+        x = box.right + dx + gap
     out_gds.parent.mkdir(parents=True, exist_ok=True)
     tmp = out_gds.with_suffix(".tmp.gds")
-    ly.write(str(tmp))
+    batch.write(str(tmp))
     common.publish(tmp, out_gds)
-    return top_name
+    return areas
 
 
-def count(lyrdb):
-    """(total, {rule: count}) from a KLayout report database."""
+def _value_box(value):
+    """Bounding box (um) of one report item value; None for a value without geometry."""
+    for kind, get in (("box", "box"), ("polygon", "polygon"), ("edge", "edge"),
+                      ("edge_pair", "edge_pair"), ("path", "path"), ("text", "text")):
+        if getattr(value, f"is_{kind}")():
+            return getattr(value, get)().bbox()
+    return None
+
+
+def report_markers(lyrdb):
+    """Every item of a KLayout report database: [(rule, [box in the top cell's
+    um, one per instance path the report gives its cell])]."""
+    import klayout.db as db
     import klayout.rdb as rdb
     r = rdb.ReportDatabase("")
     r.load(str(lyrdb))
-    by_rule = {c.name(): c.num_items() for c in r.each_category() if c.num_items()}
+
+    def to_top(cell_id):
+        refs = list(r.cell_by_id(cell_id).each_reference())
+        if not refs:
+            return [db.DCplxTrans()]
+        return [t * ref.trans for ref in refs for t in to_top(ref.parent_cell_id)]
+
+    found = []
+    for item in r.each_item():
+        box = db.DBox()
+        for v in item.each_value():
+            b = _value_box(v)
+            if b is not None:
+                box += b
+        rule = r.category_by_id(item.category_id()).name()
+        found.append((rule, [] if box.empty() else [t * box for t in to_top(item.cell_id())]))
+    return found
+
+
+def tally(markers):
+    """(total, {rule: count}) of [(rule, boxes)]."""
+    by_rule = dict(Counter(rule for rule, _ in markers))
     return sum(by_rule.values()), by_rule
 
 
-def run(gds, topcell, run_dir):
-    """The kit's run_drc.py on one GDS/top cell into run_dir: (total, {rule: count})."""
+def kit_run(gds, topcell, run_dir):
+    """The kit's run_drc.py on one GDS/top cell into run_dir: its markers
+    (report_markers of the full lyrdb) and the lyrdb."""
     k = common.kit()
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
@@ -206,7 +296,12 @@ def run(gds, topcell, run_dir):
     dbs = sorted(run_dir.glob("*_full.lyrdb"))
     if not dbs:
         raise common.FlowError(f"run_drc.py wrote no lyrdb for {topcell} (log: {log})")
-    return count(dbs[0])
+    return report_markers(dbs[0]), dbs[0]
+
+
+def run(gds, topcell, run_dir):
+    """The kit's run_drc.py on one GDS/top cell into run_dir: (total, {rule: count})."""
+    return tally(kit_run(gds, topcell, run_dir)[0])
 
 
 NW_B1 = 1800      # nm, NW.b1: NWell space, different net
@@ -219,12 +314,12 @@ Well = namedtuple("Well", "region tie_nets lv_pmos hv_pmos")
 
 def nwells(gds, topcell):
     """Every NWell of a layout (one merged shape each) and what it holds, from one
-    net extraction shared by NW.b1.nets and NW.b1.merged: a list of Well.
-    Nets are traced through source/drain Activ (Activ not under GatPoly), Cont,
-    Metal1-5 and Via1-4, and not through the NWell itself, so the ties of one
-    well keep their own nets.  A tie is N+ Activ (outside pSD) in NWell with a
-    contact on its net; a PMOS gate is Activ in pSD under GatPoly, sg13_hv_pmos
-    inside ThickGateOx, sg13_lv_pmos outside it."""
+    net extraction shared by NW.b1.nets and NW.b1.merged: (a list of Well, the
+    layout's dbu in um).  Nets are traced through source/drain Activ (Activ not
+    under GatPoly), Cont, Metal1-5 and Via1-4, and not through the NWell itself,
+    so the ties of one well keep their own nets.  A tie is N+ Activ (outside
+    pSD) in NWell with a contact on its net; a PMOS gate is Activ in pSD under
+    GatPoly, sg13_hv_pmos inside ThickGateOx, sg13_lv_pmos outside it."""
     import klayout.db as db
     ly = db.Layout()
     ly.read(str(gds))
@@ -264,13 +359,13 @@ def nwells(gds, topcell):
             ties.append((n.cluster_id, t))
     return [Well(w, {c for c, t in ties if not w.interacting(t).is_empty()},
                  not w.interacting(lv_pmos).is_empty(), not w.interacting(hv_pmos).is_empty())
-            for w in wells]
+            for w in wells], ly.dbu
 
 
 def nwell_b1(wells):
-    """NW.b1.nets: violating edge pairs between NWells of different nets (wells
-    joined through their ties and the nets above; a well without ties is a net
-    of its own) closer than NW.b1."""
+    """NW.b1.nets: the boxes (dbu) of the violating edge pairs between NWells of
+    different nets (wells joined through their ties and the nets above; a well
+    without ties is a net of its own) closer than NW.b1."""
     import itertools
     import klayout.db as db
     parent = list(range(len(wells)))
@@ -288,44 +383,62 @@ def nwell_b1(wells):
     nets = {}
     for i, w in enumerate(wells):
         nets.setdefault(root(i), db.Region()).insert(w.region)
-    return sum(a.separation_check(b, NW_B1).count()
-               for a, b in itertools.combinations(nets.values(), 2))
+    nets = list(nets.values())
+    # two nets closer than NW.b1 have boxes closer than NW.b1: only those pairs are checked
+    reach = [n.bbox().enlarged(NW_B1, NW_B1) for n in nets]
+    return [ep.bbox() for i, j in itertools.combinations(range(len(nets)), 2)
+            if reach[i].touches(nets[j].bbox())
+            for ep in nets[i].separation_check(nets[j], NW_B1).each()]
 
 
 def nwell_merged(wells):
-    """NW.b1.merged: (wells holding ties of two or more nets, wells holding both
-    a 1.2 V and a 3.3 V PMOS) -- NWells drawn touching, which are one shape."""
-    return (sum(len(w.tie_nets) > 1 for w in wells),
-            sum(w.lv_pmos and w.hv_pmos for w in wells))
+    """NW.b1.merged: (boxes (dbu) of the wells holding ties of two or more nets,
+    boxes of the wells holding both a 1.2 V and a 3.3 V PMOS) -- NWells drawn
+    touching, which are one shape."""
+    return ([w.region.bbox() for w in wells if len(w.tie_nets) > 1],
+            [w.region.bbox() for w in wells if w.lv_pmos and w.hv_pmos])
+
+
+def nwell_markers(gds, topcell):
+    """The NWell checks added to the kit decks: [(rule, [box um])], one per marker."""
+    wells, dbu = nwells(gds, topcell)
+    ties, pmos = nwell_merged(wells)
+    return [(rule, [b.to_dtype(dbu)]) for rule, boxes in
+            ((NW_B1_RULE, nwell_b1(wells)), (NW_MERGED_RULE, ties + pmos)) for b in boxes]
 
 
 def nwell_rules(gds, topcell):
     """The NWell checks added to the kit decks: {rule: count}, nonzero counts only."""
-    wells = nwells(gds, topcell)
-    found = {NW_B1_RULE: nwell_b1(wells), NW_MERGED_RULE: sum(nwell_merged(wells))}
-    return {r: n for r, n in found.items() if n}
+    return tally(nwell_markers(gds, topcell))[1]
 
 
 def check_gds(gds, topcell, run_dir):
     """Kit decks plus NW.b1.nets and NW.b1.merged on one GDS: (total, {rule: count})."""
-    total, by_rule = run(gds, topcell, run_dir)
-    extra = nwell_rules(gds, topcell)
-    by_rule.update(extra)
-    return total + sum(extra.values()), by_rule
+    return tally(kit_run(gds, topcell, run_dir)[0] + nwell_markers(gds, topcell))
 
 
-def check_context(cell, name, gds, base):
-    """Build one context under base/name and DRC it: (total, {rule: count})."""
-    d = Path(base) / name
-    top = build_context(name, cell, gds, d / f"{name}.gds")
-    return check_gds(d / f"{name}.gds", top, d / "run")
-
-
-def check(cell, gds, base, names=CONTEXTS):
-    """All contexts, at most PARALLEL at once: {name: (total, by_rule)}."""
-    with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
-        futs = {n: pool.submit(check_context, cell, n, gds, base) for n in names}
-        return {n: f.result() for n, f in futs.items()}
+def check_batch(placements, run_dir):
+    """Kit decks plus NW.b1.nets and NW.b1.merged on every placement, in one run
+    (build_batch under run_dir): {(name, context): (total, {rule: count})} for
+    every placement, each marker counted in the placement whose area holds it."""
+    run_dir = Path(run_dir)
+    gds = run_dir / "batch.gds"
+    areas = build_batch(placements, gds)
+    markers, lyrdb = kit_run(gds, BATCH_TOP, run_dir / "run")
+    markers += nwell_markers(gds, BATCH_TOP)
+    # each area with half the gap around it: the areas tile the row, no marker is near two
+    quarter = region_gap_um() / 4
+    grown = [(p, a.enlarged(quarter, quarter)) for p, a in areas]
+    found = {(p.name, p.context): [] for p, _ in areas}
+    for rule, boxes in markers:
+        homes = {(p.name, p.context) for b in boxes for p, a in grown if a.contains(b.center())}
+        if not homes:
+            where = " ".join(str(b) for b in boxes) or "no geometry"
+            raise common.FlowError(f"DRC marker {rule} at {where} lies in no placement of the batch "
+                                   f"{gds} (lyrdb: {lyrdb})")
+        for key in homes:
+            found[key].append((rule, boxes))
+    return {key: tally(m) for key, m in found.items()}
 
 
 def main():
@@ -340,17 +453,17 @@ def main():
     if a.gds and len(a.cells) > 1:
         raise common.FlowError("--gds takes one cell")
     common.kit()
+    gds = {c: Path(a.gds) if a.gds else common.BUILD / "gds" / f"{c}.gds" for c in a.cells}
+    for c, g in gds.items():
+        if not g.is_file():
+            raise common.FlowError(f"missing layout {g} (run flow/layout.py {c})")
+    res = check_batch([Placement(c, c, gds[c], n) for c in a.cells for n in a.context or CONTEXTS],
+                      Path(a.run_dir) if a.run_dir else common.BUILD / "drc")
     bad = 0
-    for c in a.cells:
-        gds = Path(a.gds) if a.gds else common.BUILD / "gds" / f"{c}.gds"
-        if not gds.is_file():
-            raise common.FlowError(f"missing layout {gds} (run flow/layout.py {c})")
-        base = Path(a.run_dir) if a.run_dir else common.BUILD / "drc" / c
-        res = check(c, gds, base, a.context or CONTEXTS)
-        for n, (total, by_rule) in res.items():
-            rules = " ".join(f"{r}={v}" for r, v in sorted(by_rule.items()))
-            print(f"{c} {n}: {total} violation(s){' ' + rules if rules else ''}")
-            bad += total > 0
+    for (c, n), (total, by_rule) in res.items():
+        rules = " ".join(f"{r}={v}" for r, v in sorted(by_rule.items()))
+        print(f"{c} {n}: {total} violation(s){' ' + rules if rules else ''}")
+        bad += total > 0
     return 1 if bad else 0
 
 

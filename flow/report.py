@@ -1,34 +1,47 @@
 #!/usr/bin/env python3
-"""report.py CELL...: measure each cell (build/pex/CELL.spice, Magic-extracted)
-and the kit cell its definition compares with (kit_cell: the kit's own netlist)
-on the one bench (flow/bench.py) at every corner of spice.CORNERS; write
-reports/CELL.md, the cell's rows of tests/unmet.tsv (every figure where ours is
-worse than the kit's) and reports/README.md (every measured cell ranked).
+"""report.py CELL...: the reports of each cell against the kit cell its definition
+compares with (kit_cell), written once by the build into build/reports/:
+CELL.md per cell, README.md (every cell and kit cell ranked), unmet.tsv (the
+cells' rows: every figure where ours is worse than the kit's) and report.json
+(the data every table is rendered from, for tests/gates/sim.py's probes).
+`--publish` copies them to reports/ and merges the rows into tests/unmet.tsv
+(`make` does); `--check` compares build/reports with reports/ and tests/unmet.tsv.
 
-Besides the bench figures, per cell and kit cell:
+Where each figure comes from:
+  bench, ours   the fresh Liberty (build/views/coshift_CORNER.lib) at its index
+                point (bench.BENCH_SLEW_NS, bench.BENCH_LOAD_PF): delays by timing
+                sense, energy = internal_power per supply plus the load's 1/2 C V^2 on
+                the output's supply, static current = leakage_power per state and pg
+                pin / voltage (liberty_figures); no bench deck.
+  kit columns   tests/fixtures/kit_cells.json (flow/kitcells.py, make kit-fixture:
+                the same bench, lowest VDDL and Monte-Carlo on the kit's netlist, once).
   lowest VDDL   at the slow corner (VDDH at its slow value) the lowest VDDL on a
                 VDDL_GRID_V grid at which the bench still works (verilog_model.function_problems:
                 every figure measured, every pulse sample within 10 % of the
-                rail the function gives); bisection by count between VDDL_FLOOR_V
-                and the corner's VDDL, both ends simulated first; the value
-                works and 10 mV below fails, both simulated.
+                rail the function gives).  The value works and 10 mV below fails,
+                both simulated.  When the committed report holds a value, that value
+                and 10 mV below are simulated first; when they decide (works, fails),
+                the search is done; else bisection by count between VDDL_FLOOR_V and
+                the corner's VDDL, both ends simulated first.
   Monte-Carlo   slow corner, VDDL MC_VDDL_V: seeds 1..N (`.option seed` through
                 spice.header), one instance of the cell per deck on the pulse
                 (bench.measure_pulse); a sample fails when function_problems finds
-                anything.  The committed reports hold N = MC_N; `--mc N CELL`
-                writes N samples to build/mc/CELL.md only.
+                anything.  The reports hold N = MC_N, every seed listed;
+                `--mc N CELL` writes N samples of the cell and its kit cell to
+                build/mc/CELL.md only.
   estimates     flow/estimate.py (F7's alpha C V^2 f and short-circuit energy from
                 the extracted capacitances), ours only, context only.
   document      the figures (tr, tf, pwr) that follow the definition's `document`
                 label in the reference document, context only.
+  area          layout bounding box (gds_area), ours from build/gds, the kit's in the fixture.
 
-Every output is committed; tests/gates/sim.py re-measures and fails when any
-table figure disagrees with a fresh run (compare()), so none can go stale.
-
-usage: report.py [--check] CELL...     (--check: compare only, write nothing)
+usage: report.py CELL...               (build/reports/; make report)
+       report.py --publish CELL...     (build/reports/ -> reports/, rows into tests/unmet.tsv)
+       report.py --check CELL...       (build/reports/ against reports/ and tests/unmet.tsv)
        report.py --mc N CELL...        (N Monte-Carlo samples to build/mc/CELL.md)
 """
 import argparse
+import json
 import math
 import re
 import subprocess
@@ -41,23 +54,25 @@ import bench  # noqa: E402
 import verilog_model  # noqa: E402
 import celldef  # noqa: E402
 import estimate  # noqa: E402
+import kitcells  # noqa: E402
 import libcheck  # noqa: E402
 import spice  # noqa: E402
-from common import (BUILD, ROOT, VIEWS, FlowError, check_cell, kit, main_guard, publish,  # noqa: E402
+from common import (BUILD, ROOT, FlowError, check_cell, kit, main_guard, publish, retire,  # noqa: E402
                     fresh_dir, python_exe)
 from spice import CORNERS  # noqa: E402
 
 REPORTS = ROOT / "reports"
 RANKING = REPORTS / "README.md"
 UNMET = ROOT / "tests" / "unmet.tsv"
+OUT = BUILD / "reports"            # written by the build; published to REPORTS by `make`
+DATA = "report.json"               # in OUT: the data the tables are rendered from
 MC_DIR = BUILD / "mc"
 DOCS = ROOT.parent / "shared" / "docs"
 SLOW = next(c for c in CORNERS if c.startswith("slow"))
 VDDL_GRID_V = 0.01                 # the lowest-VDDL grid
 VDDL_FLOOR_V = 0.30                # the search's lower end (must fail)
 MC_VDDL_V = 0.90
-MC_N = 50                          # Monte-Carlo samples in the committed reports (CI)
-MC_LISTED = 10                     # seeds 1..MC_LISTED listed one by one (and every failing seed)
+MC_N = 50                          # Monte-Carlo samples in the committed reports (CI), every one listed
 # Two tolerances per kind of figure (unit), each (relative, absolute floor):
 # FRESH: a committed figure against a fresh run of the same code (deterministic;
 #   the report prints 4 digits); each floor below 1 % of the smallest figure of its
@@ -210,9 +225,12 @@ def grid(v):
     return round(v / VDDL_GRID_V)
 
 
-def lowest_vddl(subj, run_dir):
-    """{'value': V, 'steps', 'tried': [(V, problems)]}: bisection on the grid at SLOW.
-    value None when the cell fails at its corner's VDDL, or works at the floor."""
+def lowest_vddl(subj, run_dir, start=None):
+    """{'value': V, 'steps', 'tried': [(V, problems)], 'search'}: the lowest working VDDL
+    at SLOW on the grid.  With `start` (the committed value), start and one grid step
+    below are simulated first and decide when start works and below fails; else
+    bisection by count.  value None when the cell fails at its corner's VDDL, or
+    works at the floor."""
     tried = {}
 
     def works(k):
@@ -223,17 +241,19 @@ def lowest_vddl(subj, run_dir):
 
     lo, hi = grid(VDDL_FLOOR_V), grid(spice.corner(SLOW)["vddl"])
     steps = math.ceil(math.log2(hi - lo))        # fixed by the range: the count of bisections
-    value = None
-    if works(hi) and not works(lo):
+    value, search = None, "bisection"
+    if start is not None and lo < grid(start) <= hi and works(grid(start)) and not works(grid(start) - 1):
+        value, search = round(grid(start) * VDDL_GRID_V, 6), "from the committed value"
+    elif works(hi) and not works(lo):
         for _ in range(steps):
             if hi - lo <= 1:
                 break
             mid = (lo + hi) // 2
             lo, hi = (lo, mid) if works(mid) else (mid, hi)
         assert hi - lo == 1, "bisection did not close in its step count"
-        value = hi * VDDL_GRID_V
-    return {"value": value, "steps": steps,
-            "tried": [(k * VDDL_GRID_V, tried[k]) for k in sorted(tried)]}
+        value = round(hi * VDDL_GRID_V, 6)
+    return {"value": value, "steps": steps, "search": search,
+            "tried": [(round(k * VDDL_GRID_V, 6), tried[k]) for k in sorted(tried)]}
 
 
 def vddl_problems(cdef, value, measure):
@@ -254,47 +274,90 @@ def mc_sample(subj, seed, run_dir):
     return (seed, not bad, r.get("delay_rise"), r.get("delay_fall"), bad[0] if bad else "")
 
 
-def measure_all(cells, run_dir, mc_n=MC_N, only_mc=False):
+def committed_vddl(cell):
+    """The lowest working VDDL of `cell` in the committed reports/CELL.md, or None."""
+    path = REPORTS / f"{cell}.md"
+    if not path.is_file():
+        return None
+    for head, rows in tables(path.read_text()).items():
+        if head[:2] == ("cell", "lowest working VDDL") and cell in rows:
+            text = rows[cell][0]
+            return None if unit_of(text) != "V" else round(unfmt(text), 6)
+    return None
+
+
+def measure_all(cells, run_dir, mc_n=MC_N, only_mc=False, views=BUILD / "views"):
     """Every figure of the reports of `cells` (and their kit cells) in one dict:
-    bench {(name, corner): result with e_<supply>_cycle}, areas {name: (um2, w, h)},
+    bench {(name, corner): figures with e_<supply>_cycle}, areas {name: (um2, w, h)},
     vddl {name: lowest_vddl()}, mc {name: [mc_sample()]}, est {(cell, corner): estimate},
-    with subjects {name: Subject} and mc_n."""
+    with subjects {name: Subject} and mc_n.  Ours: bench from the Liberty in `views`,
+    the rest simulated; kit cells: from the fixture (only_mc: simulated, mc_n samples)."""
     for cell in cells:
         check_cell(cell)
     subs = subjects(cells)
     run_dir = Path(run_dir)
+    res = {"subjects": subs, "mc_n": mc_n, "bench": {}, "vddl": {}, "est": {}, "areas": {}, "mc": {}}
     jobs = {}
+    fixture = None if only_mc else kitcells.load()
     for name, sj in subs.items():
         if not Path(sj.netlist).is_file():
             raise FlowError(f"missing netlist {sj.netlist} (make pex)")
         d = run_dir / name
+        if sj.of_kit and not only_mc:
+            e = kitcells.entry_for(sj.cdef, fixture)
+            if e["mc"]["n"] != mc_n:
+                raise FlowError(f"kit fixture {kitcells.FIXTURE}: {name} holds {e['mc']['n']} Monte-Carlo "
+                                f"samples, the reports {mc_n} (make kit-fixture)")
+            res["bench"].update({(name, c): dict(e["bench"][c]) for c in CORNERS})
+            res["vddl"][name] = dict(e["vddl"], tried=[tuple(t) for t in e["vddl"]["tried"]])
+            res["mc"][name] = [tuple(x) for x in e["mc"]["samples"]]
+            res["areas"][name] = tuple(e["area"])
+            continue
         jobs.update({("mc", name, s): (mc_sample, sj, s, d) for s in range(1, mc_n + 1)})
         if only_mc:
             continue
-        jobs[("vddl", name)] = (lowest_vddl, sj, d)
-        jobs.update({("bench", name, c): (sj.bench, c, d / c) for c in CORNERS})
-        if not sj.of_kit:
-            jobs.update({("est", name, c): (estimate.estimate, sj.netlist, name, sj.cdef, c, d / f"est_{c}")
-                         for c in CORNERS})
+        jobs[("vddl", name)] = (lowest_vddl, sj, d, committed_vddl(name))
+        jobs.update({("est", name, c): (estimate.estimate, sj.netlist, name, sj.cdef, c, d / f"est_{c}")
+                     for c in CORNERS})
+        for c in CORNERS:
+            figs, _, bad = liberty_figures(name, c, Path(views) / f"coshift_{c}.lib")
+            if bad:
+                raise FlowError(bad[0])
+            res["bench"][(name, c)] = figs
+        res["areas"][name] = gds_area(sj.gds, name)
     with ThreadPoolExecutor(max_workers=bench.SLOTS) as pool:
         futures = {key: pool.submit(job[0], *job[1:]) for key, job in jobs.items()}
         done = {key: f.result() for key, f in futures.items()}
-    res = {"subjects": subs, "mc_n": mc_n, "bench": {}, "vddl": {}, "est": {}, "areas": {},
-           "mc": {n: [done[("mc", n, s)] for s in range(1, mc_n + 1)] for n in subs}}
+    for name in subs:
+        if ("mc", name, 1) in done:
+            res["mc"][name] = [done[("mc", name, s)] for s in range(1, mc_n + 1)]
     for key, r in done.items():
-        if key[0] == "bench":
-            if r["missing"]:
-                raise FlowError(f"{key[1]} at {key[2]}: bench could not measure {', '.join(r['missing'])}")
-            for sup in bench.SUPPLY_NETS:
-                r[f"e_{sup}_cycle"] = r[f"e_{sup}_rise"] + r[f"e_{sup}_fall"]
-            res["bench"][key[1:]] = r
-        elif key[0] == "vddl":
+        if key[0] == "vddl":
             res["vddl"][key[1]] = r
         elif key[0] == "est":
             res["est"][key[1:]] = r
-    if not only_mc:
-        res["areas"] = {n: gds_area(sj.gds, n) for n, sj in subs.items()}
     return res
+
+
+# ---------------------------------------------------------------- the data behind the tables
+def to_json(res, cells):
+    """report.json: res without the Subjects (rebuilt from `cells` by from_json)."""
+    return json.dumps({"cells": list(cells), "mc_n": res["mc_n"],
+                       "bench": [[n, c, f] for (n, c), f in res["bench"].items()],
+                       "est": [[n, c, e] for (n, c), e in res["est"].items()],
+                       "vddl": res["vddl"], "mc": res["mc"], "areas": res["areas"]}, indent=0) + "\n"
+
+
+def from_json(text):
+    """(res, cells) from report.json's text."""
+    d = json.loads(text)
+    res = {"subjects": subjects(d["cells"]), "mc_n": d["mc_n"],
+           "bench": {(n, c): f for n, c, f in d["bench"]},
+           "est": {(n, c): e for n, c, e in d["est"]},
+           "vddl": {n: dict(v, tried=[tuple(t) for t in v["tried"]]) for n, v in d["vddl"].items()},
+           "mc": {n: [tuple(s) for s in v] for n, v in d["mc"].items()},
+           "areas": {n: tuple(a) for n, a in d["areas"].items()}}
+    return res, d["cells"]
 
 
 # ---------------------------------------------------------------- rendering
@@ -304,12 +367,16 @@ def table(rows):
 
 
 def mc_stats(samples, key):
+    """(mean, standard deviation, smallest, largest) of sample field `key` over the passing samples."""
     vals = [s[key] for s in samples if s[1] and s[key] is not None]
     if not vals:
-        return None, None, None
+        return None, None, None, None
     mean = sum(vals) / len(vals)
     sd = (sum((v - mean) ** 2 for v in vals) / (len(vals) - 1)) ** 0.5 if len(vals) > 1 else 0.0
-    return mean, sd, max(vals)
+    return mean, sd, min(vals), max(vals)
+
+
+MC_STATS = ("mean", "standard deviation", "smallest", "largest")
 
 
 def failing(samples):
@@ -328,11 +395,10 @@ def mc_section(cell, res):
             ["failing seeds"] + [" ".join(map(str, failing(res["mc"][x]))) or "none" for x in names]]
     for key, e in ((2, "rise"), (3, "fall")):
         stats = {x: mc_stats(res["mc"][x], key) for x in names}
-        for i, what in enumerate(("mean", "standard deviation", "largest")):
+        for i, what in enumerate(MC_STATS):
             rows.append([f"delay {e}, {what} of the passing samples"] + [fmt(stats[x][i], "s") for x in names])
-    listed = sorted(set(range(1, min(MC_LISTED, n) + 1)) | {s for x in names for s in failing(res["mc"][x])})
     seeds = [["seed"] + [f"{x} {w}" for x in names for w in ("delay rise", "delay fall", "result")]]
-    for s in listed:
+    for s in range(1, n + 1):
         row = [str(s)]
         for x in names:
             _, ok, dr, df, why = res["mc"][x][s - 1]
@@ -344,12 +410,13 @@ The kit's {c['mos']}_mismatch sections, `.option seed=N` in the deck for seeds 1
 sample is ONE instance of the cell (one drawn cell) on the pulse input (10 ps step), 5 fF load.
 A sample fails when a pulse sample ({len(bench.SAMPLE_TIMES)} of them, 4 ns after each input edge
 and before the first) is not within 10 % of the rail the function {out} = {res['subjects'][cell].cdef.pin(out).function}
-gives, or a delay (first input rise, first input fall) is not measured.
-`python3 flow/report.py --mc 200 {cell}` (make mc) writes 200 samples to build/mc/{cell}.md.
+gives, or a delay (first input rise, first input fall) is not measured. {kitname}'s samples are
+those of tests/fixtures/kit_cells.json (the same deck, measured once).
+`python3 flow/report.py --mc 200 {cell}` (make mc) writes 200 samples of both to build/mc/{cell}.md.
+The statistics are of the passing samples in the seed table below, which lists every seed;
+tests/xcheck recomputes them from it and re-runs a fixed few of its seeds on its own decks.
 
 {table(rows)}
-
-Seeds 1..{min(MC_LISTED, n)} and every failing seed (tests/xcheck re-runs these on its own decks):
 
 {table(seeds)}
 """
@@ -358,18 +425,24 @@ Seeds 1..{min(MC_LISTED, n)} and every failing seed (tests/xcheck re-runs these 
 def vddl_section(cell, res):
     kitname = res["subjects"][cell].cdef.kit_cell["name"]
     c = spice.corner(SLOW)
-    rows = [["cell", "lowest working VDDL", "bisection steps", "simulated VDDL points"]]
+    rows = [["cell", "lowest working VDDL", "deciding VDDL points"]]
     for x in (cell, kitname):
         v = res["vddl"][x]
+        if v["value"] is not None:
+            shown = [(t, p) for t, p in v["tried"] if grid(t) in (grid(v["value"]) - 1, grid(v["value"]))]
+        else:
+            shown = v["tried"]
         rows.append([x, f"{v['value']:.2f} V" if v["value"] is not None else "none",
-                     str(v["steps"]), " ".join(f"{t:.2f}{'' if not p else 'x'}" for t, p in v["tried"])])
+                     " ".join(f"{t:.2f}{'' if not p else 'x'}" for t, p in shown)])
     return f"""## Lowest working VDDL (slow corner, VDDH {c['vddh']:g} V)
 
 The full bench (both settled edges and the pulse) at {c['mos']}, {c['temp']} C, VDDH {c['vddh']:g} V,
-with VDDL on a {VDDL_GRID_V * 1e3:g} mV grid: bisection by count between {VDDL_FLOOR_V:.2f} V (must fail) and
-{c['vddl']:g} V (must work); the cell works when every figure is measured and every pulse sample lies
-within 10 % of the rail its function gives. The value works and {VDDL_GRID_V * 1e3:g} mV below fails
-(both simulated; an x marks a point that failed).
+with VDDL on a {VDDL_GRID_V * 1e3:g} mV grid; the cell works when every figure is measured and every
+pulse sample lies within 10 % of the rail its function gives. The value works and
+{VDDL_GRID_V * 1e3:g} mV below fails: both points are simulated and listed (an x marks the point that
+failed). Search: the committed value and {VDDL_GRID_V * 1e3:g} mV below first; when they do not decide,
+bisection by count between {VDDL_FLOOR_V:.2f} V (must fail) and {c['vddl']:g} V (must work).
+{kitname}: tests/fixtures/kit_cells.json (bisection, once).
 
 {table(rows)}
 """
@@ -457,17 +530,22 @@ def render(cell, res):
     return f"""# {cell} vs the kit's {kitname}
 
 {cdef.title}.
-Written by `python3 flow/report.py {cell}`; `tests/gates/sim.py` re-measures and
-fails when any table of this file, reports/README.md or the {cell} rows of tests/unmet.tsv
-disagree with a fresh run, and when {cell}'s figures disagree with its Liberty at the bench
-point ({bench.BENCH_SLEW_NS:g} ns, {bench.BENCH_LOAD_PF:g} pF); tests/gates/xcheck.py re-simulates every
-figure of both columns, the lowest VDDL, the Monte-Carlo seeds it lists and the estimates on its own decks.
+Written by the build (`make report`: flow/report.py into build/reports/, published here by `make`);
+tests/gates/sim.py fails when any table of this file, reports/README.md or the {cell} rows of
+tests/unmet.tsv disagree with the build's, and when {cell}'s figures disagree with the committed
+Liberty at the bench point ({bench.BENCH_SLEW_NS:g} ns, {bench.BENCH_LOAD_PF:g} pF); tests/gates/xcheck.py and
+tests/gates/xcheck_report.py re-simulate {cell}'s bench figures, its lowest VDDL, a fixed few
+Monte-Carlo seeds and the estimates on their own decks and recompute the Monte-Carlo statistics;
+{kitname}'s figures are re-simulated in a fixed sample of tests/fixtures/kit_cells.json by both paths.
 
-Bench (flow/bench.py), the same for both cells: the input from an ideal source with the
+Bench, the same definition for both cells: the input from an ideal source with the
 reference documents' 1 ns edge (0.6 ns 20-80 %), starting from the settled DC state of the
-level it leaves; load 5 fF to ground at the output; {cell} from its Magic-extracted netlist
-(build/pex, with parasitic C), {kitname} from the kit's own netlist
-({cdef.kit_cell['library']}.spi, pins {' '.join(f'{a}={b}' for a, b in cdef.kit_cell['pins'].items())}).
+level it leaves; load 5 fF to ground at the output. {cell}: its Liberty (flow/char.py on its
+Magic-extracted netlist, build/pex, with parasitic C) at that index point: cell_rise/cell_fall by
+timing sense, internal_power per supply plus 1/2 C V^2 of the load on the output's supply,
+leakage_power per state and supply over its voltage. {kitname}: flow/bench.py on the kit's own
+netlist ({cdef.kit_cell['library']}.spi, pins {' '.join(f'{a}={b}' for a, b in cdef.kit_cell['pins'].items())}), measured once into
+tests/fixtures/kit_cells.json (make kit-fixture).
 Corners: {corners}.
 Delays from the input's 50 % to the output's 50 %, each of its own supply. Energy per transition,
 per supply: the supply's energy over the {window} after the input edge starts, less its settled
@@ -513,8 +591,8 @@ def ranking(res, cells):
         rows.append(row)
     return f"""# coshift cells ranked
 
-Written by `python3 flow/report.py {' '.join(cells)}`; tests/gates/sim.py checks it against a
-fresh run like the per-cell reports. Each figure with its rank in parentheses (1 = smallest =
+Written by the build (`make report`, flow/report.py {' '.join(cells)}); tests/gates/sim.py checks it
+against the build's like the per-cell reports, tests/gates/xcheck_report.py recomputes the ranks. Each figure with its rank in parentheses (1 = smallest =
 best; energy per cycle is the bench's full cycle, both edges). The per-cell reports (reports/CELL.md)
 hold every corner, the definitions and the context (estimates, the documents' figures).
 
@@ -570,13 +648,25 @@ def read_unmet(path=UNMET):
     return lines[0], [ln.split("\t") for ln in lines[1:] if ln.strip()]
 
 
-def write_unmet(cell, rows, path=UNMET):
-    """Replace this cell's rows (cell/corner starting 'CELL/') in tests/unmet.tsv, keep the rest."""
-    head, old = read_unmet(path)
-    keep = [r for r in old if not r[-1].startswith(f"{cell}/")]
+UNMET_HEAD = "figure\tgoal\tmeasured\tcell/corner"
+
+
+def merge_unmet(cells, rows, path=UNMET):
+    """Replace the rows of `cells` (last column starting 'CELL/') in tests/unmet.tsv by
+    `rows`; every other row (other cells', 'roadmap/...') stays as it is."""
+    head, old = read_unmet(path) if Path(path).is_file() else (UNMET_HEAD, [])
+    mine = [i for i, r in enumerate(old) if any(r[-1].startswith(f"{c}/") for c in cells)]
+    at = mine[0] if mine else len(old)                # where the cells' rows stood
+    keep = [r for i, r in enumerate(old) if i not in mine]
+    at -= sum(1 for i in mine if i < at)
     tmp = Path(path).with_suffix(".tsv.tmp")
-    tmp.write_text("\n".join([head] + ["\t".join(r) for r in keep + rows]) + "\n")
+    tmp.write_text("\n".join([head] + ["\t".join(r) for r in keep[:at] + rows + keep[at:]]) + "\n")
     publish(tmp, path)
+
+
+def cell_rows(lines, cells):
+    """The rows of `cells` among tests/unmet.tsv's lines (column lists)."""
+    return [r for r in lines if any(r[-1].startswith(f"{c}/") for c in cells)]
 
 
 # ---------------------------------------------------------------- reading back
@@ -681,29 +771,32 @@ def labels(cell):
     return {k: lab for k, lab, _ in figures(celldef.load(cell))}
 
 
-def liberty_problems(cell, corner, figures, lib_path):
-    """Problems (one line each) between one corner's bench figures of `cell` (delays,
-    energy per supply per edge, static currents; SI units) and the cell's Liberty
-    at the bench point, within AGREE.  The Liberty's internal_power of the output's
-    supply lacks the 1/2 C V^2 of the load that the bench's energy holds."""
+def liberty_figures(cell, corner, lib_path):
+    """({key: SI value}, {key: where it comes from}, problems) of `cell` in a Liberty at
+    the bench point (bench.BENCH_SLEW_NS, bench.BENCH_LOAD_PF), in the bench's
+    definitions: delay by timing sense from cell_rise/cell_fall; energy per input edge
+    and supply = internal_power of the output's edge for that pg pin plus, on the
+    output's supply, the load's 1/2 C V^2 (which the Liberty leaves to the tool);
+    full cycle = both edges; static current = leakage_power of the state and pg pin
+    over its voltage."""
     lib = libcheck.parse(lib_path)
     where = f"{cell} {short(corner)}: {Path(lib_path).name}"
     cg = next((g for g in lib.sub("cell") if g.name == cell), None)
     if cg is None:
-        return [f"{where} has no cell {cell}"]
+        return {}, {}, [f"{where} has no cell {cell}"]
     volts = {a[0]: float(a[1]) for a in lib.complex.get("voltage_map", [])}
     inputs = [p for p in cg.sub("pin") if p.attrs.get("direction") == "input"]
     outputs = [p for p in cg.sub("pin") if p.attrs.get("direction") == "output"]
     if len(inputs) != 1 or len(outputs) != 1 or not outputs[0].sub("timing"):
-        return [f"{where}: {cell} is not a one-input, one-output cell with a timing arc"]
+        return {}, {}, [f"{where}: {cell} is not a one-input, one-output cell with a timing arc"]
     inp, out = inputs[0].name, outputs[0]
     timing = out.sub("timing")[0]
     sense = timing.attrs.get("timing_sense")
     if sense not in ("positive_unate", "negative_unate"):
-        return [f"{where}: timing_sense {sense} is not a unate sense"]
+        return {}, {}, [f"{where}: timing_sense {sense} is not a unate sense"]
     out_edge = {e: (e if sense == "positive_unate" else ("fall" if e == "rise" else "rise")) for e in bench.EDGES}
     slew, load = bench.BENCH_SLEW_NS, bench.BENCH_LOAD_PF
-    bad = []
+    figs, src, bad = {}, {}, []
 
     def at_point(group):
         i1, i2, rows = libcheck.table(lib, group)
@@ -712,20 +805,15 @@ def liberty_problems(cell, corner, figures, lib_path):
             return None
         return rows[i1.index(slew)][i2.index(load)]
 
-    def expect(key, lib_value, what):
-        if lib_value is not None and not close(figures[key], lib_value, AGREE[UNITS[key]]):
-            bad.append(f"{where}: {label[key]} {fmt(figures[key], UNITS[key])}, {what} "
-                       f"{fmt(lib_value, UNITS[key])}")
-
     cdef = celldef.load(cell)
     supply_pin = {s: cdef.supply_pin(s).name for s in bench.SUPPLY_NETS}
-    label = labels(cell)
     for e in bench.EDGES:
         g = timing.sub(f"cell_{out_edge[e]}")
         value = at_point(g[0]) if g else None
         if not g:
             bad.append(f"{where}: no cell_{out_edge[e]} table")
-        expect(f"delay_{e}", value * 1e-9 if value is not None else None, f"Liberty cell_{out_edge[e]}")
+        if value is not None:
+            figs[f"delay_{e}"], src[f"delay_{e}"] = value * 1e-9, f"Liberty cell_{out_edge[e]}"
         for sup, pg in supply_pin.items():
             ip = [g for g in out.sub("internal_power") if g.attrs.get("related_pg_pin") == pg]
             tab = ip[0].sub(f"{out_edge[e]}_power") if ip else []
@@ -736,8 +824,12 @@ def liberty_problems(cell, corner, figures, lib_path):
             if value is None:
                 continue
             switching = 0.5 * load * 1e-12 * volts[pg] ** 2 if out.attrs.get("related_power_pin") == pg else 0.0
-            expect(f"e_{sup}_{e}", value * 1e-12 + switching,
-                   f"Liberty {pg} {out_edge[e]}_power + {fmt(switching, 'J')} (1/2 C V^2)")
+            figs[f"e_{sup}_{e}"] = value * 1e-12 + switching
+            src[f"e_{sup}_{e}"] = f"Liberty {pg} {out_edge[e]}_power + {fmt(switching, 'J')} (1/2 C V^2)"
+    for sup in bench.SUPPLY_NETS:
+        if all(f"e_{sup}_{e}" in figs for e in bench.EDGES):
+            figs[f"e_{sup}_cycle"] = sum(figs[f"e_{sup}_{e}"] for e in bench.EDGES)
+            src[f"e_{sup}_cycle"] = "the sum of both edges' Liberty figures"
     for st, when in (("hi", inp), ("lo", f"!{inp}")):
         for sup, pg in supply_pin.items():
             g = [g for g in cg.sub("leakage_power")
@@ -745,8 +837,24 @@ def liberty_problems(cell, corner, figures, lib_path):
             if len(g) != 1:
                 bad.append(f"{where}: {len(g)} leakage_power groups for when {when}, {pg}")
                 continue
-            expect(f"i_{sup}_{st}", float(g[0].attrs["value"]) * 1e-12 / volts[pg],
-                   f"Liberty leakage_power when {when} {pg} / {volts[pg]} V")
+            figs[f"i_{sup}_{st}"] = float(g[0].attrs["value"]) * 1e-12 / volts[pg]
+            src[f"i_{sup}_{st}"] = f"Liberty leakage_power when {when} {pg} / {volts[pg]} V"
+    return figs, src, bad
+
+
+def liberty_problems(cell, corner, figures, lib_path):
+    """Problems (one line each) between one corner's bench figures of `cell` (delays,
+    energy per supply per edge, static currents; SI units) and the cell's Liberty
+    at the bench point (liberty_figures), within AGREE."""
+    lib_figs, src, bad = liberty_figures(cell, corner, lib_path)
+    where = f"{cell} {short(corner)}: {Path(lib_path).name}"
+    label = labels(cell)
+    for key, want in lib_figs.items():
+        if key.endswith("_cycle") or key not in figures:
+            continue
+        if not close(figures[key], want, AGREE[UNITS[key]]):
+            bad.append(f"{where}: {label[key]} {fmt(figures[key], UNITS[key])}, {src[key]} "
+                       f"{fmt(want, UNITS[key])}")
     return bad
 
 
@@ -757,18 +865,87 @@ def write(final, text):
     publish(tmp, final)
 
 
+def read_built(out=OUT):
+    """(res, cells, {cell or 'README': text}, unmet rows) of the build's reports."""
+    data = Path(out) / DATA
+    if not data.is_file():
+        raise FlowError(f"missing {data} (make report)")
+    res, cells = from_json(data.read_text())
+    texts = {}
+    for name, path in [(c, Path(out) / f"{c}.md") for c in cells] + [("README", Path(out) / RANKING.name)]:
+        if not path.is_file():
+            raise FlowError(f"missing {path} (make report)")
+        texts[name] = path.read_text()
+    path = Path(out) / UNMET.name
+    if not path.is_file():
+        raise FlowError(f"missing {path} (make report)")
+    return res, cells, texts, read_unmet(path)[1]
+
+
+def built_problems(res, cells, texts, rows, views=BUILD / "views"):
+    """The build's reports against what they are made of: every text and row exactly
+    as rendered from report.json; our bench figures exactly the Liberty's in `views`,
+    the kit's exactly the fixture's (a report older than its Liberty or fixture fails)."""
+    bad = [f"build/reports/{c}.md is not what report.json renders" for c in cells if texts[c] != render(c, res)]
+    if texts["README"] != ranking(res, cells):
+        bad.append("build/reports/README.md is not what report.json renders")
+    if rows != [r for c in cells for r in unmet_rows(c, res)]:
+        bad.append("build/reports/unmet.tsv is not what report.json renders")
+    fixture = kitcells.load()
+    for name, sj in res["subjects"].items():
+        for c in CORNERS:
+            want = (kitcells.entry_for(sj.cdef, fixture)["bench"][c] if sj.of_kit
+                    else liberty_figures(name, c, Path(views) / f"coshift_{c}.lib")[0])
+            if res["bench"][(name, c)] != want:
+                bad.append(f"build/reports: {name} at {c} differs from its "
+                           f"{'fixture' if sj.of_kit else 'Liberty in ' + str(views)}")
+    return bad
+
+
+def published_problems(res, cells, committed, unmet_lines):
+    """Problems (one line each) of the committed reports {cell or 'README': text} and
+    tests/unmet.tsv's lines against `res` (report.FRESH tolerances)."""
+    bad = [p for c in cells for p in compare(c, res, committed.get(c, ""), unmet_lines)]
+    return bad + compare_text(RANKING.name, committed.get("README", ""), ranking(res, cells))
+
+
+def committed_texts(cells):
+    """{cell or 'README': text of reports/} ('' when missing)."""
+    paths = [(c, REPORTS / f"{c}.md") for c in cells] + [("README", RANKING)]
+    return {k: p.read_text() if p.is_file() else "" for k, p in paths}
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("cells", nargs="+")
-    ap.add_argument("--check", action="store_true")
-    ap.add_argument("--mc", type=int, metavar="N", help="Monte-Carlo only, N samples, to build/mc/CELL.md")
+    mode = ap.add_mutually_exclusive_group()
+    mode.add_argument("--publish", action="store_true", help="build/reports/ -> reports/, rows into tests/unmet.tsv")
+    mode.add_argument("--check", action="store_true", help="build/reports/ against reports/ and tests/unmet.tsv")
+    mode.add_argument("--mc", type=int, metavar="N", help="Monte-Carlo only, N samples, to build/mc/CELL.md")
     a = ap.parse_args()
     for cell in a.cells:
         check_cell(cell)
     if a.mc is not None and a.mc < 1:
         raise FlowError(f"--mc {a.mc}: the sample count must be 1 or more")
+    if a.publish or a.check:
+        res, cells, texts, rows = read_built()
+        if sorted(cells) != sorted(a.cells):
+            raise FlowError(f"build/reports holds {' '.join(cells)}, not {' '.join(a.cells)} (make report)")
+        bad = built_problems(res, cells, texts, rows)
+        if a.check:
+            bad += published_problems(res, cells, committed_texts(cells), read_unmet()[1])
+            print("reports: " + ("agree with build/reports" if not bad else "; ".join(bad)))
+            return 1 if bad else 0
+        if bad:
+            raise FlowError(f"build/reports is stale: {bad[0]} (make report)")
+        for name in cells + ["README"]:
+            final = RANKING if name == "README" else REPORTS / f"{name}.md"
+            write(final, texts[name])
+        merge_unmet(cells, rows)
+        print(f"reports: published {len(cells)} reports and README.md to {REPORTS}, {len(rows)} rows into {UNMET}")
+        return 0
     # kept after the run: a failed bench names its log in here
-    run_dir = fresh_dir(BUILD / ("mc_runs" if a.mc else "report"))
+    run_dir = fresh_dir(BUILD / ("mc_runs" if a.mc else "report_runs"))
     if a.mc:
         res = measure_all(a.cells, run_dir, mc_n=a.mc, only_mc=True)
         for cell in a.cells:
@@ -777,26 +954,19 @@ def main():
             print(f"mc: {final}, {len(failing(res['mc'][cell]))} of {a.mc} samples fail")
         return 0
     res = measure_all(a.cells, run_dir)
-    status = 0
+    rows = [r for c in a.cells for r in unmet_rows(c, res)]
+    for f in [OUT / f"{c}.md" for c in a.cells] + [OUT / RANKING.name, OUT / UNMET.name, OUT / DATA]:
+        retire(f)
     for cell in a.cells:
-        final = REPORTS / f"{cell}.md"
-        if a.check:
-            bad = compare(cell, res, final.read_text() if final.is_file() else "", read_unmet()[1])
-            bad += [p for c in CORNERS for p in liberty_problems(cell, c, res["bench"][(cell, c)],
-                                                                 VIEWS / f"coshift_{c}.lib")]
-            print(f"{cell}: " + ("report and unmet rows agree" if not bad else "; ".join(bad)))
-            status |= bool(bad)
-            continue
-        write(final, render(cell, res))
-        write_unmet(cell, unmet_rows(cell, res))
-        print(f"report: {final}, {len(unmet_rows(cell, res))} rows in {UNMET}")
-    if a.check:
-        bad = compare_text(RANKING.name, RANKING.read_text() if RANKING.is_file() else "", ranking(res, a.cells))
-        print("README.md: " + ("agrees" if not bad else "; ".join(bad)))
-        return status | bool(bad)
-    write(RANKING, ranking(res, a.cells))
-    print(f"ranking: {RANKING}")
-    return status
+        write(OUT / f"{cell}.md", render(cell, res))
+        v = res["vddl"][cell]
+        print(f"report: {OUT / (cell + '.md')} (lowest VDDL {v['value']} V {v['search']}, "
+              f"{len(v['tried'])} points simulated)")
+    write(OUT / RANKING.name, ranking(res, a.cells))
+    write(OUT / UNMET.name, "\n".join([UNMET_HEAD] + ["\t".join(r) for r in rows]) + "\n")
+    write(OUT / DATA, to_json(res, a.cells))          # last: its presence marks a complete set
+    print(f"report: {OUT}: README.md, {len(rows)} unmet rows, {DATA}")
+    return 0
 
 
 if __name__ == "__main__":

@@ -167,41 +167,33 @@ def _vddl_moved(res, name, steps):
     return dict(res, vddl=dict(res["vddl"], **{name: v}))
 
 
-def report_problems(res, cells, committed):
-    """Problems of the committed reports {cell or 'README': text} against `res`."""
-    unmet = report.read_unmet()[1]
-    bad = [p for c in cells for p in report.compare(c, res, committed[c], unmet)]
-    return bad + report.compare_text("README.md", committed["README"], report.ranking(res, cells))
-
-
 def gate_sim_report_fresh(run_dir):
-    """Every table of reports/CELL.md (every cell of cells/), reports/README.md and the
-    cells' rows of tests/unmet.tsv match a fresh measurement (bench at every corner,
-    lowest VDDL, Monte-Carlo, estimates) within report.FRESH; each floor of FRESH and
-    AGREE lies below 1 % of the smallest fresh figure of its kind.  Just past: every
-    bench figure and every estimate moved 1.5x its tolerance either way, a lowest
-    VDDL one grid step (10 mV) up and down, a Monte-Carlo failure count one up and
-    one down, one Monte-Carlo delay 1.5x, a missing and a stale unmet row: each
-    caught; 0.5x is not."""
+    """The build's reports (build/reports: make report, from the fresh Liberty, the kit
+    fixture and one lowest-VDDL, Monte-Carlo and estimate run) are what their data
+    renders and hold the fresh Liberty's and the fixture's figures exactly; every
+    table of reports/CELL.md (every cell), reports/README.md and the cells' rows of
+    tests/unmet.tsv match them within report.FRESH; each floor of FRESH and AGREE
+    lies below 1 % of the smallest figure of its kind.  No simulation: the probes
+    move the build's data.  Just past: every bench figure of both columns and every
+    estimate moved 1.5x its tolerance either way, a lowest VDDL one grid step (10 mV)
+    up and down, a Monte-Carlo failure count one up and one down, the Monte-Carlo
+    rise delays 1.5x, a missing and a stale unmet row: each caught; 0.5x is not."""
     cells = common.cells()
-    for cell in cells:
-        extracted(cell)
-    res = report.measure_all(cells, run_dir)
-    committed = {"README": report.RANKING}
-    committed.update({c: report.REPORTS / f"{c}.md" for c in cells})
-    for path in committed.values():
-        assert path.is_file(), f"missing committed report {path} (run flow/report.py {' '.join(cells)})"
-    committed = {k: p.read_text() for k, p in committed.items()}
-    bad = report_problems(res, cells, committed)
+    res, built, fresh, built_rows = report.read_built()
+    assert sorted(built) == cells, f"build/reports holds {' '.join(built)}, not {' '.join(cells)} (make report)"
+    bad = report.built_problems(res, cells, fresh, built_rows)
+    assert not bad, f"build/reports: {bad[0]}" + (f" (+{len(bad) - 1} more)" if len(bad) > 1 else "")
+    committed = report.committed_texts(cells)
+    missing = [k for k, t in committed.items() if not t]
+    assert not missing, f"missing committed reports: {' '.join(missing)} (make publishes build/reports)"
+    bad = report.published_problems(res, cells, committed, report.read_unmet()[1])
     assert not bad, f"reports / tests/unmet.tsv stale: {bad[0]}" + (f" (+{len(bad) - 1} more)" if len(bad) > 1 else "")
     for name, tols in (("FRESH", report.FRESH), ("AGREE", report.AGREE)):
         for unit in ("s", "J", "A"):
             smallest = min(abs(r[k]) for r in res["bench"].values() for k, u in report.UNITS.items() if u == unit)
             assert tols[unit][1] < 0.01 * smallest, \
                 f"{name} floor {tols[unit][1]:g} {unit} is not below 1 % of the smallest figure {smallest:g} {unit}"
-    fresh = {c: report.render(c, res) for c in cells}
-    fresh["README"] = report.ranking(res, cells)
-    rows = [r for c in cells for r in report.unmet_rows(c, res)]
+    rows = built_rows
 
     def caught(moved):
         # the unmet rows that follow from the moved figures: a move within tolerance
@@ -260,10 +252,11 @@ def gate_sim_report_fresh(run_dir):
 
 def gate_sim_report_matches_liberty(run_dir):
     """Every figure of each cell in reports/CELL.md (delays, energy per supply per edge,
-    static currents) agrees with the committed Liberty at the bench point within
-    report.AGREE (static currents 3 %) at every corner: two code paths, flow/bench.py
-    and flow/char.py.  Each figure moved 1.5x its tolerance either way must fail,
-    0.5x must pass."""
+    static currents) agrees with the committed Liberty (views/) at the bench point within
+    report.AGREE (static currents 3 %) at every corner: the committed report and the
+    committed Liberty belong together (the build takes the report's figures from the
+    fresh Liberty).  Each figure moved 1.5x its tolerance either way must fail, 0.5x
+    must pass."""
     common.kit()
     for cell in common.cells():
         path = report.REPORTS / f"{cell}.md"

@@ -176,8 +176,12 @@ def read_vddl(text):
     return {r[0]: (None if r[col] == "none" else value(r[col])) for r in rows}
 
 
+MC_STAT_WORDS = ("mean", "standard deviation", "smallest", "largest")
+
+
 def read_mc(text):
-    """{column: {'n', 'failures', 'failing': [seeds], 'seeds': {seed: (rise, fall, passes)}}}."""
+    """{column: {'n', 'failures', 'failing': [seeds], 'seeds': {seed: (rise, fall, passes)},
+    'stats': {(edge, word): value or None}, 'texts': {(edge, word): printed text}}}."""
     found = [(h, rows) for h, rows in tables(text)
              if h[0] == "figure" and any(r[0].startswith("samples (seeds 1..") for r in rows)]
     if len(found) != 1:
@@ -191,7 +195,16 @@ def read_mc(text):
     for i, name in enumerate(head[1:]):
         fs = by["failing seeds"][i]
         out[name] = {"n": int(by[n_label][i]), "failures": int(by["functional failures"][i]),
-                     "failing": [] if fs == "none" else [int(s) for s in fs.split()], "seeds": {}}
+                     "failing": [] if fs == "none" else [int(s) for s in fs.split()], "seeds": {},
+                     "stats": {}, "texts": {}}
+        for edge in ("rise", "fall"):
+            for word in MC_STAT_WORDS:
+                label = f"delay {edge}, {word} of the passing samples"
+                if label not in by:
+                    raise FlowError(f"report's Monte-Carlo table has no row '{label}'")
+                t = by[label][i]
+                out[name]["texts"][edge, word] = t
+                out[name]["stats"][edge, word] = None if t == "-" else value(t)
     head, rows = find_table(text, "seed")
     for name in out:
         cols = [head.index(f"{name} {w}") for w in ("delay rise", "delay fall", "result")]
@@ -329,3 +342,141 @@ def recompute_estimates(cell, corner, run_dir):
         beta, vt = min(f[0] for f in fit), sum(f[1] for f in fit) / 2
         res["sc", SUPPLY_WORD[grp["rail"]]] += beta / 12 * max(v - 2 * vt, 0.0) ** 3 * (PULSE[1])
     return res
+
+
+# ---------------------------------------------------------------- the kit fixture, read by this path
+FIXTURE = ROOT / "tests" / "fixtures" / "kit_cells.json"
+
+
+def read_fixture(path=FIXTURE):
+    """{kit cell: entry} of the fixture (json.load), its kit files' sha256 checked
+    by this path (hashlib); FlowError (one line) when missing or measured on other files."""
+    import hashlib
+    path = Path(path)
+    if not path.is_file():
+        raise FlowError(f"missing kit fixture {path}")
+    try:
+        cells = json.loads(path.read_text())["cells"]
+    except (ValueError, KeyError, TypeError) as e:
+        raise FlowError(f"unreadable kit fixture {path}: {e}") from None
+    for name, e in cells.items():
+        for what in ("netlist", "gds"):
+            f = kit() / e[what]
+            got = hashlib.sha256(f.read_bytes()).hexdigest() if f.is_file() else "missing"
+            if got != e[f"{what}_sha256"]:
+                raise FlowError(f"kit fixture {path}: {name}'s {what} {f} has sha256 {got[:12]}..., "
+                                f"the fixture says {e[f'{what}_sha256'][:12]}...")
+    return cells
+
+
+def fixture_figure(key, r):
+    """This path's value of a fixture bench key (delay_rise, e_vddh_cycle, i_vddl_lo, ...)
+    from a sim.measure_edges() result r; None for a key it does not know."""
+    m = re.fullmatch(r"delay_(rise|fall)", key)
+    if m:
+        return r[m.group(1)]["delay"]
+    m = re.fullmatch(r"e_(vddl|vddh)_(rise|fall|cycle)", key)
+    if m:
+        edges = ("rise", "fall") if m.group(2) == "cycle" else (m.group(2),)
+        return sum(r[e]["energy"][SUPPLY_OF[m.group(1)]] for e in edges)
+    m = re.fullmatch(r"i_(vddl|vddh)_(hi|lo)", key)
+    if m:
+        return r["static"][m.group(2)][SUPPLY_OF[m.group(1)]]
+    return None
+
+
+# ---------------------------------------------------------------- figures derived from listed data
+def half_ulp(x):
+    """Half a unit in the 4th significant digit of x: the report's print rounding."""
+    import math
+    return 0.0 if x == 0 else 0.5 * 10 ** (math.floor(math.log10(abs(x))) - 3)
+
+
+MC_RERUN = 3          # per column: this many of the lowest passing and of the lowest failing seeds
+
+
+def mc_rerun_seeds(claim):
+    """The fixed rule: the MC_RERUN lowest passing and the MC_RERUN lowest failing seeds
+    of the column's seed table (all of a kind when fewer)."""
+    passing = sorted(s for s, v in claim["seeds"].items() if v[2])
+    failing = sorted(s for s, v in claim["seeds"].items() if not v[2])
+    return passing[:MC_RERUN] + failing[:MC_RERUN]
+
+
+def mc_stat_bounds(claim, edge):
+    """{word: (recomputed value or None, tolerance)} of the column's Monte-Carlo statistics
+    from its seed table's passing delays: mean and (n - 1) standard deviation within the
+    print rounding of the listed values and of the statistic itself; smallest and largest
+    exact (both print the same sample)."""
+    i = {"rise": 0, "fall": 1}[edge]
+    vals = [v[i] for s, v in sorted(claim["seeds"].items()) if v[2] and v[i] is not None]
+    if not vals:
+        return {w: (None, 0.0) for w in MC_STAT_WORDS}
+    n = len(vals)
+    mean = sum(vals) / n
+    sd = (sum((v - mean) ** 2 for v in vals) / (n - 1)) ** 0.5 if n > 1 else 0.0
+    listed = max(half_ulp(v) for v in vals)
+    return {"mean": (mean, listed + half_ulp(mean)),
+            "standard deviation": (sd, listed * (n / max(n - 1, 1)) ** 0.5 + half_ulp(sd)),
+            "smallest": (min(vals), 0.0), "largest": (max(vals), 0.0)}
+
+
+def mc_derived_problems(claim):
+    """The column's Monte-Carlo summary against its own seed table: samples = seeds 1..n
+    all listed, functional failures = the failing seeds listed = the seeds whose result
+    is fail, and each statistic within mc_stat_bounds()."""
+    bad = []
+    seeds = claim["seeds"]
+    if sorted(seeds) != list(range(1, claim["n"] + 1)):
+        bad.append(f"seed table lists {len(seeds)} seeds, not 1..{claim['n']}")
+    fails = sorted(s for s, v in seeds.items() if not v[2])
+    if claim["failures"] != len(fails):
+        bad.append(f"{claim['failures']} functional failures, the seed table has {len(fails)}")
+    if sorted(claim["failing"]) != fails:
+        bad.append(f"failing seeds {claim['failing'][:5]}..., the seed table fails {fails[:5]}...")
+    for edge in ("rise", "fall"):
+        for word, (want, tol) in mc_stat_bounds(claim, edge).items():
+            got = claim["stats"][edge, word]
+            if (got is None) != (want is None) or (got is not None and abs(got - want) > tol + 1e-12 * abs(want)):
+                bad.append(f"delay {edge} {word} {claim['texts'][edge, word]}, the seed table gives "
+                           f"{want if want is None else f'{want:.6g} s'} (+-{tol:.3g} s)")
+    return bad
+
+
+def read_ranking(text):
+    """(columns, {cell: [(value or None, rank or None)]}) of reports/README.md's table."""
+    head, rows = find_table(text, "cell")
+    out = {}
+    for r in rows:
+        cells = []
+        for t in r[1:]:
+            m = re.fullmatch(r"(.*?) \((\d+)\)", t)
+            if t == "-" or not m:
+                cells.append((None, None))
+                continue
+            v = m.group(1).strip()
+            num = re.fullmatch(r"([-+0-9.eE]+) ?([afpnum]?)(s|J|A|V|um2)?", v)
+            if not num:
+                raise FlowError(f"ranking value '{v}' is not a number")
+            scale = 1.0 if num.group(3) in (None, "um2") else SI_TEXT[num.group(2)]
+            cells.append((float(num.group(1)) * scale, int(m.group(2))))
+        out[r[0]] = cells
+    return head[1:], out
+
+
+def rank_problems(columns, table):
+    """Each rank against this path's own: 1 + the number of cells with a smaller value in
+    that column (cells printed alike may take any rank their tie spans)."""
+    bad = []
+    for j, col in enumerate(columns):
+        vals = {c: row[j][0] for c, row in table.items() if row[j][0] is not None}
+        for c, row in table.items():
+            v, rank = row[j]
+            if v is None:
+                continue
+            smaller = sum(1 for x in vals.values() if x < v)
+            equal = sum(1 for x in vals.values() if x == v)
+            if not smaller + 1 <= rank <= smaller + equal:
+                bad.append(f"{c}, {col}: rank {rank}, this path ranks it {smaller + 1}"
+                           + (f"..{smaller + equal}" if equal > 1 else ""))
+    return bad

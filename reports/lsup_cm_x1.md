@@ -1,17 +1,22 @@
 # lsup_cm_x1 vs the kit's sg13g2_LevelUp
 
 1.2 V -> 3.3 V current-mirror up-shifter (diode PMOS, mirror PMOS, NMOS pair, input inverter on VDDL).
-Written by `python3 flow/report.py lsup_cm_x1`; `tests/gates/sim.py` re-measures and
-fails when any table of this file, reports/README.md or the lsup_cm_x1 rows of tests/unmet.tsv
-disagree with a fresh run, and when lsup_cm_x1's figures disagree with its Liberty at the bench
-point (0.6 ns, 0.005 pF); tests/gates/xcheck.py re-simulates every
-figure of both columns, the lowest VDDL, the Monte-Carlo seeds it lists and the estimates on its own decks.
+Written by the build (`make report`: flow/report.py into build/reports/, published here by `make`);
+tests/gates/sim.py fails when any table of this file, reports/README.md or the lsup_cm_x1 rows of
+tests/unmet.tsv disagree with the build's, and when lsup_cm_x1's figures disagree with the committed
+Liberty at the bench point (0.6 ns, 0.005 pF); tests/gates/xcheck.py and
+tests/gates/xcheck_report.py re-simulate lsup_cm_x1's bench figures, its lowest VDDL, a fixed few
+Monte-Carlo seeds and the estimates on their own decks and recompute the Monte-Carlo statistics;
+sg13g2_LevelUp's figures are re-simulated in a fixed sample of tests/fixtures/kit_cells.json by both paths.
 
-Bench (flow/bench.py), the same for both cells: the input from an ideal source with the
+Bench, the same definition for both cells: the input from an ideal source with the
 reference documents' 1 ns edge (0.6 ns 20-80 %), starting from the settled DC state of the
-level it leaves; load 5 fF to ground at the output; lsup_cm_x1 from its Magic-extracted netlist
-(build/pex, with parasitic C), sg13g2_LevelUp from the kit's own netlist
-(sg13g2_io.spi, pins A=i X=o VDD=vdd VDDH=iovdd VSS=vss).
+level it leaves; load 5 fF to ground at the output. lsup_cm_x1: its Liberty (flow/char.py on its
+Magic-extracted netlist, build/pex, with parasitic C) at that index point: cell_rise/cell_fall by
+timing sense, internal_power per supply plus 1/2 C V^2 of the load on the output's supply,
+leakage_power per state and supply over its voltage. sg13g2_LevelUp: flow/bench.py on the kit's own
+netlist (sg13g2_io.spi, pins A=i X=o VDD=vdd VDDH=iovdd VSS=vss), measured once into
+tests/fixtures/kit_cells.json (make kit-fixture).
 Corners: typ = mos_tt, 25 C, VDD 1.2 V, VDDH 3.3 V; slow = mos_ss, 125 C, VDD 1.08 V, VDDH 3.0 V; fast = mos_ff, -40 C, VDD 1.32 V, VDDH 3.6 V.
 Delays from the input's 50 % to the output's 50 %, each of its own supply. Energy per transition,
 per supply: the supply's energy over the 20 ns after the input edge starts, less its settled
@@ -26,29 +31,31 @@ currents: operating point (settled DC). Area: bounding box of all drawn layers
 | area (layout bounding box, all layers) | 48.466 um2 | 95.190 um2 | 48.466 um2 | 95.190 um2 | 48.466 um2 | 95.190 um2 |
 | delay rise (A 50 % VDDL -> X 50 % VDDH) | 677.9 ps | 846.6 ps | 1.087 ns | 1.597 ns | 489.6 ps | 579.7 ps |
 | delay fall (A 50 % VDDL -> X 50 % VDDH) | 673.1 ps | 682.4 ps | 1.26 ns | 1.317 ns | 397.9 ps | 444.5 ps |
-| energy from VDDL, A rising | 70.35 aJ | 2.532 fJ | -447.1 aJ | -1.167 fJ | 3.199 fJ | 19.79 fJ |
+| energy from VDDL, A rising | 70.37 aJ | 2.532 fJ | -447.1 aJ | -1.167 fJ | 3.199 fJ | 19.79 fJ |
 | energy from VDDL, A falling | 8.028 fJ | 33.63 fJ | 5.614 fJ | 22.07 fJ | 13.57 fJ | 60.97 fJ |
-| energy from VDDL, full cycle | 8.098 fJ | 36.17 fJ | 5.167 fJ | 20.9 fJ | 16.77 fJ | 80.75 fJ |
+| energy from VDDL, full cycle | 8.098 fJ | 36.17 fJ | 5.167 fJ | 20.9 fJ | 16.77 fJ | 80.76 fJ |
 | energy from VDDH, A rising | 148 fJ | 414.6 fJ | 123.2 fJ | 402 fJ | 191.3 fJ | 485.2 fJ |
 | energy from VDDH, A falling | 44.79 fJ | 344.3 fJ | 43.13 fJ | 287.6 fJ | 48.96 fJ | 450.8 fJ |
 | energy from VDDH, full cycle | 192.8 fJ | 758.9 fJ | 166.3 fJ | 689.6 fJ | 240.3 fJ | 936 fJ |
 | static current from VDDL, A high | 39.87 pA | 154.3 pA | 374.3 pA | 1.761 nA | 20.2 pA | 62.56 pA |
 | static current from VDDL, A low | 28.37 pA | 169.7 pA | 101.1 pA | 713.1 pA | 48.32 pA | 260.8 pA |
-| static current from VDDH, A high | 584.9 fA | 575.3 fA | 44.9 pA | 41.23 pA | 1.575 pA | 564.6 fA |
+| static current from VDDH, A high | 585 fA | 575.3 fA | 44.9 pA | 41.23 pA | 1.575 pA | 564.7 fA |
 | static current from VDDH, A low | 27.24 uA | 1.188 pA | 11.36 uA | 91.76 pA | 56.59 uA | 7.414 pA |
 
 ## Lowest working VDDL (slow corner, VDDH 3 V)
 
 The full bench (both settled edges and the pulse) at mos_ss, 125 C, VDDH 3 V,
-with VDDL on a 10 mV grid: bisection by count between 0.30 V (must fail) and
-1.08 V (must work); the cell works when every figure is measured and every pulse sample lies
-within 10 % of the rail its function gives. The value works and 10 mV below fails
-(both simulated; an x marks a point that failed).
+with VDDL on a 10 mV grid; the cell works when every figure is measured and every
+pulse sample lies within 10 % of the rail its function gives. The value works and
+10 mV below fails: both points are simulated and listed (an x marks the point that
+failed). Search: the committed value and 10 mV below first; when they do not decide,
+bisection by count between 0.30 V (must fail) and 1.08 V (must work).
+sg13g2_LevelUp: tests/fixtures/kit_cells.json (bisection, once).
 
-| cell | lowest working VDDL | bisection steps | simulated VDDL points |
-| --- | --- | --- | --- |
-| lsup_cm_x1 | 0.80 V | 7 | 0.30x 0.69x 0.78x 0.79x 0.80 0.83 0.88 1.08 |
-| sg13g2_LevelUp | 0.98 V | 7 | 0.30x 0.69x 0.88x 0.93x 0.95x 0.96x 0.97x 0.98 1.08 |
+| cell | lowest working VDDL | deciding VDDL points |
+| --- | --- | --- |
+| lsup_cm_x1 | 0.80 V | 0.79x 0.80 |
+| sg13g2_LevelUp | 0.98 V | 0.97x 0.98 |
 
 ## Monte-Carlo mismatch (slow corner, VDDL 0.90 V, VDDH 3 V)
 
@@ -56,8 +63,11 @@ The kit's mos_ss_mismatch sections, `.option seed=N` in the deck for seeds 1..50
 sample is ONE instance of the cell (one drawn cell) on the pulse input (10 ps step), 5 fF load.
 A sample fails when a pulse sample (10 of them, 4 ns after each input edge
 and before the first) is not within 10 % of the rail the function X = A
-gives, or a delay (first input rise, first input fall) is not measured.
-`python3 flow/report.py --mc 200 lsup_cm_x1` (make mc) writes 200 samples to build/mc/lsup_cm_x1.md.
+gives, or a delay (first input rise, first input fall) is not measured. sg13g2_LevelUp's samples are
+those of tests/fixtures/kit_cells.json (the same deck, measured once).
+`python3 flow/report.py --mc 200 lsup_cm_x1` (make mc) writes 200 samples of both to build/mc/lsup_cm_x1.md.
+The statistics are of the passing samples in the seed table below, which lists every seed;
+tests/xcheck recomputes them from it and re-runs a fixed few of its seeds on its own decks.
 
 | figure | lsup_cm_x1 | sg13g2_LevelUp |
 | --- | --- | --- |
@@ -66,12 +76,12 @@ gives, or a delay (first input rise, first input fall) is not measured.
 | failing seeds | none | 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 |
 | delay rise, mean of the passing samples | 1.904 ns | - |
 | delay rise, standard deviation of the passing samples | 116.9 ps | - |
+| delay rise, smallest of the passing samples | 1.63 ns | - |
 | delay rise, largest of the passing samples | 2.173 ns | - |
 | delay fall, mean of the passing samples | 1.894 ns | - |
 | delay fall, standard deviation of the passing samples | 114 ps | - |
+| delay fall, smallest of the passing samples | 1.674 ns | - |
 | delay fall, largest of the passing samples | 2.177 ns | - |
-
-Seeds 1..10 and every failing seed (tests/xcheck re-runs these on its own decks):
 
 | seed | lsup_cm_x1 delay rise | lsup_cm_x1 delay fall | lsup_cm_x1 result | sg13g2_LevelUp delay rise | sg13g2_LevelUp delay fall | sg13g2_LevelUp result |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -98,7 +108,7 @@ Seeds 1..10 and every failing seed (tests/xcheck re-runs these on its own decks)
 | 21 | 1.869 ns | 1.962 ns | pass | - | - | fail |
 | 22 | 2.001 ns | 1.952 ns | pass | - | - | fail |
 | 23 | 1.901 ns | 1.845 ns | pass | - | - | fail |
-| 24 | 1.871 ns | 1.772 ns | pass | - | - | fail |
+| 24 | 1.872 ns | 1.772 ns | pass | - | - | fail |
 | 25 | 1.863 ns | 1.852 ns | pass | - | - | fail |
 | 26 | 1.873 ns | 1.759 ns | pass | - | - | fail |
 | 27 | 2.03 ns | 1.756 ns | pass | - | - | fail |
@@ -120,9 +130,9 @@ Seeds 1..10 and every failing seed (tests/xcheck re-runs these on its own decks)
 | 43 | 1.752 ns | 2.06 ns | pass | - | - | fail |
 | 44 | 1.85 ns | 1.792 ns | pass | - | - | fail |
 | 45 | 1.892 ns | 2.177 ns | pass | - | - | fail |
-| 46 | 1.925 ns | 1.674 ns | pass | - | - | fail |
+| 46 | 1.926 ns | 1.674 ns | pass | - | - | fail |
 | 47 | 1.818 ns | 1.825 ns | pass | - | - | fail |
-| 48 | 1.969 ns | 1.912 ns | pass | - | - | fail |
+| 48 | 1.97 ns | 1.912 ns | pass | - | - | fail |
 | 49 | 2.173 ns | 1.794 ns | pass | - | - | fail |
 | 50 | 1.63 ns | 1.899 ns | pass | - | - | fail |
 

@@ -1,17 +1,22 @@
 # lsup_fb_x1 vs the kit's sg13g2_LevelUp
 
 1.2 V -> 3.3 V current-mirror up-shifter with feedback PMOS cutting the diode branch once X has switched (input inverter on VDDL).
-Written by `python3 flow/report.py lsup_fb_x1`; `tests/gates/sim.py` re-measures and
-fails when any table of this file, reports/README.md or the lsup_fb_x1 rows of tests/unmet.tsv
-disagree with a fresh run, and when lsup_fb_x1's figures disagree with its Liberty at the bench
-point (0.6 ns, 0.005 pF); tests/gates/xcheck.py re-simulates every
-figure of both columns, the lowest VDDL, the Monte-Carlo seeds it lists and the estimates on its own decks.
+Written by the build (`make report`: flow/report.py into build/reports/, published here by `make`);
+tests/gates/sim.py fails when any table of this file, reports/README.md or the lsup_fb_x1 rows of
+tests/unmet.tsv disagree with the build's, and when lsup_fb_x1's figures disagree with the committed
+Liberty at the bench point (0.6 ns, 0.005 pF); tests/gates/xcheck.py and
+tests/gates/xcheck_report.py re-simulate lsup_fb_x1's bench figures, its lowest VDDL, a fixed few
+Monte-Carlo seeds and the estimates on their own decks and recompute the Monte-Carlo statistics;
+sg13g2_LevelUp's figures are re-simulated in a fixed sample of tests/fixtures/kit_cells.json by both paths.
 
-Bench (flow/bench.py), the same for both cells: the input from an ideal source with the
+Bench, the same definition for both cells: the input from an ideal source with the
 reference documents' 1 ns edge (0.6 ns 20-80 %), starting from the settled DC state of the
-level it leaves; load 5 fF to ground at the output; lsup_fb_x1 from its Magic-extracted netlist
-(build/pex, with parasitic C), sg13g2_LevelUp from the kit's own netlist
-(sg13g2_io.spi, pins A=i X=o VDD=vdd VDDH=iovdd VSS=vss).
+level it leaves; load 5 fF to ground at the output. lsup_fb_x1: its Liberty (flow/char.py on its
+Magic-extracted netlist, build/pex, with parasitic C) at that index point: cell_rise/cell_fall by
+timing sense, internal_power per supply plus 1/2 C V^2 of the load on the output's supply,
+leakage_power per state and supply over its voltage. sg13g2_LevelUp: flow/bench.py on the kit's own
+netlist (sg13g2_io.spi, pins A=i X=o VDD=vdd VDDH=iovdd VSS=vss), measured once into
+tests/fixtures/kit_cells.json (make kit-fixture).
 Corners: typ = mos_tt, 25 C, VDD 1.2 V, VDDH 3.3 V; slow = mos_ss, 125 C, VDD 1.08 V, VDDH 3.0 V; fast = mos_ff, -40 C, VDD 1.32 V, VDDH 3.6 V.
 Delays from the input's 50 % to the output's 50 %, each of its own supply. Energy per transition,
 per supply: the supply's energy over the 20 ns after the input edge starts, less its settled
@@ -24,31 +29,33 @@ currents: operating point (settled DC). Area: bounding box of all drawn layers
 | figure | lsup_fb_x1 typ | sg13g2_LevelUp typ | lsup_fb_x1 slow | sg13g2_LevelUp slow | lsup_fb_x1 fast | sg13g2_LevelUp fast |
 | --- | --- | --- | --- | --- | --- | --- |
 | area (layout bounding box, all layers) | 52.680 um2 | 95.190 um2 | 52.680 um2 | 95.190 um2 | 52.680 um2 | 95.190 um2 |
-| delay rise (A 50 % VDDL -> X 50 % VDDH) | 988.4 ps | 846.6 ps | 1.551 ns | 1.597 ns | 624.3 ps | 579.7 ps |
+| delay rise (A 50 % VDDL -> X 50 % VDDH) | 988.5 ps | 846.6 ps | 1.551 ns | 1.597 ns | 624.3 ps | 579.7 ps |
 | delay fall (A 50 % VDDL -> X 50 % VDDH) | 730.5 ps | 682.4 ps | 1.33 ns | 1.317 ns | 448.1 ps | 444.5 ps |
 | energy from VDDL, A rising | -220.3 aJ | 2.532 fJ | -657.2 aJ | -1.167 fJ | 2.776 fJ | 19.79 fJ |
 | energy from VDDL, A falling | 12 fJ | 33.63 fJ | 8.912 fJ | 22.07 fJ | 18.24 fJ | 60.97 fJ |
-| energy from VDDL, full cycle | 11.78 fJ | 36.17 fJ | 8.255 fJ | 20.9 fJ | 21.02 fJ | 80.75 fJ |
+| energy from VDDL, full cycle | 11.78 fJ | 36.17 fJ | 8.255 fJ | 20.9 fJ | 21.02 fJ | 80.76 fJ |
 | energy from VDDH, A rising | 157.3 fJ | 414.6 fJ | 127.6 fJ | 402 fJ | 191.3 fJ | 485.2 fJ |
 | energy from VDDH, A falling | 146.6 fJ | 344.3 fJ | 120.3 fJ | 287.6 fJ | 184.1 fJ | 450.8 fJ |
 | energy from VDDH, full cycle | 304 fJ | 758.9 fJ | 247.9 fJ | 689.6 fJ | 375.4 fJ | 936 fJ |
 | static current from VDDL, A high | 39.87 pA | 154.3 pA | 374.3 pA | 1.761 nA | 20.2 pA | 62.56 pA |
 | static current from VDDL, A low | 28.37 pA | 169.7 pA | 101.1 pA | 713.1 pA | 48.32 pA | 260.8 pA |
-| static current from VDDH, A high | 437.6 fA | 575.3 fA | 28.61 pA | 41.23 pA | 1.42 pA | 564.6 fA |
-| static current from VDDH, A low | 924.1 fA | 1.188 pA | 55.63 pA | 91.76 pA | 1.694 pA | 7.414 pA |
+| static current from VDDH, A high | 437.8 fA | 575.3 fA | 28.61 pA | 41.23 pA | 1.42 pA | 564.7 fA |
+| static current from VDDH, A low | 924.4 fA | 1.188 pA | 55.63 pA | 91.76 pA | 1.694 pA | 7.414 pA |
 
 ## Lowest working VDDL (slow corner, VDDH 3 V)
 
 The full bench (both settled edges and the pulse) at mos_ss, 125 C, VDDH 3 V,
-with VDDL on a 10 mV grid: bisection by count between 0.30 V (must fail) and
-1.08 V (must work); the cell works when every figure is measured and every pulse sample lies
-within 10 % of the rail its function gives. The value works and 10 mV below fails
-(both simulated; an x marks a point that failed).
+with VDDL on a 10 mV grid; the cell works when every figure is measured and every
+pulse sample lies within 10 % of the rail its function gives. The value works and
+10 mV below fails: both points are simulated and listed (an x marks the point that
+failed). Search: the committed value and 10 mV below first; when they do not decide,
+bisection by count between 0.30 V (must fail) and 1.08 V (must work).
+sg13g2_LevelUp: tests/fixtures/kit_cells.json (bisection, once).
 
-| cell | lowest working VDDL | bisection steps | simulated VDDL points |
-| --- | --- | --- | --- |
-| lsup_fb_x1 | 0.99 V | 7 | 0.30x 0.69x 0.88x 0.98x 0.99 1.00 1.03 1.08 |
-| sg13g2_LevelUp | 0.98 V | 7 | 0.30x 0.69x 0.88x 0.93x 0.95x 0.96x 0.97x 0.98 1.08 |
+| cell | lowest working VDDL | deciding VDDL points |
+| --- | --- | --- |
+| lsup_fb_x1 | 0.99 V | 0.98x 0.99 |
+| sg13g2_LevelUp | 0.98 V | 0.97x 0.98 |
 
 ## Monte-Carlo mismatch (slow corner, VDDL 0.90 V, VDDH 3 V)
 
@@ -56,8 +63,11 @@ The kit's mos_ss_mismatch sections, `.option seed=N` in the deck for seeds 1..50
 sample is ONE instance of the cell (one drawn cell) on the pulse input (10 ps step), 5 fF load.
 A sample fails when a pulse sample (10 of them, 4 ns after each input edge
 and before the first) is not within 10 % of the rail the function X = A
-gives, or a delay (first input rise, first input fall) is not measured.
-`python3 flow/report.py --mc 200 lsup_fb_x1` (make mc) writes 200 samples to build/mc/lsup_fb_x1.md.
+gives, or a delay (first input rise, first input fall) is not measured. sg13g2_LevelUp's samples are
+those of tests/fixtures/kit_cells.json (the same deck, measured once).
+`python3 flow/report.py --mc 200 lsup_fb_x1` (make mc) writes 200 samples of both to build/mc/lsup_fb_x1.md.
+The statistics are of the passing samples in the seed table below, which lists every seed;
+tests/xcheck recomputes them from it and re-runs a fixed few of its seeds on its own decks.
 
 | figure | lsup_fb_x1 | sg13g2_LevelUp |
 | --- | --- | --- |
@@ -66,26 +76,26 @@ gives, or a delay (first input rise, first input fall) is not measured.
 | failing seeds | 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 | 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 |
 | delay rise, mean of the passing samples | - | - |
 | delay rise, standard deviation of the passing samples | - | - |
+| delay rise, smallest of the passing samples | - | - |
 | delay rise, largest of the passing samples | - | - |
 | delay fall, mean of the passing samples | - | - |
 | delay fall, standard deviation of the passing samples | - | - |
+| delay fall, smallest of the passing samples | - | - |
 | delay fall, largest of the passing samples | - | - |
-
-Seeds 1..10 and every failing seed (tests/xcheck re-runs these on its own decks):
 
 | seed | lsup_fb_x1 delay rise | lsup_fb_x1 delay fall | lsup_fb_x1 result | sg13g2_LevelUp delay rise | sg13g2_LevelUp delay fall | sg13g2_LevelUp result |
 | --- | --- | --- | --- | --- | --- | --- |
 | 1 | 1.937 ns | 2.36 ns | fail | - | - | fail |
 | 2 | 1.896 ns | 2.343 ns | fail | - | - | fail |
-| 3 | 1.925 ns | 2.667 ns | fail | - | - | fail |
+| 3 | 1.924 ns | 2.667 ns | fail | - | - | fail |
 | 4 | 1.792 ns | 2.498 ns | fail | - | - | fail |
-| 5 | 1.884 ns | 2.656 ns | fail | - | - | fail |
+| 5 | 1.884 ns | 2.655 ns | fail | - | - | fail |
 | 6 | 1.923 ns | 2.441 ns | fail | - | - | fail |
 | 7 | 1.821 ns | 2.533 ns | fail | - | - | fail |
 | 8 | 1.895 ns | 2.669 ns | fail | - | - | fail |
 | 9 | 1.83 ns | 2.861 ns | fail | - | - | fail |
 | 10 | 1.891 ns | 2.38 ns | fail | - | - | fail |
-| 11 | 1.92 ns | 2.973 ns | fail | - | - | fail |
+| 11 | 1.92 ns | 2.972 ns | fail | - | - | fail |
 | 12 | 1.97 ns | 2.747 ns | fail | - | - | fail |
 | 13 | 1.906 ns | 2.24 ns | fail | - | - | fail |
 | 14 | 1.915 ns | 2.597 ns | fail | - | - | fail |
@@ -118,13 +128,13 @@ Seeds 1..10 and every failing seed (tests/xcheck re-runs these on its own decks)
 | 41 | 1.898 ns | 2.552 ns | fail | - | - | fail |
 | 42 | 1.955 ns | 2.112 ns | fail | - | - | fail |
 | 43 | 1.933 ns | 2.446 ns | fail | - | - | fail |
-| 44 | 1.848 ns | 2.48 ns | fail | - | - | fail |
-| 45 | 2.017 ns | 2.711 ns | fail | - | - | fail |
+| 44 | 1.848 ns | 2.479 ns | fail | - | - | fail |
+| 45 | 2.016 ns | 2.711 ns | fail | - | - | fail |
 | 46 | 1.788 ns | 2.44 ns | fail | - | - | fail |
 | 47 | 1.827 ns | 2.85 ns | fail | - | - | fail |
 | 48 | 1.868 ns | 2.332 ns | fail | - | - | fail |
 | 49 | 1.797 ns | 2.454 ns | fail | - | - | fail |
-| 50 | 1.912 ns | 2.072 ns | fail | - | - | fail |
+| 50 | 1.911 ns | 2.072 ns | fail | - | - | fail |
 
 ## Energy per cycle: estimates from the extracted capacitances (context only)
 

@@ -1,17 +1,22 @@
 # lsup_kp_x1 vs the kit's sg13g2_LevelUp
 
 1.2 V -> 3.3 V current-mirror up-shifter with output feedback PMOS, mirror-disable PMOS and keeper (no static mirror current).
-Written by `python3 flow/report.py lsup_kp_x1`; `tests/gates/sim.py` re-measures and
-fails when any table of this file, reports/README.md or the lsup_kp_x1 rows of tests/unmet.tsv
-disagree with a fresh run, and when lsup_kp_x1's figures disagree with its Liberty at the bench
-point (0.6 ns, 0.005 pF); tests/gates/xcheck.py re-simulates every
-figure of both columns, the lowest VDDL, the Monte-Carlo seeds it lists and the estimates on its own decks.
+Written by the build (`make report`: flow/report.py into build/reports/, published here by `make`);
+tests/gates/sim.py fails when any table of this file, reports/README.md or the lsup_kp_x1 rows of
+tests/unmet.tsv disagree with the build's, and when lsup_kp_x1's figures disagree with the committed
+Liberty at the bench point (0.6 ns, 0.005 pF); tests/gates/xcheck.py and
+tests/gates/xcheck_report.py re-simulate lsup_kp_x1's bench figures, its lowest VDDL, a fixed few
+Monte-Carlo seeds and the estimates on their own decks and recompute the Monte-Carlo statistics;
+sg13g2_LevelUp's figures are re-simulated in a fixed sample of tests/fixtures/kit_cells.json by both paths.
 
-Bench (flow/bench.py), the same for both cells: the input from an ideal source with the
+Bench, the same definition for both cells: the input from an ideal source with the
 reference documents' 1 ns edge (0.6 ns 20-80 %), starting from the settled DC state of the
-level it leaves; load 5 fF to ground at the output; lsup_kp_x1 from its Magic-extracted netlist
-(build/pex, with parasitic C), sg13g2_LevelUp from the kit's own netlist
-(sg13g2_io.spi, pins A=i X=o VDD=vdd VDDH=iovdd VSS=vss).
+level it leaves; load 5 fF to ground at the output. lsup_kp_x1: its Liberty (flow/char.py on its
+Magic-extracted netlist, build/pex, with parasitic C) at that index point: cell_rise/cell_fall by
+timing sense, internal_power per supply plus 1/2 C V^2 of the load on the output's supply,
+leakage_power per state and supply over its voltage. sg13g2_LevelUp: flow/bench.py on the kit's own
+netlist (sg13g2_io.spi, pins A=i X=o VDD=vdd VDDH=iovdd VSS=vss), measured once into
+tests/fixtures/kit_cells.json (make kit-fixture).
 Corners: typ = mos_tt, 25 C, VDD 1.2 V, VDDH 3.3 V; slow = mos_ss, 125 C, VDD 1.08 V, VDDH 3.0 V; fast = mos_ff, -40 C, VDD 1.32 V, VDDH 3.6 V.
 Delays from the input's 50 % to the output's 50 %, each of its own supply. Energy per transition,
 per supply: the supply's energy over the 20 ns after the input edge starts, less its settled
@@ -28,27 +33,29 @@ currents: operating point (settled DC). Area: bounding box of all drawn layers
 | delay fall (A 50 % VDDL -> X 50 % VDDH) | 661.4 ps | 682.4 ps | 1.162 ns | 1.317 ns | 422.6 ps | 444.5 ps |
 | energy from VDDL, A rising | -1.655 fJ | 2.532 fJ | -1.739 fJ | -1.167 fJ | 699.3 aJ | 19.79 fJ |
 | energy from VDDL, A falling | 16.31 fJ | 33.63 fJ | 12.17 fJ | 22.07 fJ | 23.85 fJ | 60.97 fJ |
-| energy from VDDL, full cycle | 14.65 fJ | 36.17 fJ | 10.43 fJ | 20.9 fJ | 24.55 fJ | 80.75 fJ |
+| energy from VDDL, full cycle | 14.65 fJ | 36.17 fJ | 10.43 fJ | 20.9 fJ | 24.55 fJ | 80.76 fJ |
 | energy from VDDH, A rising | 291.3 fJ | 414.6 fJ | 233.7 fJ | 402 fJ | 358.7 fJ | 485.2 fJ |
 | energy from VDDH, A falling | 250.4 fJ | 344.3 fJ | 218.4 fJ | 287.6 fJ | 303.8 fJ | 450.8 fJ |
 | energy from VDDH, full cycle | 541.8 fJ | 758.9 fJ | 452.1 fJ | 689.6 fJ | 662.4 fJ | 936 fJ |
 | static current from VDDL, A high | 39.87 pA | 154.3 pA | 374.3 pA | 1.761 nA | 20.2 pA | 62.56 pA |
 | static current from VDDL, A low | 28.37 pA | 169.7 pA | 101.1 pA | 713.1 pA | 48.32 pA | 260.8 pA |
-| static current from VDDH, A high | 676.1 fA | 575.3 fA | 47.35 pA | 41.23 pA | 2.779 pA | 564.6 fA |
+| static current from VDDH, A high | 676.2 fA | 575.3 fA | 47.35 pA | 41.23 pA | 2.779 pA | 564.7 fA |
 | static current from VDDH, A low | 1.532 pA | 1.188 pA | 123.5 pA | 91.76 pA | 6.743 pA | 7.414 pA |
 
 ## Lowest working VDDL (slow corner, VDDH 3 V)
 
 The full bench (both settled edges and the pulse) at mos_ss, 125 C, VDDH 3 V,
-with VDDL on a 10 mV grid: bisection by count between 0.30 V (must fail) and
-1.08 V (must work); the cell works when every figure is measured and every pulse sample lies
-within 10 % of the rail its function gives. The value works and 10 mV below fails
-(both simulated; an x marks a point that failed).
+with VDDL on a 10 mV grid; the cell works when every figure is measured and every
+pulse sample lies within 10 % of the rail its function gives. The value works and
+10 mV below fails: both points are simulated and listed (an x marks the point that
+failed). Search: the committed value and 10 mV below first; when they do not decide,
+bisection by count between 0.30 V (must fail) and 1.08 V (must work).
+sg13g2_LevelUp: tests/fixtures/kit_cells.json (bisection, once).
 
-| cell | lowest working VDDL | bisection steps | simulated VDDL points |
-| --- | --- | --- | --- |
-| lsup_kp_x1 | 0.88 V | 7 | 0.30x 0.69x 0.78x 0.83x 0.85x 0.86x 0.87x 0.88 1.08 |
-| sg13g2_LevelUp | 0.98 V | 7 | 0.30x 0.69x 0.88x 0.93x 0.95x 0.96x 0.97x 0.98 1.08 |
+| cell | lowest working VDDL | deciding VDDL points |
+| --- | --- | --- |
+| lsup_kp_x1 | 0.88 V | 0.87x 0.88 |
+| sg13g2_LevelUp | 0.98 V | 0.97x 0.98 |
 
 ## Monte-Carlo mismatch (slow corner, VDDL 0.90 V, VDDH 3 V)
 
@@ -56,75 +63,78 @@ The kit's mos_ss_mismatch sections, `.option seed=N` in the deck for seeds 1..50
 sample is ONE instance of the cell (one drawn cell) on the pulse input (10 ps step), 5 fF load.
 A sample fails when a pulse sample (10 of them, 4 ns after each input edge
 and before the first) is not within 10 % of the rail the function X = A
-gives, or a delay (first input rise, first input fall) is not measured.
-`python3 flow/report.py --mc 200 lsup_kp_x1` (make mc) writes 200 samples to build/mc/lsup_kp_x1.md.
+gives, or a delay (first input rise, first input fall) is not measured. sg13g2_LevelUp's samples are
+those of tests/fixtures/kit_cells.json (the same deck, measured once).
+`python3 flow/report.py --mc 200 lsup_kp_x1` (make mc) writes 200 samples of both to build/mc/lsup_kp_x1.md.
+The statistics are of the passing samples in the seed table below, which lists every seed;
+tests/xcheck recomputes them from it and re-runs a fixed few of its seeds on its own decks.
 
 | figure | lsup_kp_x1 | sg13g2_LevelUp |
 | --- | --- | --- |
 | samples (seeds 1..50) | 50 | 50 |
 | functional failures | 0 | 50 |
 | failing seeds | none | 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 |
-| delay rise, mean of the passing samples | 1.696 ns | - |
-| delay rise, standard deviation of the passing samples | 21.76 ps | - |
+| delay rise, mean of the passing samples | 1.695 ns | - |
+| delay rise, standard deviation of the passing samples | 21.75 ps | - |
+| delay rise, smallest of the passing samples | 1.648 ns | - |
 | delay rise, largest of the passing samples | 1.735 ns | - |
 | delay fall, mean of the passing samples | 2.793 ns | - |
-| delay fall, standard deviation of the passing samples | 134 ps | - |
+| delay fall, standard deviation of the passing samples | 133.9 ps | - |
+| delay fall, smallest of the passing samples | 2.471 ns | - |
 | delay fall, largest of the passing samples | 3.059 ns | - |
-
-Seeds 1..10 and every failing seed (tests/xcheck re-runs these on its own decks):
 
 | seed | lsup_kp_x1 delay rise | lsup_kp_x1 delay fall | lsup_kp_x1 result | sg13g2_LevelUp delay rise | sg13g2_LevelUp delay fall | sg13g2_LevelUp result |
 | --- | --- | --- | --- | --- | --- | --- |
 | 1 | 1.674 ns | 2.855 ns | pass | - | - | fail |
 | 2 | 1.687 ns | 2.873 ns | pass | - | - | fail |
-| 3 | 1.693 ns | 2.946 ns | pass | - | - | fail |
-| 4 | 1.676 ns | 2.807 ns | pass | - | - | fail |
+| 3 | 1.693 ns | 2.945 ns | pass | - | - | fail |
+| 4 | 1.676 ns | 2.806 ns | pass | - | - | fail |
 | 5 | 1.727 ns | 2.808 ns | pass | - | - | fail |
 | 6 | 1.7 ns | 2.771 ns | pass | - | - | fail |
 | 7 | 1.7 ns | 2.827 ns | pass | - | - | fail |
-| 8 | 1.733 ns | 2.726 ns | pass | - | - | fail |
-| 9 | 1.72 ns | 2.696 ns | pass | - | - | fail |
+| 8 | 1.733 ns | 2.725 ns | pass | - | - | fail |
+| 9 | 1.72 ns | 2.695 ns | pass | - | - | fail |
 | 10 | 1.66 ns | 2.995 ns | pass | - | - | fail |
-| 11 | 1.729 ns | 2.661 ns | pass | - | - | fail |
+| 11 | 1.729 ns | 2.66 ns | pass | - | - | fail |
 | 12 | 1.661 ns | 2.742 ns | pass | - | - | fail |
 | 13 | 1.721 ns | 2.927 ns | pass | - | - | fail |
 | 14 | 1.673 ns | 3.044 ns | pass | - | - | fail |
 | 15 | 1.709 ns | 2.825 ns | pass | - | - | fail |
 | 16 | 1.694 ns | 2.573 ns | pass | - | - | fail |
-| 17 | 1.682 ns | 2.936 ns | pass | - | - | fail |
+| 17 | 1.681 ns | 2.936 ns | pass | - | - | fail |
 | 18 | 1.691 ns | 2.737 ns | pass | - | - | fail |
 | 19 | 1.648 ns | 2.737 ns | pass | - | - | fail |
 | 20 | 1.709 ns | 2.965 ns | pass | - | - | fail |
 | 21 | 1.669 ns | 3.038 ns | pass | - | - | fail |
-| 22 | 1.718 ns | 2.718 ns | pass | - | - | fail |
-| 23 | 1.698 ns | 2.643 ns | pass | - | - | fail |
+| 22 | 1.717 ns | 2.718 ns | pass | - | - | fail |
+| 23 | 1.697 ns | 2.643 ns | pass | - | - | fail |
 | 24 | 1.683 ns | 2.659 ns | pass | - | - | fail |
 | 25 | 1.695 ns | 2.72 ns | pass | - | - | fail |
 | 26 | 1.735 ns | 2.703 ns | pass | - | - | fail |
-| 27 | 1.696 ns | 2.714 ns | pass | - | - | fail |
+| 27 | 1.696 ns | 2.713 ns | pass | - | - | fail |
 | 28 | 1.733 ns | 2.721 ns | pass | - | - | fail |
-| 29 | 1.705 ns | 2.695 ns | pass | - | - | fail |
-| 30 | 1.704 ns | 2.833 ns | pass | - | - | fail |
+| 29 | 1.704 ns | 2.695 ns | pass | - | - | fail |
+| 30 | 1.704 ns | 2.832 ns | pass | - | - | fail |
 | 31 | 1.673 ns | 2.796 ns | pass | - | - | fail |
-| 32 | 1.699 ns | 2.471 ns | pass | - | - | fail |
-| 33 | 1.689 ns | 2.727 ns | pass | - | - | fail |
-| 34 | 1.719 ns | 2.952 ns | pass | - | - | fail |
-| 35 | 1.687 ns | 2.55 ns | pass | - | - | fail |
+| 32 | 1.698 ns | 2.471 ns | pass | - | - | fail |
+| 33 | 1.689 ns | 2.726 ns | pass | - | - | fail |
+| 34 | 1.719 ns | 2.951 ns | pass | - | - | fail |
+| 35 | 1.687 ns | 2.549 ns | pass | - | - | fail |
 | 36 | 1.697 ns | 2.822 ns | pass | - | - | fail |
 | 37 | 1.725 ns | 2.562 ns | pass | - | - | fail |
 | 38 | 1.718 ns | 2.606 ns | pass | - | - | fail |
 | 39 | 1.696 ns | 2.882 ns | pass | - | - | fail |
-| 40 | 1.708 ns | 2.939 ns | pass | - | - | fail |
+| 40 | 1.708 ns | 2.938 ns | pass | - | - | fail |
 | 41 | 1.719 ns | 2.936 ns | pass | - | - | fail |
-| 42 | 1.664 ns | 2.743 ns | pass | - | - | fail |
+| 42 | 1.664 ns | 2.742 ns | pass | - | - | fail |
 | 43 | 1.687 ns | 2.93 ns | pass | - | - | fail |
-| 44 | 1.697 ns | 2.814 ns | pass | - | - | fail |
-| 45 | 1.7 ns | 3.059 ns | pass | - | - | fail |
-| 46 | 1.665 ns | 2.737 ns | pass | - | - | fail |
+| 44 | 1.697 ns | 2.813 ns | pass | - | - | fail |
+| 45 | 1.699 ns | 3.059 ns | pass | - | - | fail |
+| 46 | 1.665 ns | 2.736 ns | pass | - | - | fail |
 | 47 | 1.671 ns | 2.766 ns | pass | - | - | fail |
 | 48 | 1.697 ns | 2.865 ns | pass | - | - | fail |
 | 49 | 1.681 ns | 2.862 ns | pass | - | - | fail |
-| 50 | 1.664 ns | 2.754 ns | pass | - | - | fail |
+| 50 | 1.663 ns | 2.754 ns | pass | - | - | fail |
 
 ## Energy per cycle: estimates from the extracted capacitances (context only)
 
