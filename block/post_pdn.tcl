@@ -2,14 +2,16 @@
 # shifters) down onto each shifter's VDDH Metal2 track, as VDDH special
 # wiring. Fails loudly if a shifter's track is not under a strap. The VDDH
 # masters and their VDDH pin come from flow/block.py (COSHIFT_VDDH_MASTERS,
-# `master pin` pairs read from the cells' definitions).
+# `master pin` pairs read from the cells' definitions), and so does the rule
+# (COSHIFT_VDDH_VIA, COSHIFT_VDDH_CUT_PITCH_UM, COSHIFT_VDDH_CUT_MARGIN_UM),
+# which flow/block.py also uses to count each instance's full set.
 set vddh_pin [dict create {*}$::env(COSHIFT_VDDH_MASTERS)]
 set block [ord::get_db_block]
 set dbu [$block getDbUnitsPerMicron]
 set tech [[ord::get_db] getTech]
 set vddh [$block findNet VDDH]
-set via [$tech findVia Via2_XX]
-if { $via == "NULL" } { utl::error FLW 9010 "coshift: tech via Via2_XX not found" }
+set via [$tech findVia $::env(COSHIFT_VDDH_VIA)]
+if { $via == "NULL" } { utl::error FLW 9010 "coshift: tech via $::env(COSHIFT_VDDH_VIA) not found" }
 set m3 [$tech findLayer Metal3]
 
 # The straps: VDDH Metal3 boxes made by pdngen.
@@ -20,10 +22,10 @@ foreach swire [$vddh getSWires] {
   }
 }
 set swire [lindex [$vddh getSWires] 0]
-# Cut pitch along the track and keep-out from the cell edges, in um: one cut
-# per 0.96 um, clear of the neighbours' edges (Via2 space 0.22, Metal2 end).
-set pitch [expr {round(0.96 * $dbu)}]
-set margin [expr {round(0.48 * $dbu)}]
+# Cut pitch along the track and keep-out from the cell edges (flow/block.py
+# says why these values).
+set pitch [expr {round($::env(COSHIFT_VDDH_CUT_PITCH_UM) * $dbu)}]
+set margin [expr {round($::env(COSHIFT_VDDH_CUT_MARGIN_UM) * $dbu)}]
 set n_cuts 0
 foreach inst [$block getInsts] {
   set name [[$inst getMaster] getName]

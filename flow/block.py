@@ -28,11 +28,14 @@ Steps, all inside DIR:
                          spec's settings (ABC clock period, driver and load, CORNERS,
                          each corner's Liberty, RCX_RULES) on make's command line
   orfs_*.log             make's output per target (each ORFS step logs under orfs/logs/)
+  sta/CORNER/            one OpenSTA session per corner, one thread (block/sta.tcl,
+                         sta_batch): the corner's Liberty files and 6_final.v read
+                         once, then each case below from a clean state
   sdc_input/, sdc_final/ OpenSTA's reading (write_sdc) of the generated SDC and of
-                         ORFS's 6_final.sdc (sta_run without SPEF)
-  timing/CORNER/         OpenSTA, one thread (block/sta.tcl): 6_final.v with
-                         6_final.spef, the corner's Liberty files and the sign-off
-                         SDC (the spec with the clock propagated, as after CTS)
+                         ORFS's 6_final.sdc (first corner, no SPEF)
+  timing/CORNER/         6_final.v with 6_final.spef, the corner's Liberty files and
+                         the sign-off SDC (the spec with the clock propagated, as
+                         after CTS)
   coshift_block.gds      the flow's merged final GDS
   coshift_block.cdl      the routed netlist + kit stdcell CDL + our cells' CDL
   drc/                   flow/drc.py check_gds: run_drc.py --no_density, NW.b1.nets, NW.b1.merged
@@ -43,7 +46,10 @@ Steps, all inside DIR:
   result.json            the record read by tests/gates/block.py
 result.json is removed at the start and published last, so a failed run never
 leaves one. Exit 0 only when verdict() finds nothing: DRC clean, LVS match,
-every VDDH-open copy mismatches, every VDDH master instance's VDDH pin on net
+every VDDH-open copy mismatches, every VDDH master instance's VDDH track
+joined to the VDDH strap by its master's full set of Via2 cuts
+(vddh_cut_counts: the hook's rule on the master's VDDH pin geometry and the
+strap's width) and no stray cut, every VDDH master instance's VDDH pin on net
 VDDH, every cell of cells/ instantiated and each master's routed instance count
 equal to block/coshift_block.v's, every constraint in force equal to
 block/spec, and the timing checks of every corner met.
@@ -61,6 +67,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import celldef  # noqa: E402  (cells/CELL/CELL.json)
 import common  # noqa: E402
 import drc  # noqa: E402  (kit run_drc.py + NW.b1.nets + NW.b1.merged, counted from the lyrdb)
+import lef  # noqa: E402  (the pin geometry the LEF is written from)
 import lvs  # noqa: E402  (kit run_lvs.py deep, verdict read from the lvsdb)
 from common import BUILD, ROOT, FlowError, fresh_dir, kit, main_guard, publish, run  # noqa: E402
 
@@ -73,7 +80,22 @@ NUM_CORES = 2
 # GDS layers (kit layer table)
 VIA2 = (29, 0)
 METAL2 = (10, 0)
-METAL2_LABELS = (25, 2)  # text / pin datatypes of Metal2 labels
+METAL3 = (30, 0)
+VIA2_NAME = "Via2"  # the cut layer's name in the tech LEF
+TECH_LEF = "sg13g2_tech.lef"
+# The DEF reader (the platform's KLayout tech: produce-net-names,
+# produce-inst-names) keeps net and instance names as this GDS property.
+NET_NAME_PROPERTY = 1
+INSTANCE_NAME_PROPERTY = 1
+# The hook's Via2 cuts (block/post_pdn.tcl reads these): the tech via, one per
+# VDDH_CUT_PITCH_UM along each VDDH master's track, VDDH_CUT_MARGIN_UM clear of
+# the cell's ends (Via2 space 0.22 to a neighbour's cuts, and its Metal2 end).
+VDDH_VIA = "Via2_XX"
+VDDH_CUT_PITCH_UM = 0.96
+VDDH_CUT_MARGIN_UM = 0.48
+# the strap over a track is looked for this far either side of it (under half
+# the 7.56 um between the two shifter rows' straps)
+ROW_REACH_UM = 1.0
 # the block's 3.3 V net, and the library supply (celldef) its masters' pins carry
 TRACK_NET = "VDDH"
 TRACK_SUPPLY = "vddh"
@@ -296,7 +318,7 @@ def constraint_differences(expected, found):
 
 
 def sdc_differences(spec, sta_result, propagated):
-    """block/spec against the SDC an sta_run read (its write_sdc copy)."""
+    """block/spec against the SDC an OpenSTA case read (its write_sdc copy)."""
     found = parse_sdc(Path(sta_result["sdc_as_read"]).read_text())
     want = expected_constraints(spec, sta_result["input"], sta_result["output"], propagated)
     return constraint_differences(want, found)
@@ -304,22 +326,34 @@ def sdc_differences(spec, sta_result, propagated):
 
 # --- OpenSTA -----------------------------------------------------------------------
 
-def sta_run(libs, netlist, sdc, out, spef=None):
-    """block/sta.tcl on one corner, one thread, in a fresh folder `out`: reads the
-    Liberty files, the netlist and the SDC (and writes back what it read); with a
-    SPEF also times it. Returns its result.txt as a dict (see block/sta.tcl)."""
-    out = fresh_dir(out)
-    log = out / "sta.log"
+def sta_batch(libs, netlist, cases, session):
+    """block/sta.tcl on one corner, one thread, one session: reads the Liberty
+    files and the netlist once, then each case (out, sdc, spef or None) from a
+    clean state in a fresh folder `out`: the SDC (and what OpenSTA made of it),
+    with a SPEF also the timing. `session` is a folder for the session's own
+    log and case list. Returns each case's result.txt as a dict, in order
+    (see block/sta.tcl); a case without one is a one-line error naming its log."""
+    session = fresh_dir(session)
+    log = session / "sta.log"
+    listing = session / "cases.txt"
+    outs = [fresh_dir(out) for out, _, _ in cases]
+    listing.write_text("".join(f"{{{o}}} {{{sdc}}} {{{spef or '-'}}}\n" for o, (_, sdc, spef) in zip(outs, cases)))
     env = {"COSHIFT_LIBERTY": " ".join(str(p) for p in libs), "COSHIFT_NETLIST": str(netlist),
-           "COSHIFT_DESIGN": DESIGN, "COSHIFT_SDC": str(sdc), "COSHIFT_SPEF": str(spef or ""),
-           "COSHIFT_OUT": str(out)}
+           "COSHIFT_DESIGN": DESIGN, "COSHIFT_CASES": str(listing)}
     run([common.tool("sta"), "-no_splash", "-threads", "1", "-exit", STA_TCL],
         env=env, log=log, check=False)
+    return [sta_result(out, spef, log) for out, (_, _, spef) in zip(outs, cases)]
+
+
+def sta_result(out, spef, session_log):
+    """One case's result.txt (block/sta.tcl) as a dict."""
     res = out / "result.txt"
+    log = out / "sta.log"
     if not res.is_file():
-        first = next((ln.strip() for ln in log.read_text(errors="replace").splitlines()
+        where = log if log.is_file() else session_log
+        first = next((ln.strip() for ln in where.read_text(errors="replace").splitlines()
                       if ln.startswith("Error")), "no Error line")
-        raise FlowError(f"sta wrote no result: {first} (log: {log})")
+        raise FlowError(f"sta wrote no result: {first} (log: {where})")
     r = {"liberty": [], "input": [], "output": [], "sdc_as_read": str(out / "sdc_as_read.sdc"),
          "log": str(log)}
     for line in res.read_text().splitlines():
@@ -341,7 +375,7 @@ def sta_run(libs, netlist, sdc, out, spef=None):
 
 
 def timing_failures(spec, timing):
-    """One line per timing check not met. timing: {corner: sta_run result with
+    """One line per timing check not met. timing: {corner: sta_batch result with
     SPEF}. Setup and hold are signed off at the corners block/spec names for
     them; max transition, capacitance and fanout and the SPEF annotation at
     every corner."""
@@ -624,19 +658,24 @@ def instance_differences(design_v, routed_v):
     return bad
 
 
-# --- damaged copy: VDDH open on one instance per row and VDDH master ------------
+# --- VDDH: the hook's Via2 cuts on every VDDH master instance ---------------------
 
 def read_block_gds(gds, masters):
     """(layout, top cell, {master: cell}) of the merged GDS."""
     import klayout.db as kdb
     ly = kdb.Layout()
     ly.read(str(gds))
+    return (ly, *block_cells(ly, masters, gds))
+
+
+def block_cells(ly, masters, where):
+    """(top cell, {master: cell}) of a block layout (`where` names it in an error)."""
     top = ly.cell(DESIGN)
     cells = {m: ly.cell(m) for m in masters}
     missing = [m for m, c in cells.items() if c is None]
     if top is None or missing:
-        raise FlowError(f"{gds}: no {' '.join(([DESIGN] if top is None else []) + missing)} cell")
-    return ly, top, cells
+        raise FlowError(f"{where}: no {' '.join(([DESIGN] if top is None else []) + missing)} cell")
+    return top, cells
 
 
 def master_rows(top, cells):
@@ -650,69 +689,188 @@ def master_rows(top, cells):
     return [sorted(rows[y], key=lambda mi: mi[1].bbox().left) for y in sorted(rows)]
 
 
-def vddh_open_cases(gds, vddh):
-    """[(row, master)]: every VDDH master in every row of VDDH masters."""
-    _, top, cells = read_block_gds(gds, vddh)
+def instance_name(inst):
+    """The routed instance name the DEF reader stores on a GDS instance (its
+    property INSTANCE_NAME_PROPERTY), or the placement when there is none."""
+    name = inst.property(INSTANCE_NAME_PROPERTY)
+    return str(name) if name is not None else f"@{inst.trans.disp}"
+
+
+def vddh_tracks(ly, cells, vddh):
+    """{master: Region}: each VDDH master's VDDH track in its own coordinates,
+    the Metal2 its VDDH pin label sits on (what its LEF pin is, flow/lef.py)."""
+    tracks = {}
+    for master, pin in sorted(vddh.items()):
+        pins, _ = lef.pin_regions(ly, cells[master], [pin])
+        if "Metal2" not in pins[pin]:
+            raise FlowError(f"{master}: the {pin} label is on no Metal2 track")
+        tracks[master] = pins[pin]["Metal2"]
+    return tracks
+
+
+def via_cut_um(via):
+    """(width, height) in um of the cut of a via of the platform's tech LEF."""
+    path = flow_home() / "platforms" / PLATFORM / "lef" / TECH_LEF
+    text = path.read_text(errors="replace")
+    m = re.search(rf"^\s*VIA\s+{re.escape(via)}\b(.*?)^\s*END\s+{re.escape(via)}\b", text, re.M | re.S | re.I)
+    cut = m and re.search(rf"LAYER\s+{VIA2_NAME}\s*;\s*RECT\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*;", m.group(1))
+    if not cut:
+        raise FlowError(f"{path}: no VIA {via} with a {VIA2_NAME} RECT")
+    x0, y0, x1, y1 = (float(v) for v in cut.groups())
+    return x1 - x0, y1 - y0
+
+
+def vddh_strap(ly, top):
+    """Region of the VDDH straps: the top cell's Metal3 shapes the DEF reader
+    marked as net VDDH."""
+    import klayout.db as kdb
+    strap = kdb.Region()
+    m3 = ly.find_layer(*METAL3)
+    if m3 is not None:
+        for sh in top.shapes(m3).each():
+            if sh.property(NET_NAME_PROPERTY) == TRACK_NET:
+                strap.insert(sh.polygon)
+    return strap.merged()
+
+
+def cut_sites(track_box, strap, cut, dbu):
+    """The hook's cut centres on one placed VDDH track (block/post_pdn.tcl's
+    rule, the same for every master): on the track's centre line, from
+    VDDH_CUT_MARGIN_UM inside its left end, one every VDDH_CUT_PITCH_UM up to
+    VDDH_CUT_MARGIN_UM before its right end. Empty when a cut (w, h um) does
+    not fit across the track and the strap's width (measured where the strap
+    crosses the middle of the track)."""
+    import klayout.db as kdb
+    nm = lambda um: int(round(um / dbu))
+    pitch, margin = nm(VDDH_CUT_PITCH_UM), nm(VDDH_CUT_MARGIN_UM)
+    half = nm(cut[1]) // 2
+    yc = (track_box.bottom + track_box.top) // 2
+    xm = (track_box.left + track_box.right) // 2
+    reach = nm(ROW_REACH_UM)
+    width = (strap & kdb.Region(kdb.Box(xm - 1, yc - reach, xm + 1, yc + reach))).bbox()
+    fits = (not width.empty() and width.bottom <= yc - half and width.top >= yc + half
+            and track_box.bottom <= yc - half and track_box.top >= yc + half)
+    if not fits:
+        return []
+    return [(x, yc) for x in range(track_box.left + margin, track_box.right - margin + 1, pitch)]
+
+
+def instance_cuts(ly, top, area):
+    """What carries a Via2 cut onto a placed VDDH track (Region `area`) in the
+    top cell: [(instance, None)] for via instances, [(None, shape)] for Via2
+    shapes drawn in the top cell itself."""
+    import klayout.db as kdb
+    v2 = ly.find_layer(*VIA2)
+    if v2 is None:
+        return []
+    found = []
+    for inst in top.each_inst():
+        child = ly.cell(inst.cell_index)
+        if child.is_leaf() and not child.shapes(v2).is_empty() and \
+                not kdb.Region(child.begin_shapes_rec(v2)).transformed(inst.trans).interacting(area).is_empty():
+            found.append((inst, None))
+    for sh in top.shapes(v2).each():
+        if not kdb.Region(sh.polygon).interacting(area).is_empty():
+            found.append((None, sh))
+    return found
+
+
+def vddh_cut_counts(ly, vddh, cut):
+    """For every instance of every VDDH master (vddh: {master: pin}): the
+    Via2 cuts that join its VDDH track to the VDDH strap (inside both) against
+    its master's full set (cut_sites on the master's track under the strap),
+    and the stray Via2 cuts on the track that miss the strap. [{instance,
+    master, row, origin_um, full, found, stray}], rows bottom-up."""
+    import klayout.db as kdb
+    top, cells = block_cells(ly, vddh, "block layout")
+    tracks = vddh_tracks(ly, cells, vddh)
+    strap = vddh_strap(ly, top)
+    v2 = ly.find_layer(*VIA2)
+    cuts = kdb.Region(top.begin_shapes_rec(v2)).merged() if v2 is not None else kdb.Region()
+    out = []
+    for r, row in enumerate(master_rows(top, cells)):
+        for master, inst in row:
+            track = tracks[master].transformed(inst.trans)
+            sites = cut_sites(track.bbox(), strap, cut, ly.dbu)
+            on_track = cuts.interacting(track)
+            joined = on_track.inside(track & strap)
+            out.append({"instance": instance_name(inst), "master": master, "row": r,
+                        "origin_um": placement_um(inst, ly.dbu),
+                        "full": len(sites), "found": joined.count(),
+                        "stray": on_track.count() - joined.count()})
+    return out
+
+
+def cut_differences(counts):
+    """One line per VDDH master instance without exactly its full set of
+    Via2 cuts onto the strap (or with a stray cut on its track), naming it
+    and the counts; a master with an empty full set is one too."""
+    bad = []
+    for c in counts:
+        where = f"{c['instance']} ({c['master']}, row {c['row']}, at {c['origin_um']} um)"
+        if c["full"] == 0:
+            bad.append(f"{where}: no Via2 site on its VDDH track under the VDDH strap (full set 0; "
+                       f"{c['found']} cuts join track and strap, {c['stray']} stray)")
+        elif c["found"] != c["full"] or c["stray"]:
+            bad.append(f"{where}: {c['found']} of its full set of {c['full']} VDDH Via2 cuts join "
+                       f"track and strap" + (f", {c['stray']} stray on the track off the strap" if c["stray"] else ""))
+    return bad
+
+
+def vddh_open_cases(ly, vddh):
+    """[(row, master)]: every VDDH master in every row of VDDH masters of the
+    block layout."""
+    top, cells = block_cells(ly, vddh, "block layout")
     return [(r, m) for r, row in enumerate(master_rows(top, cells)) for m in sorted({m for m, _ in row})]
 
 
-def open_vddh(gds, out, vddh, row, master):
-    """Write a copy of the merged GDS in which the first (leftmost) instance of
-    `master` in row `row` of VDDH masters (vddh: {master: pin}) loses every
-    Via2 cut from the VDDH strap onto its VDDH track, the Metal2 shape its pin
-    label sits on (the via instances of the top cell over the track, and any
-    Via2 shape there). Returns (number removed, the instance's origin in um)."""
+def remove_cuts(items):
+    """Delete what instance_cuts found (or a part of it)."""
+    for inst, shape in items:
+        (inst or shape).delete()
+
+
+def placement_um(inst, dbu):
+    """An instance's placement (origin of its cell) in um."""
+    d = inst.trans.disp
+    return [round(d.x * dbu, 3), round(d.y * dbu, 3)]
+
+
+def track_cuts(ly, top, cells, vddh, inst):
+    """(placed VDDH track Region, instance_cuts on it) of one VDDH master
+    instance; the cuts sorted left to right."""
+    master = next(m for m, c in cells.items() if c.cell_index() == inst.cell_index)
+    area = vddh_tracks(ly, {master: cells[master]}, {master: vddh[master]})[master].transformed(inst.trans)
+    left = lambda item: (item[0].bbox() if item[0] is not None else item[1].bbox()).left
+    return area, sorted(instance_cuts(ly, top, area), key=left)
+
+
+def open_vddh(layout, out, vddh, row, master):
+    """Write a copy of the block layout (as read from the merged GDS) in which
+    the first (leftmost) instance of `master` in row `row` of VDDH masters
+    (vddh: {master: pin}) loses every Via2 cut from the VDDH strap onto its
+    VDDH track (track_cuts). Returns (number removed, the instance's placement
+    in um)."""
     import klayout.db as kdb
-    ly, top, cells = read_block_gds(gds, vddh)
-    cell, pin = cells[master], vddh[master]
-    m2 = ly.find_layer(*METAL2)
-    v2 = ly.find_layer(*VIA2)
-    track = None
-    metal2 = kdb.Region(cell.begin_shapes_rec(m2)).merged()
-    for li in ly.layer_indexes():
-        info = ly.get_info(li)
-        if info.layer != METAL2[0] or info.datatype not in METAL2_LABELS:
-            continue
-        for sh in cell.shapes(li).each(kdb.Shapes.STexts):
-            if sh.text_string == pin:
-                p = sh.text.position()
-                hit = metal2.interacting(kdb.Region(kdb.Box(p.x - 1, p.y - 1, p.x + 1, p.y + 1)))
-                if not hit.is_empty():
-                    track = hit
-    if track is None:
-        raise FlowError(f"{gds}: {master} has no Metal2 shape labelled {pin}")
+    ly = layout.dup()
+    top, cells = block_cells(ly, vddh, "block layout")
     rows = master_rows(top, cells)
     victim = next((i for m, i in (rows[row] if row < len(rows) else []) if m == master), None)
     if victim is None:
-        raise FlowError(f"{gds}: no {master} in row {row} of VDDH masters ({len(rows)} rows)")
-    area = track.transformed(victim.trans).merged()
-    removed = 0
-    for inst in list(top.each_inst()):
-        child = ly.cell(inst.cell_index)
-        if child.cell_index() == cell.cell_index() or v2 is None:
-            continue
-        cuts = kdb.Region(child.begin_shapes_rec(v2)).transformed(inst.trans)
-        if not cuts.interacting(area).is_empty():
-            inst.delete()
-            removed += 1
-    if v2 is not None:
-        shapes = top.shapes(v2)
-        for sh in list(shapes.each()):
-            if not kdb.Region(sh.polygon).interacting(area).is_empty():
-                shapes.erase(sh)
-                removed += 1
-        left = kdb.Region(top.begin_shapes_rec(v2)).interacting(area)
-        own = kdb.Region(cell.begin_shapes_rec(v2)).transformed(victim.trans)
-        if not (left - own).is_empty():
-            raise FlowError(f"{gds}: Via2 cuts remain on the opened VDDH track")
-    if removed == 0:
-        raise FlowError(f"{gds}: no Via2 over the VDDH track of row {row}'s first {master} to remove")
+        raise FlowError(f"{out}: no {master} in row {row} of VDDH masters ({len(rows)} rows)")
+    area, items = track_cuts(ly, top, cells, vddh, victim)
+    if not items:
+        raise FlowError(f"{out}: no Via2 over the VDDH track of row {row}'s first {master} to remove")
+    remove_cuts(items)
+    v2 = ly.find_layer(*VIA2)
+    own = kdb.Region(cells[master].begin_shapes_rec(v2)).transformed(victim.trans)
+    if not (kdb.Region(top.begin_shapes_rec(v2)).interacting(area) - own).is_empty():
+        raise FlowError(f"{out}: Via2 cuts remain on the opened VDDH track")
     Path(out).parent.mkdir(parents=True, exist_ok=True)
     tmp = Path(out).with_suffix(".tmp.gds")
     ly.write(str(tmp))
     publish(tmp, out)
-    origin = victim.bbox().p1
-    return removed, [round(origin.x * ly.dbu, 3), round(origin.y * ly.dbu, 3)]
+    return len(items), placement_um(victim, ly.dbu)
 
 
 # --- the run -------------------------------------------------------------------
@@ -731,6 +889,9 @@ def orfs_make(out, views, settings, masters, vddh):
         "COSHIFT_MASTERS_CDL": str(Path(out) / "masters.cdl"),
         "COSHIFT_MASTERS": " ".join(masters),
         "COSHIFT_VDDH_MASTERS": " ".join(f"{m} {p}" for m, p in sorted(vddh.items())),
+        "COSHIFT_VDDH_VIA": VDDH_VIA,
+        "COSHIFT_VDDH_CUT_PITCH_UM": num(VDDH_CUT_PITCH_UM),
+        "COSHIFT_VDDH_CUT_MARGIN_UM": num(VDDH_CUT_MARGIN_UM),
     }
     return make, env
 
@@ -823,17 +984,23 @@ def build(out, library=None):
     routed_v = results / "6_final.v"
     routed_text = routed_v.read_text()
 
-    # constraints and timing: OpenSTA, one run at a time
+    # constraints and timing: OpenSTA, one session per corner; the first corner
+    # also reads back the generated SDC and ORFS's final SDC
     t = time.monotonic()
     corners = list(spec["corners"])
     libs = {c: settings[f"{c.upper()}_LIB_FILES"].split() for c in corners}
-    constraint_bad = []
-    for name, path, propagated in (("input", sdc, False), ("final", results / "6_final.sdc", True)):
-        r = sta_run(libs[corners[0]], routed_v, path, out / f"sdc_{name}")
-        constraint_bad += [f"{name} SDC ({path.name}): {d}" for d in sdc_differences(spec, r, propagated)]
-    timing = {}
+    constraint_bad, timing, read_back = [], {}, {}
+    sdcs = (("input", sdc, False), ("final", results / "6_final.sdc", True))
     for c in corners:
-        timing[c] = sta_run(libs[c], routed_v, signoff_sdc, out / "timing" / c, results / "6_final.spef")
+        cases = [(out / "timing" / c, signoff_sdc, results / "6_final.spef")]
+        if c == corners[0]:
+            cases += [(out / f"sdc_{name}", path, None) for name, path, _ in sdcs]
+        found = sta_batch(libs[c], routed_v, cases, out / "sta" / c)
+        timing[c] = found[0]
+        read_back.update(zip((name for name, _, _ in sdcs), found[1:]))
+    for name, path, propagated in sdcs:
+        constraint_bad += [f"{name} SDC ({path.name}): {d}" for d in sdc_differences(spec, read_back[name], propagated)]
+    for c in corners:
         constraint_bad += [f"sign-off SDC at {c}: {d}" for d in sdc_differences(spec, timing[c], True)]
         constraint_bad += derate_differences(spec, c, timing[c])
     observed = orfs_observed(work)
@@ -848,11 +1015,17 @@ def build(out, library=None):
     lvs_match, lvs_why = lvs.run(DESIGN, gds, cdl, fresh_dir(out / "lvs"))
     times["lvs_s"] = round(time.monotonic() - t, 1)
 
+    # every VDDH master instance holds its full set of Via2 cuts onto the strap
+    t = time.monotonic()
+    layout = read_block_gds(gds, vddh)[0]
+    vddh_cuts = vddh_cut_counts(layout, vddh, via_cut_um(VDDH_VIA))
+    times["vddh_cuts_s"] = round(time.monotonic() - t, 1)
+
     t = time.monotonic()
     vddh_open = []
-    for row, master in vddh_open_cases(gds, vddh):
+    for row, master in vddh_open_cases(layout, vddh):
         d = out / "vddh_open" / f"row{row}_{master}"
-        cuts, at = open_vddh(gds, d / f"{DESIGN}.gds", vddh, row, master)
+        cuts, at = open_vddh(layout, d / f"{DESIGN}.gds", vddh, row, master)
         match, _ = lvs.run(DESIGN, d / f"{DESIGN}.gds", cdl, fresh_dir(d / "lvs"))
         vddh_open.append({"row": row, "master": master, "origin_um": at, "cuts_removed": cuts,
                           "lvs_match": match})
@@ -881,6 +1054,7 @@ def build(out, library=None):
         "lvs_match": lvs_match,
         "lvs_mismatches": lvs_why[:20],
         "vddh_open": vddh_open,
+        "vddh_cuts": vddh_cuts,
         "vddh_nets": vddh_nets,
         "times": times,
         "num_cores": NUM_CORES,
@@ -899,6 +1073,7 @@ def verdict(r):
     for v in r["vddh_open"]:
         if v["lvs_match"]:
             bad.append(f"LVS matched a copy with VDDH open on row {v['row']}'s first {v['master']}")
+    bad += cut_differences(r["vddh_cuts"])
     bad += r["instance_differences"]
     bad += [f"constraint: {d}" for d in r["constraint_differences"]]
     bad += [f"timing: {d}" for d in r["timing_failures"]]

@@ -15,10 +15,17 @@ so they follow every run.
                      a netlist with one instance of a master less / more
   verilog_master_removed
                      a netlist without any instance of a master
+  vddh_cuts_removed / vddh_cut_added / vddh_cut_off_strap / vddh_strap_width
+                     a copy of the block layout in which one instance's VDDH
+                     track has N Via2 cuts fewer, one more (half a pitch past
+                     its first), or one cut moved half its height off the
+                     strap; or the strap over it drawn another width
 """
 import copy
 import re
 from pathlib import Path
+
+import block as flow_block  # flow/ is on sys.path (tests/run.py)
 
 TIME_STEP = 0.001    # ns (1 ps)
 CAP_STEP = 0.0001    # pF (0.1 fF)
@@ -197,3 +204,89 @@ def verilog_master_removed(text, master):
     while _statement(text, master) is not None:
         text = verilog_instance_removed(text, master)
     return text
+
+
+def _instance_track(ly, vddh, instance):
+    """(top cell, the instance's placed VDDH track, its cuts left to right) in
+    a copy of the block layout."""
+    top, cells = flow_block.block_cells(ly, vddh, "block layout")
+    inst = next((i for row in flow_block.master_rows(top, cells) for _, i in row
+                 if flow_block.instance_name(i) == instance), None)
+    if inst is None:
+        raise ValueError(f"no VDDH master instance {instance} in the block layout")
+    track, items = flow_block.track_cuts(ly, top, cells, vddh, inst)
+    if not items:
+        raise ValueError(f"{instance} has no Via2 cut on its VDDH track")
+    return top, track, items
+
+
+def _instance_cuts(ly, vddh, instance):
+    top, _, items = _instance_track(ly, vddh, instance)
+    return top, items
+
+
+def vddh_cuts_removed(layout, vddh, instance, n):
+    """A copy of the block layout without the first (leftmost) n Via2 cuts of
+    `instance`'s VDDH track."""
+    ly = layout.dup()
+    _, items = _instance_cuts(ly, vddh, instance)
+    if n > len(items):
+        raise ValueError(f"{instance} has {len(items)} cuts, not {n} to remove")
+    flow_block.remove_cuts(items[:n])
+    return ly
+
+
+def _moved(ly, top, item, dx, dy, keep):
+    """Put the cut `item` (a via instance or a Via2 shape) dx, dy dbu away:
+    a copy beside it (keep) or the cut itself."""
+    import klayout.db as kdb
+    inst, shape = item
+    t = kdb.Trans(kdb.Vector(dx, dy))
+    if inst is not None:
+        if keep:
+            top.insert(inst.cell_inst.dup()).transform(t)
+        else:
+            inst.transform(t)
+    elif keep:
+        top.shapes(ly.find_layer(*flow_block.VIA2)).insert(shape.polygon.transformed(t))
+    else:
+        shape.transform(t)
+
+
+def vddh_cut_added(layout, vddh, instance):
+    """A copy of the block layout with one Via2 cut more on `instance`'s VDDH
+    track, under the strap: a copy of its first cut half a pitch to the right
+    (between its first two, clear of both)."""
+    ly = layout.dup()
+    top, items = _instance_cuts(ly, vddh, instance)
+    _moved(ly, top, items[0], int(round(flow_block.VDDH_CUT_PITCH_UM / 2 / ly.dbu)), 0, keep=True)
+    return ly
+
+
+def vddh_cut_off_strap(layout, vddh, instance, cut_um):
+    """A copy of the block layout in which `instance`'s first Via2 cut is moved
+    up by half its height (cut_um: (w, h)): still on the track, no longer inside
+    the strap."""
+    ly = layout.dup()
+    top, items = _instance_cuts(ly, vddh, instance)
+    _moved(ly, top, items[0], 0, int(round(cut_um[1] / 2 / ly.dbu)), keep=False)
+    return ly
+
+
+def vddh_strap_width(layout, vddh, instance, width_um):
+    """A copy of the block layout in which the VDDH strap over `instance` (the
+    top cell's Metal3 VDDH paths crossing its track) is width_um wide, on the
+    same centre line."""
+    import klayout.db as kdb
+    ly = layout.dup()
+    top, track, _ = _instance_track(ly, vddh, instance)
+    m3 = ly.find_layer(*flow_block.METAL3)
+    changed = 0
+    for sh in top.shapes(m3).each():
+        if sh.is_path() and sh.property(flow_block.NET_NAME_PROPERTY) == flow_block.TRACK_NET \
+                and not kdb.Region(sh.polygon).interacting(track).is_empty():
+            sh.path_width = int(round(width_um / ly.dbu))
+            changed += 1
+    if not changed:
+        raise ValueError(f"no VDDH Metal3 path over {instance}'s track")
+    return ly

@@ -4,10 +4,12 @@ the kit's decks, and VDDH really reaches every instance of every master with
 a VDDH supply pin (flow/block.py). The cells' views, GDS and CDL come from
 build/ (`make`), or from the library build folder COSHIFT_LIBRARY names.
 
-One gate runs the flow once (about 5 min on 2 cores: ORFS, DRC, LVS and six
-VDDH-open LVS copies) and checks, each with the damaged copies or just-past
-probes it must catch (tests/cases/block_damage.py makes them from this run's
-outputs):
+One gate runs the flow once (ORFS, DRC, LVS and six VDDH-open LVS copies) and
+checks, each with the damaged copies or just-past probes it must catch
+(tests/cases/block_damage.py makes them from this run's outputs). The OpenSTA
+cases are queued and run in one session per corner (Run.flush), each case
+from a clean state; each session runs its first case again at its end and
+must give the same files.
 - constraints: the generated SDC as OpenSTA reads it, ORFS's final SDC, the
   sign-off SDC of each corner, the flow settings (ABC period, driver, load;
   Liberty files and RC rules per corner) and the derates in force equal
@@ -33,7 +35,17 @@ outputs):
   instance with two Metal2 squares 0.10 um apart, below M2.b 0.21);
 - LVS of the merged GDS against the routed netlist matches, and for every row
   of VDDH masters and every master in it, a copy with that master's first
-  instance's VDDH Via2 cuts removed mismatches.
+  instance's VDDH Via2 cuts removed mismatches;
+- every VDDH master instance's VDDH track is joined to the VDDH strap by
+  exactly its master's full set of Via2 cuts (the hook's rule on the master's
+  VDDH pin geometry, with the cut fitting across the strap's width), and no
+  stray Via2 cut sits on the track off the strap (damage, each failing on
+  exactly the damaged instance, naming it and the counts: each master's first
+  instance with one cut removed and with one cut added half a pitch past its
+  first; the instance with the largest set left with one cut; one cut moved
+  half its height off the strap; the row-0 strap 10 nm narrower than a cut,
+  which fails every instance of the row; the strap exactly as wide as a cut
+  passes).
 """
 import importlib.util
 import math
@@ -50,6 +62,8 @@ _spec.loader.exec_module(damage)
 CLIP_MARGIN_UM = 4.0
 DAMAGE_GAP_UM = 0.10
 DAMAGE_RULE = "M2.b"  # Metal2 space 0.21
+# the strap width probe: a strap this much narrower than a Via2 cut holds none
+STRAP_STEP_UM = 0.01
 # the limit probes set a limit at the measured worst value rounded up to this
 # (the value is read with 9 decimals from 32-bit floats)
 AT_LIMIT_RES = 1e-6
@@ -94,8 +108,19 @@ def drc_damaged_clip(gds, masters, run_dir):
     return by_rule.get(DAMAGE_RULE, 0)
 
 
+class Case:
+    """One queued OpenSTA case; `result` is its sta_batch dict after Run.flush()."""
+
+    def __init__(self, out, sdc, spef):
+        self.out, self.sdc, self.spef, self.result = out, sdc, spef, None
+
+
 class Run:
-    """The fresh run's inputs to OpenSTA, for the damaged copies and probes."""
+    """The fresh run's inputs to OpenSTA, for the damaged copies and probes.
+    Cases are queued (sta, timing) and run by flush(): one OpenSTA session per
+    corner, which reads the Liberty files and the netlist once and starts each
+    case from a clean state; each session ends by running its first case again,
+    which must give the same files (nothing carried over between cases)."""
 
     def __init__(self, run_dir, r):
         self.dir = Path(run_dir)
@@ -107,58 +132,77 @@ class Run:
         self.corners = list(self.spec["corners"])
         self.libs = {c: self.settings[f"{c.upper()}_LIB_FILES"].split() for c in self.corners}
         self.n = 0
+        self.queue = {}
 
     def sta(self, name, sdc_text, corner, spef=None):
-        """flow_block.sta_run on an SDC text; spef True: this run's SPEF."""
+        """Queue an OpenSTA case on an SDC text; spef True: this run's SPEF."""
         self.n += 1
         d = self.dir / "cases" / f"{self.n:03d}_{re.sub(r'[^A-Za-z0-9_.+=-]+', '_', name)}"
         d.mkdir(parents=True, exist_ok=True)
         sdc = d / "case.sdc"
         sdc.write_text(sdc_text)
-        spef = self.spef if spef is True else spef
-        return flow_block.sta_run(self.libs[corner], self.netlist, sdc, d / corner, spef)
+        case = Case(d / corner, sdc, self.spef if spef is True else spef)
+        self.queue.setdefault(corner, []).append(case)
+        return case
 
     def timing(self, name, spec, corners=None, spef=True):
-        """The one timing routine and its verdict on a spec copy: failure lines."""
+        """Queue the one timing routine on a spec copy; returns a function
+        giving its verdict (failure lines) once flushed."""
         text = flow_block.sdc_text(spec, propagated=True)
         runs = {c: self.sta(name, text, c, spef) for c in corners or self.corners}
-        return flow_block.timing_failures(spec, runs)
+        return lambda: flow_block.timing_failures(spec, {c: k.result for c, k in runs.items()})
+
+    def flush(self, problems):
+        for corner, cases in sorted(self.queue.items()):
+            first = cases[0]
+            again = Case(first.out.with_name(first.out.name + "_again"), first.sdc, first.spef)
+            found = flow_block.sta_batch(self.libs[corner], self.netlist,
+                                         [(k.out, k.sdc, k.spef) for k in cases + [again]],
+                                         self.dir / "cases" / f"session_{corner}")
+            for k, r in zip(cases + [again], found):
+                k.result = r
+            for name in ("result.txt", "sdc_as_read.sdc"):
+                if (first.out / name).read_text() != (again.out / name).read_text():
+                    problems.append(f"OpenSTA session {corner}: its first case run again at the end "
+                                    f"gives another {name} ({first.out}, {again.out})")
+        self.queue = {}
 
 
 def constraint_cases(run, problems):
-    """Each damaged SDC copy must differ from block/spec."""
+    """Each damaged SDC copy must differ from block/spec (queued; returns the check)."""
     spec = run.spec
     first = run.corners[0]
     text = flow_block.sdc_text(spec, propagated=False)
-    r = run.sta("clean", text, first)
-    clean = flow_block.sdc_differences(spec, r, False)
-    if clean:
-        problems.append(f"constraints: the clean SDC differs from block/spec: {clean[:3]}")
+    clean = run.sta("clean", text, first)
     cases = [(n, flow_block.sdc_text(s, propagated=False), cmd)
              for n, s, cmd in damage.spec_nudges(spec, run.libs[first])]
     cases += damage.sdc_missing(text) + damage.sdc_extra(text, spec)
-    for name, damaged, cmd in cases:
-        r = run.sta(name, damaged, first)
-        diffs = flow_block.sdc_differences(spec, r, False)
-        # the damaged command itself must be among the differences
-        if not any(cmd in re.split(r"[\s:]+", d)[:2] for d in diffs):
-            problems.append(f"constraints: SDC with {name}: no {cmd} difference ({diffs[:2]})")
-    return len(cases)
+    queued = [(name, cmd, run.sta(name, damaged, first)) for name, damaged, cmd in cases]
+
+    def check():
+        diffs = flow_block.sdc_differences(spec, clean.result, False)
+        if diffs:
+            problems.append(f"constraints: the clean SDC differs from block/spec: {diffs[:3]}")
+        for name, cmd, case in queued:
+            diffs = flow_block.sdc_differences(spec, case.result, False)
+            # the damaged command itself must be among the differences
+            if not any(cmd in re.split(r"[\s:]+", d)[:2] for d in diffs):
+                problems.append(f"constraints: SDC with {name}: no {cmd} difference ({diffs[:2]})")
+    return check
 
 
 def derate_cases(run, problems):
     """The derate measured through a path's arrival must catch a derate one
-    step off (the damaged SDC timed like the real one)."""
+    step off (the damaged SDC timed like the real one; queued, returns the check)."""
     spec, first = run.spec, run.corners[0]
-    n = 0
-    for name, s, _ in damage.spec_nudges(spec, run.libs[first]):
-        if not name.startswith("derate_"):
-            continue
-        r = run.sta(name, flow_block.sdc_text(s, propagated=True), first, spef=True)
-        n += 1
-        if not flow_block.derate_differences(spec, first, r):
-            problems.append(f"derates: {name} not seen in the arrival at {r['derate_pin']}")
-    return n
+    queued = [(name, run.sta(name, flow_block.sdc_text(s, propagated=True), first, spef=True))
+              for name, s, _ in damage.spec_nudges(spec, run.libs[first]) if name.startswith("derate_")]
+
+    def check():
+        for name, case in queued:
+            if not flow_block.derate_differences(spec, first, case.result):
+                problems.append(f"derates: {name} not seen in the arrival at {case.result['derate_pin']}")
+    return check
 
 
 def other_point_lib(libs, corner):
@@ -185,31 +229,38 @@ def settings_cases(run, r, problems):
 
 
 def probe(run, problems, what, kind, spec_at, spec_past, corners=None, spef=True):
-    """At the limit the timing verdict is clean; just past it, it names `kind`."""
+    """At the limit the timing verdict is clean; just past it, it names `kind`
+    (queued; returns the check)."""
     at = run.timing(f"{what}_at", spec_at, corners, spef)
     past = run.timing(f"{what}_past", spec_past, corners, spef)
-    if at:
-        problems.append(f"timing probe {what}: at the limit it fails: {at[:2]}")
-    if not any(kind in p for p in past):
-        problems.append(f"timing probe {what}: just past the limit no {kind} failure ({past[:2]})")
+
+    def check():
+        if at():
+            problems.append(f"timing probe {what}: at the limit it fails: {at()[:2]}")
+        if not any(kind in p for p in past()):
+            problems.append(f"timing probe {what}: just past the limit no {kind} failure ({past()[:2]})")
+    return check
 
 
 def timing_probes(run, timing, problems):
+    """The limit probes (queued; returns the check)."""
     spec = run.spec
     w = damage.with_value
     step = damage.TIME_STEP
+    checks = []
     # setup: the period at which the worst setup slack of the setup corners is 0
     setup_corners = [c for c in run.corners if "setup" in spec["corners"][c]["checks"]]
     hold_corners = [c for c in run.corners if "hold" in spec["corners"][c]["checks"]]
     assert setup_corners and hold_corners, "block/spec signs off no setup or no hold corner"
     p0 = spec["clock_period"] - min(timing[c]["setup_ws"] for c in setup_corners)
-    probe(run, problems, "period", "setup", w(spec, "clock_period", round(p0 + step, 6)),
-          w(spec, "clock_period", round(p0 - step, 6)), setup_corners)
+    checks.append(probe(run, problems, "period", "setup", w(spec, "clock_period", round(p0 + step, 6)),
+                        w(spec, "clock_period", round(p0 - step, 6)), setup_corners))
     # hold: an extra hold uncertainty equal to the worst hold slack
     su, hu = spec.get("clock_uncertainty", (0.0, 0.0))
     h0 = hu + min(timing[c]["hold_ws"] for c in hold_corners)
-    probe(run, problems, "hold_uncertainty", "hold", w(spec, "clock_uncertainty", (su, round(h0 - step, 6))),
-          w(spec, "clock_uncertainty", (su, round(h0 + step, 6))), hold_corners)
+    checks.append(probe(run, problems, "hold_uncertainty", "hold",
+                        w(spec, "clock_uncertainty", (su, round(h0 - step, 6))),
+                        w(spec, "clock_uncertainty", (su, round(h0 + step, 6))), hold_corners))
     # each limit at the worst value any corner has, and one step below it
     for key, worst, step_, kind in (("max_transition", "worst_slew", step, "max_slew"),
                                     ("max_capacitance", "worst_load", damage.CAP_STEP, "max_capacitance"),
@@ -220,13 +271,18 @@ def timing_probes(run, timing, problems):
         else:
             at = round(math.ceil(v / AT_LIMIT_RES) * AT_LIMIT_RES, 9)
             past = round(at - step_, 9)
-        probe(run, problems, key, kind, w(spec, key, at), w(spec, key, past))
+        checks.append(probe(run, problems, key, kind, w(spec, key, at), w(spec, key, past)))
     # a SPEF with one net unannotated
     cut = run.dir / "cases" / "spef_unannotated.spef"
     net = damage.spef_unannotated(run.spef, cut)
-    past = run.timing("spef_unannotated", spec, spef=cut)
-    if not any("annotated" in p for p in past):
-        problems.append(f"timing probe SPEF without net {net}: not caught ({past[:2]})")
+    unannotated = run.timing("spef_unannotated", spec, spef=cut)
+
+    def check():
+        for c in checks:
+            c()
+        if not any("annotated" in p for p in unannotated()):
+            problems.append(f"timing probe SPEF without net {net}: not caught ({unannotated()[:2]})")
+    return check
 
 
 def netlist_cases(run, r, cdl, problems):
@@ -265,6 +321,58 @@ def netlist_cases(run, r, cdl, problems):
                         f"{sum(n['design'] for m, n in r['instances'].items() if m in vddh)} of {sorted(vddh)}")
 
 
+def vddh_cut_cases(ly, r, problems):
+    """The cut count (flow_block.vddh_cut_counts, cut_differences): the clean
+    block passes with every VDDH master instance at its full set; each damaged
+    copy fails on exactly the damaged instance, naming it and the counts."""
+    vddh = r["vddh_masters"]
+    clean = r["vddh_cuts"]
+    n_design = sum(n["design"] for m, n in r["instances"].items() if m in vddh)
+    if len(clean) != n_design or any(c["full"] <= 0 or c["found"] != c["full"] for c in clean):
+        problems.append(f"VDDH cuts: the clean block's counts {clean} (want {n_design} instances, "
+                        f"each at a full set > 0)")
+        return
+    cut = flow_block.via_cut_um(flow_block.VDDH_VIA)
+    # the first instance of each master (row 0), and the one with the largest full set
+    firsts = {}
+    for c in clean:
+        firsts.setdefault(c["master"], c)
+    largest = max(clean, key=lambda c: (c["full"], -c["row"]))
+    cases = []
+    for c in firsts.values():
+        cases.append((f"{c['instance']} one cut removed", c, c["full"] - 1, 0,
+                      damage.vddh_cuts_removed(ly, vddh, c["instance"], 1)))
+        cases.append((f"{c['instance']} one cut added", c, c["full"] + 1, 0,
+                      damage.vddh_cut_added(ly, vddh, c["instance"])))
+    c = largest
+    cases.append((f"{c['instance']} all but one of {c['full']} cuts removed", c, 1, 0,
+                  damage.vddh_cuts_removed(ly, vddh, c["instance"], c["full"] - 1)))
+    c = clean[0]
+    cases.append((f"{c['instance']} one cut half off the strap", c, c["full"] - 1, 1,
+                  damage.vddh_cut_off_strap(ly, vddh, c["instance"], cut)))
+    # the strap over row 0 as wide as a cut (every site still holds one) and
+    # 10 nm narrower (no site does: every instance of the row fails)
+    row0 = [c for c in clean if c["row"] == 0]
+    at_limit = damage.vddh_strap_width(ly, vddh, row0[0]["instance"], cut[1])
+    bad = flow_block.cut_differences(flow_block.vddh_cut_counts(at_limit, vddh, cut))
+    if bad:
+        problems.append(f"VDDH cuts: the row-0 strap as wide as a cut ({cut[1]} um) fails: {bad}")
+    narrow = damage.vddh_strap_width(ly, vddh, row0[0]["instance"], round(cut[1] - STRAP_STEP_UM, 3))
+    bad = flow_block.cut_differences(flow_block.vddh_cut_counts(narrow, vddh, cut))
+    named = sorted(b.split(" ")[0] for b in bad if "full set 0" in b)
+    if len(bad) != len(row0) or named != sorted(c["instance"] for c in row0):
+        problems.append(f"VDDH cuts: the row-0 strap {STRAP_STEP_UM * 1000:g} nm narrower than a cut: "
+                        f"want full set 0 on {sorted(c['instance'] for c in row0)}, got {bad}")
+    for name, c, found, stray, damaged in cases:
+        bad = flow_block.cut_differences(flow_block.vddh_cut_counts(damaged, vddh, cut))
+        want = f"{found} of its full set of {c['full']} "
+        if len(bad) != 1 or not bad[0].startswith(f"{c['instance']} (") or want not in bad[0] \
+                or (stray and f"{stray} stray" not in bad[0]):
+            problems.append(f"VDDH cuts: {name}: want one line naming {c['instance']} with "
+                            f"'{want}'{f' and {stray} stray' if stray else ''}, got {bad}")
+    return len(cases) + 2
+
+
 def gate_block_signoff(run_dir):
     common.kit()
     run_dir = Path(run_dir)
@@ -275,10 +383,13 @@ def gate_block_signoff(run_dir):
     run = Run(run_dir, r)
     problems = [f"sign-off: {b}" for b in flow_block.verdict(r)]
 
-    constraint_cases(run, problems)
-    derate_cases(run, problems)
+    # OpenSTA cases: all queued, run in one session per corner, then checked
+    checks = [constraint_cases(run, problems), derate_cases(run, problems),
+              timing_probes(run, r["timing"], problems)]
+    run.flush(problems)
+    for check in checks:
+        check()
     settings_cases(run, r, problems)
-    timing_probes(run, r["timing"], problems)
     netlist_cases(run, r, (run_dir / "block" / f"{flow_block.DESIGN}.cdl").read_text(), problems)
 
     # DRC
@@ -287,9 +398,13 @@ def gate_block_signoff(run_dir):
     if n == 0:
         problems.append(f"block DRC missed a Metal2 space cut to {DAMAGE_GAP_UM} um ({DAMAGE_RULE}) beside our cell")
 
+    # VDDH cuts: every VDDH master instance's full set
+    layout = flow_block.read_block_gds(gds, r["vddh_masters"])[0]
+    vddh_cut_cases(layout, r, problems)
+
     # VDDH open: one copy per row and VDDH master (each must fail LVS, verdict);
     # the block wants two rows or more, each holding every VDDH master
-    found = flow_block.vddh_open_cases(gds, r["vddh_masters"])
+    found = flow_block.vddh_open_cases(layout, r["vddh_masters"])
     rows = sorted({row for row, _ in found})
     want = [(row, m) for row in rows for m in sorted(r["vddh_masters"])]
     got = [(v["row"], v["master"]) for v in r["vddh_open"]]
