@@ -225,10 +225,9 @@ cs_netlabel XB  $c_xb 1800
 # Coordinates an edit (tests/cases/lsup_fb_x1_*.tcl) needs to re-wire the
 # MP31 gate: its contact, the Via1 that joins it to the X Metal2 track, a free
 # Metal2 track between the rows (4: 1.68 um, clear of tracks 2 and 5), and
-# the columns where MIR and DIO run up through that height.
+# the column where MIR runs up through that height.
 set fb_gate_x   $g31
 set fb_gate_y   $pc_y
 set fb_gate_via_y $x_m2_y
 set free_m2_y   [expr {4 * $ROW(m2_pitch)}]
 set mir_x       $p_mir
-set dio_x       $p_dio
