@@ -256,17 +256,6 @@ def lowest_vddl(subj, run_dir, start=None):
             "tried": [(round(k * VDDL_GRID_V, 6), tried[k]) for k in sorted(tried)]}
 
 
-def vddl_problems(cdef, value, measure):
-    """The lowest-VDDL claim itself: works at value and fails one grid step below;
-    measure(vddl) -> bench result.  One line per broken half."""
-    bad = []
-    if verilog_model.function_problems(cdef, measure(value)):
-        bad.append(f"does not work at VDDL {value:.2f} V")
-    if not verilog_model.function_problems(cdef, measure(round(value - VDDL_GRID_V, 6))):
-        bad.append(f"still works at VDDL {value - VDDL_GRID_V:.2f} V, 10 mV below")
-    return bad
-
-
 def mc_sample(subj, seed, run_dir):
     """(seed, passes, delay_rise, delay_fall, first problem or '')."""
     r = subj.pulse(SLOW, Path(run_dir) / f"mc_{seed}", MC_VDDL_V, seed)

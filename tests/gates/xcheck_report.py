@@ -75,6 +75,15 @@ def _works(col, run_dir, memo):
     return works
 
 
+def check_vddl_claim(where, value, works):
+    """The claim holds, and moved one grid step up and down it is caught."""
+    bad = vddl_claim_problems(value, works)
+    assert not bad, f"{where} lowest VDDL {value:.2f} V: {bad[0]}"
+    for step in (1, -1):
+        assert vddl_claim_problems(value + step * xr.GRID, works, first=True), \
+            f"{where} lowest VDDL moved {step * 10:+d} mV is not caught"
+
+
 def gate_xcheck_report_vddl(run_dir):
     """Each report's lowest working VDDL (slow) of our cell on this path's decks: works
     at the value, fails 10 mV below (the kit cell's: gate_xcheck_report_kit, on the
@@ -87,12 +96,7 @@ def gate_xcheck_report_vddl(run_dir):
         assert set(claims) == set(cols), f"{cell}.md: lowest-VDDL rows {sorted(claims)}, expected {sorted(cols)}"
         value = claims[cell]
         assert value is not None, f"{cell}.md: {cell} has no lowest working VDDL"
-        works = _works(cols[cell], run_dir, memo)
-        bad = vddl_claim_problems(value, works)
-        assert not bad, f"{cell}.md: {cell} lowest VDDL {value:.2f} V: {bad[0]}"
-        for step in (1, -1):
-            assert vddl_claim_problems(value + step * xr.GRID, works, first=True), \
-                f"{cell}.md: {cell} lowest VDDL moved {step * 10:+d} mV is not caught"
+        check_vddl_claim(f"{cell}.md: {cell}", value, _works(cols[cell], run_dir, memo))
 
 
 def mc_problems(claim, rerun):
@@ -322,12 +326,7 @@ def gate_xcheck_report_kit(run_dir):
         assert _kit_mc_problems(col.name, flipped, rerun), f"{col.name} fixture Monte-Carlo verdict flipped not caught"
         value = entry["vddl"]["value"]
         assert value is not None, f"kit fixture: {col.name} has no lowest working VDDL"
-        works = _works(col, run_dir, {})
-        bad = vddl_claim_problems(value, works)
-        assert not bad, f"kit fixture: {col.name} lowest VDDL {value:.2f} V: {bad[0]}"
-        for step in (1, -1):
-            assert vddl_claim_problems(value + step * xr.GRID, works, first=True), \
-                f"kit fixture: {col.name} lowest VDDL moved {step * 10:+d} mV is not caught"
+        check_vddl_claim(f"kit fixture: {col.name}", value, _works(col, run_dir, {}))
 
 
 def estimate_problems(claims, recomputed):
