@@ -891,11 +891,14 @@ def built_problems(res, cells, texts, rows, views=BUILD / "views"):
     return bad
 
 
-def published_problems(res, cells, committed, unmet_lines):
+def published_problems(res, cells, committed, unmet_lines, ranked=None):
     """Problems (one line each) of the committed reports {cell or 'README': text} and
-    tests/unmet.tsv's lines against `res` (report.FRESH tolerances)."""
+    tests/unmet.tsv's lines against `res` (report.FRESH tolerances); the README's
+    ranking against the ranking of the cells `ranked` (None: not compared)."""
     bad = [p for c in cells for p in compare(c, res, committed.get(c, ""), unmet_lines)]
-    return bad + compare_text(RANKING.name, committed.get("README", ""), ranking(res, cells))
+    if ranked is not None:
+        bad += compare_text(RANKING.name, committed.get("README", ""), ranking(res, ranked))
+    return bad
 
 
 def committed_texts(cells):
@@ -922,7 +925,7 @@ def main():
             raise FlowError(f"build/reports holds {' '.join(cells)}, not {' '.join(a.cells)} (make report)")
         bad = built_problems(res, cells, texts, rows)
         if a.check:
-            bad += published_problems(res, cells, committed_texts(cells), read_unmet()[1])
+            bad += published_problems(res, cells, committed_texts(cells), read_unmet()[1], ranked=cells)
             print("reports: " + ("agree with build/reports" if not bad else "; ".join(bad)))
             return 1 if bad else 0
         if bad:

@@ -180,27 +180,32 @@ def gate_sim_report_fresh(run_dir):
     rise delays 1.5x, a missing and a stale unmet row: each caught; 0.5x is not."""
     cells = common.cells()
     res, built, fresh, built_rows = report.read_built()
-    assert sorted(built) == cells, f"build/reports holds {' '.join(built)}, not {' '.join(cells)} (make report)"
-    bad = report.built_problems(res, cells, fresh, built_rows)
+    assert set(cells) <= set(built), f"build/reports holds {' '.join(built)}, not {' '.join(cells)} (make report)"
+    bad = report.built_problems(res, built, fresh, built_rows)
     assert not bad, f"build/reports: {bad[0]}" + (f" (+{len(bad) - 1} more)" if len(bad) > 1 else "")
+    # reports/README.md ranks the whole library: compared when the build made every cell's
+    # report (a test stage over some cells builds only theirs; the stage over the rest compares it)
+    ranked = sorted(built) if sorted(built) == common.library_cells() else None
     committed = report.committed_texts(cells)
-    missing = [k for k, t in committed.items() if not t]
+    missing = [k for k, t in committed.items() if not t and (k != "README" or ranked)]
     assert not missing, f"missing committed reports: {' '.join(missing)} (make publishes build/reports)"
-    bad = report.published_problems(res, cells, committed, report.read_unmet()[1])
+    bad = report.published_problems(res, cells, committed, report.read_unmet()[1], ranked)
     assert not bad, f"reports / tests/unmet.tsv stale: {bad[0]}" + (f" (+{len(bad) - 1} more)" if len(bad) > 1 else "")
     for name, tols in (("FRESH", report.FRESH), ("AGREE", report.AGREE)):
         for unit in ("s", "J", "A"):
             smallest = min(abs(r[k]) for r in res["bench"].values() for k, u in report.UNITS.items() if u == unit)
             assert tols[unit][1] < 0.01 * smallest, \
                 f"{name} floor {tols[unit][1]:g} {unit} is not below 1 % of the smallest figure {smallest:g} {unit}"
-    rows = built_rows
+    rows = report.cell_rows(built_rows, cells)
 
     def caught(moved):
         # the unmet rows that follow from the moved figures: a move within tolerance
         # may rightly flip a borderline row (the row probes below test the rows)
         moved_rows = [r for c in cells for r in report.unmet_rows(c, moved)]
         bad = [p for c in cells for p in report.compare(c, moved, fresh[c], moved_rows)]
-        return bool(bad + report.compare_text("README.md", fresh["README"], report.ranking(moved, cells)))
+        if ranked:
+            bad += report.compare_text("README.md", fresh["README"], report.ranking(moved, ranked))
+        return bool(bad)
     assert not caught(res), "fresh reports disagree with themselves"
     probes = []        # (what, moved result, must fail)
     for cell in cells:
