@@ -8,6 +8,7 @@ on the corner gates' measurement."""
 import copy
 import importlib.util
 import json
+import re
 import sys
 from pathlib import Path
 
@@ -196,6 +197,13 @@ def _mc_stat_damage(claim):
     return out
 
 
+def _row_replaced(text, label, by):
+    """The report text with table row `label`'s cells replaced by those of row `by`."""
+    rows = {ln.split("|")[1].strip(): ln for ln in text.splitlines() if ln.startswith("|")}
+    assert label in rows and by in rows, f"report has no rows '{label}' and '{by}'"
+    return text.replace(rows[label], rows[by].replace(by, label, 1))
+
+
 def gate_xcheck_report_derived(run_dir):
     """The figures the reports derive, recomputed by this path's own code from what they
     list: each column's Monte-Carlo samples, failure count, failing seeds, mean,
@@ -204,6 +212,7 @@ def gate_xcheck_report_derived(run_dir):
     Damaged copies: the count one up and one down, the largest written as the smallest
     (and the reverse), mean and deviation 1.5x their bound either way, smallest and
     largest one printed digit off, the ranks reversed: each caught; 0.5x passes."""
+    planted = 0                       # columns the largest-as-smallest copy was caught in
     for cell, text in _reports().items():
         for name, claim in xr.read_mc(text).items():
             bad = xr.mc_derived_problems(claim)
@@ -212,15 +221,29 @@ def gate_xcheck_report_derived(run_dir):
                 caught = bool(xr.mc_derived_problems(damaged))
                 assert caught == must_fail, f"{cell}.md: {name} Monte-Carlo {label}: " \
                                             f"{'caught' if caught else 'not caught'}"
+        # the planted error as a damaged copy of the text: every "largest" row written as the smallest
+        damaged = text
+        for edge in ("rise", "fall"):
+            damaged = _row_replaced(damaged, f"delay {edge}, largest of the passing samples",
+                                    f"delay {edge}, smallest of the passing samples")
+        caught = [n for n, c in xr.read_mc(damaged).items() if xr.mc_derived_problems(c)]
+        passing = [n for n, c in xr.read_mc(text).items() if c["stats"]["rise", "mean"] is not None]
+        # (a report whose columns have no passing sample prints "-" for both: nothing to damage)
+        assert caught == passing, f"{cell}.md with the largest written as the smallest: " \
+                                  f"caught in {caught}, columns with passing samples {passing}"
+        planted += len(caught)
+    assert planted, "no report column has passing Monte-Carlo samples: the largest-as-smallest copy was never tried"
     path = common.ROOT / "reports" / "README.md"
     assert path.is_file(), f"missing {path}"
-    columns, table = xr.read_ranking(path.read_text())
+    text = path.read_text()
+    columns, table = xr.read_ranking(text)
     assert set(table) >= set(common.cells()), f"{path.name} ranks {sorted(table)}, not every cell"
     bad = xr.rank_problems(columns, table)
     assert not bad, f"{path.name}: {bad[0]}"
     n = len(table)
-    reversed_ = {c: [(v, None if r is None else n + 1 - r) for v, r in row] for c, row in table.items()}
-    assert xr.rank_problems(columns, reversed_), f"{path.name}: ranks reversed not caught"
+    # the planted error as a damaged copy of the text: every rank r written as n + 1 - r
+    reversed_ = re.sub(r"\((\d+)\) \|", lambda m: f"({n + 1 - int(m.group(1))}) |", text)
+    assert reversed_ != text and xr.rank_problems(*xr.read_ranking(reversed_)), f"{path.name}: ranks reversed not caught"
     for j, col in enumerate(columns):
         ranked = [c for c, row in table.items() if row[j][1] is not None]
         if len({table[c][j][0] for c in ranked}) < 2:
