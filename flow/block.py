@@ -40,9 +40,11 @@ Steps, all inside DIR:
   coshift_block.cdl      the routed netlist + kit stdcell CDL + our cells' CDL
   drc/                   flow/drc.py check_gds: run_drc.py --no_density, NW.b1.nets, NW.b1.merged
   lvs/                   flow/lvs.py: run_lvs.py deep, merged GDS against coshift_block.cdl
-  vddh_open/rowN_MASTER/ per row of VDDH masters and per master in it, a copy with
+  vddh_open/             one LVS run (vddh_open_batch) of, side by side, per row of
+                         VDDH masters and per master in it a copy of the block with
                          the Via2 cuts feeding that master's first instance's VDDH
-                         track removed, and its LVS: it must NOT match
+                         track removed (each must NOT match, read per copy from the
+                         lvsdb) and an unchanged copy (must match)
   result.json            the record read by tests/gates/block.py
 result.json is removed at the start and published last, so a failed run never
 leaves one. Exit 0 only when verdict() finds nothing: DRC clean, LVS match,
@@ -93,6 +95,13 @@ INSTANCE_NAME_PROPERTY = 1
 VDDH_VIA = "Via2_XX"
 VDDH_CUT_PITCH_UM = 0.96
 VDDH_CUT_MARGIN_UM = 0.48
+# The VDDH-open LVS batch (vddh_open_batch): its top cell, the unchanged copy's
+# name, the space between copies; the block's ground net (block/pdn.tcl), which
+# the substrate joins across copies.
+OPEN_BATCH_TOP = "vddh_open_batch"
+OPEN_BATCH_CLEAN = f"{DESIGN}_clean"
+OPEN_BATCH_GAP_UM = 20.0
+GROUND_NET = "VSS"
 # the strap over a track is looked for this far either side of it (under half
 # the 7.56 um between the two shifter rows' straps)
 ROW_REACH_UM = 1.0
@@ -845,32 +854,97 @@ def track_cuts(ly, top, cells, vddh, inst):
     return area, sorted(instance_cuts(ly, top, area), key=left)
 
 
-def open_vddh(layout, out, vddh, row, master):
-    """Write a copy of the block layout (as read from the merged GDS) in which
-    the first (leftmost) instance of `master` in row `row` of VDDH masters
-    (vddh: {master: pin}) loses every Via2 cut from the VDDH strap onto its
-    VDDH track (track_cuts). Returns (number removed, the instance's placement
-    in um)."""
+def open_vddh(ly, top, cells, vddh, row, master):
+    """Remove from `top` (a copy of the block's top cell) every Via2 cut from
+    the VDDH strap onto the VDDH track of the first (leftmost) instance of
+    `master` in row `row` of VDDH masters (track_cuts). Returns (number
+    removed, the instance's placement in um)."""
     import klayout.db as kdb
-    ly = layout.dup()
-    top, cells = block_cells(ly, vddh, "block layout")
     rows = master_rows(top, cells)
     victim = next((i for m, i in (rows[row] if row < len(rows) else []) if m == master), None)
     if victim is None:
-        raise FlowError(f"{out}: no {master} in row {row} of VDDH masters ({len(rows)} rows)")
+        raise FlowError(f"{top.name}: no {master} in row {row} of VDDH masters ({len(rows)} rows)")
     area, items = track_cuts(ly, top, cells, vddh, victim)
     if not items:
-        raise FlowError(f"{out}: no Via2 over the VDDH track of row {row}'s first {master} to remove")
+        raise FlowError(f"{top.name}: no Via2 over the VDDH track of row {row}'s first {master} to remove")
     remove_cuts(items)
     v2 = ly.find_layer(*VIA2)
     own = kdb.Region(cells[master].begin_shapes_rec(v2)).transformed(victim.trans)
     if not (kdb.Region(top.begin_shapes_rec(v2)).interacting(area) - own).is_empty():
-        raise FlowError(f"{out}: Via2 cuts remain on the opened VDDH track")
-    Path(out).parent.mkdir(parents=True, exist_ok=True)
-    tmp = Path(out).with_suffix(".tmp.gds")
-    ly.write(str(tmp))
-    publish(tmp, out)
+        raise FlowError(f"{top.name}: Via2 cuts remain on the opened VDDH track")
     return len(items), placement_um(victim, ly.dbu)
+
+
+def open_copy_name(row, master):
+    return f"{DESIGN}_row{row}_{master}"
+
+
+def vddh_open_batch(layout, cdl_text, vddh, cases, out):
+    """One LVS layout and schematic for the VDDH-open copies: side by side
+    under OPEN_BATCH_TOP, a copy of the block's top cell per case (row,
+    master) named open_copy_name, with that instance's VDDH cuts removed
+    (open_vddh), and an unchanged copy named OPEN_BATCH_CLEAN; each copy
+    shares the master cells. The schematic holds the routed block's
+    subcircuit under each copy's name. A copy below the batch's top connects
+    to it only through the substrate, which joins every copy's ground: so each
+    copy's subcircuit keeps GROUND_NET as its one port, the block's other
+    ports become its inner nets (named as before). Writes out/OPEN_BATCH_TOP
+    .gds and .cdl; returns ({case: (cuts removed, placement um)}, gds, cdl)."""
+    import klayout.db as kdb
+    ly = layout.dup()
+    top, cells = block_cells(ly, vddh, "block layout")
+    lines = cdl_lines(cdl_text)
+    start = next((i for i, ln in enumerate(lines) if ln.split()[0].upper() == ".SUBCKT" and ln.split()[1:2] == [DESIGN]), None)
+    end = next((i for i in range(start or 0, len(lines)) if lines[i].upper().startswith(".ENDS")), None)
+    if start is None or end is None or GROUND_NET not in lines[start].split()[2:]:
+        raise FlowError(f"routed netlist: no .SUBCKT {DESIGN} with a {GROUND_NET} port")
+    body = lines[start + 1:end]
+    batch = ly.create_cell(OPEN_BATCH_TOP)
+    step = top.bbox().width() + int(round(OPEN_BATCH_GAP_UM / ly.dbu))
+    found, subckts, calls = {}, [], []
+    for k, case in enumerate([None] + list(cases)):
+        name = OPEN_BATCH_CLEAN if case is None else open_copy_name(*case)
+        copy = ly.create_cell(name)
+        copy.copy_shapes(top)
+        copy.copy_instances(top)
+        if case is not None:
+            found[case] = open_vddh(ly, copy, cells, vddh, *case)
+        batch.insert(kdb.CellInstArray(copy.cell_index(), kdb.Trans(kdb.Vector(k * step, 0))))
+        subckts.append("\n".join([f".SUBCKT {name} {GROUND_NET}"] + body + [".ENDS"]))
+        calls.append(f"Xcopy{k} {GROUND_NET} {name}")
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    gds, cdl = out / f"{OPEN_BATCH_TOP}.gds", out / f"{OPEN_BATCH_TOP}.cdl"
+    opts = kdb.SaveLayoutOptions()
+    opts.add_cell(batch.cell_index())
+    tmp = out / f"{OPEN_BATCH_TOP}.tmp.gds"
+    ly.write(str(tmp), opts)
+    publish(tmp, gds)
+    masters_only = lines[:start] + lines[end + 1:]
+    write_text(cdl, "\n".join(masters_only + subckts + [f".SUBCKT {OPEN_BATCH_TOP}"] + calls + [".ENDS"]) + "\n")
+    return found, gds, cdl
+
+
+def copy_verdicts(lvsdb, names, reasons):
+    """{copy: (matched, reasons)} for the named copies of an LVS batch: a copy
+    matches when its circuit pair's status in the lvsdb is Match (or
+    MatchWithWarning, as flow/lvs.py counts it) and none of the run's reasons
+    (lvs.run's: its compare and extraction errors name their circuit) is an
+    error in it; a copy without a circuit pair is an error."""
+    import klayout.db as db
+    run = db.LayoutVsSchematic()
+    run.read(str(lvsdb))
+    good = (db.NetlistCrossReference.Match, db.NetlistCrossReference.MatchWithWarning)
+    pairs = {(cp.first() or cp.second()).name.lower(): cp for cp in run.xref().each_circuit_pair()}
+    out = {}
+    for name in names:
+        cp = pairs.get(name.lower())
+        if cp is None:
+            raise FlowError(f"{lvsdb}: no circuit {name} in the cross-reference")
+        why = [] if cp.status() in good else [f"circuit {name}: {cp.status()}"]
+        why += [r for r in reasons if re.search(rf"error in (circuit )?{re.escape(name)}:", r, re.I)]
+        out[name] = (not why, why)
+    return out
 
 
 # --- the run -------------------------------------------------------------------
@@ -1021,14 +1095,20 @@ def build(out, library=None):
     vddh_cuts = vddh_cut_counts(layout, vddh, via_cut_um(VDDH_VIA))
     times["vddh_cuts_s"] = round(time.monotonic() - t, 1)
 
+    # the VDDH-open copies and a clean control in one LVS run, each its own circuit
     t = time.monotonic()
-    vddh_open = []
-    for row, master in vddh_open_cases(layout, vddh):
-        d = out / "vddh_open" / f"row{row}_{master}"
-        cuts, at = open_vddh(layout, d / f"{DESIGN}.gds", vddh, row, master)
-        match, _ = lvs.run(DESIGN, d / f"{DESIGN}.gds", cdl, fresh_dir(d / "lvs"))
-        vddh_open.append({"row": row, "master": master, "origin_um": at, "cuts_removed": cuts,
-                          "lvs_match": match})
+    cases = vddh_open_cases(layout, vddh)
+    opened, open_gds, open_cdl = vddh_open_batch(layout, cdl.read_text(), vddh, cases, fresh_dir(out / "vddh_open"))
+    # (the batch as a whole mismatches: only the per-copy verdicts count)
+    _, reasons = lvs.run(OPEN_BATCH_TOP, open_gds, open_cdl, out / "vddh_open" / "lvs")
+    lvsdb = sorted((out / "vddh_open" / "lvs").glob("*.lvsdb"))[0]
+    verdicts = copy_verdicts(lvsdb, [OPEN_BATCH_CLEAN] + [open_copy_name(*c) for c in cases], reasons)
+    vddh_open = [{"row": row, "master": master, "origin_um": opened[(row, master)][1],
+                  "cuts_removed": opened[(row, master)][0],
+                  "lvs_match": verdicts[open_copy_name(row, master)][0],
+                  "lvs_reasons": verdicts[open_copy_name(row, master)][1][:4]} for row, master in cases]
+    vddh_open_clean = {"lvs_match": verdicts[OPEN_BATCH_CLEAN][0], "reasons": verdicts[OPEN_BATCH_CLEAN][1],
+                       "lvsdb": str(lvsdb)}
     times["vddh_open_lvs_s"] = round(time.monotonic() - t, 1)
 
     keep = ("setup_ws", "setup_tns", "hold_ws", "hold_tns", "max_slew_violations",
@@ -1054,6 +1134,7 @@ def build(out, library=None):
         "lvs_match": lvs_match,
         "lvs_mismatches": lvs_why[:20],
         "vddh_open": vddh_open,
+        "vddh_open_clean": vddh_open_clean,
         "vddh_cuts": vddh_cuts,
         "vddh_nets": vddh_nets,
         "times": times,
@@ -1073,6 +1154,9 @@ def verdict(r):
     for v in r["vddh_open"]:
         if v["lvs_match"]:
             bad.append(f"LVS matched a copy with VDDH open on row {v['row']}'s first {v['master']}")
+    if not r["vddh_open_clean"]["lvs_match"]:
+        bad.append(f"the clean copy in the VDDH-open LVS batch does not match: "
+                   f"{'; '.join(r['vddh_open_clean']['reasons'][:4])} ({r['vddh_open_clean']['lvsdb']})")
     bad += cut_differences(r["vddh_cuts"])
     bad += r["instance_differences"]
     bad += [f"constraint: {d}" for d in r["constraint_differences"]]

@@ -4,7 +4,7 @@ the kit's decks, and VDDH really reaches every instance of every master with
 a VDDH supply pin (flow/block.py). The cells' views, GDS and CDL come from
 build/ (`make`), or from the library build folder COSHIFT_LIBRARY names.
 
-One gate runs the flow once (ORFS, DRC, LVS and six VDDH-open LVS copies) and
+One gate runs the flow once (ORFS, DRC, LVS and the VDDH-open LVS batch) and
 checks, each with the damaged copies or just-past probes it must catch
 (tests/cases/block_damage.py makes them from this run's outputs). The OpenSTA
 cases are queued and run in one session per corner (Run.flush), each case
@@ -35,7 +35,9 @@ must give the same files.
   instance with two Metal2 squares 0.10 um apart, below M2.b 0.21);
 - LVS of the merged GDS against the routed netlist matches, and for every row
   of VDDH masters and every master in it, a copy with that master's first
-  instance's VDDH Via2 cuts removed mismatches;
+  instance's VDDH Via2 cuts removed mismatches (the copies and an unchanged
+  copy side by side in one LVS run, each its own circuit, read per copy; the
+  unchanged copy must match);
 - every VDDH master instance's VDDH track is joined to the VDDH strap by
   exactly its master's full set of Via2 cuts (the hook's rule on the master's
   VDDH pin geometry, with the cut fitting across the strap's width), and no
