@@ -285,7 +285,8 @@ def measure_all(cells, run_dir, mc_n=MC_N, only_mc=False, views=BUILD / "views")
         check_cell(cell)
     subs = subjects(cells)
     run_dir = Path(run_dir)
-    res = {"subjects": subs, "mc_n": mc_n, "bench": {}, "vddl": {}, "est": {}, "areas": {}, "mc": {}}
+    res = {"subjects": subs, "mc_n": mc_n, "bench": {}, "vddl": {}, "est": {}, "areas": {}, "mc": {},
+           "kit_fixture": not only_mc}
     jobs = {}
     fixture = None if only_mc else kitcells.load()
     for name, sj in subs.items():
@@ -340,7 +341,7 @@ def to_json(res, cells):
 def from_json(text):
     """(res, cells) from report.json's text."""
     d = json.loads(text)
-    res = {"subjects": subjects(d["cells"]), "mc_n": d["mc_n"],
+    res = {"subjects": subjects(d["cells"]), "mc_n": d["mc_n"], "kit_fixture": True,
            "bench": {(n, c): f for n, c, f in d["bench"]},
            "est": {(n, c): e for n, c, e in d["est"]},
            "vddl": {n: dict(v, tried=[tuple(t) for t in v["tried"]]) for n, v in d["vddl"].items()},
@@ -400,7 +401,7 @@ sample is ONE instance of the cell (one drawn cell) on the pulse input (10 ps st
 A sample fails when a pulse sample ({len(bench.SAMPLE_TIMES)} of them, 4 ns after each input edge
 and before the first) is not within 10 % of the rail the function {out} = {res['subjects'][cell].cdef.pin(out).function}
 gives, or a delay (first input rise, first input fall) is not measured. {kitname}'s samples are
-those of tests/fixtures/kit_cells.json (the same deck, measured once).
+{"those of tests/fixtures/kit_cells.json (the same deck, measured once)" if res["kit_fixture"] else "simulated in this run"}.
 `python3 flow/report.py --mc 200 {cell}` (make mc) writes 200 samples of both to build/mc/{cell}.md.
 The statistics are of the passing samples in the seed table below, which lists every seed;
 tests/xcheck recomputes them from it and re-runs a fixed few of its seeds on its own decks.
