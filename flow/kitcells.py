@@ -260,6 +260,7 @@ def main():
     import argparse
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.parse_args()
+    kit()                                   # nokit before anything is touched
     data = measure(fresh_dir(BUILD / "kit_fixture"))
     tmp = FIXTURE.with_suffix(".json.tmp")
     tmp.parent.mkdir(parents=True, exist_ok=True)
