@@ -20,14 +20,30 @@ must match for the damage to count as caught (it names the damaged entry).
   limits_beyond             max_capacitance, max_transition, default_max_transition x1.5 (beyond the last index)
   limits_in_table_past      a max_capacitance inside the table (below the largest load index)
                             x(1 +- 1.5 LIMIT_TOL)
-PASSING (within, limits_in_table_within): every table and value 0.5x its tolerance up and
-down, a max_capacitance inside the table x(1 +- 0.5 LIMIT_TOL); the cross-check must name none.
+  rows_exchanged            slew rows 1 and 2 exchanged in every table of every cell (the planted
+                            error of issue 14), in each table alone, and each pair of neighbouring
+                            rows exchanged in every table
+  columns_exchanged         the same for load columns
+  area_damaged              area from the all-layer bounding box (build/gds); area x(1 +- 1.5 AREA_TOL)
+  lh_as_hl                  every LH cell written as HL: level_shifter_type, the voltage ranges and
+                            input_signal_level swapped together, and each alone
+  power_down_damaged        power_down_function without each of its terms (!VDD, !VDDH, VSS)
+  related_pins_damaged      each signal pin's related_power_pin set to the other power pin, its
+                            related_ground_pin to a power pin
+  pg_pins_damaged           each pg_pin's pg_type flipped (power <-> ground), its voltage_name set to
+                            another supply's; std_cell_main_rail moved from the vddl pin to the other
+  shifter_flags_damaged     is_level_shifter false and removed, level_shifter_data_pin removed,
+                            is_isolation_cell true added
+PASSING (within, limits_in_table_within, area_within): every table and value 0.5x its tolerance up
+and down, a max_capacitance inside the table x(1 +- 0.5 LIMIT_TOL), the area x(1 +- 0.5 AREA_TOL);
+the cross-check must name none.
 Reads the text with the cross-check's Liberty reader (tests/xcheck/liberty.py),
 whose spans say exactly which characters belong to an entry."""
 import re
 
-from xcheck import liberty
-from xcheck.compare import LIMIT_TOL, TOLERANCES
+import common
+from xcheck import area, liberty
+from xcheck.compare import AREA_TOL, LIMIT_TOL, TOLERANCES, checked_points, units
 
 POWER_KINDS = ("rise_power", "fall_power")
 TABLE_KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition") + POWER_KINDS
@@ -288,8 +304,217 @@ def voltage_map_swapped(text):
     return [("voltage_map VDD <-> VDDH", _edit(text, edits), r"voltage_map\(VDDH?\)")]
 
 
+# ---------------------------------------------------------------- rows and columns
+ANY_TABLE = r"(cell_rise|cell_fall|rise_transition|fall_transition|internal_power/\w+) \["
+
+
+def _exchanged(text, axis, a, b, only=None):
+    """text with index positions a and b exchanged along axis (0: slew rows, 1: load
+    columns) in every table, or in the table group `only`."""
+    lib = liberty.parse_text(text)
+    edits = []
+    for cell, owner, t in _tables(lib):
+        if only is not None and t.span != only.span:
+            continue
+        rows = _rows(t)
+        if axis == 0:
+            rows[a], rows[b] = rows[b], rows[a]
+        else:
+            for r in rows:
+                r[a], r[b] = r[b], r[a]
+        edits += _set_rows(t, rows)
+    return _edit(text, edits)
+
+
+def _moved(lib, t, axis, a, b):
+    """The largest move, in multiples of the entry's tolerance (its relative part,
+    and the absolute floor of a table whose values change sign), of a checked
+    entry of table t when positions a and b are exchanged along axis."""
+    tab, u = liberty.table(lib, t), units(lib)
+    tol = TOLERANCES[t.kind]
+    vals = [x for r in tab.rows for x in r]
+    floor = tol.floor / u["energy"] if min(vals) < 0 < max(vals) else 0.0
+    swap = {a: b, b: a}
+    worst = 0.0
+    for i, j in checked_points(tab, u):
+        ii, jj = (swap.get(i, i), j) if axis == 0 else (i, swap.get(j, j))
+        old, new = tab.at(i, j), tab.at(ii, jj)
+        worst = max(worst, abs(new - old) / max(tol.rel * abs(old), floor, 1e-300))
+    return worst
+
+
+def _exchange_copies(text, axis, word):
+    """Every pair of neighbouring positions exchanged in every table; and in each table
+    alone, positions 1 and 2 or, where they agree within twice the tolerance at every
+    checked entry (nothing to catch: the table is right within it), the first pair
+    that does not."""
+    lib = liberty.parse_text(text)
+    first = next(_tables(lib))[2]
+    n = len(_rows(first)) if axis == 0 else len(_rows(first)[0])
+    out = [(f"{word}s {k} and {k + 1} exchanged in every table", _exchanged(text, axis, k, k + 1), ANY_TABLE)
+           for k in range(n - 1)]
+    for cell, owner, t in _tables(lib):
+        pg = f" {owner.attr('related_pg_pin')}" if owner.kind == "internal_power" else ""
+        pairs = [(1, 2)] + [(k, k + 1) for k in range(n - 1) if k != 1]
+        k = next((a for a, b in pairs if _moved(lib, t, axis, a, b) > 2), None)
+        if k is not None:
+            out.append((f"{cell.name} {owner.kind}{pg} {t.kind} {word}s {k} and {k + 1} exchanged",
+                        _exchanged(text, axis, k, k + 1, t), cell.name + " " + _context(owner, t)))
+    return out
+
+
+def rows_exchanged(text):
+    return _exchange_copies(text, 0, "slew row")
+
+
+def columns_exchanged(text):
+    return _exchange_copies(text, 1, "load column")
+
+
+# ---------------------------------------------------------------- area
+def _area_copies(text, new):
+    """One copy per cell with its area new(cell name, old value)."""
+    lib = liberty.parse_text(text)
+    out = []
+    for cell in lib.sub("cell"):
+        value, tag = new(cell.name, float(cell.attr("area")))
+        out.append((f"{cell.name} area {tag}", _edit(text, _attr_edits([cell], "area", lambda g, o: f"{value:.9g}")),
+                    rf"{cell.name} area \[cell\]"))
+    return out
+
+
+def area_damaged(text):
+    bbox = _area_copies(text, lambda name, old: (
+        area.bbox_area(common.BUILD / "gds" / f"{name}.gds", name), "from the all-layer bounding box"))
+    return bbox + [c for k in (1.5, -1.5) for c in _area_copies(
+        text, lambda name, old, k=k: (old * (1 + k * AREA_TOL), f"x(1 {k:+g} x AREA_TOL)"))]
+
+
+def area_within(text):
+    return [c for k in (0.5, -0.5) for c in _area_copies(
+        text, lambda name, old, k=k: (old * (1 + k * AREA_TOL), f"x(1 {k:+g} x AREA_TOL)"))]
+
+
+# ---------------------------------------------------------------- attributes from the definition
+def _line_of(text, span):
+    """The span of the whole line holding span (its newline included)."""
+    start = text.rfind("\n", 0, span[0]) + 1
+    end = text.find("\n", span[1])
+    return (start, len(text) if end < 0 else end + 1)
+
+
+def _cells_of_kind(lib, kind):
+    return [c for c in lib.sub("cell") if c.attr("level_shifter_type") == kind]
+
+
+def _pin(cell, direction):
+    return next(p for p in cell.sub("pin") if p.attr("direction") == direction)
+
+
+def lh_as_hl(text):
+    """Every LH cell written as HL: level_shifter_type, the input and output voltage
+    ranges and input_signal_level (the output's supply), together and each alone."""
+    lib = liberty.parse_text(text)
+    parts = {"level_shifter_type": [], "voltage_range": [], "input_signal_level": []}
+    for cell in _cells_of_kind(lib, "LH"):
+        parts["level_shifter_type"] += _attr_edits([cell], "level_shifter_type", lambda g, o: "HL")
+        ins, outs = (liberty.complex_once(cell, k) for k in ("input_voltage_range", "output_voltage_range"))
+        parts["voltage_range"] += [(a.span, b.text) for a, b in zip(ins, outs)] + \
+            [(b.span, a.text) for a, b in zip(ins, outs)]
+        out_supply = _pin(cell, "output").attr("related_power_pin")
+        parts["input_signal_level"] += _attr_edits([_pin(cell, "input")], "input_signal_level",
+                                                   lambda g, o: out_supply)
+    assert all(parts.values()), "no LH cell with level-shifter attributes"
+    out = [("every LH cell written as HL", _edit(text, [e for v in parts.values() for e in v]),
+            r"(level_shifter_type|voltage_range|input_signal_level) \[")]
+    out += [(f"{key} of every LH cell as HL", _edit(text, edits), rf"\w*{key} \[")
+            for key, edits in parts.items()]
+    return out
+
+
+def power_down_damaged(text):
+    """power_down_function of every output without each of its terms in turn."""
+    lib = liberty.parse_text(text)
+    outs = [p for c in lib.sub("cell") for p in c.sub("pin") if "power_down_function" in p.attrs]
+    assert outs, "no power_down_function"
+    terms = [t.strip() for t in outs[0].attr("power_down_function").split("+")]
+    out = []
+    for drop in terms:
+        edits = _attr_edits(outs, "power_down_function", lambda g, old, d=drop: '"' + " + ".join(
+            t for t in (x.strip() for x in old.split("+")) if t != d) + '"')
+        out.append((f"power_down_function without {drop}", _edit(text, edits), r"power_down_function \["))
+    return out
+
+
+def related_pins_damaged(text):
+    """Each signal pin's related_power_pin set to the cell's other power pin (one copy
+    per pin kind: every cell's input, every cell's output); each related_ground_pin
+    set to the pin's related power pin."""
+    lib = liberty.parse_text(text)
+    out = []
+    for direction in ("input", "output"):
+        power, ground = [], []
+        for cell in lib.sub("cell"):
+            pwr = [g.name for g in cell.sub("pg_pin") if g.attr("pg_type") == "primary_power"]
+            pin = _pin(cell, direction)
+            other = next(n for n in pwr if n != pin.attr("related_power_pin"))
+            power += _attr_edits([pin], "related_power_pin", lambda g, o, n=other: n)
+            ground += _attr_edits([pin], "related_ground_pin", lambda g, o: g.attr("related_power_pin"))
+        out += [(f"related_power_pin of every {direction} swapped", _edit(text, power), r"related_power_pin \[pin"),
+                (f"related_ground_pin of every {direction} a power pin", _edit(text, ground),
+                 r"related_ground_pin \[pin")]
+    return out
+
+
+def pg_pins_damaged(text):
+    """Each pg_pin (by name, in every cell): pg_type flipped; voltage_name set to
+    another pg_pin's; and std_cell_main_rail moved to the other power pin."""
+    lib = liberty.parse_text(text)
+    cells = lib.sub("cell")
+    names = [g.name for g in cells[0].sub("pg_pin")]
+    flip = {"primary_power": "primary_ground", "primary_ground": "primary_power"}
+    out = []
+    for name in names:
+        pgs = [g for c in cells for g in c.sub("pg_pin", name)]
+        other = next(n for n in names if n != name)
+        out.append((f"pg_pin {name} pg_type flipped", _edit(text, _attr_edits(pgs, "pg_type", lambda g, o: flip[o])),
+                    rf"pg_type \[pg_pin {name}\]"))
+        out.append((f"pg_pin {name} voltage_name {other}",
+                    _edit(text, _attr_edits(pgs, "voltage_name", lambda g, o, n=other: n)),
+                    rf"voltage_name \[pg_pin {name}\]"))
+    edits = []
+    for c in cells:
+        main = [g for g in c.sub("pg_pin") if g.attr("std_cell_main_rail") == "true"]
+        to = next(g for g in c.sub("pg_pin") if g.attr("pg_type") == "primary_power" and g not in main)
+        edits += [(_line_of(text, g.attrs["std_cell_main_rail"].span), "") for g in main]
+        edits.append(((to.attrs["voltage_name"].span[1] + 1,) * 2, "\n      std_cell_main_rail : true;"))
+    out.append(("std_cell_main_rail moved to the other power pin", _edit(text, edits), r"std_cell_main_rail \["))
+    return out
+
+
+def shifter_flags_damaged(text):
+    lib = liberty.parse_text(text)
+    cells = [c for c in lib.sub("cell") if "is_level_shifter" in c.attrs]
+    ins = [_pin(c, "input") for c in cells]
+    assert cells, "no level shifter"
+    return [
+        ("is_level_shifter false", _edit(text, _attr_edits(cells, "is_level_shifter", lambda g, o: "false")),
+         r"is_level_shifter \["),
+        ("is_level_shifter removed",
+         _edit(text, [(_line_of(text, c.attrs["is_level_shifter"].span), "") for c in cells]), r"is_level_shifter \["),
+        ("level_shifter_data_pin removed",
+         _edit(text, [(_line_of(text, p.attrs["level_shifter_data_pin"].span), "") for p in ins]),
+         r"level_shifter_data_pin \["),
+        ("is_isolation_cell true added",
+         _edit(text, [((c.attrs["is_level_shifter"].span[1] + 1,) * 2, "\n    is_isolation_cell : true;")
+                      for c in cells]), r"is_isolation_cell \["),
+    ]
+
+
 ALL = (power_x2, power_half, delays_swapped, transitions_swapped, transposed, sense_inverted,
        power_pg_swapped, limits_smallest, values_x2, function_inverted,
-       voltage_map_swapped, limits_beyond, limits_in_table_past, just_past)
+       voltage_map_swapped, limits_beyond, limits_in_table_past, just_past,
+       rows_exchanged, columns_exchanged, area_damaged, lh_as_hl, power_down_damaged,
+       related_pins_damaged, pg_pins_damaged, shifter_flags_damaged)
 # copies the cross-check must pass: no problem line may match their pattern
-PASSING = (within, limits_in_table_within)
+PASSING = (within, limits_in_table_within, area_within)

@@ -1,20 +1,26 @@
-"""Cross-check gates (issue 5): the committed Liberty against a second,
-independent measurement path (tests/xcheck: own decks, ngspice runner, waveform
-measurement and Liberty reader; shares only the extracted netlists, the kit
-models and common.py with flow/).
+"""Cross-check gates (issue 5, 14): the committed Liberty and the reports' bench
+tables against a second, independent measurement path (tests/xcheck: own decks,
+ngspice runner, waveform measurement, Liberty, LEF and cell-definition readers;
+shares only the extracted netlists, the kit models and common.py with flow/).
 
 gate_xcheck_<first word of the corner>, one per corner of spice.CORNERS (made in
 a loop below, so a new corner gets its gate): reads views/coshift_<corner>.lib,
-simulates every cell at the five index points of its tables, and fails on any
-problem; on the same measurements every damaged copy of tests/cases/liberty_damage.py
-must be caught by a problem naming the damaged entry.
+simulates every cell in one deck at the index points that cover every row and
+every column of its tables (compare.checked_points, the report's bench point
+among them), takes each pin's supply from the cell's definition and the corner's
+name, and fails on any problem; on the same measurements every damaged copy of
+tests/cases/liberty_damage.py must be caught by a problem naming the damaged
+entry, and every reports/CELL.md bench-table figure of the cell at this corner is
+checked against the bench point's measurement (compute once, compare twice).
 gate_xcheck_waveform_math: the crossing and integral code against an RC circuit's
-analytic response.  gate_xcheck_bad_input: a missing Liberty, a missing netlist and
-a failing ngspice run each give one line naming the file (and the log)."""
+analytic response.  gate_xcheck_bad_input: a
+missing Liberty, a missing netlist and a failing ngspice run each give one line
+naming the file (and the log)."""
 import importlib.util
 import math
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import common
@@ -22,9 +28,9 @@ from common import FlowError
 from spice import CORNERS            # the corner names only
 
 sys.path.insert(0, str(common.ROOT / "tests"))
+from xcheck import area as xarea     # noqa: E402
 from xcheck import compare as xc     # noqa: E402
-from xcheck import liberty, sim      # noqa: E402
-from xcheck import report as xr      # noqa: E402
+from xcheck import definition, liberty, sim      # noqa: E402
 
 _spec = importlib.util.spec_from_file_location("liberty_damage",
                                                common.ROOT / "tests" / "cases" / "liberty_damage.py")
@@ -48,31 +54,47 @@ def read_liberty(path):
         raise FlowError(f"unreadable Liberty: {e}") from None
 
 
+LEF = common.VIEWS / "coshift.lef"
+
+
 def measure(lib, corner_name, run_dir):
-    """The `measured` dict of compare.compare() for every cell of lib (netlists from build/pex)."""
+    """The `measured` dict of compare.compare() for every cell of lib (netlists from
+    build/pex; pins, supplies and voltages from cells/CELL/CELL.json and the corner's
+    name; placement areas from views/coshift.lef): one deck per cell holding every
+    index point of compare.plan() and, when the Liberty claims a max_capacitance
+    inside its table, that point too."""
     u = xc.units(lib)
-    measured = {"corner": corner_name, "cells": {}}
-    for name, (shape, points) in xc.plan(lib).items():
+    sizes = xarea.sizes(LEF)
+    measured = {"corner": corner_name, "corners": list(CORNERS), "cells": {}}
+    decks = []
+    for name, points in xc.plan(lib).items():
         netlist = common.BUILD / "pex" / f"{name}.spice"
         if not netlist.is_file():
             raise FlowError(f"missing netlist {netlist} (make pex)")
+        cell = definition.read(name)
         ports = sim.subckt_ports(netlist, name)
-        m = {"ports": ports, "inp": shape.inp.name, "out": shape.out.name,
-             "in_supply": shape.in_supply, "out_supply": shape.out_supply, "points": {}}
+        w, h = sizes.get(name, (None, None))
+        m = {"ports": ports, "cell": cell, "in_supply": cell.rail(cell.inp),
+             "out_supply": cell.rail(cell.out), "lef_area": None if w is None else w * h, "points": {}}
         measured["cells"][name] = m
-        if set(ports) != set(shape.pins) | set(shape.pg):
+        if set(ports) != set(cell.pins):
             continue                 # compare() reports the port mismatch
-        def at(slew, load, tag):
-            return sim.measure_edges(
-                netlist, name, {p: p for p in ports}, shape.inp.name, shape.out.name,
-                shape.in_supply, shape.out_supply, corner_name, slew * u["time"] / 1e-9,
-                load * u["cap"] / 1e-12, Path(run_dir) / name / tag)
-        for k, (slew, load) in enumerate(points):
-            m["points"][slew, load] = at(slew, load, f"point{k}")
         # a max_capacitance inside the table is simulated where it is claimed
-        limit = xc.claimed_limit(lib, shape)
+        limit = xc.claimed_limit(lib, xc.shape(lib, lib.sub("cell", name)[0]))
+        asked = points + ([limit] if limit is not None else [])
+        si = {p: (p[0] * u["time"] / 1e-9, p[1] * u["cap"] / 1e-12) for p in asked}
+        decks.append((name, netlist, m, si, points, limit))
+
+    def run(job):
+        name, netlist, m, si, points, limit = job
+        cell = m["cell"]
+        got = sim.measure_points(netlist, name, cell.ports(), cell.inp, cell.out, m["in_supply"],
+                                 m["out_supply"], corner_name, list(si.values()), Path(run_dir) / name)
+        m["points"] = {p: got[si[p]] for p in points}
         if limit is not None:
-            m["limit_point"] = (limit, at(*limit, "limit_point"))
+            m["limit_point"] = (limit, got[si[limit]])
+    with ThreadPoolExecutor(max_workers=sim.SLOTS) as pool:
+        list(pool.map(run, decks))
     return measured
 
 
@@ -92,6 +114,18 @@ def damage_misses(text, measured, corner_name):
     return wrong
 
 
+def lef_misses(lib, measured, corner_name):
+    """[label] of each cell whose MACRO missing from the LEF (its placement area None)
+    is not named by a problem of its area."""
+    wrong = []
+    for name, m in measured["cells"].items():
+        cells = dict(measured["cells"], **{name: dict(m, lef_area=None)})
+        problems = xc.compare(lib, dict(measured, cells=cells), corner_name)
+        if not any(re.match(rf"{name} area \[cell\]", p) for p in problems):
+            wrong.append(f"{name}: no MACRO in the LEF not caught")
+    return wrong
+
+
 def check_corner(corner_name, run_dir):
     """The whole gate for one corner, on the committed Liberty."""
     unknown = sorted(p.name for p in common.VIEWS.glob("coshift_*.lib")
@@ -106,9 +140,10 @@ def check_corner(corner_name, run_dir):
     problems = xc.compare(lib, measured, corner_name)
     assert not problems, (f"{path.name}: {len(problems)} problems against the cross-check, first:\n"
                           + "\n".join(problems[:SHOWN]))
-    missed = damage_misses(path.read_text(), measured, corner_name)
+    missed = damage_misses(path.read_text(), measured, corner_name) + lef_misses(lib, measured, corner_name)
     assert not missed, (f"{path.name}: {len(missed)} probes judged wrong, first:\n"
                         + "\n".join(missed[:SHOWN]))
+    check_reports(corner_name, lib, measured)
     return measured
 
 
@@ -167,7 +202,12 @@ def rc_problems(t, v, i):
 
 
 def gate_xcheck_waveform_math(run_dir):
-    """sim.crossings/integral on an ngspice RC run: 20 %, 50 % and 80 % crossing
+    """sim.crossings/integral on an ngspice RC run at the reference step control
+    (sim.REFERENCE, 0.25 ps; sim.STEPS' own error is measured on the cells by
+    tests/xcheck/accuracy.py: on a linear RC nothing but its ceiling limits the
+    step, and a 20 ps ceiling already left 9.4e-4 tau of the trapezoidal rule's
+    error):
+    20 %, 50 % and 80 % crossing
     times and the charge delivered over the window agree with the analytic
     response within RC_TOL; the waveform delayed by 1.5x the time tolerance
     either way, or its current scaled by 1.5x the charge tolerance, fails;
@@ -178,7 +218,7 @@ def gate_xcheck_waveform_math(run_dir):
         f"vin in 0 PWL(0 0 {sim.T0:.9g} 0 {sim.T0 + RC_RAMP:.9g} {RC_V})",
         f"r1 in out {RC_R}", f"c1 out 0 {RC_C}",
         ".control", f"set numdgt={sim.DIGITS}", "set wr_singlescale", "set wr_vecnames",
-        f"tran {sim.TMAX:.9g} {sim.TEND:.9g} 0 {sim.TMAX:.9g}", "wrdata tran.dat v(out) i(vin)",
+        *sim.REFERENCE.control(sim.REFERENCE.tend()), "wrdata tran.dat v(out) i(vin)",
         "quit", ".endc", ".end", ""])
     sim.run_ngspice(deck, run_dir, "rc", ["tran.dat"])
     w = sim.read_wrdata(Path(run_dir) / "tran.dat", ["v(out)", "i(vin)"])
@@ -208,7 +248,7 @@ def _one_line_error(fn):
 
 
 def gate_xcheck_bad_input(run_dir):
-    """Missing Liberty, missing netlist (a Liberty cell without build/pex netlist) and
+    """Missing Liberty, missing LEF, missing netlist (a Liberty cell without build/pex netlist) and
     an ngspice failure (tests/cases/bad_netlist.spice) each raise a one-line FlowError
     naming the file; the ngspice one names a log that exists."""
     common.kit()
@@ -216,6 +256,9 @@ def gate_xcheck_bad_input(run_dir):
     missing = run_dir / "coshift_typ_1p20V_3p30V_25C.lib"
     msg = _one_line_error(lambda: read_liberty(missing))
     assert str(missing) in msg, f"missing Liberty: {msg}"
+    missing_lef = run_dir / "coshift.lef"
+    msg = _one_line_error(lambda: xarea.sizes(missing_lef))
+    assert str(missing_lef) in msg, f"missing LEF: {msg}"
 
     corner_name = next(iter(CORNERS))
     text = liberty_path(corner_name).read_text()
@@ -234,38 +277,33 @@ def gate_xcheck_bad_input(run_dir):
     assert log and Path(log.group(1)).is_file(), f"ngspice failure names no existing log: {msg}"
 
 
-# ---------------------------------------------------------------- the reports' figures
-# Each reports/CELL.md table (flow/report.py from flow/bench.py) re-measured here:
-# both columns (our cell and the kit cell it is compared with) at every corner, at
-
-
 # ---------------------------------------------------------------- the reports' bench table
-# the bench's point, with this path's own decks, and read with this path's own
-# reader of the table; the columns' netlists and ports from the cell's definition
-# (tests/xcheck/report.py Column).
-REPORT_POINT = (0.6, 0.005)          # ns, pF: the documents' 1 ns edge (20-80 % 0.6 ns) into 5 fF
+# Every figure of our cell's column of reports/CELL.md at this corner, against the
+# bench point's measurement of the corner gate (compute once, compare twice),
+# read with this path's own reader of the table.  The kit cell's columns are not
+# re-simulated here (issue 14: the kit is measured once, into a committed fixture).
 # (relative, absolute floor): the report prints 4 digits (0.05 %); measured agreement
 # is 0.02 % for delays and currents, 0.3 % for the smallest energy (VDDL, A rising).
 REPORT_TOL = {"s": (0.002, 0.0), "J": (0.01, 5e-19), "A": (0.002, 0.0), "um2": (0.0, 0.01)}
 SI_TEXT = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
-SUPPLY_NAMES = {"VDDL": "VDD", "VDDH": "VDDH"}
+REPORT_SUPPLIES = {"VDDL": "vddl", "VDDH": "vddh"}    # report word -> the definition's supply
 EDGE_WORDS = {"rising": "rise", "falling": "fall"}
 STATE_WORDS = {"high": "hi", "low": "lo"}
 
 
 def report_figure(label, r, area):
-    """(unit, value) of a report row label from measure_edges() result r (SI), or None."""
+    """(unit, value) of a report row label from a sim.measure_points() result r (SI), or None."""
     m = re.match(r"delay (rise|fall)\b", label)
     if m:
         return "s", r[m.group(1)]["delay"]
     m = re.match(r"energy from (VDDL|VDDH), (\w+ (rising|falling)|full cycle)$", label)
     if m:
-        pin = SUPPLY_NAMES[m.group(1)]
+        pin = definition.SUPPLY_OF[REPORT_SUPPLIES[m.group(1)]]
         edges = [EDGE_WORDS[m.group(3)]] if m.group(3) else ["rise", "fall"]
         return "J", sum(r[e]["energy"][pin] for e in edges)
     m = re.match(r"static current from (VDDL|VDDH), \w+ (high|low)$", label)
     if m:
-        return "A", r["static"][STATE_WORDS[m.group(2)]][SUPPLY_NAMES[m.group(1)]]
+        return "A", r["static"][STATE_WORDS[m.group(2)]][definition.SUPPLY_OF[REPORT_SUPPLIES[m.group(1)]]]
     if label.startswith("area (layout bounding box"):
         return "um2", area
     return None
@@ -288,48 +326,16 @@ def si_value(text):
     return float(m.group(1)) * (1.0 if m.group(3) == "um2" else SI_TEXT[m.group(2)])
 
 
-def bbox_area(gds, cell):
-    import klayout.db as kdb
-    if not Path(gds).is_file():
-        raise FlowError(f"missing layout {gds}")
-    ly = kdb.Layout()
-    ly.read(str(gds))
-    c = ly.cell(cell)
-    if c is None:
-        raise FlowError(f"no cell {cell} in {gds}")
-    box = c.dbbox()
-    return box.width() * box.height()
-
-
-def report_measurements(cell, kit_cell, cols, run_dir):
-    """{(name, corner word): (measure_edges result, area)} for every column."""
-    k = common.kit()
-    columns = {c.name: c for c in (xr.Column(cell, False), xr.Column(cell, True))}
-    if kit_cell not in columns:
-        raise FlowError(f"report compares {cell} with {kit_cell}, its definition with another kit cell")
-    corners = {c.split("_")[0]: c for c in CORNERS}
-    out = {}
-    for name, word in cols:
-        if word not in corners or name not in columns:
-            raise FlowError(f"report column '{name} {word}' is not {cell} or {kit_cell} at a known corner")
-        col = columns[name]
-        if name == cell:
-            gds = common.BUILD / "gds" / f"{cell}.gds"
-        else:
-            lib = xr.definition(cell)["kit_cell"]["library"]
-            gds = k / "libs.ref" / lib / "gds" / f"{lib}.gds"
-        r = sim.measure_edges(col.netlist, name, col.ports, col.inp, col.out, col.in_supply, col.out_supply,
-                              corners[word], REPORT_POINT[0], REPORT_POINT[1], Path(run_dir) / f"{name}_{word}")
-        out[name, word] = (r, bbox_area(gds, name))
-    return out
-
-
 def report_problems(table, cols, measured):
-    """One line per report figure outside REPORT_TOL of this path's measurement."""
-    bad = []
+    """One line per figure of the columns in `measured` ({(name, corner word): (result,
+    area)}) outside REPORT_TOL of this path's measurement; a measured column missing
+    from the table is a problem too."""
+    bad = [f"report has no column '{' '.join(col)}'" for col in measured if col not in cols]
     known = 0
     for label, texts in table.items():
         for col, text in zip(cols, texts):
+            if col not in measured:
+                continue
             r, area = measured[col]
             fig = report_figure(label, r, area)
             if fig is None:
@@ -345,10 +351,50 @@ def report_problems(table, cols, measured):
     return bad
 
 
-def gate_xcheck_report(run_dir):
-    """Every figure of every reports/CELL.md, both columns and corners, re-measured at
-    the bench point on this path's decks within REPORT_TOL; each figure moved by 1.5x
-    its tolerance either way fails, by 0.5x passes; the two cells' columns swapped fail."""
+def bench_result(m, u):
+    """The measurement at the bench point (compare.BENCH) of a cell's `measured` entry."""
+    want = (xc.BENCH[0] / u["time"], xc.BENCH[1] / u["cap"])
+    for (slew, load), r in m["points"].items():
+        if abs(slew / want[0] - 1) <= xc.INDEX_MATCH and abs(load / want[1] - 1) <= xc.INDEX_MATCH:
+            return r
+    raise AssertionError(f"the bench point {want} was not measured (not an index point of the Liberty)")
+
+
+def report_misses(path, table, cols, col, measured):
+    """[label] of the probes of one report column judged wrong: every figure moved by
+    1.5x its tolerance either way must fail, by 0.5x must pass; the column swapped
+    with its neighbour of the same corner (the kit cell's) must fail."""
+    wrong = []
+    i = cols.index(col)
+    for label, texts in table.items():
+        fig = report_figure(label, *measured[col])
+        if fig is None:
+            continue
+        value = si_value(texts[i])
+        rel, floor = REPORT_TOL[fig[0]]
+        tol = max(floor, rel * abs(value))
+        for k, must_fail in ((1.5, True), (-1.5, True), (0.5, False), (-0.5, False)):
+            moved = dict(table)
+            moved[label] = texts[:i] + [f"{value + k * tol:.9g} {fig[0]}"] + texts[i + 1:]
+            if bool(report_problems(moved, cols, measured)) != must_fail:
+                wrong.append(f"{path.name}: {label}, {' '.join(col)} moved by {k:+g}x its tolerance: "
+                             f"{'not caught' if must_fail else 'caught'}")
+    other = next((j for j, c in enumerate(cols) if c[1] == col[1] and j != i), None)
+    if other is None:
+        wrong.append(f"{path.name}: no second column at {col[1]} to swap with")
+    else:
+        swapped = list(cols)
+        swapped[i], swapped[other] = cols[other], cols[i]
+        if not report_problems(table, swapped, measured):
+            wrong.append(f"{path.name}: the columns {' '.join(col)} and {' '.join(cols[other])} swapped: not caught")
+    return wrong
+
+
+def check_reports(corner_name, lib, measured):
+    """Our cell's column of every reports/CELL.md at this corner against the bench
+    point's measurement, and the column's probes."""
+    u = xc.units(lib)
+    word = corner_name.split("_")[0]
     for cell in common.cells():
         path = common.ROOT / "reports" / f"{cell}.md"
         assert path.is_file(), f"missing report {path}"
@@ -356,23 +402,10 @@ def gate_xcheck_report(run_dir):
         title = re.match(r"# (\S+) vs the kit's (\S+)", text)
         assert title and title.group(1) == cell, f"{path.name}: no title '# {cell} vs the kit's CELL'"
         table, cols = read_report_table(text)
-        measured = report_measurements(cell, title.group(2), cols, Path(run_dir) / cell)
-        bad = report_problems(table, cols, measured)
+        col = (cell, word)
+        mine = {col: (bench_result(measured["cells"][cell], u),
+                      xarea.bbox_area(common.BUILD / "gds" / f"{cell}.gds", cell))}
+        bad = report_problems(table, cols, mine)
         assert not bad, f"{path.name}: {len(bad)} figures disagree, first: " + "; ".join(bad[:SHOWN])
-        for label, texts in table.items():
-            for i, col in enumerate(cols):
-                fig = report_figure(label, *measured[col])
-                if fig is None:
-                    continue
-                value = si_value(texts[i])
-                rel, floor = REPORT_TOL[fig[0]]
-                tol = max(floor, rel * abs(value))
-                for k, must_fail in ((1.5, True), (-1.5, True), (0.5, False), (-0.5, False)):
-                    moved = dict(table)
-                    moved[label] = texts[:i] + [f"{value + k * tol:.9g} {fig[0]}"] + texts[i + 1:]
-                    caught = bool(report_problems(moved, cols, measured))
-                    assert caught == must_fail, \
-                        f"{path.name}: {label}, {' '.join(col)} moved by {k:+g}x its tolerance: " \
-                        f"{'caught' if caught else 'not caught'}"
-        swapped = [cols[1], cols[0]] + cols[2:]
-        assert report_problems(table, swapped, measured), f"{path.name}: swapped columns not caught"
+        wrong = report_misses(path, table, cols, col, mine)
+        assert not wrong, f"{len(wrong)} report probes judged wrong, first:\n" + "\n".join(wrong[:SHOWN])

@@ -2,12 +2,18 @@
 problem, naming cell, entry, its related pin/edge/state, the index point, the
 Liberty value, the measured value and the tolerance.
 
-`plan(lib)` says what to simulate (per cell: pins, supplies and the distinct
-(slew, load) index points); `compare(lib, measured, corner_name)` checks every
-entry against `measured` = {'corner': name, 'cells': {cell: {'ports': [...],
-'inp', 'out', 'in_supply', 'out_supply', 'points': {(slew, load): measure_edges()}}}}.
-Index points are taken by position: (first, first), (middle, middle) with
-middle = len // 2, (last, last), (first slew, last load), (last slew, first load)."""
+`plan(lib)` says what to simulate (per cell: the distinct (slew, load) index
+points); `compare(lib, measured, corner_name)` checks every entry against
+`measured` = {'corner': name, 'corners': [every corner's name], 'cells': {cell:
+{'ports': [...], 'cell': definition.Cell, 'in_supply', 'out_supply' (sim names,
+from the definition), 'lef_area': um2 or None, 'points': {(slew, load):
+sim.measure_points() result}}}}.  No pin's supply or voltage is taken from the
+Liberty under test: they come from the cell's definition and the corner's name.
+Index points are taken by position so that every row and every column of a
+table is measured: the diagonal (i, i) (continued along the last row or column
+of a table that is not square), the two off corners (first slew, last load) and
+(last slew, first load), and the report's bench point (BENCH, an index point)."""
+import itertools
 import re
 from dataclasses import dataclass
 
@@ -50,6 +56,13 @@ TOLERANCES = {
     "capacitance": Tol(0.001), "rise_capacitance": Tol(0.001), "fall_capacitance": Tol(0.001),
 }
 INDEX_MATCH = 1e-9            # relative: a limit "equal to" an index value
+# Liberty area against the LEF's placement area (SIZE x BY y): the Liberty prints 6
+# digits (half a unit of the 6th is 5e-6 relative); a 5 nm wider cell moves it 5e-4.
+AREA_TOL = 1e-5
+# The report's bench point (the documents' 1 ns edge, 0.6 ns 20-80 %, into 5 fF),
+# an index point of every table: the report meets the Liberty there unchanged.
+BENCH = (0.6e-9, 5e-15)       # s, F
+VOLT_MATCH = 1e-9             # V
 # A max_capacitance inside the table: simulated here at the claimed load and the
 # largest slew, the output's transition t there gives this path's own limit,
 # claim x (largest slew index / t) (transition near-proportional to load there;
@@ -92,10 +105,26 @@ def units(lib):
     return found
 
 
-def five_points(tab):
-    """[(i, j)] index positions of the five checked points of a table."""
+def _position(index, value):
+    """Position of value in an index list, or None."""
+    found = [k for k, x in enumerate(index) if abs(x - value) <= INDEX_MATCH * abs(value)]
+    return found[0] if found else None
+
+
+def bench_position(tab, u):
+    """(i, j) of the bench point BENCH in a table, or None when it is not an index point."""
+    i, j = _position(tab.index_1, BENCH[0] / u["time"]), _position(tab.index_2, BENCH[1] / u["cap"])
+    return None if i is None or j is None else (i, j)
+
+
+def checked_points(tab, u):
+    """[(i, j)] index positions measured in a table: every row and every column
+    (the diagonal, continued along the last row or column), the two off corners,
+    and the bench point."""
     n1, n2 = len(tab.index_1), len(tab.index_2)
-    return sorted({(0, 0), (n1 // 2, n2 // 2), (n1 - 1, n2 - 1), (0, n2 - 1), (n1 - 1, 0)})
+    pts = {(min(k, n1 - 1), min(k, n2 - 1)) for k in range(max(n1, n2))} | {(0, n2 - 1), (n1 - 1, 0)}
+    bench = bench_position(tab, u)
+    return sorted(pts | ({bench} if bench else set()))
 
 
 # ---------------------------------------------------------------- the cell's shape
@@ -106,8 +135,6 @@ class CellShape:
     out: object               # output pin group
     pins: list                # signal pin names
     pg: dict                  # pg_pin name -> voltage_name
-    in_supply: str
-    out_supply: str
     tables: list              # [(kind, owner group, liberty.Table)] of the output pin
 
 
@@ -120,28 +147,23 @@ def shape(lib, cell):
     if len(ins) != 1 or len(outs) != 1 or len(pins) != 2:
         raise LibertyError(f"{where}: the cross-check handles one input and one output pin")
     pg = {g.name: g.attr("voltage_name") for g in cell.sub("pg_pin")}
-    sup = []
-    for p in (ins[0], outs[0]):
-        s = p.attr("related_power_pin")
-        if s not in pg:
-            raise LibertyError(f"{where} pin {p.name}: related_power_pin {s} is not a pg_pin")
-        sup.append(s)
     tables = []
     for g in outs[0].groups:
         if g.kind in ("timing", "internal_power"):
             for t in g.groups:
                 if t.kind in DELAY_TABLES + POWER_TABLES:
                     tables.append((t.kind, g, liberty.table(lib, t)))
-    return CellShape(cell, ins[0], outs[0], [p.name for p in pins], pg, sup[0], sup[1], tables)
+    return CellShape(cell, ins[0], outs[0], [p.name for p in pins], pg, tables)
 
 
 def plan(lib):
-    """{cell: (CellShape, sorted [(slew, load)] in Liberty units)}: what to simulate."""
+    """{cell: sorted [(slew, load)] in Liberty units}: the index points to simulate."""
+    u = units(lib)
     out = {}
     for cell in lib.sub("cell"):
         s = shape(lib, cell)
-        pts = {(t.index_1[i], t.index_2[j]) for _, _, t in s.tables for i, j in five_points(t)}
-        out[cell.name] = (s, sorted(pts))
+        out[cell.name] = sorted({(t.index_1[i], t.index_2[j]) for _, _, t in s.tables
+                                 for i, j in checked_points(t, u)})
     return out
 
 
@@ -219,26 +241,142 @@ def _edges(cellname, m, rep):
     return pairs or None
 
 
-def _cell_checks(lib, u, c, vmap, cellname, m, rep):
+def _truth_table(expr, names):
+    """[value for every assignment of names] of a Liberty function, or the LibertyError text."""
+    try:
+        return [liberty.evaluate(expr, dict(zip(names, bits)))
+                for bits in itertools.product((False, True), repeat=len(names))]
+    except LibertyError as e:
+        return str(e)
+
+
+def _same_function(rep, where, got, want, names):
+    """A problem line unless the Liberty function `got` equals `want` on every assignment."""
+    if got is None:
+        rep.add(f"{where}: missing, the definition gives \"{want}\"")
+    elif _truth_table(got, names) != _truth_table(want, names):
+        rep.add(f"{where}: liberty \"{got}\", the definition gives \"{want}\"")
+
+
+def _range(rep, where, got, want):
+    """A problem line unless a complex attribute (lo, hi) equals want."""
+    vals = [float(v.text) for v in got[0]] if got and len(got) == 1 and len(got[0]) == 2 else None
+    if vals is None or any(abs(a - b) > VOLT_MATCH for a, b in zip(vals, want)):
+        rep.add(f"{where}: liberty {vals}, the supply's range over the corners is ({want[0]:g}, {want[1]:g})")
+
+
+def _definition_checks(s, cell, corners, corner_name, vmap, rep):
+    """Pins, pg_pins, related pins, power_down_function and level-shifter and
+    isolation attributes of one Liberty cell against its definition and the
+    corners' names (nothing taken from the Liberty decides what is expected)."""
+    name = cell.name
+    g = s.cell
+    lib_pins = {p.name: p for p in g.sub("pin")}
+    lib_pg = {p.name: p for p in g.sub("pg_pin")}
+    sig = cell.of("input") + cell.of("output")
+    pg = cell.of("power") + cell.of("ground")
+    for what, have, want in (("pins", lib_pins, sig), ("pg_pins", lib_pg, pg)):
+        if set(have) != set(want):
+            rep.add(f"{name} {what}: liberty {' '.join(sorted(have))}, the definition has {' '.join(sorted(want))}")
+    volts = {p: cell.volts(p, corner_name) for p in pg}
+    for p in pg:
+        if p not in lib_pg:
+            continue
+        want = "primary_ground" if cell.pins[p]["direction"] == "ground" else "primary_power"
+        got = lib_pg[p].attr("pg_type")
+        if got != want:
+            rep.add(f"{name} pg_type [pg_pin {p}]: liberty {got}, the definition makes it {want}")
+        vname = lib_pg[p].attr("voltage_name")
+        v = vmap.get(vname)
+        if v is None or abs(v - volts[p]) > VOLT_MATCH:
+            rep.add(f"{name} voltage_name [pg_pin {p}]: {vname} is {v} V in the voltage_map, but {p} "
+                    f"carries {cell.pins[p].get('supply', 'ground')} = {volts[p]:g} V at this corner")
+        # the row's rail: the vddl supply (the one the stdcell rows carry)
+        main = cell.pins[p].get("supply") == "vddl"
+        if (lib_pg[p].attr("std_cell_main_rail") == "true") != main:
+            rep.add(f"{name} std_cell_main_rail [pg_pin {p}]: liberty {lib_pg[p].attr('std_cell_main_rail')}, "
+                    f"expected {'true' if main else 'none'} (the row's rail carries vddl)")
+    for p in sig:
+        if p not in lib_pins:
+            continue
+        d = cell.pins[p]
+        for key, want in (("direction", d["direction"]), ("related_power_pin", d["related_power"]),
+                          ("related_ground_pin", d["related_ground"])):
+            got = lib_pins[p].attr(key)
+            if got != want:
+                rep.add(f"{name} {key} [pin {p}]: liberty {got}, the definition gives {want}")
+    out = lib_pins.get(cell.out)
+    if out is not None:
+        _same_function(rep, f"{name} function [pin {cell.out}] (definition)", out.attr("function"),
+                       cell.pins[cell.out]["function"], [cell.inp])
+        # an output is off when any power pin is off or the ground pin is on
+        down = " + ".join([f"!{p}" for p in cell.of("power")] + cell.of("ground"))
+        _same_function(rep, f"{name} power_down_function [pin {cell.out}]", out.attr("power_down_function"),
+                       down, pg)
+    # level shifter: the input's supply is not the output's
+    v_in, v_out = (volts[cell.pins[p]["related_power"]] for p in (cell.inp, cell.out))
+    s_in, s_out = (cell.pins[cell.pins[p]["related_power"]]["supply"] for p in (cell.inp, cell.out))
+    shifter = s_in != s_out
+    iso = cell.kind == "iso"
+    for key, want in (("is_level_shifter", shifter), ("is_isolation_cell", iso)):
+        got = g.attr(key)
+        if (got == "true") != want or (got is not None and got not in ("true", "false")):
+            rep.add(f"{name} {key} [cell]: liberty {got}, expected {'true' if want else 'none'}")
+    keys = ("level_shifter_type", "input_voltage_range", "output_voltage_range")
+    if not shifter:
+        for key in keys:
+            if key in g.attrs or key in g.complex:
+                rep.add(f"{name} {key} [cell]: given, but the cell shifts no level")
+        return
+    kind = "LH" if v_in < v_out else "HL"
+    if g.attr("level_shifter_type") != kind:
+        rep.add(f"{name} level_shifter_type [cell]: liberty {g.attr('level_shifter_type')}, the input's "
+                f"supply is {v_in:g} V and the output's {v_out:g} V: {kind}")
+    if cell.kind != kind:
+        rep.add(f"{name} definition kind {cell.kind}: its supplies make it {kind}")
+    for key, supply in (("input_voltage_range", s_in), ("output_voltage_range", s_out)):
+        vs = [corner(cn)["supplies"][cell.sim_supply(next(p for p in cell.of("power")
+                                                         if cell.pins[p]["supply"] == supply))]
+              for cn in corners]
+        _range(rep, f"{name} {key} [cell]", g.complex.get(key), (min(vs), max(vs)))
+    if cell.inp in lib_pins:
+        pin = lib_pins[cell.inp]
+        related = lib_pg.get(cell.pins[cell.inp]["related_power"])
+        want = related.attr("voltage_name") if related is not None else None
+        if pin.attr("input_signal_level") != want or want is None:
+            rep.add(f"{name} input_signal_level [pin {cell.inp}]: liberty {pin.attr('input_signal_level')}, "
+                    f"the voltage of its related power pin {cell.pins[cell.inp]['related_power']} is {want}")
+        if pin.attr("level_shifter_data_pin") != "true":
+            rep.add(f"{name} level_shifter_data_pin [pin {cell.inp}]: liberty "
+                    f"{pin.attr('level_shifter_data_pin')}, expected true")
+
+
+def _cell_checks(lib, u, c, vmap, cellname, m, corners, rep):
     s = shape(lib, lib.sub("cell", cellname)[0])
+    cell = m["cell"]
     nets = set(s.pins) | set(s.pg)
     if set(m["ports"]) != nets:
         rep.add(f"{cellname} netlist ports {' '.join(m['ports'])}: liberty pins and pg_pins are "
                 f"{' '.join(sorted(nets))}")
         return
-    for p, vname in s.pg.items():
-        v = vmap.get(vname)
-        if p not in c["supplies"] or v is None or abs(v - c["supplies"][p]) > 1e-9:
-            rep.add(f"{cellname} pg_pin({p}) voltage_name {vname}: {v} V, but {p} is "
-                    f"{c['supplies'].get(p)} V at this corner")
-    for key in ("inp", "out", "in_supply", "out_supply"):
-        want = {"inp": s.inp.name, "out": s.out.name, "in_supply": s.in_supply,
-                "out_supply": s.out_supply}[key]
-        if m[key] != want:
-            rep.add(f"{cellname} {key}: liberty {want}, measured with {m[key]}")
-            return
-    vin, vout = c["supplies"][s.in_supply], c["supplies"][s.out_supply]
+    _definition_checks(s, cell, corners, c["name"], vmap, rep)
+    area = s.cell.attr("area")
+    if m["lef_area"] is None:
+        rep.add(f"{cellname} area [cell]: liberty {area}, no MACRO {cellname} in the LEF")
+    elif area is None or abs(float(area) - m["lef_area"]) > AREA_TOL * m["lef_area"]:
+        rep.add(f"{cellname} area [cell]: liberty {area}, the LEF's placement area is "
+                f"{m['lef_area']:.6g} um2 (tolerance {AREA_TOL:g})")
+    if (s.inp.name, s.out.name) != (cell.inp, cell.out):
+        return                       # _definition_checks named the pins
+    # sim names of the supplies of the Liberty's pg_pins, and their voltages: from the definition
+    pg_sim = {p: cell.sim_supply(p) for p in s.pg if p in cell.pins and p not in (cell.inp, cell.out)}
+    pg_volts = {p: c["supplies"][x] for p, x in pg_sim.items()}
+    vin, vout = c["supplies"][m["in_supply"]], c["supplies"][m["out_supply"]]
     inp, points = s.inp.name, m["points"]
+    for tab in (t for _, _, t in s.tables):
+        if bench_position(tab, u) is None:
+            rep.add(f"{cellname} {tab.group.kind} [line {tab.group.line}]: the bench point "
+                    f"({BENCH[0] * 1e9:g} ns, {BENCH[1] * 1e12:g} pF) is not an index point")
     if not points:
         rep.add(f"{cellname}: no table index points, nothing measured")
         return
@@ -287,7 +425,7 @@ def _cell_checks(lib, u, c, vmap, cellname, m, rep):
             if len(g.sub(kind)) != 1:
                 rep.add(f"{cellname} {kind} [{g.kind} line {g.line}]: {len(g.sub(kind))} tables, expected one")
     # internal_power groups: one per supply that has a voltage
-    powered = [p for p in s.pg if c["supplies"].get(p)]
+    powered = [p for p in s.pg if pg_volts.get(p)]
     ipg = [g.attr("related_pg_pin") for g in s.out.sub("internal_power")]
     for p in powered:
         if ipg.count(p) != 1:
@@ -305,7 +443,7 @@ def _cell_checks(lib, u, c, vmap, cellname, m, rep):
         else:
             entry, ctx = kind, f"related_pin {g.attr('related_pin')}, output {out_edge}"
         checks = []
-        for i, j in five_points(tab):
+        for i, j in checked_points(tab, u):
             point = (tab.index_1[i], tab.index_2[j])
             where = f"index [{i}][{j}] = ({_fmt(point[0])} ns, {_fmt(point[1])} pF)"
             r = points.get(point)
@@ -319,7 +457,8 @@ def _cell_checks(lib, u, c, vmap, cellname, m, rep):
                 meas, unit, scale = e["transition"], "ns", u["time"]
             else:
                 load = point[1] * u["cap"]
-                meas = e["energy"][pgp] - (0.5 * load * vout ** 2 if pgp == s.out_supply else 0.0)
+                meas = e["energy"][pg_sim[pgp]] - (0.5 * load * vout ** 2
+                                                    if pg_sim[pgp] == m["out_supply"] else 0.0)
                 unit, scale = "pJ" if u["energy"] == 1e-12 else f"x{u['energy']:g} J", u["energy"]
             checks.append((where, tab.at(i, j), None if meas is None else meas / scale, unit, scale))
         signs = {m > 0 for _, _, m, _, _ in checks if m}
@@ -343,14 +482,14 @@ def _cell_checks(lib, u, c, vmap, cellname, m, rep):
         if (states[0], pgp) in leak:
             rep.add(f"{cellname} leakage_power [{ctx}]: given twice")
         leak[states[0], pgp] = g
-        meas = any_point["static"][states[0]][pgp] * c["supplies"][pgp] / u["leak"]
+        meas = any_point["static"][states[0]][pg_sim[pgp]] * pg_volts[pgp] / u["leak"]
         rep.value(cellname, "leakage_power", ctx, "the operating point", float(g.attr("value", "nan")),
                   meas, "pW" if u["leak"] == 1e-12 else f"x{u['leak']:g} W", TOLERANCES["leakage_power"])
     for st in STATES.values():
         for p in powered:
             if (st, p) not in leak:
                 rep.add(f"{cellname} leakage_power [state {st}, related_pg_pin {p}]: missing")
-    total = sum(any_point["static"][st][p] * c["supplies"][p] for st in STATES.values()
+    total = sum(any_point["static"][st][pg_sim[p]] * pg_volts[p] for st in STATES.values()
                 for p in powered) / len(STATES) / u["leak"]
     rep.value(cellname, "cell_leakage_power", "mean over states", "the operating point",
               float(s.cell.attr("cell_leakage_power", "nan")), total, "pW", TOLERANCES["cell_leakage_power"])
@@ -451,7 +590,7 @@ def check(lib, measured, corner_name):
         rep.add(f"{name}: in {'the Liberty' if name in libcells else 'the measurements'} only")
     for name in sorted(libcells & set(measured["cells"])):
         try:
-            _cell_checks(lib, u, c, vmap, name, measured["cells"][name], rep)
+            _cell_checks(lib, u, c, vmap, name, measured["cells"][name], measured["corners"], rep)
         except LibertyError as e:
             rep.add(f"{name}: {e}")
     return rep

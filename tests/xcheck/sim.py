@@ -1,10 +1,12 @@
-"""The cross-check's own simulation: corner from its name, a two-instance deck
-per (slew, load), its own ngspice runner, waveforms written by `wrdata` and
-measured here (crossings by linear interpolation, integrals by trapezoid over
-the simulator's own time points).
+"""The cross-check's own simulation: corner from its name, one operating-point
+deck per cell and one transient deck per input slew holding every load asked
+for at that slew (two instances a point, each with its own supplies so that
+their currents stay apart), its own ngspice runner,
+waveforms written by `wrdata` and measured here (crossings by linear
+interpolation, integrals by trapezoid over the simulator's own time points).
 
 The definitions (restated, not imported): input a linear ramp rail to rail of
-its own supply, 0-100 % in slew/0.6, from T0 = 1 ns; both instances start from
+its own supply, 0-100 % in slew/0.6, from T0 = 1 ns; every instance starts from
 the DC operating point; delay 50 % in -> 50 % out, transition 20-80 % of the
 output's supply; energy per supply over T0..T0+W (W = 20 ns) with the settled
 static currents removed before and after the input's 50 % crossing."""
@@ -13,6 +15,9 @@ import fcntl
 import os
 import re
 import subprocess
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
 from common import BUILD, FlowError, kit
@@ -20,21 +25,51 @@ from common import BUILD, FlowError, kit
 T0 = 1e-9                 # s, start of the input ramp
 WINDOW = 20e-9            # s, energy and charge window after T0
 TSTOP = T0 + WINDOW
-# Largest simulator step: against a 0.25 ps run of lsup_cm_x1, 2 ps moved delays by
-# 0.02 %, transitions by 0.05 %, energies by 0.3 % at most (fastest slew), 2.5 s a point.
-TMAX = 2e-12
+
+
+@dataclass(frozen=True)
+class Steps:
+    """ngspice's step control of this path's transients."""
+    tmax: float               # s, largest step
+    reltol: float
+    chgtol: float             # C; the default 1e-14 lets fF nodes take long steps
+    trtol: float
+
+    def control(self, tend):
+        """.control lines that set the options and run the transient to tend."""
+        return [f"option reltol={self.reltol:g} chgtol={self.chgtol:g} trtol={self.trtol:g}",
+                f"tran {self.tmax / 2:.9g} {tend:.9g} 0 {self.tmax:.9g}"]
+
+    def tend(self):
+        """Stop time: a fraction of a step past the window (ngspice 45 ends in
+        "Timestep too small" when the stop is a whole number of tmax steps, as
+        21 ns and 21.1 ns at 2 ps did); the window's end is interpolated."""
+        return TSTOP + 3.35 * self.tmax
+
+
+# Step control, chosen against fixed 0.25 ps references (REFERENCE) on all three
+# cells at typ and slow, fastest and slowest slew (smallest and largest load) and
+# the bench point (tests/xcheck/accuracy.py prints the table): worst errors delays
+# 0.003 %, transitions 0.040 %, energies 0.01 % (9.3 aJ), input charge 0.002 %, at a
+# fifth of the CPU time of a fixed 2 ps step.  trtol 1 left transitions 0.09 % off;
+# reltol 1e-5 cannot be used (see START_MATCH_I); a 10 or 20 ps ceiling gains nothing.
+STEPS = Steps(tmax=50e-12, reltol=1e-4, chgtol=1e-20, trtol=0.3)
+REFERENCE = Steps(tmax=0.25e-12, reltol=1e-4, chgtol=1e-20, trtol=1)
 OP_RELTOL = 1e-5       # ngspice reltol of the operating point (see _deck)
-# ngspice 45 stops with "Timestep too small" when tstop lands on a whole number of
-# TMAX steps (21 ns and 21.1 ns both did); the transient runs past the window by
-# a fraction of a step more, and the window's end is interpolated.
-TEND = TSTOP + 50.35 * TMAX
 RAMP_PER_SLEW = 1 / 0.6   # 0-100 % ramp time per 20-80 % slew
 DELAY_PCT = 50.0
 SLEW_LOW_PCT, SLEW_HIGH_PCT = 20.0, 80.0
 SWING_MARGIN = 0.10       # full swing: within 10 % of the rail
 START_MATCH_V = 1e-3      # tran's first point must be the op (V)
+# ... and its supply currents the op deck's (relative, absolute A): in a deck of 18
+# instances ngspice's operating point at reltol 1e-5 returned non-solutions (uA from
+# VDDH where lsup_fb_x1 holds 0.92 pA), and a transient started from one of them
+# moved a delay by 2.6 %; at 1e-4 every instance of a state agrees within 0.3 %.
+START_MATCH_I = (0.01, 1e-12)
 SLOTS = 2                 # ngspice runs at once from this path, machine-wide
+SLOT_POLL_S = 0.05        # s between looks for a free slot
 DIGITS = 15               # digits ngspice writes (numdgt)
+CROSSING_BISECTIONS = 50  # halvings of a step to place a crossing (2 ps / 2^50: none left)
 
 PROCESS_MODELS = {"typ": "mos_tt", "slow": "mos_ss", "fast": "mos_ff"}
 CORNER_RE = re.compile(r"^(typ|slow|fast)_(\d+p\d+)V_(\d+p\d+)V_(m?\d+)C$")
@@ -75,22 +110,23 @@ def subckt_ports(netlist, subckt):
 # ---------------------------------------------------------------- ngspice
 @contextlib.contextmanager
 def _slot():
-    """Hold one of SLOTS lock files, so at most SLOTS of our ngspice runs go at once."""
+    """Hold one of SLOTS lock files, so at most SLOTS of our ngspice runs go at once
+    (machine-wide; threads of one process each hold their own)."""
     lockdir = BUILD / "locks"
     lockdir.mkdir(parents=True, exist_ok=True)
     handles = [open(lockdir / f"xcheck_ngspice.{i}", "w") for i in range(SLOTS)]
     try:
-        held = None
-        for f in handles:
-            try:
-                fcntl.flock(f, fcntl.LOCK_EX | fcntl.LOCK_NB)
-                held = f
-                break
-            except BlockingIOError:
-                pass
-        if held is None:
-            held = handles[os.getpid() % SLOTS]
-            fcntl.flock(held, fcntl.LOCK_EX)
+        while True:
+            for f in handles:
+                try:
+                    fcntl.flock(f, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                    break
+                except BlockingIOError:
+                    pass
+            else:
+                time.sleep(SLOT_POLL_S)
+                continue
+            break
         yield
     finally:
         for f in handles:
@@ -154,13 +190,43 @@ def read_wrdata(path, names):
 
 
 # ---------------------------------------------------------------- waveform measurement
+def _cubic_root(t, y, k, level):
+    """Where the cubic through the points k-1..k+2 passes level inside [t[k], t[k+1]]
+    (bisection: y[k] and y[k+1] lie on either side of it)."""
+    ts, ys = t[k - 1:k + 3], y[k - 1:k + 3]
+
+    def f(x):
+        total = 0.0
+        for i, (ti, yi) in enumerate(zip(ts, ys)):
+            w = yi
+            for j, tj in enumerate(ts):
+                if j != i:
+                    w *= (x - tj) / (ti - tj)
+            total += w
+        return total - level
+    lo, hi = t[k], t[k + 1]
+    below = y[k] < level
+    for _ in range(CROSSING_BISECTIONS):
+        mid = (lo + hi) / 2
+        lo, hi = (mid, hi) if (f(mid) < 0) == below else (lo, mid)
+    return (lo + hi) / 2
+
+
 def crossings(t, y, level):
-    """[(time, +1 rising | -1 falling)] where y passes `level`, linearly interpolated."""
+    """[(time, +1 rising | -1 falling)] where y passes `level`: on the cubic through
+    the two points either side (the simulator's steps are not small against the
+    waveform's curvature at the 20 % and 80 % points; a straight line between two
+    points moved fast transitions by up to 0.25 % at 1e-4 reltol), or a straight
+    line at the ends of the waveform and between coincident or equal points."""
     out = []
     for k in range(len(t) - 1):
         a, b = y[k] - level, y[k + 1] - level
         if (a < 0) != (b < 0):
-            out.append((t[k] + (t[k + 1] - t[k]) * a / (a - b), 1 if b >= 0 else -1))
+            if 0 < k < len(t) - 2 and len(set(t[k - 1:k + 3])) == 4:
+                tc = _cubic_root(t, y, k, level)
+            else:
+                tc = t[k] + (t[k + 1] - t[k]) * a / (a - b)
+            out.append((tc, 1 if b >= 0 else -1))
     return out
 
 
@@ -193,7 +259,11 @@ def last_crossing(t, y, level, direction):
 
 
 # ---------------------------------------------------------------- the deck
-INSTANCES = {"rise": "r", "fall": "f"}        # input edge -> instance prefix
+EDGES = ("rise", "fall")      # input edges; instance prefix: edge letter + point number
+
+
+def _prefix(edge, k):
+    return f"{edge[0]}{k}"
 
 
 def _node(prefix, pin):
@@ -204,40 +274,51 @@ def _source(prefix, pin):
     return f"v{prefix}_{pin.lower()}"
 
 
-def _deck(netlist, subckt, order, ports, inp, out, supplies, in_supply, c, slew, load):
-    """Deck text and the vectors written for op and tran."""
+def _deck(netlist, subckt, order, ports, inp, out, supplies, in_supply, c, points, steps):
+    """Deck text and the vectors it writes: with steps, the transient, per point k of
+    points [(slew s, load F)] a rising-input and a falling-input instance; without
+    (points None), the operating point of one instance per input state (input low
+    as the rising instance rests, high as the falling one)."""
     theirs = {v: k for k, v in ports.items()}
     vin = supplies[in_supply]
-    ramp = slew * RAMP_PER_SLEW
-    lines = [f"* xcheck {subckt} slew {slew:.6g} s, load {load:.6g} F, {c['name']}",
-             f".include \"{Path(netlist).resolve()}\"",
+    lines = [f"* xcheck {subckt}, {'operating point' if points is None else f'{len(points)} points'}, "
+             f"{c['name']}", f".include \"{Path(netlist).resolve()}\"",
              f".lib cornerMOSlv.lib {c['model']}", f".lib cornerMOShv.lib {c['model']}",
              f".temp {c['temp']:g}"]
-    for edge, p in INSTANCES.items():
-        start, end = (0.0, vin) if edge == "rise" else (vin, 0.0)
-        lines.append(f"* input {edge}s")
-        for pin, volts in supplies.items():
-            lines.append(f"{_source(p, pin)} {_node(p, pin)} 0 {volts:.9g}")
-        lines.append(f"{_source(p, inp)} {_node(p, inp)} 0 PWL(0 {start:.9g} {T0:.9g} {start:.9g} "
-                     f"{T0 + ramp:.9g} {end:.9g})")
-        lines.append(f"x{p} " + " ".join(_node(p, theirs[port]) for port in order) + f" {subckt}")
-        lines.append(f"c{p}_load {_node(p, out)} 0 {load:.9g}")
-    currents = [f"i({_source(p, pin)})" for p in INSTANCES.values() for pin in [inp] + list(supplies)]
-    op_vecs = [f"v({_node(p, out)})" for p in INSTANCES.values()] + currents
-    tran_vecs = [f"v({_node(p, pin)})" for p in INSTANCES.values() for pin in (inp, out)] + currents
-    # The operating point at OP_RELTOL: at ngspice's default 1e-3 a mirror gate held by
-    # fA currents leaves the supply current 0.1-0.2 % short of converged (fb-type cells);
-    # the transient runs at the default again.
-    lines += [".control", f"set numdgt={DIGITS}", "set wr_singlescale", "set wr_vecnames",
-              f"option reltol={OP_RELTOL:g}", "op", "wrdata op.dat " + " ".join(op_vecs),
-              "option reltol=1e-3",
-              f"tran {TMAX:.9g} {TEND:.9g} 0 {TMAX:.9g}", "wrdata tran.dat " + " ".join(tran_vecs),
-              "quit", ".endc", ".end", ""]
-    return "\n".join(lines), op_vecs, tran_vecs
+    prefixes = []
+    for k, (slew, load) in enumerate(points or [(0.0, 0.0)]):
+        ramp = slew * RAMP_PER_SLEW
+        for edge in EDGES:
+            p = _prefix(edge, k)
+            prefixes.append(p)
+            start, end = (0.0, vin) if edge == "rise" else (vin, 0.0)
+            for pin, volts in supplies.items():
+                lines.append(f"{_source(p, pin)} {_node(p, pin)} 0 {volts:.9g}")
+            if points is None:
+                lines.append(f"{_source(p, inp)} {_node(p, inp)} 0 {start:.9g}")
+            else:
+                lines.append(f"* point {k}: slew {slew:.6g} s, load {load:.6g} F, input {edge}s")
+                lines.append(f"{_source(p, inp)} {_node(p, inp)} 0 PWL(0 {start:.9g} {T0:.9g} "
+                             f"{start:.9g} {T0 + ramp:.9g} {end:.9g})")
+                lines.append(f"c{p}_load {_node(p, out)} 0 {load:.9g}")
+            lines.append(f"x{p} " + " ".join(_node(p, theirs[port]) for port in order) + f" {subckt}")
+    currents = [f"i({_source(p, pin)})" for p in prefixes for pin in [inp] + list(supplies)]
+    lines += [".control", f"set numdgt={DIGITS}", "set wr_singlescale", "set wr_vecnames"]
+    if points is None:
+        # reltol OP_RELTOL: at ngspice's default 1e-3 a mirror gate held by fA currents
+        # leaves the supply current 0.1-0.2 % short of converged (fb-type cells)
+        vecs = [f"v({_node(p, out)})" for p in prefixes] + currents
+        lines += [f"option reltol={OP_RELTOL:g}", "op", "wrdata op.dat " + " ".join(vecs)]
+    else:
+        vecs = [f"v({_node(p, pin)})" for p in prefixes for pin in (inp, out)] + currents
+        lines += steps.control(steps.tend()) + ["wrdata tran.dat " + " ".join(vecs)]
+    lines += ["quit", ".endc", ".end", ""]
+    return "\n".join(lines), vecs
 
 
-def _edge(edge, t, w, op, p, inp, out, supplies, in_supply, out_supply, before, after):
-    """Measurements of one instance (input edge `edge`) from its waveforms w."""
+def _edge(edge, t, w, start, p, inp, out, supplies, in_supply, out_supply, before, after):
+    """Measurements of one instance (input edge `edge`) from its waveforms w; start:
+    the output's operating-point level before the edge."""
     vin, vout = supplies[in_supply], supplies[out_supply]
     direction = 1 if edge == "rise" else -1
     t50 = last_crossing(t, w[f"v({_node(p, inp)})"], vin * DELAY_PCT / 100, direction)
@@ -254,7 +335,7 @@ def _edge(edge, t, w, op, p, inp, out, supplies, in_supply, out_supply, before, 
         t2 = last_crossing(t, x, second, d_out)
         if t1 is not None and t2 is not None:
             res["transition"] = t2 - t1
-        end, start = value_at(t, x, TSTOP), op[f"v({_node(p, out)})"]
+        end = value_at(t, x, TSTOP)
         rail, other = (vout, 0.0) if d_out > 0 else (0.0, vout)
         res["full_swing"] = (abs(end - rail) <= SWING_MARGIN * vout
                              and abs(start - other) <= SWING_MARGIN * vout)
@@ -269,13 +350,14 @@ def _edge(edge, t, w, op, p, inp, out, supplies, in_supply, out_supply, before, 
     return res
 
 
-def measure_edges(netlist, subckt, ports, inp, out, in_supply, out_supply, corner_name,
-                  slew_ns, load_pf, run_dir):
-    """Simulate one (slew, load) point of a one-input cell, both input edges.
+def measure_points(netlist, subckt, ports, inp, out, in_supply, out_supply, corner_name,
+                   points, run_dir, steps=STEPS):
+    """Simulate (slew ns, load pF) points of a one-input cell, both input edges
+    each, in one deck.
 
     ports maps our pin names (inp, out and the supplies VDD, VDDH, VSS) to the
     subckt's port names; the port set of the subckt must be exactly these.
-    Returns (SI units):
+    Returns {(slew ns, load pF): result} with result (SI units):
       {'rise'|'fall': {'out_edge': 'rise'|'fall'|None, 'delay': s, 'transition': s,
                        'energy': {supply: J}, 'charge_in': C, 'full_swing': bool},
        'static': {'lo'|'hi': {supply: A delivered}}, 'level': {'lo'|'hi': V},
@@ -291,27 +373,70 @@ def measure_edges(netlist, subckt, ports, inp, out, in_supply, out_supply, corne
     if unknown or in_supply not in pins or out_supply not in pins:
         raise FlowError(f"{subckt}: supplies {' '.join(pins)} / {in_supply} / {out_supply} "
                         f"are not among {' '.join(c['supplies'])}")
+    points = list(dict.fromkeys(points))
+    if not points:
+        raise FlowError(f"{subckt}: no point to simulate")
     supplies = {pn: c["supplies"][pn] for pn in pins}
-    slew, load = slew_ns * 1e-9, load_pf * 1e-12
-    text, op_vecs, tran_vecs = _deck(netlist, subckt, order, ports, inp, out, supplies,
-                                     in_supply, c, slew, load)
-    log = run_ngspice(text, run_dir, "xcheck", ["op.dat", "tran.dat"])
+    si = [(slew * 1e-9, load * 1e-12) for slew, load in points]
+    args = (netlist, subckt, order, ports, inp, out, supplies, in_supply, c)
+    text, op_vecs = _deck(*args, None, None)
+    run_ngspice(text, run_dir, "op", ["op.dat"])
     op = {k: v[0] for k, v in read_wrdata(Path(run_dir) / "op.dat", op_vecs).items()}
-    w = read_wrdata(Path(run_dir) / "tran.dat", tran_vecs)
-    t = w["scale"]
-    if t[-1] < TSTOP or t[0] != 0:
-        raise FlowError(f"transient ran {t[0]}..{t[-1]} s, not 0..{TEND} s (log: {log})")
-    state = {"rise": "lo", "fall": "hi"}          # the state each instance rests in at the op
-    static = {state[e]: {pn: -op[f"i({_source(p, pn)})"] for pn in supplies}
-              for e, p in INSTANCES.items()}
-    level = {state[e]: op[f"v({_node(p, out)})"] for e, p in INSTANCES.items()}
-    for e, p in INSTANCES.items():
-        v0 = w[f"v({_node(p, out)})"][0]
-        if abs(v0 - level[state[e]]) > START_MATCH_V:
-            raise FlowError(f"{subckt}: the transient of the {e} instance does not start at the "
-                            f"operating point ({v0:.4g} V vs {level[state[e]]:.4g} V; log: {log})")
+    # the op deck's instances: input low (as a rising instance rests) and high
+    op_of = {"lo": _prefix("rise", 0), "hi": _prefix("fall", 0)}
+    static = {st: {pn: -op[f"i({_source(p, pn)})"] for pn in supplies} for st, p in op_of.items()}
+    level = {st: op[f"v({_node(p, out)})"] for st, p in op_of.items()}
+    # One transient per slew: instances whose inputs move together share the steps their
+    # edges need (one deck of all points cost 1.8x the time of these: every instance
+    # took every other one's steps).
+    slews = sorted({sl for sl, _ in si})
+    groups = [[k for k, (sl, _) in enumerate(si) if sl == x] for x in slews]
+
+    def run(n):
+        text, vecs = _deck(*args, [si[k] for k in groups[n]], steps)
+        folder = Path(run_dir) / f"slew{n}"
+        log = run_ngspice(text, folder, "xcheck", ["tran.dat"])
+        w = read_wrdata(folder / "tran.dat", vecs)
+        t = w["scale"]
+        if t[-1] < TSTOP or t[0] != 0:
+            raise FlowError(f"transient ran {t[0]}..{t[-1]} s, not 0..{steps.tend()} s (log: {log})")
+        return w, log
+    with ThreadPoolExecutor(max_workers=SLOTS) as pool:
+        runs = list(pool.map(run, range(len(groups))))
+    results = {}
+    for n, (w, log) in enumerate(runs):
+        t = w["scale"]
+        for k, index in enumerate(groups[n]):
+            point = points[index]
+            results[point] = _point(w, t, k, point, log, static, level, inp, out, supplies, in_supply,
+                                    out_supply, subckt)
+    return {p: results[p] for p in points}
+
+
+def _point(w, t, k, point, log, static, level, inp, out, supplies, in_supply, out_supply, subckt):
+    """The result of point k of a transient deck (see measure_points): both instances
+    must start at the op deck's state (output level and supply currents)."""
+    state = {"rise": "lo", "fall": "hi"}          # the state each instance rests in
+    rel, floor = START_MATCH_I
+    pre = {e: _prefix(e, k) for e in EDGES}
     result = {"static": static, "level": level, "log": str(log)}
-    for e, p in INSTANCES.items():
+    for e, p in pre.items():
+        v0 = w[f"v({_node(p, out)})"][0]
+        i0 = {pn: -w[f"i({_source(p, pn)})"][0] for pn in supplies}
+        off = [pn for pn, i in i0.items() if abs(i - static[state[e]][pn]) > rel * abs(i) + floor]
+        if abs(v0 - level[state[e]]) > START_MATCH_V or off:
+            raise FlowError(f"{subckt}: the transient of the {e} instance at {point} does not start "
+                            f"at the operating point (output {v0:.4g} V vs {level[state[e]]:.4g} V"
+                            + "".join(f", {pn} {i0[pn]:.4g} A vs {static[state[e]][pn]:.4g} A" for pn in off)
+                            + f"; log: {log})")
         before, after = (static["lo"], static["hi"]) if e == "rise" else (static["hi"], static["lo"])
-        result[e] = _edge(e, t, w, op, p, inp, out, supplies, in_supply, out_supply, before, after)
+        result[e] = _edge(e, t, w, level[state[e]], p, inp, out, supplies, in_supply, out_supply,
+                          before, after)
     return result
+
+
+def measure_edges(netlist, subckt, ports, inp, out, in_supply, out_supply, corner_name,
+                  slew_ns, load_pf, run_dir, steps=STEPS):
+    """measure_points() for one (slew ns, load pF) point: its result."""
+    return measure_points(netlist, subckt, ports, inp, out, in_supply, out_supply, corner_name,
+                          [(slew_ns, load_pf)], run_dir, steps)[slew_ns, load_pf]
