@@ -36,18 +36,22 @@ class Tol:
 
 
 # One tolerance per entry type, from the agreement measured against the Liberty
-# (flow/char.py at a 1 ps step, this path at 2 ps) with a margin of 3x or more;
-# each still catches every damaged copy of tests/cases/liberty_damage.py.
-#  delays 0.1 %: worst 0.015 % (slow cell_rise at the fastest slew); rise and fall
-#    delays differ by 3.0 % or more at every checked point (least: the middle one).
-#  transitions 0.2 %: worst 0.04 %; rise and fall transitions differ by 13 % or more.
-#  energies 1 %: worst 0.34 % (VDD rise_power at the fastest slew, where both paths
-#    still move with the step: a 0.25 ps run lies between them).  A table whose
-#    values change sign (VDD rise_power, VDDH fall_power) also gets a 5e-19 J floor,
-#    below 1 % of its smallest magnitude at a checked point (7.0e-17 J).
-#  leakage 0.1 %: worst 2.6e-5 (same operating point, same models).
-#  input capacitance 0.1 %: worst 0.007 %; the 5-point mean differs from a
-#    36-point mean by at most the spread over the points, 0.023 %.
+# with a margin of 2x or more; each still catches every damaged copy of
+# tests/cases/liberty_damage.py.  Agreement at the nine checked points of every
+# table, three corners (views/ from flow/char.py at a 2 ps step, this path at
+# sim.STEPS, whose own error against 0.25 ps references is 0.003 % on delays and
+# 0.040 % on transitions):
+#  delays 0.1 %: worst 0.020 % (fast cell_rise at the fastest slew); where rise and
+#    fall delays differ least at a checked point they differ by 0.71 % (lsup_cm_x1
+#    typ, the bench point), elsewhere 1.3 % or more.
+#  transitions 0.2 %: worst 0.096 % (fast rise_transition at the fastest slew).
+#  energies 1 %: worst 0.44 % (VDD rise_power at the fastest slew, largest load).
+#    A table whose values change sign (VDD rise_power, VDDH fall_power) also gets a
+#    5e-19 J floor, below 1 % of its smallest magnitude at a checked point (7.0e-17 J).
+#  leakage 0.1 %: worst 0.043 % (lsup_fb_x1, VDDH with A high: 0.44 pA held by fA
+#    currents; the operating point at reltol 1e-5, sim.OP_RELTOL).
+#  input capacitance 0.1 %: worst 0.014 %; the 9-point mean against the Liberty's
+#    36-point mean.
 TOLERANCES = {
     "cell_rise": Tol(0.001), "cell_fall": Tol(0.001),
     "rise_transition": Tol(0.002), "fall_transition": Tol(0.002),
