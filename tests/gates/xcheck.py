@@ -60,9 +60,9 @@ LEF = common.VIEWS / "coshift.lef"
 def measure(lib, corner_name, run_dir):
     """The `measured` dict of compare.compare() for every cell of lib (netlists from
     build/pex; pins, supplies and voltages from cells/CELL/CELL.json and the corner's
-    name; placement areas from views/coshift.lef): one deck per cell holding every
-    index point of compare.plan() and, when the Liberty claims a max_capacitance
-    inside its table, that point too."""
+    name; placement areas from views/coshift.lef): every index point of
+    compare.plan() and, when the Liberty claims a max_capacitance inside its table,
+    that point too (sim.measure_points: one op deck per cell, one transient per slew)."""
     u = xc.units(lib)
     sizes = xarea.sizes(LEF)
     measured = {"corner": corner_name, "corners": list(CORNERS), "cells": {}}
