@@ -1,9 +1,9 @@
 """The cross-check's own simulation: corner from its name, one operating-point
 deck per cell and one transient deck per input slew holding every load asked
 for at that slew (two instances a point, each with its own supplies so that
-their currents stay apart), its own ngspice runner,
-waveforms written by `wrdata` and measured here (crossings by linear
-interpolation, integrals by trapezoid over the simulator's own time points).
+their currents stay apart), its own ngspice runner, waveforms written by
+`wrdata` and measured here (crossings on the cubic through the neighbouring
+points, integrals by trapezoid over the simulator's own time points).
 
 The definitions (restated, not imported): input a linear ramp rail to rail of
 its own supply, 0-100 % in slew/0.6, from T0 = 1 ns; every instance starts from
@@ -51,7 +51,7 @@ class Steps:
 # cells at typ and slow, fastest and slowest slew (smallest and largest load) and
 # the bench point (tests/xcheck/accuracy.py prints the table): worst errors delays
 # 0.003 %, transitions 0.040 %, energies 0.01 % (9.3 aJ), input charge 0.002 %, at a
-# fifth of the CPU time of a fixed 2 ps step.  trtol 1 left transitions 0.09 % off;
+# fifth of the CPU time of a fixed 2 ps step, one deck a point.  trtol 1 left transitions 0.09 % off;
 # reltol 1e-5 cannot be used (see START_MATCH_I); a 10 or 20 ps ceiling gains nothing.
 STEPS = Steps(tmax=50e-12, reltol=1e-4, chgtol=1e-20, trtol=0.3)
 REFERENCE = Steps(tmax=0.25e-12, reltol=1e-4, chgtol=1e-20, trtol=1)
@@ -69,7 +69,8 @@ START_MATCH_I = (0.01, 1e-12)
 SLOTS = 2                 # ngspice runs at once from this path, machine-wide
 SLOT_POLL_S = 0.05        # s between looks for a free slot
 DIGITS = 15               # digits ngspice writes (numdgt)
-CROSSING_BISECTIONS = 50  # halvings of a step to place a crossing (2 ps / 2^50: none left)
+CROSSING_BISECTIONS = 50  # halvings of a step to place a crossing (50 ps / 2^50: below a
+                          # double's resolution of a time near 20 ns)
 
 PROCESS_MODELS = {"typ": "mos_tt", "slow": "mos_ss", "fast": "mos_ff"}
 CORNER_RE = re.compile(r"^(typ|slow|fast)_(\d+p\d+)V_(\d+p\d+)V_(m?\d+)C$")
