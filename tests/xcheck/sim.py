@@ -20,7 +20,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from common import BUILD, FlowError, kit
+from common import BUILD, FlowError, kit, record_cost
 
 T0 = 1e-9                 # s, start of the input ramp
 WINDOW = 20e-9            # s, energy and charge window after T0
@@ -153,11 +153,15 @@ def run_ngspice(deck, run_dir, name, outputs):
         (run_dir / out).unlink(missing_ok=True)
     env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     with _slot(), open(log, "w") as f:
+        t0 = time.monotonic()
         try:
-            p = subprocess.run(["ngspice", "-b", path.name], cwd=run_dir, env=env, stdout=f,
-                               stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+            p = subprocess.Popen(["ngspice", "-b", path.name], cwd=run_dir, env=env, stdout=f,
+                                 stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
         except FileNotFoundError:
             raise FlowError("missing tool 'ngspice' on PATH") from None
+        _, status, usage = os.wait4(p.pid, 0)        # this run's own CPU time, for the cost records
+        p.returncode = os.waitstatus_to_exitcode(status)
+        record_cost("run", p.args, run_dir, time.monotonic() - t0, usage)
     text = log.read_text(errors="replace")
     # the first fatal line, from the match on (progress output can precede it on its line)
     bad = next((ln[m.start():].strip()[:160] for ln in text.splitlines()
