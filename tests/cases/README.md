@@ -10,6 +10,9 @@ the case, so each kind of damage is written once:
 - `lsup_cm_x1_lvs_mn2_resize.tcl` (`dw`, `dl` in nm, one at a time; a longer gate moves
   the source column with it, so the contacts keep Cnt.f) and `lsup_cm_x1_lvs_mn1_redraw.tcl`
   (`mn1` = `lv` or `none`).
+- `lsup_cm_x1_drc_no_substrate_tie.tcl`: the VSS substrate tie erased: LU.b alone;
+  tests/gates/drc.py places it among clean copies to show the batch's spacing keeps their
+  ties from hiding it.
 - `lsup_fb_x1_lvs_fb_gate_mirror.tcl`: the user's planted fault, lsup_fb_x1's feedback PMOS
   MP31 with its gate moved from X to the mirror node MIR (one Via1 moved to a Metal2 wire
   on the free track 4); tests/gates/fault.py: the copy differs from the clean cell only
@@ -24,4 +27,6 @@ holed back whole.  tests/gates/drc.py DRC-checks every such copy, built the way 
 fault gate builds it.
 
 `liberty_damage.py` and `sim_damage.py` edit the built Liberty / netlists / Verilog in Python;
-`block_damage.py` the block's SDC and routed netlist.
+`block_damage.py` the block's SDC, routed netlist and VDDH cuts. `roadmap_plant.py` plants an
+unbuilt roadmap ID's evidence in a copy of the tree, one function per evidence rule
+(tests/gates/unmet.py).
