@@ -121,6 +121,12 @@ test:
 cost:
 	@$(PY) flow/cost.py
 
+# The flow's ngspice settings against 0.25 ps references, worst error per entry type
+# and time (flow/accuracy.py; not in CI: about 40 min on 2 cores): build/accuracy/accuracy.md
+.PHONY: accuracy
+accuracy: pex
+	@$(PY) flow/accuracy.py $(CELLS)
+
 # tests/fixtures/roadmap.tsv: the deliverables table of ../shared/ROADMAP.md with its origin;
 # then one row of tests/unmet.tsv per deliverable not built (decided from the tree)
 .PHONY: roadmap

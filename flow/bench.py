@@ -1,35 +1,43 @@
 #!/usr/bin/env python3
 """The one transient bench for coshift's level shifters (ours and the kit's
-the kit cell each definition names alike), run through spice.simulate().
+the kit cell each definition names alike), run through spice.simulate(); its deck
+(deck()) is also flow/char.py's, one deck per input-slew index with every load.
 
 The cell's pins come from its definition (cells/CELL/CELL.json: one input, one
 output, the power pins and their supplies); the kit's cell is driven through the
 definition's kit_cell pin map.
 
-Stimulus: the reference documents' pulse (000_*.txt, LC.FIG3: PULSE(0 V 5n 1n
-1n 4n 10n), 50 ns) with V = the input's supply at the corner (VDDL: 1.2 V typ), from an
-ideal source straight into the input of the "pulse" instance; and two more
-instances with the same 1 ns edge, one rising and one falling at EDGE_START,
-each from the settled DC state (the transient's operating point) of the level
-it leaves.  Load: LOAD_F (5 fF, a plain capacitor from the output to ground,
-about the input of four sg13g2_inv_1).  Every instance has its own supplies.
+Stimulus: the reference documents' pulse (spice.pulse_source(): 000_*.txt, LC.FIG3:
+PULSE(0 V 5n 1n 1n 4n 10n), 50 ns) with V = the input's supply at the corner (VDDL:
+1.2 V typ), from an ideal source straight into the input of the "pulse" instance;
+and per load two more instances with a linear input ramp, one rising and one
+falling at EDGE_START_NS, each from the settled DC state (the transient's operating
+point) of the level it leaves.  The bench's load: LOAD_F (5 fF, a plain capacitor
+from the output to ground, about the input of four sg13g2_inv_1) on every
+instance.  Every instance has its own supplies.
 
-Figures (all from one ngspice run per netlist and corner):
+Figures (from two ngspice runs per netlist and corner: the edge pair, and the
+pulse instance alone; in one deck the pulse's nine edges would make every
+instance take small steps, 4x the time):
   delay_rise/fall  edge instances: input crossing half its supply -> output crossing
                    half its own (an up-shifter at typ: the issue's 0.6 V -> 1.65 V).
   e_<supply>_rise/fall  energy drawn from that supply per input edge: the supply's
                    energy over spice.ENERGY_WINDOW_NS from the edge start, less the
                    settled static current of the state before the input's 50 %
-                   point and of the state after it (their operating points).
+                   point and of the state after it (their operating points); the
+                   load's 1/2 C V^2 is in it (flow/char.py's Liberty takes it out).
   i_<supply>_hi/lo static supply current with the input high / low: the edge
                    instances' operating points (settled DC).
   samples          the pulse instance's output voltage 4 ns after every input edge
                    (and before the first one), for the model check and the full-swing check.
+  crossings        every crossing of half the output's supply by the pulse
+                   instance's output, in time order: [(t, "1" rising / "0" falling)].
 The 1 ns 0-100 % edge is a 0.6 ns 20-80 % slew: (BENCH_SLEW_NS, BENCH_LOAD_PF) is an
 index point of flow/char.py's tables, so these figures meet the Liberty without
-interpolation.  Figures name supplies by the library's supply (vddl, vddh), not by pin.
-Options: the VDDL voltage (the lowest-working-VDDL sweep) and a mismatch seed
-(the kit's mos_*_mismatch sections, Monte-Carlo).
+interpolation (char.py writes them from its own deck at that point:
+build/char/CORNER.bench.json).  Figures name supplies by the library's supply
+(vddl, vddh), not by pin.  Options: the VDDL voltage (the lowest-working-VDDL
+sweep) and a mismatch seed (the kit's mos_*_mismatch sections, Monte-Carlo).
 
 Usage: bench.py CELL [--kit] [--netlist N] [--corner C] [--vddl V] [--seed N] [--model V]
 """
@@ -44,21 +52,26 @@ from common import BUILD, FlowError, kit, main_guard  # noqa: E402
 import celldef  # noqa: E402
 import spice  # noqa: E402
 
-LOAD_F = 5e-15
-RAMP = 1e-9                                        # the document's 0-100 % edge
-BENCH_SLEW_NS = round(RAMP * 0.6 * 1e9, 6)         # its 20-80 % time
+SLEW_LO, SLEW_HI = 0.2, 0.8            # transition thresholds, fraction of the pin's supply
+RAMP_PER_SLEW = 1.0 / (SLEW_HI - SLEW_LO)   # 0-100 % ramp time per 20-80 % slew
+LOAD_F = spice.PULSE_LOAD_PF * 1e-12
+RAMP = spice.PULSE_RAMP_NS * 1e-9                  # the document's 0-100 % edge
+BENCH_SLEW_NS = round(spice.PULSE_RAMP_NS / RAMP_PER_SLEW, 6)   # its 20-80 % time
 BENCH_LOAD_PF = round(LOAD_F * 1e12, 6)
-TSTOP = 50e-9
-EDGE_TIMES = [5e-9 + 5e-9 * k for k in range(9)]   # pulse input edges: rise at 5, 15, ...; fall at 10, 20, ...
+TSTOP = spice.PULSE_STOP_NS * 1e-9
+# pulse input edges: rise at 5, 15, ...; fall at 10, 20, ... (ramp + width = half a period)
+HALF_PERIOD = spice.PULSE_PERIOD_NS / 2 * 1e-9
+EDGE_TIMES = [spice.PULSE_DELAY_NS * 1e-9 + HALF_PERIOD * k
+              for k in range(int((spice.PULSE_STOP_NS - spice.PULSE_DELAY_NS) / (spice.PULSE_PERIOD_NS / 2)))]
 SETTLE = 4e-9                                      # sample the output this long after an edge starts
 SAMPLE_TIMES = [EDGE_TIMES[0] - 1e-9] + [t + SETTLE for t in EDGE_TIMES]
-EDGE_START = 5e-9                                  # the edge instances' input edge
+EDGE_START_NS = 1.0                                # the edge instances' input edge
+EDGE_END_NS = EDGE_START_NS + spice.ENERGY_WINDOW_NS   # the end of their energy window
 WINDOW = spice.ENERGY_WINDOW_NS * 1e-9             # energy window from the edge start
 SLOTS = 2                                          # at most this many of our ngspice runs at once
-TSTEP, TMAX = "1p", "2p"                           # step and its ceiling: delays and energies within
-                                                   # 0.1 % of a 1 ps run (flow/char.py's step is 2 ps too)
 EDGES = ("rise", "fall")                           # of the input
 SUPPLY_NETS = spice.SUPPLIES
+PULSE_TAG = "p"                                    # the pulse instance's tag in a deck
 
 
 def kit_netlist(cdef):
@@ -67,9 +80,14 @@ def kit_netlist(cdef):
     return kit() / "libs.ref" / lib / "spice" / f"{lib}.spi"
 
 
+def drives(cdef):
+    """Whether this bench can drive the cell: one input, one output."""
+    return len(cdef.inputs) == 1 and len(cdef.outputs) == 1
+
+
 def shifter(cdef):
     """(input pin, output pin) of a one-input, one-output cell: what this bench drives."""
-    if len(cdef.inputs) != 1 or len(cdef.outputs) != 1:
+    if not drives(cdef):
         raise FlowError(f"bench: {cdef.name} has {len(cdef.inputs)} inputs and {len(cdef.outputs)} "
                         f"outputs; the bench drives one input and reads one output")
     return cdef.inputs[0].name, cdef.outputs[0].name
@@ -119,34 +137,164 @@ def levels(cdef, corner_name, vddl=None):
     return v
 
 
-def deck(netlist, subckt, cdef, pins, corner_name, vddl=None, seed=None):
+def supply_sources(cdef, v, tag):
+    """One instance's own supply sources (their currents stay apart): (lines,
+    {pin: net}); source V<supply><tag> on net <supply><tag>, ground on 0."""
+    nets = {p.name: f"{p.supply}{tag}" for p in cdef.powers}
+    nets[cdef.ground.name] = "0"
+    return [f"V{p.supply}{tag} {p.supply}{tag} 0 {v[p.supply]}" for p in cdef.powers], nets
+
+
+def the_arc(cdef):
+    """The arc of a one-input, one-output cell: (input, output, sense, side)."""
     inp, out = shifter(cdef)
+    return next(a for a in cdef.arcs() if a[:2] == (inp, out))
+
+
+def edge_tag(e, j):
+    """Tag of the edge instance with input edge e at load index j: r0, f0, r1, ..."""
+    return f"{e[0]}{j}"
+
+
+def deck(netlist, subckt, cdef, pins, corner_name, vddl=None, seed=None, *, arc=None,
+         slew_ns=BENCH_SLEW_NS, loads_pf=(BENCH_LOAD_PF,), pulse=True, name="deck",
+         settings=spice.STEP_CONTROL):
+    """One transient of `subckt` in `netlist` (its ports mapped by `pins`) for
+    `arc` (default: the shifter's one arc; side inputs held at their levels):
+    per load in loads_pf (pF) a rising-input and a falling-input instance, each
+    from its settled DC state, the input ramp (slew_ns 20-80 %) at EDGE_START_NS;
+    with `pulse`, one more instance with LOAD_F on the documents' pulse, its
+    output written to the wave file of run `name` (spice.read_waves).  Every
+    instance has its own supplies.  Measures per edge instance (tag r0, f0, ...):
+    delay, tr (20-80 %), xend (output at the window's end), qa (input charge), q
+    and i per supply (charge over the window, operating-point current); pulse:
+    p_delay_rise/fall (first input rise / fall), p_s<k> (SAMPLE_TIMES)."""
+    inp, out, _, side = arc or the_arc(cdef)
     v = levels(cdef, corner_name, vddl)
+    vin, vout = v[cdef.supply_of(inp)], v[cdef.supply_of(out)]
+    ramp = slew_ns * RAMP_PER_SLEW
+    d = [f"* coshift deck: {subckt} from {netlist}, {inp}->{out}, corner {corner_name}, supplies {v}, "
+         f"slew {slew_ns} ns, loads {' '.join(f'{c:g}' for c in loads_pf)} pF"
+         + (", pulse" if pulse else "") + (f", seed {seed}" if seed is not None else ""),
+         spice.header(corner_name, seed).rstrip("\n"), f'.include "{Path(netlist).resolve()}"']
+    for name_, val in side.items():
+        d.append(f"Vside_{name_} side_{name_} 0 {val * v[cdef.supply_of(name_)]}")
+    start = {"rise": 0.0, "fall": vin}
+    if loads_pf:
+        d += [spice.ramp_source(f"Vin_{e}", f"in_{e}", start[e], vin - start[e], EDGE_START_NS, ramp)
+              for e in EDGES]
+    meas = []
+    t0, t1 = f"{EDGE_START_NS:g}n", f"{EDGE_END_NS:g}n"
+    lo, mid, hi = SLEW_LO * vout, 0.5 * vout, SLEW_HI * vout
+
+    def wire(tag, load_pf):
+        """Supplies, instance and load of one instance; its output net."""
+        sup, nets = supply_sources(cdef, v, tag)
+        nets.update({p: f"side_{p}" for p in side})
+        nets.update({o.name: f"x{o.name.lower()}{tag}" for o in cdef.outputs})
+        nets[inp] = f"a{tag}"
+        d.extend(sup)
+        d.append(instance(f"dut{tag}", netlist, subckt, pins, nets).rstrip("\n"))
+        d.append(f"Cload{tag} {nets[out]} 0 {load_pf}p")
+        return f"v({nets[out]})"
+    for j, load in enumerate(loads_pf):
+        for e in EDGES:
+            k = edge_tag(e, j)
+            # a 0 V source in series with the input: its current is the pin's charge
+            d.append(f"Va{k} in_{e} a{k} 0")
+            x = wire(k, load)
+            meas += [
+                f".meas tran delay{k} trig v(in_{e}) val={vin / 2} cross=1 targ {x} val={mid} cross=1",
+                f".meas tran tr{k} trig {x} val={lo} cross=1 targ {x} val={hi} cross=1",
+                f".meas tran xend{k} find {x} at={t1}",
+                f".meas tran qa{k} integ i(va{k}) from={t0} to={t1}"]
+            for sup in SUPPLY_NETS:
+                if cdef.supply_pin(sup):
+                    meas += [f".meas tran q{sup}{k} integ i(v{sup}{k}) from={t0} to={t1}",
+                             f".meas tran i{sup}{k} find i(v{sup}{k}) at=0"]
+    waves = ()
+    stop = EDGE_END_NS if loads_pf else 0.0
+    if pulse:
+        p = PULSE_TAG
+        d.append(spice.pulse_source(f"Vin{p}", f"a{p}", vin))
+        x = wire(p, BENCH_LOAD_PF)
+        for e, t in zip(EDGES, EDGE_TIMES):
+            meas.append(f".meas tran {p}_delay_{e} trig v(a{p}) val={vin / 2} {e}=1 "
+                        f"targ {x} val={mid} cross=1 td={ns(t)}")
+        meas += [f".meas tran {p}_s{k} find {x} at={ns(t)}" for k, t in enumerate(SAMPLE_TIMES)]
+        waves = (pulse_output(cdef, (inp, out)),)
+        stop = max(stop, spice.PULSE_STOP_NS)
+    d += settings.lines(stop + spice.STOP_MARGIN_NS, waves, spice.wave_file(name))
+    return "\n".join(d + meas + [".end", ""])
+
+
+def settled(m, cdef, arc, v, j, slew_ns):
+    """(figures, missing) of the edge pair at load index j of a deck() run
+    (measures `m`), SI units, keyed by input edge: delay_<e>, tr_<e>, xend_<e>,
+    cap_<e> (the input's charge over its supply), e_<supply>_<e> (the load's
+    1/2 C V^2 included), i_<supply>_lo/hi.  `missing` names each absent measure
+    as <measure>_<edge> (delay_rise, q_vddh_fall, ...); a figure needing one is
+    left out."""
+    inp = arc[0]
+    sups = [s for s in SUPPLY_NETS if cdef.supply_pin(s)]
+    names = {key: key for key in ("delay", "tr", "xend", "qa")}
+    names.update({f"{q}{s}": f"{q}_{s}" for q in "qi" for s in sups})
+    missing = [f"{names[key]}_{e}" for key in names for e in EDGES if f"{key}{edge_tag(e, j)}" not in m]
+    have = lambda *keys: not any(f"{names[k]}_{e}" in missing for k in keys for e in EDGES)  # noqa: E731
+    get = lambda key, e: m[f"{key}{edge_tag(e, j)}"]   # noqa: E731
+    r = {}
+    t50 = slew_ns * RAMP_PER_SLEW * 1e-9 / 2     # a linear ramp crosses its 50 % point half-way
+    for s in sups:
+        if not have(f"i{s}"):
+            continue
+        # ngspice's source current is positive into the + node: a supplying source reads
+        # negative; the rising instance starts with the input low, the falling one with it high
+        r[f"i_{s}_lo"], r[f"i_{s}_hi"] = -get(f"i{s}", "rise"), -get(f"i{s}", "fall")
+        if have(f"q{s}"):
+            for e, before, after in (("rise", "lo", "hi"), ("fall", "hi", "lo")):
+                static_q = r[f"i_{s}_{before}"] * t50 + r[f"i_{s}_{after}"] * (WINDOW - t50)
+                r[f"e_{s}_{e}"] = v[s] * (-get(f"q{s}", e) - static_q)
+    for key, fig in (("delay", "delay"), ("tr", "tr"), ("xend", "xend")):
+        if have(key):
+            for e in EDGES:
+                r[f"{fig}_{e}"] = abs(get(key, e)) if key == "tr" else get(key, e)
+    if have("qa"):
+        # Va's current runs from the stimulus into the pin: charge in is +integ on the rise
+        vin = v[cdef.supply_of(inp)]
+        r["cap_rise"], r["cap_fall"] = get("qa", "rise") / vin, -get("qa", "fall") / vin
+    return r, missing
+
+
+def pulse_output(cdef, arc):
+    """The wave vector of the pulse instance's output (deck(), spice.read_waves)."""
+    return f"v(x{arc[1].lower()}{PULSE_TAG})"
+
+
+# the bench's settled figures (bench.measure(), build/char/CORNER.bench.json)
+BENCH_FIGURES = ("delay", "e", "i")
+
+
+def result(m, waves, cdef, arc, corner_name, v, j=None, edges=None):
+    """The bench's result from a deck() run with the pulse (measures `m`, its
+    waves) and, with j, the settled figures of the edge pair at load index j of
+    the deck run whose measures are `edges` (default `m`); without j, the delays
+    from the pulse's first rise and fall.  The supplies, 'missing' (figures not
+    measured), 'samples', 'crossings' and the figures (SI units)."""
+    inp, out = arc[:2]
     vi, vo = v[cdef.supply_of(inp)], v[cdef.supply_of(out)]
-    d = [f"* coshift bench: {subckt} from {netlist}, corner {corner_name}, supplies {v}\n",
-         spice.header(corner_name, seed), f'.include "{Path(netlist).resolve()}"\n']
-    start = {"pulse": f"PULSE(0 {vi} 5n 1n 1n 4n 10n)",
-             "rise": f"PWL(0 0 {ns(EDGE_START)} 0 {ns(EDGE_START + RAMP)} {vi})",
-             "fall": f"PWL(0 {vi} {ns(EDGE_START)} {vi} {ns(EDGE_START + RAMP)} 0)"}
-    for tag, source in start.items():
-        sfx = "" if tag == "pulse" else f"_{tag}"
-        n = {p.name: f"{p.supply}{sfx}" for p in cdef.powers}
-        n.update({cdef.ground.name: "0", inp: f"a{sfx}", out: f"x{sfx}"})
-        d += [f"V{p.supply}{sfx} {p.supply}{sfx} 0 {v[p.supply]}\n" for p in cdef.powers]
-        d += [f"Vin{sfx} a{sfx} 0 {source}\n", instance(f"dut{sfx}", netlist, subckt, pins, n),
-              f"Cload{sfx} x{sfx} 0 {LOAD_F}\n"]
-    d.append(f".tran {TSTEP} {ns(TSTOP)} 0 {TMAX}\n")
-    t0, t1 = ns(EDGE_START), ns(EDGE_START + WINDOW)
-    for e in EDGES:
-        d.append(f".meas tran bm_delay_{e} trig v(a_{e}) val={vi / 2} cross=1 "
-                 f"targ v(x_{e}) val={vo / 2} cross=1\n")
-        for sup in SUPPLY_NETS:
-            d.append(f".meas tran bm_q_{sup}_{e} integ i(V{sup}_{e}) from={t0} to={t1}\n")
-            d.append(f".meas tran bm_i_{sup}_{e} find i(V{sup}_{e}) at=0\n")
-    for k, t in enumerate(SAMPLE_TIMES):
-        d.append(f".meas tran bm_s{k} find v(x) at={ns(t)}\n")
-    d.append(".end\n")
-    return "".join(d)
+    r = dict(corner=corner_name, vin=vi, vout=vo, **v)
+    p = PULSE_TAG
+    r["samples"] = [(t, input_level(t), m.get(f"{p}_s{k}")) for k, t in enumerate(SAMPLE_TIMES)]
+    r["crossings"] = spice.crossings(waves[pulse_output(cdef, arc)], vo / 2)
+    r["missing"] = [f"s{k}" for k in range(len(SAMPLE_TIMES)) if f"{p}_s{k}" not in m]
+    if j is None:
+        r["missing"] += [f"delay_{e}" for e in EDGES if f"{p}_delay_{e}" not in m]
+        r.update({f"delay_{e}": m.get(f"{p}_delay_{e}") for e in EDGES})
+        return r
+    figs, missing = settled(m if edges is None else edges, cdef, arc, v, j, BENCH_SLEW_NS)
+    r["missing"] += [k for k in missing if k.split("_")[0] in ("delay", "q", "i")]
+    r.update({k: val for k, val in figs.items() if k.split("_")[0] in BENCH_FIGURES})
+    return r
 
 
 class _Slot:
@@ -172,37 +320,27 @@ class _Slot:
         self.f.close()
 
 
+def run(netlist, subckt, cdef, pins, corner_name, run_dir, name, vddl=None, seed=None, **kw):
+    """deck() through spice.simulate() in a bench slot: (measures, waves)."""
+    text = deck(netlist, subckt, cdef, pins, corner_name, vddl, seed, name=name, **kw)
+    with _Slot():
+        try:
+            m = spice.simulate(text, run_dir, name=name)
+        except FlowError as e:
+            raise FlowError(f"netlist {netlist} at {corner_name}: {e}") from None
+    pulse = [pulse_output(cdef, kw.get("arc") or the_arc(cdef))] if kw.get("pulse", True) else []
+    return m, spice.read_waves(run_dir, name, pulse) if pulse else {}
+
+
 def measure(netlist, subckt, cdef, pins, corner_name, run_dir, vddl=None, seed=None):
     """Run the bench on `subckt` of `netlist`, wired by `pins` ({definition pin:
     subckt port}); returns a dict of figures (SI units) plus 'samples':
-    [(time, input logic value, output volts)], and the supplies used."""
-    text = deck(netlist, subckt, cdef, pins, corner_name, vddl, seed)
-    v = levels(cdef, corner_name, vddl)
-    inp, out = shifter(cdef)
+    [(time, input logic value, output volts)], 'crossings' and the supplies used."""
     tag = "" if vddl is None and seed is None else f"_{vddl}_{seed}"
-    with _Slot():
-        try:
-            m = spice.simulate(text, run_dir, name=f"bench_{subckt}_{corner_name}{tag}")
-        except FlowError as e:
-            raise FlowError(f"netlist {netlist} at {corner_name}: {e}") from None
-    need = [f"bm_delay_{e}" for e in EDGES] + [f"bm_s{k}" for k in range(len(SAMPLE_TIMES))]
-    need += [f"bm_{q}_{s}_{e}" for q in ("q", "i") for s in SUPPLY_NETS for e in EDGES]
-    r = dict(corner=corner_name, vin=v[cdef.supply_of(inp)], vout=v[cdef.supply_of(out)], **v,
-             missing=[k[3:] for k in need if k not in m])
-    r["samples"] = [(t, input_level(t), m.get(f"bm_s{k}")) for k, t in enumerate(SAMPLE_TIMES)]
-    if r["missing"]:
-        return r
-    # ngspice's source current is positive into the + node: a supplying source reads negative.
-    t50 = RAMP / 2                      # a linear ramp crosses its 50 % point half-way
-    for s in SUPPLY_NETS:
-        # the rising instance starts with the input low, the falling one with it high
-        r[f"i_{s}_lo"], r[f"i_{s}_hi"] = -m[f"bm_i_{s}_rise"], -m[f"bm_i_{s}_fall"]
-        for e, before, after in (("rise", "lo", "hi"), ("fall", "hi", "lo")):
-            static_q = r[f"i_{s}_{before}"] * t50 + r[f"i_{s}_{after}"] * (WINDOW - t50)
-            r[f"e_{s}_{e}"] = v[s] * (-m[f"bm_q_{s}_{e}"] - static_q)
-    for e in EDGES:
-        r[f"delay_{e}"] = m[f"bm_delay_{e}"]
-    return r
+    name = f"bench_{subckt}_{corner_name}{tag}"
+    edges, _ = run(netlist, subckt, cdef, pins, corner_name, run_dir, name, vddl, seed, pulse=False)
+    m, waves = run(netlist, subckt, cdef, pins, corner_name, run_dir, f"{name}_pulse", vddl, seed, loads_pf=())
+    return result(m, waves, cdef, the_arc(cdef), corner_name, levels(cdef, corner_name, vddl), 0, edges)
 
 
 def measure_cell(cell, corner_name, run_dir, netlist=None, vddl=None, seed=None, of_kit=False):
@@ -216,40 +354,13 @@ def measure_cell(cell, corner_name, run_dir, netlist=None, vddl=None, seed=None,
                    corner_name, run_dir, vddl, seed)
 
 
-# The Monte-Carlo deck (flow/report.py): ONE instance of the cell, so a sample is
-# one drawn cell, with the pulse input; a functional check, so a coarser step.
-MC_TSTEP, MC_TMAX = "10p", "10p"
-
-
 def measure_pulse(netlist, subckt, cdef, pins, corner_name, run_dir, vddl=None, seed=None):
-    """One instance on the pulse alone (the Monte-Carlo sample): {'samples', 'missing',
-    'delay_rise', 'delay_fall' (first input rise at 5 ns, first fall at 10 ns), 'vout', ...}."""
-    inp, out = shifter(cdef)
-    v = levels(cdef, corner_name, vddl)
-    vi, vo = v[cdef.supply_of(inp)], v[cdef.supply_of(out)]
-    n = {p.name: p.supply for p in cdef.powers}
-    n.update({cdef.ground.name: "0", inp: "a", out: "x"})
-    d = [f"* coshift Monte-Carlo sample: {subckt} from {netlist}, corner {corner_name}, supplies {v}, seed {seed}\n",
-         spice.header(corner_name, seed), f'.include "{Path(netlist).resolve()}"\n']
-    d += [f"V{p.supply} {p.supply} 0 {v[p.supply]}\n" for p in cdef.powers]
-    d += [f"Vin a 0 PULSE(0 {vi} 5n 1n 1n 4n 10n)\n", instance("dut", netlist, subckt, pins, n),
-          f"Cload x 0 {LOAD_F}\n", f".tran {MC_TSTEP} {ns(TSTOP)} 0 {MC_TMAX}\n"]
-    for e, t in zip(EDGES, EDGE_TIMES):
-        d.append(f".meas tran bm_delay_{e} trig v(a) val={vi / 2} {e}=1 "
-                 f"targ v(x) val={vo / 2} cross=1 td={ns(t)}\n")
-    d += [f".meas tran bm_s{k} find v(x) at={ns(t)}\n" for k, t in enumerate(SAMPLE_TIMES)]
-    d.append(".end\n")
-    with _Slot():
-        try:
-            m = spice.simulate("".join(d), run_dir, name=f"pulse_{subckt}_{corner_name}_{vddl}_{seed}")
-        except FlowError as e:
-            raise FlowError(f"netlist {netlist} at {corner_name}: {e}") from None
-    need = [f"bm_delay_{e}" for e in EDGES] + [f"bm_s{k}" for k in range(len(SAMPLE_TIMES))]
-    r = dict(corner=corner_name, vin=vi, vout=vo, **v, missing=[k[3:] for k in need if k not in m])
-    r["samples"] = [(t, input_level(t), m.get(f"bm_s{k}")) for k, t in enumerate(SAMPLE_TIMES)]
-    for e in EDGES:
-        r[f"delay_{e}"] = m.get(f"bm_delay_{e}")
-    return r
+    """One instance on the pulse alone (the Monte-Carlo sample: one drawn cell):
+    {'samples', 'crossings', 'missing', 'delay_rise', 'delay_fall' (first input
+    rise at 5 ns, first fall at 10 ns), 'vout', ...}."""
+    name = f"pulse_{subckt}_{corner_name}_{vddl}_{seed}"
+    m, waves = run(netlist, subckt, cdef, pins, corner_name, run_dir, name, vddl, seed, loads_pf=())
+    return result(m, waves, cdef, the_arc(cdef), corner_name, levels(cdef, corner_name, vddl))
 
 
 def main():

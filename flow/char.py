@@ -16,12 +16,20 @@ transient's operating point) of the level it leaves.  Per instance:
     static current (the DC state before the input's 50 % point, the DC state
     after it), less 1/2 C V^2 of the load for the output's supply (OpenSTA adds
     that switching energy itself);
-  * leakage per state and per supply: the operating-point currents (settled DC).
+  * leakage per state and per supply: the operating-point currents (settled DC),
+    from a separate .op deck; each transient's operating point must agree with it.
 The input is a linear ramp whose 20-80 % time is the slew index, so its 0-100 %
-time is slew / 0.6.  Every stop time and step is fixed by count: the same inputs
-give the same file.
+time is slew / 0.6.  The deck is flow/bench.py's deck() with every load index.
+Beside them runs the bench's pulse instance alone (its own deck: in the bench
+slew's deck its nine edges would make all instances take small steps, 5x the
+time); after the Liberty, char.py writes the bench's result per cell
+(bench.result(): the keys of bench.measure(); the settled edges from the bench
+slew's 5 fF instances) into CORNER.bench.json beside the run folder
+(build/char/CORNER.bench.json).  ngspice runs with spice.STEP_CONTROL (step and
+stop times fixed by count): the same inputs give the same files.
 """
 import argparse
+import json
 import os
 import re
 import sys
@@ -33,6 +41,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import celldef  # noqa: E402
 import common  # noqa: E402
 from common import BUILD, FlowError, kit, main_guard, publish  # noqa: E402
+import bench  # noqa: E402
+import spice  # noqa: E402
+from bench import EDGES, SLEW_HI, SLEW_LO  # noqa: E402
 from spice import ENERGY_WINDOW_NS, corner, header, simulate, voltage_range  # noqa: E402
 
 # Index values: the kit's sg13g2_stdcell X1 slews and loads (a subset of its 7x7
@@ -40,26 +51,12 @@ from spice import ENERGY_WINDOW_NS, corner, header, simulate, voltage_range  # n
 # so that the report and the Verilog model meet the tables on an index point.
 SLEWS = (0.0186, 0.0966, 0.3294, 0.6, 1.263, 2.5074)
 LOADS = (0.001, 0.005, 0.0234, 0.039, 0.0648, 0.108)
-SLEW_LO, SLEW_HI = 0.2, 0.8            # transition thresholds, fraction of the pin's supply
-RAMP_PER_SLEW = 1.0 / (SLEW_HI - SLEW_LO)   # 0-100 % ramp time per 20-80 % slew
 # An edge works when its output ends within this fraction of the supply from its rail.
 FULL_SWING = 0.01
-# The edge starts at T_EDGE; the energy window ends at T_END; the run goes on a
-# little past it (ngspice refuses a measure at its very last point); a stop time that is
-# a whole number of 2 ps steps ends in "Timestep too small" at the stop, hence 0.1013.  TSTEP is
-# ngspice's step, TMAX its ceiling.
-T_EDGE = 1.0
-T_END = T_EDGE + ENERGY_WINDOW_NS
-T_STOP = T_END + 0.1013
-TSTEP = 0.002
-# 2 ps: against the 1 ps run (the first cell, typ) delays within 0.012 %, transitions 0.05 %,
-# energies 0.3 % (a -0.9 fJ VDDL rise_power; 0.07 % elsewhere), at 45 % of the run time.
-TMAX = 0.002
 # The library supply on the row's Metal1 rail (template/): its pin is the main rail.
 ROW_SUPPLY = "vddl"
 DELAY_TEMPLATE = f"coshift_delay_{len(SLEWS)}x{len(LOADS)}"
 ENERGY_TEMPLATE = f"coshift_energy_{len(SLEWS)}x{len(LOADS)}"
-EDGES = ("rise", "fall")                 # of the input; the instance's start state is the other level
 
 
 def volts(cdef, corner_name):
@@ -107,139 +104,155 @@ def area_um2(cell, gds_dir):
     raise FlowError(f"layout {path}: no prBoundary (189/4 or 189/0) in {cell}")
 
 
-def _instance(cdef, tag, nets):
-    """An X line for the cell with its pins on `nets` ({pin: net}; supplies get their own)."""
-    return f"XU{tag} {' '.join(nets[p] for p in cdef.names())} {cdef.name}"
+def deck(cdef, arc, netlist, corner_name, slew, name, settings=spice.STEP_CONTROL):
+    """One transient for one arc at one slew index (slew None: the bench's pulse
+    instance alone): per load index a rising-input and a falling-input instance
+    (bench.deck())."""
+    pins = {p: p for p in cdef.names()}
+    if slew is None:
+        return bench.deck(netlist, cdef.name, cdef, pins, corner_name, arc=arc, loads_pf=(), name=name,
+                          settings=settings)
+    return bench.deck(netlist, cdef.name, cdef, pins, corner_name, arc=arc, slew_ns=slew, loads_pf=LOADS,
+                      pulse=False, name=name, settings=settings)
 
 
-def _supplies(cdef, v, tag):
-    """Per-instance supply sources (their currents stay apart) and their nets."""
-    nets = {p.name: f"{p.name.lower()}{tag}" for p in cdef.powers}
-    nets[cdef.ground.name] = "0"
-    lines = [f"V{p.name.lower()}{tag} {nets[p.name]} 0 {v[p.name]}" for p in cdef.powers]
-    return lines, nets
-
-
-def deck(cdef, arc, netlist, corner_name, slew):
-    """One transient for one arc: per load index a rising-input and a
-    falling-input instance, each from its settled DC state, the edge at T_EDGE;
-    the arc's side inputs held at their levels."""
-    inp, out, _, side = arc
-    v = volts(cdef, corner_name)
-    vin, vout = v[cdef.pin(inp).related_power], v[cdef.pin(out).related_power]
-    ramp = slew * RAMP_PER_SLEW
-    start = {"rise": 0.0, "fall": vin}
-    lines = [f"* {cdef.name} {inp}->{out} {corner_name} slew {slew} ns", f".include {netlist}",
-             header(corner_name)]
-    for e in EDGES:
-        v0 = start[e]
-        lines.append(f"Vin_{e} in_{e} 0 PWL(0 {v0} {T_EDGE}n {v0} {T_EDGE + ramp:.6g}n {vin - v0})")
-    for name, val in side.items():
-        lines.append(f"Vside_{name} side_{name} 0 {val * v[cdef.pin(name).related_power]}")
-    meas = []
-    lo, mid, hi = SLEW_LO * vout, 0.5 * vout, SLEW_HI * vout
-    for j, load in enumerate(LOADS):
-        for e in EDGES:
-            k = f"{e[0]}{j}"                       # instance tag: r0, f0, r1, ...
-            sup, nets = _supplies(cdef, v, k)
-            nets.update({p.name: f"side_{p.name}" for p in cdef.inputs if p.name in side})
-            nets.update({inp: f"a{k}"}, **{o.name: f"o{o.name.lower()}{k}" for o in cdef.outputs})
-            lines += [f"Va{k} in_{e} a{k} 0"] + sup + [_instance(cdef, k, nets),
-                                                      f"CL{k} {nets[out]} 0 {load}p"]
-            x = f"v({nets[out]})"
-            meas += [
-                f".meas tran delay{k} trig v(in_{e}) val={vin / 2} cross=1 targ {x} val={mid} cross=1",
-                f".meas tran tr{k} trig {x} val={lo} cross=1 targ {x} val={hi} cross=1",
-                f".meas tran xend{k} find {x} at={T_END}n",
-                f".meas tran qa{k} integ i(va{k}) from={T_EDGE}n to={T_END}n",
-            ]
-            for p in cdef.powers:
-                s = p.name.lower()
-                meas += [f".meas tran q{s}{k} integ i(v{s}{k}) from={T_EDGE}n to={T_END}n",
-                         f".meas tran i{s}{k} find i(v{s}{k}) at=0"]
-    lines += [f".tran {TSTEP}n {T_STOP}n 0 {TMAX}n"] + meas + [".end", ""]
-    return "\n".join(lines)
-
-
-def characterise_slew(cdef, arc, netlist, corner_name, i, slew, run_dir):
-    """Run one slew index of one arc; return per-load rows of figures (ns, pF, pJ),
+def rows(cdef, arc, corner_name, slew, m, log):
+    """Per-load rows of Liberty figures (ns, pF, pJ) from a deck()'s measures,
     each with `works`: the output reached its rail (within FULL_SWING) and every
     measure exists."""
     inp, out, sense, _ = arc
-    v = volts(cdef, corner_name)
-    vin, vout = v[cdef.pin(inp).related_power], v[cdef.pin(out).related_power]
-    log = Path(run_dir) / f"{inp}_{out}_slew{i}" / f"{cdef.name}.log"
-    m = simulate(deck(cdef, arc, netlist, corner_name, slew), log.parent, name=cdef.name)
-    t50 = slew * RAMP_PER_SLEW / 2     # ns from the edge start to the input's 50 % point
+    v = bench.levels(cdef, corner_name)
+    vout = v[cdef.supply_of(out)]
     # the output's level after each input edge
     end = {"rise": vout if sense == "positive_unate" else 0.0}
     end["fall"] = vout - end["rise"]
-    rows = []
+    out_edge = {"rise": "rise" if sense == "positive_unate" else "fall"}
+    out_edge["fall"] = "fall" if out_edge["rise"] == "rise" else "rise"
+    found = []
     for j, load in enumerate(LOADS):
-        def get(key, e):
-            return m[f"{key}{e[0]}{j}"]
-        keys = ["delay", "tr", "xend", "qa"] + [f"{q}{p.name.lower()}" for q in "qi" for p in cdef.powers]
-        missing = [f"{key}{e[0]}{j}" for key in keys for e in EDGES if f"{key}{e[0]}{j}" not in m]
-        swing = not missing and all(abs(get("xend", e) - end[e]) <= FULL_SWING * vout for e in EDGES)
+        figs, missing = bench.settled(m, cdef, arc, v, j, slew)
+        swing = not missing and all(abs(figs[f"xend_{e}"] - end[e]) <= FULL_SWING * vout for e in EDGES)
         row = {"works": swing, "slew": slew, "load": load, "log": str(log)}
+        row.update({k: val for k, val in figs.items() if k.startswith("i_")})   # A, operating point
         if swing:
-            # settled DC current delivered by each supply: input low (the rising
-            # instance's start) and input high (the falling one's)
-            static = {st: {p.name: -get(f"i{p.name.lower()}", e) for p in cdef.powers}
-                      for st, e in (("lo", "rise"), ("hi", "fall"))}
-            out_edge = {"rise": "rise" if sense == "positive_unate" else "fall"}
-            out_edge["fall"] = "fall" if out_edge["rise"] == "rise" else "rise"
             for e in EDGES:
-                row[f"cell_{out_edge[e]}"] = get("delay", e) * 1e9
-                row[f"{out_edge[e]}_transition"] = abs(get("tr", e)) * 1e9
-            # Va's current runs from the stimulus into the pin: charge in is +integ
-            row["cap_rise"], row["cap_fall"] = get("qa", "rise") / vin * 1e12, -get("qa", "fall") / vin * 1e12
+                row[f"cell_{out_edge[e]}"] = figs[f"delay_{e}"] * 1e9
+                row[f"{out_edge[e]}_transition"] = figs[f"tr_{e}"] * 1e9
+            row["cap_rise"], row["cap_fall"] = figs["cap_rise"] * 1e12, figs["cap_fall"] * 1e12
             for p in cdef.powers:
-                volt = v[p.name]
-                for e, before, after in (("rise", "lo", "hi"), ("fall", "hi", "lo")):
-                    drawn = -get(f"q{p.name.lower()}", e)
-                    static_q = (static[before][p.name] * t50
-                                + static[after][p.name] * (ENERGY_WINDOW_NS - t50)) * 1e-9
-                    energy = volt * (drawn - static_q)
+                for e in EDGES:
+                    energy = figs[f"e_{p.supply}_{e}"]
                     if p.name == cdef.pin(out).related_power:
-                        energy -= 0.5 * load * 1e-12 * volt ** 2
+                        # OpenSTA adds the load's switching energy itself
+                        energy -= 0.5 * load * 1e-12 * v[p.supply] ** 2
                     row[f"{out_edge[e]}_power_{p.name}"] = energy * 1e12
-        rows.append(row)
-    return rows
+        found.append(row)
+    return found
+
+
+def characterise_slew(cdef, arc, netlist, corner_name, i, slew, run_dir):
+    """Run one slew index of one arc: (per-load rows, measures); slew None: the
+    bench's pulse instance alone: (None, (measures, waves))."""
+    folder = Path(run_dir) / (f"{arc[0]}_{arc[1]}_slew{i}" if slew is not None else f"{arc[0]}_{arc[1]}_pulse")
+    m = simulate(deck(cdef, arc, netlist, corner_name, slew, cdef.name), folder, name=cdef.name)
+    if slew is None:
+        return None, (m, spice.read_waves(folder, cdef.name, [bench.pulse_output(cdef, arc)]))
+    return rows(cdef, arc, corner_name, slew, m, folder / f"{cdef.name}.log"), m
+
+
+def bench_result(cdef, corner_name, runs):
+    """The bench's result (bench.result(), the keys of bench.measure() but the
+    corner) from the pulse run and the bench's slew index of the cell's one arc;
+    None when the bench cannot drive the cell (not one input and one output)."""
+    if not bench.drives(cdef):
+        return None
+    arc = bench.the_arc(cdef)
+    (m, waves), edges = runs[(*arc[:2], None)], runs[(*arc[:2], bench.BENCH_SLEW_NS)]
+    r = bench.result(m, waves, cdef, arc, corner_name, bench.levels(cdef, corner_name),
+                     LOADS.index(bench.BENCH_LOAD_PF), edges)
+    r.pop("corner")
+    return r
+
+
+# At the default reltol 1e-3 the operating point of a node held by fA currents (a
+# mirror gate) leaves the supply current 0.2 % short of converged (README "Leakage").
+LEAKAGE_RELTOL = 1e-5
+
+
+def state_when(cdef, state):
+    """The Liberty `when` of an input state {input: 0/1}."""
+    return "&".join(n if state[n] else f"!{n}" for n in cdef.names("input"))
+
+
+def leakage_deck(cdef, netlist, corner_name, reltol=LEAKAGE_RELTOL, states=None):
+    """One .op with one instance per input state (k of cdef.input_states(), default
+    all), each with its own supplies, printing their currents i(v<supply>s<k>)."""
+    v = bench.levels(cdef, corner_name)
+    all_states = cdef.input_states()
+    ks = range(len(all_states)) if states is None else states
+    lines = [f"* {cdef.name} leakage {corner_name} " + " ".join(state_when(cdef, all_states[k]) for k in ks),
+             f".include {netlist}", header(corner_name)]
+    for k in ks:
+        sup, nets = bench.supply_sources(cdef, v, f"s{k}")
+        for name, val in all_states[k].items():
+            nets[name] = f"in{name.lower()}s{k}"
+            sup.append(f"Vin{name.lower()}s{k} {nets[name]} 0 {val * v[cdef.supply_of(name)]}")
+        nets.update({o.name: f"o{o.name.lower()}s{k}" for o in cdef.outputs})
+        lines += sup + [bench.instance(f"s{k}", netlist, cdef.name, {p: p for p in cdef.names()}, nets)]
+    lines += [f".option reltol={reltol:g}", ".control", "op"]
+    lines += [f"print i(v{p.supply}s{k})" for k in ks for p in cdef.powers]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def leakage_currents(cdef, text):
+    """{(state index, power pin): A delivered} printed in a leakage_deck() log's text."""
+    got = {}
+    for supply, k, amps in re.findall(r"^\s*i\(v(\w+?)s(\d+)\)\s*=\s*([-+0-9.eE]+)", text, re.M):
+        got[(int(k), cdef.supply_pin(supply).name)] = -float(amps)
+    return got
 
 
 def leakage(cdef, netlist, corner_name, run_dir):
     """{when: {power pin: pW}}: each input state's operating-point supply currents
     times the supply voltage (one instance per state)."""
-    v = volts(cdef, corner_name)
-    lines = [f"* {cdef.name} leakage {corner_name}", f".include {netlist}", header(corner_name)]
-    states = cdef.input_states()
-    for k, st in enumerate(states):
-        sup, nets = _supplies(cdef, v, f"s{k}")
-        for name, val in st.items():
-            nets[name] = f"in{name.lower()}s{k}"
-            sup.append(f"Vin{name.lower()}s{k} {nets[name]} 0 {val * v[cdef.pin(name).related_power]}")
-        nets.update({o.name: f"o{o.name.lower()}s{k}" for o in cdef.outputs})
-        lines += sup + [_instance(cdef, f"s{k}", nets)]
-    # reltol 1e-5: at the default 1e-3 the operating point of a node held by fA
-    # currents (a mirror gate) leaves the supply current 0.2 % short of converged
-    lines += [".option reltol=1e-5", ".op", ".control", "op"]
-    lines += [f"print i(v{p.name.lower()}s{k})" for k in range(len(states)) for p in cdef.powers]
-    lines += [".endc", ".end", ""]
+    v = bench.levels(cdef, corner_name)
     log = Path(run_dir) / "leakage" / f"{cdef.name}.log"
-    simulate("\n".join(lines), log.parent, name=cdef.name)
-    text = log.read_text(errors="replace")
+    simulate(leakage_deck(cdef, netlist, corner_name), log.parent, name=cdef.name)
+    amps = leakage_currents(cdef, log.read_text(errors="replace"))
     got = {}
-    for k, st in enumerate(states):
-        when = "&".join(n if val else f"!{n}" for n, val in st.items())
-        got[when] = {}
+    for k, st in enumerate(cdef.input_states()):
+        got[state_when(cdef, st)] = {}
         for p in cdef.powers:
-            key = f"i(v{p.name.lower()}s{k})"
-            mm = re.search(rf"^\s*{re.escape(key)}\s*=\s*([-+0-9.eE]+)", text, re.M)
-            if not mm:
-                raise FlowError(f"{cdef.name} {corner_name}: no operating point for {key} (log: {log})")
-            got[when][p.name] = -float(mm.group(1)) * v[p.name] * 1e12
+            if (k, p.name) not in amps:
+                raise FlowError(f"{cdef.name} {corner_name}: no operating point for i(v{p.supply}s{k}) (log: {log})")
+            got[state_when(cdef, st)][p.name] = amps[(k, p.name)] * v[p.supply] * 1e12
     return got
+
+
+# The transient's operating point (the static currents an energy subtracts) must be
+# the leakage deck's: lsup_fb_x1 has a second DC solution (its diode branch on, uA)
+# that ngspice's gmin / source stepping lands on when a many-instance operating point
+# does not converge directly (reltol 2e-5 and 1e-5 in a 12-instance deck).
+OP_AGREE, OP_FLOOR_A = 0.01, 1e-15
+
+
+def operating_point_problems(cdef, arcs_grid, leak, corner_name):
+    """Each edge instance's operating-point supply currents against the leakage
+    deck's for the same input state: within OP_AGREE (or OP_FLOOR_A)."""
+    v = bench.levels(cdef, corner_name)
+    bad = []
+    for (inp, _, _, side), grid in arcs_grid:
+        for state, level in (("lo", 0), ("hi", 1)):
+            when = state_when(cdef, dict(side, **{inp: level}))
+            for p in cdef.powers:
+                want = leak[when][p.name] * 1e-12 / v[p.supply]
+                for row in (r for rs in grid for r in rs):
+                    got = row.get(f"i_{p.supply}_{state}")
+                    if got is not None and abs(got - want) > max(OP_FLOOR_A, OP_AGREE * abs(want)):
+                        bad.append(f"{p.name} current {got:.4g} A with {when}, the leakage deck's {want:.4g} A "
+                                   f"(log: {row['log']})")
+    return bad
 
 
 def limits(cdef, arcs_grid, corner_name):
@@ -282,13 +295,23 @@ def characterise(cell, corner_name, run_dir, pex_dir, gds_dir, jobs):
     area = area_um2(cell, gds_dir)
     cell_dir = Path(run_dir) / cell
     work = [(arc, i, s) for arc in cdef.arcs() for i, s in enumerate(SLEWS)]
+    if bench.drives(cdef):
+        work.append((bench.the_arc(cdef), None, None))      # the bench's pulse instance
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-        rows = list(pool.map(lambda w: characterise_slew(cdef, w[0], netlist, corner_name, w[1], w[2],
-                                                        cell_dir), work))
-    arcs_grid = [(arc, rows[k * len(SLEWS):(k + 1) * len(SLEWS)]) for k, arc in enumerate(cdef.arcs())]
+        done = list(pool.map(lambda w: characterise_slew(cdef, w[0], netlist, corner_name, w[1], w[2],
+                                                         cell_dir), work))
+    grids = [r for r, _ in done if r is not None]
+    arcs_grid = [(arc, grids[k * len(SLEWS):(k + 1) * len(SLEWS)]) for k, arc in enumerate(cdef.arcs())]
+    runs = {(*w[0][:2], w[2]): got for w, (_, got) in zip(work, done)}
     max_tr, max_cap = limits(cdef, arcs_grid, corner_name)
-    return dict(cdef=cdef, area=area, arcs=arcs_grid, leakage=leakage(cdef, netlist, corner_name, cell_dir),
-                max_transition=max_tr, max_capacitance=max_cap)
+    leak = leakage(cdef, netlist, corner_name, cell_dir)
+    bad = operating_point_problems(cdef, arcs_grid, leak, corner_name)
+    if bad:
+        raise FlowError(f"{cell} {corner_name}: a transient started from another DC state: {bad[0]}"
+                        + (f" (and {len(bad) - 1} more)" if len(bad) > 1 else ""))
+    return dict(cdef=cdef, area=area, arcs=arcs_grid, leakage=leak,
+                max_transition=max_tr, max_capacitance=max_cap,
+                bench=bench_result(cdef, corner_name, runs))
 
 
 # ---------------------------------------------------------------- Liberty text
@@ -441,6 +464,11 @@ library ({name}) {{
     return head + body + "}\n"
 
 
+def bench_path(run_dir, corner_name):
+    """The bench's results beside the run folder: build/char/CORNER.bench.json by default."""
+    return Path(run_dir).parent / f"{corner_name}.bench.json"
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--corner", required=True)
@@ -458,9 +486,10 @@ def main():
         celldef.load(cell)
     common.tool("ngspice")
     out = Path(a.out)
-    common.retire(out)
     # One private folder per corner: make runs the corners in parallel.
     run_dir = Path(a.run_dir) if a.run_dir else BUILD / "char" / a.corner
+    bench_json = bench_path(run_dir, a.corner)
+    common.retire(out, bench_json)
     shutil.rmtree(run_dir, ignore_errors=True)
     data = [(cell, characterise(cell, a.corner, run_dir, a.pex_dir, a.gds_dir, a.jobs))
             for cell in a.cells]
@@ -469,6 +498,11 @@ def main():
     tmp.write_text(library_text(a.corner, data))
     publish(tmp, out)
     print(f"wrote {out}")
+    tmp = bench_json.with_name(bench_json.name + ".tmp")
+    tmp.write_text(json.dumps({"corner": a.corner, "cells": {cell: d["bench"] for cell, d in data
+                                                              if d["bench"] is not None}}, indent=1) + "\n")
+    publish(tmp, bench_json)
+    print(f"wrote {bench_json}")
 
 
 if __name__ == "__main__":

@@ -20,6 +20,56 @@ SUPPLIES = ("vddl", "vddh")
 # figure depend on its window, so the window is part of the figure's definition.
 ENERGY_WINDOW_NS = 20.0
 
+# The reference documents' pulse (000_*.txt, LC.FIG3: PULSE(0 V 5n 1n 1n 4n 10n),
+# 50 ns, 5 fF): the report bench (flow/bench.py) and the bench-point deck of the
+# Liberty (flow/char.py) both drive one instance with it; V is the input's supply.
+PULSE_DELAY_NS, PULSE_RAMP_NS, PULSE_WIDTH_NS, PULSE_PERIOD_NS = 5.0, 1.0, 4.0, 10.0
+PULSE_STOP_NS = 50.0
+PULSE_LOAD_PF = 0.005
+
+
+def pulse_source(name, node, volts):
+    """The documents' pulse from 0 to `volts` as an ideal source on `node`."""
+    return (f"{name} {node} 0 PULSE(0 {volts} {PULSE_DELAY_NS:g}n {PULSE_RAMP_NS:g}n {PULSE_RAMP_NS:g}n "
+            f"{PULSE_WIDTH_NS:g}n {PULSE_PERIOD_NS:g}n)")
+
+
+def ramp_source(name, node, v0, v1, start_ns, ramp_ns):
+    """An ideal source holding v0 until start_ns, then a linear ramp to v1 over ramp_ns."""
+    return f"{name} {node} 0 PWL(0 {v0} {start_ns:.6g}n {v0} {start_ns + ramp_ns:.6g}n {v1})"
+
+
+class Transient:
+    """ngspice's transient settings: options, the step printed on the .tran line and its ceiling."""
+    def __init__(self, label, options, step_ns, tmax_ns):
+        self.label, self.options, self.step_ns, self.tmax_ns = label, options, step_ns, tmax_ns
+
+    def lines(self, stop_ns, waves=(), wave_file=None):
+        """The .option and analysis lines of a run to stop_ns; with `waves`
+        (vector names), a .control block runs the analysis (once) and writes them
+        to wave_file (wrdata: time and value columns per vector)."""
+        tran = f"{self.step_ns:g}n {stop_ns:.6g}n 0 {self.tmax_ns:g}n"
+        opt = [f".option {self.options}"]
+        if not waves:
+            return opt + [f".tran {tran}"]
+        return opt + [".control", f"tran {tran}", f"wrdata {wave_file} {' '.join(waves)}", ".endc"]
+
+
+# The flow's transients (flow/char.py, flow/bench.py): ngspice's own step control
+# with tolerances for fF nodes and fA currents.  The default chgtol (1e-14 C) is
+# larger than a whole edge's charge here, and the default trtol (7) and reltol
+# (1e-3) left transitions 20-50 % off.  reltol stays at 1e-4: at 2e-5 and below a
+# 12-instance operating point of lsup_fb_x1 no longer converges directly and
+# gmin / source stepping lands on another DC solution (char.py checks the
+# transient's operating point against its leakage deck).  Measured against
+# REFERENCE by flow/accuracy.py (make accuracy; README keeps its table).
+STEP_CONTROL = Transient("step control", "reltol=1e-4 trtol=0.1 chgtol=1e-20", 0.01, 0.1)
+# The reference: a fixed 0.25 ps step, tolerances tighter than STEP_CONTROL's (make accuracy only).
+REFERENCE = Transient("0.25 ps fixed", "reltol=3e-5 chgtol=1e-20", 0.00025, 0.00025)
+# ngspice ends in "Timestep too small" at a stop time that is a whole number of
+# steps (KIT_NOTES.md): every run goes this little past its last measure.
+STOP_MARGIN_NS = 0.1013
+
 MEASURE_RE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)", re.M)
 # A failed .meas is reported per measure (absent from the result); anything
 # else that ngspice calls an error, or an aborted analysis, fails the run.
@@ -55,8 +105,8 @@ def header(corner_name, mismatch_seed=None):
 
 
 def simulate(deck, run_dir, name="deck"):
-    """Write `deck` (full netlist text with a .control block that prints
-    `meas` results) into run_dir, run ngspice in batch mode with one thread,
+    """Write `deck` (full netlist text with .meas lines or a .control block that
+    prints results) into run_dir, run ngspice in batch mode with one thread,
     return {measure: float}. A failed measure is absent from the dict."""
     k = kit()
     run_dir = Path(run_dir)
@@ -74,3 +124,36 @@ def simulate(deck, run_dir, name="deck"):
         why = fatal[0] if fatal else f"exit {p.returncode}"
         raise FlowError(f"ngspice failed on {path}: {why} (log: {log})")
     return {m.group(1).lower(): float(m.group(2)) for m in MEASURE_RE.finditer(text)}
+
+
+def wave_file(name):
+    """The file simulate(deck, run_dir, name)'s Transient.lines(waves=...) writes into run_dir."""
+    return f"{name}.wave"
+
+
+def read_waves(run_dir, name, waves):
+    """{vector: [(t s, value), ...]} written by the run `name` in run_dir (its
+    deck from Transient.lines(waves=waves, wave_file=wave_file(name)))."""
+    path = Path(run_dir) / wave_file(name)
+    rows = []
+    try:
+        for ln in path.read_text().splitlines():
+            if ln.strip():
+                rows.append([float(x) for x in ln.split()])
+    except (OSError, ValueError) as e:
+        raise FlowError(f"unreadable waveform {path}: {e} (log: {Path(run_dir) / (name + '.log')})") from None
+    if not rows or any(len(r) != 2 * len(waves) for r in rows):
+        raise FlowError(f"waveform {path}: want {2 * len(waves)} columns on every row "
+                        f"(log: {Path(run_dir) / (name + '.log')})")
+    return {w: [(r[2 * k], r[2 * k + 1]) for r in rows] for k, w in enumerate(waves)}
+
+
+def crossings(points, level):
+    """[(t s, "1" rising / "0" falling)]: every crossing of `level` by a sampled
+    waveform, in time order, each at the linear interpolation between the two
+    points around it (a point exactly at the level counts as above it)."""
+    found = []
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if (v0 >= level) != (v1 >= level):
+            found.append((t0 + (level - v0) / (v1 - v0) * (t1 - t0), "1" if v1 >= level else "0"))
+    return found
