@@ -57,7 +57,7 @@ lvs: gds netlist
 build/views/coshift.lef: $(CELLS:%=build/gds/%.gds) flow/lef.py $(foreach c,$(CELLS),cells/$(c)/$(c).v)
 	@$(COST) lef -- $(PY) flow/lef.py --out $@ $(CELLS)
 
-build/views/coshift_%.lib: $(CELLS:%=build/pex/%.spice) flow/char.py flow/spice.py flow/celldef.py $(foreach c,$(CELLS),cells/$(c)/$(c).json)
+build/views/coshift_%.lib: $(CELLS:%=build/pex/%.spice) flow/char.py flow/bench.py flow/spice.py flow/celldef.py $(foreach c,$(CELLS),cells/$(c)/$(c).json)
 	@$(COST) lib_$* -- $(PY) flow/char.py --corner $* --out $@ $(CELLS)
 
 build/views/coshift.v: build/views/coshift_typ_1p20V_3p30V_25C.lib flow/verilog.py flow/bench.py $(foreach c,$(CELLS),cells/$(c)/$(c).v)

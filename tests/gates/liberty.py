@@ -39,7 +39,8 @@ def fresh(corner):
     common.kit()
     path = common.BUILD / "views" / f"coshift_{corner}.lib"
     assert path.is_file(), f"missing fresh {path} (run make lib)"
-    newer = [p for p in [FLOW / "char.py"] + sorted((common.BUILD / "pex").glob("*.spice"))
+    newer = [p for p in [FLOW / "char.py", FLOW / "bench.py", FLOW / "spice.py"]
+             + sorted((common.BUILD / "pex").glob("*.spice"))
              if p.stat().st_mtime > path.stat().st_mtime]
     assert not newer, f"stale {path}: older than {newer[0]} (run make lib)"
     return path
