@@ -9,6 +9,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import bench
 import celldef
 import common
 import char
@@ -420,3 +421,56 @@ def gate_liberty_limits_rule(run_dir):
         if "(log: L)" not in str(e):
             wrong.append(f"a point missing its rail: {e}")
     assert not wrong, "; ".join(wrong)
+
+
+def gate_liberty_operating_point_rule(run_dir):
+    """char.operating_point_problems(), the guard that every transient starts from the
+    leakage deck's DC state (lsup_fb_x1 has a second DC solution ngspice can land on),
+    on a synthetic grid of the first cell's arcs whose instance currents are the
+    committed typ Liberty's leakage: exact passes; each current moved 1.5x OP_AGREE
+    either way fails, naming the supply and the instance's log; 0.5x passes; a current
+    of 0 A against 1.5x and 0.5x the floor OP_FLOOR_A likewise."""
+    corner = CORNERS[0]
+    cdef = celldef.load(common.cells()[0])
+    v = bench.levels(cdef, corner)
+    cell = next(g for g in libcheck.parse(committed(corner)).sub("cell") if g.name == cdef.name)
+    leak = {}
+    for g in cell.sub("leakage_power"):
+        leak.setdefault(g.attrs["when"].strip('"'), {})[g.attrs["related_pg_pin"]] = float(g.attrs["value"])
+
+    def grid(moved=None, factor=1.0, value=None, leak=leak):
+        """arcs_grid: every edge instance at the leakage deck's currents `leak`; the
+        instance current `moved` = (state, pin) times factor, or `value` A."""
+        arcs = []
+        for arc in cdef.arcs():
+            inp, _, _, side = arc
+            row = {"log": f"LOG_{inp}"}
+            for state, level in (("lo", 0), ("hi", 1)):
+                when = char.state_when(cdef, dict(side, **{inp: level}))
+                for p in cdef.powers:
+                    amps = leak[when][p.name] * 1e-12 / v[p.supply]
+                    if moved == (state, p.name):
+                        amps = value if value is not None else amps * factor
+                    row[f"i_{p.supply}_{state}"] = amps
+            arcs.append((arc, [[row]]))
+        return arcs
+    wrong = []
+    if char.operating_point_problems(cdef, grid(), leak, corner):
+        wrong.append("the exact currents are judged off")
+    for state in ("lo", "hi"):
+        for p in cdef.powers:
+            for k in (1.5, -1.5, 0.5, -0.5):
+                bad = char.operating_point_problems(cdef, grid((state, p.name), 1 + k * char.OP_AGREE),
+                                                    leak, corner)
+                caught = any(p.name in b and "(log: LOG_" in b for b in bad)
+                if caught != (abs(k) > 1):
+                    wrong.append(f"{p.name} {state} x(1{k * char.OP_AGREE:+g}): {'caught' if caught else 'missed'}")
+    # the floor: a supply that draws nothing in the leakage deck
+    p = cdef.powers[0]
+    zero = {w: dict(d, **{p.name: 0.0}) for w, d in leak.items()}
+    for k in (1.5, 0.5):
+        bad = char.operating_point_problems(cdef, grid(("lo", p.name), value=k * char.OP_FLOOR_A, leak=zero),
+                                            zero, corner)
+        if bool(bad) != (k > 1):
+            wrong.append(f"{p.name} at {k}x the floor against 0 A: {'caught' if bad else 'missed'}")
+    assert not wrong, "operating-point guard judged wrong: " + "; ".join(wrong)
