@@ -36,7 +36,7 @@ def model_run(verilog, module, run_dir, inp, out):
     verilog = Path(verilog)
     if not verilog.is_file():
         raise FlowError(f"missing Verilog model {verilog}")
-    run_dir = Path(run_dir)
+    run_dir = Path(run_dir).resolve()        # vvp runs inside it
     run_dir.mkdir(parents=True, exist_ok=True)
     ps = lambda t: round(t * 1e12)  # noqa: E731
     ev = [(ps(t), f"{inp}_r = 1'b{int(e == 'rise')};") for t, e in input_events()]
@@ -65,26 +65,91 @@ def model_run(verilog, module, run_dir, inp, out):
     return {"samples": vals, "changes": changes}
 
 
+def edge_index(t):
+    """How many of the pulse's input edges (input_events()) lie at or before time t:
+    a change at index k lies between input edge k (1-based) and the next one."""
+    return sum(1 for te, _ in input_events() if te <= t)
+
+
 def model_delays(model):
     """[(input edge time s, input edge, delay s or None)]: for each input edge the
     model's first output change before the next input edge."""
     events = input_events()
     out = []
     for k, (t, e) in enumerate(events):
-        t_next = events[k + 1][0] if k + 1 < len(events) else float("inf")
-        after = [tc for tc, _ in model["changes"] if t <= tc < t_next]
+        after = [tc for tc, _ in model["changes"] if edge_index(tc) == k + 1]
         out.append((t, e, after[0] - t if after else None))
     return out
 
 
+def model_transitions(model):
+    """The model's output changes that a netlist crossing must match: all of them
+    but the first when it comes before the first input edge (the model's output
+    starts unknown, 'x', and that change sets its starting level, which the first
+    sample compares with the netlist's operating point)."""
+    changes = list(model["changes"])
+    if changes and edge_index(changes[0][0]) == 0:
+        changes = changes[1:]
+    return changes
+
+
+def transition_problems(result, model, delay_tol=None):
+    """Every output change of the model against the extracted netlist's crossings
+    of 50 % of its output swing on the same pulse (result['crossings']): the same
+    count, the same values in the same order, each between the same two input
+    edges.  With delay_tol = (rel, abs), each model change's delay from its input
+    edge must equal the delay the netlist's settled edge instance measured for
+    that input edge (delay_rise / delay_fall): the specify delay is the Liberty's
+    figure, taken from the settled state, while a pulse crossing depends on the
+    pulse's history (lsup_fb_x1 at typ: rise 889 ps after 5 ns low, 988 ps settled)."""
+    if result.get("crossings") is None:
+        return ["not measured: crossings (the output's crossings on the pulse)"]
+    net = [(float(t), str(v)) for t, v in result["crossings"]]
+    ours = model_transitions(model)
+    events = input_events()
+
+    def where(t):
+        k = edge_index(t)
+        return f"after input edge {k} ({events[k - 1][1]} at {events[k - 1][0] * 1e9:.1f} ns)" if k \
+            else "before the first input edge"
+    bad = []
+    if len(ours) != len(net):
+        bad.append(f"output changes: model {len(ours)}, extracted netlist {len(net)} (crossings of 50 %)")
+    for n, ((tm, vm), (tn, vn)) in enumerate(zip(ours, net), 1):
+        if vm != vn:
+            bad.append(f"output change {n}: extracted netlist to {vn} at {tn * 1e9:.3f} ns, "
+                       f"model says {vm} at {tm * 1e9:.3f} ns")
+        if edge_index(tm) != edge_index(tn):
+            bad.append(f"output change {n} in another window: model at {tm * 1e9:.3f} ns {where(tm)}, "
+                       f"extracted netlist at {tn * 1e9:.3f} ns {where(tn)}")
+    if delay_tol and not result["missing"]:
+        rel, floor = delay_tol
+        for n, (tm, _) in enumerate(ours, 1):
+            k = edge_index(tm)
+            if k == 0:
+                continue                  # a change before any input edge: counted above
+            t, e = events[k - 1]
+            # the first input edge leaves the operating point, as the settled edge
+            # instance does: there the pulse crossing's delay must agree too
+            refs = [("settled edge", result[f"delay_{e}"])]
+            if k == 1 and n <= len(net) and edge_index(net[n - 1][0]) == 1:
+                refs.append(("on the pulse, from the operating point", net[n - 1][0] - t))
+            for what, spice_d in refs:
+                if abs(tm - t - spice_d) > max(floor, rel * spice_d):
+                    bad.append(f"output change {n}: model delay after input {e} at {t * 1e9:.1f} ns "
+                               f"{(tm - t) * 1e12:.1f} ps, extracted netlist ({what}) {spice_d * 1e12:.1f} ps")
+    return bad
+
+
 def check(result, model, delay_tol=None):
     """Problems (list of one-line strings) with a bench result against a model run:
-    every sample must be a full-swing level (within 10 % of a rail) equal to the
-    model's value; every figure must have been measured; with delay_tol = (rel,
-    abs), the model's output must follow each input edge after the delay the
-    bench measured for that edge, within the tolerance."""
+    every figure must have been measured; every sample must be a full-swing level
+    (within 10 % of a rail) equal to the model's value; with a Verilog model run
+    (its 'changes'), every output change as transition_problems() says."""
     bad = [f"not measured: {', '.join(result['missing'])}"] if result["missing"] else []
     vh = result["vout"]
+    if [round(t, 15) for t, _, _ in result["samples"]] != [round(t, 15) for t in SAMPLE_TIMES]:
+        return bad + [f"samples at {[t for t, _, _ in result['samples']]} s, not the bench's {SAMPLE_TIMES}"]
     for (t, a, vx), want in zip(result["samples"], model["samples"]):
         if vx is None:
             continue
@@ -93,13 +158,6 @@ def check(result, model, delay_tol=None):
             bad.append(f"t={t * 1e9:.0f} ns: output {vx:.3f} V not within 10 % of a rail (0..{vh} V)")
         elif got != want:
             bad.append(f"t={t * 1e9:.0f} ns: input {a}, output {vx:.3f} V is {got}, model says {want}")
-    if delay_tol and not result["missing"]:
-        rel, floor = delay_tol
-        for t, e, d in model_delays(model):
-            spice_d = result[f"delay_{e}"]
-            if d is None:
-                bad.append(f"t={t * 1e9:.1f} ns: model output does not follow the input {e}")
-            elif abs(d - spice_d) > max(floor, rel * spice_d):
-                bad.append(f"t={t * 1e9:.1f} ns: model delay after input {e} {d * 1e12:.1f} ps, "
-                           f"extracted netlist {spice_d * 1e12:.1f} ps")
+    if "changes" in model:
+        bad += transition_problems(result, model, delay_tol)
     return bad

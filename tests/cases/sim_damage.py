@@ -6,6 +6,9 @@ follow every re-extraction.  Each must make the bench check fail.
                     node AN (the input inverter's output) on its gate instead
   supplies_swap     VDD and VDDH exchanged inside the cell (pins keep their names)
   model_inverted    the Verilog model says X = !A (buf -> not)
+  model_glitch      the Verilog model shows the wrong level for 1 ns, starting 1 ns
+                    after every input edge, and the right one again after it (the
+                    level 4 ns after the edge and the first change's delay stay right)
   input_delayed     a matched lossless line of delay TD and a unit buffer between the
                     pin A and the cell's A net: every delay grows by TD, the supplies see
                     the same edges
@@ -95,11 +98,34 @@ def _edit_module(src, dst, module, pattern, repl, what):
     return n
 
 
-def model_inverted(src, dst, module):
-    n = _edit_module(src, dst, module, r"\bbuf\s*\(", "not (", "buf primitive")
+def _edit_buf(src, dst, module, repl):
+    """Copy src to dst with the module's one buf primitive `buf (OUT, IN);` replaced
+    by repl(match) (groups: OUT, IN)."""
+    n = _edit_module(src, dst, module, r"\bbuf\s*\(\s*(\w+)\s*,\s*(\w+)\s*\)\s*;", repl, "buf primitive")
     if n != 1:
         raise ValueError(f"{src}: expected one buf primitive in {module}, found {n}")
+
+
+def model_inverted(src, dst, module):
+    _edit_buf(src, dst, module, lambda m: f"not ({m.group(1)}, {m.group(2)});")
     return "buf -> not"
+
+
+def model_glitch(src, dst, module, start=1.0, width=1.0):
+    """Times in the view's unit (flow/verilog.py writes `timescale 1ns/1ps); the
+    input's start value at time 0 is no edge."""
+    def glitch(m):
+        out, inp = m.group(1), m.group(2)
+        return (f"buf ({out}_right, {inp});\n"
+                f"\treg {out}_wrong = 1'b0;\n"
+                f"\talways @({inp}) if ($time > 0) begin\n"
+                f"\t\t#{start} {out}_wrong = 1'b1;\n"
+                f"\t\t#{width} {out}_wrong = 1'b0;\n"
+                f"\tend\n"
+                f"\txor ({out}, {out}_right, {out}_wrong);")
+    _edit_buf(src, dst, module, glitch)
+    return f"wrong level for {width} ns from {start} ns after every input edge"
+
 
 def _rename_net(lines, start, end, net, new):
     """Rename `net` to `new` on every line inside the subckt body (ports keep their name)."""

@@ -1,11 +1,14 @@
 """Simulation gates: the Magic-extracted netlist (build/pex/CELL.spice) of every
-cell at typ, slow and fast follows the Verilog view (views/coshift.v, specify delays applied) on
-every input edge with full swing, and its bench figures agree with the committed
-Liberty at the bench point (flow/bench.py against flow/char.py's tables: upper and
-lower bounds on delay, energy per supply per edge and static current); damaged
-copies (tests/cases/sim_damage.py) are caught; the committed report and unmet
-rows agree with a fresh measurement and with the Liberty (flow/report.py)."""
+cell at typ, slow and fast, as the build simulated it at the bench point
+(build/char/CORNER.bench.json, flow/char.py), follows the Verilog view
+(views/coshift.v, specify delays applied) on the bench pulse: full swing at every
+sample, every output change matched; its figures are all present and agree with
+the committed Liberty at the bench point; damaged copies (tests/cases/sim_damage.py;
+damaged netlists through flow/bench.py against the Liberty) are caught; the
+committed report and unmet rows agree with the build's (build/reports) and with
+the Liberty (flow/report.py)."""
 import importlib.util
+import json
 import subprocess
 import sys
 from pathlib import Path
@@ -14,6 +17,7 @@ import bench
 import verilog_model
 import common
 import report
+from common import FlowError
 
 CELL = "lsup_cm_x1"     # the cell the damaged copies are made of
 TYP, SLOW, FAST = "typ_1p20V_3p30V_25C", "slow_1p08V_3p00V_125C", "fast_1p32V_3p60V_m40C"
@@ -37,17 +41,50 @@ def liberty(corner):
     return common.VIEWS / f"coshift_{corner}.lib"
 
 
-def problems(netlist, corner, run_dir, verilog=VERILOG_VIEW, cell=CELL):
-    """Bench check of one netlist at one corner: against the Verilog view (levels,
-    and at the view's corner the delays of its output edges) and against the
-    committed Liberty's figures at the bench point.  Returns (one-line problems,
-    the bench result)."""
-    r = bench.measure_cell(cell, corner, Path(run_dir) / "sim", netlist=netlist)
-    model = model_of(verilog, cell, Path(run_dir) / "model")
-    bad = verilog_model.check(r, model, report.AGREE["s"] if corner == VERILOG_CORNER else None)
-    if not r["missing"]:
-        bad += report.liberty_problems(cell, corner, r, liberty(corner))
-    return bad, r
+CHAR = common.BUILD / "char"   # flow/char.py's bench-point results, one file per corner (make lib)
+# every figure of a bench result (flow/bench.measure, flow/char.py's bench JSON)
+FIGURES = [k for k in report.UNITS if not k.endswith("_cycle")]
+RESULT_KEYS = ("vout", "missing", "samples", "crossings")
+
+
+def char_bench(corner, path=None):
+    """{cell: bench result} from build/char/<corner>.bench.json (flow/char.py, one
+    instance of each cell on the bench pulse beside its settled edges at the bench
+    point).  One-line FlowError naming the file when it is missing, unreadable, of
+    another corner, or its cells are not the run's (common.cells())."""
+    path = Path(path) if path else CHAR / f"{corner}.bench.json"
+    if not path.is_file():
+        raise FlowError(f"missing {path} (made by make lib: flow/char.py --corner {corner})")
+    try:
+        data = json.loads(path.read_text())
+    except (OSError, UnicodeDecodeError, ValueError) as e:
+        raise FlowError(f"unreadable {path}: {e}") from None
+    if not isinstance(data, dict) or not isinstance(data.get("cells"), dict) \
+            or not all(isinstance(r, dict) for r in data["cells"].values()):
+        raise FlowError(f"{path}: not a table of cells {{'corner': ..., 'cells': {{CELL: {{...}}}}}}")
+    if data.get("corner") != corner:
+        raise FlowError(f"{path}: corner {data.get('corner')!r}, not {corner}")
+    want, got = set(common.cells()), set(data["cells"])
+    if want != got:
+        raise FlowError(f"{path}: cells {' '.join(sorted(want - got)) or '-'} missing, "
+                        f"{' '.join(sorted(got - want)) or '-'} not in the run (cells/: {' '.join(sorted(want))})")
+    return {cell: dict(r, samples=[tuple(s) for s in r.get("samples") or []]) for cell, r in data["cells"].items()}
+
+
+def problems(result, corner, model, cell=CELL):
+    """One-line problems of a bench result of `cell` at `corner`: every figure
+    present; against the Verilog view's run `model` (levels, every output change,
+    and at the view's corner the delays); against the committed Liberty's figures
+    at the bench point."""
+    absent = [k for k in RESULT_KEYS if result.get(k) is None]
+    if absent:
+        return [f"not in the result: {', '.join(absent)}"]
+    absent = [k for k in FIGURES if result.get(k) is None and k not in result["missing"]]
+    result = dict(result, missing=list(result["missing"]) + absent)
+    bad = verilog_model.check(result, model, report.AGREE["s"] if corner == VERILOG_CORNER else None)
+    if not result["missing"]:
+        bad += report.liberty_problems(cell, corner, result, liberty(corner))
+    return bad
 
 
 def model_of(verilog, cell, run_dir):
@@ -57,11 +94,13 @@ def model_of(verilog, cell, run_dir):
 
 
 def follows_model(run_dir, corner):
-    """Every cell: the bench check at `corner`, each cell in its own folder."""
+    """Every cell of the build's bench JSON at `corner`: the bench check, each
+    cell's model run in its own folder."""
     cells = common.cells()
     assert cells, "no cells under cells/"
+    results = char_bench(corner)
     for cell in cells:
-        bad, _ = problems(extracted(cell), corner, Path(run_dir) / cell, cell=cell)
+        bad = problems(results[cell], corner, model_of(VERILOG_VIEW, cell, Path(run_dir) / cell), cell)
         assert not bad, f"{cell} at {corner}: {bad[0]}" + (f" (+{len(bad) - 1} more)" if len(bad) > 1 else "")
 
 
@@ -78,6 +117,7 @@ def gate_sim_fast(run_dir):
 
 
 SWING_STEP_V = 0.001   # a level 1 mV past the 10 %-of-rail limit
+WINDOW_STEP_S = 1e-12  # a crossing 1 ps (the model's step) inside its window
 
 
 def swing_probes(result):
@@ -97,15 +137,41 @@ def swing_probes(result):
     return out
 
 
+def crossing_probes(result):
+    """{name: (result copy, must fail)}: the netlist's pulse crossings one fewer
+    (the last), two more (a 1 ns glitch after the first), the first one's value
+    flipped, the first two exchanged in order, the first moved to the next input
+    edge (another window: fails) and to 1 ps before it (its window's end: passes)."""
+    cr = [tuple(c) for c in result["crossings"]]
+    (t0, v0), (t1, v1) = cr[0], cr[1]
+    flip = {"0": "1", "1": "0"}
+    t_next = next(t for t, _ in verilog_model.input_events() if t > t0)
+    copies = {
+        "crossing_removed": (cr[:-1], True),
+        "glitch_added": (cr[:1] + [(t0 + 0.5e-9, flip[v0]), (t0 + 1.5e-9, v0)] + cr[1:], True),
+        "value_flipped": ([(t0, flip[v0])] + cr[1:], True),
+        "order_swapped": ([(t0, v1), (t1, v0)] + cr[2:], True),
+        "next_window": ([(t_next, v0)] + cr[1:], True),
+        "window_end": ([(t_next - WINDOW_STEP_S, v0)] + cr[1:], False),
+    }
+    return {name: (dict(result, crossings=c), must_fail) for name, (c, must_fail) in copies.items()}
+
+
 def gate_sim_damaged_copies_fail(run_dir):
-    """Each damaged copy must fail the check that the real cell passes, on the
-    figure it damages: a swapped input and inner node, swapped supplies, an
-    inverted model, 2x the delay, 2x the VDDH energy; specify delays 1.5x the
-    1 % model tolerance off either way (and 10 %) fail, 0.5x passes; an output
-    level 1 mV past 10 % of either rail fails, at the limit passes."""
+    """Each damaged copy must fail the check that the real cell (the build's bench
+    JSON at typ) passes, on the figure it damages.  Netlists, each through
+    bench.measure: a swapped input and inner node, swapped supplies, 2x the delay,
+    2x the VDDH energy.  Models: inverted; the wrong level for 1 ns after every
+    input edge; specify delays 1.5x the 1 % model tolerance off either way (and
+    10 %) fail, 0.5x passes.  Results: an output level 1 mV past 10 % of either
+    rail fails, at the limit passes; the pulse crossings one fewer, two more, a
+    value flipped, two exchanged, one in the next window fail, one 1 ps before the
+    window's end passes; each figure, the crossings, the samples absent fail."""
     run_dir = Path(run_dir)
     pex = extracted(CELL)
-    bad, real = problems(pex, TYP, run_dir / "real")
+    real = char_bench(TYP)[CELL]
+    model = model_of(VERILOG_VIEW, CELL, run_dir / "model")
+    bad = problems(real, TYP, model)
     assert not bad, f"real {CELL} fails the check, so the damaged copies prove nothing: {bad[0]}"
     cases = run_dir / "cases"
     cases.mkdir()
@@ -120,12 +186,13 @@ def gate_sim_damaged_copies_fail(run_dir):
     for name, make, expect in netlists:
         dst = cases / f"{name}.spice"
         what = make(dst)
-        bad, _ = problems(dst, TYP, run_dir / name)
+        bad = problems(bench.measure_cell(CELL, TYP, run_dir / name, netlist=dst), TYP, model)
         assert any(expect in b for b in bad), \
             f"damaged copy {name} ({what}) is not caught on '{expect}': {bad[:2]}"
-    # Verilog model copies, judged against the real cell's bench run: (name, how,
+    # Verilog model copies, judged against the real cell's bench result: (name, how,
     # the word a problem must carry, or None when the copy must pass)
-    models = [("model_inverted", lambda d: damage.model_inverted(VERILOG_VIEW, d, CELL), "model says")]
+    models = [("model_inverted", lambda d: damage.model_inverted(VERILOG_VIEW, d, CELL), "model says"),
+              ("model_glitch", lambda d: damage.model_glitch(VERILOG_VIEW, d, CELL), "output changes")]
     for k in (10.0, 1.5, -1.5, 0.5, -0.5):
         f = 1 + (0.1 if k == 10.0 else k * rel)
         models.append((f"specify_x{f:.4f}", lambda d, f=f: damage.specify_scaled(VERILOG_VIEW, d, CELL, f),
@@ -140,10 +207,12 @@ def gate_sim_damaged_copies_fail(run_dir):
         else:
             assert any(expect in b for b in bad), \
                 f"damaged model {name} ({what}) is not caught on '{expect}': {bad[:2]}"
-    model = model_of(VERILOG_VIEW, CELL, run_dir / "model_for_swing")
-    for name, (result, must_fail) in swing_probes(real).items():
+    for name, (result, must_fail) in {**swing_probes(real), **crossing_probes(real)}.items():
         bad = verilog_model.check(result, model)
-        assert bool(bad) == must_fail, f"output level {name}: check says {bad[:1] or 'fine'}"
+        assert bool(bad) == must_fail, f"result copy {name}: check says {bad[:1] or 'fine'}"
+    for key in FIGURES + list(RESULT_KEYS):
+        bad = problems({k: v for k, v in real.items() if k != key}, TYP, model)
+        assert any(key in b for b in bad), f"result without {key} is not caught: {bad[:1] or 'fine'}"
 
 
 def _moved(res, where, key, factor):
@@ -285,7 +354,10 @@ def gate_sim_report_matches_liberty(run_dir):
 
 def gate_sim_bad_input(run_dir):
     """bench.py / report.py on a missing netlist, an unknown cell and a netlist
-    ngspice rejects: one line naming the bad thing, exit 2."""
+    ngspice rejects: one line naming the bad thing, exit 2.  The build's bench JSON
+    (char_bench) missing, not JSON, without its cells table, of another corner, one
+    cell short and one extra: one line naming the file (and the fault); with the
+    run's cells exactly it is read."""
     common.kit()
     bad_net = common.ROOT / "tests" / "cases" / "bad_netlist.spice"
     missing = Path(run_dir) / "no_such_netlist.spice"
@@ -301,3 +373,25 @@ def gate_sim_bad_input(run_dir):
         assert p.returncode == 2, f"{' '.join(args)}: exit {p.returncode}, not 2"
         assert len(lines) == 1 and lines[0].startswith("error:") and name in lines[0], \
             f"{' '.join(args)}: not one error line naming {name}: {lines[:3]}"
+    cells = common.cells()
+    table = lambda corner, names: json.dumps({"corner": corner, "cells": {c: {} for c in names}})  # noqa: E731
+    for name, text, word in (
+            ("missing", None, "missing"),
+            ("not_json", '{"corner": ', "unreadable"),
+            ("no_cells", json.dumps({"corner": TYP}), "not a table of cells"),
+            ("other_corner", table(SLOW, cells), SLOW),
+            ("cell_short", table(TYP, cells[1:]), cells[0]),
+            ("cell_extra", table(TYP, cells + ["no_such_cell"]), "no_such_cell")):
+        path = Path(run_dir) / f"{name}.bench.json"
+        if text is not None:
+            path.write_text(text)
+        try:
+            char_bench(TYP, path)
+        except FlowError as e:
+            assert "\n" not in str(e) and str(path) in str(e) and word in str(e), \
+                f"bench JSON {name}: not one line naming {path} and '{word}': {e}"
+        else:
+            raise AssertionError(f"bench JSON {name} is read as good")
+    path = Path(run_dir) / "exact.bench.json"
+    path.write_text(table(TYP, cells))
+    assert sorted(char_bench(TYP, path)) == cells, f"bench JSON with the run's cells not read: {path}"
