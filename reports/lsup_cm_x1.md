@@ -30,12 +30,12 @@ currents: operating point (settled DC). Area: bounding box of all drawn layers
 | --- | --- | --- | --- | --- | --- | --- |
 | area (layout bounding box, all layers) | 48.466 um2 | 95.190 um2 | 48.466 um2 | 95.190 um2 | 48.466 um2 | 95.190 um2 |
 | delay rise (A 50 % VDDL -> X 50 % VDDH) | 677.9 ps | 846.6 ps | 1.087 ns | 1.597 ns | 489.6 ps | 579.7 ps |
-| delay fall (A 50 % VDDL -> X 50 % VDDH) | 673.1 ps | 682.4 ps | 1.26 ns | 1.317 ns | 397.9 ps | 444.5 ps |
-| energy from VDDL, A rising | 70.37 aJ | 2.532 fJ | -447.1 aJ | -1.167 fJ | 3.199 fJ | 19.79 fJ |
+| delay fall (A 50 % VDDL -> X 50 % VDDH) | 673.1 ps | 682.4 ps | 1.26 ns | 1.317 ns | 398 ps | 444.5 ps |
+| energy from VDDL, A rising | 70.44 aJ | 2.532 fJ | -447 aJ | -1.167 fJ | 3.2 fJ | 19.79 fJ |
 | energy from VDDL, A falling | 8.028 fJ | 33.63 fJ | 5.614 fJ | 22.07 fJ | 13.57 fJ | 60.97 fJ |
 | energy from VDDL, full cycle | 8.098 fJ | 36.17 fJ | 5.167 fJ | 20.9 fJ | 16.77 fJ | 80.76 fJ |
 | energy from VDDH, A rising | 148 fJ | 414.6 fJ | 123.2 fJ | 402 fJ | 191.3 fJ | 485.2 fJ |
-| energy from VDDH, A falling | 44.79 fJ | 344.3 fJ | 43.13 fJ | 287.6 fJ | 48.96 fJ | 450.8 fJ |
+| energy from VDDH, A falling | 44.79 fJ | 344.3 fJ | 43.13 fJ | 287.6 fJ | 48.92 fJ | 450.8 fJ |
 | energy from VDDH, full cycle | 192.8 fJ | 758.9 fJ | 166.3 fJ | 689.6 fJ | 240.3 fJ | 936 fJ |
 | static current from VDDL, A high | 39.87 pA | 154.3 pA | 374.3 pA | 1.761 nA | 20.2 pA | 62.56 pA |
 | static current from VDDL, A low | 28.37 pA | 169.7 pA | 101.1 pA | 713.1 pA | 48.32 pA | 260.8 pA |

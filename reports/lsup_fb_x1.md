@@ -31,7 +31,7 @@ currents: operating point (settled DC). Area: bounding box of all drawn layers
 | area (layout bounding box, all layers) | 52.680 um2 | 95.190 um2 | 52.680 um2 | 95.190 um2 | 52.680 um2 | 95.190 um2 |
 | delay rise (A 50 % VDDL -> X 50 % VDDH) | 988.5 ps | 846.6 ps | 1.551 ns | 1.597 ns | 624.3 ps | 579.7 ps |
 | delay fall (A 50 % VDDL -> X 50 % VDDH) | 730.5 ps | 682.4 ps | 1.33 ns | 1.317 ns | 448.1 ps | 444.5 ps |
-| energy from VDDL, A rising | -220.3 aJ | 2.532 fJ | -657.2 aJ | -1.167 fJ | 2.776 fJ | 19.79 fJ |
+| energy from VDDL, A rising | -220.4 aJ | 2.532 fJ | -657.1 aJ | -1.167 fJ | 2.776 fJ | 19.79 fJ |
 | energy from VDDL, A falling | 12 fJ | 33.63 fJ | 8.912 fJ | 22.07 fJ | 18.24 fJ | 60.97 fJ |
 | energy from VDDL, full cycle | 11.78 fJ | 36.17 fJ | 8.255 fJ | 20.9 fJ | 21.02 fJ | 80.76 fJ |
 | energy from VDDH, A rising | 157.3 fJ | 414.6 fJ | 127.6 fJ | 402 fJ | 191.3 fJ | 485.2 fJ |
@@ -168,7 +168,7 @@ Nodes and pairs at typ:
 | AN | 1.898 fF | 1.2 V | 55.51 nV | VDDL |
 | DIO | 660.6 aF | 3.205 V | 3.266 V | does not swing |
 | FB | 435.2 aF | 3.205 V | 516.2 pV | VDDH |
-| MIR | 1.018 fF | 7.454 nV | 3.256 V | VDDH |
+| MIR | 1.019 fF | 7.454 nV | 3.256 V | VDDH |
 | X | 6.634 fF | 462.8 pV | 3.3 V | VDDH |
 | XB | 862.2 aF | 3.3 V | 758.8 pV | VDDH |
 

@@ -31,7 +31,7 @@ currents: operating point (settled DC). Area: bounding box of all drawn layers
 | area (layout bounding box, all layers) | 88.502 um2 | 95.190 um2 | 88.502 um2 | 95.190 um2 | 88.502 um2 | 95.190 um2 |
 | delay rise (A 50 % VDDL -> X 50 % VDDH) | 908.4 ps | 846.6 ps | 1.397 ns | 1.597 ns | 576.1 ps | 579.7 ps |
 | delay fall (A 50 % VDDL -> X 50 % VDDH) | 661.4 ps | 682.4 ps | 1.162 ns | 1.317 ns | 422.6 ps | 444.5 ps |
-| energy from VDDL, A rising | -1.655 fJ | 2.532 fJ | -1.739 fJ | -1.167 fJ | 699.3 aJ | 19.79 fJ |
+| energy from VDDL, A rising | -1.655 fJ | 2.532 fJ | -1.738 fJ | -1.167 fJ | 699.5 aJ | 19.79 fJ |
 | energy from VDDL, A falling | 16.31 fJ | 33.63 fJ | 12.17 fJ | 22.07 fJ | 23.85 fJ | 60.97 fJ |
 | energy from VDDL, full cycle | 14.65 fJ | 36.17 fJ | 10.43 fJ | 20.9 fJ | 24.55 fJ | 80.76 fJ |
 | energy from VDDH, A rising | 291.3 fJ | 414.6 fJ | 233.7 fJ | 402 fJ | 358.7 fJ | 485.2 fJ |
