@@ -13,7 +13,7 @@ module lsup_cm_x1 (X, A);
 
 	buf (X, A);
   specify
-    (A => X) = (0.677853, 0.673107);
+    (A => X) = (0.677852, 0.673109);
   endspecify
 endmodule
 `endcelldefine
@@ -28,7 +28,7 @@ module lsup_fb_x1 (X, A);
 
 	buf (X, A);
   specify
-    (A => X) = (0.988468, 0.730473);
+    (A => X) = (0.988462, 0.730453);
   endspecify
 endmodule
 `endcelldefine
@@ -43,7 +43,7 @@ module lsup_kp_x1 (X, A);
 
 	buf (X, A);
   specify
-    (A => X) = (0.908418, 0.66139);
+    (A => X) = (0.908412, 0.661384);
   endspecify
 endmodule
 `endcelldefine

@@ -105,9 +105,9 @@ library (coshift_fast_1p32V_3p60V_m40C) {
       input_signal_level : VDD;
       level_shifter_data_pin : true;
       max_transition : 2.5074;
-      capacitance : 0.00909553;
-      rise_capacitance : 0.00910141;
-      fall_capacitance : 0.00908964;
+      capacitance : 0.00909682;
+      rise_capacitance : 0.00910271;
+      fall_capacitance : 0.00909093;
     }
     pin (X) {
       direction : output;
@@ -125,48 +125,48 @@ library (coshift_fast_1p32V_3p60V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.0234, 0.039, 0.0648, 0.108");
           values ( \
-            "0.227399, 0.257778, 0.357079, 0.43785, 0.572159, 0.79725", \
-            "0.250249, 0.280507, 0.379832, 0.460703, 0.595094, 0.820238", \
-            "0.343206, 0.372839, 0.471583, 0.552517, 0.686975, 0.912196", \
-            "0.459178, 0.489588, 0.587006, 0.666894, 0.800458, 1.02502", \
-            "0.666721, 0.70299, 0.808113, 0.885941, 1.01715, 1.23961", \
-            "0.930843, 0.974235, 1.09442, 1.17382, 1.30176, 1.52098" \
+            "0.227444, 0.25782, 0.357117, 0.437889, 0.572199, 0.797291", \
+            "0.250255, 0.28051, 0.379833, 0.460705, 0.595096, 0.82024", \
+            "0.343208, 0.372839, 0.471581, 0.552515, 0.686975, 0.912197", \
+            "0.459179, 0.489588, 0.587004, 0.666891, 0.800457, 1.02502", \
+            "0.666718, 0.70299, 0.80811, 0.885938, 1.01715, 1.23961", \
+            "0.930842, 0.974235, 1.09442, 1.17381, 1.30176, 1.52098" \
           );
         }
         rise_transition (coshift_delay_6x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.0234, 0.039, 0.0648, 0.108");
           values ( \
-            "0.0436789, 0.0695034, 0.186909, 0.297062, 0.483036, 0.795047", \
-            "0.0431751, 0.0690031, 0.186643, 0.296936, 0.482964, 0.795001", \
-            "0.0409707, 0.0668088, 0.185522, 0.296342, 0.482583, 0.794748", \
-            "0.0455357, 0.0704986, 0.185947, 0.296039, 0.482227, 0.794493", \
-            "0.0627409, 0.0897802, 0.197733, 0.300693, 0.482814, 0.794483", \
-            "0.0870289, 0.118147, 0.224521, 0.318103, 0.489329, 0.795773" \
+            "0.0436388, 0.0694771, 0.186906, 0.297061, 0.48304, 0.795054", \
+            "0.0431394, 0.0689853, 0.186641, 0.29694, 0.482964, 0.795004", \
+            "0.0409342, 0.0667924, 0.185518, 0.296349, 0.482586, 0.794755", \
+            "0.0454878, 0.0704812, 0.185946, 0.296041, 0.482233, 0.794504", \
+            "0.0627245, 0.0897652, 0.197726, 0.300694, 0.482818, 0.794491", \
+            "0.0870496, 0.118145, 0.224517, 0.318105, 0.489342, 0.795796" \
           );
         }
         cell_fall (coshift_delay_6x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.0234, 0.039, 0.0648, 0.108");
           values ( \
-            "0.301749, 0.330455, 0.4174, 0.481645, 0.587211, 0.764302", \
-            "0.321572, 0.350215, 0.437098, 0.501319, 0.606873, 0.783965", \
-            "0.349834, 0.37849, 0.465318, 0.5295, 0.635031, 0.812118", \
-            "0.369167, 0.397935, 0.484992, 0.549213, 0.654732, 0.831806", \
-            "0.404729, 0.433588, 0.520704, 0.584884, 0.690409, 0.867538", \
-            "0.451842, 0.481162, 0.569007, 0.633173, 0.738592, 0.915603" \
+            "0.301785, 0.330483, 0.417412, 0.481646, 0.587208, 0.764331", \
+            "0.321601, 0.350246, 0.43711, 0.501321, 0.606871, 0.783994", \
+            "0.349863, 0.378521, 0.46533, 0.529502, 0.635028, 0.812146", \
+            "0.369197, 0.397967, 0.485004, 0.549215, 0.654729, 0.831835", \
+            "0.404759, 0.43362, 0.520716, 0.584885, 0.690406, 0.867566", \
+            "0.451874, 0.481194, 0.569022, 0.633177, 0.73859, 0.915635" \
           );
         }
         fall_transition (coshift_delay_6x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.0234, 0.039, 0.0648, 0.108");
           values ( \
-            "0.0397329, 0.0616156, 0.145183, 0.223097, 0.3589, 0.590655", \
-            "0.0398529, 0.061698, 0.145247, 0.223126, 0.358908, 0.590657", \
-            "0.0400161, 0.0618684, 0.145353, 0.223175, 0.358922, 0.590659", \
-            "0.0403616, 0.0622784, 0.14572, 0.223394, 0.359012, 0.590674", \
-            "0.0408038, 0.0627539, 0.145947, 0.223522, 0.359141, 0.590881", \
-            "0.042384, 0.0645653, 0.147206, 0.224171, 0.359342, 0.590889" \
+            "0.0397157, 0.0615846, 0.145183, 0.223099, 0.358902, 0.590659", \
+            "0.0398045, 0.0616838, 0.145244, 0.22313, 0.358916, 0.59066", \
+            "0.0399628, 0.0618536, 0.14535, 0.223172, 0.358928, 0.590663", \
+            "0.0403189, 0.0622648, 0.145711, 0.223392, 0.35902, 0.590676", \
+            "0.0407818, 0.0627342, 0.145941, 0.223521, 0.35914, 0.590886", \
+            "0.0423642, 0.0645429, 0.147202, 0.224171, 0.359342, 0.590889" \
           );
         }
       }
@@ -177,24 +177,24 @@ library (coshift_fast_1p32V_3p60V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.0234, 0.039, 0.0648, 0.108");
           values ( \
-            "-0.00138242, -0.00138242, -0.00138238, -0.00138238, -0.00138236, -0.00138236", \
-            "-0.00129221, -0.00129221, -0.00129222, -0.00129222, -0.00129222, -0.00129222", \
-            "0.000577521, 0.000577521, 0.00057752, 0.00057752, 0.000577519, 0.000577516", \
-            "0.00319946, 0.00319946, 0.00319946, 0.00319946, 0.00319946, 0.00319944", \
-            "0.0100921, 0.0100921, 0.0100921, 0.0100921, 0.0100921, 0.0100921", \
-            "0.0235304, 0.0235304, 0.0235304, 0.0235304, 0.0235304, 0.0235304" \
+            "-0.00138795, -0.00138793, -0.00138791, -0.00138789, -0.00138789, -0.00138789", \
+            "-0.00129273, -0.00129273, -0.00129274, -0.00129274, -0.00129274, -0.00129275", \
+            "0.000577506, 0.000577506, 0.000577504, 0.000577503, 0.000577502, 0.0005775", \
+            "0.00319959, 0.00319959, 0.00319959, 0.00319959, 0.00319959, 0.00319959", \
+            "0.0100925, 0.0100925, 0.0100925, 0.0100925, 0.0100925, 0.0100925", \
+            "0.0235312, 0.0235312, 0.0235312, 0.0235312, 0.0235312, 0.0235312" \
           );
         }
         fall_power (coshift_energy_6x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.0234, 0.039, 0.0648, 0.108");
           values ( \
-            "0.00846458, 0.00846466, 0.00846476, 0.00846477, 0.00846486, 0.00846481", \
-            "0.00878329, 0.00878329, 0.00878327, 0.00878329, 0.00878337, 0.0087833", \
-            "0.0108495, 0.0108495, 0.0108495, 0.0108495, 0.0108495, 0.0108495", \
-            "0.0135697, 0.0135697, 0.0135695, 0.0135695, 0.0135697, 0.0135695", \
-            "0.020576, 0.020576, 0.0205758, 0.020576, 0.020576, 0.020576", \
-            "0.0341018, 0.0341018, 0.0341018, 0.0341018, 0.0341019, 0.0341018" \
+            "0.0084751, 0.00847517, 0.00847518, 0.00847516, 0.00847522, 0.0084753", \
+            "0.00878323, 0.00878323, 0.00878316, 0.00878312, 0.00878317, 0.00878323", \
+            "0.0108498, 0.0108498, 0.0108497, 0.0108496, 0.0108497, 0.0108498", \
+            "0.0135701, 0.0135701, 0.0135699, 0.0135699, 0.0135701, 0.0135701", \
+            "0.0205769, 0.0205769, 0.0205768, 0.0205768, 0.0205768, 0.0205769", \
+            "0.0341027, 0.0341027, 0.0341027, 0.0341027, 0.0341027, 0.0341028" \
           );
         }
       }
@@ -205,12 +205,12 @@ library (coshift_fast_1p32V_3p60V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.0234, 0.039, 0.0648, 0.108");
           values ( \
-            "0.153214, 0.172879, 0.285937, 0.385642, 0.551933, 0.831337", \
-            "0.147733, 0.167541, 0.280957, 0.38081, 0.547224, 0.826706", \
-            "0.137064, 0.157462, 0.271668, 0.371762, 0.538388, 0.818058", \
-            "0.139634, 0.158937, 0.270692, 0.369761, 0.535505, 0.81453", \
-            "0.154641, 0.16988, 0.275554, 0.372185, 0.535517, 0.812451", \
-            "0.178642, 0.190568, 0.286958, 0.380375, 0.540164, 0.81357" \
+            "0.153233, 0.172897, 0.285955, 0.38566, 0.551951, 0.831355", \
+            "0.147736, 0.167543, 0.280957, 0.380814, 0.547227, 0.82671", \
+            "0.137065, 0.157462, 0.271668, 0.371762, 0.538388, 0.818058", \
+            "0.139633, 0.158936, 0.270692, 0.369761, 0.535505, 0.81453", \
+            "0.154637, 0.169872, 0.27555, 0.372182, 0.535514, 0.812447", \
+            "0.178634, 0.190561, 0.286951, 0.380368, 0.540164, 0.81357" \
           );
         }
         fall_power (coshift_energy_6x6) {
@@ -220,9 +220,9 @@ library (coshift_fast_1p32V_3p60V_m40C) {
             "0.0647702, 0.0335942, -0.0905698, -0.19263, -0.360606, -0.641154", \
             "0.0590401, 0.0277921, -0.0964799, -0.198612, -0.366588, -0.647136", \
             "0.0523741, 0.0210541, -0.103398, -0.205566, -0.373578, -0.654126", \
-            "0.0479132, 0.0165572, -0.108075, -0.210279, -0.378327, -0.658875", \
+            "0.0479132, 0.0165212, -0.108075, -0.210279, -0.378327, -0.658875", \
             "0.0399413, 0.0084413, -0.116371, -0.218647, -0.386731, -0.667315", \
-            "0.0292604, -0.00252765, -0.128024, -0.230516, -0.398708, -0.6794" \
+            "0.0292604, -0.00256365, -0.128024, -0.230516, -0.398708, -0.6794" \
           );
         }
       }
@@ -276,9 +276,9 @@ library (coshift_fast_1p32V_3p60V_m40C) {
       input_signal_level : VDD;
       level_shifter_data_pin : true;
       max_transition : 2.5074;
-      capacitance : 0.0074399;
-      rise_capacitance : 0.00749058;
-      fall_capacitance : 0.00738923;
+      capacitance : 0.00744084;
+      rise_capacitance : 0.00749163;
+      fall_capacitance : 0.00739005;
     }
     pin (X) {
       direction : output;
@@ -296,48 +296,48 @@ library (coshift_fast_1p32V_3p60V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.0234, 0.039, 0.0648, 0.108");
           values ( \
-            "0.405816, 0.447736, 0.640233, 0.804382, 1.07613, 1.52994", \
-            "0.438123, 0.480154, 0.672733, 0.836808, 1.10846, 1.56219", \
-            "0.518109, 0.560389, 0.753333, 0.917183, 1.1884, 1.64172", \
-            "0.581919, 0.6243, 0.817585, 0.981426, 1.2524, 1.70539", \
-            "0.687272, 0.729799, 0.923688, 1.08763, 1.35831, 1.81073", \
-            "0.803313, 0.846392, 1.04008, 1.20374, 1.47385, 1.92547" \
+            "0.405844, 0.447771, 0.640268, 0.804412, 1.07616, 1.52997", \
+            "0.438117, 0.480154, 0.672733, 0.836804, 1.10845, 1.5622", \
+            "0.5181, 0.560386, 0.753329, 0.917173, 1.18839, 1.64173", \
+            "0.581907, 0.624296, 0.817577, 0.98141, 1.25238, 1.70539", \
+            "0.687261, 0.729798, 0.923681, 1.08761, 1.35828, 1.81074", \
+            "0.803295, 0.846386, 1.04006, 1.2037, 1.47379, 1.92546" \
           );
         }
         rise_transition (coshift_delay_6x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.0234, 0.039, 0.0648, 0.108");
           values ( \
-            "0.0595207, 0.115226, 0.379848, 0.605141, 0.977956, 1.60254", \
-            "0.0595319, 0.115227, 0.37985, 0.605142, 0.977956, 1.60254", \
-            "0.0595366, 0.11523, 0.379849, 0.605143, 0.977957, 1.60253", \
-            "0.0595438, 0.115233, 0.37985, 0.605144, 0.977957, 1.60253", \
-            "0.0596317, 0.115284, 0.379861, 0.60515, 0.977963, 1.60253", \
-            "0.0611481, 0.116372, 0.379992, 0.605204, 0.977977, 1.60254" \
+            "0.0595029, 0.115219, 0.379848, 0.605142, 0.977962, 1.60256", \
+            "0.0595043, 0.115219, 0.37985, 0.605144, 0.977962, 1.60255", \
+            "0.059508, 0.115223, 0.37985, 0.605144, 0.97796, 1.60259", \
+            "0.0595171, 0.115228, 0.37985, 0.605152, 0.977962, 1.60259", \
+            "0.0596029, 0.115277, 0.379863, 0.605175, 0.977969, 1.60257", \
+            "0.0611253, 0.116363, 0.379993, 0.605216, 0.977989, 1.60258" \
           );
         }
         cell_fall (coshift_delay_6x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.0234, 0.039, 0.0648, 0.108");
           values ( \
-            "0.337927, 0.366176, 0.469798, 0.553849, 0.692587, 0.924832", \
-            "0.362492, 0.390757, 0.494398, 0.578463, 0.717222, 0.949489", \
-            "0.396483, 0.424734, 0.528344, 0.612411, 0.751185, 0.983473", \
-            "0.41987, 0.448112, 0.551691, 0.635757, 0.774538, 1.00684", \
-            "0.461496, 0.489764, 0.593316, 0.677343, 0.816082, 1.04833", \
-            "0.515188, 0.543573, 0.647175, 0.731177, 0.869907, 1.10218" \
+            "0.337934, 0.366179, 0.469805, 0.553852, 0.692599, 0.924842", \
+            "0.362488, 0.390747, 0.494392, 0.578453, 0.717221, 0.949485", \
+            "0.396482, 0.424727, 0.528339, 0.612403, 0.751185, 0.983471", \
+            "0.419867, 0.448104, 0.551686, 0.635748, 0.774538, 1.00684", \
+            "0.461497, 0.489759, 0.593314, 0.677337, 0.816085, 1.04834", \
+            "0.515194, 0.543574, 0.647181, 0.731179, 0.869918, 1.10219" \
           );
         }
         fall_transition (coshift_delay_6x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.0234, 0.039, 0.0648, 0.108");
           values ( \
-            "0.0487163, 0.0726435, 0.191473, 0.299304, 0.480611, 0.78569", \
-            "0.048685, 0.0726068, 0.191423, 0.299254, 0.480563, 0.785648", \
-            "0.0486654, 0.0725929, 0.191401, 0.299227, 0.480532, 0.785617", \
-            "0.0487282, 0.0726321, 0.191404, 0.29923, 0.480527, 0.78561", \
-            "0.0488689, 0.0727731, 0.19147, 0.299241, 0.480495, 0.785568", \
-            "0.0492644, 0.0731407, 0.191643, 0.299361, 0.480592, 0.785613" \
+            "0.0486829, 0.0726248, 0.191469, 0.299304, 0.480612, 0.785703", \
+            "0.0486466, 0.0725883, 0.191422, 0.299254, 0.480565, 0.78567", \
+            "0.0486286, 0.0725755, 0.191399, 0.299227, 0.480535, 0.785624", \
+            "0.0486935, 0.0726147, 0.191402, 0.299229, 0.480529, 0.785618", \
+            "0.0488384, 0.0727541, 0.191465, 0.299241, 0.480494, 0.785591", \
+            "0.0492388, 0.0731226, 0.191638, 0.29936, 0.480593, 0.785623" \
           );
         }
       }
@@ -348,24 +348,24 @@ library (coshift_fast_1p32V_3p60V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.0234, 0.039, 0.0648, 0.108");
           values ( \
-            "-0.0015923, -0.00158946, -0.0015855, -0.00158463, -0.00158402, -0.00158365", \
-            "-0.00157167, -0.00157258, -0.00157328, -0.00157324, -0.00157313, -0.001573", \
-            "0.000209538, 0.000208696, 0.000206822, 0.000206219, 0.000205771, 0.000205475", \
-            "0.00277646, 0.00277587, 0.00277414, 0.0027734, 0.00277274, 0.00277221", \
-            "0.00959641, 0.00959609, 0.00959493, 0.00959426, 0.00959352, 0.0095928", \
-            "0.0229562, 0.0229578, 0.0229603, 0.0229605, 0.0229605, 0.0229603" \
+            "-0.0015993, -0.00159649, -0.00159256, -0.00159169, -0.00159108, -0.00159069", \
+            "-0.00157196, -0.00157288, -0.00157357, -0.00157353, -0.00157342, -0.00157332", \
+            "0.000209454, 0.000208583, 0.000206723, 0.000206121, 0.000205664, 0.000205355", \
+            "0.00277653, 0.00277591, 0.00277418, 0.00277344, 0.00277278, 0.00277224", \
+            "0.00959676, 0.00959646, 0.0095953, 0.00959463, 0.00959389, 0.00959317", \
+            "0.0229571, 0.0229585, 0.0229611, 0.0229614, 0.0229614, 0.0229612" \
           );
         }
         fall_power (coshift_energy_6x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.0234, 0.039, 0.0648, 0.108");
           values ( \
-            "0.0133627, 0.0133668, 0.0133706, 0.0133714, 0.0133719, 0.0133723", \
-            "0.0136042, 0.0136033, 0.0136029, 0.0136029, 0.013603, 0.013603", \
-            "0.0155811, 0.0155799, 0.0155782, 0.0155778, 0.0155775, 0.0155774", \
-            "0.0182417, 0.0182407, 0.0182389, 0.0182384, 0.018238, 0.0182378", \
-            "0.0251577, 0.0251577, 0.0251569, 0.0251565, 0.0251562, 0.025156", \
-            "0.0385709, 0.0385736, 0.0385788, 0.0385811, 0.0385832, 0.0385846" \
+            "0.0133719, 0.013376, 0.01338, 0.0133808, 0.0133813, 0.0133815", \
+            "0.013604, 0.013603, 0.0136026, 0.0136026, 0.0136028, 0.0136028", \
+            "0.0155812, 0.01558, 0.0155783, 0.0155779, 0.0155776, 0.0155775", \
+            "0.0182418, 0.0182409, 0.018239, 0.0182385, 0.0182382, 0.018238", \
+            "0.0251582, 0.0251582, 0.0251574, 0.025157, 0.0251568, 0.0251565", \
+            "0.0385716, 0.0385742, 0.0385795, 0.0385819, 0.0385839, 0.0385853" \
           );
         }
       }
@@ -376,24 +376,24 @@ library (coshift_fast_1p32V_3p60V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.0234, 0.039, 0.0648, 0.108");
           values ( \
-            "0.134496, 0.159788, 0.281912, 0.38678, 0.560419, 0.850629", \
-            "0.134105, 0.159388, 0.281513, 0.38637, 0.559998, 0.850201", \
-            "0.133772, 0.159044, 0.281171, 0.385988, 0.559515, 0.849636", \
-            "0.133644, 0.158904, 0.281066, 0.385884, 0.559332, 0.849348", \
-            "0.133991, 0.159219, 0.281577, 0.386427, 0.559728, 0.849503", \
-            "0.139124, 0.163702, 0.285509, 0.390143, 0.563094, 0.852404" \
+            "0.134501, 0.159792, 0.281916, 0.38678, 0.560419, 0.850633", \
+            "0.134102, 0.159386, 0.281513, 0.386373, 0.559994, 0.850201", \
+            "0.133768, 0.159041, 0.281167, 0.385988, 0.559515, 0.849632", \
+            "0.13364, 0.158901, 0.281066, 0.385884, 0.559328, 0.849348", \
+            "0.13399, 0.159218, 0.281574, 0.386424, 0.559728, 0.849506", \
+            "0.139122, 0.1637, 0.285509, 0.390143, 0.563097, 0.852408" \
           );
         }
         fall_power (coshift_energy_6x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.0234, 0.039, 0.0648, 0.108");
           values ( \
-            "0.179699, 0.152996, 0.0337614, -0.0669731, -0.233669, -0.513002", \
-            "0.179194, 0.152544, 0.0334212, -0.0672553, -0.23389, -0.51317", \
-            "0.178928, 0.152282, 0.0331415, -0.0675235, -0.234129, -0.513372", \
-            "0.178136, 0.151723, 0.0328988, -0.0677676, -0.234367, -0.513596", \
-            "0.176239, 0.149678, 0.0308321, -0.0695748, -0.235718, -0.514241", \
-            "0.175986, 0.149268, 0.0300066, -0.0706591, -0.237139, -0.516045" \
+            "0.179692, 0.152988, 0.0337582, -0.0669767, -0.23367, -0.513003", \
+            "0.17919, 0.152539, 0.0334198, -0.0672575, -0.23389, -0.51317", \
+            "0.178923, 0.152277, 0.0331404, -0.0675253, -0.234129, -0.513372", \
+            "0.17813, 0.151718, 0.032897, -0.0677698, -0.234366, -0.513596", \
+            "0.176233, 0.149673, 0.030831, -0.0695762, -0.235717, -0.514241", \
+            "0.175982, 0.149264, 0.030007, -0.0706591, -0.237133, -0.516042" \
           );
         }
       }
@@ -447,9 +447,9 @@ library (coshift_fast_1p32V_3p60V_m40C) {
       input_signal_level : VDD;
       level_shifter_data_pin : true;
       max_transition : 2.5074;
-      capacitance : 0.014764;
-      rise_capacitance : 0.0147722;
-      fall_capacitance : 0.0147557;
+      capacitance : 0.0147647;
+      rise_capacitance : 0.0147719;
+      fall_capacitance : 0.0147575;
     }
     pin (X) {
       direction : output;
@@ -467,48 +467,48 @@ library (coshift_fast_1p32V_3p60V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.0234, 0.039, 0.0648, 0.108");
           values ( \
-            "0.39604, 0.416216, 0.507737, 0.586342, 0.717049, 0.936006", \
-            "0.423568, 0.443799, 0.535299, 0.613877, 0.744597, 0.963578", \
-            "0.493976, 0.514419, 0.606039, 0.684328, 0.814602, 1.03318", \
-            "0.555555, 0.57611, 0.668029, 0.746303, 0.876364, 1.09462", \
-            "0.671145, 0.69184, 0.784291, 0.862724, 0.992622, 1.21048", \
-            "0.829518, 0.850322, 0.943185, 1.02182, 1.15175, 1.36921" \
+            "0.396062, 0.416239, 0.507764, 0.586369, 0.717077, 0.936034", \
+            "0.423563, 0.443795, 0.535299, 0.613879, 0.744598, 0.96358", \
+            "0.493967, 0.514412, 0.606037, 0.684327, 0.814602, 1.03318", \
+            "0.555545, 0.576102, 0.668025, 0.746301, 0.876363, 1.09462", \
+            "0.671136, 0.691832, 0.784288, 0.862722, 0.992621, 1.21048", \
+            "0.82951, 0.850313, 0.943181, 1.02182, 1.15175, 1.36921" \
           );
         }
         rise_transition (coshift_delay_6x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.0234, 0.039, 0.0648, 0.108");
           values ( \
-            "0.044807, 0.0705154, 0.197077, 0.305861, 0.48575, 0.787054", \
-            "0.0448119, 0.0705224, 0.197074, 0.305861, 0.48575, 0.787052", \
-            "0.0448069, 0.0705277, 0.197078, 0.30586, 0.485751, 0.787051", \
-            "0.0447858, 0.0705185, 0.197079, 0.305861, 0.485752, 0.787051", \
-            "0.0447853, 0.0704664, 0.196875, 0.305545, 0.485513, 0.786892", \
-            "0.0450335, 0.070618, 0.196991, 0.305728, 0.485521, 0.786642" \
+            "0.0447707, 0.0705022, 0.197075, 0.305862, 0.485756, 0.78707", \
+            "0.0447736, 0.0705054, 0.197075, 0.305861, 0.485756, 0.787064", \
+            "0.0447784, 0.0705066, 0.197075, 0.305861, 0.485754, 0.787077", \
+            "0.0447592, 0.0705014, 0.197077, 0.305861, 0.485753, 0.787076", \
+            "0.0447574, 0.0704507, 0.196874, 0.305544, 0.485513, 0.786927", \
+            "0.0449975, 0.0705956, 0.196992, 0.305729, 0.485536, 0.786659" \
           );
         }
         cell_fall (coshift_delay_6x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.0234, 0.039, 0.0648, 0.108");
           values ( \
-            "0.294964, 0.316095, 0.39601, 0.45988, 0.565179, 0.741979", \
-            "0.322997, 0.344125, 0.424065, 0.48796, 0.593279, 0.770087", \
-            "0.368114, 0.389235, 0.469164, 0.53309, 0.638462, 0.815318", \
-            "0.401525, 0.422621, 0.502487, 0.566472, 0.671914, 0.848839", \
-            "0.458672, 0.479783, 0.559755, 0.623718, 0.729124, 0.905966", \
-            "0.531807, 0.552929, 0.632976, 0.696994, 0.80247, 0.97941" \
+            "0.294984, 0.316112, 0.396025, 0.459896, 0.565195, 0.741996", \
+            "0.322992, 0.344117, 0.424055, 0.487951, 0.59327, 0.770079", \
+            "0.36811, 0.389228, 0.469155, 0.533082, 0.638454, 0.815311", \
+            "0.40152, 0.422613, 0.502477, 0.566463, 0.671905, 0.848831", \
+            "0.458665, 0.479777, 0.559746, 0.623709, 0.729116, 0.905959", \
+            "0.531805, 0.552925, 0.632971, 0.696989, 0.802466, 0.979406" \
           );
         }
         fall_transition (coshift_delay_6x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.0234, 0.039, 0.0648, 0.108");
           values ( \
-            "0.0516368, 0.0704843, 0.160215, 0.241293, 0.378819, 0.61259", \
-            "0.0516189, 0.0704709, 0.160202, 0.241286, 0.37882, 0.612617", \
-            "0.0516405, 0.0704953, 0.160222, 0.241291, 0.378836, 0.612695", \
-            "0.0516337, 0.0704414, 0.160123, 0.241227, 0.378844, 0.612728", \
-            "0.0517676, 0.0705795, 0.160111, 0.241087, 0.378518, 0.612392", \
-            "0.0520432, 0.0708115, 0.160247, 0.241233, 0.378772, 0.612641" \
+            "0.0515992, 0.0704578, 0.160206, 0.241292, 0.378821, 0.612591", \
+            "0.0515961, 0.0704541, 0.160199, 0.241285, 0.378823, 0.612618", \
+            "0.0516004, 0.0704699, 0.160213, 0.241289, 0.378836, 0.612695", \
+            "0.051595, 0.0704146, 0.160113, 0.241224, 0.378845, 0.612728", \
+            "0.0517388, 0.0705541, 0.160102, 0.241083, 0.378516, 0.612392", \
+            "0.052013, 0.0707868, 0.160239, 0.24123, 0.378771, 0.61264" \
           );
         }
       }
@@ -519,24 +519,24 @@ library (coshift_fast_1p32V_3p60V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.0234, 0.039, 0.0648, 0.108");
           values ( \
-            "-0.00298719, -0.00298575, -0.00298311, -0.00298239, -0.00298186, -0.00298146", \
-            "-0.0031038, -0.00310424, -0.00310454, -0.00310456, -0.00310454, -0.00310453", \
-            "-0.00162812, -0.00162801, -0.00162818, -0.00162826, -0.00162833, -0.00162837", \
-            "0.000699666, 0.000699342, 0.000699278, 0.000699233, 0.000699179, 0.000699113", \
-            "0.00716295, 0.00716266, 0.00716267, 0.00716265, 0.00716262, 0.00716259", \
-            "0.0201516, 0.0201517, 0.0201517, 0.0201517, 0.0201517, 0.0201517" \
+            "-0.0029921, -0.00299066, -0.00298817, -0.0029875, -0.00298698, -0.00298664", \
+            "-0.00310446, -0.00310466, -0.00310499, -0.00310502, -0.00310502, -0.00310498", \
+            "-0.00162798, -0.00162805, -0.00162821, -0.00162828, -0.00162835, -0.00162841", \
+            "0.000699497, 0.000699477, 0.000699402, 0.000699358, 0.000699311, 0.000699257", \
+            "0.00716311, 0.00716311, 0.00716309, 0.00716309, 0.00716308, 0.00716305", \
+            "0.0201524, 0.0201524, 0.0201524, 0.0201524, 0.0201524, 0.0201524" \
           );
         }
         fall_power (coshift_energy_6x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.0234, 0.039, 0.0648, 0.108");
           values ( \
-            "0.0192449, 0.0192462, 0.0192479, 0.0192483, 0.0192487, 0.0192488", \
-            "0.0193877, 0.0193878, 0.0193881, 0.0193882, 0.0193883, 0.0193885", \
-            "0.0212692, 0.0212693, 0.0212693, 0.0212693, 0.0212693, 0.0212693", \
-            "0.0238548, 0.0238548, 0.0238548, 0.0238548, 0.0238548, 0.0238548", \
-            "0.0306307, 0.0306307, 0.0306307, 0.0306307, 0.0306308, 0.0306308", \
-            "0.0438644, 0.0438644, 0.043864, 0.0438639, 0.0438639, 0.0438639" \
+            "0.0192548, 0.0192559, 0.0192577, 0.0192581, 0.0192583, 0.0192586", \
+            "0.0193868, 0.0193868, 0.019387, 0.0193872, 0.0193873, 0.0193874", \
+            "0.0212695, 0.0212695, 0.0212695, 0.0212695, 0.0212695, 0.0212695", \
+            "0.023855, 0.023855, 0.023855, 0.023855, 0.023855, 0.023855", \
+            "0.0306312, 0.0306312, 0.0306312, 0.0306312, 0.0306312, 0.0306312", \
+            "0.043865, 0.0438649, 0.0438646, 0.0438645, 0.0438644, 0.0438645" \
           );
         }
       }
@@ -547,24 +547,24 @@ library (coshift_fast_1p32V_3p60V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.0234, 0.039, 0.0648, 0.108");
           values ( \
-            "0.300891, 0.327339, 0.449975, 0.554364, 0.727185, 1.01606", \
-            "0.297845, 0.324283, 0.446979, 0.551426, 0.724327, 1.01326", \
-            "0.297758, 0.324194, 0.446893, 0.5513, 0.724122, 1.013", \
-            "0.299849, 0.326289, 0.448967, 0.553345, 0.726066, 1.01483", \
-            "0.30672, 0.333183, 0.456102, 0.560606, 0.733291, 1.02183", \
-            "0.321964, 0.348469, 0.471672, 0.576299, 0.748915, 1.0371" \
+            "0.300908, 0.327347, 0.449985, 0.554378, 0.7272, 1.01607", \
+            "0.297847, 0.324282, 0.446983, 0.55143, 0.724331, 1.01327", \
+            "0.297753, 0.324191, 0.446889, 0.5513, 0.724122, 1.013", \
+            "0.299848, 0.326284, 0.448967, 0.553345, 0.726066, 1.01483", \
+            "0.306719, 0.333176, 0.456098, 0.560603, 0.733291, 1.02184", \
+            "0.321961, 0.348469, 0.471668, 0.576295, 0.748919, 1.03711" \
           );
         }
         fall_power (coshift_energy_6x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.0234, 0.039, 0.0648, 0.108");
           values ( \
-            "0.305081, 0.273272, 0.134502, 0.0207848, -0.162136, -0.458708", \
-            "0.304209, 0.272477, 0.133932, 0.0203626, -0.162383, -0.458766", \
-            "0.30319, 0.271409, 0.132858, 0.0194446, -0.162999, -0.458959", \
-            "0.303023, 0.271359, 0.133065, 0.019806, -0.162423, -0.458122", \
-            "0.30094, 0.269701, 0.133223, 0.0210368, -0.160221, -0.455466", \
-            "0.302283, 0.270931, 0.134542, 0.0226806, -0.157793, -0.451587" \
+            "0.30508, 0.273274, 0.134505, 0.0207881, -0.162134, -0.458711", \
+            "0.304207, 0.272475, 0.133932, 0.0203615, -0.162386, -0.458773", \
+            "0.303186, 0.271407, 0.132856, 0.019442, -0.163003, -0.458967", \
+            "0.303021, 0.271355, 0.133062, 0.019802, -0.162429, -0.45813", \
+            "0.300934, 0.269697, 0.13322, 0.021034, -0.160225, -0.455475", \
+            "0.30228, 0.270929, 0.134541, 0.0226792, -0.1578, -0.451593" \
           );
         }
       }

@@ -105,9 +105,9 @@ library (coshift_slow_1p08V_3p00V_125C) {
       input_signal_level : VDD;
       level_shifter_data_pin : true;
       max_transition : 2.5074;
-      capacitance : 0.00846584;
-      rise_capacitance : 0.00847255;
-      fall_capacitance : 0.00845914;
+      capacitance : 0.00846619;
+      rise_capacitance : 0.00847267;
+      fall_capacitance : 0.00845972;
     }
     pin (X) {
       direction : output;
@@ -125,48 +125,48 @@ library (coshift_slow_1p08V_3p00V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.0234, 0.039, 0.0648, 0.108");
           values ( \
-            "0.774485, 0.864529, 1.13429, 1.32441, 1.63762, 2.16406", \
-            "0.801823, 0.891822, 1.16152, 1.35166, 1.6649, 2.19137", \
-            "0.881488, 0.971144, 1.24034, 1.43054, 1.74395, 2.27055", \
-            "0.99786, 1.08695, 1.35517, 1.54537, 1.85895, 2.38568", \
-            "1.33248, 1.42022, 1.68554, 1.87534, 2.18887, 2.71565", \
-            "1.99511, 2.08423, 2.34571, 2.53252, 2.84309, 3.36745" \
+            "0.774521, 0.864569, 1.13434, 1.32446, 1.63767, 2.16411", \
+            "0.801831, 0.891833, 1.16153, 1.35167, 1.66492, 2.19138", \
+            "0.881441, 0.971103, 1.2403, 1.43051, 1.74392, 2.27052", \
+            "0.997868, 1.08695, 1.35517, 1.54538, 1.85896, 2.38569", \
+            "1.33235, 1.42008, 1.68541, 1.8752, 2.18873, 2.71551", \
+            "1.99505, 2.08418, 2.34566, 2.53247, 2.84305, 3.3674" \
           );
         }
         rise_transition (coshift_delay_6x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.0234, 0.039, 0.0648, 0.108");
           values ( \
-            "0.140555, 0.214281, 0.488664, 0.734577, 1.16978, 1.91844", \
-            "0.140365, 0.214084, 0.488488, 0.734463, 1.16973, 1.91842", \
-            "0.139003, 0.212654, 0.487201, 0.733633, 1.16938, 1.91825", \
-            "0.13681, 0.21033, 0.485113, 0.732301, 1.1688, 1.91795", \
-            "0.132139, 0.205304, 0.480592, 0.729392, 1.16741, 1.91716", \
-            "0.145286, 0.215482, 0.483052, 0.729501, 1.16623, 1.91603" \
+            "0.140605, 0.214308, 0.48867, 0.734586, 1.16979, 1.91846", \
+            "0.140383, 0.214113, 0.488496, 0.734475, 1.16974, 1.91843", \
+            "0.139053, 0.212678, 0.487201, 0.73365, 1.16939, 1.91827", \
+            "0.136842, 0.21035, 0.48513, 0.732311, 1.16881, 1.91797", \
+            "0.132136, 0.2053, 0.480608, 0.729412, 1.16741, 1.91718", \
+            "0.145333, 0.215514, 0.483075, 0.729532, 1.16626, 1.91604" \
           );
         }
         cell_fall (coshift_delay_6x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.0234, 0.039, 0.0648, 0.108");
           values ( \
-            "1.0401, 1.11498, 1.31923, 1.44743, 1.64487, 1.97224", \
-            "1.07066, 1.14555, 1.34986, 1.47807, 1.67551, 2.00289", \
-            "1.137, 1.21181, 1.41606, 1.54426, 1.74169, 2.06908", \
-            "1.18494, 1.25975, 1.46396, 1.59214, 1.78956, 2.11694", \
-            "1.26383, 1.33867, 1.54287, 1.67104, 1.86843, 2.19579", \
-            "1.35857, 1.43375, 1.63884, 1.76736, 1.96498, 2.2925" \
+            "1.0401, 1.11499, 1.31924, 1.44744, 1.64488, 1.97225", \
+            "1.07065, 1.14554, 1.34985, 1.47807, 1.67552, 2.00289", \
+            "1.13696, 1.21177, 1.41602, 1.54423, 1.74167, 2.06905", \
+            "1.18491, 1.25972, 1.46393, 1.59212, 1.78954, 2.11692", \
+            "1.26393, 1.33877, 1.54298, 1.67115, 1.86854, 2.19589", \
+            "1.35877, 1.43395, 1.63904, 1.76756, 1.96518, 2.2927" \
           );
         }
         fall_transition (coshift_delay_6x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.0234, 0.039, 0.0648, 0.108");
           values ( \
-            "0.120016, 0.173486, 0.333344, 0.466233, 0.708891, 1.14342", \
-            "0.12008, 0.173548, 0.333397, 0.466268, 0.708907, 1.14343", \
-            "0.120161, 0.17364, 0.333484, 0.466331, 0.708935, 1.14343", \
-            "0.12022, 0.173695, 0.333539, 0.466374, 0.708954, 1.14344", \
-            "0.120505, 0.174008, 0.333822, 0.466568, 0.70904, 1.14346", \
-            "0.121505, 0.175235, 0.33532, 0.467883, 0.710005, 1.14399" \
+            "0.120049, 0.173495, 0.333383, 0.46625, 0.708918, 1.14344", \
+            "0.120113, 0.173555, 0.333432, 0.46629, 0.708927, 1.14344", \
+            "0.120201, 0.17365, 0.333522, 0.466365, 0.708962, 1.14345", \
+            "0.120241, 0.173701, 0.333578, 0.466407, 0.708978, 1.14345", \
+            "0.120534, 0.174026, 0.333846, 0.466584, 0.709056, 1.14346", \
+            "0.121542, 0.17525, 0.335336, 0.4679, 0.710008, 1.144" \
           );
         }
       }
@@ -177,24 +177,24 @@ library (coshift_slow_1p08V_3p00V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.0234, 0.039, 0.0648, 0.108");
           values ( \
-            "-0.000520928, -0.000520887, -0.000520852, -0.000520847, -0.000520846, -0.000520848", \
-            "-0.00078023, -0.000780232, -0.000780231, -0.000780231, -0.000780232, -0.000780235", \
-            "-0.000704911, -0.000704911, -0.000704913, -0.000704914, -0.000704917, -0.000704922", \
-            "-0.000447072, -0.000447072, -0.000447073, -0.000447075, -0.000447077, -0.000447083", \
-            "0.000350797, 0.000350795, 0.000350794, 0.000350792, 0.00035079, 0.000350785", \
-            "0.00205928, 0.00205927, 0.00205927, 0.00205927, 0.00205927, 0.00205926" \
+            "-0.000521582, -0.000521544, -0.00052151, -0.000521506, -0.000521504, -0.000521506", \
+            "-0.000780201, -0.000780203, -0.000780203, -0.000780202, -0.000780203, -0.000780207", \
+            "-0.000704832, -0.000704833, -0.000704835, -0.000704836, -0.000704838, -0.000704844", \
+            "-0.000446975, -0.000446975, -0.000446976, -0.000446977, -0.00044698, -0.000446985", \
+            "0.000351021, 0.000351021, 0.000351019, 0.000351018, 0.000351015, 0.000351009", \
+            "0.00205947, 0.00205947, 0.00205946, 0.00205946, 0.00205946, 0.00205945" \
           );
         }
         fall_power (coshift_energy_6x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.0234, 0.039, 0.0648, 0.108");
           values ( \
-            "0.00544993, 0.00545005, 0.00545013, 0.00545014, 0.00545014, 0.00545015", \
-            "0.00525518, 0.00525519, 0.00525522, 0.00525522, 0.00525523, 0.00525523", \
-            "0.00535739, 0.00535739, 0.00535739, 0.00535739, 0.00535739, 0.0053574", \
-            "0.00561411, 0.00561411, 0.00561411, 0.00561411, 0.00561411, 0.00561411", \
-            "0.00639969, 0.00639969, 0.0063997, 0.0063997, 0.0063997, 0.0063997", \
-            "0.00808932, 0.00808932, 0.00808932, 0.00808932, 0.00808932, 0.00808932" \
+            "0.00545252, 0.00545263, 0.00545271, 0.00545272, 0.00545273, 0.00545273", \
+            "0.00525547, 0.00525547, 0.0052555, 0.00525551, 0.00525551, 0.00525552", \
+            "0.00535754, 0.00535754, 0.00535754, 0.00535754, 0.00535755, 0.00535755", \
+            "0.0056143, 0.0056143, 0.0056143, 0.0056143, 0.0056143, 0.0056143", \
+            "0.00640002, 0.00640002, 0.00640002, 0.00640002, 0.00640002, 0.00640002", \
+            "0.0080905, 0.0080905, 0.0080905, 0.0080905, 0.0080905, 0.0080905" \
           );
         }
       }
@@ -205,24 +205,24 @@ library (coshift_slow_1p08V_3p00V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.0234, 0.039, 0.0648, 0.108");
           values ( \
-            "0.0966193, 0.108777, 0.185434, 0.254052, 0.368994, 0.562629", \
-            "0.095953, 0.10812, 0.184807, 0.253441, 0.368401, 0.562048", \
-            "0.0919485, 0.104194, 0.181082, 0.249814, 0.364861, 0.558571", \
-            "0.0882776, 0.100651, 0.177827, 0.246677, 0.361829, 0.55562", \
-            "0.0829418, 0.0955883, 0.173195, 0.242159, 0.357416, 0.551309", \
-            "0.0846945, 0.0967041, 0.172481, 0.240539, 0.354929, 0.548129" \
+            "0.0966214, 0.108779, 0.185436, 0.254055, 0.368997, 0.562632", \
+            "0.0959518, 0.10812, 0.184806, 0.253441, 0.368401, 0.562048", \
+            "0.0919425, 0.104189, 0.181077, 0.249808, 0.364855, 0.558565", \
+            "0.0882761, 0.10065, 0.177824, 0.246677, 0.361826, 0.555617", \
+            "0.0829247, 0.0955715, 0.173177, 0.242144, 0.357398, 0.551294", \
+            "0.0846888, 0.0966981, 0.172475, 0.240533, 0.354923, 0.548123" \
           );
         }
         fall_power (coshift_energy_6x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.0234, 0.039, 0.0648, 0.108");
           values ( \
-            "0.0492863, 0.0269183, -0.0610777, -0.132403, -0.249379, -0.444484", \
-            "0.0478454, 0.0254744, -0.0625306, -0.133862, -0.250838, -0.445943", \
-            "0.0449766, 0.0225966, -0.0654414, -0.136781, -0.253766, -0.448868", \
-            "0.0430198, 0.0206338, -0.0674222, -0.138774, -0.255765, -0.450867", \
-            "0.0400918, 0.0176848, -0.0704492, -0.141837, -0.258846, -0.453951", \
-            "0.0365583, 0.0141123, -0.0741177, -0.145536, -0.262569, -0.457686" \
+            "0.0492833, 0.0269153, -0.0610777, -0.132403, -0.249382, -0.444487", \
+            "0.0478454, 0.0254744, -0.0625336, -0.133862, -0.250841, -0.445946", \
+            "0.0449766, 0.0225936, -0.0654414, -0.136784, -0.253769, -0.448871", \
+            "0.0430198, 0.0206338, -0.0674222, -0.138777, -0.255768, -0.45087", \
+            "0.0400888, 0.0176818, -0.0704522, -0.141837, -0.258846, -0.453951", \
+            "0.0365553, 0.0141093, -0.0741207, -0.145539, -0.262572, -0.457689" \
           );
         }
       }
@@ -276,9 +276,9 @@ library (coshift_slow_1p08V_3p00V_125C) {
       input_signal_level : VDD;
       level_shifter_data_pin : true;
       max_transition : 2.5074;
-      capacitance : 0.00682695;
-      rise_capacitance : 0.00689411;
-      fall_capacitance : 0.00675978;
+      capacitance : 0.0068273;
+      rise_capacitance : 0.00689428;
+      fall_capacitance : 0.00676033;
     }
     pin (X) {
       direction : output;
@@ -287,7 +287,7 @@ library (coshift_slow_1p08V_3p00V_125C) {
       related_ground_pin : VSS;
       power_down_function : "!VDD + !VDDH + VSS";
       min_capacitance : 0.001;
-      max_capacitance : 0.0692352;
+      max_capacitance : 0.0692324;
       timing () {
         related_pin : "A";
         timing_sense : positive_unate;
@@ -296,48 +296,48 @@ library (coshift_slow_1p08V_3p00V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.0234, 0.039, 0.0648, 0.108");
           values ( \
-            "1.13933, 1.23983, 1.69106, 2.07333, 2.70676, 3.76719", \
-            "1.18014, 1.28069, 1.73206, 2.11435, 2.74778, 3.8082", \
+            "1.13938, 1.23987, 1.69111, 2.07338, 2.7068, 3.76724", \
+            "1.18014, 1.2807, 1.73207, 2.11436, 2.74779, 3.80821", \
             "1.30424, 1.40483, 1.85656, 2.23888, 2.87217, 3.9324", \
             "1.4502, 1.55084, 2.00298, 2.38536, 3.01844, 4.07832", \
-            "1.78724, 1.88807, 2.34094, 2.72351, 3.3562, 4.41521", \
-            "2.30765, 2.40869, 2.86255, 3.24555, 3.87805, 4.93603" \
+            "1.78733, 1.88816, 2.34103, 2.7236, 3.35628, 4.4153", \
+            "2.30765, 2.4087, 2.86256, 3.24555, 3.87806, 4.93606" \
           );
         }
         rise_transition (coshift_delay_6x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.0234, 0.039, 0.0648, 0.108");
           values ( \
-            "0.145976, 0.27866, 0.914052, 1.45606, 2.35311, 3.85588", \
-            "0.145975, 0.27866, 0.914052, 1.45606, 2.35311, 3.85588", \
-            "0.145977, 0.278661, 0.914052, 1.45606, 2.35311, 3.85588", \
-            "0.145981, 0.278663, 0.914052, 1.45606, 2.35311, 3.85588", \
-            "0.145987, 0.278666, 0.914053, 1.45606, 2.35311, 3.85588", \
-            "0.146016, 0.278679, 0.91405, 1.45606, 2.35311, 3.85588" \
+            "0.145969, 0.278658, 0.914056, 1.45606, 2.35314, 3.85592", \
+            "0.145971, 0.278661, 0.914069, 1.45607, 2.35315, 3.85603", \
+            "0.145972, 0.278671, 0.91407, 1.45607, 2.35312, 3.85604", \
+            "0.145978, 0.278672, 0.914057, 1.45607, 2.35317, 3.85602", \
+            "0.145987, 0.278674, 0.914067, 1.4561, 2.35318, 3.85599", \
+            "0.146014, 0.278692, 0.914068, 1.45608, 2.3532, 3.85605" \
           );
         }
         cell_fall (coshift_delay_6x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.0234, 0.039, 0.0648, 0.108");
           values ( \
-            "1.09611, 1.15915, 1.36946, 1.52993, 1.79082, 2.22606", \
+            "1.09614, 1.15917, 1.36948, 1.52995, 1.79083, 2.22608", \
             "1.1306, 1.19363, 1.40394, 1.56442, 1.82532, 2.26058", \
-            "1.20972, 1.27281, 1.48319, 1.6437, 1.90462, 2.33991", \
-            "1.26739, 1.33046, 1.54084, 1.70134, 1.96229, 2.3976", \
-            "1.36092, 1.42397, 1.63429, 1.79479, 2.05575, 2.49109", \
-            "1.47471, 1.53783, 1.74816, 1.90866, 2.16961, 2.60497" \
+            "1.20971, 1.2728, 1.48318, 1.64368, 1.90461, 2.3399", \
+            "1.26737, 1.33044, 1.54082, 1.70133, 1.96227, 2.39758", \
+            "1.3609, 1.42395, 1.63427, 1.79477, 2.05573, 2.49107", \
+            "1.47473, 1.53784, 1.74817, 1.90867, 2.16962, 2.60498" \
           );
         }
         fall_transition (coshift_delay_6x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.0234, 0.039, 0.0648, 0.108");
           values ( \
-            "0.116531, 0.165434, 0.389922, 0.592971, 0.938782, 1.52635", \
-            "0.116495, 0.165403, 0.389881, 0.592927, 0.938737, 1.52631", \
-            "0.116427, 0.165352, 0.389842, 0.592884, 0.938692, 1.52626", \
-            "0.116404, 0.165337, 0.389836, 0.592877, 0.938682, 1.52625", \
-            "0.116432, 0.165383, 0.389868, 0.592891, 0.938685, 1.52625", \
-            "0.11668, 0.165608, 0.389989, 0.592962, 0.938712, 1.52625" \
+            "0.116527, 0.165431, 0.389932, 0.59299, 0.93879, 1.52636", \
+            "0.116487, 0.165396, 0.389891, 0.592944, 0.938751, 1.52632", \
+            "0.116418, 0.165349, 0.389848, 0.592901, 0.938704, 1.52627", \
+            "0.116395, 0.165334, 0.389842, 0.592885, 0.938687, 1.52626", \
+            "0.116431, 0.165379, 0.389867, 0.592901, 0.938701, 1.52625", \
+            "0.116678, 0.165608, 0.389991, 0.592962, 0.938716, 1.52625" \
           );
         }
       }
@@ -348,24 +348,24 @@ library (coshift_slow_1p08V_3p00V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.0234, 0.039, 0.0648, 0.108");
           values ( \
-            "-0.000666746, -0.000663783, -0.000661072, -0.000660578, -0.000660259, -0.000660071", \
-            "-0.000937719, -0.000937428, -0.000936359, -0.000936011, -0.000935751, -0.000935583", \
-            "-0.000895568, -0.000895792, -0.000895997, -0.000895974, -0.000895923, -0.000895876", \
-            "-0.000656955, -0.000657164, -0.000657522, -0.000657609, -0.000657658, -0.000657681", \
-            "0.000109392, 0.000109237, 0.000108885, 0.000108738, 0.000108605, 0.0001085", \
-            "0.00177847, 0.00177836, 0.00177811, 0.00177795, 0.0017778, 0.00177766" \
+            "-0.000667679, -0.000664756, -0.000662072, -0.000661583, -0.000661266, -0.00066108", \
+            "-0.000937577, -0.00093729, -0.000936226, -0.000935878, -0.000935619, -0.000935452", \
+            "-0.000895474, -0.000895699, -0.000895905, -0.000895883, -0.000895831, -0.000895783", \
+            "-0.000656889, -0.000657099, -0.000657457, -0.000657544, -0.000657593, -0.000657617", \
+            "0.000109409, 0.000109256, 0.000108902, 0.000108757, 0.000108623, 0.000108518", \
+            "0.00177856, 0.00177845, 0.00177819, 0.00177804, 0.00177789, 0.00177775" \
           );
         }
         fall_power (coshift_energy_6x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.0234, 0.039, 0.0648, 0.108");
           values ( \
-            "0.00881498, 0.00881917, 0.00882234, 0.00882291, 0.00882336, 0.0088237", \
-            "0.00859941, 0.00860071, 0.00860235, 0.00860274, 0.00860306, 0.00860335", \
-            "0.00867503, 0.00867479, 0.00867487, 0.008675, 0.00867515, 0.00867533", \
-            "0.00891233, 0.00891187, 0.00891147, 0.00891147, 0.00891155, 0.00891169", \
-            "0.00965959, 0.00965907, 0.00965831, 0.00965817, 0.00965814, 0.00965821", \
-            "0.0112958, 0.0112955, 0.0112946, 0.0112944, 0.0112943, 0.0112943" \
+            "0.00881759, 0.00882178, 0.00882494, 0.00882553, 0.00882597, 0.00882637", \
+            "0.00859986, 0.00860117, 0.00860281, 0.0086032, 0.00860354, 0.00860388", \
+            "0.00867515, 0.00867492, 0.008675, 0.00867513, 0.00867529, 0.00867552", \
+            "0.00891231, 0.00891185, 0.00891146, 0.00891146, 0.00891154, 0.00891172", \
+            "0.00965959, 0.00965907, 0.00965831, 0.00965817, 0.00965814, 0.00965825", \
+            "0.0112963, 0.0112958, 0.011295, 0.0112948, 0.0112946, 0.0112946" \
           );
         }
       }
@@ -376,24 +376,24 @@ library (coshift_slow_1p08V_3p00V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.0234, 0.039, 0.0648, 0.108");
           values ( \
-            "0.0878854, 0.105376, 0.189331, 0.261178, 0.380362, 0.579736", \
-            "0.0878053, 0.105297, 0.189255, 0.261103, 0.38029, 0.579658", \
-            "0.0876736, 0.105165, 0.189123, 0.260965, 0.380137, 0.579478", \
-            "0.0875979, 0.10509, 0.189047, 0.260881, 0.38002, 0.579307", \
-            "0.0874995, 0.104992, 0.188953, 0.260779, 0.379855, 0.578971", \
-            "0.0874409, 0.104936, 0.188956, 0.260818, 0.379849, 0.578575" \
+            "0.0878884, 0.105378, 0.189333, 0.261178, 0.380362, 0.579733", \
+            "0.0878068, 0.105298, 0.189256, 0.261103, 0.38029, 0.579655", \
+            "0.0876736, 0.105165, 0.189123, 0.260965, 0.380137, 0.579472", \
+            "0.0875976, 0.105089, 0.189047, 0.260881, 0.38002, 0.579301", \
+            "0.0875016, 0.104994, 0.188956, 0.260782, 0.379858, 0.578968", \
+            "0.0874409, 0.104936, 0.188956, 0.260818, 0.379849, 0.578572" \
           );
         }
         fall_power (coshift_energy_6x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.0234, 0.039, 0.0648, 0.108");
           values ( \
-            "0.118306, 0.0993858, 0.0160122, -0.0542379, -0.170366, -0.364891", \
-            "0.117764, 0.0989136, 0.015648, -0.0545523, -0.17063, -0.365106", \
-            "0.116976, 0.0981672, 0.0149505, -0.0552183, -0.171254, -0.365681", \
-            "0.116585, 0.097782, 0.014553, -0.0556185, -0.171652, -0.366072", \
-            "0.116148, 0.0973422, 0.0140739, -0.0561135, -0.172156, -0.366583", \
-            "0.115089, 0.0963577, 0.0132244, -0.0569162, -0.172917, -0.367351" \
+            "0.118305, 0.0993852, 0.0160116, -0.0542388, -0.170367, -0.364891", \
+            "0.117764, 0.0989139, 0.015648, -0.0545526, -0.17063, -0.365106", \
+            "0.116976, 0.0981669, 0.0149499, -0.0552186, -0.171254, -0.365681", \
+            "0.116584, 0.0977814, 0.0145521, -0.0556194, -0.171653, -0.366073", \
+            "0.116147, 0.0973407, 0.0140724, -0.056115, -0.172158, -0.366585", \
+            "0.115088, 0.0963562, 0.0132229, -0.0569177, -0.172919, -0.367353" \
           );
         }
       }
@@ -447,9 +447,9 @@ library (coshift_slow_1p08V_3p00V_125C) {
       input_signal_level : VDD;
       level_shifter_data_pin : true;
       max_transition : 2.5074;
-      capacitance : 0.0133116;
-      rise_capacitance : 0.0133211;
-      fall_capacitance : 0.0133021;
+      capacitance : 0.0133114;
+      rise_capacitance : 0.0133202;
+      fall_capacitance : 0.0133026;
     }
     pin (X) {
       direction : output;
@@ -467,48 +467,48 @@ library (coshift_slow_1p08V_3p00V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.0234, 0.039, 0.0648, 0.108");
           values ( \
-            "1.03849, 1.08669, 1.30045, 1.48314, 1.78715, 2.29748", \
-            "1.08389, 1.13226, 1.34611, 1.52875, 1.83276, 2.34316", \
-            "1.20504, 1.2535, 1.46763, 1.65025, 1.95423, 2.46468", \
-            "1.34826, 1.39688, 1.61146, 1.79404, 2.09777, 2.60793", \
-            "1.67259, 1.72155, 1.93703, 2.11971, 2.42298, 2.93226", \
-            "2.19425, 2.24346, 2.45995, 2.64307, 2.94631, 3.45486" \
+            "1.03852, 1.08673, 1.30049, 1.48317, 1.78718, 2.29751", \
+            "1.08387, 1.13224, 1.34609, 1.52873, 1.83275, 2.34315", \
+            "1.20502, 1.25349, 1.46762, 1.65024, 1.95422, 2.46468", \
+            "1.34825, 1.39688, 1.61145, 1.79404, 2.09777, 2.60793", \
+            "1.67258, 1.72154, 1.93702, 2.1197, 2.42297, 2.93226", \
+            "2.19424, 2.24345, 2.45995, 2.64306, 2.9463, 3.45486" \
           );
         }
         rise_transition (coshift_delay_6x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.0234, 0.039, 0.0648, 0.108");
           values ( \
-            "0.106204, 0.1677, 0.471588, 0.733139, 1.16549, 1.88916", \
-            "0.106201, 0.1677, 0.471588, 0.73314, 1.16549, 1.88917", \
-            "0.106202, 0.167702, 0.471588, 0.733138, 1.16549, 1.88917", \
-            "0.106198, 0.167704, 0.471588, 0.73314, 1.16549, 1.88917", \
-            "0.106202, 0.167706, 0.471588, 0.733135, 1.16549, 1.88917", \
-            "0.106177, 0.16769, 0.47159, 0.733139, 1.1655, 1.88917" \
+            "0.106193, 0.167703, 0.471589, 0.733144, 1.16551, 1.88918", \
+            "0.106191, 0.167702, 0.471594, 0.733148, 1.1655, 1.88921", \
+            "0.106193, 0.167702, 0.47159, 0.73315, 1.16552, 1.88918", \
+            "0.106195, 0.167707, 0.471597, 0.733155, 1.16551, 1.88919", \
+            "0.106201, 0.167708, 0.471605, 0.733142, 1.16551, 1.88924", \
+            "0.106163, 0.167691, 0.471599, 0.733154, 1.16552, 1.88923" \
           );
         }
         cell_fall (coshift_delay_6x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.0234, 0.039, 0.0648, 0.108");
           values ( \
-            "0.919925, 0.964581, 1.12339, 1.24448, 1.44102, 1.76923", \
-            "0.955191, 0.999841, 1.15867, 1.27977, 1.47633, 1.80455", \
-            "1.04618, 1.09083, 1.24968, 1.37082, 1.56742, 1.89566", \
-            "1.11734, 1.16198, 1.32082, 1.44197, 1.6386, 1.96688", \
-            "1.23935, 1.28396, 1.44274, 1.56391, 1.76061, 2.08899", \
-            "1.3975, 1.44218, 1.60108, 1.72227, 1.91895, 2.24737" \
+            "0.919935, 0.96459, 1.1234, 1.24449, 1.44103, 1.76924", \
+            "0.955176, 0.999827, 1.15866, 1.27976, 1.47631, 1.80453", \
+            "1.04617, 1.09082, 1.24967, 1.37081, 1.56741, 1.89565", \
+            "1.11734, 1.16197, 1.32081, 1.44197, 1.6386, 1.96688", \
+            "1.23933, 1.28394, 1.44272, 1.56389, 1.76059, 2.08896", \
+            "1.39749, 1.44216, 1.60106, 1.72225, 1.91894, 2.24736" \
           );
         }
         fall_transition (coshift_delay_6x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.0234, 0.039, 0.0648, 0.108");
           values ( \
-            "0.112627, 0.149866, 0.319736, 0.47224, 0.732846, 1.17729", \
-            "0.112627, 0.149869, 0.319733, 0.472235, 0.732842, 1.17729", \
-            "0.112627, 0.149869, 0.319724, 0.472226, 0.732834, 1.1773", \
-            "0.112625, 0.149871, 0.31973, 0.472229, 0.732835, 1.17731", \
-            "0.112595, 0.14987, 0.319757, 0.472242, 0.73284, 1.17732", \
-            "0.112921, 0.150121, 0.319663, 0.471938, 0.732507, 1.17709" \
+            "0.112623, 0.149862, 0.319735, 0.472241, 0.732857, 1.17731", \
+            "0.112622, 0.149862, 0.319738, 0.472236, 0.732848, 1.17731", \
+            "0.11262, 0.149859, 0.319729, 0.472232, 0.732846, 1.17733", \
+            "0.112619, 0.149863, 0.319731, 0.472229, 0.732839, 1.17733", \
+            "0.112593, 0.149862, 0.319754, 0.472243, 0.732848, 1.17734", \
+            "0.112916, 0.150113, 0.319671, 0.471938, 0.732507, 1.1771" \
           );
         }
       }
@@ -519,24 +519,24 @@ library (coshift_slow_1p08V_3p00V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.0234, 0.039, 0.0648, 0.108");
           values ( \
-            "-0.00163781, -0.00163634, -0.00163453, -0.00163412, -0.00163382, -0.00163364", \
-            "-0.00192813, -0.00192795, -0.00192723, -0.00192693, -0.00192668, -0.00192652", \
-            "-0.00193574, -0.00193576, -0.00193583, -0.00193583, -0.00193582, -0.0019358", \
-            "-0.0017387, -0.00173869, -0.00173869, -0.00173869, -0.00173869, -0.0017387", \
-            "-0.00105841, -0.0010584, -0.00105838, -0.00105837, -0.00105835, -0.00105837", \
-            "0.000491732, 0.000491746, 0.000491775, 0.000491793, 0.000491813, 0.000491799" \
+            "-0.00163902, -0.0016376, -0.00163582, -0.00163541, -0.00163512, -0.00163495", \
+            "-0.00192796, -0.00192777, -0.00192707, -0.00192678, -0.00192653, -0.00192636", \
+            "-0.00193564, -0.00193566, -0.00193573, -0.00193574, -0.00193572, -0.00193571", \
+            "-0.00173845, -0.00173845, -0.00173844, -0.00173844, -0.00173844, -0.00173847", \
+            "-0.00105815, -0.00105814, -0.00105812, -0.00105811, -0.00105809, -0.00105811", \
+            "0.000492018, 0.000492031, 0.000492061, 0.000492079, 0.000492098, 0.000492084" \
           );
         }
         fall_power (coshift_energy_6x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.0234, 0.039, 0.0648, 0.108");
           values ( \
-            "0.0121697, 0.0121707, 0.0121717, 0.0121719, 0.0121721, 0.0121722", \
-            "0.0119192, 0.0119195, 0.0119201, 0.0119203, 0.0119205, 0.0119206", \
-            "0.0119527, 0.0119527, 0.0119528, 0.0119529, 0.011953, 0.0119531", \
-            "0.0121682, 0.0121682, 0.0121682, 0.0121682, 0.0121683, 0.0121683", \
-            "0.0128788, 0.0128787, 0.0128787, 0.0128787, 0.0128787, 0.0128788", \
-            "0.0144558, 0.0144558, 0.0144558, 0.0144558, 0.0144558, 0.0144558" \
+            "0.0121724, 0.0121734, 0.0121745, 0.0121747, 0.0121749, 0.012175", \
+            "0.0119197, 0.01192, 0.0119208, 0.0119209, 0.0119211, 0.0119212", \
+            "0.0119529, 0.0119529, 0.011953, 0.0119531, 0.0119531, 0.0119532", \
+            "0.0121686, 0.0121686, 0.0121686, 0.0121686, 0.0121686, 0.0121687", \
+            "0.0128784, 0.0128784, 0.0128783, 0.0128783, 0.0128783, 0.0128783", \
+            "0.0144562, 0.0144562, 0.0144562, 0.0144562, 0.0144562, 0.0144562" \
           );
         }
       }
@@ -547,11 +547,11 @@ library (coshift_slow_1p08V_3p00V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.0234, 0.039, 0.0648, 0.108");
           values ( \
-            "0.193313, 0.211723, 0.296304, 0.368004, 0.486813, 0.685653", \
-            "0.193632, 0.212068, 0.296685, 0.368385, 0.487197, 0.686049", \
-            "0.192812, 0.21125, 0.29589, 0.367605, 0.486441, 0.685329", \
-            "0.192782, 0.211223, 0.295875, 0.36759, 0.486411, 0.685287", \
-            "0.194186, 0.212633, 0.297306, 0.369021, 0.487791, 0.68658", \
+            "0.193319, 0.211729, 0.29631, 0.36801, 0.486819, 0.685659", \
+            "0.193632, 0.212067, 0.296682, 0.368385, 0.487197, 0.686049", \
+            "0.192811, 0.211249, 0.29589, 0.367605, 0.486444, 0.685329", \
+            "0.192781, 0.211222, 0.295875, 0.367587, 0.486411, 0.68529", \
+            "0.194185, 0.212632, 0.297306, 0.369021, 0.487794, 0.686583", \
             "0.197847, 0.216295, 0.301005, 0.372747, 0.491478, 0.69012" \
           );
         }
@@ -559,12 +559,12 @@ library (coshift_slow_1p08V_3p00V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.0234, 0.039, 0.0648, 0.108");
           values ( \
-            "0.22038, 0.198692, 0.103694, 0.0252733, -0.101675, -0.308817", \
-            "0.219861, 0.198218, 0.10335, 0.0250057, -0.101854, -0.308907", \
-            "0.218318, 0.196746, 0.102126, 0.0239603, -0.102665, -0.309461", \
-            "0.217475, 0.195925, 0.101402, 0.0233195, -0.103182, -0.309814", \
-            "0.216834, 0.19529, 0.100814, 0.0228129, -0.103534, -0.309952", \
-            "0.216377, 0.194963, 0.100882, 0.0230337, -0.103138, -0.309338" \
+            "0.22038, 0.198692, 0.103693, 0.025273, -0.101672, -0.308821", \
+            "0.219859, 0.198216, 0.103347, 0.0250036, -0.101853, -0.308911", \
+            "0.218317, 0.196745, 0.102126, 0.02396, -0.102667, -0.309463", \
+            "0.217473, 0.195923, 0.101399, 0.0233165, -0.103184, -0.309818", \
+            "0.216831, 0.195287, 0.100811, 0.0228108, -0.103536, -0.309956", \
+            "0.216379, 0.194965, 0.100883, 0.0230337, -0.103139, -0.309339" \
           );
         }
       }

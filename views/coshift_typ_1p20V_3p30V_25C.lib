@@ -105,9 +105,9 @@ library (coshift_typ_1p20V_3p30V_25C) {
       input_signal_level : VDD;
       level_shifter_data_pin : true;
       max_transition : 2.5074;
-      capacitance : 0.00875015;
-      rise_capacitance : 0.00875712;
-      fall_capacitance : 0.00874317;
+      capacitance : 0.00875078;
+      rise_capacitance : 0.00875765;
+      fall_capacitance : 0.00874391;
     }
     pin (X) {
       direction : output;
@@ -125,48 +125,48 @@ library (coshift_typ_1p20V_3p30V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.0234, 0.039, 0.0648, 0.108");
           values ( \
-            "0.386446, 0.435624, 0.588816, 0.706712, 0.902684, 1.23128", \
-            "0.411242, 0.460338, 0.613478, 0.731434, 0.927461, 1.25609", \
-            "0.501522, 0.550113, 0.702731, 0.820868, 1.01707, 1.34583", \
-            "0.629892, 0.677853, 0.82936, 0.947421, 1.14359, 1.47237", \
-            "0.951719, 1.00175, 1.15255, 1.2685, 1.46275, 1.79006", \
-            "1.42293, 1.48267, 1.65364, 1.76883, 1.95905, 2.28255" \
+            "0.386478, 0.435659, 0.588849, 0.706746, 0.902719, 1.23132", \
+            "0.411241, 0.460339, 0.613477, 0.731433, 0.927462, 1.2561", \
+            "0.501522, 0.550115, 0.702731, 0.820869, 1.01707, 1.34583", \
+            "0.629894, 0.677852, 0.829359, 0.94742, 1.14359, 1.47237", \
+            "0.951711, 1.00175, 1.15254, 1.2685, 1.46274, 1.79005", \
+            "1.42292, 1.48266, 1.65364, 1.76883, 1.95904, 2.28255" \
           );
         }
         rise_transition (coshift_delay_6x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.0234, 0.039, 0.0648, 0.108");
           values ( \
-            "0.0722962, 0.113938, 0.284401, 0.443589, 0.717622, 1.17998", \
-            "0.0719658, 0.113605, 0.284157, 0.443463, 0.717564, 1.17994", \
-            "0.0700079, 0.111612, 0.28275, 0.442724, 0.7172, 1.17971", \
-            "0.0678809, 0.109408, 0.281225, 0.441878, 0.716718, 1.17939", \
-            "0.0783441, 0.118758, 0.284119, 0.441961, 0.715972, 1.17877", \
-            "0.109822, 0.154256, 0.315081, 0.459143, 0.719884, 1.17899" \
+            "0.0722824, 0.11394, 0.284403, 0.443594, 0.717631, 1.17998", \
+            "0.0719512, 0.113596, 0.284156, 0.443462, 0.717567, 1.17995", \
+            "0.0699965, 0.111612, 0.282754, 0.442728, 0.717205, 1.17972", \
+            "0.0678634, 0.109402, 0.281225, 0.441883, 0.716727, 1.1794", \
+            "0.0783443, 0.118761, 0.284123, 0.441973, 0.715978, 1.17879", \
+            "0.109827, 0.154268, 0.31509, 0.459146, 0.719904, 1.17902" \
           );
         }
         cell_fall (coshift_delay_6x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.0234, 0.039, 0.0648, 0.108");
           values ( \
-            "0.52559, 0.569164, 0.693623, 0.778671, 0.915653, 1.14492", \
-            "0.552674, 0.596194, 0.720645, 0.80569, 0.94267, 1.17194", \
-            "0.597654, 0.641155, 0.765541, 0.850557, 0.987519, 1.21679", \
-            "0.629584, 0.673107, 0.797481, 0.882477, 1.01942, 1.24869", \
-            "0.680304, 0.724011, 0.848823, 0.933938, 1.07099, 1.30027", \
-            "0.751874, 0.795712, 0.920689, 1.00577, 1.14273, 1.37205" \
+            "0.525626, 0.569193, 0.693652, 0.778704, 0.915681, 1.14495", \
+            "0.552691, 0.596207, 0.720657, 0.805706, 0.942682, 1.17196", \
+            "0.59766, 0.641159, 0.765544, 0.850564, 0.987523, 1.2168", \
+            "0.629592, 0.673109, 0.797485, 0.882485, 1.01943, 1.24869", \
+            "0.680364, 0.72407, 0.848882, 0.934, 1.07104, 1.30033", \
+            "0.751927, 0.795762, 0.920739, 1.00583, 1.14278, 1.3721" \
           );
         }
         fall_transition (coshift_delay_6x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.0234, 0.039, 0.0648, 0.108");
           values ( \
-            "0.0639928, 0.0958655, 0.204052, 0.301601, 0.475825, 0.778461", \
-            "0.0640668, 0.0959478, 0.204115, 0.301637, 0.475837, 0.778463", \
-            "0.0641724, 0.0960406, 0.20419, 0.301685, 0.475851, 0.778466", \
-            "0.064335, 0.0962089, 0.204325, 0.30176, 0.475876, 0.778471", \
-            "0.0648843, 0.0968907, 0.205028, 0.302334, 0.476238, 0.778652", \
-            "0.0654522, 0.0975013, 0.205398, 0.302472, 0.47629, 0.778822" \
+            "0.0639884, 0.0958518, 0.20406, 0.301612, 0.475837, 0.778469", \
+            "0.0640637, 0.0959326, 0.204124, 0.301641, 0.475848, 0.77847", \
+            "0.0641538, 0.0960293, 0.204189, 0.301694, 0.475859, 0.778469", \
+            "0.064315, 0.096202, 0.204326, 0.301767, 0.475885, 0.778475", \
+            "0.0648864, 0.0968837, 0.205026, 0.302332, 0.476241, 0.778662", \
+            "0.0654674, 0.0974977, 0.205405, 0.302481, 0.476295, 0.778823" \
           );
         }
       }
@@ -177,24 +177,24 @@ library (coshift_typ_1p20V_3p30V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.0234, 0.039, 0.0648, 0.108");
           values ( \
-            "-0.000895624, -0.000895596, -0.000895558, -0.000895552, -0.000895547, -0.000895547", \
-            "-0.00112489, -0.0011249, -0.0011249, -0.0011249, -0.0011249, -0.0011249", \
-            "-0.000688391, -0.000688391, -0.000688391, -0.000688392, -0.000688393, -0.000688396", \
-            "7.03671e-05, 7.03669e-05, 7.03662e-05, 7.03655e-05, 7.03642e-05, 7.03611e-05", \
-            "0.00222757, 0.00222757, 0.00222757, 0.00222757, 0.00222755, 0.00222755", \
-            "0.00663308, 0.00663308, 0.00663308, 0.00663308, 0.00663308, 0.00663308" \
+            "-0.000897431, -0.000897403, -0.000897366, -0.00089736, -0.000897355, -0.000897355", \
+            "-0.00112484, -0.00112485, -0.00112485, -0.00112485, -0.00112485, -0.00112485", \
+            "-0.00068835, -0.000688351, -0.000688351, -0.000688353, -0.000688354, -0.000688356", \
+            "7.04406e-05, 7.04404e-05, 7.04397e-05, 7.04389e-05, 7.04375e-05, 7.04345e-05", \
+            "0.00222783, 0.00222783, 0.00222783, 0.00222783, 0.00222783, 0.00222782", \
+            "0.00663351, 0.00663351, 0.00663351, 0.00663351, 0.00663351, 0.00663351" \
           );
         }
         fall_power (coshift_energy_6x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.0234, 0.039, 0.0648, 0.108");
           values ( \
-            "0.00681371, 0.00681382, 0.00681391, 0.00681393, 0.00681395, 0.00681395", \
-            "0.0067099, 0.0067099, 0.00670991, 0.00670991, 0.00670992, 0.00670992", \
-            "0.00722638, 0.00722638, 0.00722638, 0.00722638, 0.00722638, 0.00722638", \
-            "0.0080277, 0.0080277, 0.0080277, 0.00802768, 0.0080277, 0.0080277", \
-            "0.0102404, 0.0102404, 0.0102404, 0.0102404, 0.0102404, 0.0102404", \
-            "0.0146961, 0.0146961, 0.0146961, 0.0146961, 0.0146961, 0.0146961" \
+            "0.00681894, 0.00681905, 0.00681913, 0.00681916, 0.00681917, 0.00681918", \
+            "0.00670965, 0.00670965, 0.00670966, 0.00670966, 0.00670967, 0.00670968", \
+            "0.00722652, 0.00722651, 0.00722651, 0.00722651, 0.00722651, 0.00722652", \
+            "0.00802794, 0.00802794, 0.00802794, 0.00802794, 0.00802794, 0.00802794", \
+            "0.010241, 0.010241, 0.010241, 0.010241, 0.010241, 0.010241", \
+            "0.0146967, 0.0146967, 0.0146967, 0.0146967, 0.0146967, 0.0146967" \
           );
         }
       }
@@ -205,21 +205,21 @@ library (coshift_typ_1p20V_3p30V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.0234, 0.039, 0.0648, 0.108");
           values ( \
-            "0.119828, 0.135861, 0.230438, 0.314087, 0.45372, 0.688442", \
-            "0.117318, 0.133398, 0.2281, 0.311808, 0.451487, 0.686239", \
-            "0.109275, 0.125639, 0.220928, 0.304864, 0.444734, 0.679618", \
-            "0.104083, 0.120747, 0.216363, 0.300378, 0.440321, 0.675288", \
-            "0.106769, 0.122098, 0.214953, 0.297766, 0.436647, 0.670811", \
-            "0.120885, 0.132602, 0.219531, 0.300077, 0.436625, 0.668681" \
+            "0.119835, 0.135869, 0.230448, 0.314093, 0.453729, 0.688452", \
+            "0.117316, 0.133397, 0.228097, 0.311805, 0.451487, 0.686239", \
+            "0.109276, 0.12564, 0.220928, 0.304864, 0.444734, 0.679618", \
+            "0.104083, 0.120746, 0.216363, 0.300375, 0.440321, 0.675288", \
+            "0.106766, 0.122094, 0.214949, 0.297763, 0.436643, 0.670805", \
+            "0.120882, 0.132596, 0.219528, 0.300074, 0.436621, 0.668674" \
           );
         }
         fall_power (coshift_energy_6x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.0234, 0.039, 0.0648, 0.108");
           values ( \
-            "0.0555469, 0.0290644, -0.0757898, -0.161652, -0.302859, -0.538671", \
+            "0.0555436, 0.0290644, -0.0757931, -0.161656, -0.302859, -0.538674", \
             "0.0521793, 0.025677, -0.0792234, -0.165106, -0.306313, -0.542124", \
-            "0.0472304, 0.0207116, -0.0842614, -0.17017, -0.31139, -0.547195", \
+            "0.0472304, 0.0207116, -0.0842614, -0.17017, -0.311387, -0.547195", \
             "0.0441098, 0.0175613, -0.0875008, -0.173439, -0.314673, -0.550478", \
             "0.0390655, 0.0124642, -0.0927233, -0.178702, -0.319958, -0.555773", \
             "0.0322035, 0.00553625, -0.0997998, -0.185821, -0.327107, -0.562935" \
@@ -276,9 +276,9 @@ library (coshift_typ_1p20V_3p30V_25C) {
       input_signal_level : VDD;
       level_shifter_data_pin : true;
       max_transition : 2.5074;
-      capacitance : 0.00710394;
-      rise_capacitance : 0.00716664;
-      fall_capacitance : 0.00704123;
+      capacitance : 0.00710437;
+      rise_capacitance : 0.00716702;
+      fall_capacitance : 0.00704171;
     }
     pin (X) {
       direction : output;
@@ -296,48 +296,48 @@ library (coshift_typ_1p20V_3p30V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.0234, 0.039, 0.0648, 0.108");
           values ( \
-            "0.655876, 0.717881, 0.99874, 1.23751, 1.63312, 2.29482", \
-            "0.693411, 0.755479, 1.03648, 1.27525, 1.67083, 2.33249", \
-            "0.80817, 0.870421, 1.15195, 1.3906, 1.78582, 2.44711", \
-            "0.926074, 0.988468, 1.27043, 1.50906, 1.90396, 2.56479", \
-            "1.15474, 1.21729, 1.49988, 1.7387, 2.13331, 2.79343", \
-            "1.48403, 1.54682, 1.83031, 2.06938, 2.46373, 3.12302" \
+            "0.655912, 0.717919, 0.998781, 1.23756, 1.63317, 2.29486", \
+            "0.693412, 0.755482, 1.03649, 1.27526, 1.67084, 2.3325", \
+            "0.808163, 0.870416, 1.15195, 1.3906, 1.78582, 2.44711", \
+            "0.926065, 0.988462, 1.27042, 1.50907, 1.90396, 2.56479", \
+            "1.15472, 1.21728, 1.49988, 1.7387, 2.13331, 2.79342", \
+            "1.48402, 1.54682, 1.83032, 2.06939, 2.46374, 3.12303" \
           );
         }
         rise_transition (coshift_delay_6x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.0234, 0.039, 0.0648, 0.108");
           values ( \
-            "0.089237, 0.171348, 0.563038, 0.896925, 1.44946, 2.37513", \
-            "0.0892436, 0.171346, 0.563039, 0.896925, 1.44946, 2.37512", \
-            "0.0892416, 0.171351, 0.563039, 0.896926, 1.44947, 2.37512", \
-            "0.089246, 0.171351, 0.56304, 0.896927, 1.44947, 2.37513", \
-            "0.0892574, 0.171357, 0.563039, 0.896927, 1.44947, 2.37513", \
-            "0.0893991, 0.171439, 0.563043, 0.896937, 1.44947, 2.37513" \
+            "0.0892265, 0.171345, 0.563044, 0.896931, 1.44947, 2.37522", \
+            "0.0892265, 0.171346, 0.563043, 0.896933, 1.44947, 2.37521", \
+            "0.0892294, 0.171348, 0.563045, 0.896935, 1.44947, 2.37518", \
+            "0.0892336, 0.171357, 0.563045, 0.89695, 1.44947, 2.37517", \
+            "0.0892463, 0.171357, 0.563047, 0.896956, 1.44951, 2.37514", \
+            "0.089384, 0.17144, 0.563058, 0.896945, 1.44953, 2.37523" \
           );
         }
         cell_fall (coshift_delay_6x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.0234, 0.039, 0.0648, 0.108");
           values ( \
-            "0.566633, 0.606621, 0.746484, 0.856852, 1.03818, 1.3415", \
-            "0.598306, 0.638317, 0.778201, 0.888582, 1.06993, 1.37327", \
-            "0.652695, 0.692707, 0.832598, 0.942993, 1.12437, 1.42773", \
-            "0.690473, 0.730473, 0.870334, 0.980727, 1.16211, 1.46549", \
-            "0.75117, 0.791192, 0.931029, 1.04139, 1.22278, 1.52619", \
-            "0.832906, 0.872997, 1.01287, 1.12322, 1.30457, 1.60794" \
+            "0.566638, 0.606625, 0.746491, 0.856856, 1.03819, 1.34151", \
+            "0.598289, 0.638296, 0.778182, 0.88856, 1.06992, 1.37326", \
+            "0.652679, 0.692688, 0.832581, 0.942973, 1.12435, 1.42773", \
+            "0.690455, 0.730453, 0.870316, 0.980706, 1.1621, 1.46549", \
+            "0.75116, 0.791179, 0.931018, 1.04138, 1.22278, 1.52619", \
+            "0.832893, 0.87298, 1.01286, 1.1232, 1.30456, 1.60793" \
           );
         }
         fall_transition (coshift_delay_6x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.0234, 0.039, 0.0648, 0.108");
           values ( \
-            "0.0706031, 0.103039, 0.25814, 0.399129, 0.637739, 1.04083", \
-            "0.0705505, 0.102986, 0.25808, 0.399064, 0.637676, 1.04078", \
-            "0.0704966, 0.102946, 0.258047, 0.399031, 0.637641, 1.04074", \
-            "0.0705065, 0.102963, 0.258052, 0.39903, 0.637637, 1.04074", \
-            "0.0706581, 0.1031, 0.258087, 0.399034, 0.637627, 1.04074", \
-            "0.0708769, 0.103323, 0.258256, 0.399136, 0.637647, 1.04067" \
+            "0.0705907, 0.103026, 0.258139, 0.399136, 0.637741, 1.04085", \
+            "0.0705283, 0.102974, 0.258079, 0.399069, 0.637681, 1.0408", \
+            "0.0704708, 0.102932, 0.258046, 0.399035, 0.637646, 1.04076", \
+            "0.0704836, 0.102948, 0.258051, 0.399031, 0.63764, 1.04074", \
+            "0.070643, 0.10309, 0.258085, 0.399032, 0.637629, 1.04074", \
+            "0.0708588, 0.103308, 0.258259, 0.399137, 0.637648, 1.04068" \
           );
         }
       }
@@ -348,24 +348,24 @@ library (coshift_typ_1p20V_3p30V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.0234, 0.039, 0.0648, 0.108");
           values ( \
-            "-0.00106785, -0.0010646, -0.00106104, -0.00106034, -0.00105986, -0.00105957", \
-            "-0.00133242, -0.00133257, -0.00133212, -0.00133184, -0.0013316, -0.00133142", \
-            "-0.000944803, -0.000945144, -0.000945714, -0.000945834, -0.000945888, -0.000945905", \
-            "-0.000220047, -0.000220329, -0.000220972, -0.0002212, -0.000221379, -0.000221508", \
-            "0.00188207, 0.00188189, 0.00188135, 0.00188109, 0.00188083, 0.00188059", \
-            "0.00622761, 0.00622752, 0.00622717, 0.00622694, 0.00622669, 0.00622641" \
+            "-0.00107004, -0.00106679, -0.00106326, -0.00106255, -0.00106209, -0.00106179", \
+            "-0.00133252, -0.00133269, -0.00133224, -0.00133196, -0.00133172, -0.00133155", \
+            "-0.000944776, -0.000945115, -0.000945685, -0.000945805, -0.000945859, -0.000945877", \
+            "-0.000220101, -0.000220382, -0.000221024, -0.000221252, -0.000221433, -0.000221562", \
+            "0.00188211, 0.00188194, 0.0018814, 0.00188114, 0.00188087, 0.00188063", \
+            "0.00622802, 0.00622792, 0.00622756, 0.00622735, 0.0062271, 0.00622682" \
           );
         }
         fall_power (coshift_energy_6x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.0234, 0.039, 0.0648, 0.108");
           values ( \
-            "0.0109098, 0.0109147, 0.0109188, 0.0109195, 0.01092, 0.0109204", \
-            "0.0107635, 0.0107638, 0.0107647, 0.010765, 0.0107652, 0.0107654", \
-            "0.0112328, 0.0112321, 0.0112314, 0.0112314, 0.0112314, 0.0112314", \
-            "0.011997, 0.0119963, 0.0119952, 0.011995, 0.0119949, 0.0119948", \
-            "0.0141455, 0.0141449, 0.0141438, 0.0141435, 0.0141432, 0.0141431", \
-            "0.0185245, 0.0185244, 0.0185241, 0.0185238, 0.0185236, 0.0185236" \
+            "0.0109149, 0.0109198, 0.0109238, 0.0109245, 0.010925, 0.0109255", \
+            "0.0107631, 0.0107634, 0.0107643, 0.0107646, 0.0107648, 0.0107651", \
+            "0.0112329, 0.0112322, 0.0112315, 0.0112315, 0.0112315, 0.0112316", \
+            "0.0119969, 0.0119962, 0.0119951, 0.0119949, 0.0119948, 0.0119948", \
+            "0.0141455, 0.0141449, 0.0141437, 0.0141435, 0.0141432, 0.0141431", \
+            "0.0185247, 0.0185247, 0.0185243, 0.0185241, 0.0185239, 0.0185238" \
           );
         }
       }
@@ -376,24 +376,24 @@ library (coshift_typ_1p20V_3p30V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.0234, 0.039, 0.0648, 0.108");
           values ( \
-            "0.109667, 0.130657, 0.232412, 0.319681, 0.464419, 0.706464", \
-            "0.109461, 0.13045, 0.232211, 0.31948, 0.464218, 0.706259", \
-            "0.109244, 0.130229, 0.231987, 0.319232, 0.463911, 0.7059", \
-            "0.109136, 0.130119, 0.231878, 0.31911, 0.463729, 0.705639", \
-            "0.109034, 0.130006, 0.231805, 0.319054, 0.463594, 0.705342", \
-            "0.109418, 0.13038, 0.232363, 0.319664, 0.464105, 0.705599" \
+            "0.109671, 0.130661, 0.232416, 0.319684, 0.464425, 0.706467", \
+            "0.109461, 0.13045, 0.232211, 0.31948, 0.464221, 0.706259", \
+            "0.109243, 0.130229, 0.231987, 0.319232, 0.463914, 0.7059", \
+            "0.109136, 0.130118, 0.231878, 0.31911, 0.463729, 0.705639", \
+            "0.109033, 0.130005, 0.231805, 0.319054, 0.463594, 0.705342", \
+            "0.109418, 0.13038, 0.232363, 0.319664, 0.464105, 0.705603" \
           );
         }
         fall_power (coshift_energy_6x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.0234, 0.039, 0.0648, 0.108");
           values ( \
-            "0.143111, 0.120713, 0.0204441, -0.0642907, -0.204509, -0.439477", \
-            "0.142519, 0.120171, 0.0200125, -0.0646629, -0.204817, -0.439723", \
-            "0.141952, 0.119601, 0.0194095, -0.0652691, -0.205412, -0.440293", \
-            "0.14178, 0.119414, 0.019169, -0.0655288, -0.205681, -0.440564", \
-            "0.140656, 0.118415, 0.018474, -0.0660931, -0.206199, -0.441081", \
-            "0.13932, 0.117018, 0.0169458, -0.0676362, -0.20759, -0.442153" \
+            "0.143107, 0.12071, 0.0204421, -0.0642923, -0.20451, -0.439479", \
+            "0.142517, 0.120169, 0.0200115, -0.0646639, -0.204817, -0.439724", \
+            "0.14195, 0.119599, 0.0194082, -0.0652701, -0.205412, -0.440294", \
+            "0.141777, 0.119411, 0.0191667, -0.0655308, -0.205682, -0.440566", \
+            "0.140653, 0.118412, 0.0184727, -0.0660944, -0.2062, -0.441083", \
+            "0.139317, 0.117015, 0.0169438, -0.0676375, -0.207585, -0.442157" \
           );
         }
       }
@@ -447,9 +447,9 @@ library (coshift_typ_1p20V_3p30V_25C) {
       input_signal_level : VDD;
       level_shifter_data_pin : true;
       max_transition : 2.5074;
-      capacitance : 0.0139506;
-      rise_capacitance : 0.01396;
-      fall_capacitance : 0.0139412;
+      capacitance : 0.0139511;
+      rise_capacitance : 0.0139601;
+      fall_capacitance : 0.0139422;
     }
     pin (X) {
       direction : output;
@@ -467,48 +467,48 @@ library (coshift_typ_1p20V_3p30V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.0234, 0.039, 0.0648, 0.108");
           values ( \
-            "0.624978, 0.654684, 0.787936, 0.902209, 1.09236, 1.41137", \
-            "0.661163, 0.690958, 0.824314, 0.938614, 1.12885, 1.44796", \
-            "0.768211, 0.798249, 0.931871, 1.04595, 1.23585, 1.55468", \
-            "0.878197, 0.908418, 1.04243, 1.15644, 1.34598, 1.66436", \
-            "1.105, 1.13542, 1.2701, 1.38427, 1.57362, 1.8914", \
-            "1.46362, 1.49421, 1.62963, 1.74416, 1.93353, 2.25086" \
+            "0.625013, 0.654721, 0.787975, 0.902249, 1.0924, 1.41141", \
+            "0.661162, 0.690958, 0.824317, 0.938617, 1.12885, 1.44797", \
+            "0.768205, 0.798244, 0.931869, 1.04595, 1.23584, 1.55469", \
+            "0.878189, 0.908412, 1.04243, 1.15643, 1.34598, 1.66436", \
+            "1.105, 1.13541, 1.27009, 1.38427, 1.57362, 1.8914", \
+            "1.46362, 1.4942, 1.62963, 1.74416, 1.93353, 2.25087" \
           );
         }
         rise_transition (coshift_delay_6x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.0234, 0.039, 0.0648, 0.108");
           values ( \
-            "0.0658685, 0.103819, 0.291358, 0.452694, 0.719364, 1.16579", \
-            "0.0658756, 0.103823, 0.291358, 0.452695, 0.719362, 1.16579", \
-            "0.0658653, 0.103817, 0.291359, 0.452694, 0.719363, 1.16579", \
-            "0.0658711, 0.103826, 0.291358, 0.452695, 0.719366, 1.16579", \
-            "0.065857, 0.103815, 0.291361, 0.452696, 0.719368, 1.16579", \
-            "0.0658621, 0.103755, 0.291138, 0.452346, 0.719049, 1.16558" \
+            "0.0658467, 0.103809, 0.29136, 0.452699, 0.719372, 1.16583", \
+            "0.065849, 0.10381, 0.291361, 0.452699, 0.719372, 1.16583", \
+            "0.0658508, 0.103812, 0.291364, 0.452705, 0.719372, 1.16583", \
+            "0.0658544, 0.103814, 0.291361, 0.452697, 0.719372, 1.16583", \
+            "0.0658332, 0.103801, 0.291363, 0.452705, 0.71938, 1.16582", \
+            "0.0658352, 0.103751, 0.291137, 0.45235, 0.719094, 1.16563" \
           );
         }
         cell_fall (coshift_delay_6x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.0234, 0.039, 0.0648, 0.108");
           values ( \
-            "0.481961, 0.511056, 0.617843, 0.701376, 0.838196, 1.06743", \
-            "0.515385, 0.544476, 0.651287, 0.734843, 0.871682, 1.10092", \
-            "0.582383, 0.611471, 0.718293, 0.801885, 0.938771, 1.16805", \
-            "0.632312, 0.66139, 0.768189, 0.851797, 0.988726, 1.21805", \
-            "0.717149, 0.746231, 0.853034, 0.93663, 1.07355, 1.30299", \
-            "0.827193, 0.856325, 0.963279, 1.04696, 1.18397, 1.41335" \
+            "0.481981, 0.511075, 0.61786, 0.701394, 0.838214, 1.06745", \
+            "0.515381, 0.544473, 0.651283, 0.734838, 0.871678, 1.10092", \
+            "0.582381, 0.611466, 0.718288, 0.80188, 0.938766, 1.16804", \
+            "0.632308, 0.661384, 0.768181, 0.851789, 0.988719, 1.21804", \
+            "0.717146, 0.746226, 0.853029, 0.936625, 1.07354, 1.30298", \
+            "0.827181, 0.856312, 0.963265, 1.04695, 1.18396, 1.41334" \
           );
         }
         fall_transition (coshift_delay_6x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.0234, 0.039, 0.0648, 0.108");
           values ( \
-            "0.071261, 0.0964225, 0.213734, 0.319362, 0.499058, 0.804409", \
-            "0.0712497, 0.0964212, 0.213725, 0.319354, 0.499053, 0.804421", \
-            "0.0712488, 0.0964106, 0.213725, 0.319352, 0.499054, 0.804475", \
-            "0.0712665, 0.0964418, 0.213749, 0.319362, 0.499059, 0.804507", \
-            "0.0713783, 0.0964915, 0.213549, 0.319098, 0.498856, 0.804427", \
-            "0.0717037, 0.0967745, 0.213747, 0.319228, 0.498796, 0.804138" \
+            "0.071237, 0.0964035, 0.213728, 0.319361, 0.499057, 0.804418", \
+            "0.0712317, 0.0964016, 0.213721, 0.319354, 0.499053, 0.804435", \
+            "0.0712258, 0.0963986, 0.21372, 0.319349, 0.499056, 0.804487", \
+            "0.0712408, 0.0964245, 0.213742, 0.319362, 0.499061, 0.804518", \
+            "0.0713606, 0.0964805, 0.213547, 0.319095, 0.498856, 0.804436", \
+            "0.0716794, 0.0967576, 0.213749, 0.319231, 0.498795, 0.804138" \
           );
         }
       }
@@ -519,24 +519,24 @@ library (coshift_typ_1p20V_3p30V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.0234, 0.039, 0.0648, 0.108");
           values ( \
-            "-0.00223645, -0.00223476, -0.00223233, -0.00223174, -0.00223131, -0.00223104", \
-            "-0.00254841, -0.00254854, -0.00254847, -0.00254834, -0.00254821, -0.0025481", \
-            "-0.00227439, -0.00227438, -0.00227441, -0.00227444, -0.00227445, -0.00227446", \
-            "-0.00165532, -0.00165531, -0.00165533, -0.00165533, -0.00165534, -0.00165535", \
-            "0.000252866, 0.000252839, 0.000252841, 0.000252841, 0.000252839, 0.000252821", \
-            "0.00437018, 0.00437022, 0.00437024, 0.00437024, 0.00437025, 0.00437024" \
+            "-0.00223851, -0.00223688, -0.00223455, -0.00223399, -0.00223358, -0.0022333", \
+            "-0.00254854, -0.00254866, -0.00254859, -0.00254846, -0.00254833, -0.00254822", \
+            "-0.00227432, -0.00227433, -0.00227438, -0.00227439, -0.0022744, -0.00227443", \
+            "-0.0016552, -0.00165521, -0.00165522, -0.00165523, -0.00165523, -0.00165526", \
+            "0.000253075, 0.000253076, 0.000253076, 0.000253077, 0.000253076, 0.000253058", \
+            "0.00437064, 0.00437065, 0.00437066, 0.00437067, 0.00437067, 0.00437066" \
           );
         }
         fall_power (coshift_energy_6x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.0234, 0.039, 0.0648, 0.108");
           values ( \
-            "0.0153694, 0.0153707, 0.0153722, 0.0153725, 0.0153728, 0.0153729", \
-            "0.0151588, 0.0151589, 0.0151594, 0.0151596, 0.0151598, 0.0151599", \
-            "0.0155768, 0.0155768, 0.0155768, 0.0155768, 0.0155768, 0.0155769", \
+            "0.0153741, 0.0153754, 0.015377, 0.0153772, 0.0153774, 0.0153777", \
+            "0.015159, 0.0151592, 0.0151596, 0.0151599, 0.01516, 0.0151601", \
+            "0.0155768, 0.0155768, 0.0155768, 0.0155769, 0.0155769, 0.0155769", \
             "0.0163059, 0.0163059, 0.0163059, 0.0163059, 0.0163059, 0.0163059", \
-            "0.0183834, 0.0183833, 0.0183833, 0.0183833, 0.0183833, 0.0183833", \
-            "0.0226541, 0.0226541, 0.0226541, 0.0226541, 0.0226541, 0.0226541" \
+            "0.0183838, 0.0183838, 0.0183838, 0.0183838, 0.0183838, 0.0183838", \
+            "0.0226549, 0.0226549, 0.0226549, 0.0226549, 0.0226549, 0.0226549" \
           );
         }
       }
@@ -547,24 +547,24 @@ library (coshift_typ_1p20V_3p30V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.0234, 0.039, 0.0648, 0.108");
           values ( \
-            "0.242907, 0.265141, 0.367683, 0.45475, 0.598993, 0.840282", \
-            "0.241794, 0.26405, 0.366656, 0.45375, 0.598036, 0.839368", \
-            "0.240909, 0.263169, 0.365795, 0.452889, 0.597168, 0.83851", \
-            "0.241842, 0.264109, 0.366755, 0.453836, 0.598062, 0.839335", \
-            "0.245476, 0.267745, 0.370405, 0.457489, 0.601633, 0.842737", \
-            "0.253476, 0.275763, 0.378622, 0.465831, 0.609982, 0.850902" \
+            "0.242919, 0.265152, 0.367696, 0.45476, 0.599006, 0.840295", \
+            "0.241796, 0.264051, 0.36666, 0.45375, 0.598039, 0.839371", \
+            "0.240908, 0.263168, 0.365795, 0.452889, 0.597171, 0.838513", \
+            "0.24184, 0.264108, 0.366755, 0.453836, 0.598066, 0.839338", \
+            "0.245475, 0.267744, 0.370405, 0.457489, 0.601633, 0.842741", \
+            "0.253475, 0.275763, 0.378622, 0.465835, 0.609988, 0.850905" \
           );
         }
         fall_power (coshift_energy_6x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.0234, 0.039, 0.0648, 0.108");
           values ( \
-            "0.252297, 0.226193, 0.111368, 0.0166375, -0.136395, -0.385512", \
-            "0.251436, 0.2254, 0.110787, 0.0161874, -0.136691, -0.385645", \
-            "0.249642, 0.223627, 0.109185, 0.0147793, -0.137805, -0.38638", \
-            "0.24925, 0.223217, 0.108783, 0.0144562, -0.137977, -0.386353", \
-            "0.248935, 0.223065, 0.109017, 0.0148578, -0.137352, -0.385461", \
-            "0.247039, 0.221335, 0.108321, 0.014977, -0.136243, -0.383448" \
+            "0.252297, 0.226193, 0.111368, 0.0166362, -0.136396, -0.385518", \
+            "0.251434, 0.225399, 0.110786, 0.0161861, -0.136693, -0.385655", \
+            "0.249641, 0.223625, 0.109184, 0.0147773, -0.137807, -0.386391", \
+            "0.249248, 0.223215, 0.108781, 0.0144536, -0.137981, -0.38636", \
+            "0.248933, 0.223063, 0.109016, 0.0148555, -0.137357, -0.385465", \
+            "0.247036, 0.221331, 0.108316, 0.0149713, -0.13625, -0.383455" \
           );
         }
       }

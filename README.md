@@ -109,11 +109,60 @@ report) and tests/xcheck/ (the independent check, which imports neither).
   so its edges can be set against the extracted netlist on the same stimulus: the sim gate runs
   the view with `iverilog -gspecify` and requires each output edge of the model within 1 % of the
   delay the bench measures.
-- **Steps.** char.py 2 ps (against its 1 ps run: delays within 0.012 %, transitions 0.05 %,
-  energies 0.3 % on a -0.9 fJ figure and 0.07 % elsewhere, at 45 % of the time), bench.py 2 ps,
-  tests/xcheck 2 ps (against 0.25 ps runs: delays within 0.02 %, energies within 0.3 % at the
-  fastest slew). A stop time that is a whole number of 2 ps steps ends in "Timestep too small"
-  at the stop (ngspice 45), so char.py stops 0.1013 ns after its window.
+- **Steps.** char.py and bench.py (bench, pulse, lowest-VDDL and Monte-Carlo decks) run ngspice's
+  own step control with tolerances for fF nodes and fA currents (`.option reltol=1e-4 trtol=0.1
+  chgtol=1e-20`, `.tran 0.01n STOP 0 0.1n`: spice.STEP_CONTROL); `make accuracy` measures it
+  against fixed 0.25 ps references (tables below). ngspice's default chgtol (1e-14 C) exceeds an
+  edge's charge here, and its default trtol and reltol left transitions 20-50 % off; reltol 2e-5
+  and tighter let a 12-instance operating point of lsup_fb_x1 fall to gmin stepping and land on
+  its second DC solution (uA from VDDH), so char.py checks every transient's operating point
+  against its leakage deck (1 %; liberty.gate_liberty_operating_point_rule). tests/xcheck has
+  its own settings (sim.STEPS: 50 ps ceiling, reltol 1e-4, chgtol 1e-20, trtol 0.3; one op deck
+  per cell, one transient per slew, every instance checked to start at that op; crossings on a
+  cubic through the neighbouring points), measured by `python3 tests/xcheck/accuracy.py`. A stop
+  time that is a whole number of steps ends in "Timestep too small" (ngspice 45), so every run
+  stops 0.1013 ns after its last measure.
+
+  The flow (make accuracy, 55 decks: 3 slews x 3 corners x 3 cells, the pulse, leakage, the
+  lowest VDDL and 10 mV below, Monte-Carlo, the kit cell), worst error against the reference:
+
+| entry type | step control (now) | fixed 2 ps (before) |
+|---|---|---|
+| cell_rise / cell_fall | 0.0050 % / 0.029 ps | 0.0192 % / 0.20 ps |
+| rise / fall_transition | 0.058 % / 0.17 ps | 0.127 % / 0.05 ps |
+| internal_power VDD (VDDL) | 0.097 % / 0.66 aJ | 0.45 % / 10.3 aJ |
+| internal_power VDDH | 0.0175 % / 7.2 aJ | 1.40 % / 36 aJ |
+| pin capacitance | 0.0021 % / 0.28 aF | 0.098 % / 12 aF |
+| static currents (transient operating point, energies subtract them) | 0.20 % / 0.0009 pA | 0.15 % / 0.005 pA |
+| leakage (char.py .op deck, reltol 1e-5, unchanged) | 0.054 % / 0.0003 pA | (same deck) |
+| bench delays: pulse / lowest-VDDL / Monte-Carlo / kit cell | 0.0032 / 0.0014 / 0.0092 / 0.0005 % | 0.010 / 0.016 / 0.042 / 0.0004 % |
+| bench energies (lowest-VDDL runs, kit) | 0.014 % / 0.35 aJ | 0.065 % / 1.7 aJ |
+| pulse crossings (every one) | 0.36 ps | 1.87 ps |
+| pulse samples | 3.7 mV (kp_x1 at 0.87 V, a failing point) | 19.1 mV |
+| verdicts at the lowest VDDL and 10 mV below, MC verdict | all equal | all equal |
+
+ngspice time (its own elapsed seconds, summed; cores 2,3 shared with a loaded machine):
+
+| decks | step control | fixed 2 ps (before) | 0.25 ps reference |
+|---|---|---|---|
+| 27 Liberty slew decks | 144 s (5.3 s each) | 487 s (18 s each) | 3898 s (144 s each) |
+| 9 pulse decks (50 ns, 1 instance) | 18.8 s | 33.3 s | 262 s |
+| 6 lowest-VDDL benches (2 decks each) | 14.5 s | 40.6 s | 323 s |
+| 3 Monte-Carlo samples | 5.5 s | 11.5 s (old MC step was 10 ps) | 92 s |
+| 1 kit-cell bench | 1.5 s | 3.8 s | 28 s |
+| all 55 | 185 s | 576 s | 4604 s |
+
+  tests/xcheck (all three cells at typ and slow: fastest and slowest slew at the smallest and
+  largest load, and the bench point), worst error against its 0.25 ps reference:
+
+| setting (decks) | delay | transition | energy rel | energy abs VDD / VDDH | input charge | ngspice CPU |
+|---|---|---|---|---|---|---|
+| before: 2 ps fixed, reltol 1e-3, chgtol 1e-14, trtol 7 (one deck a point) | 0.0131 % | 0.0172 % | 0.021 % | 3.2 / 21.5 aJ | 0.048 % | 96.1 s |
+| **sim.STEPS: tmax 50 ps, reltol 1e-4, chgtol 1e-20, trtol 0.3 (one deck per slew)** | **0.0030 %** | **0.0404 %** | **0.0097 %** | **2.1 / 9.3 aJ** | **0.0019 %** | **19.9 s** |
+| tmax 20 ps, reltol 1e-4, chgtol 1e-20, trtol 0.3 | 0.0030 % | 0.0406 % | 0.0098 % | 1.9 / 7.6 aJ | 0.0019 % | 24.4 s |
+| tmax 10 ps, reltol 1e-4, chgtol 1e-20, trtol 0.3 | 0.0029 % | 0.0398 % | 0.0099 % | 1.5 / 5.8 aJ | 0.0019 % | 32.1 s |
+| tmax 20 ps, reltol 1e-4, chgtol 1e-20, trtol 1 (H1's char setting) | 0.0054 % | 0.0932 % | 0.0105 % | 2.0 / 13.1 aJ | 0.0021 % | 20.4 s |
+| reference 0.25 ps | - | - | - | - | - | 627 s |
 
 ## Gates: each limit and the cases just past it
 Every gate is a `gate_*` function in tests/gates/ (tests/run.py runs them, each in its own
@@ -127,16 +176,15 @@ smallest figure it guards).
 
 | gate | checks | limit | just past: must fail | must pass |
 |---|---|---|---|---|
-| drc.gate_drc_alone, _row, _row_flipped, _row_mirrored, _stacked, _array, _shared_vss | every cell of cells/: kit run_drc.py (all decks) + NW.b1.nets + NW.b1.merged on the cell alone, between kit cells, flipped, mirrored, stacked between flipped kit rows, 2x3 array, and two rows flipped onto one VSS rail with their VDDH tracks joined by drawn Metal2 (3.3 V NWells 0.78 um apart on one net: NW.b 0.62 applies) | 0 violations | the limits gates below; the shared_vss rows unjoined (next rows) | the clean cell in every context |
-| drc.gate_drc_limits_alone, _row, _array | four rules, one copy per side carrying all four edits (tests/cases/lsup_cm_x1_drc_limit_*.tcl), alone, in the row and in the array | M1.b 0.18 (space), M1.a 0.16 (width), Cnt.d 0.07 (GatPoly enclosure of Cont), NW.b1 1.80 (NW.b1.nets) | each dimension 5 nm under its rule: each rule reported, no other rule (kit deck alone misses the NWell one) | each dimension exactly at its rule: 0 violations |
-| drc.gate_drc_shared_vss_two_vddh_caught | the shared_vss rows with the two VDDH tracks not joined (two nets) | NW.b1 1.80 between NWells of different nets | 0.78 um on two nets: NW.b1.nets 2, no other rule (kit deck 0) | joined (gate_drc_shared_vss) |
-| drc.gate_drc_nwell_touch_caught | NW.b1.merged: one merged NWell may carry ties of one net only and hold PMOS of one kind (1.2 V or 3.3 V) only | one net, one kind | the 3.3 V and 1.2 V NWells drawn touching: NW.b1.merged only (kit deck 0, NW.b1.nets 0); ties-only and PMOS-only variants each caught | clean cell |
+| drc.gate_drc_contexts | every cell of cells/ in one kit-deck run (flow/drc.py check_batch: each placement with its own copy of every cell, 40 um = 2 x LU.a/LU.b apart, each marker counted in the placement that holds it): kit run_drc.py (all decks) + NW.b1.nets + NW.b1.merged on the cell alone, between kit cells, flipped, mirrored, stacked between flipped kit rows, 2x3 array, and two rows flipped onto one VSS rail with their VDDH tracks joined by drawn Metal2 (3.3 V NWells 0.78 um apart on one net: NW.b 0.62 applies); the probes below in the same run | 0 violations per cell and context | four rules, one copy per side carrying all four edits (tests/cases/lsup_cm_x1_drc_limit_*.tcl), alone, in the row and in the array: M1.b 0.18, M1.a 0.16, Cnt.d 0.07, NW.b1 1.80 (NW.b1.nets) each 5 nm under: each rule reported in each of the three, no other rule (kit deck alone misses the NWell one); the shared_vss rows with the VDDH tracks not joined (two nets 0.78 um apart, NW.b1 1.80): NW.b1.nets only (kit deck 0); lsup_cm_x1 without its substrate tie (tests/cases/lsup_cm_x1_drc_no_substrate_tie.tcl) placed among the clean cells: LU.b only (their ties 40 um away must not hide it; at 10 um they do) | each clean cell in every context; the four edits exactly at their rules in the three contexts: 0 violations |
+| drc.gate_drc_nwell_touch_caught | 11.0 | 10.3 |
+| drc.gate_drc_damaged_copies_clean | every layout copy the LVS and fault gates compare or simulate (built by their one builder, tests/gates/lvs.py build_copy, from lvs.damaged_layouts and fault.damaged_layouts, with their parameters; and the clean lsup_cm_x1 and lsup_fb_x1), alone, in one kit-deck run + NW.b1.nets + NW.b1.merged, so that only its meant damage differs from the clean cell | 0 violations on each copy; a dirty copy named with its rule counts | in the same run, lsup_cm_x1 with its M1.b edit 5 nm under the rule: must be reported with M1.b and no other rule | each of the 11 copies (8 LVS, the planted fault, the two clean cells): 0 violations |
 | lvs.gate_lvs_match | every cell's layout against its xschem CDL, kit run_lvs.py deep | every circuit, net, pin pair matched, device pairs exact (the kit deck compares W/L with KLayout's default 1e-6), every pin on the same-name layout net, no error entry in the lvsdb, the log says match | the three gates below | clean cell |
-| lvs.gate_lvs_device_just_past_caught | device size and class | W and L exact, class exact | MN2 W +1 % (1.01 um) and -1 % (0.99 um), MN2 L + 5 nm (0.455 um), MN1 drawn as sg13_lv_nmos (ThickGateOx gone); each reason names the device with both sides' values | clean cell, same run |
-| lvs.gate_lvs_connectivity_caught | devices, nets, pins | every device and net paired | an extra device (MN1 out of the CDL), a missing device (MN1 erased), A shorted to AN (Metal1 bridge), an open (the only contact to the MP1/MP2 gates removed), supplies swapped | clean cell |
+| lvs.gate_lvs_device_just_past_caught | device size and class | W and L exact, class exact | MN2 W +1 % (1.01 um) and -1 % (0.99 um), MN2 L + 5 nm (0.455 um; its source column moves with the gate, so the copy stays DRC clean), MN1 drawn as sg13_lv_nmos (ThickGateOx gone); each reason names the device with both sides' values | clean cell, same run |
+| lvs.gate_lvs_connectivity_caught | devices, nets, pins | every device and net paired | an extra device (MN1 out of the CDL), a missing device (MN1 erased), A shorted to AN (Metal1 bridge), an open (the only contact to the MP1/MP2 gates removed, its poly and Metal1 kept: only the Cont cut differs), supplies swapped | clean cell |
 | lvs.gate_lvs_verdict_reads_log_and_lvsdb | each reader of the verdict alone (flow/lvs.py) | a clean lvsdb and log | one compare error ("Port mismatch" kind) injected into a matching lvsdb; one extraction error injected; the log's match line replaced by "Netlists don't match"; the log's verdict removed; each gives one reason naming its file | the clean pair |
-| fault.gate_fault_fb_gate_mirror_lvs | the user's planted fault: lsup_fb_x1 with the feedback PMOS MP31's gate moved from X to the mirror node MIR (tests/cases/lsup_fb_x1_lvs_fb_gate_mirror.tcl: one Via1 erased, one Metal2 wire) | LVS match | the faulted copy: mismatch naming MP31 and the nets MIR and X, with the log's verdict | the clean cell, same run |
-| fault.gate_fault_fb_gate_mirror_static_current | the faulted copy's VDDH current held 1 us after A rises (both extracted afresh, typ and slow) against the clean cell's: its MIR stalls near 2.1 V and the buffer draws crowbar current until leakage lifts MIR over milliseconds, so the operating point (the state after that) does not show it | faulted > clean x 1.03 | the comparison fed the clean current x(1 + 1.5 x 0.03): a rise | x(1 + 0.5 x 0.03): no rise; measured typ 35.7 pA clean against 998 nA faulted, slow 32 pA against 111 nA |
+| fault.gate_fault_fb_gate_mirror_lvs | the user's planted fault: lsup_fb_x1 with the feedback PMOS MP31's gate moved from X to the mirror node MIR (tests/cases/lsup_fb_x1_lvs_fb_gate_mirror.tcl: one Via1 moved from the X track to a Metal2 wire on the free track 4; kit DRC 0); and that the copy differs from the clean cell only by this re-wiring: per-layer XOR of the flat layouts only on Metal1, Via1, Metal2, inside the box of the moved Via1 cuts grown by V1.c1 (0.05 um), every label in place | LVS match; XOR inside the edit region | the faulted copy: mismatch naming MP31 and the nets MIR and X, with the log's verdict; the XOR check on the copy plus one 5 nm Metal1 square just outside the region, one 5 nm GatPoly square inside it, one label moved 5 nm: each reported | the clean cell, same run; the copy itself and the copy plus the Metal1 square just inside the region: not reported |
+| fault.gate_fault_fb_gate_mirror_static_current | the faulted copy's VDDH current held 1 us after A rises (both extracted afresh, typ and slow) against the clean cell's | faulted > clean x 1.03 | the clean extracted netlist plus one DC current source inside the cell drawing 1.5 x 0.03 x the clean held current from VDDH to VSS, through the same deck and measure: judged a rise, at typ and at slow | the same with 0.5 x 0.03: no rise. Measured: typ clean 35.69 pA, fault 997.4 nA, probes 37.294 / 36.223 pA; slow clean 32.05 pA, fault 110.6 nA, probes 33.496 / 32.534 pA |
 | lef.gate_lef_equals_committed | views/coshift.lef against a fresh flow/lef.py | byte-equal | every copy of the damaged-LEF gate differs | fresh LEF |
 | lef.gate_lef_matches_gds, lef.gate_lef_damaged_copies_caught | the LEF against the layout (KLayout net extraction, not the label lookup that drew the pins): SIZE is the prBoundary; pins are the cell's ports with their DIRECTION and USE; every pin RECT on its net; signal pins cover all metal of their net; pins and OBS together cover all Metal1/Metal2 | exact geometry (5 nm grid), exact words | a signal pin RECT moved 5 nm, grown 5 nm, shrunk 5 nm, removed; a supply RECT removed, shrunk 5 nm; OBS removed; an OBS RECT moved 5 nm; a pin missing; an extra pin; DIRECTION wrong; USE SIGNAL on VDDH; USE POWER on VSS; SIZE 5 nm wider and narrower | fresh LEF |
 | xor.gate_xor_no_kit_copy, xor.gate_xor_catches_planted_kit_cell | Activ/GatPoly/Metal1 XOR against every kit stdcell and level shifter, 4 orientations, 2 alignments | a copy when the XOR area is under 10 % of the two cells' summed area (lsup_cm_x1: 0.43 at its closest) | sg13g2_inv_1 copied as is, mirrored and moved, one shape nudged 5 nm (0.0016), with an added Metal1 box putting the XOR one grid row under the limit (0.09985) | the box one grid row taller (0.10023): not a copy; our cells |
@@ -147,12 +195,12 @@ Python, own Liberty reader, corner read from the library name; imports neither).
 
 | gate | checks | limit | just past: must fail | must pass |
 |---|---|---|---|---|
-| xcheck.gate_xcheck_typ, _slow, _fast (one per corner) | every entry of views/coshift_CORNER.lib, every cell, at five index points ([0][0], [3][3], [5][5], [0][5], [5][0]): cell_rise/fall, rise/fall_transition, internal_power per pg pin and edge, pin capacitances, leakage per `when` and pg pin, cell_leakage_power, timing_sense, function, limits, voltage_map, thresholds | delays 0.1 %, transitions 0.2 %, energies 1 % (+0.5 aJ on sign-changing tables), leakage 0.1 %, pin capacitance 0.1 %; limits: max_transition the largest slew index; max_capacitance the largest load index when the output transition there is within the largest slew index, else the claimed load re-simulated at the largest slew: full swing, and the claim within 0.5 % of this path's own limit (claim x largest slew index / transition measured there); the cell working at the extreme point | every table and value 1.5x its tolerance up and down (36 copies); every delay table +6 % and -6 %; and structural damage: each power table x2 and x0.5, rise/fall swapped, transitions swapped, each table transposed, timing_sense inverted, internal_power VDD/VDDH swapped, limits at the smallest index and 1.5x the largest, a max_capacitance inside the table x(1 +- 0.75 %), each value x2, function inverted, voltage_map swapped (tests/cases/liberty_damage.py, 71 copies per corner) | every table and value 0.5x its tolerance up and down (32 copies), a max_capacitance inside the table x(1 +- 0.25 %): no problem may name it |
+| xcheck.gate_xcheck_typ, _slow, _fast (one per corner) | every entry of views/coshift_CORNER.lib, every cell, at nine index points per table that cover every row and every column: the diagonal [i][i], [0][5], [5][0] and the report's bench point [3][1] (0.6 ns, 5 fF); one op deck per cell and one transient per slew (sim.STEPS); each pin's supply and voltage from cells/CELL/CELL.json and the corner's name, none from the Liberty: cell_rise/fall, rise/fall_transition, internal_power per pg pin and edge, pin capacitances (mean of the nine points), leakage per `when` and pg pin, cell_leakage_power, timing_sense, function (operating points and the definition), limits, voltage_map, thresholds; area against the LEF's SIZE (own reader); pins and pg_pins, direction, related_power_pin and related_ground_pin of every pin, pg_type, the voltage of each pg_pin's voltage_name, std_cell_main_rail on the vddl pin, power_down_function (off when any power pin is off or ground is on; compared as a truth table), is_level_shifter (the input's supply is not the output's), level_shifter_type (LH when the input's voltage is below the output's), input/output_voltage_range (the supply's min/max over the corners), input_signal_level, level_shifter_data_pin, is_isolation_cell (kind iso); our cell's column of reports/CELL.md at this corner against the same bench-point measurement | delays 0.1 %, transitions 0.2 %, energies 1 % (+0.5 aJ on sign-changing tables), leakage 0.1 %, pin capacitance 0.1 %; area 1e-5 relative; attributes exact (voltages 1e-9 V); limits: max_transition the largest slew index; max_capacitance the largest load index when the output transition there is within the largest slew index, else the claimed load re-simulated at the largest slew: full swing, and the claim within 0.5 % of this path's own limit; report: delays and currents 0.2 %, energies 1 % (+0.5 aJ), area 0.01 um2 | every table and value 1.5x its tolerance up and down; every delay table +6 % and -6 %; each power table x2 and x0.5, rise/fall swapped, transitions swapped, each table transposed, timing_sense inverted, internal_power VDD/VDDH swapped, limits at the smallest index and 1.5x the largest, a max_capacitance inside the table x(1 +- 0.75 %), each value x2, function inverted, voltage_map swapped; slew rows k and k+1 exchanged in every table (k = 0..4; k = 1 is the planted error of issue 14) and in each table alone (rows 1 and 2, or the first neighbouring pair that moves a checked entry by more than twice its tolerance: 18-24 of 24 tables a corner; in the others no pair does, the table is right within its tolerance either way), load columns likewise (18 of 24: VDD internal_power does not depend on the load); area from the all-layer bounding box (+19 % for lsup_kp_x1) and x(1 +- 1.5e-5); a MACRO missing from the LEF; every LH cell written as HL (level_shifter_type, voltage ranges and input_signal_level together, and each alone); power_down_function without !VDD, without !VDDH, without VSS; related_power_pin of every input and of every output set to the other power pin; related_ground_pin of every input and every output set to a power pin; each pg_pin's pg_type flipped and its voltage_name set to another supply; std_cell_main_rail moved to VDDH; is_level_shifter false and removed; level_shifter_data_pin removed; is_isolation_cell added (tests/cases/liberty_damage.py, 270-274 copies a corner); report: each figure of our column +-1.5x its tolerance, our column swapped with the kit cell's | every table and value 0.5x its tolerance up and down, a max_capacitance inside the table x(1 +- 0.25 %), the area x(1 +- 0.5e-5) (102-104 copies): no problem may name them; report figures +-0.5x; the committed files |
 | xcheck.gate_xcheck_report | every bench-table figure of reports/CELL.md, every cell and its kit cell, three corners, area too, re-measured at (0.6 ns, 5 fF) on own decks (ports from the definition) | delays and currents 0.2 %, energies 1 % (+0.5 aJ), area 0.01 um2 | 1.5x on every figure; the two columns swapped | 0.5x |
 | xcheck.gate_xcheck_report_vddl | each column's lowest working VDDL at slow on own decks (two settled edges, full swing, right sense; the pulse's 10 samples within 10 % of the right rail) | works at the value, fails 10 mV below | value +10 mV (it works 10 mV below); value -10 mV (it does not work) | the reported value |
 | xcheck.gate_xcheck_report_mc | per column: seeds 1..10, every failing seed and every seed in the table, re-run on its own one-instance pulse deck with the same seed | same verdict per seed; delays of passing seeds 0.2 %; count = number of failing seeds listed | count +1 and -1; a passing seed listed as failing; a failing seed listed as passing; listed delays +-1.5x | delays +-0.5x |
 | xcheck.gate_xcheck_report_estimates | the F7 dynamic and short-circuit energy per supply and corner, recomputed with its own netlist parser, operating-point deck and square-law fit | 0.5 % (+0.1 aJ) | each estimate +-1.5x | +-0.5x |
-| xcheck.gate_xcheck_waveform_math | crossing times and charge of tests/xcheck against an RC circuit's analytic response | 1e-4 of tau / of C V | the waveform delayed by 1.5e-4 tau either way; the current scaled so the charge moves 1.5x the tolerance either way | 0.5x |
+| xcheck.gate_xcheck_waveform_math | crossing times (cubic through the two points either side) and charge of tests/xcheck against an RC circuit's analytic response, at the reference step control (0.25 ps) | 1e-4 of tau / of C V | the waveform delayed by 1.5e-4 tau either way; the current scaled so the charge moves 1.5x the tolerance either way | 0.5x |
 | sim.gate_sim_typ, _slow, _fast | every cell's extracted netlist on the bench: levels at every pulse edge; the Verilog view's output edges (typ); delay, energy per supply per edge, static current against the committed Liberty at the bench point | levels within 10 % of a rail; model delays 1 % (+1 ps, the Verilog step); energies 2 % (+0.5 aJ); currents 3 % | sim.gate_sim_damaged_copies_fail and gate_sim_report_matches_liberty | the real cell |
 | sim.gate_sim_damaged_copies_fail | the same check on damaged copies | as above | A and the inner node swapped, VDD/VDDH swapped, model inverted, 2x the delay (a matched line before A), 2x the VDDH energy; specify delays x(1 +- 1.5 %) and +-10 %; one output level 1 mV under 90 % of VDDH, one 1 mV over 10 % | specify delays x(1 +- 0.5 %); the levels exactly at 90 % and 10 % |
 | sim.gate_sim_report_matches_liberty | each cell's report against the committed Liberty at the bench point, every corner | delays 1 %, energies 2 %, static currents 3 % | 1.5x on every figure | 0.5x |
@@ -163,13 +211,22 @@ Python, own Liberty reader, corner read from the library name; imports neither).
 | liberty.gate_liberty_sta_path | OpenSTA's delay on flop -> CELL -> output (every cell, every corner; the path written from the cell's definition) against libcheck.lookup | 1e-5 ns | every delay +1.5e-5 and -1.5e-5 ns; halved | +-0.5e-5 ns |
 | liberty.gate_liberty_verilog_delays | views/coshift.v specify delays against the typ Liberty at the bench point | 1e-6 relative | one delay x(1 +- 1.5e-6), x1.1 | x(1 +- 0.5e-6) |
 
-**Block** (one gate runs the flow once: ORFS, OpenSTA at typ, slow and fast, DRC, LVS and one VDDH-open LVS copy per row and master)
+**Block** (one gate runs the flow once: ORFS, OpenSTA at typ, slow and fast in one session per corner, DRC, LVS, the VDDH cut count, and one LVS run of a VDDH-open copy per row and master beside an unchanged copy)
 
 | gate | checks | limit | just past: must fail | must pass |
 |---|---|---|---|---|
 | block.gate_block_signoff | constraints in force against block/spec (the generated SDC, ORFS's 6_final.sdc and each corner's sign-off SDC as OpenSTA reads them back; ABC period, driver and load; each corner's Liberty files and RCX rules, for typ, slow and fast; the derates, measured as the arrival ratio with and without them) | equal (1e-6; derates 1e-5) | each spec value one step off either way (period, delays, max_transition +-1 ps; load, max_capacitance +-0.1 fF; fanout +-1; each derate +-0.001; driving cell one drive down and up, wrong pin); each of the 10 SDC commands removed; an extra clock uncertainty, false path, input transition on clk; ABC period +-1 ps, load +-0.1 fF, another driver; per corner (typ, slow, fast): its coshift view swapped for the next corner's (fast reads typ's), in ORFS and in OpenSTA; its kit Liberty at another voltage (fast: 1p65V); the corner missing in ORFS and in the sign-off; timed with another SPEF; an extra corner in ORFS and in the sign-off; RC rules renamed or listed twice | the flow's own files |
-| | timing of 6_final.v with 6_final.spef (OpenSTA, every net annotated, every corner) | setup WNS >= 0 at slow, hold WNS >= 0 at fast; 0 max-slew, max-capacitance, max-fanout violations at typ, slow and fast | period 1 ps under (period - setup WNS at slow); hold uncertainty 1 ps over the hold slack at fast; max_transition 1 ps under the worst slew; max_capacitance 0.1 fF under the worst load; max_fanout 1 under the worst; a SPEF with one net removed | each probe at its limit |
-| | cells, instances, VDDH, sign-off | every cell of cells/ instantiated in block/coshift_block.v; each master's routed count = the design's; every VDDH master instance's VDDH pin (from its definition) on net VDDH; DRC 0 (kit decks, NW.b1.nets, NW.b1.merged); LVS match | the design without one cell's instances (each cell); a routed netlist with one instance fewer and one more (each master); each VDDH master's first instance with its VDDH pin renamed; a clip with two Metal2 squares 0.10 um apart (M2.b); in each of the two rows, each master's first instance with its VDDH Via2 cuts removed (6 copies: LVS must mismatch) | the routed block with every cell |
+| | timing of 6_final.v with 6_final.spef (OpenSTA, every net annotated, every corner) | setup WNS >= 0 at slow, hold WNS >= 0 at fast; 0 max-slew, max-capacitance, max-fanout violations at typ, slow and fast | period 1 ps under (period - setup WNS at slow); hold uncertainty 1 ps over the hold slack at fast; max_transition 1 ps under the worst slew; max_capacitance 0.1 fF under the worst load; max_fanout 1 under the worst; a SPEF with one net removed | each probe at its limit; each OpenSTA session's first case run again at its end gives the same result and SDC read-back (nothing carried over between cases) |
+| | cells, instances, VDDH, sign-off | every cell of cells/ instantiated in block/coshift_block.v; each master's routed count = the design's; every VDDH master instance's VDDH pin (from its definition) on net VDDH; DRC 0 (kit decks, NW.b1.nets, NW.b1.merged); LVS match | the design without one cell's instances (each cell); a routed netlist with one instance fewer and one more (each master); each VDDH master's first instance with its VDDH pin renamed; a clip with two Metal2 squares 0.10 um apart (M2.b); in each of the two rows, each master's first instance with its VDDH Via2 cuts removed (6 copies side by side in one LVS run, each its own circuit: each must mismatch) | the routed block with every cell; the unchanged copy in that LVS run matches |
+| | VDDH Via2 cuts per VDDH master instance: Via2 cuts inside both its VDDH track (the Metal2 under its VDDH label = its LEF pin) and the VDDH Metal3 strap (net VDDH in the routed GDS), against its master's full set: the hook's rule (flow/block.py, used by block/post_pdn.tcl: one Via2_XX every 0.96 um on the track's centre line from 0.48 um inside each end) on the pin geometry, when the via's cut (0.19 um, tech LEF) fits across the strap's width; Via2 on the track off the strap | found = full set (11, 12, 20 for lsup_cm_x1, lsup_fb_x1, lsup_kp_x1; 86 in the block), 0 stray | each master's first instance with one cut removed (full - 1) and with one added half a pitch past its first (full + 1); the instance with the largest set left with one cut (1 of 20); one cut moved half its height off the strap (full - 1, 1 stray); the row-0 strap 10 nm narrower than a cut (full set 0 on each instance of the row): each fails on exactly the damaged instance(s), the line naming the instance and the counts | the routed block (every instance at its full set); the row-0 strap exactly as wide as a cut |
+
+**Roadmap and unmet list** (no simulation: which deliverables of ../shared/ROADMAP.md are built is decided from the tree by the evidence rules of tests/roadmap_evidence.tsv, flow/roadmap.py)
+
+| gate | checks | limit | just past: must fail | must pass |
+|---|---|---|---|---|
+| unmet.gate_unmet_rows_and_copy | tests/unmet.tsv's `roadmap/` rows against the IDs flow/roadmap.py decides are built from the tree (evidence rules, tests/roadmap_evidence.tsv); tests/fixtures/roadmap.tsv against a fresh extraction of ../shared/ROADMAP.md; the evidence table itself | one row, exactly the fresh text, per unbuilt ID; none for a built ID, an unknown ID, or twice; the copy equal line for line, its date line aside (sha256 included); every roadmap ID has evidence, no evidence for an ID not in the roadmap, known rules with the right number of arguments; ../shared unreadable: exactly one line | each unbuilt ID's row dropped (19 copies); a row added for each built ID (10); an unbuilt row's ID changed to an unknown one (C49) and to another unbuilt one (C5: two rows, C4 missing); each of its 3 other columns changed; the copy with one row removed, one extra row, both at once (same length), one deliverable changed by one character, its sha256 changed; the evidence of a built and of an unbuilt ID removed, a line for an ID not in the roadmap (Z1), an unknown rule, one argument too many; ../shared absent (one line); a roadmap with the section renamed, a column renamed, an ID listed twice, a row one cell short (one line each) | the committed files |
+| unmet.gate_unmet_evidence | in a copy of the working tree (no build/, no .git), each damage of each evidence line of each built ID (flow/roadmap.py RULES damages) | the damaged ID turns unbuilt and the gate fails on its missing row | 59 damages over the 10 built IDs: a file removed (template, case files); a gate function renamed; a cell's definition removed, its LEF macro, its cell in each corner's Liberty, its Verilog module renamed, its report removed; a string literal changed (the libcheck probe); report rows removed, one corner's value removed (each label, each corner); one cell's block instances removed (each cell) | the copy before and after: same status as the tree, no problem |
+| unmet.gate_unmet_evidence_planted | the other side: for each unbuilt ID and each set of its evidence lines, a copy of the tree with that evidence planted (tests/cases/roadmap_plant.py: cells copied under the deliverable's name into every view, tie/fill/tap cells made from a real cell's definition, files, gate functions, report rows, power_down_function, CDL/PG-Verilog lines) | the planted ID turns built and the gate fails on the row it keeps; each damage of the planted evidence turns it unbuilt again | 19 plantings (C10 both ways: a tap cell, and the tapless DRC gate), 141 damages of planted evidence | (R2 is not planted: flow/celldef.py allows a level shifter only one input, so no enable-gated shifter can be defined yet; roadmap_plant.UNPLANTABLE = kind_inputs) |
 
 **Bad input and the build** (one clear line, exit 2, nothing written; a missing kit is `nokit`)
 
@@ -231,7 +288,10 @@ at once, each in its own folder under build/tests/.
   LOCKED in two rows, each under a Metal3 VDDH strap from pdngen; every master's VDDH track must
   lie at one height, and a hook drops Via2 cuts onto each track (pdngen will not via onto a cell
   pin). LVS of the merged GDS proves it; for each row and each master in it, a copy with that
-  master's first instance's cuts removed fails LVS.
+  master's first instance's cuts removed fails LVS. LVS alone still matches with 19 of ls2's 20
+  cuts gone (one cut connects), so the block also counts, for every shifter instance, the Via2
+  cuts joining its track to the strap against its master's full set (the hook's rule on the pin
+  geometry and the strap width; the rule's numbers live once, in flow/block.py).
 - **Block constraints from one spec.** flow/block.py writes the SDC from block/spec and hands
   ORFS the settings that follow from it, including each corner's Liberty
   (ADDITIONAL_TYP/SLOW/FAST_LIBS next to the platform's sg13g2_stdcell typ_1p20V_25C,
