@@ -18,7 +18,7 @@ CORNERS  = $(shell $(PY) -c 'import sys; sys.path.insert(0, "flow"); import spic
 # Every recipe runs as a recorded build step (flow/cost.py: wall time and core-seconds)
 COST     = $(PY) flow/cost.py step
 # The test stages (tests/run.py): the level shifters first, the other cells after
-STAGE1   = $(shell $(PY) -c 'import sys; sys.path.insert(0, "flow"); import celldef, common; print(*[c for c in common.library_cells() if celldef.load(c).kind in ("LH", "HL")])')
+STAGE1   = $(shell COSHIFT_CELLS="$(CELLS)" $(PY) -c 'import sys; sys.path.insert(0, "flow"); import celldef, common; print(*[c for c in common.cells() if celldef.load(c).kind in ("LH", "HL")])')
 
 export PDK = ihp-sg13g2
 
@@ -109,13 +109,13 @@ test:
 	COSHIFT_CELLS="$(STAGE1)" $(MAKE) --no-print-directory -j$$(nproc) $(BUILD_STEPS) || \
 	  { echo "FAIL  build: a build step failed (its error line above names its log)"; \
 	    echo "0 passed, 1 failed"; exit 1; }; \
-	$(PY) tests/run.py --stage 1 -j$$(nproc) || exit 1; \
-	if [ "$(STAGE1)" != "$(ALL_CELLS)" ]; then \
-	  $(MAKE) --no-print-directory -j$$(nproc) $(BUILD_STEPS) || \
+	COSHIFT_CELLS="$(CELLS)" $(PY) tests/run.py --stage 1 -j$$(nproc) || exit 1; \
+	if [ "$(STAGE1)" != "$(CELLS)" ]; then \
+	  COSHIFT_CELLS="$(CELLS)" $(MAKE) --no-print-directory -j$$(nproc) $(BUILD_STEPS) || \
 	    { $(PY) tests/run.py --stage 2 --build-failed; exit 1; }; \
 	fi; \
-	$(PY) tests/run.py --stage 2 -j$$(nproc); status=$$?; \
-	$(PY) flow/cost.py --total $$start; exit $$status
+	COSHIFT_CELLS="$(CELLS)" $(PY) tests/run.py --stage 2 -j$$(nproc); status=$$?; \
+	COSHIFT_CELLS="$(CELLS)" $(PY) flow/cost.py --total $$start; exit $$status
 
 # What the last `make test` cost, per step and gate, and projected to 12 and 25 cells
 cost:

@@ -10,6 +10,9 @@ with more cells.
   cost.py [--log FILE] [--write]       the table of the last run (`make cost`);
                                        --write also refreshes tests/cost.tsv, the
                                        gate times tests/run.py schedules by
+  cost.py --log FILE --against FILE2   the per-cell increment measured as the
+                                       difference of two runs with different cell
+                                       counts (COSHIFT_CELLS), per step and gate
 
 Records (build/cost/records.jsonl, one JSON line each, appended by
 common.record_cost): `step` (a make recipe), `gate` (tests/run.py), `run` (every
@@ -20,7 +23,10 @@ each cell, its fixed part the rest.  The projection to N cells adds, per step
 and gate, N times the mean per-cell part of the cells measured, per cell kind:
 logic (LH, HL, iso) or physical-only (tie, fill, tap), on 2 cores as the
 measured run packed them (its wall time per core-second, when it ran on 2
-cores; else core-seconds / 2).
+cores; else core-seconds / 2).  Runs in one folder that names no cell (a batched
+DRC run, the block) count as fixed there; --against measures them too: the
+increment of every step and gate that passed in both runs is (core-s of the
+larger run - core-s of the smaller) / (the difference in cells).
 """
 import argparse
 import json
@@ -83,6 +89,8 @@ def tally(records, cells):
         if r["kind"] in ("step", "gate"):
             tag = f"{r['kind']}:{r['argv'][0]}"
             t = out[tag]
+            if r["kind"] == "gate" and len(r["argv"]) > 1:
+                t["status"] = r["argv"][1]
             t["wall"] += r["wall"]
             t["cpu"] += r["cpu"] or 0.0
             t["n"] += 1
@@ -162,6 +170,40 @@ def render(records, log):
     return "\n".join(lines), rows
 
 
+def run_cells(records):
+    """The cells a run worked on (its total record), or None."""
+    totals = [r for r in records if r["kind"] == "total"]
+    return totals[-1]["argv"][1:] if totals and len(totals[-1]["argv"]) > 1 else None
+
+
+def increment(records, other):
+    """Markdown: the measured per-cell increment, `records` (more cells) against `other`."""
+    cells_a, cells_b = run_cells(records), run_cells(other)
+    if not cells_a or not cells_b or len(cells_a) == len(cells_b):
+        raise FlowError("--against needs two runs (make test) with different cell counts")
+    if len(cells_a) < len(cells_b):
+        records, other, cells_a, cells_b = other, records, cells_b, cells_a
+    lib = common.library_cells()
+    ta, tb = tally(records, lib), tally(other, lib)
+    n = len(cells_a) - len(cells_b)
+    lines = [f"increment per cell: {len(cells_a)} cells ({' '.join(cells_a)}) against {len(cells_b)} "
+             f"({' '.join(cells_b)})", "", "| step or gate | core-s, larger run | core-s, smaller run | per cell |",
+             "|---|---|---|---|"]
+    total, skipped = 0.0, []
+    for tag in sorted(set(ta) | set(tb), key=lambda k: -ta.get(k, tb.get(k))["cpu"]):
+        a, b = ta.get(tag), tb.get(tag)
+        if a is None or b is None or a.get("status", "PASS") != "PASS" or b.get("status", "PASS") != "PASS":
+            skipped.append(tag)
+            continue
+        per = (a["cpu"] - b["cpu"]) / n
+        total += per
+        lines.append(f"| {tag} | {a['cpu']:.0f} | {b['cpu']:.0f} | {per:.1f} |")
+    lines.append(f"| all | | | {total:.0f} core-s |")
+    if skipped:
+        lines += ["", "not in both runs, or failed in one (counted as fixed): " + ", ".join(skipped)]
+    return "\n".join(lines), total
+
+
 def write_table(records):
     gates = defaultdict(float)
     for r in records:
@@ -187,13 +229,18 @@ def main():
     ap.add_argument("--log", default=str(LOG))
     ap.add_argument("--write", action="store_true", help="refresh tests/cost.tsv")
     ap.add_argument("--total", type=float, metavar="START", help="record the run's wall time since START")
+    ap.add_argument("--against", metavar="LOG", help="another run's records: the per-cell increment")
     a = ap.parse_args()
     if a.total is not None:
-        common.record_cost("total", ["make test"], ROOT, time.time() - a.total, None, cpu=None)
+        common.record_cost("total", ["make test"] + common.cells(), ROOT, time.time() - a.total, None, cpu=None)
         return 0
     records = read(a.log)
     text, _ = render(records, a.log)
     print(text)
+    if a.against:
+        text, _ = increment(records, read(a.against))
+        print()
+        print(text)
     if a.write:
         write_table(records)
         print(f"wrote {TABLE}")

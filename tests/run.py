@@ -107,9 +107,10 @@ def longest_first(gates):
 
 
 def stage_cells(stage):
-    """The library cells of a stage: 1 = kinds CENTRAL_KINDS, 2 = the others."""
+    """The cells of a stage, among those the run works on ($COSHIFT_CELLS, else the
+    library): 1 = kinds CENTRAL_KINDS, 2 = the others."""
     import celldef
-    cells = common.library_cells()
+    cells = common.cells()
     central = [c for c in cells if celldef.load(c).kind in CENTRAL_KINDS]
     return central if stage == 1 else [c for c in cells if c not in central]
 
@@ -124,7 +125,7 @@ def run_gates(gates, jobs):
             print(f"{status:5} {module}.{name} ({dt:.1f} s, {cpu:.1f} core-s)", flush=True)
             if msg:
                 print("      " + msg.strip().replace("\n", "\n      "), flush=True)
-            common.record_cost("gate", [f"{module}.{name}"], ROOT, dt, None, cpu=cpu)
+            common.record_cost("gate", [f"{module}.{name}", status], ROOT, dt, None, cpu=cpu)
             if status == "PASS":
                 passed += 1
             else:

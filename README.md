@@ -8,21 +8,33 @@ characterised with ngspice into Liberty, and placed and routed by OpenROAD in a 
 ## The two commands
 On a fresh machine of the `chip` kind (tools and the kit in `$PDK_ROOT`):
 
-    make          # builds the library: every cell from source, then publishes views/ (LEF, Liberty, Verilog)
+    make          # builds the library: every cell from source, then publishes views/ (LEF, Liberty, Verilog) and reports/
     make test     # rebuilds into build/ and runs every gate; ends with "N passed, N failed"
 
-A failed build step fails `make test` (`0 passed, 1 failed`, no gate runs on older output); the
-error line names its log, which stays in build/. An unknown name in `CELLS` stops make before
-anything is built, with the flow's `unknown cell` message.
+`make test` runs in the user's order: stage 1 builds the level shifters (definition kind LH or
+HL, the central cells) and runs every gate on them, the routed block included; stage 2 builds the
+other cells (iso, tie, fill, tap) and runs the gates on them (today there are none: it says so
+and runs no gate). A failed build step or a failed stage-1 gate ends the run at once with the
+summary line (`0 passed, 1 failed` for a build failure; no gate runs on older output); the error
+line names its log, which stays in build/. Gates start longest first (their times from the last
+measured run, tests/cost.tsv), so two cores stay busy to the end. An unknown name in `CELLS`
+(or `COSHIFT_CELLS`, which chooses the cells every gate works on) stops before anything is built,
+with the flow's `unknown cell` message.
 
 `.ci/run` installs what the run uses (`apt-get update`, then the Debian packages; klayout from
 PyPI for python3 and `$PYTHON_EXE`), stops with one line if a tool of the `chip` kind is missing,
 calls `make test`, prints `tests/unmet.tsv` (figures not yet met) and ends with the summary line.
 
 Single steps, for all cells or some (`CELLS="lsup_cm_x1 lsup_kp_x1"`): `make gds`, `make drc`,
-`make lvs`, `make pex`, `make lef`, `make lib`, `make verilog`, `make report` (reports/ and the
-cells' rows of tests/unmet.tsv), `make mc` (200 Monte-Carlo samples per cell into build/mc/),
-`make block`.
+`make lvs`, `make pex`, `make lef`, `make lib`, `make verilog`, `make report` (build/reports/:
+CELL.md, README.md, unmet.tsv with the cells' rows, report.json; `make` publishes them to reports/
+and merges the rows into tests/unmet.tsv), `make mc` (200 Monte-Carlo samples per cell and its
+kit cell into build/mc/), `make block`. Once, not in CI: `make kit-fixture` (the kit cells the
+definitions compare with, measured into tests/fixtures/kit_cells.json), `make roadmap` (the
+deliverables table of ../shared/ROADMAP.md copied into tests/fixtures/roadmap.tsv, and one
+tests/unmet.tsv row per deliverable not built), `make accuracy` (the flow's step control against
+0.25 ps references). After a test run: `make cost` (what each build step and gate cost, per cell,
+and the projection to 12 and 25 cells).
 
 ## Layout of the tree
 | path | what |
@@ -31,9 +43,9 @@ cells' rows of tests/unmet.tsv), `make mc` (200 Monte-Carlo samples per cell int
 | cells/CELL/ | one folder per cell: its definition CELL.json (pins in subcircuit order with direction, related power and ground, the supply of each power pin, function, kind LH/HL/iso/tie/fill/tap, the kit cell it is compared with, the reference document's netlist), xschem schematic and symbol, Magic layout script, functional Verilog. Adding a cell is adding a folder (and its instances in block/coshift_block.v) |
 | flow/ | scripts behind the Makefile (flow/README.md) |
 | views/ | committed, generated views: coshift.lef, coshift_typ_1p20V_3p30V_25C.lib, coshift_slow_1p08V_3p00V_125C.lib, coshift_fast_1p32V_3p60V_m40C.lib, coshift.v |
-| reports/ | committed measurement reports: reports/CELL.md per cell against its kit cell at typ, slow and fast; reports/README.md ranks all cells |
+| reports/ | committed measurement reports, written by the build (build/reports/) and published by `make`: reports/CELL.md per cell against its kit cell at typ, slow and fast; reports/README.md ranks all cells |
 | block/ | the OpenROAD test block; block/spec is the one place its constraints are written (clock, I/O delays, load, driver, limits, derates, Liberty corner <-> RC rules) |
-| tests/ | run.py (runner), gates/ (one file per topic), xcheck/ (the independent measurement path), cases/ (our inputs), fixtures/ (taken from elsewhere), unmet.tsv |
+| tests/ | run.py (runner: stages, longest gates first), gates/ (one file per topic), xcheck/ (the independent measurement path), cases/ (our inputs), fixtures/ (taken from elsewhere, each with its origin: kit_cells.json, the kit cells measured once; roadmap.tsv, the roadmap's deliverables), unmet.tsv (every figure not yet met and every roadmap deliverable not built), roadmap_evidence.tsv (what in the tree shows each deliverable built), cost.tsv (gate times of the last measured run) |
 | build/ | everything built (GDS, extraction, runs); never committed |
 
 ## Cells
@@ -47,8 +59,12 @@ reports/README.md ranks the three cells and the kit's sg13g2_LevelUp on area, de
 static VDDH current, lowest working VDDL and Monte-Carlo failures.
 
 ## How a figure is measured
-One definition, written three times on purpose: flow/char.py (the Liberty), flow/bench.py (the
-report) and tests/xcheck/ (the independent check, which imports neither).
+One definition, written twice on purpose: flow/ (char.py for the Liberty and the bench point;
+bench.py's deck writer is the one both use, for the kit cells, the lowest VDDL and Monte-Carlo
+too) and tests/xcheck/ (the independent check, which imports nothing of flow/ but common.py).
+Each figure is simulated once by each: the build computes it (`make test`'s build steps: the
+Liberty, build/char/CORNER.bench.json, build/reports/), the gates compare it twice (with the
+committed file, and with tests/xcheck's own run).
 - **Settled states.** Every edge starts from the DC operating point of the level it leaves (each
   edge is its own instance with its own supplies). Before this, the fall was taken after a 15 ns
   high phase while the mirror node was still settling: cell_fall was 4-12 % too fast (typ, fastest
@@ -78,19 +94,35 @@ report) and tests/xcheck/ (the independent check, which imports neither).
   claimed point (largest slew, max_capacitance): full swing, and its own limit from the
   transition there (claim x 2.5074 ns / transition) within 0.5 % of the claim (measured: the
   transition is 2.50736 ns, 0.002 % off).
+- **Bench figures of our cells in reports/** are the fresh Liberty's at its index point
+  (0.6 ns, 5 fF): delays = cell_rise/cell_fall by timing sense; energy per input edge and
+  supply = internal_power of that pg pin plus, on the output's supply, the load's 1/2 C V^2;
+  full cycle = both edges; static current = leakage_power of the state and pg pin / voltage
+  (report.liberty_figures). No bench deck runs for them.
+- **Kit columns** come from tests/fixtures/kit_cells.json (flow/kitcells.py, `make kit-fixture`:
+  flow/bench.py on the kit's netlist at every corner, the full lowest-VDDL bisection, 50
+  Monte-Carlo samples, the GDS bounding box; its origin: the kit's CHANGELOG heading, the
+  sha256 of the kit's versions.txt, netlist and GDS, ngspice, the deck settings, the command and
+  the date). flow/report.py refuses a fixture whose kit netlist or GDS sha256 differs from the
+  kit in place; CI re-simulates a fixed sample of it through both paths (report_kit,
+  xcheck_report_kit).
 - **Lowest working VDDL** (reports/). Slow corner, VDDH at its slow value: the full bench (both
-  settled edges and the documents' pulse) with VDDL on a 10 mV grid, bisection by count between
-  0.30 V (must fail) and the corner's VDDL (must work), 7 steps. The cell works when every figure
-  is measured and every pulse sample (4 ns after each edge of the 5 ns-high, 10 ns-period pulse)
-  lies within 10 % of the rail its function gives: a working point is one that runs at the
-  documents' 100 MHz pulse, not only one whose settled edges switch. The reported value works
-  and 10 mV below fails; both points are simulated and listed.
+  settled edges and the documents' pulse) with VDDL on a 10 mV grid. The cell works when every
+  figure is measured and every pulse sample (4 ns after each edge of the 5 ns-high, 10 ns-period
+  pulse) lies within 10 % of the rail its function gives: a working point is one that runs at
+  the documents' 100 MHz pulse, not only one whose settled edges switch. The reported value works
+  and 10 mV below fails; both points are simulated and listed ("deciding VDDL points"). Search:
+  the committed report's value and 10 mV below are simulated first; when the value works and
+  10 mV below fails, that is the result; otherwise a bisection by count between 0.30 V (must
+  fail) and the corner's VDDL (must work), 7 steps.
 - **Monte-Carlo** (reports/). Slow corner, VDDL 0.9 V, the kit's `mos_ss_mismatch` sections
-  with `.option seed=N` in the deck for seeds 1..N (N = 50 in reports/, 200 with `make mc` into
-  build/mc/). Each sample is one instance of the cell on the pulse (10 ps step; delays within
-  0.02 % of a 1 ps run); it fails when a pulse sample is off its rail by more than 10 % or a
-  delay is not found. The same seed on the same extracted netlist draws the same devices in
-  tests/xcheck's own deck (delays agree within 0.02 %).
+  with `.option seed=N` in the deck for seeds 1..N (N = 50 in reports/, each seed listed; 200
+  with `make mc` into build/mc/). Each sample is one instance of the cell on the pulse (the
+  flow's step control, spice.STEP_CONTROL; delays within 0.01 % of a 0.25 ps run, make
+  accuracy); it fails when a pulse sample is off its rail by more than 10 % or a delay is not
+  found. The same seed on the same extracted netlist draws the same devices in tests/xcheck's
+  own deck (delays agree within 0.02 %), which re-runs the 3 lowest passing and the 3 lowest
+  failing seeds of each column.
 - **Estimates (context only).** From build/pex capacitors plus the 5 fF load. A node that swings
   between the input-low and input-high operating points (more than 10 % of the lower supply)
   charges once per cycle from the supply nearest its high level: E = sum C (dV - dV_other) V_s
@@ -104,11 +136,19 @@ report) and tests/xcheck/ (the independent check, which imports neither).
   as energy per cycle. Context only.
 - **The bench point is an index point.** The tables are 6x6: the kit's stdcell X1 slews and loads
   plus the report's point, 0.6 ns (the documents' 1 ns edge) and 5 fF (about four sg13g2_inv_1
-  inputs). The report meets the Liberty there without interpolation.
+  inputs). The report meets the Liberty there without interpolation. Beside its slew decks,
+  char.py runs one deck with the documents' pulse on one instance and writes, after the Liberty,
+  build/char/CORNER.bench.json: the settled edges at the bench point, the pulse's samples and
+  every 50 % crossing of its output (the bench's result, computed once).
 - **Verilog.** views/coshift.v carries the typ Liberty's cell_rise / cell_fall at that same point,
-  so its edges can be set against the extracted netlist on the same stimulus: the sim gate runs
-  the view with `iverilog -gspecify` and requires each output edge of the model within 1 % of the
-  delay the bench measures.
+  so its edges can be set against the extracted netlist on the same stimulus: the sim gates run
+  the view with `iverilog -gspecify` on the pulse and compare every output change of the model
+  with the netlist's crossings in the bench JSON (count, values, order, each between the same two
+  input edges); at typ each change's delay must be within 1 % (+1 ps) of the settled edge's (the
+  specify delay is the settled figure; on the pulse the netlist's delay depends on how long the
+  input sat at its level, by up to 14 %: lsup_fb_x1's rise at slow is 1334 ps on the pulse
+  against 1551 ps settled), and the first input rise, the one pulse edge that starts settled, also
+  against its crossing.
 - **Steps.** char.py and bench.py (bench, pulse, lowest-VDDL and Monte-Carlo decks) run ngspice's
   own step control with tolerances for fF nodes and fA currents (`.option reltol=1e-4 trtol=0.1
   chgtol=1e-20`, `.tran 0.01n STOP 0 0.1n`: spice.STEP_CONTROL); `make accuracy` measures it
@@ -196,15 +236,17 @@ Python, own Liberty reader, corner read from the library name; imports neither).
 | gate | checks | limit | just past: must fail | must pass |
 |---|---|---|---|---|
 | xcheck.gate_xcheck_typ, _slow, _fast (one per corner) | every entry of views/coshift_CORNER.lib, every cell, at nine index points per table that cover every row and every column: the diagonal [i][i], [0][5], [5][0] and the report's bench point [3][1] (0.6 ns, 5 fF); one op deck per cell and one transient per slew (sim.STEPS); each pin's supply and voltage from cells/CELL/CELL.json and the corner's name, none from the Liberty: cell_rise/fall, rise/fall_transition, internal_power per pg pin and edge, pin capacitances (mean of the nine points), leakage per `when` and pg pin, cell_leakage_power, timing_sense, function (operating points and the definition), limits, voltage_map, thresholds; area against the LEF's SIZE (own reader); pins and pg_pins, direction, related_power_pin and related_ground_pin of every pin, pg_type, the voltage of each pg_pin's voltage_name, std_cell_main_rail on the vddl pin, power_down_function (off when any power pin is off or ground is on; compared as a truth table), is_level_shifter (the input's supply is not the output's), level_shifter_type (LH when the input's voltage is below the output's), input/output_voltage_range (the supply's min/max over the corners), input_signal_level, level_shifter_data_pin, is_isolation_cell (kind iso); our cell's column of reports/CELL.md at this corner against the same bench-point measurement | delays 0.1 %, transitions 0.2 %, energies 1 % (+0.5 aJ on sign-changing tables), leakage 0.1 %, pin capacitance 0.1 %; area 1e-5 relative; attributes exact (voltages 1e-9 V); limits: max_transition the largest slew index; max_capacitance the largest load index when the output transition there is within the largest slew index, else the claimed load re-simulated at the largest slew: full swing, and the claim within 0.5 % of this path's own limit; report: delays and currents 0.2 %, energies 1 % (+0.5 aJ), area 0.01 um2 | every table and value 1.5x its tolerance up and down; every delay table +6 % and -6 %; each power table x2 and x0.5, rise/fall swapped, transitions swapped, each table transposed, timing_sense inverted, internal_power VDD/VDDH swapped, limits at the smallest index and 1.5x the largest, a max_capacitance inside the table x(1 +- 0.75 %), each value x2, function inverted, voltage_map swapped; slew rows k and k+1 exchanged in every table (k = 0..4; k = 1 is the planted error of issue 14) and in each table alone (rows 1 and 2, or the first neighbouring pair that moves a checked entry by more than twice its tolerance: 18-24 of 24 tables a corner; in the others no pair does, the table is right within its tolerance either way), load columns likewise (18 of 24: VDD internal_power does not depend on the load); area from the all-layer bounding box (+19 % for lsup_kp_x1) and x(1 +- 1.5e-5); a MACRO missing from the LEF; every LH cell written as HL (level_shifter_type, voltage ranges and input_signal_level together, and each alone); power_down_function without !VDD, without !VDDH, without VSS; related_power_pin of every input and of every output set to the other power pin; related_ground_pin of every input and every output set to a power pin; each pg_pin's pg_type flipped and its voltage_name set to another supply; std_cell_main_rail moved to VDDH; is_level_shifter false and removed; level_shifter_data_pin removed; is_isolation_cell added (tests/cases/liberty_damage.py, 270-274 copies a corner); report: each figure of our column +-1.5x its tolerance, our column swapped with the kit cell's | every table and value 0.5x its tolerance up and down, a max_capacitance inside the table x(1 +- 0.25 %), the area x(1 +- 0.5e-5) (102-104 copies): no problem may name them; report figures +-0.5x; the committed files |
-| xcheck.gate_xcheck_report | every bench-table figure of reports/CELL.md, every cell and its kit cell, three corners, area too, re-measured at (0.6 ns, 5 fF) on own decks (ports from the definition) | delays and currents 0.2 %, energies 1 % (+0.5 aJ), area 0.01 um2 | 1.5x on every figure; the two columns swapped | 0.5x |
-| xcheck.gate_xcheck_report_vddl | each column's lowest working VDDL at slow on own decks (two settled edges, full swing, right sense; the pulse's 10 samples within 10 % of the right rail) | works at the value, fails 10 mV below | value +10 mV (it works 10 mV below); value -10 mV (it does not work) | the reported value |
-| xcheck.gate_xcheck_report_mc | per column: seeds 1..10, every failing seed and every seed in the table, re-run on its own one-instance pulse deck with the same seed | same verdict per seed; delays of passing seeds 0.2 %; count = number of failing seeds listed | count +1 and -1; a passing seed listed as failing; a failing seed listed as passing; listed delays +-1.5x | delays +-0.5x |
-| xcheck.gate_xcheck_report_estimates | the F7 dynamic and short-circuit energy per supply and corner, recomputed with its own netlist parser, operating-point deck and square-law fit | 0.5 % (+0.1 aJ) | each estimate +-1.5x | +-0.5x |
+| report_kit.gate_report_kit_fixture | - | 6.4 |
+| xcheck_report.gate_xcheck_report_kit | the same sample on tests/xcheck's own decks, the fixture read with json.load and the kit files' sha256 with hashlib: typ bench point (12 figures) with sim.measure_edges, the area with tests/xcheck/area.bbox_area, seed 1 on its own pulse deck, lowest VDDL on its own edges + pulse decks | the report tolerances (tests/gates/xcheck.py REPORT_TOL: delays and currents 0.2 %, energies 1 % + 0.5 aJ, area 0.01 um2); Monte-Carlo delays 0.2 %; works / fails 10 mV below | every typ figure and the area +-1.5x; the verdict flipped; lowest VDDL +-10 mV; a wrong netlist sha256; a missing fixture | +-0.5x |
+| xcheck_report.gate_xcheck_report_vddl | 69.6 | 11.2 |
+| xcheck_report.gate_xcheck_report_mc | 352.1 | 14.9 |
+| xcheck_report.gate_xcheck_report_derived | - | 0.0 |
+| xcheck_report.gate_xcheck_report_estimates | the F7 dynamic and short-circuit energy per supply and corner, recomputed with its own netlist parser, operating-point deck and square-law fit | 0.5 % (+0.1 aJ) | each estimate +-1.5x | +-0.5x |
 | xcheck.gate_xcheck_waveform_math | crossing times (cubic through the two points either side) and charge of tests/xcheck against an RC circuit's analytic response, at the reference step control (0.25 ps) | 1e-4 of tau / of C V | the waveform delayed by 1.5e-4 tau either way; the current scaled so the charge moves 1.5x the tolerance either way | 0.5x |
-| sim.gate_sim_typ, _slow, _fast | every cell's extracted netlist on the bench: levels at every pulse edge; the Verilog view's output edges (typ); delay, energy per supply per edge, static current against the committed Liberty at the bench point | levels within 10 % of a rail; model delays 1 % (+1 ps, the Verilog step); energies 2 % (+0.5 aJ); currents 3 % | sim.gate_sim_damaged_copies_fail and gate_sim_report_matches_liberty | the real cell |
-| sim.gate_sim_damaged_copies_fail | the same check on damaged copies | as above | A and the inner node swapped, VDD/VDDH swapped, model inverted, 2x the delay (a matched line before A), 2x the VDDH energy; specify delays x(1 +- 1.5 %) and +-10 %; one output level 1 mV under 90 % of VDDH, one 1 mV over 10 % | specify delays x(1 +- 0.5 %); the levels exactly at 90 % and 10 % |
-| sim.gate_sim_report_matches_liberty | each cell's report against the committed Liberty at the bench point, every corner | delays 1 %, energies 2 %, static currents 3 % | 1.5x on every figure | 0.5x |
-| sim.gate_sim_report_fresh | every table of reports/CELL.md (every cell), reports/README.md and the unmet rows against a fresh run: bench at typ/slow/fast, lowest VDDL, Monte-Carlo, estimates | 1 % (floors 0.01 ps, 0.1 aJ, 0.1 fA, each under 1 % of the smallest figure); volts 1 mV; counts, seed lists and ranks exact | every bench figure of both columns and every estimate +-1.5x; lowest VDDL one grid step (10 mV) up and down; Monte-Carlo failure count +1 (a passing seed flipped) and -1 (a failing seed flipped); all Monte-Carlo rise delays +-1.5x; a missing and a stale unmet row | +-0.5x (the unmet rows then follow the moved figures: a borderline row may flip) |
+| sim.gate_sim_typ, _slow, _fast | no simulation: every cell of the run in build/char/CORNER.bench.json (flow/char.py, `make lib`: the settled edges at the bench point 0.6 ns / 5 fF and one instance on the documents' pulse, extracted netlist): every figure present (delays, energy per supply per edge, static currents, pulse samples, crossings); every pulse sample a full-swing level equal to the Verilog view's (iverilog -gspecify on the same pulse); every output change of the view against the netlist's crossings of 50 % of the output supply: same count, values, order, each between the same two input edges; at typ each model change's delay from its input edge against the settled edge delay of that input edge, and the first one (the pulse's only edge from the operating point) against its pulse crossing too; the figures against the committed Liberty at the bench point | levels within 10 % of a rail; counts, values, order and windows exact; model delays 1 % (+1 ps, the Verilog step); energies 2 % (+0.5 aJ); currents 3 % | sim.gate_sim_damaged_copies_fail, sim.gate_sim_bad_input | the real cells |
+| sim.gate_sim_damaged_copies_fail | 115.3 s | 13.3 s |
+| sim.gate_sim_report_matches_liberty | 1.1 | 0.6 |
+| sim.gate_sim_report_fresh | 486.7 | 10.2 (no simulation) |
 | liberty.gate_liberty_fresh_matches_committed | views/ Liberty against a fresh `make lib` | 1 % (times: or 0.5 ps; the smallest time is 68 ps, so 1 % rules) | each kind of figure (6 tables, 7 attributes) +1.5 % and -1.5 % | +0.5 %, -0.5 % |
 | liberty.gate_liberty_libcheck | flow/libcheck.py: pg_pin, voltage_map, related power/ground/pg pins, level-shifter attributes, table shapes | no problem | related_power_pin missing and unknown, related_ground_pin missing, related_pg_pin unknown, voltage_map missing, pg_type missing, a values row one short and one long, an index not increasing, is_level_shifter missing, level_shifter_type unknown, output function missing | committed and fresh files |
 | liberty.gate_liberty_limits_rule | char.limits() on synthetic grids | max_capacitance where the worst output transition reaches the largest slew index, never past the last load index; every point working | transitions 1 ps past the largest slew index at a load index: a limit below that index; a point missing its rail: an error naming its log | the transition exactly at the index: that load; within the table: the last indices |
@@ -236,16 +278,18 @@ Python, own Liberty reader, corner read from the library name; imports neither).
 | input.gate_input_unknown_cell, input.gate_input_make_unknown_cell | every flow script, and `make lvs CELLS=...` | the flow's `error: unknown cell 'NAME' (cells: ...)`, nothing built | 'no_such_cell'; a real name one character short and one long; a good cell beside a bad one (make) | a known cell |
 | input.gate_input_missing_tool, input.gate_input_ci_missing_tool | flow scripts without their tool; `.ci/run --check-tools` | one line naming the tool | PATH without magic / ngspice / xschem; each tool of .ci/run's TOOLS missing in turn; FLOW_HOME without ORFS | every tool present |
 | input.gate_input_make_test_fails_on_build_error | `make test` in a copy of the tree whose extraction fails | exit non-zero, `0 passed, 1 failed`, no gate run, the error's log exists, no stale output | flow/pex.tcl raising first, with an old extracted netlist planted | (the real `make test`) |
-| input.gate_input_bad_netlist, xcheck.gate_xcheck_bad_input, sim.gate_sim_bad_input | a netlist ngspice rejects, a missing Liberty or netlist | one line naming the file (and an existing log) | each bad input | |
+| input.gate_input_bad_netlist, xcheck.gate_xcheck_bad_input, sim.gate_sim_bad_input | a netlist ngspice rejects, a missing Liberty, LEF or netlist; the build's bench JSON (sim.char_bench) | one line naming the file and the fault (and an existing log) | each bad input; the JSON missing, not JSON, without its cells table, of another corner, one cell short, one extra cell | the run's cells exactly |
 | input.gate_input_bad_definition | flow/celldef.py on damaged copies of every cell's CELL.json (`celldef.py --file PATH`) | one line `error: bad cell definition PATH: ...` naming the fault, exit 2 | a key missing and an unknown key; the cell name not the folder's; an unknown kind; a signal pin without related_power, with an unknown one, with a ground pin as related_power; related_ground missing and a power pin as related_ground; an output without function, naming an unknown pin, with a bad character; a pin listed twice; an unknown direction; a power pin without supply and with an unknown one; no ground pin; the two supplies swapped (LH needs the input on vddl); a kit_cell pin map one short and one long; not JSON | the cell's own definition |
 | input.gate_input_runner_reports_nokit, input.gate_input_checks_fire | tests/run.py counts NOKIT as failed; the one-line and leftover checks themselves | | a traceback, exit 0, a wrong first word, a file left in build/, an output left in the run folder | |
+| input.gate_input_runner_stages | tests/run.py on stub gates in a copy of the runner, flow/ and the definitions: the start order, the stages | gates start longest first by tests/cost.tsv, unmeasured ones first; a stage-1 failure ends the run with the summary line; stage 2 counts stage 1's gates | a failing stage-1 gate: exit 1, `3 passed, 1 failed`, and stage 2 then refuses (`0 passed, 1 failed`); a failed stage-2 build counts one failure (`4 passed, 1 failed`) | the order unmeasured, 9 s, 5 s, 1 s; stage 1 passing, stage 2 with no other cell says so and ends `4 passed, 0 failed` |
 
-**Why 0.1 % still catches a swapped edge.** Where the rise and fall delays of lsup_cm_x1 are
-closest among the five checked points (the middle one) they differ by 7.4 % at typ and 3.0 % at
-slow; at the bench point by 0.7 %. Measured agreement is 0.015 % or better, so a swap moves
-every checked point 30 times the tolerance or more and fails at all five. Transitions differ
-by 13 % or more. A transposed table changes only the off-diagonal points, which is why they
-are checked.
+**Why 0.1 % still catches a swapped edge.** The corner gates check nine points of every table:
+the diagonal (every row and every column), [0][5], [5][0] and the bench point [3][1]. Rise and
+fall delays differ least at the bench point of lsup_cm_x1 at typ (0.71 %), by 1.35 % and more
+elsewhere (lsup_cm_x1 fast 1.35 %, slow 2.94 %), so a swap moves at least one checked point by
+7 times the tolerance; transitions differ by 5.7 % or more at some checked point of every cell
+and corner. A transposed table changes only the off-diagonal points ([0][5], [5][0], [3][1]);
+two rows or two columns exchanged move a diagonal point.
 
 ## CI time budget
 `bash .ci/run` on a fresh clone with an empty HOME (measured 2026-12-16): 33 min 53 s pinned to
