@@ -144,10 +144,31 @@ def check(lef_path, gds_dir):
     return problems
 
 
+def run_cells_lef(path, out):
+    """A copy of the LEF at `out` without the MACROs of library cells this run does
+    not build (a test stage or $COSHIFT_CELLS): the rest stays byte for byte."""
+    lines = Path(path).read_text().splitlines(keepends=True)
+    drop = set(common.library_cells()) - set(common.cells())
+    keep, skipping, after = [], None, False
+    for ln in lines:
+        words = ln.split()
+        if words[:1] == ["MACRO"] and words[1] in drop:
+            skipping = words[1]
+        if skipping is None and not (after and not words):
+            keep.append(ln)
+        after = False
+        if skipping is not None and words == ["END", skipping]:
+            skipping, after = None, True          # and the blank line that separates it
+    Path(out).write_text("".join(keep))
+    return out
+
+
 def gate_lef_equals_committed(run_dir):
-    """views/coshift.lef is byte-for-byte what flow/lef.py makes from build/gds."""
+    """views/coshift.lef (its MACROs of this run's cells) is byte-for-byte what
+    flow/lef.py makes from build/gds."""
     fresh = regenerate(run_dir)
-    reason = differs(COMMITTED, fresh)
+    committed = COMMITTED if not COMMITTED.is_file() else run_cells_lef(COMMITTED, Path(run_dir) / "committed.lef")
+    reason = differs(committed, fresh)
     assert reason is None, reason
 
 

@@ -209,6 +209,16 @@ def freshness_probes(text):
     return out
 
 
+def run_cells(lib):
+    """The parsed library with the cell groups of this run's cells only (a test
+    stage or $COSHIFT_CELLS builds some of the library); a missing one stays
+    missing, so the comparison reports it."""
+    run = set(common.cells())
+    lib.groups = [g for g in lib.groups if g.kind != "cell" or g.name in run
+                  or g.name not in common.library_cells()]
+    return lib
+
+
 def gate_liberty_fresh_matches_committed(run_dir):
     """Every figure of views/coshift_CORNER.lib within 1 % (0.5 ps for times) of
     the fresh build/views file.  The comparison itself is probed at its limit on
@@ -216,7 +226,7 @@ def gate_liberty_fresh_matches_committed(run_dir):
     caught, 0.5x passes (freshness_probes)."""
     for c in CORNERS:
         assert committed(c).is_file(), f"missing {committed(c)}"
-        diff = compare(libcheck.parse(fresh(c)), libcheck.parse(committed(c)))
+        diff = compare(libcheck.parse(fresh(c)), run_cells(libcheck.parse(committed(c))))
         assert not diff, f"{committed(c).name} vs fresh: {len(diff)} differences, first {diff[0]}"
     base_text = fresh(CORNERS[0]).read_text()
     base = libcheck.parse(fresh(CORNERS[0]))

@@ -126,21 +126,41 @@ def lef_misses(lib, measured, corner_name):
     return wrong
 
 
+def run_cells_text(path):
+    """The committed Liberty's text with the cell groups of this run's cells only
+    (common.cells(): a test stage or $COSHIFT_CELLS checks some of the library):
+    each of them must be in it, and each cell in it must be a cell of cells/."""
+    text = read_liberty(path) and Path(path).read_text()
+    have = sorted(g.name for g in liberty.parse_text(text, Path(path).name).sub("cell"))
+    run, library = common.cells(), common.library_cells()
+    missing, unknown = sorted(set(run) - set(have)), sorted(set(have) - set(library))
+    assert not missing and not unknown, \
+        f"{Path(path).name}: cells {' '.join(have)}, but cells/ holds {' '.join(library)}"
+    for name in sorted(set(have) - set(run)):
+        start = re.search(rf"^[ \t]*cell \({re.escape(name)}\) {{", text, re.M).start()
+        depth, k = 0, text.index("{", start)
+        while True:
+            depth += {"{": 1, "}": -1}.get(text[k], 0)
+            k += 1
+            if depth == 0:
+                break
+        text = text[:start] + text[k:].lstrip("\n")
+    return text
+
+
 def check_corner(corner_name, run_dir):
     """The whole gate for one corner, on the committed Liberty."""
     unknown = sorted(p.name for p in common.VIEWS.glob("coshift_*.lib")
                      if p.name[len("coshift_"):-len(".lib")] not in CORNERS)
     assert not unknown, f"Liberty of an unknown corner in views/: {' '.join(unknown)}"
     path = liberty_path(corner_name)
-    lib = read_liberty(path)
-    cells = sorted(g.name for g in lib.sub("cell"))
-    assert cells == common.cells(), \
-        f"{path.name}: cells {' '.join(cells)}, but cells/ holds {' '.join(common.cells())}"
+    text = run_cells_text(path)
+    lib = liberty.parse_text(text, path.name)
     measured = measure(lib, corner_name, run_dir)
     problems = xc.compare(lib, measured, corner_name)
     assert not problems, (f"{path.name}: {len(problems)} problems against the cross-check, first:\n"
                           + "\n".join(problems[:SHOWN]))
-    missed = damage_misses(path.read_text(), measured, corner_name) + lef_misses(lib, measured, corner_name)
+    missed = damage_misses(text, measured, corner_name) + lef_misses(lib, measured, corner_name)
     assert not missed, (f"{path.name}: {len(missed)} probes judged wrong, first:\n"
                         + "\n".join(missed[:SHOWN]))
     check_reports(corner_name, lib, measured)

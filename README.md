@@ -306,6 +306,28 @@ KLayout DRC, `num_threads=1` for ngspice, `sta -threads 1`); `tests/run.py` runs
 at once, each in its own folder under build/tests/.
 
 ## Decisions worth knowing
+- **Compute once, compare twice.** Each simulated figure is computed once by the build and
+  once by tests/xcheck; no gate re-simulates what the build or another gate simulated on the
+  same inputs. The report's bench figures of our cells are read from the fresh Liberty, the
+  Verilog model is checked against the pulse deck char.py runs anyway (build/char/CORNER.bench.json),
+  the report is written by the build and compared as text, and the kit's sg13g2_LevelUp, which
+  does not change with our work, is measured once into tests/fixtures/kit_cells.json; CI
+  re-simulates a fixed sample of it through both paths, so a changed kit fails a gate. What
+  only the report has is simulated once by the flow (the lowest VDDL from the committed value
+  and 10 mV below; 50 Monte-Carlo seeds) and once by tests/xcheck (the same two points; the 3
+  lowest passing and 3 lowest failing seeds of each column). The damaged copies remain new
+  inputs and are simulated.
+- **One kit DRC run per check.** flow/drc.py places every cell in every context (and the limit
+  copies and probes) in one layout, 40 um apart (2 x LU.a/LU.b: a cell's missing tie must not be
+  hidden by a neighbour's; at 10 um it was), each placement with its own copy of every cell
+  (KLayout's report names one example instance per cell), and counts each marker in the
+  placement that holds it, so a violation still names its cell and context.
+- **Test stages.** The level shifters (kinds LH, HL) are built and checked first, the block
+  with them; the other kinds after, only when stage 1 passed. Library-wide files (LEF,
+  Liberty, Verilog) hold the cells of the stage's build: stage 2 rebuilds them for all cells
+  (flow/char.py characterises each cell on its own, so a stage-2 cell adds only its own decks,
+  but the stage-1 cells' decks run again in that rebuild: to be cached per cell once stage 2
+  has cells). The block's design (block/coshift_block.v) names its cells; it runs in stage 1.
 - **DigiBnd.** A 3.3 V NWell fits in a 3.78 um row only with the kit's digital-cell values
   (rule manual section 8.1: NW.c1/d1 0.31, NW.e1/f1 0.24 inside DigiBnd, which "must be used when
   using IHP's standard digital libraries"). Every coshift cell carries DigiBnd (16/0) over its box.
