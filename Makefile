@@ -109,7 +109,8 @@ test:
 	COSHIFT_CELLS="$(STAGE1)" $(MAKE) --no-print-directory -j$$(nproc) $(BUILD_STEPS) || \
 	  { echo "FAIL  build: a build step failed (its error line above names its log)"; \
 	    echo "0 passed, 1 failed"; exit 1; }; \
-	COSHIFT_CELLS="$(CELLS)" $(PY) tests/run.py --stage 1 -j$$(nproc) || exit 1; \
+	COSHIFT_CELLS="$(CELLS)" $(PY) tests/run.py --stage 1 -j$$(nproc) || \
+	  { COSHIFT_CELLS="$(CELLS)" $(PY) flow/cost.py --total $$start; exit 1; }; \
 	if [ "$(STAGE1)" != "$(CELLS)" ]; then \
 	  COSHIFT_CELLS="$(CELLS)" $(MAKE) --no-print-directory -j$$(nproc) $(BUILD_STEPS) || \
 	    { $(PY) tests/run.py --stage 2 --build-failed; exit 1; }; \

@@ -9,7 +9,9 @@ with more cells.
                                        (seconds since the epoch) and its cores
   cost.py [--log FILE] [--write]       the table of the last run (`make cost`);
                                        --write also refreshes tests/cost.tsv, the
-                                       gate times tests/run.py schedules by
+                                       gate times tests/run.py schedules by, and
+                                       the ci/ rows of tests/unmet.tsv (a 2-core
+                                       run's cost over the budget)
   cost.py --log FILE --against FILE2   the per-cell increment measured as the
                                        difference of two runs with different cell
                                        counts (COSHIFT_CELLS), per step and gate
@@ -18,15 +20,16 @@ Records (build/cost/records.jsonl, one JSON line each, appended by
 common.record_cost): `step` (a make recipe), `gate` (tests/run.py), `run` (every
 tool run through common.run, tagged with the step or gate it belongs to).
 A tool run belongs to a cell when the cell's name is a word of its command or
-its folder; a step or gate's per-cell part is the sum over its tool runs of
-each cell, its fixed part the rest.  The projection to N cells adds, per step
-and gate, N times the mean per-cell part of the cells measured, per cell kind:
-logic (LH, HL, iso) or physical-only (tie, fill, tap), on 2 cores as the
-measured run packed them (its wall time per core-second, when it ran on 2
-cores; else core-seconds / 2).  Runs in one folder that names no cell (a batched
-DRC run, the block) count as fixed there; --against measures them too: the
-increment of every step and gate that passed in both runs is (core-s of the
-larger run - core-s of the smaller) / (the difference in cells).
+its folder; a step or gate's per-cell part is the mean over the run's cells of
+their tool runs, its fixed part the rest.  Runs in one folder that names no cell
+(a batched DRC run, the block) count as fixed that way; --against measures them
+too: the per-cell part of every step and gate that passed in both runs is
+(core-s of the larger run - core-s of the smaller) / (the difference in cells).
+A logic cell (LH, HL, iso) goes through every step and gate; a physical-only
+cell (tie, fill, tap) through the layout steps and gates (PHYSICAL_RE).  The
+projection to the roadmap's 12 and 25 cells adds their per-cell parts to the
+fixed part, on 2 cores as the measured run packed them (its wall time per
+core-second, when it ran on 2 cores; else core-seconds / 2).
 """
 import argparse
 import json
@@ -39,14 +42,15 @@ from collections import defaultdict
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import celldef  # noqa: E402
 import common  # noqa: E402
 from common import BUILD, ROOT, FlowError, main_guard, publish  # noqa: E402
 
 LOG = BUILD / "cost" / "records.jsonl"
 TABLE = ROOT / "tests" / "cost.tsv"
-LOGIC_KINDS = ("LH", "HL", "iso")
-PROJECT_TO = (12, 25)
+# the roadmap's releases: 1 = 7 logic cells (C1-C7) and 5 physical-only (tie high
+# and low, fill 1/2/4, or a tap); 2 = 25 cells; and the same counts all logic
+PROJECT_TO = {12: (7, 5), 25: (20, 5), "12 ": (12, 0), "25 ": (25, 0)}
+PHYSICAL_RE = re.compile(r"step:(gds|netlist|pex|lef)|gate:(drc|lvs|lef|xor)\.")
 CORES = 2
 
 
@@ -85,6 +89,7 @@ def cell_of(record, cells):
 def tally(records, cells):
     """{tag: {'wall', 'cpu', 'cells': {cell: cpu}}} for every step and gate."""
     out = defaultdict(lambda: {"wall": 0.0, "cpu": 0.0, "cells": defaultdict(float), "n": 0})
+    per_cell_steps = set()
     for r in records:
         if r["kind"] in ("step", "gate"):
             tag = f"{r['kind']}:{r['argv'][0]}"
@@ -96,73 +101,67 @@ def tally(records, cells):
             t["n"] += 1
             if r["kind"] == "step" and len(r["argv"]) > 1:      # a per-cell step: all of it is the cell's
                 t["cells"][r["argv"][1]] += r["cpu"] or 0.0
+                per_cell_steps.add(tag)
     for r in records:
-        if r["kind"] == "run" and r["tag"] in out and not (r["tag"].startswith("step:")
-                                                          and out[r["tag"]]["cells"]):
+        if r["kind"] == "run" and r["tag"] in out and r["tag"] not in per_cell_steps:
             c = cell_of(r, cells)
             if c:
                 out[r["tag"]]["cells"][c] += r["cpu"] or 0.0
     return out
 
 
-def kind_of(cell):
-    return "logic" if celldef.load(cell).kind in LOGIC_KINDS else "physical"
-
-
-def table(records):
-    cells = common.library_cells()
+def table(records, against=None):
+    """Rows {tag, wall, cpu, fixed, per} per step and gate, and the run's cells.
+    per: core-s per cell of the run, by attribution (tool runs naming a cell), or,
+    with `against` (another run's records), measured as the difference of the two
+    runs where the step or gate passed in both."""
+    cells = run_cells(records) or common.library_cells()
     t = tally(records, cells)
-    measured = {c for v in t.values() for c in v["cells"]}
-    kinds = {c: kind_of(c) for c in cells}
+    inc = increments(records, against)[0] if against else {}
     rows = []
     for tag, v in sorted(t.items(), key=lambda kv: -kv[1]["cpu"]):
-        per = defaultdict(list)
-        for c in cells:
-            per[kinds[c]].append(v["cells"].get(c, 0.0))
-        mean = {k: sum(x) / len(x) for k, x in per.items()}
-        fixed = v["cpu"] - sum(v["cells"].values())
-        rows.append(dict(tag=tag, wall=v["wall"], cpu=v["cpu"], fixed=fixed, per=mean))
-    return rows, cells, kinds, measured
+        per = inc.get(tag, sum(v["cells"].values()) / len(cells))
+        rows.append(dict(tag=tag, wall=v["wall"], cpu=v["cpu"], per=per, fixed=v["cpu"] - per * len(cells),
+                         measured=tag in inc))
+    return rows, cells
 
 
 def fmt_min(s):
     return f"{s / 60:.1f}"
 
 
-def render(records, log):
-    rows, cells, kinds, measured = table(records)
+def render(records, log, against=None):
+    rows, cells = table(records, against)
     total_cpu = sum(r["cpu"] for r in rows)
-    counts = defaultdict(int)
-    for c in cells:
-        counts[kinds[c]] += 1
     run_wall = [r for r in records if r["kind"] == "total"]
     wall = run_wall[-1]["wall"] if run_wall else None
     cores = run_wall[-1].get("cores") if run_wall else None
     # wall time per core-second as the measured run packed it on 2 cores
     packing = wall / total_cpu if wall and cores == CORES else 1.0 / CORES
-    per_logic = sum(r["per"].get("logic", 0.0) for r in rows)
-    per_phys = sum(r["per"].get("physical", 0.0) for r in rows)
-    fixed = total_cpu - per_logic * counts["logic"] - per_phys * counts["physical"]
+    per_logic = sum(r["per"] for r in rows)
+    # a physical-only cell (tie, fill, tap) goes through the layout steps and gates only
+    per_phys = sum(r["per"] for r in rows if PHYSICAL_RE.search(r["tag"]))
+    fixed = total_cpu - per_logic * len(cells)
+    how = "measured against a run of other cells (*: attributed)" if against else \
+        "attributed: tool runs naming the cell"
     lines = [f"# cost of the run recorded in {log}", "",
-             f"cells: {len(cells)} ({counts['logic']} logic, {counts['physical']} physical-only)"
+             f"cells: {len(cells)} ({' '.join(cells)})"
              + (f"; the run took {fmt_min(wall)} min on {cores} cores" if wall else ""), "",
-             "| step or gate | wall (s) | core-s | fixed core-s | per logic cell core-s |",
+             f"| step or gate | wall (s) | core-s | fixed core-s | per cell core-s ({how}) |",
              "|---|---|---|---|---|"]
     for r in rows:
-        lines.append(f"| {r['tag']} | {r['wall']:.0f} | {r['cpu']:.0f} | {r['fixed']:.0f} | "
-                     f"{r['per'].get('logic', 0.0):.0f} |")
-    lines += ["", f"| | core-s | 2-core min |", "|---|---|---|",
+        star = "*" if against and not r["measured"] else ""
+        lines.append(f"| {r['tag']} | {r['wall']:.0f} | {r['cpu']:.0f} | {r['fixed']:.0f} | {r['per']:.1f}{star} |")
+    lines += ["", "| | core-s | 2-core min |", "|---|---|---|",
               f"| whole run, {len(cells)} cells | {total_cpu:.0f} | {fmt_min(total_cpu * packing)} |",
               f"| fixed part | {fixed:.0f} | {fmt_min(fixed * packing)} |",
-              f"| per logic cell | {per_logic:.0f} | {fmt_min(per_logic * packing)} |"]
-    if counts["physical"]:
-        lines.append(f"| per physical-only cell | {per_phys:.0f} | {fmt_min(per_phys * packing)} |")
-    else:
-        lines.append("| per physical-only cell | none measured (no tie/fill/tap cell yet) | |")
-    for n in PROJECT_TO:
-        # the library's mix of kinds kept; with no physical cell measured, all logic (the larger)
-        cpu = fixed + n * per_logic
-        lines.append(f"| projected, {n} logic cells | {cpu:.0f} | {fmt_min(cpu * packing)} |")
+              f"| per logic cell | {per_logic:.0f} | {fmt_min(per_logic * packing)} |",
+              f"| per physical-only cell (its layout steps and gates: {PHYSICAL_RE.pattern}) | "
+              f"{per_phys:.0f} | {fmt_min(per_phys * packing)} |"]
+    for n, (logic, phys) in PROJECT_TO.items():
+        cpu = fixed + logic * per_logic + phys * per_phys
+        lines.append(f"| projected, {n} cells ({logic} logic, {phys} physical-only) | {cpu:.0f} | "
+                     f"{fmt_min(cpu * packing)} |")
     lines.append("")
     lines.append(f"(2-core minutes: core-seconds x {packing:.3f} s of 2-core wall per core-second"
                  + (", as the measured 2-core run packed them)" if cores == CORES else
@@ -176,8 +175,10 @@ def run_cells(records):
     return totals[-1]["argv"][1:] if totals and len(totals[-1]["argv"]) > 1 else None
 
 
-def increment(records, other):
-    """Markdown: the measured per-cell increment, `records` (more cells) against `other`."""
+def increments(records, other):
+    """({tag: core-s per cell}, cells of the larger run, of the smaller): every step
+    and gate that passed in both runs, (core-s of the larger - of the smaller) /
+    the difference in cells."""
     cells_a, cells_b = run_cells(records), run_cells(other)
     if not cells_a or not cells_b or len(cells_a) == len(cells_b):
         raise FlowError("--against needs two runs (make test) with different cell counts")
@@ -186,22 +187,9 @@ def increment(records, other):
     lib = common.library_cells()
     ta, tb = tally(records, lib), tally(other, lib)
     n = len(cells_a) - len(cells_b)
-    lines = [f"increment per cell: {len(cells_a)} cells ({' '.join(cells_a)}) against {len(cells_b)} "
-             f"({' '.join(cells_b)})", "", "| step or gate | core-s, larger run | core-s, smaller run | per cell |",
-             "|---|---|---|---|"]
-    total, skipped = 0.0, []
-    for tag in sorted(set(ta) | set(tb), key=lambda k: -ta.get(k, tb.get(k))["cpu"]):
-        a, b = ta.get(tag), tb.get(tag)
-        if a is None or b is None or a.get("status", "PASS") != "PASS" or b.get("status", "PASS") != "PASS":
-            skipped.append(tag)
-            continue
-        per = (a["cpu"] - b["cpu"]) / n
-        total += per
-        lines.append(f"| {tag} | {a['cpu']:.0f} | {b['cpu']:.0f} | {per:.1f} |")
-    lines.append(f"| all | | | {total:.0f} core-s |")
-    if skipped:
-        lines += ["", "not in both runs, or failed in one (counted as fixed): " + ", ".join(skipped)]
-    return "\n".join(lines), total
+    out = {tag: (ta[tag]["cpu"] - tb[tag]["cpu"]) / n for tag in set(ta) & set(tb)
+           if ta[tag].get("status", "PASS") == "PASS" and tb[tag].get("status", "PASS") == "PASS"}
+    return out, cells_a, cells_b
 
 
 def write_table(records):
@@ -214,6 +202,40 @@ def write_table(records):
                    "tests/run.py starts the longest first\ngate\tseconds\n"
                    + "".join(f"{g}\t{s:.0f}\n" for g, s in sorted(gates.items(), key=lambda kv: -kv[1])))
     publish(tmp, TABLE)
+
+
+# the budget of issue 14: CI within 60 min on 2 cores at 25 cells, and each added
+# logic cell (its build steps and its share of the gates) within 2.5 min
+BUDGET_MIN = 60.0
+PER_CELL_MIN = 2.5
+UNMET_PREFIX = "ci"
+
+
+def unmet_rows(records):
+    """tests/unmet.tsv rows (last column ci/...) for what the run's cost misses: each
+    cell's attributed cost (2-core minutes) over PER_CELL_MIN, each projection over
+    BUDGET_MIN.  Only a run pinned to 2 cores measures them."""
+    totals = [r for r in records if r["kind"] == "total"]
+    if not totals or totals[-1].get("cores") != CORES:
+        raise FlowError(f"the last run was not on {CORES} cores: its 2-core cost is not measured")
+    cells = run_cells(records) or common.library_cells()
+    t = tally(records, cells)
+    cpu = sum(v["cpu"] for v in t.values())
+    packing = totals[-1]["wall"] / cpu
+    rows = []
+    for c in cells:
+        minutes = sum(v["cells"].get(c, 0.0) for v in t.values()) * packing / 60
+        if minutes > PER_CELL_MIN:
+            rows.append([f"CI cost of one logic cell on {CORES} cores (make cost)", f"<= {PER_CELL_MIN} min",
+                         f"{minutes:.2f} min", f"{UNMET_PREFIX}/{c}"])
+    text, _ = render(records, "")
+    for ln in text.splitlines():
+        if ln.startswith("| projected,"):
+            label, _, minutes = [x.strip() for x in ln.strip("|").split("|")]
+            if float(minutes) > BUDGET_MIN:
+                rows.append([f"CI time, {label} (make cost)", f"<= {BUDGET_MIN:g} min", f"{minutes} min",
+                             f"{UNMET_PREFIX}/{CORES}_cores"])
+    return rows
 
 
 def main():
@@ -235,13 +257,11 @@ def main():
         common.record_cost("total", ["make test"] + common.cells(), ROOT, time.time() - a.total, None, cpu=None)
         return 0
     records = read(a.log)
-    text, _ = render(records, a.log)
+    text, _ = render(records, a.log, read(a.against) if a.against else None)
     print(text)
-    if a.against:
-        text, _ = increment(records, read(a.against))
-        print()
-        print(text)
     if a.write:
+        import report                          # the one writer of tests/unmet.tsv's rows
+        report.merge_unmet([UNMET_PREFIX], unmet_rows(records))
         write_table(records)
         print(f"wrote {TABLE}")
     return 0

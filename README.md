@@ -292,18 +292,65 @@ and corner. A transposed table changes only the off-diagonal points ([0][5], [5]
 two rows or two columns exchanged move a diagonal point.
 
 ## CI time budget
-`bash .ci/run` on a fresh clone with an empty HOME (measured 2026-12-16): 33 min 53 s pinned to
-2 cores (`taskset -c 0,1`), 55 gates, three cells, three corners. The Liberty (three corners x
-three cells, six 2 ps transients each; about 23 min of one core) takes most of the build. The
-longest gates: sim.gate_sim_report_fresh 680 s (the whole report afresh: bench at three
-corners for four columns, the lowest-VDDL bisections, 50 Monte-Carlo samples per column, at
-most two ngspice runs at once), xcheck.gate_xcheck_report_mc 367 s (every listed seed again on
-its own decks; lsup_fb_x1 and LevelUp list all 50), the routed block 232 s (ORFS about 65 s
-with NUM_CORES=2, DRC about 60 s, LVS 9 s, six VDDH-open LVS copies about 52 s, 70 OpenSTA
-runs), the per-corner xchecks 75-110 s each, the DRC contexts 45-50 s each (three cells).
-Budget: 60 min on 2 cores. Everything runs one thread per tool (`--density_thr=1 --mp=1` for
-KLayout DRC, `num_threads=1` for ngspice, `sta -threads 1`); `tests/run.py` runs `nproc` gates
-at once, each in its own folder under build/tests/.
+Budget: 60 min on 2 cores for `bash .ci/run` on a fresh clone with an empty HOME, as the library
+grows to 25 cells. Everything runs one thread per tool (`--density_thr=1 --mp=1` for KLayout DRC,
+`num_threads=1` for ngspice, `sta -threads 1`); `tests/run.py` runs `nproc` gates at once, each
+in its own folder under build/tests/, longest first.
+
+Measured 2026-12-17 on this machine, pinned to 2 cores (`taskset -c 4,5`), three cells, three
+corners: **9 min 8 s** (53 gates; `make cost` on the run). The same command on the tree before
+issue 14 (9d15f0e): 23 min 35 s on this machine (55 gates; 35.9 min when measured by the issue).
+Where the time went:
+
+| gates | before: wall s (2 cores, 9d15f0e) | after: wall s / core-s (2 cores) |
+|---|---|---|
+| sim.gate_sim_report_fresh | 494 | 10 / 9 |
+| block.gate_block_signoff | 318 | 152 / 152 |
+| Monte-Carlo cross-check | 223 | 14 / 14 |
+| DRC (12 gates -> 3) | 485 | 81 / 76 |
+| corner cross-checks + report bench table | 248 | 59 / 65 |
+| lowest-VDDL cross-check | 60 | 11 / 11 |
+| sim gates (typ/slow/fast, damaged copies) | 157 | 6 / 6 |
+| kit fixture sample (new, both paths) | 0 | 12 / 9 |
+| LVS and fault gates | 66 | 75 / 72 |
+| all other gates (25 before, 31 after) | 20 | 28 / 25 |
+| sum of gate wall times | 2072 | 447 / 438 |
+
+| build step (2 cores, after) | wall s | core-s |
+|---|---|---|
+| report | 151 | 296 |
+| lib_typ_1p20V_3p30V_25C | 119 | 118 |
+| lib_fast_1p32V_3p60V_m40C | 71 | 117 |
+| lib_slow_1p08V_3p00V_125C | 98 | 99 |
+| gds | 1 | 1 |
+| pex | 1 | 1 |
+| netlist | 1 | 0 |
+| lef | 0 | 0 |
+| verilog | 0 | 0 |
+
+What a cell adds (`make cost`: each tool run belongs to the cell its command or folder names;
+batched runs, the DRC and the block, count as fixed): lsup_cm_x1 1.47 min, lsup_fb_x1 1.68 min,
+lsup_kp_x1 3.31 min of 2-core time, 2.2 min on average; the fixed part 2.7 min. Measured
+directly, the three-cell run against a two-cell run (`COSHIFT_CELLS="lsup_cm_x1 lsup_fb_x1"
+make test`, then `make cost --against`) gives 3.4 min for lsup_kp_x1 (its 22 extracted devices
+against 10 and 11 make every deck 2-3 times slower: a Monte-Carlo sample 2.9 s against 1.1 s,
+a Liberty slew deck 10 s against 3 s). lsup_kp_x1 is over the 2.5 min a logic cell may add: it
+is a row of tests/unmet.tsv (ci/lsup_kp_x1, written by `make cost --write` from a 2-core run).
+A physical-only cell (tie, fill, tap) goes through the layout steps and gates only: 0.1 min by
+the same attribution (no such cell exists yet to measure).
+
+| projection (2 cores, as the measured run packed its core-seconds: 0.512 s per core-s) | minutes |
+|---|---|
+| 12 cells, release 1 (7 logic, 5 physical-only) | 18.4 |
+| 25 cells, release 2 (20 logic, 5 physical-only) | 46.4 |
+| 12 cells, all logic | 28.5 |
+| 25 cells, all logic | 56.5 |
+| 25 cells, all as costly as lsup_kp_x1 | 85 |
+
+The block gate (152 s, one ORFS run) is the longest single gate and fixed: its design
+(block/coshift_block.v) holds two of each cell. ngspice is the rest: the Liberty (334 core-s,
+the three corners in parallel), the report's Monte-Carlo (50 samples per cell, 277 core-s) and
+the cross-checks.
 
 ## Decisions worth knowing
 - **Compute once, compare twice.** Each simulated figure is computed once by the build and
