@@ -36,7 +36,7 @@ log an error names still exists after the run.
 | verilog_model.py (module) | the Verilog view, a bench result | the model run with iverilog on the bench's pulse (specify delays applied); check(): every sample a full-swing level equal to the model's, every model output change against the netlist's crossings (count, values, order, window; delays at the model's corner); function_problems(): a result against the definition's function |
 | roadmap.py [--source PATH] \| --unmet \| --check (make roadmap) | ../shared/ROADMAP.md; the tree; tests/roadmap_evidence.tsv | tests/fixtures/roadmap.tsv (the deliverables table with source, sha256, command, date); the roadmap/ rows of tests/unmet.tsv, one per ID whose evidence does not hold (RULES: check and damages per rule kind) |
 | accuracy.py [--corner C]... [CELL...] (make accuracy) | build/pex, reports/CELL.md (lowest VDDL) | build/accuracy/accuracy.md: worst error per entry type and ngspice time of spice.STEP_CONTROL and the former fixed 2 ps against spice.REFERENCE (0.25 ps), references kept by deck checksum |
-| cost.py step NAME [CELL] -- CMD \| --total START \| [--write] (make cost) | build/cost/records.jsonl (every make recipe, gate and tool run: wall time, core-seconds from wait4) | the table per step and gate (fixed part, per-cell part: a tool run belongs to the cell its command or folder names), projected to 12 and 25 cells on 2 cores; --write: tests/cost.tsv, the gate times tests/run.py schedules by |
+| cost.py step NAME [CELL] -- CMD \| --total START \| [--log F] [--against F2] [--write] (make cost) | build/cost/records.jsonl (every make recipe, gate and tool run: wall time, core-seconds from wait4, the gate's verdict, the run's cells) | the table per step and gate (fixed part, per-cell part: a tool run belongs to the cell its command or folder names; with --against another run's records, measured as the difference of the two runs), projected to the roadmap's 12 and 25 cells on 2 cores; --write: tests/cost.tsv (the gate times tests/run.py schedules by) and the ci/ rows of tests/unmet.tsv (a 2-core run's cell over 2.5 min, a projection over 60 min) |
 | spice.py (module) | a deck | the one ngspice runner: private folder, kit .spiceinit, one thread |
 | celldef.py [CELL... \| --file PATH] (module) | cells/CELL/CELL.json | the checked definition; the CLI prints each cell's pins and arcs |
 | common.py (module) | | kit lookup (NoKit), one-line errors (FlowError), tool runs, publish() |
