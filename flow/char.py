@@ -464,6 +464,11 @@ library ({name}) {{
     return head + body + "}\n"
 
 
+def default_run_dir(corner_name):
+    """char.py's private run folder of a corner (make runs the corners in parallel)."""
+    return BUILD / "char" / corner_name
+
+
 def bench_path(run_dir, corner_name):
     """The bench's results beside the run folder: build/char/CORNER.bench.json by default."""
     return Path(run_dir).parent / f"{corner_name}.bench.json"
@@ -487,7 +492,7 @@ def main():
     common.tool("ngspice")
     out = Path(a.out)
     # One private folder per corner: make runs the corners in parallel.
-    run_dir = Path(a.run_dir) if a.run_dir else BUILD / "char" / a.corner
+    run_dir = Path(a.run_dir) if a.run_dir else default_run_dir(a.corner)
     bench_json = bench_path(run_dir, a.corner)
     common.retire(out, bench_json)
     shutil.rmtree(run_dir, ignore_errors=True)

@@ -14,6 +14,7 @@ import sys
 from pathlib import Path
 
 import bench
+import char
 import verilog_model
 import common
 import report
@@ -41,7 +42,6 @@ def liberty(corner):
     return common.VIEWS / f"coshift_{corner}.lib"
 
 
-CHAR = common.BUILD / "char"   # flow/char.py's bench-point results, one file per corner (make lib)
 # every figure of a bench result (flow/bench.measure, flow/char.py's bench JSON)
 FIGURES = [k for k in report.UNITS if not k.endswith("_cycle")]
 RESULT_KEYS = ("vout", "missing", "samples", "crossings")
@@ -52,7 +52,7 @@ def char_bench(corner, path=None):
     instance of each cell on the bench pulse beside its settled edges at the bench
     point).  One-line FlowError naming the file when it is missing, unreadable, of
     another corner, or its cells are not the run's (common.cells())."""
-    path = Path(path) if path else CHAR / f"{corner}.bench.json"
+    path = Path(path) if path else char.bench_path(char.default_run_dir(corner), corner)
     if not path.is_file():
         raise FlowError(f"missing {path} (made by make lib: flow/char.py --corner {corner})")
     try:
