@@ -13,6 +13,8 @@ ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build"
 CELLS_DIR = ROOT / "cells"
 VIEWS = ROOT / "views"
+# Cases that issues name: ../shared/cases/c-* beside the clone (read-only in CI)
+SHARED_CASES = ROOT.parent / "shared" / "cases"
 
 
 class NoKit(Exception):
@@ -55,6 +57,15 @@ def check_cell(name):
     if name not in library_cells():
         raise FlowError(f"unknown cell '{name}' (cells: {' '.join(library_cells())})")
     return name
+
+
+def shared_case(name):
+    """The folder ../shared/cases/NAME, or FlowError: the case an issue names
+    is run from where the issue put it, never copied into the tree."""
+    d = SHARED_CASES / name
+    if not d.is_dir():
+        raise FlowError(f"missing case {d} (../shared must lie beside the clone)")
+    return d
 
 
 def tool(name):

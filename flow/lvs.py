@@ -8,6 +8,10 @@ run leaves, and any one of these fails it:
   net, device and pin pair must match, and every schematic pin must sit on the
   layout net of the same name (the deck pairs nets by topology, so swapped
   supply labels alone would pass);
+- the CDL's .subckt line against the cell definition's pin order
+  (cells/CELL/CELL.json): KLayout pairs pins by their nets, so a .subckt line
+  with two ports exchanged still matches, and it drops a port that no device
+  uses, so the line is read from the netlist file itself;
 - the lvsdb's error log entries: those of the extraction (LayoutVsSchematic's
   each_log_entry) and those of the compare, e.g. "Port mismatch" (kept per
   circuit in the lvsdb's cross-reference part, which klayout.db does not
@@ -97,6 +101,53 @@ def verdict(lvsdb, log, cell):
     return not bad, bad
 
 
+def definition_ports(cell):
+    """The definition's pin names in subcircuit order when `cell` is a library
+    cell; None for another circuit (the block, whose ports its Verilog orders)."""
+    if cell not in common.library_cells():
+        return None
+    import celldef
+    return celldef.load(cell).names()
+
+
+def subckt_ports(cdl, cell):
+    """The ports of `cell`'s .subckt line in the netlist file (continuation
+    lines joined, parameters dropped), or None when there is no such line."""
+    text = re.sub(r"\n\+", " ", Path(cdl).read_text(errors="replace"))
+    m = re.search(rf"^\.subckt\s+{re.escape(cell)}(?:\s+(.*))?$", text, re.M | re.I)
+    if not m:
+        return None
+    return [t for t in (m.group(1) or "").split() if "=" not in t and t.upper() != "PARAMS:"]
+
+
+def port_order_reasons(cell, cdl):
+    """The netlist's port order against the definition's (which the extracted
+    netlist, LEF and Verilog follow): a difference connects A to X, or VDD to
+    VDDH, for every user who instantiates the cell by position."""
+    ports = definition_ports(cell)
+    if ports is None:
+        return []
+    got = subckt_ports(cdl, cell)
+    if got is None:
+        return [f"port order: no .subckt {cell} line in {cdl}"]
+    want_u, got_u = [p.upper() for p in ports], [g.upper() for g in got]
+    if got_u == want_u:
+        return []
+    missing = [p for p in ports if p.upper() not in got_u]
+    extra = [g for g in got if g.upper() not in want_u]
+    moved = [k for k in range(min(len(got), len(ports))) if got_u[k] != want_u[k]]
+    if missing or extra:
+        detail = "; ".join(s for s in (missing and "missing " + " ".join(missing),
+                                       extra and "extra " + " ".join(extra)) if s)
+    elif len(moved) == 2 and got_u[moved[0]] == want_u[moved[1]] and got_u[moved[1]] == want_u[moved[0]]:
+        detail = f"ports {ports[moved[0]]} and {ports[moved[1]]} swapped"
+    else:
+        detail = ", ".join(f"{got[k]} in {ports[k]}'s place" for k in moved)
+    where = (common.CELLS_DIR / cell / f"{cell}.json").relative_to(common.ROOT)
+    return [f"port order: {cdl} .subckt {cell} {' '.join(got)}, definition {where} "
+            f"{' '.join(ports)}: {detail}"]
+
+
 def _describe(obj):
     """Name of a net, pin or device of a pair ("-": none); a device with its
     class and W/L, so a parameter mismatch says what differs."""
@@ -171,7 +222,9 @@ def run(cell, gds, cdl, run_dir):
     dbs = sorted(run_dir.glob("*.lvsdb"))
     if not dbs:
         raise common.FlowError(f"run_lvs.py wrote no lvsdb for {cell} (log: {log})")
-    return verdict(dbs[0], log, cell)
+    ok, bad = verdict(dbs[0], log, cell)
+    bad += port_order_reasons(cell, cdl)
+    return not bad, bad
 
 
 def main():

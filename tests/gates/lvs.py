@@ -12,7 +12,10 @@ The kit deck compares MOS W and L with KLayout's default tolerance (relative
   (layout edits: tests/cases/lsup_cm_x1_lvs_mn2_resize.tcl, _mn1_redraw.tcl);
 - connectivity: an extra device (MN1's line taken out of the CDL), a missing
   device (MN1 erased from the layout), a short between A and AN, an open (the
-  only contact of NET to its gates removed), the supplies' labels swapped.
+  only contact of NET to its gates removed), the supplies' labels swapped;
+- port order (every cell of the run): its CDL with two signal ports, and with
+  two supply ports, exchanged in the .subckt line; a port missing from it and
+  one extra; and the netlists of ../shared/cases/c-lvs-port-swap.
 Each reason is checked: the device or net named with its sizes, not a crash."""
 import json
 import re
@@ -20,6 +23,7 @@ import shutil
 from pathlib import Path
 
 # flow/ is on sys.path (tests/run.py)
+import celldef
 import layout as flow_layout
 import lvs as flow_lvs
 import netlist as flow_netlist
@@ -83,26 +87,28 @@ def damaged_layouts(cdl_text):
             for c in _device_cases(cdl_text) + _connectivity_cases(cdl_text) if c.get("tcl")]
 
 
-def _case(run_dir, clean_cdl, clean_gds, name, expect, tcl=None, params=None, cdl_text=None):
+def _case(run_dir, clean_cdl, clean_gds, name, expect, tcl=None, params=None, cdl_text=None,
+          cell=CELL, deck_sees=True):
     """Run one case in run_dir/name: the layout with `tcl` sourced after the
     cell script (parameters as Tcl EDIT(key)), or the clean layout against
     `cdl_text`.  Returns '' when LVS fails with every `expect` regex among its
-    reasons (and the run log's verdict), else what went wrong."""
+    reasons (and the run log's verdict, where the kit deck can see the damage:
+    `deck_sees`), else what went wrong."""
     d = Path(run_dir) / name
     d.mkdir(parents=True)
     gds, cdl = clean_gds, clean_cdl
     if tcl:
-        gds = build_copy(CELL, tcl, params or {}, d)
+        gds = build_copy(cell, tcl, params or {}, d)
     if cdl_text is not None:
-        cdl = d / f"{CELL}.cdl"
+        cdl = d / f"{cell}.cdl"
         cdl.write_text(cdl_text)
     try:
-        ok, why = flow_lvs.run(CELL, gds, cdl, d / "lvs")
+        ok, why = flow_lvs.run(cell, gds, cdl, d / "lvs")
     except common.FlowError as e:
         return f"{name}: LVS did not run: {e}"
     if ok:
         return f"{name}: LVS reports a match"
-    for want in list(expect) + [LOG_MISMATCH]:
+    for want in list(expect) + [LOG_MISMATCH] * deck_sees:
         if not any(re.search(want, w) for w in why):
             return f"{name}: caught, but without a reason matching {want!r}: {'; '.join(why[:5])}"
     return ""
@@ -158,13 +164,85 @@ def _connectivity_cases(cdl_text):
     ]
 
 
-def gate_lvs_match(run_dir):
-    """Every cell of cells/ matches its schematic."""
+SUBCKT = r"^(\.subckt\s+{cell})\s.*$"
+
+
+def with_ports(cdl_text, cell, ports):
+    """cdl_text with `ports` as the .subckt line of `cell` (every other line unchanged)."""
+    text, n = re.subn(SUBCKT.format(cell=re.escape(cell)), lambda m: f"{m.group(1)} {' '.join(ports)}",
+                      cdl_text, count=1, flags=re.M | re.I)
+    assert n == 1, f"no .subckt {cell} line in the CDL"
+    return text
+
+
+def swapped_port_expectation(ports, got):
+    """The reason flow/lvs.py must give for `got`, a reordering of the
+    definition's `ports` in which exactly two have exchanged places."""
+    moved = [p for p, g in zip(ports, got) if p.upper() != g.upper()]
+    assert len(moved) == 2 and sorted(map(str.upper, ports)) == sorted(map(str.upper, got)), \
+        f"{' '.join(got)} is not {' '.join(ports)} with two ports exchanged"
+    return rf"^port order: .*: ports {moved[0]} and {moved[1]} swapped$"
+
+
+def _port_swap_cases(cell, cdl_text):
+    """The cell's CDL with two signal ports, and with two supply ports,
+    exchanged in its .subckt line (every device line unchanged): both still
+    match in the kit deck, which pairs pins by their nets."""
+    d = celldef.load(cell)
+    ports, signals, supplies = d.names(), d.names("input", "output"), d.names("power", "ground")
+    pairs = {"signal": (signals + supplies)[:2], "supply": supplies[:2]}
+    cases = []
+    for kind, (a, b) in pairs.items():
+        got = [{a: b, b: a}.get(p, p) for p in ports]
+        cases.append(dict(name=f"{kind}_ports_{a}_{b}_swapped", cell=cell, deck_sees=False,
+                          cdl_text=with_ports(cdl_text, cell, got), expect=[swapped_port_expectation(ports, got)]))
+    return cases
+
+
+def gate_lvs_match_port_swaps_caught(run_dir):
+    """Every cell of the run matches its schematic, and each of its port-swap
+    copies (_port_swap_cases) fails, naming the two ports."""
     common.kit()
     cells = common.cells()
     assert cells, "no cells under cells/"
+    bad = []
     for cell in cells:
-        _clean(Path(run_dir) / cell, cell)
+        cdl, gds, _ = _clean(Path(run_dir) / cell, cell)
+        bad += [_case(Path(run_dir) / cell, cdl, gds, **c) for c in _port_swap_cases(cell, cdl.read_text())]
+    bad = [b for b in bad if b]
+    assert not bad, " | ".join(bad)
+
+
+PORT_SWAP_CASE = "c-lvs-port-swap"
+
+
+def gate_lvs_port_order_case(run_dir):
+    """../shared/cases/c-lvs-port-swap: each netlist there (two ports exchanged
+    in its .subckt line) against the clean layout of the cell it names must
+    fail LVS naming the two ports; and that cell's own CDL with a port missing
+    from the .subckt line, and with one extra, must fail naming it (the clean
+    CDL matches in gate_lvs_match_port_swaps_caught)."""
+    common.kit()
+    files = sorted(common.shared_case(PORT_SWAP_CASE).glob("*.cdl"))
+    assert files, f"no .cdl in {common.shared_case(PORT_SWAP_CASE)}"
+    run_dir, bad, gds_of = Path(run_dir), [], {}
+    for f in files:
+        m = re.search(r"^\.subckt\s+(\S+)\s+(.*)$", f.read_text(), re.M | re.I)
+        assert m, f"{f}: no .subckt line"
+        cell, got = common.check_cell(m.group(1)), m.group(2).split()
+        if cell not in gds_of:
+            gds_of[cell] = flow_layout.build(cell, out=run_dir / "clean" / cell)
+        expect = [swapped_port_expectation(celldef.load(cell).names(), got)]
+        bad.append(_case(run_dir, f, gds_of[cell], f.stem, expect, cell=cell, deck_sees=False))
+    for cell, gds in gds_of.items():
+        text = flow_netlist.cdl_in(cell, run_dir / "sch" / cell).read_text()
+        ports = celldef.load(cell).names()
+        for name, got, want in (("port_missing", ports[1:], rf": missing {ports[0]}$"),
+                                ("port_extra", ports + ["EXTRA"], r": extra EXTRA$")):
+            bad.append(_case(run_dir, None, gds, f"{cell}_{name}", [rf"^port order: .*{want}"], cell=cell,
+                             cdl_text=with_ports(text, cell, got), deck_sees=False))
+    bad = [b for b in bad if b]
+    assert not bad, " | ".join(bad)
 
 
 def gate_lvs_device_just_past_caught(run_dir):

@@ -219,7 +219,8 @@ smallest figure it guards).
 | drc.gate_drc_contexts | every cell of cells/ in one kit-deck run (flow/drc.py check_batch: each placement with its own copy of every cell, 40 um = 2 x LU.a/LU.b apart, each marker counted in the placement that holds it): kit run_drc.py (all decks) + NW.b1.nets + NW.b1.merged on the cell alone, between kit cells, flipped, mirrored, stacked between flipped kit rows, 2x3 array, and two rows flipped onto one VSS rail with their VDDH tracks joined by drawn Metal2 (3.3 V NWells 0.78 um apart on one net: NW.b 0.62 applies); the probes below in the same run | 0 violations per cell and context | four rules, one copy per side carrying all four edits (tests/cases/lsup_cm_x1_drc_limit_*.tcl), alone, in the row and in the array: M1.b 0.18, M1.a 0.16, Cnt.d 0.07, NW.b1 1.80 (NW.b1.nets) each 5 nm under: each rule reported in each of the three, no other rule (kit deck alone misses the NWell one); the shared_vss rows with the VDDH tracks not joined (two nets 0.78 um apart, NW.b1 1.80): NW.b1.nets only (kit deck 0); lsup_cm_x1 without its substrate tie (tests/cases/lsup_cm_x1_drc_no_substrate_tie.tcl) placed among the clean cells: LU.b only (their ties 40 um away must not hide it; at 10 um they do) | each clean cell in every context; the four edits exactly at their rules in the three contexts: 0 violations |
 | drc.gate_drc_nwell_touch_caught | 11.0 | 10.3 |
 | drc.gate_drc_damaged_copies_clean | every layout copy the LVS and fault gates compare or simulate (built by their one builder, tests/gates/lvs.py build_copy, from lvs.damaged_layouts and fault.damaged_layouts, with their parameters; and the clean lsup_cm_x1 and lsup_fb_x1), alone, in one kit-deck run + NW.b1.nets + NW.b1.merged, so that only its meant damage differs from the clean cell | 0 violations on each copy; a dirty copy named with its rule counts | in the same run, lsup_cm_x1 with its M1.b edit 5 nm under the rule: must be reported with M1.b and no other rule | each of the 11 copies (8 LVS, the planted fault, the two clean cells): 0 violations |
-| lvs.gate_lvs_match | every cell's layout against its xschem CDL, kit run_lvs.py deep | every circuit, net, pin pair matched, device pairs exact (the kit deck compares W/L with KLayout's default 1e-6), every pin on the same-name layout net, no error entry in the lvsdb, the log says match | the three gates below | clean cell |
+| lvs.gate_lvs_match_port_swaps_caught | every cell's layout against its xschem CDL, kit run_lvs.py deep; and the CDL's .subckt line against the definition's pin order (flow/lvs.py reads it from the netlist file: the deck pairs pins by their nets and drops a port no device uses) | every circuit, net, pin pair matched, device pairs exact (the kit deck compares W/L with KLayout's default 1e-6), every pin on the same-name layout net, no error entry in the lvsdb, the log says match, the .subckt ports exactly the definition's pins in its order | each cell's CDL with its first two signal ports exchanged in the .subckt line (A, X) and with its first two supply ports exchanged (VDD, VDDH), every device line unchanged: each must fail with `ports P and Q swapped` naming both (the kit deck itself says match) | clean cell, same layout |
+| lvs.gate_lvs_port_order_case | ../shared/cases/c-lvs-port-swap: every .cdl there against a clean layout of the cell its .subckt line names; that cell's own CDL with a port missing and with one extra | the .subckt ports the definition's, in order | each case netlist (`X A VDD VDDH VSS`, `A X VDDH VDD VSS`): `ports A and X swapped`, `ports VDD and VDDH swapped`; the first port left out of the line: `missing A`; a port EXTRA added: `extra EXTRA` | (the clean CDL, in the gate above) |
 | lvs.gate_lvs_device_just_past_caught | device size and class | W and L exact, class exact | MN2 W +1 % (1.01 um) and -1 % (0.99 um), MN2 L + 5 nm (0.455 um; its source column moves with the gate, so the copy stays DRC clean), MN1 drawn as sg13_lv_nmos (ThickGateOx gone); each reason names the device with both sides' values | clean cell, same run |
 | lvs.gate_lvs_connectivity_caught | devices, nets, pins | every device and net paired | an extra device (MN1 out of the CDL), a missing device (MN1 erased), A shorted to AN (Metal1 bridge), an open (the only contact to the MP1/MP2 gates removed, its poly and Metal1 kept: only the Cont cut differs), supplies swapped | clean cell |
 | lvs.gate_lvs_verdict_reads_log_and_lvsdb | each reader of the verdict alone (flow/lvs.py) | a clean lvsdb and log | one compare error ("Port mismatch" kind) injected into a matching lvsdb; one extraction error injected; the log's match line replaced by "Netlists don't match"; the log's verdict removed; each gives one reason naming its file | the clean pair |
@@ -387,7 +388,12 @@ the cross-checks.
   with both 1.2 V and 3.3 V PMOS.
 - **LVS by pin name.** KLayout pairs nets by topology; with VDD and VDDH labels swapped it still
   reports a match. flow/lvs.py also requires every schematic pin to sit on the layout net of the
-  same name.
+  same name. **And by port order:** KLayout pairs pins by their nets, so a CDL whose `.subckt`
+  line lists A and X (or VDD and VDDH) in each other's place still matches in the kit deck, yet
+  connects A to X for every user who instantiates the cell by position. flow/lvs.py reads the
+  `.subckt` line from the netlist file (the deck's own copy drops a port that no device uses) and
+  requires exactly the definition's pins in its order, which the extracted netlist, LEF and
+  Verilog follow.
 - **A cell is its folder.** cells/CELL/CELL.json is the one description of a cell's ports
   (flow/celldef.py checks it; a bad one is one line naming the file and the fault). flow/ names
   no cell and no pin of one cell: the Liberty's pins, pg_pins, voltage_map, arcs, timing sense,

@@ -22,7 +22,7 @@ log an error names still exists after the run.
 | netlist.py CELL (xschem, the kit's xschemrc) | cells/CELL/CELL.sch | build/sch/CELL.spice (SPICE, X-devices), build/sch/CELL.cdl (CDL for KLayout LVS) |
 | pex.py CELL (Magic, flow/pex.tcl) | build/gds/CELL.gds | build/pex/CELL.spice: R-less, C-extracted netlist, subckt pins in the definition's order |
 | drc.py CELL... | build/gds | one kit run_drc.py over all cells x contexts (check_batch: each placement with its own cell copies, 2 x LU.a apart, markers mapped back to cell and context); contexts: cell alone, between kit cells (row, flipped, mirrored, stacked between flipped kit rows), 2x3 array, two rows on a shared VSS rail with one VDDH net (shared_vss; with two VDDH nets it must fail, gates only); adds NW.b1.nets and NW.b1.merged (touching NWells) from one net extraction (see its docstring); output build/drc/batch.gds, build/drc/run/ |
-| lvs.py CELL... | build/gds + build/sch/CELL.cdl | kit run_lvs.py (deep), result read from the lvsdb |
+| lvs.py CELL... | build/gds + build/sch/CELL.cdl | kit run_lvs.py (deep), result read from the lvsdb; the CDL's .subckt line against the definition's pin order (the deck does not see the order) |
 | lef.py | build/gds | build/views/coshift.lef |
 | char.py --corner C | build/pex + definitions | build/views/coshift_C.lib: one 6x6 NLDM timing and power group per arc of the definition (an output and each input of its function, the other inputs held where it switches), every edge from the settled DC state it leaves, energy over spice.ENERGY_WINDOW_NS, leakage per input state from an operating-point deck; max_transition / max_capacitance from the characterisation (limits()); beside the slew decks one deck with the bench's pulse instance; writes build/char/C.bench.json (the bench's result per cell, the keys of bench.measure()) after the Liberty; every transient's operating point checked against the leakage deck (1 %) |
 | verilog.py --lib L | cells/*/CELL.v + Liberty | build/views/coshift.v (specify delays: the typ Liberty at the bench point, 0.6 ns / 5 fF) |
