@@ -51,7 +51,7 @@ and the projection to 12 and 25 cells).
 ## Cells
 | cell | function | width | status |
 |---|---|---|---|
-| lsup_cm_x1 | 1.2 V -> 3.3 V current-mirror up-shifter (LC.FIG3), X = A | 22 sites (10.56 um) | fastest and smallest; draws 27 uA from VDDH with A low; reports/lsup_cm_x1.md |
+| lsup_cm_x1 | 1.2 V -> 3.3 V current-mirror up-shifter (LC.FIG3), X = A | 22 sites (10.56 um) | smallest, and fastest on the rise at typ (on the fall lsup_kp_x1 is faster: reports/README.md ranks it second); draws 27 uA from VDDH with A low; reports/lsup_cm_x1.md |
 | lsup_fb_x1 | lsup_cm_x1's mirror plus the feedback PMOS MP31 (gate X) that cuts the diode branch once X has switched (LC.FIG5), X = A | 24 sites (11.52 um) | no static mirror current (VDDH 0.92 / 0.44 pA typ, A low / high); MIR held high by the mirror of leakage (weak diode MP11 W0.3/L0.8, small MN12); slower than LevelUp at typ; works at the documents' 100 MHz pulse only down to VDDL 0.99 V at slow (the diode node recovers slowly after the feedback cut); reports/lsup_fb_x1.md |
 | lsup_kp_x1 | adds the mirror-disable PMOS MP42 and the keeper MP41 (LC.FIG7), X = A | 41 sites (19.68 um) | MIR (NM) held by the keeper; narrow, long keepers (0.15/1.0) so both input NMOS win down to VDDL 0.88 V at slow; VDDH 1.53 / 0.68 pA typ; reports/lsup_kp_x1.md |
 
@@ -217,12 +217,12 @@ smallest figure it guards).
 | gate | checks | limit | just past: must fail | must pass |
 |---|---|---|---|---|
 | drc.gate_drc_contexts | every cell of cells/ in one kit-deck run (flow/drc.py check_batch: each placement with its own copy of every cell, 40 um = 2 x LU.a/LU.b apart, each marker counted in the placement that holds it): kit run_drc.py (all decks) + NW.b1.nets + NW.b1.merged on the cell alone, between kit cells, flipped, mirrored, stacked between flipped kit rows, 2x3 array, and two rows flipped onto one VSS rail with their VDDH tracks joined by drawn Metal2 (3.3 V NWells 0.78 um apart on one net: NW.b 0.62 applies); the probes below in the same run | 0 violations per cell and context | four rules, one copy per side carrying all four edits (tests/cases/lsup_cm_x1_drc_limit_*.tcl), alone, in the row and in the array: M1.b 0.18, M1.a 0.16, Cnt.d 0.07, NW.b1 1.80 (NW.b1.nets) each 5 nm under: each rule reported in each of the three, no other rule (kit deck alone misses the NWell one); the shared_vss rows with the VDDH tracks not joined (two nets 0.78 um apart, NW.b1 1.80): NW.b1.nets only (kit deck 0); lsup_cm_x1 without its substrate tie (tests/cases/lsup_cm_x1_drc_no_substrate_tie.tcl) placed among the clean cells: LU.b only (their ties 40 um away must not hide it; at 10 um they do) | each clean cell in every context; the four edits exactly at their rules in the three contexts: 0 violations |
-| drc.gate_drc_nwell_touch_caught | 11.0 | 10.3 |
+| drc.gate_drc_nwell_touch_caught | the user's planted fault, two NWells drawn touching, and NW.b1.merged (flow/drc.py, in every DRC run): a merged NWell may carry ties of one net only and hold PMOS of one kind (1.2 V or 3.3 V) only; three copies of lsup_cm_x1 (tests/cases/lsup_cm_x1_drc_nwell_touch*.tcl) in one kit-deck batch | one tie net and one PMOS kind per merged NWell; each copy reported with NW.b1.merged and no other rule, its wells counted (mixed-tie, mixed-PMOS) | the 3.3 V and 1.2 V NWells drawn touching: (1, 1), which the kit deck and NW.b1.nets cannot see (one shape); touching with the ties of both nets only: (1, 0); with both PMOS kinds only: (0, 1); any other rule on a copy, or another count | the clean cell: 0 violations (drc.gate_drc_contexts) |
 | drc.gate_drc_damaged_copies_clean | every layout copy the LVS and fault gates compare or simulate (built by their one builder, tests/gates/lvs.py build_copy, from lvs.damaged_layouts and fault.damaged_layouts, with their parameters; and the clean lsup_cm_x1 and lsup_fb_x1), alone, in one kit-deck run + NW.b1.nets + NW.b1.merged, so that only its meant damage differs from the clean cell | 0 violations on each copy; a dirty copy named with its rule counts | in the same run, lsup_cm_x1 with its M1.b edit 5 nm under the rule: must be reported with M1.b and no other rule | each of the 11 copies (8 LVS, the planted fault, the two clean cells): 0 violations |
 | lvs.gate_lvs_match_port_swaps_caught | every cell's layout against its xschem CDL, kit run_lvs.py deep; and the CDL's .subckt line against the definition's pin order (flow/lvs.py reads it from the netlist file: the deck pairs pins by their nets and drops a port no device uses) | every circuit, net, pin pair matched, device pairs exact (the kit deck compares W/L with KLayout's default 1e-6), every pin on the same-name layout net, no error entry in the lvsdb, the log says match, the .subckt ports exactly the definition's pins in its order | each cell's CDL with its first two signal ports exchanged in the .subckt line (A, X) and with its first two supply ports exchanged (VDD, VDDH), every device line unchanged: each must fail with `ports P and Q swapped` naming both (the kit deck itself says match) | clean cell, same layout |
 | lvs.gate_lvs_port_order_case | ../shared/cases/c-lvs-port-swap: every .cdl there against a clean layout of the cell its .subckt line names; that cell's own CDL with a port missing and with one extra | the .subckt ports the definition's, in order | each case netlist (`X A VDD VDDH VSS`, `A X VDDH VDD VSS`): `ports A and X swapped`, `ports VDD and VDDH swapped`; the first port left out of the line: `missing A`; a port EXTRA added: `extra EXTRA` | (the clean CDL, in the gate above) |
 | lvs.gate_lvs_device_just_past_caught | device size and class | W and L exact, class exact | MN2 W +1 % (1.01 um) and -1 % (0.99 um), MN2 L + 5 nm (0.455 um; its source column moves with the gate, so the copy stays DRC clean), MN1 drawn as sg13_lv_nmos (ThickGateOx gone); each reason names the device with both sides' values | clean cell, same run |
-| lvs.gate_lvs_connectivity_caught | devices, nets, pins | every device and net paired | an extra device (MN1 out of the CDL), a missing device (MN1 erased), A shorted to AN (Metal1 bridge), an open (the only contact to the MP1/MP2 gates removed, its poly and Metal1 kept: only the Cont cut differs), supplies swapped | clean cell |
+| lvs.gate_lvs_connectivity_caught | devices, nets and pins of lsup_cm_x1's layout against its CDL | every device and net paired | an extra device (MN1 out of the CDL), a missing device (MN1 erased), A shorted to AN (Metal1 bridge), an open (the only contact to the MP1/MP2 gates removed, its poly and Metal1 kept: only the Cont cut differs), supplies swapped | clean cell |
 | lvs.gate_lvs_verdict_reads_log_and_lvsdb | each reader of the verdict alone (flow/lvs.py) | a clean lvsdb and log | one compare error ("Port mismatch" kind) injected into a matching lvsdb; one extraction error injected; the log's match line replaced by "Netlists don't match"; the log's verdict removed; each gives one reason naming its file | the clean pair |
 | fault.gate_fault_fb_gate_mirror_lvs | the user's planted fault: lsup_fb_x1 with the feedback PMOS MP31's gate moved from X to the mirror node MIR (tests/cases/lsup_fb_x1_lvs_fb_gate_mirror.tcl: one Via1 moved from the X track to a Metal2 wire on the free track 4; kit DRC 0); and that the copy differs from the clean cell only by this re-wiring: per-layer XOR of the flat layouts only on Metal1, Via1, Metal2, inside the box of the moved Via1 cuts grown by V1.c1 (0.05 um), every label in place | LVS match; XOR inside the edit region | the faulted copy: mismatch naming MP31 and the nets MIR and X, with the log's verdict; the XOR check on the copy plus one 5 nm Metal1 square just outside the region, one 5 nm GatPoly square inside it, one label moved 5 nm: each reported | the clean cell, same run; the copy itself and the copy plus the Metal1 square just inside the region: not reported |
 | fault.gate_fault_fb_gate_mirror_static_current | the faulted copy's VDDH current held 1 us after A rises (both extracted afresh, typ and slow) against the clean cell's | faulted > clean x 1.03 | the clean extracted netlist plus one DC current source inside the cell drawing 1.5 x 0.03 x the clean held current from VDDH to VSS, through the same deck and measure: judged a rise, at typ and at slow | the same with 0.5 x 0.03: no rise. Measured: typ clean 35.69 pA, fault 997.4 nA, probes 37.294 / 36.223 pA; slow clean 32.05 pA, fault 110.6 nA, probes 33.496 / 32.534 pA |
@@ -236,23 +236,24 @@ Python, own Liberty reader, corner read from the library name; imports neither).
 
 | gate | checks | limit | just past: must fail | must pass |
 |---|---|---|---|---|
-| xcheck.gate_xcheck_typ, _slow, _fast (one per corner) | every entry of views/coshift_CORNER.lib, every cell, at nine index points per table that cover every row and every column: the diagonal [i][i], [0][5], [5][0] and the report's bench point [3][1] (0.6 ns, 5 fF); one op deck per cell and one transient per slew (sim.STEPS); each pin's supply and voltage from cells/CELL/CELL.json and the corner's name, none from the Liberty: cell_rise/fall, rise/fall_transition, internal_power per pg pin and edge, pin capacitances (mean of the nine points), leakage per `when` and pg pin, cell_leakage_power, timing_sense, function (operating points and the definition), limits, voltage_map, thresholds; area against the LEF's SIZE (own reader); pins and pg_pins, direction, related_power_pin and related_ground_pin of every pin, pg_type, the voltage of each pg_pin's voltage_name, std_cell_main_rail on the vddl pin, power_down_function (off when any power pin is off or ground is on; compared as a truth table), is_level_shifter (the input's supply is not the output's), level_shifter_type (LH when the input's voltage is below the output's), input/output_voltage_range (the supply's min/max over the corners), input_signal_level, level_shifter_data_pin, is_isolation_cell (kind iso); our cell's column of reports/CELL.md at this corner against the same bench-point measurement | delays 0.1 %, transitions 0.2 %, energies 1 % (+0.5 aJ on sign-changing tables), leakage 0.1 %, pin capacitance 0.1 %; area 1e-5 relative; attributes exact (voltages 1e-9 V); limits: max_transition the largest slew index; max_capacitance the largest load index when the output transition there is within the largest slew index, else the claimed load re-simulated at the largest slew: full swing, and the claim within 0.5 % of this path's own limit; report: delays and currents 0.2 %, energies 1 % (+0.5 aJ), area 0.01 um2 | every table and value 1.5x its tolerance up and down; every delay table +6 % and -6 %; each power table x2 and x0.5, rise/fall swapped, transitions swapped, each table transposed, timing_sense inverted, internal_power VDD/VDDH swapped, limits at the smallest index and 1.5x the largest, a max_capacitance inside the table x(1 +- 0.75 %), each value x2, function inverted, voltage_map swapped; slew rows k and k+1 exchanged in every table (k = 0..4; k = 1 is the planted error of issue 14) and in each table alone (rows 1 and 2, or the first neighbouring pair that moves a checked entry by more than twice its tolerance: 18-24 of 24 tables a corner; in the others no pair does, the table is right within its tolerance either way), load columns likewise (18 of 24: VDD internal_power does not depend on the load); area from the all-layer bounding box (+19 % for lsup_kp_x1) and x(1 +- 1.5e-5); a MACRO missing from the LEF; every LH cell written as HL (level_shifter_type, voltage ranges and input_signal_level together, and each alone); power_down_function without !VDD, without !VDDH, without VSS; related_power_pin of every input and of every output set to the other power pin; related_ground_pin of every input and every output set to a power pin; each pg_pin's pg_type flipped and its voltage_name set to another supply; std_cell_main_rail moved to VDDH; is_level_shifter false and removed; level_shifter_data_pin removed; is_isolation_cell added (tests/cases/liberty_damage.py, 270-274 copies a corner); report: each figure of our column +-1.5x its tolerance, our column swapped with the kit cell's | every table and value 0.5x its tolerance up and down, a max_capacitance inside the table x(1 +- 0.25 %), the area x(1 +- 0.5e-5) (102-104 copies): no problem may name them; report figures +-0.5x; the committed files |
-| report_kit.gate_report_kit_fixture | - | 6.4 |
-| xcheck_report.gate_xcheck_report_kit | the same sample on tests/xcheck's own decks, the fixture read with json.load and the kit files' sha256 with hashlib: typ bench point (12 figures) with sim.measure_edges, the area with tests/xcheck/area.bbox_area, seed 1 on its own pulse deck, lowest VDDL on its own edges + pulse decks | the report tolerances (tests/gates/xcheck.py REPORT_TOL: delays and currents 0.2 %, energies 1 % + 0.5 aJ, area 0.01 um2); Monte-Carlo delays 0.2 %; works / fails 10 mV below | every typ figure and the area +-1.5x; the verdict flipped; lowest VDDL +-10 mV; a wrong netlist sha256; a missing fixture | +-0.5x |
-| xcheck_report.gate_xcheck_report_vddl | 69.6 | 11.2 |
-| xcheck_report.gate_xcheck_report_mc | 352.1 | 14.9 |
-| xcheck_report.gate_xcheck_report_derived | - | 0.0 |
-| xcheck_report.gate_xcheck_report_estimates | the F7 dynamic and short-circuit energy per supply and corner, recomputed with its own netlist parser, operating-point deck and square-law fit | 0.5 % (+0.1 aJ) | each estimate +-1.5x | +-0.5x |
-| xcheck.gate_xcheck_waveform_math | crossing times (cubic through the two points either side) and charge of tests/xcheck against an RC circuit's analytic response, at the reference step control (0.25 ps) | 1e-4 of tau / of C V | the waveform delayed by 1.5e-4 tau either way; the current scaled so the charge moves 1.5x the tolerance either way | 0.5x |
+| xcheck.gate_xcheck_typ, _slow, _fast | one gate per corner: every entry of views/coshift_CORNER.lib, every cell, at nine index points per table that cover every row and every column: the diagonal [i][i], [0][5], [5][0] and the report's bench point [3][1] (0.6 ns, 5 fF); one op deck per cell and one transient per slew (sim.STEPS); each pin's supply and voltage from cells/CELL/CELL.json and the corner's name, none from the Liberty: cell_rise/fall, rise/fall_transition, internal_power per pg pin and edge, pin capacitances (mean of the nine points), leakage per `when` and pg pin, cell_leakage_power, timing_sense, function (operating points and the definition), limits, voltage_map, thresholds; area against the LEF's SIZE (own reader); pins and pg_pins, direction, related_power_pin and related_ground_pin of every pin, pg_type, the voltage of each pg_pin's voltage_name, std_cell_main_rail on the vddl pin, power_down_function (off when any power pin is off or ground is on; compared as a truth table), is_level_shifter (the input's supply is not the output's), level_shifter_type (LH when the input's voltage is below the output's), input/output_voltage_range (the supply's min/max over the corners), input_signal_level, level_shifter_data_pin, is_isolation_cell (kind iso); our cell's column of reports/CELL.md at this corner against the same bench-point measurement | delays 0.1 %, transitions 0.2 %, energies 1 % (+0.5 aJ on sign-changing tables), leakage 0.1 %, pin capacitance 0.1 %; area 1e-5 relative; attributes exact (voltages 1e-9 V); limits: max_transition the largest slew index; max_capacitance the largest load index when the output transition there is within the largest slew index, else the claimed load re-simulated at the largest slew: full swing, and the claim within 0.5 % of this path's own limit; report: delays and currents 0.2 %, energies 1 % (+0.5 aJ), area 0.01 um2 | every table and value 1.5x its tolerance up and down; every delay table +6 % and -6 %; each power table x2 and x0.5, rise/fall swapped, transitions swapped, each table transposed, timing_sense inverted, internal_power VDD/VDDH swapped, limits at the smallest index and 1.5x the largest, a max_capacitance inside the table x(1 +- 0.75 %), each value x2, function inverted, voltage_map swapped; slew rows k and k+1 exchanged in every table (k = 0..4; k = 1 is the planted error of issue 14) and in each table alone (rows 1 and 2, or the first neighbouring pair that moves a checked entry by more than twice its tolerance: 18-24 of 24 tables a corner; in the others no pair does, the table is right within its tolerance either way), load columns likewise (18 of 24: VDD internal_power does not depend on the load); area from the all-layer bounding box (+19 % for lsup_kp_x1) and x(1 +- 1.5e-5); a MACRO missing from the LEF; every LH cell written as HL (level_shifter_type, voltage ranges and input_signal_level together, and each alone); power_down_function without !VDD, without !VDDH, without VSS; related_power_pin of every input and of every output set to the other power pin; related_ground_pin of every input and every output set to a power pin; each pg_pin's pg_type flipped and its voltage_name set to another supply; std_cell_main_rail moved to VDDH; is_level_shifter false and removed; level_shifter_data_pin removed; is_isolation_cell added (tests/cases/liberty_damage.py, 270-274 copies a corner); report: each figure of our column +-1.5x its tolerance, our column swapped with the kit cell's | every table and value 0.5x its tolerance up and down, a max_capacitance inside the table x(1 +- 0.25 %), the area x(1 +- 0.5e-5) (102-104 copies): no problem may name them; report figures +-0.5x; the committed files |
+| report_kit.gate_report_kit_fixture | the kit fixture (tests/fixtures/kit_cells.json) on the flow's own bench (flow/kitcells.py sample): the kit files' sha256, and its fixed sample re-simulated: the typ bench point, Monte-Carlo seed 1, the lowest VDDL and 10 mV below | figures within 0.1 % (kitcells.SAMPLE_REL; floors report.FRESH), the same Monte-Carlo verdict, works at the lowest VDDL and fails 10 mV below, sha256 equal | every typ bench figure x(1 +- 1.5 x 0.1 %); the seed's verdict flipped; its delays x(1 +- 1.5 x 0.1 %); the lowest VDDL 10 mV up and 10 mV down; a wrong netlist and a wrong GDS sha256; a missing fixture (one line naming it) | every figure x(1 +- 0.5 x 0.1 %); the landed fixture |
+| xcheck_report.gate_xcheck_report_kit | the same sample on tests/xcheck's own decks, the fixture read with json.load and the kit files' sha256 with hashlib: typ bench point (12 figures) with sim.measure_edges, the area with tests/xcheck/area.bbox_area, seed 1 on its own pulse deck, lowest VDDL on its own edges + pulse decks | the report tolerances (tests/gates/xcheck.py REPORT_TOL: delays and currents 0.2 %, energies 1 % + 0.5 aJ, area 0.01 um2); Monte-Carlo delays 0.2 %; works / fails 10 mV below | every typ figure and the area +-1.5x; the verdict flipped; lowest VDDL +-10 mV; a wrong netlist sha256; a missing fixture | every figure +-0.5x; the landed fixture |
+| xcheck_report.gate_xcheck_report_vddl | each report's lowest working VDDL (slow) of our cell on tests/xcheck's own decks (two settled edges, full swing, right sense; the pulse's samples within 10 % of the right rail); the kit cell's in xcheck_report.gate_xcheck_report_kit | works at the value, fails 10 mV below | the value 10 mV higher (it then works 10 mV below) and 10 mV lower (it does not work there) | the reported value |
+| xcheck_report.gate_xcheck_report_mc | each report's Monte-Carlo table, both columns: the 3 lowest passing and the 3 lowest failing seeds of each column (xr.mc_rerun_seeds) re-run on tests/xcheck's own one-instance pulse deck at slow, VDDL 0.9 V (same seed, same netlist: the same draws) | the same verdict per seed; passing seeds' delays within 0.2 % (MC_DELAY_TOL) | the lowest passing seed listed as failing, the lowest failing seed listed as passing (count and list following); every listed rise delay x(1 +- 1.5 x 0.2 %) | every rise delay x(1 +- 0.5 x 0.2 %); the committed reports |
+| xcheck_report.gate_xcheck_report_derived | no simulation: what the reports derive, recomputed by tests/xcheck's own code from what they list: each Monte-Carlo column's failure count, failing seeds, mean, deviation, smallest and largest from its seed table; reports/README.md's ranks from its own values | mean and deviation within the print rounding; count, seeds, smallest, largest and ranks exact | the failure count +1 and -1; the largest written as the smallest and the reverse (also as a damaged copy of the report text: caught in every column with passing samples); mean and deviation 1.5x their bound either way; smallest and largest one printed digit off; every rank r written as n + 1 - r; each column's best and worst ranks exchanged | mean and deviation 0.5x their bound either way; the committed reports |
+| xcheck_report.gate_xcheck_report_estimates | the F7 dynamic and short-circuit energy per supply and corner, recomputed with its own netlist parser, operating-point deck and square-law fit | 0.5 % (+0.1 aJ) | each estimate +-1.5x | each estimate +-0.5x; the committed reports |
+| xcheck.gate_xcheck_waveform_math | crossing times (cubic through the two points either side) and charge of tests/xcheck against an RC circuit's analytic response, at the reference step control (0.25 ps) | 1e-4 of tau / of C V | the waveform delayed by 1.5e-4 tau either way; the current scaled so the charge moves 1.5x the tolerance either way | the waveform delayed and the charge moved 0.5x the tolerance; the undamaged RC response |
 | sim.gate_sim_typ, _slow, _fast | no simulation: every cell of the run in build/char/CORNER.bench.json (flow/char.py, `make lib`: the settled edges at the bench point 0.6 ns / 5 fF and one instance on the documents' pulse, extracted netlist): every figure present (delays, energy per supply per edge, static currents, pulse samples, crossings); every pulse sample a full-swing level equal to the Verilog view's (iverilog -gspecify on the same pulse); every output change of the view against the netlist's crossings of 50 % of the output supply: same count, values, order, each between the same two input edges; at typ each model change's delay from its input edge against the settled edge delay of that input edge, and the first one (the pulse's only edge from the operating point) against its pulse crossing too; the figures against the committed Liberty at the bench point | levels within 10 % of a rail; counts, values, order and windows exact; model delays 1 % (+1 ps, the Verilog step); energies 2 % (+0.5 aJ); currents 3 % | sim.gate_sim_damaged_copies_fail, sim.gate_sim_bad_input | the real cells |
-| sim.gate_sim_damaged_copies_fail | 115.3 s | 13.3 s |
-| sim.gate_sim_report_matches_liberty | 1.1 | 0.6 |
-| sim.gate_sim_report_fresh | 486.7 | 10.2 (no simulation) |
-| liberty.gate_liberty_fresh_matches_committed | views/ Liberty against a fresh `make lib` | 1 % (times: or 0.5 ps; the smallest time is 68 ps, so 1 % rules) | each kind of figure (6 tables, 7 attributes) +1.5 % and -1.5 % | +0.5 %, -0.5 % |
+| sim.gate_sim_damaged_copies_fail | the check of sim.gate_sim_typ (sim.problems: the bench result against the Verilog view and the committed Liberty) on damaged copies of lsup_cm_x1: netlists through flow/bench.py, Verilog model copies, and copies of the build's bench result | as sim.gate_sim_typ: levels within 10 % of a rail; every output change of the model against the netlist's crossings; model delays 1 % (+1 ps); the Liberty figures within report.AGREE | netlists: A and the inner node swapped, VDD and VDDH swapped, 2x the delay, 2x the VDDH energy; models: inverted, the wrong level for 1 ns after each input edge, specify delays x(1 +- 1.5 %), x1.1 and x0.9; results: an output level 1 mV past 10 % of either rail, the pulse crossings one fewer, two more, one value flipped, two exchanged, one in the next window; each figure, the crossings and the samples absent | specify delays x(1 +- 0.5 %); levels exactly at 10 % of a rail; a crossing 1 ps before its window's end; the real cell (the build's bench JSON at typ) |
+| sim.gate_sim_report_matches_liberty | no simulation: every figure of each cell in reports/CELL.md (delays, energy per supply per edge, static currents) against the committed Liberty (views/) at the bench point, every corner: the committed report and Liberty belong together | report.AGREE: delays 1 % (+1 ps), energies 2 % (+0.5 aJ), static currents 3 % (+0.1 fA) | each figure of every cell x(1 +- 1.5 x its tolerance) at typ | x(1 +- 0.5 x its tolerance); the committed reports |
+| sim.gate_sim_report_fresh | no simulation: build/reports (`make report`) are what their data renders and hold the fresh Liberty's and the fixture's figures exactly; every table of reports/CELL.md (every cell of the run), reports/README.md (when the build made every cell's report) and the cells' rows of tests/unmet.tsv against them; each floor of report.FRESH and report.AGREE below 1 % of the smallest figure of its kind | report.FRESH: 1 % (floors 0.01 ps, 0.1 aJ, 0.1 fA); volts 1 mV; area 0.001 um2; counts, seed lists and ranks exact | every bench figure of both columns at every corner and every estimate x(1 +- 1.5 %); the lowest VDDL one grid step (10 mV) up and down; the Monte-Carlo failure count one up and one down (a seed flipped); every Monte-Carlo rise delay x(1 +- 1.5 %); a deleted and a stale unmet row | every figure x(1 +- 0.5 %) (the unmet rows follow the moved figures); the build's own reports |
+| liberty.gate_liberty_fresh_matches_committed | views/ Liberty against a fresh `make lib` | 1 % (times: or 0.5 ps; the smallest time is 68 ps, so 1 % rules) | each kind of figure (6 tables, 7 attributes) +1.5 % and -1.5 % | each kind +0.5 % and -0.5 %; the fresh Liberty itself |
 | liberty.gate_liberty_libcheck | flow/libcheck.py: pg_pin, voltage_map, related power/ground/pg pins, level-shifter attributes, table shapes | no problem | related_power_pin missing and unknown, related_ground_pin missing, related_pg_pin unknown, voltage_map missing, pg_type missing, a values row one short and one long, an index not increasing, is_level_shifter missing, level_shifter_type unknown, output function missing | committed and fresh files |
 | liberty.gate_liberty_limits_rule | char.limits() on synthetic grids | max_capacitance where the worst output transition reaches the largest slew index, never past the last load index; every point working | transitions 1 ps past the largest slew index at a load index: a limit below that index; a point missing its rail: an error naming its log | the transition exactly at the index: that load; within the table: the last indices |
+| liberty.gate_liberty_operating_point_rule | char.operating_point_problems(), the guard that every transient instance starts from the leakage deck's DC state (lsup_fb_x1 has a second DC solution ngspice can land on), on a synthetic grid of the first cell's arcs whose instance currents are the committed typ Liberty's leakage | each instance's supply current within 1 % of the leakage deck's (char.OP_AGREE), or 1 fA (OP_FLOOR_A) where it is near zero | each current x(1 +- 1.5 %): a problem naming the supply and the instance's log; a current of 0 A against a leakage of 1.5x the floor | each current x(1 +- 0.5 %); 0 A against 0.5x the floor; the exact grid |
 | liberty.gate_liberty_sta_path | OpenSTA's delay on flop -> CELL -> output (every cell, every corner; the path written from the cell's definition) against libcheck.lookup | 1e-5 ns | every delay +1.5e-5 and -1.5e-5 ns; halved | +-0.5e-5 ns |
-| liberty.gate_liberty_verilog_delays | views/coshift.v specify delays against the typ Liberty at the bench point | 1e-6 relative | one delay x(1 +- 1.5e-6), x1.1 | x(1 +- 0.5e-6) |
+| liberty.gate_liberty_verilog_delays | views/coshift.v specify delays against the typ Liberty at the bench point | 1e-6 relative | one delay x(1 +- 1.5e-6), x1.1 | one delay x(1 +- 0.5e-6); the committed view |
 
 **Block** (one gate runs the flow once: ORFS, OpenSTA at typ, slow and fast in one session per corner, DRC, LVS, the VDDH cut count, and one LVS run of a VDDH-open copy per row and master beside an unchanged copy)
 
@@ -271,17 +272,23 @@ Python, own Liberty reader, corner read from the library name; imports neither).
 | unmet.gate_unmet_evidence | in a copy of the working tree (no build/, no .git), each damage of each evidence line of each built ID (flow/roadmap.py RULES damages) | the damaged ID turns unbuilt and the gate fails on its missing row | 59 damages over the 10 built IDs: a file removed (template, case files); a gate function renamed; a cell's definition removed, its LEF macro, its cell in each corner's Liberty, its Verilog module renamed, its report removed; a string literal changed (the libcheck probe); report rows removed, one corner's value removed (each label, each corner); one cell's block instances removed (each cell) | the copy before and after: same status as the tree, no problem |
 | unmet.gate_unmet_evidence_planted | the other side: for each unbuilt ID and each set of its evidence lines, a copy of the tree with that evidence planted (tests/cases/roadmap_plant.py: cells copied under the deliverable's name into every view, tie/fill/tap cells made from a real cell's definition, files, gate functions, report rows, power_down_function, CDL/PG-Verilog lines) | the planted ID turns built and the gate fails on the row it keeps; each damage of the planted evidence turns it unbuilt again | 19 plantings (C10 both ways: a tap cell, and the tapless DRC gate), 141 damages of planted evidence | (R2 is not planted: flow/celldef.py allows a level shifter only one input, so no enable-gated shifter can be defined yet; roadmap_plant.UNPLANTABLE = kind_inputs) |
 
+**This table** (no simulation)
+
+| gate | checks | limit | just past: must fail | must pass |
+|---|---|---|---|---|
+| readme.gate_readme_describes_every_gate | every gate tests/run.py discovers against this table's rows (tests/gates/readme.py reads them; `mod.gate_x_typ, _slow, _fast` names three) | each gate in a row of five cells; 'checks' at least 4 words, 'limit' and 'must pass' at least one, 'just past' at least two; every gate a row names exists | a row's text replaced by two numbers (as eight rows once were); a row deleted; a gate with no row; a row naming a gate one letter longer; each of the four cells emptied in turn; 'checks' cut to 3 words | 'checks' cut to exactly 4 words; this README |
+
 **Bad input and the build** (one clear line, exit 2, nothing written; a missing kit is `nokit`)
 
 | gate | checks | limit | just past: must fail | must pass |
 |---|---|---|---|---|
-| input.gate_input_no_kit | every kit script | `nokit:` in one line, nothing written | PDK_ROOT unset; PDK_ROOT an empty folder | |
+| input.gate_input_no_kit | every flow script that needs the kit, run without it | `nokit:` in one line, nothing written | PDK_ROOT unset; PDK_ROOT an empty folder | the same scripts with the kit in place (every build step of the run) |
 | input.gate_input_unknown_cell, input.gate_input_make_unknown_cell | every flow script, and `make lvs CELLS=...` | the flow's `error: unknown cell 'NAME' (cells: ...)`, nothing built | 'no_such_cell'; a real name one character short and one long; a good cell beside a bad one (make) | a known cell |
 | input.gate_input_missing_tool, input.gate_input_ci_missing_tool | flow scripts without their tool; `.ci/run --check-tools` | one line naming the tool | PATH without magic / ngspice / xschem; each tool of .ci/run's TOOLS missing in turn; FLOW_HOME without ORFS | every tool present |
 | input.gate_input_make_test_fails_on_build_error | `make test` in a copy of the tree whose extraction fails | exit non-zero, `0 passed, 1 failed`, no gate run, the error's log exists, no stale output | flow/pex.tcl raising first, with an old extracted netlist planted | (the real `make test`) |
 | input.gate_input_bad_netlist, xcheck.gate_xcheck_bad_input, sim.gate_sim_bad_input | a netlist ngspice rejects, a missing Liberty, LEF or netlist; the build's bench JSON (sim.char_bench) | one line naming the file and the fault (and an existing log) | each bad input; the JSON missing, not JSON, without its cells table, of another corner, one cell short, one extra cell | the run's cells exactly |
 | input.gate_input_bad_definition | flow/celldef.py on damaged copies of every cell's CELL.json (`celldef.py --file PATH`) | one line `error: bad cell definition PATH: ...` naming the fault, exit 2 | a key missing and an unknown key; the cell name not the folder's; an unknown kind; a signal pin without related_power, with an unknown one, with a ground pin as related_power; related_ground missing and a power pin as related_ground; an output without function, naming an unknown pin, with a bad character; a pin listed twice; an unknown direction; a power pin without supply and with an unknown one; no ground pin; the two supplies swapped (LH needs the input on vddl); a kit_cell pin map one short and one long; not JSON | the cell's own definition |
-| input.gate_input_runner_reports_nokit, input.gate_input_checks_fire | tests/run.py counts NOKIT as failed; the one-line and leftover checks themselves | | a traceback, exit 0, a wrong first word, a file left in build/, an output left in the run folder | |
+| input.gate_input_runner_reports_nokit, input.gate_input_checks_fire | tests/run.py counts NOKIT as failed; the one-line and leftover checks themselves | a NOKIT gate printed, counted failed (`0 passed, 1 failed`) and a non-zero exit; one line with the right first word and exit 2, no file left | a traceback, exit 0, a wrong first word, a file left in build/, an output left in the run folder | a real kit script's one line (gate_input_no_kit, gate_input_unknown_cell) |
 | input.gate_input_runner_stages | tests/run.py on stub gates in a copy of the runner, flow/ and the definitions: the start order, the stages | gates start longest first by tests/cost.tsv, unmeasured ones first; a stage-1 failure ends the run with the summary line; stage 2 counts stage 1's gates | a failing stage-1 gate: exit 1, `3 passed, 1 failed`, and stage 2 then refuses (`0 passed, 1 failed`); a failed stage-2 build counts one failure (`4 passed, 1 failed`) | the order unmeasured, 9 s, 5 s, 1 s; stage 1 passing, stage 2 with no other cell says so and ends `4 passed, 0 failed` |
 
 **Why 0.1 % still catches a swapped edge.** The corner gates check nine points of every table:
