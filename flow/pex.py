@@ -59,6 +59,10 @@ def extract(cell, gds=None, out=None):
                                f"(log: {log})")
     if not re.search(r"^X\S* .* sg13_(lv|hv)_[np]mos ", text, re.M):
         raise common.FlowError(f"extraction of {cell}: no sg13 MOS devices (log: {log})")
+    # the Liberty and reports are characterised from this netlist: without its
+    # parasitics every delay comes out 12-26 % short (issue 23)
+    if not re.search(r"^C\S* \S+ \S+ \S+", text, re.M | re.I):
+        raise common.FlowError(f"extraction of {cell}: no parasitic capacitor in the netlist (log: {log})")
     common.publish(spice, final)
     return final
 

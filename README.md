@@ -65,6 +65,15 @@ too) and tests/xcheck/ (the independent check, which imports nothing of flow/ bu
 Each figure is simulated once by each: the build computes it (`make test`'s build steps: the
 Liberty, build/char/CORNER.bench.json, build/reports/), the gates compare it twice (with the
 committed file, and with tests/xcheck's own run).
+- **Parasitics.** Every deck simulates build/pex/CELL.spice: flow/pex.py's Magic extraction of
+  the layout, no resistors, every coupling and substrate capacitor (`ext2spice cthresh 0`); it
+  refuses a netlist without capacitors. Without them every delay came out 12-26 % short and every
+  comparison still passed, since all simulate the same netlist (issue 23), so the layout is
+  extracted a second time by tests/xcheck (its own Magic script with the kit's nominal style
+  named, its own reader of Magic's .ext, no ext2spice) and each net's total capacitance and
+  each pair's coupling compared with the netlist (parasitics gates below). The two agree within
+  ext2spice's writing (0.01 aF steps, a capacitor under 1 aF written as 0): 0.24 % at worst; the
+  kit's high- and low-C extraction styles move the totals by 7-12 %.
 - **Settled states.** Every edge starts from the DC operating point of the level it leaves (each
   edge is its own instance with its own supplies). Before this, the fall was taken after a 15 ns
   high phase while the mirror node was still settling: cell_fall was 4-12 % too fast (typ, fastest
@@ -230,6 +239,14 @@ smallest figure it guards).
 | lef.gate_lef_matches_gds, lef.gate_lef_damaged_copies_caught | the LEF against the layout (KLayout net extraction, not the label lookup that drew the pins): SIZE is the prBoundary; pins are the cell's ports with their DIRECTION and USE; every pin RECT on its net; signal pins cover all metal of their net; pins and OBS together cover all Metal1/Metal2 | exact geometry (5 nm grid), exact words | a signal pin RECT moved 5 nm, grown 5 nm, shrunk 5 nm, removed; a supply RECT removed, shrunk 5 nm; OBS removed; an OBS RECT moved 5 nm; a pin missing; an extra pin; DIRECTION wrong; USE SIGNAL on VDDH; USE POWER on VSS; SIZE 5 nm wider and narrower | fresh LEF |
 | xor.gate_xor_no_kit_copy, xor.gate_xor_catches_planted_kit_cell | Activ/GatPoly/Metal1 XOR against every kit stdcell and level shifter, 4 orientations, 2 alignments | a copy when the XOR area is under 10 % of the two cells' summed area (lsup_cm_x1: 0.43 at its closest) | sg13g2_inv_1 copied as is, mirrored and moved, one shape nudged 5 nm (0.0016), with an added Metal1 box putting the XOR one grid row under the limit (0.09985) | the box one grid row taller (0.10023): not a copy; our cells |
 
+**Extraction (parasitic capacitance)** — the netlists every deck simulates (flow/pex.py) against one second extraction of the layouts per run (tests/xcheck/parasitics.py, parasitics.tcl)
+
+| gate | checks | limit | just past: must fail | must pass |
+|---|---|---|---|---|
+| parasitics.gate_parasitics_match_layout | build/pex/CELL.spice of every run cell (Magic, flow/pex.tcl, ext2spice) against tests/xcheck's extraction of build/gds/CELL.gds (one Magic run for all cells: its own script, style ngspice() and capacitance/coupling named; its own .ext reader, no ext2spice; its own SPICE reader): each net's total capacitance to every other net and the substrate, each pair of nets' coupling, no net the layout lacks; the case ../shared/cases/c-pex-no-parasitics (its cell from its subcircuit) and the damaged copies (tests/cases/pex_damage.py) against the same extraction | net totals 1 %; pairs 1 % + 1 aF. Measured: ext2spice writes 0.01 aF steps and a capacitor under 1 aF as 0, worst net 0.24 % (lsup_cm_x1's X: 0.89 aF of 373 aF; lsup_fb_x1 0.13 %, lsup_kp_x1 0.055 %), worst pair 0.89 aF | the case (lsup_cm_x1 without its 27 capacitors): its first line "no parasitic capacitor at all" naming the file, then every net and pair with both values; per run cell: every capacitor removed; each net's capacitors removed (each net named with 0 fF); every capacitor x2, x0.5, x1.015 and x0.985 (1.5x the net tolerance: every net named); only the first capacitor kept (what flow/pex.py's own check lets through); the largest capacitor with either end moved to another net (both nets and both pairs named); an extra net on a 0.5 aF capacitor (named as not in the layout); the smallest pair (one the layout lacks, where there is one) +1.5x its tolerance, the largest pair -1.5x | the built netlists; every capacitor x1.005 and x0.995; the smallest pair +0.5x, the largest -0.5x (0.5 s, 0.4 core-s) |
+| parasitics.gate_parasitics_pex_refuses_none | flow/pex.py refuses to publish a netlist without capacitors, in a copy of flow/, the definitions and the built layouts | at least one capacitor | flow/pex.tcl's `ext2spice cthresh 0` made `cthresh infinite` (issue 23's change), the built netlists planted as earlier outputs: exit 2, one line naming the missing capacitors and an existing log, the refused cell's netlist gone | every run cell's build/pex netlist, published by the build, has capacitors (0.6 s, 0.5 core-s) |
+| parasitics.gate_parasitics_bad_input | tests/xcheck/parasitics.py's readers and extraction on bad input | one line naming the file (and the Magic log) | a missing netlist; a capacitor line without its value; a netlist without .subckt; a missing layout; another cell's layout (Magic writes no .ext: named with its log); a hierarchical .ext (`use` line) | the built netlists and layouts (read in parasitics.gate_parasitics_match_layout) (0.4 s, 0.3 core-s) |
+
 **Characterisation (Liberty, report, Verilog)** — one definition, three code paths: flow/char.py
 (Liberty), flow/bench.py (report) and tests/xcheck (own decks, `wrdata` waveforms measured in
 Python, own Liberty reader, corner read from the library name; imports neither).
@@ -371,7 +388,9 @@ the cross-checks.
   only the report has is simulated once by the flow (the lowest VDDL from the committed value
   and 10 mV below; 50 Monte-Carlo seeds) and once by tests/xcheck (the same two points; the 3
   lowest passing and 3 lowest failing seeds of each column). The damaged copies remain new
-  inputs and are simulated.
+  inputs and are simulated. The parasitics likewise: the build extracts each layout once
+  (flow/pex.py), tests/xcheck once per run for all cells, and that one extraction is compared
+  with the built netlists, the issue's case and every damaged copy.
 - **One kit DRC run per check.** flow/drc.py places every cell in every context (and the limit
   copies and probes) in one layout, 40 um apart (2 x LU.a/LU.b: a cell's missing tie must not be
   hidden by a neighbour's; at 10 um it was), each placement with its own copy of every cell

@@ -20,7 +20,7 @@ log an error names still exists after the run.
 |---|---|---|
 | layout.py CELL (runs Magic on flow/layout.tcl, which sources template/coshift_template.tcl and cells/CELL/CELL.tcl) | Magic Tcl layout | build/gds/CELL.gds, build/mag/CELL.mag |
 | netlist.py CELL (xschem, the kit's xschemrc) | cells/CELL/CELL.sch | build/sch/CELL.spice (SPICE, X-devices), build/sch/CELL.cdl (CDL for KLayout LVS) |
-| pex.py CELL (Magic, flow/pex.tcl) | build/gds/CELL.gds | build/pex/CELL.spice: R-less, C-extracted netlist, subckt pins in the definition's order |
+| pex.py CELL (Magic, flow/pex.tcl) | build/gds/CELL.gds | build/pex/CELL.spice: R-less, C-extracted netlist, subckt pins in the definition's order; a netlist without any capacitor is refused (one line naming the log; tests/xcheck extracts the layout again and compares every net) |
 | drc.py CELL... | build/gds | one kit run_drc.py over all cells x contexts (check_batch: each placement with its own cell copies, 2 x LU.a apart, markers mapped back to cell and context); contexts: cell alone, between kit cells (row, flipped, mirrored, stacked between flipped kit rows), 2x3 array, two rows on a shared VSS rail with one VDDH net (shared_vss; with two VDDH nets it must fail, gates only); adds NW.b1.nets and NW.b1.merged (touching NWells) from one net extraction (see its docstring); output build/drc/batch.gds, build/drc/run/ |
 | lvs.py CELL... | build/gds + build/sch/CELL.cdl | kit run_lvs.py (deep), result read from the lvsdb; the CDL's .subckt line against the definition's pin order (the deck does not see the order) |
 | lef.py | build/gds | build/views/coshift.lef |

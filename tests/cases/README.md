@@ -27,6 +27,8 @@ holed back whole.  tests/gates/drc.py DRC-checks every such copy, built the way 
 fault gate builds it.
 
 `liberty_damage.py` and `sim_damage.py` edit the built Liberty / netlists / Verilog in Python;
+`pex_damage.py` the capacitors of an extracted netlist (tests/gates/parasitics.py: removed, one
+net's removed, scaled, moved to another net, added on another pair or a net the layout lacks);
 `block_damage.py` the block's SDC, routed netlist and VDDH cuts. `roadmap_plant.py` plants an
 unbuilt roadmap ID's evidence in a copy of the tree, one function per evidence rule
 (tests/gates/unmet.py).
