@@ -2,9 +2,10 @@
 """kitcells.py: measure the kit cells that the cell definitions compare with
 (cells/*/CELL.json "kit_cell") once, on the flow's own bench, into the committed
 fixture tests/fixtures/kit_cells.json.  The kit does not change between runs, so
-the reports (flow/report.py) take the kit columns from the fixture and CI
-re-simulates only a fixed sample of it (sample(), tests/gates/report_kit.py and
-tests/gates/xcheck_report.py), which fails when the kit or the bench changed.
+the reports (flow/report.py) take the kit columns from the fixture; CI re-simulates
+a fixed sample of it on this bench (sample(), tests/gates/report_kit.py), which fails
+when the kit or the bench changed, and every figure the reports take from it on
+tests/xcheck's own decks (tests/gates/xcheck_report.py gate_xcheck_report_kit).
 
 Per kit cell, the figures report.py shows for a column:
   bench    flow/bench.py measure() at every corner of spice.CORNERS (delays,
@@ -16,8 +17,8 @@ with their origin: the kit (its CHANGELOG's first version heading and the sha256
 of versions.txt), the netlist and GDS files with their sha256, the bench's deck
 settings, the command and the date.
 
-The sample CI re-simulates (sample()): the typ bench point, Monte-Carlo seed
-SAMPLE_SEED, and the lowest working VDDL and 10 mV below it.
+The sample CI re-simulates on this bench (sample()): the typ bench point,
+Monte-Carlo seed SAMPLE_SEED, and the lowest working VDDL and 10 mV below it.
 
 usage: kitcells.py             (make kit-fixture: every kit cell the definitions name)
 """

@@ -2,8 +2,9 @@
 kit columns come from it, so a changed kit or bench must fail here.  The flow's
 own bench re-simulates the fixed sample (kitcells.sample: the typ bench point,
 Monte-Carlo seed kitcells.SAMPLE_SEED, the lowest working VDDL and 10 mV below)
-and the kit files' sha256 are the fixture's; tests/gates/xcheck_report.py runs the
-same sample on the independent path."""
+and the kit files' sha256 are the fixture's; tests/gates/xcheck_report.py
+(gate_xcheck_report_kit) checks every figure the reports take from it on the
+independent path."""
 import json
 from pathlib import Path
 

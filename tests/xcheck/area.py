@@ -29,6 +29,12 @@ def sizes(path):
 
 def bbox_area(gds, cell):
     """um2 of the bounding box of all layers of `cell` in the GDS file."""
+    width, height = bbox(gds, cell)
+    return width * height
+
+
+def bbox(gds, cell):
+    """(width, height) in um of the bounding box of all layers of `cell` in the GDS file."""
     import klayout.db as kdb
     if not Path(gds).is_file():
         raise FlowError(f"missing layout {gds}")
@@ -38,4 +44,4 @@ def bbox_area(gds, cell):
     if c is None:
         raise FlowError(f"no cell {cell} in {gds}")
     box = c.dbbox()
-    return box.width() * box.height()
+    return box.width(), box.height()

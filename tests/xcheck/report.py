@@ -8,10 +8,12 @@ Definitions restated:
     full swing, and one instance on the documents' pulse (PULSE(0 v 5n 1n 1n 4n 10n),
     5 fF) sits within 10 % of the right rail 4 ns after every input edge and at 4 ns.
   Monte-Carlo sample: the same pulse deck at VDDL 0.9 V with the kit's mismatch
-    sections and `.option seed=N`, ONE instance of the cell; it fails when a sample
-    is off or a delay (first rise, first fall of the input) is not found.
+    sections and seed N (`setseed N`: the draws of `.option seed=N`), ONE instance of
+    the cell; it fails when a sample is off or a delay (first rise, first fall of the
+    input) is not found.
   estimates: F7's alpha C V^2 and short-circuit energy per cycle (flow/estimate.py's
     docstring, restated in the report), recomputed from the extracted netlist."""
+import functools
 import json
 import re
 from pathlib import Path
@@ -40,7 +42,7 @@ def definition(cell):
 
 
 class Column:
-    """A report column: our cell (extracted netlist) or its kit cell (kit netlist)."""
+    """A report column: our cell (extracted netlist, our GDS) or its kit cell (the kit's)."""
     def __init__(self, cell, of_kit):
         d = definition(cell)
         pins = {p["name"]: p for p in d["pins"]}
@@ -55,10 +57,12 @@ class Column:
             self.name = d["kit_cell"]["name"]
             lib = d["kit_cell"]["library"]
             self.netlist = kit() / "libs.ref" / lib / "spice" / f"{lib}.spi"
+            self.gds = kit() / "libs.ref" / lib / "gds" / f"{lib}.gds"
             names = d["kit_cell"]["pins"]
         else:
             self.name = cell
             self.netlist = BUILD / "pex" / f"{cell}.spice"
+            self.gds = BUILD / "gds" / f"{cell}.gds"
         # sim.measure_edges' pin names: input, output, VDD, VDDH, VSS -> subckt ports
         self.ports = {self.inp: names[self.inp], self.out: names[self.out]}
         for n, p in pins.items():
@@ -80,36 +84,92 @@ def corner_name(base, vdd):
 # ---------------------------------------------------------------- the pulse deck
 def pulse(col, corner, run_dir, seed=None):
     """One instance on the pulse: {'samples': [(t, input, v)], 'delays': {rise, fall}, 'vout'}."""
+    return pulses(col, corner, run_dir, [seed])[seed]
+
+
+def pulses(col, corner, run_dir, seeds, stop=PULSE_STOP):
+    """pulse() of each Monte-Carlo seed of `seeds` (or [None]: the models without
+    mismatch), all in ONE ngspice run, simulated to `stop`: the circuit is written
+    once and sourced again per seed after `setseed N`, which seeds ngspice's generator
+    as `.option seed=N` does in a deck of its own before the netlist's parameters are
+    drawn (the same draws: measured equal on seeds 1-3 of the kit cell).  One run
+    saves ngspice's start per seed (50 seeds to SHORT_STOP: 10.9 core-s in one run,
+    21.5 in 50).  Samples and delays whose window ends after `stop` are left out."""
     c = sim.corner(corner)
     s = c["supplies"]
     vin, vout = s[col.in_supply], s[col.out_supply]
-    model = c["model"] + ("_mismatch" if seed is not None else "")
+    mismatch = seeds != [None]
+    model = c["model"] + ("_mismatch" if mismatch else "")
     order = sim.subckt_ports(col.netlist, col.name)
     net = {port: pin for pin, port in col.ports.items()}
     node = {col.inp: "in", col.out: "out", "VSS": "0", "VDD": "vdd", "VDDH": "vddh"}
     d, r, f, w, per = PULSE
-    lines = [f"* xcheck pulse {col.name} {corner} seed {seed}", f'.include "{Path(col.netlist).resolve()}"',
-             f".lib cornerMOSlv.lib {model}", f".lib cornerMOShv.lib {model}", f".temp {c['temp']:g}"]
-    if seed is not None:
-        lines.append(f".option seed={int(seed)}")
-    lines += [f"vvdd vdd 0 {s['VDD']:.9g}", f"vvddh vddh 0 {s['VDDH']:.9g}",
-              f"vin in 0 PULSE(0 {vin:.9g} {d:.9g} {r:.9g} {f:.9g} {w:.9g} {per:.9g})",
-              "xdut " + " ".join(node[net[p]] for p in order) + f" {col.name}", f"cload out 0 {LOAD:.9g}",
-              ".control", f"set numdgt={sim.DIGITS}", "set wr_singlescale", "set wr_vecnames",
-              f"tran {PULSE_STEP:.9g} {PULSE_STOP:.9g} 0 {PULSE_STEP:.9g}", "wrdata pulse.dat v(in) v(out)",
-              "quit", ".endc", ".end", ""]
-    sim.run_ngspice("\n".join(lines), run_dir, "pulse", ["pulse.dat"])
-    wv = sim.read_wrdata(Path(run_dir) / "pulse.dat", ["v(in)", "v(out)"])
-    t, a, x = wv["scale"], wv["v(in)"], wv["v(out)"]
+    circuit = [f"* xcheck pulse {col.name} {corner}", f'.include "{Path(col.netlist).resolve()}"',
+               f".lib cornerMOSlv.lib {model}", f".lib cornerMOShv.lib {model}", f".temp {c['temp']:g}",
+               f"vvdd vdd 0 {s['VDD']:.9g}", f"vvddh vddh 0 {s['VDDH']:.9g}",
+               f"vin in 0 PULSE(0 {vin:.9g} {d:.9g} {r:.9g} {f:.9g} {w:.9g} {per:.9g})",
+               "xdut " + " ".join(node[net[p]] for p in order) + f" {col.name}", f"cload out 0 {LOAD:.9g}",
+               ".end", ""]
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    (run_dir / "pulse.cir").write_text("\n".join(circuit))
+    lines = [f"* xcheck pulse {col.name} {corner}, seeds {' '.join(map(str, seeds))}", ".control",
+             f"set numdgt={sim.DIGITS}", "set wr_singlescale", "set wr_vecnames"]
+    for k, seed in enumerate(seeds):
+        if mismatch:
+            lines.append(f"setseed {int(seed)}")
+        lines += ["source pulse.cir" if k == 0 else "mc_source",
+                  f"tran {PULSE_STEP:.9g} {stop:.9g} 0 {PULSE_STEP:.9g}", f"wrdata pulse_{seed}.dat v(in) v(out)"]
+    lines += ["quit", ".endc", ".end", ""]
+    sim.run_ngspice("\n".join(lines), run_dir, "pulse", [f"pulse_{seed}.dat" for seed in seeds])
     edges = [d + k * per / 2 for k in range(round((PULSE_STOP - d) / (per / 2)))]
-    times = [d - 1e-9] + [e + SAMPLE_AFTER for e in edges if e + SAMPLE_AFTER <= PULSE_STOP]
-    samples = [(tt, sum(1 for e in edges if e <= tt) % 2, sim.value_at(t, x, tt)) for tt in times]
-    delays = {}
-    for edge, k, direction in (("rise", 0, 1), ("fall", 1, -1)):
-        tin = [tc for tc, dd in sim.crossings(t, a, vin / 2) if dd == direction and tc >= edges[k]]
-        tout = [tc for tc, _ in sim.crossings(t, x, vout / 2) if tc >= edges[k]]
-        delays[edge] = tout[0] - tin[0] if tin and tout and tout[0] < edges[k] + per / 2 else None
-    return {"samples": samples, "delays": delays, "vout": vout}
+    times = [d - 1e-9] + [e + SAMPLE_AFTER for e in edges if e + SAMPLE_AFTER <= stop]
+    out = {}
+    for seed in seeds:
+        wv = sim.read_wrdata(run_dir / f"pulse_{seed}.dat", ["v(in)", "v(out)"])
+        t, a, x = wv["scale"], wv["v(in)"], wv["v(out)"]
+        samples = [(tt, sum(1 for e in edges if e <= tt) % 2, sim.value_at(t, x, tt)) for tt in times]
+        delays = {}
+        for edge, k, direction in (("rise", 0, 1), ("fall", 1, -1)):
+            if edges[k] + per / 2 > stop:
+                continue
+            tin = [tc for tc, dd in sim.crossings(t, a, vin / 2) if dd == direction and tc >= edges[k]]
+            tout = [tc for tc, _ in sim.crossings(t, x, vout / 2) if tc >= edges[k]]
+            delays[edge] = tout[0] - tin[0] if tin and tout and tout[0] < edges[k] + per / 2 else None
+        out[seed] = {"samples": samples, "delays": delays, "vout": vout}
+    return out
+
+
+# The first rise's and the first fall's delay windows (half a period each) and the
+# samples in them end here, 0.2 ns on.
+SHORT_STOP = PULSE[0] + PULSE[4] + 0.2e-9
+
+
+def mc_results(col, corner, run_dir, seeds):
+    """{seed: (passes, delay rise, delay fall)} of Monte-Carlo seeds at `corner` (the
+    slow corner named with VDDL MC_VDDL): every seed first to SHORT_STOP; a problem
+    there (a sample off, a delay not found in its window) decides a failing seed, its
+    delays measured, and only the other seeds run the full pulse.  Each step is
+    sim.SLOTS pulses() runs at once, the seeds dealt in turn.  A failing seed costs a
+    third of a full pulse (0.22 against 0.63 core-s for the kit cell), a passing one
+    1.35 times."""
+    from concurrent.futures import ThreadPoolExecutor
+    run_dir = Path(run_dir)
+
+    def runs(what, todo, stop):
+        """pulses() of `todo` in sim.SLOTS runs at once, seeds dealt in turn."""
+        parts = [p for p in (todo[i::sim.SLOTS] for i in range(sim.SLOTS)) if p]
+        with ThreadPoolExecutor(max_workers=len(parts) or 1) as pool:
+            done = pool.map(lambda k: pulses(col, corner, run_dir / f"{what}{k}", parts[k], stop), range(len(parts)))
+        return {seed: r for part in done for seed, r in part.items()}
+    short = runs("short", list(seeds), SHORT_STOP)
+    rest = [seed for seed in seeds if not pulse_problems(col, short[seed])]
+    full = runs("full", rest, PULSE_STOP)
+    out = {}
+    for seed in seeds:
+        r = full.get(seed, short[seed])
+        out[seed] = (not pulse_problems(col, r), r["delays"]["rise"], r["delays"]["fall"])
+    return out
 
 
 def pulse_problems(col, r):
@@ -350,8 +410,8 @@ FIXTURE = ROOT / "tests" / "fixtures" / "kit_cells.json"
 
 def read_fixture(path=FIXTURE):
     """{kit cell: entry} of the fixture (json.load), its kit files' sha256 checked
-    by this path (hashlib); FlowError (one line) when missing or measured on other files."""
-    import hashlib
+    by this path (kit_file_problems); FlowError (one line) when missing or measured
+    on other files."""
     path = Path(path)
     if not path.is_file():
         raise FlowError(f"missing kit fixture {path}")
@@ -359,14 +419,33 @@ def read_fixture(path=FIXTURE):
         cells = json.loads(path.read_text())["cells"]
     except (ValueError, KeyError, TypeError) as e:
         raise FlowError(f"unreadable kit fixture {path}: {e}") from None
+    bad = kit_file_problems(cells)
+    if bad:
+        raise FlowError(f"kit fixture {path}: {bad[0][1]}")
+    return cells
+
+
+@functools.lru_cache(maxsize=None)
+def file_sha256(path):
+    """hashlib's sha256 of a file (read once a run: the kit's GDS is 71 MB), or 'missing'."""
+    import hashlib
+    path = Path(path)
+    return hashlib.sha256(path.read_bytes()).hexdigest() if path.is_file() else "missing"
+
+
+def kit_file_problems(cells):
+    """[(key path, line)] per kit file of the fixture's cells whose sha256 is not the
+    one the fixture was measured on."""
+    bad = []
     for name, e in cells.items():
         for what in ("netlist", "gds"):
-            f = kit() / e[what]
-            got = hashlib.sha256(f.read_bytes()).hexdigest() if f.is_file() else "missing"
-            if got != e[f"{what}_sha256"]:
-                raise FlowError(f"kit fixture {path}: {name}'s {what} {f} has sha256 {got[:12]}..., "
-                                f"the fixture says {e[f'{what}_sha256'][:12]}...")
-    return cells
+            said = e.get(f"{what}_sha256") if isinstance(e, dict) else None
+            f = kit() / str(e.get(what) if isinstance(e, dict) else None)
+            got = file_sha256(f)
+            if got != said:
+                bad.append((f"cells.{name}.{what}_sha256", f"cells.{name}.{what}_sha256: {name}'s {what} {f} "
+                            f"has sha256 {got[:12]}..., the fixture says {str(said)[:12]}..."))
+    return bad
 
 
 def fixture_figure(key, r):

@@ -113,8 +113,25 @@ committed file, and with tests/xcheck's own run).
   Monte-Carlo samples, the GDS bounding box; its origin: the kit's CHANGELOG heading, the
   sha256 of the kit's versions.txt, netlist and GDS, ngspice, the deck settings, the command and
   the date). flow/report.py refuses a fixture whose kit netlist or GDS sha256 differs from the
-  kit in place; CI re-simulates a fixed sample of it through both paths (report_kit,
-  xcheck_report_kit).
+  kit in place. report_kit re-simulates a fixed sample of it on the flow's bench (the typ bench
+  point, Monte-Carlo seed 1, the lowest VDDL and 10 mV below: a changed kit or bench fails).
+  xcheck_report_kit compares every figure the reports print for a kit cell, or decide a
+  tests/unmet.tsv row by, with one simulation on tests/xcheck's decks, and names each one off by
+  its key path, stored against simulated (`cells.sg13g2_LevelUp.bench.slow_1p08V_3p00V_125C.delay_rise:
+  stored 7.98431e-10, simulated 1.59684e-09`): the bench point at every corner (12 figures each),
+  area, width and height; the lowest working VDDL (it works, 10 mV below fails: what the value,
+  its unmet row and its rank depend on) and the verdicts of the two points printed beside it;
+  every Monte-Carlo seed's number, verdict and delays, the sample count and VDDL. The same
+  simulation is compared with ../shared/cases/c-kit-fixture-edited (each file must fail naming
+  exactly the numbers it edits) and with the reports' kit columns of lowest VDDL and
+  Monte-Carlo. Every seed is printed (the seed table) and the failure count decides an unmet
+  row, so every seed is simulated, but only as far as its verdict needs: a seed fails on its
+  first problem, and the first 15 ns (both delay windows, three samples) decide every seed of
+  sg13g2_LevelUp, which fails all 50 at 0.9 V (its lowest VDDL is 0.98 V); only a seed without a
+  problem there runs the full 50 ns. The seeds of a batch share one ngspice run (`setseed N`,
+  then the circuit sourced again: the draws of `.option seed=N`, equal on the seeds compared).
+  50 seeds cost 11 core-s, against 21.5 with a deck each and 45 with full decks; the gate 11 s
+  on 2 cores, 19 core-s (before, with the sample: 9 s, 5.5 core-s).
 - **Lowest working VDDL** (reports/). Slow corner, VDDH at its slow value: the full bench (both
   settled edges and the documents' pulse) with VDDL on a 10 mV grid. The cell works when every
   figure is measured and every pulse sample (4 ns after each edge of the 5 ns-high, 10 ns-period
@@ -130,8 +147,8 @@ committed file, and with tests/xcheck's own run).
   flow's step control, spice.STEP_CONTROL; delays within 0.01 % of a 0.25 ps run, make
   accuracy); it fails when a pulse sample is off its rail by more than 10 % or a delay is not
   found. The same seed on the same extracted netlist draws the same devices in tests/xcheck's
-  own deck (delays agree within 0.02 %), which re-runs the 3 lowest passing and the 3 lowest
-  failing seeds of each column.
+  own runs (delays agree within 0.02 %), which re-run the 3 lowest passing and the 3 lowest
+  failing seeds of our cell's column and every seed of the kit cell's (Kit columns above).
 - **Estimates (context only).** From build/pex capacitors plus the 5 fF load. A node that swings
   between the input-low and input-high operating points (more than 10 % of the lower supply)
   charges once per cycle from the supply nearest its high level: E = sum C (dV - dV_other) V_s
@@ -255,9 +272,9 @@ Python, own Liberty reader, corner read from the library name; imports neither).
 |---|---|---|---|---|
 | xcheck.gate_xcheck_typ, _slow, _fast | one gate per corner: every entry of views/coshift_CORNER.lib, every cell, at nine index points per table that cover every row and every column: the diagonal [i][i], [0][5], [5][0] and the report's bench point [3][1] (0.6 ns, 5 fF); one op deck per cell and one transient per slew (sim.STEPS); each pin's supply and voltage from cells/CELL/CELL.json and the corner's name, none from the Liberty: cell_rise/fall, rise/fall_transition, internal_power per pg pin and edge, pin capacitances (mean of the nine points), leakage per `when` and pg pin, cell_leakage_power, timing_sense, function (operating points and the definition), limits, voltage_map, thresholds; area against the LEF's SIZE (own reader); pins and pg_pins, direction, related_power_pin and related_ground_pin of every pin, pg_type, the voltage of each pg_pin's voltage_name, std_cell_main_rail on the vddl pin, power_down_function (off when any power pin is off or ground is on; compared as a truth table), is_level_shifter (the input's supply is not the output's), level_shifter_type (LH when the input's voltage is below the output's), input/output_voltage_range (the supply's min/max over the corners), input_signal_level, level_shifter_data_pin, is_isolation_cell (kind iso); our cell's column of reports/CELL.md at this corner against the same bench-point measurement | delays 0.1 %, transitions 0.2 %, energies 1 % (+0.5 aJ on sign-changing tables), leakage 0.1 %, pin capacitance 0.1 %; area 1e-5 relative; attributes exact (voltages 1e-9 V); limits: max_transition the largest slew index; max_capacitance the largest load index when the output transition there is within the largest slew index, else the claimed load re-simulated at the largest slew: full swing, and the claim within 0.5 % of this path's own limit; report: delays and currents 0.2 %, energies 1 % (+0.5 aJ), area 0.01 um2 | every table and value 1.5x its tolerance up and down; every delay table +6 % and -6 %; each power table x2 and x0.5, rise/fall swapped, transitions swapped, each table transposed, timing_sense inverted, internal_power VDD/VDDH swapped, limits at the smallest index and 1.5x the largest, a max_capacitance inside the table x(1 +- 0.75 %), each value x2, function inverted, voltage_map swapped; slew rows k and k+1 exchanged in every table (k = 0..4; k = 1 is the planted error of issue 14) and in each table alone (rows 1 and 2, or the first neighbouring pair that moves a checked entry by more than twice its tolerance: 18-24 of 24 tables a corner; in the others no pair does, the table is right within its tolerance either way), load columns likewise (18 of 24: VDD internal_power does not depend on the load); area from the all-layer bounding box (+19 % for lsup_kp_x1) and x(1 +- 1.5e-5); a MACRO missing from the LEF; every LH cell written as HL (level_shifter_type, voltage ranges and input_signal_level together, and each alone); power_down_function without !VDD, without !VDDH, without VSS; related_power_pin of every input and of every output set to the other power pin; related_ground_pin of every input and every output set to a power pin; each pg_pin's pg_type flipped and its voltage_name set to another supply; std_cell_main_rail moved to VDDH; is_level_shifter false and removed; level_shifter_data_pin removed; is_isolation_cell added (tests/cases/liberty_damage.py, 270-274 copies a corner); report: each figure of our column +-1.5x its tolerance, our column swapped with the kit cell's | every table and value 0.5x its tolerance up and down, a max_capacitance inside the table x(1 +- 0.25 %), the area x(1 +- 0.5e-5) (102-104 copies): no problem may name them; report figures +-0.5x; the committed files |
 | report_kit.gate_report_kit_fixture | the kit fixture (tests/fixtures/kit_cells.json) on the flow's own bench (flow/kitcells.py sample): the kit files' sha256, and its fixed sample re-simulated: the typ bench point, Monte-Carlo seed 1, the lowest VDDL and 10 mV below | figures within 0.1 % (kitcells.SAMPLE_REL; floors report.FRESH), the same Monte-Carlo verdict, works at the lowest VDDL and fails 10 mV below, sha256 equal | every typ bench figure x(1 +- 1.5 x 0.1 %); the seed's verdict flipped; its delays x(1 +- 1.5 x 0.1 %); the lowest VDDL 10 mV up and 10 mV down; a wrong netlist and a wrong GDS sha256; a missing fixture (one line naming it) | every figure x(1 +- 0.5 x 0.1 %); the landed fixture |
-| xcheck_report.gate_xcheck_report_kit | the same sample on tests/xcheck's own decks, the fixture read with json.load and the kit files' sha256 with hashlib: typ bench point (12 figures) with sim.measure_edges, the area with tests/xcheck/area.bbox_area, seed 1 on its own pulse deck, lowest VDDL on its own edges + pulse decks | the report tolerances (tests/gates/xcheck.py REPORT_TOL: delays and currents 0.2 %, energies 1 % + 0.5 aJ, area 0.01 um2); Monte-Carlo delays 0.2 %; works / fails 10 mV below | every typ figure and the area +-1.5x; the verdict flipped; lowest VDDL +-10 mV; a wrong netlist sha256; a missing fixture | every figure +-0.5x; the landed fixture |
+| xcheck_report.gate_xcheck_report_kit | every figure the reports take from tests/fixtures/kit_cells.json, for each kit cell the definitions name (the fixture read with json.load, the kit files' sha256 with hashlib), against one simulation on tests/xcheck's own decks: the bench point at every corner (12 figures each, sim.measure_edges), area, width and height (tests/xcheck/area.bbox), the lowest VDDL on its own edges + pulse decks and the verdicts of the two points printed beside it, every Monte-Carlo seed's number, verdict and delays (xr.mc_results: one run per batch, failing seeds decided on the first 15 ns), the sample count and VDDL; the same simulation against every file of ../shared/cases/c-kit-fixture-edited and against the reports' kit columns of lowest VDDL and Monte-Carlo (check_vddl_claim, check_mc_column on every seed); a problem names its key path, stored against simulated | the report tolerances (tests/gates/xcheck.py REPORT_TOL: delays and currents 0.2 %, energies 1 % + 0.5 aJ, area 0.01 um2); width and height 1 nm; Monte-Carlo delays 0.2 %; works / fails 10 mV below; verdicts, seed numbers, count and VDDL exact; no key the reports do not take | every bench figure (36), area, width and height +-1.5x; each seed's verdict flipped, its number and the count one up and down, a delay where none was measured (or +-1.5x), the Monte-Carlo VDDL 10 mV up and down; the lowest VDDL +-10 mV; each printed point's verdict flipped; every figure removed; an extra corner, bench key, entry key, kit cell and sample; a wrong netlist and GDS sha256; a missing fixture; the issue's edited fixture (slow delay_rise x0.5, fast e_vddh_cycle x2): fails naming exactly those two key paths, no other (663 probes, no new simulation) | every figure +-0.5x; the landed fixture; the reports' kit columns |
 | xcheck_report.gate_xcheck_report_vddl | each report's lowest working VDDL (slow) of our cell on tests/xcheck's own decks (two settled edges, full swing, right sense; the pulse's samples within 10 % of the right rail); the kit cell's in xcheck_report.gate_xcheck_report_kit | works at the value, fails 10 mV below | the value 10 mV higher (it then works 10 mV below) and 10 mV lower (it does not work there) | the reported value |
-| xcheck_report.gate_xcheck_report_mc | each report's Monte-Carlo table, both columns: the 3 lowest passing and the 3 lowest failing seeds of each column (xr.mc_rerun_seeds) re-run on tests/xcheck's own one-instance pulse deck at slow, VDDL 0.9 V (same seed, same netlist: the same draws) | the same verdict per seed; passing seeds' delays within 0.2 % (MC_DELAY_TOL) | the lowest passing seed listed as failing, the lowest failing seed listed as passing (count and list following); every listed rise delay x(1 +- 1.5 x 0.2 %) | every rise delay x(1 +- 0.5 x 0.2 %); the committed reports |
+| xcheck_report.gate_xcheck_report_mc | each report's Monte-Carlo table, our cell's column (the kit cell's: xcheck_report_kit, every seed): the 3 lowest passing and the 3 lowest failing seeds (xr.mc_rerun_seeds) re-run on tests/xcheck's own one-instance pulse deck at slow, VDDL 0.9 V (same seed, same netlist: the same draws) | the same verdict per seed; passing seeds' delays within 0.2 % (MC_DELAY_TOL) | the lowest passing seed listed as failing, the lowest failing seed listed as passing (count and list following); every listed rise delay x(1 +- 1.5 x 0.2 %) | every rise delay x(1 +- 0.5 x 0.2 %); the committed reports |
 | xcheck_report.gate_xcheck_report_derived | no simulation: what the reports derive, recomputed by tests/xcheck's own code from what they list: each Monte-Carlo column's failure count, failing seeds, mean, deviation, smallest and largest from its seed table; reports/README.md's ranks from its own values | mean and deviation within the print rounding; count, seeds, smallest, largest and ranks exact | the failure count +1 and -1; the largest written as the smallest and the reverse (also as a damaged copy of the report text: caught in every column with passing samples); mean and deviation 1.5x their bound either way; smallest and largest one printed digit off; every rank r written as n + 1 - r; each column's best and worst ranks exchanged | mean and deviation 0.5x their bound either way; the committed reports |
 | xcheck_report.gate_xcheck_report_estimates | the F7 dynamic and short-circuit energy per supply and corner, recomputed with its own netlist parser, operating-point deck and square-law fit | 0.5 % (+0.1 aJ) | each estimate +-1.5x | each estimate +-0.5x; the committed reports |
 | xcheck.gate_xcheck_waveform_math | crossing times (cubic through the two points either side) and charge of tests/xcheck against an RC circuit's analytic response, at the reference step control (0.25 ps) | 1e-4 of tau / of C V | the waveform delayed by 1.5e-4 tau either way; the current scaled so the charge moves 1.5x the tolerance either way | the waveform delayed and the charge moved 0.5x the tolerance; the undamaged RC response |
@@ -383,11 +400,13 @@ the cross-checks.
   same inputs. The report's bench figures of our cells are read from the fresh Liberty, the
   Verilog model is checked against the pulse deck char.py runs anyway (build/char/CORNER.bench.json),
   the report is written by the build and compared as text, and the kit's sg13g2_LevelUp, which
-  does not change with our work, is measured once into tests/fixtures/kit_cells.json; CI
-  re-simulates a fixed sample of it through both paths, so a changed kit fails a gate. What
-  only the report has is simulated once by the flow (the lowest VDDL from the committed value
-  and 10 mV below; 50 Monte-Carlo seeds) and once by tests/xcheck (the same two points; the 3
-  lowest passing and 3 lowest failing seeds of each column). The damaged copies remain new
+  does not change with our work, is measured once into tests/fixtures/kit_cells.json;
+  tests/xcheck simulates every figure the reports take from it once a run and compares that
+  with the fixture, the issue's edited copy and the reports' kit columns (the flow's bench
+  re-simulates a fixed sample, so a changed kit or bench fails a gate). What only the report
+  has is simulated once by the flow (the lowest VDDL from the committed value and 10 mV below;
+  50 Monte-Carlo seeds) and once by tests/xcheck (the same two points; the 3 lowest passing and
+  3 lowest failing seeds of our cell's column, every seed of the kit cell's). The damaged copies remain new
   inputs and are simulated. The parasitics likewise: the build extracts each layout once
   (flow/pex.py), tests/xcheck once per run for all cells, and that one extraction is compared
   with the built netlists, the issue's case and every damaged copy.
