@@ -156,6 +156,25 @@ def edge_tag(e, j):
     return f"{e[0]}{j}"
 
 
+def side_sources(cdef, side, v):
+    """Sources holding the arc's side inputs (`side`: {pin: 0 or 1}) at their levels."""
+    return [f"Vside_{name} side_{name} 0 {val * v[cdef.supply_of(name)]}" for name, val in side.items()]
+
+
+def wire_instance(d, netlist, subckt, cdef, pins, v, arc, tag, load_pf):
+    """Append one instance's own supplies, the instance (input on net a<tag>, side
+    inputs on side_<pin>) and its load to deck lines `d`; its output's vector."""
+    inp, out, _, side = arc
+    sup, nets = supply_sources(cdef, v, tag)
+    nets.update({p: f"side_{p}" for p in side})
+    nets.update({o.name: f"x{o.name.lower()}{tag}" for o in cdef.outputs})
+    nets[inp] = f"a{tag}"
+    d.extend(sup)
+    d.append(instance(f"dut{tag}", netlist, subckt, pins, nets).rstrip("\n"))
+    d.append(f"Cload{tag} {nets[out]} 0 {load_pf}p")
+    return f"v({nets[out]})"
+
+
 def deck(netlist, subckt, cdef, pins, corner_name, vddl=None, seed=None, *, arc=None,
          slew_ns=BENCH_SLEW_NS, loads_pf=(BENCH_LOAD_PF,), pulse=True, name="deck",
          settings=spice.STEP_CONTROL):
@@ -177,8 +196,7 @@ def deck(netlist, subckt, cdef, pins, corner_name, vddl=None, seed=None, *, arc=
          f"slew {slew_ns} ns, loads {' '.join(f'{c:g}' for c in loads_pf)} pF"
          + (", pulse" if pulse else "") + (f", seed {seed}" if seed is not None else ""),
          spice.header(corner_name, seed).rstrip("\n"), f'.include "{Path(netlist).resolve()}"']
-    for name_, val in side.items():
-        d.append(f"Vside_{name_} side_{name_} 0 {val * v[cdef.supply_of(name_)]}")
+    d += side_sources(cdef, side, v)
     start = {"rise": 0.0, "fall": vin}
     if loads_pf:
         d += [spice.ramp_source(f"Vin_{e}", f"in_{e}", start[e], vin - start[e], EDGE_START_NS, ramp)
@@ -188,15 +206,7 @@ def deck(netlist, subckt, cdef, pins, corner_name, vddl=None, seed=None, *, arc=
     lo, mid, hi = SLEW_LO * vout, 0.5 * vout, SLEW_HI * vout
 
     def wire(tag, load_pf):
-        """Supplies, instance and load of one instance; its output net."""
-        sup, nets = supply_sources(cdef, v, tag)
-        nets.update({p: f"side_{p}" for p in side})
-        nets.update({o.name: f"x{o.name.lower()}{tag}" for o in cdef.outputs})
-        nets[inp] = f"a{tag}"
-        d.extend(sup)
-        d.append(instance(f"dut{tag}", netlist, subckt, pins, nets).rstrip("\n"))
-        d.append(f"Cload{tag} {nets[out]} 0 {load_pf}p")
-        return f"v({nets[out]})"
+        return wire_instance(d, netlist, subckt, cdef, pins, v, (inp, out, None, side), tag, load_pf)
     for j, load in enumerate(loads_pf):
         for e in EDGES:
             k = edge_tag(e, j)
@@ -362,6 +372,67 @@ def measure_pulse(netlist, subckt, cdef, pins, corner_name, run_dir, vddl=None, 
     m, waves = run(netlist, subckt, cdef, pins, corner_name, run_dir, name, vddl, seed, loads_pf=())
     return result(m, waves, cdef, the_arc(cdef), corner_name, levels(cdef, corner_name, vddl))
 
+
+HOLD_TAG = "h"                                     # the held instance's tag in a deck
+
+
+def hold_deck(netlist, subckt, cdef, pins, mos, temp, v, edge, hold_ns, seeds=None, circuit="hold.cir"):
+    """One instance (the shifter's arc, LOAD_F) at the kit's MOS section `mos`,
+    `temp` C, supplies `v`: its input edge `edge` (the bench's 1 ns ramp at
+    EDGE_START_NS) from the settled DC state of the level it leaves, then held
+    (spice.HOLD steps); measures i<supply>: each supply's current hold_ns after the
+    edge starts.  Returns {file name: text}: the deck "hold.sp"; with `seeds` (the
+    kit's mismatch sections, one drawn cell per seed) also the circuit file
+    `circuit`, which the deck sources once per seed after `setseed N` (the draws of
+    `.option seed=N` in a deck of its own: equal on all 80 held samples compared;
+    one ngspice start for all, 27 against 44 core-s), measures i<supply>_<seed>."""
+    arc = the_arc(cdef)
+    inp = arc[0]
+    vin = v[cdef.supply_of(inp)]
+    start = 0.0 if edge == "rise" else vin
+    end = EDGE_START_NS + hold_ns
+    d = [f"* coshift hold: {subckt} from {netlist}, {mos}, {temp} C, supplies {v}, input {edge} and held "
+         f"{hold_ns:g} ns" + (f", seeds {seeds[0]}..{seeds[-1]}" if seeds else ""),
+         spice.models(mos, temp, mismatch=bool(seeds)).rstrip("\n"),
+         f'.include "{Path(netlist).resolve()}"']
+    d += side_sources(cdef, arc[3], v)
+    d.append(spice.ramp_source(f"Vin{HOLD_TAG}", f"a{HOLD_TAG}", start, vin - start, EDGE_START_NS,
+                               BENCH_SLEW_NS * RAMP_PER_SLEW))
+    wire_instance(d, netlist, subckt, cdef, pins, v, arc, HOLD_TAG, BENCH_LOAD_PF)
+    settings, stop = spice.long_transient(spice.HOLD, end)
+    tran = settings.lines(stop)
+    # the time in seconds: ngspice 45's .meas reads "at=1e+10n" as out of the run
+    at = f"at={end * 1e-9:.12g}"
+    sups = [sup for sup in SUPPLY_NETS if cdef.supply_pin(sup)]
+    if not seeds:
+        meas = [f".meas tran i{sup} find i(v{sup}{HOLD_TAG}) {at}" for sup in sups]
+        return {"hold.sp": "\n".join(d + tran + meas + [".end", ""])}
+    control = [f"* coshift hold: {subckt}, {mos}, input {edge}, held {hold_ns:g} ns, one cell per seed", ".control"]
+    for k, seed in enumerate(seeds):
+        control += [f"setseed {int(seed)}", f"source {circuit}" if k == 0 else "mc_source",
+                    tran[1].lstrip(".")] + [f"meas tran i{sup}_{seed} find i(v{sup}{HOLD_TAG}) {at}" for sup in sups]
+    control += ["quit", ".endc", ".end", ""]
+    return {"hold.sp": "\n".join(control), circuit: "\n".join(d + tran[:1] + [".end", ""])}
+
+
+def held(netlist, subckt, cdef, pins, mos, temp, v, edge, hold_ns, run_dir, seeds=None):
+    """hold_deck() through spice.simulate() in a bench slot: {supply: current
+    drawn, A}; with `seeds`, {seed: {supply: A}}."""
+    files = hold_deck(netlist, subckt, cdef, pins, mos, temp, v, edge, hold_ns, seeds)
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    for name, text in files.items():
+        if name != "hold.sp":
+            (run_dir / name).write_text(text)
+    with _Slot():
+        m = spice.simulate(files["hold.sp"], run_dir, name="hold")
+    sups = [s for s in SUPPLY_NETS if cdef.supply_pin(s)]
+    keys = {(seed, s): f"i{s}" + (f"_{seed}" if seed is not None else "") for seed in (seeds or [None]) for s in sups}
+    lost = [k for k in keys.values() if k not in m]
+    if lost:
+        raise FlowError(f"hold of {subckt}: no measure {lost[0]} (log: {run_dir / 'hold.log'})")
+    got = {seed: {s: -m[keys[seed, s]] for s in sups} for seed in (seeds or [None])}
+    return got if seeds else got[None]
 
 def main():
     import verilog_model  # the Verilog model's run and check (it imports this module)

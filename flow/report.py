@@ -29,6 +29,10 @@ Where each figure comes from:
                 anything.  The reports hold N = MC_N, every seed listed;
                 `--mc N CELL` writes N samples of the cell and its kit cell to
                 build/mc/CELL.md only.
+  held input    bench.held() on our cells: the VDDH current HOLD_TIMES_NS after one
+                settled edge, the input then held, at every kit MOS section
+                (HOLD_PROCESS, HOLD_TEMP_C, the typ supplies) and over HOLD_MC_N
+                mismatch samples (mos_tt_mismatch); the kit cell is not held.
   estimates     flow/estimate.py (F7's alpha C V^2 f and short-circuit energy from
                 the extracted capacitances), ours only, context only.
   document      the figures (tr, tf, pwr) that follow the definition's `document`
@@ -73,6 +77,18 @@ VDDL_GRID_V = 0.01                 # the lowest-VDDL grid
 VDDL_FLOOR_V = 0.30                # the search's lower end (must fail)
 MC_VDDL_V = 0.90
 MC_N = 50                          # Monte-Carlo samples in the committed reports (CI), every one listed
+# Held input: the input's level held after one settled edge (bench.hold_deck), at
+# each of the kit's MOS sections at HOLD_TEMP_C and the typ corner's supplies; the
+# VDDH current HOLD_TIMES_NS after the edge starts (100 ms: the time of issue 22's
+# case; 10 s: settled, the operating point's state).  Over HOLD_LIMIT_A a held
+# state has a static current path (a row of tests/unmet.tsv); mismatch: the kit's
+# mos_tt_mismatch, seeds 1..HOLD_MC_N, one cell per deck, held the last time.
+HOLD_PROCESS = ("tt", "ss", "ff", "sf", "fs")
+HOLD_TEMP_C = 25
+HOLD_TIMES_NS = (1e8, 1e10)
+HOLD_LIMIT_A = 1e-9
+HOLD_MC_N = 40
+HOLD_STATES = (("hi", "rise", "high"), ("lo", "fall", "low"))   # state, the edge into it, word
 # Two tolerances per kind of figure (unit), each (relative, absolute floor):
 # FRESH: a committed figure against a fresh run of the same code (deterministic;
 #   the report prints 4 digits); each floor below 1 % of the smallest figure of its
@@ -256,6 +272,21 @@ def lowest_vddl(subj, run_dir, start=None):
             "tried": [(round(k * VDDL_GRID_V, 6), tried[k]) for k in sorted(tried)]}
 
 
+def hold_currents(subj, mos, state, hold_ns, run_dir, seeds=None):
+    """[(proc or 'mc', state, hold ns or seed, VDDH current drawn, A)] of one held
+    state (HOLD_STATES) hold_ns after its edge at `mos`, HOLD_TEMP_C and the typ
+    corner's supplies; with `seeds`, one drawn cell per seed (the mismatch section)."""
+    edge = next(e for st, e, _ in HOLD_STATES if st == state)
+    typ = spice.corner(next(iter(CORNERS)))
+    v = {sup: typ[sup] for sup in bench.SUPPLY_NETS}
+    name = f"hold_{mos}_{state}_{hold_ns:g}" + ("_mismatch" if seeds else "")
+    got = bench.held(subj.netlist, subj.name, subj.cdef, subj.pins, mos, HOLD_TEMP_C, v, edge, hold_ns,
+                     Path(run_dir) / name, seeds)
+    if seeds:
+        return [["mc", state, seed, got[seed]["vddh"]] for seed in seeds]
+    return [[mos.removeprefix("mos_"), state, hold_ns, got["vddh"]]]
+
+
 def mc_sample(subj, seed, run_dir):
     """(seed, passes, delay_rise, delay_fall, first problem or '')."""
     r = subj.pulse(SLOW, Path(run_dir) / f"mc_{seed}", MC_VDDL_V, seed)
@@ -286,7 +317,7 @@ def measure_all(cells, run_dir, mc_n=MC_N, only_mc=False, views=BUILD / "views")
     subs = subjects(cells)
     run_dir = Path(run_dir)
     res = {"subjects": subs, "mc_n": mc_n, "bench": {}, "vddl": {}, "est": {}, "areas": {}, "mc": {},
-           "kit_fixture": not only_mc}
+           "hold": {}, "kit_fixture": not only_mc}
     jobs = {}
     fixture = None if only_mc else kitcells.load()
     for name, sj in subs.items():
@@ -307,6 +338,10 @@ def measure_all(cells, run_dir, mc_n=MC_N, only_mc=False, views=BUILD / "views")
         if only_mc:
             continue
         jobs[("vddl", name)] = (lowest_vddl, sj, d, committed_vddl(name))
+        jobs.update({("hold", name, proc, st, t): (hold_currents, sj, f"mos_{proc}", st, t, d / "hold")
+                     for proc in HOLD_PROCESS for st, _, _ in HOLD_STATES for t in HOLD_TIMES_NS})
+        jobs.update({("hold", name, "mc", st): (hold_currents, sj, "mos_tt", st, HOLD_TIMES_NS[-1], d / "hold",
+                                                list(range(1, HOLD_MC_N + 1))) for st, _, _ in HOLD_STATES})
         jobs.update({("est", name, c): (estimate.estimate, sj.netlist, name, sj.cdef, c, d / f"est_{c}")
                      for c in CORNERS})
         for c in CORNERS:
@@ -326,6 +361,8 @@ def measure_all(cells, run_dir, mc_n=MC_N, only_mc=False, views=BUILD / "views")
             res["vddl"][key[1]] = r
         elif key[0] == "est":
             res["est"][key[1:]] = r
+        elif key[0] == "hold":
+            res["hold"].setdefault(key[1], {}).update({tuple(x[:3]): x[3] for x in r})
     return res
 
 
@@ -335,7 +372,9 @@ def to_json(res, cells):
     return json.dumps({"cells": list(cells), "mc_n": res["mc_n"],
                        "bench": [[n, c, f] for (n, c), f in res["bench"].items()],
                        "est": [[n, c, e] for (n, c), e in res["est"].items()],
-                       "vddl": res["vddl"], "mc": res["mc"], "areas": res["areas"]}, indent=0) + "\n"
+                       "vddl": res["vddl"], "mc": res["mc"], "areas": res["areas"],
+                       "hold": {n: [[*k, v] for k, v in h.items()] for n, h in res["hold"].items()}},
+                      indent=0) + "\n"
 
 
 def from_json(text):
@@ -346,7 +385,8 @@ def from_json(text):
            "est": {(n, c): e for n, c, e in d["est"]},
            "vddl": {n: dict(v, tried=[tuple(t) for t in v["tried"]]) for n, v in d["vddl"].items()},
            "mc": {n: [tuple(s) for s in v] for n, v in d["mc"].items()},
-           "areas": {n: tuple(a) for n, a in d["areas"].items()}}
+           "areas": {n: tuple(a) for n, a in d["areas"].items()},
+           "hold": {n: {tuple(r[:3]): r[3] for r in rows} for n, rows in d["hold"].items()}}
     return res, d["cells"]
 
 
@@ -407,6 +447,78 @@ The statistics are of the passing samples in the seed table below, which lists e
 tests/xcheck recomputes them from it and re-runs a fixed few of its seeds on its own decks.
 
 {table(rows)}
+
+{table(seeds)}
+"""
+
+
+def held(res, cell, proc, state, at):
+    """The held VDDH current of `cell` at kit section mos_<proc> ('mc': the mismatch
+    sample of seed `at`), state 'hi'/'lo', `at` ns after the edge (or the seed)."""
+    value = res["hold"][cell].get((proc, state, at))
+    if value is None:
+        raise FlowError(f"report data: no held current of {cell} at {proc} {state} {at}")
+    return value
+
+
+def held_over(res, cell, state):
+    """Seeds of the mismatch samples whose held current (state) exceeds HOLD_LIMIT_A."""
+    return [s for s in range(1, HOLD_MC_N + 1) if held(res, cell, "mc", state, s) > HOLD_LIMIT_A]
+
+
+def held_worst(res, cell):
+    """The largest held VDDH current over the kit corners and states, HOLD_TIMES_NS[-1]."""
+    return max(held(res, cell, proc, st, HOLD_TIMES_NS[-1]) for proc in HOLD_PROCESS for st, _, _ in HOLD_STATES)
+
+
+def hold_conditions():
+    """'25 C, VDD 1.2 V, VDDH 3.3 V': the held input's temperature and supplies."""
+    typ = spice.corner(next(iter(CORNERS)))
+    return f"{HOLD_TEMP_C} C, VDDL {typ['vddl']:g} V, VDDH {typ['vddh']:g} V"
+
+
+def hold_section(cell, res):
+    cdef = res["subjects"][cell].cdef
+    inp = bench.shifter(cdef)[0]
+    limit, last = fmt(HOLD_LIMIT_A, "A"), fmt(HOLD_TIMES_NS[-1] * 1e-9, "s")
+    head = [f"kit corner ({hold_conditions()})"] + [f"{inp} {word}, {fmt(t * 1e-9, 's')}"
+                                                    for _, _, word in HOLD_STATES for t in HOLD_TIMES_NS]
+    rows = [head] + [[proc] + [fmt(held(res, cell, proc, st, t), "A") for st, _, _ in HOLD_STATES for t in HOLD_TIMES_NS]
+                     for proc in HOLD_PROCESS]
+    words = [word for _, _, word in HOLD_STATES]
+    summary = [[f"held VDDH current after {last}, mismatch"] + [f"{inp} {w}" for w in words],
+               [f"samples (seeds 1..{HOLD_MC_N})"] + [str(HOLD_MC_N) for _ in words],
+               [f"over {limit}"] + [str(len(held_over(res, cell, st))) for st, _, _ in HOLD_STATES],
+               [f"seeds over {limit}"] + [" ".join(map(str, held_over(res, cell, st))) or "none"
+                                          for st, _, _ in HOLD_STATES]]
+    top = [max(range(1, HOLD_MC_N + 1), key=lambda s: held(res, cell, "mc", st, s)) for st, _, _ in HOLD_STATES]
+    summary.append(["largest"] + [fmt(held(res, cell, "mc", st, s), "A") for (st, _, _), s in zip(HOLD_STATES, top)])
+    summary.append(["seed of the largest"] + [str(s) for s in top])
+    seeds = [["mismatch seed"] + [f"{inp} {w}" for w in words]]
+    seeds += [[str(s)] + [fmt(held(res, cell, "mc", st, s), "A") for st, _, _ in HOLD_STATES]
+              for s in range(1, HOLD_MC_N + 1)]
+    return f"""## Held input: VDDH current at the kit's process corners and over mismatch
+
+{inp} rises (or falls) once, the bench's 1 ns edge from the settled DC state of the level it
+leaves (5 fF load, one instance), and is then held; the table gives the current drawn from VDDH
+{' and '.join(fmt(t * 1e-9, 's') for t in HOLD_TIMES_NS)} after the edge starts, at each of the kit's
+MOS sections ({', '.join(f'mos_{p}' for p in HOLD_PROCESS)} of cornerMOSlv.lib and cornerMOShv.lib),
+{hold_conditions()} (flow/bench.py hold_deck: Gear, abstol 1e-15 A, {spice.LONG_STEPS} steps per run).
+After {last} the transient has settled: a node held by fA currents can take a second to reach
+its DC state (the {fmt(HOLD_TIMES_NS[0] * 1e-9, 's')} value is on the way) and can stall short of it. A held current
+above {limit} counts as a static current path (a row of tests/unmet.tsv); below it the value is a
+leakage level whose size, at such a node, depends on the solver's path (the same sample 1 pA at
+its operating point, 100-200 pA in a transient), so tests/gates/hold.py compares only the
+verdict of those samples. The static currents of the bench table above are the Liberty's
+operating points at typ, slow and fast.
+
+{table(rows)}
+
+Mismatch: the kit's mos_tt_mismatch sections, seeds 1..{HOLD_MC_N} (the draws of `.option seed=N`), each
+sample one drawn cell, {inp} held {last} after the edge into each state (same seed: the same cell).
+tests/gates/hold.py re-simulates every corner and the samples nearest {limit} on its own decks.
+
+{table(summary)}
 
 {table(seeds)}
 """
@@ -549,6 +661,7 @@ currents: operating point (settled DC). Area: bounding box of all drawn layers
 
 {vddl_section(cell, res)}
 {mc_section(cell, res)}
+{hold_section(cell, res)}
 {estimate_section(cell, res)}
 Worse than {kitname} by more than the measurement tolerance (also rows of tests/unmet.tsv):
 {', '.join(sorted({f'{r[0]} ({r[3].split("/")[1].split("_")[0]})' for r in unmet})) or 'none'}.
@@ -567,6 +680,11 @@ def ranking(res, cells):
                       ("i_vddh_lo", "static VDDH, input low"), ("i_vddh_hi", "static VDDH, input high")):
         cols.append((f"{what} {short(typ)}", UNITS[key], lambda n, key=key: res["bench"][(n, typ)][key]))
     cols.append((f"static VDDH, input low {short(SLOW)}", "A", lambda n: res["bench"][(n, SLOW)]["i_vddh_lo"]))
+    last = fmt(HOLD_TIMES_NS[-1] * 1e-9, "s")
+    ours = lambda n: n in res["hold"]   # noqa: E731  (the kit cell is not held: "-")
+    cols.append((f"held VDDH {last}, worst kit corner", "A", lambda n: held_worst(res, n) if ours(n) else None))
+    cols.append((f"held VDDH over {fmt(HOLD_LIMIT_A, 'A')}, mismatch /{len(HOLD_STATES) * HOLD_MC_N}", "",
+                 lambda n: sum(len(held_over(res, n, st)) for st, _, _ in HOLD_STATES) if ours(n) else None))
     cols.append(("lowest VDDL (slow)", "V", lambda n: res["vddl"][n]["value"]))
     cols.append((f"MC failures /{res['mc_n']}", "", lambda n: len(failing(res["mc"][n]))))
     rows = [["cell"] + [c[0] for c in cols]]
@@ -585,6 +703,10 @@ Written by the build (`make report`, flow/report.py {' '.join(cells)}); tests/ga
 against the build's like the per-cell reports, tests/gates/xcheck_report.py recomputes the ranks. Each figure with its rank in parentheses (1 = smallest =
 best; energy per cycle is the bench's full cycle, both edges). The per-cell reports (reports/CELL.md)
 hold every corner, the definitions and the context (estimates, the documents' figures).
+The static VDDH columns are operating points at typ and slow; the held columns hold the input
+for {fmt(HOLD_TIMES_NS[-1] * 1e-9, "s")} at each of the kit's MOS sections {"/".join(HOLD_PROCESS)} ({hold_conditions()}; the largest of
+both states) and over {HOLD_MC_N} mismatch samples per state (samples over {fmt(HOLD_LIMIT_A, "A")}, both states): a
+cell that ranks first at typ can still draw uA at another corner. The kit cell is not held ("-").
 
 {table(rows)}
 """
@@ -607,7 +729,8 @@ MC_LABEL = f"Monte-Carlo functional failures (slow, VDDL {MC_VDDL_V:.2f} V)"
 def unmet_rows(cell, res):
     """[figure, goal, measured, cell/corner] for every figure where ours exceeds the
     kit's by more than the measurement tolerance (AGREE); lowest VDDL and
-    Monte-Carlo failures: any excess (grid points and counts)."""
+    Monte-Carlo failures: any excess (grid points and counts); every held state
+    (kit corner, and mismatch samples) over HOLD_LIMIT_A after the last hold time."""
     cdef = res["subjects"][cell].cdef
     kitname = cdef.kit_cell["name"]
     labels = {k: lab for k, lab, _ in figures(cdef)}
@@ -630,6 +753,18 @@ def unmet_rows(cell, res):
     if ours > kits:
         rows.append([MC_LABEL, f"<= {kits} of {res['mc_n']} ({kitname})", f"{ours} of {res['mc_n']}",
                      f"{cell}/{SLOW}"])
+    typ = spice.corner(next(iter(CORNERS)))
+    where = f"{typ['vddl']:.2f}V_{typ['vddh']:.2f}V_{HOLD_TEMP_C}C".replace(".", "p")
+    last = HOLD_TIMES_NS[-1]
+    for st, _, word in HOLD_STATES:
+        label = f"held current from VDDH, {bench.shifter(cdef)[0]} {word}, {fmt(last * 1e-9, 's')} after the edge"
+        goal = f"<= {fmt(HOLD_LIMIT_A, 'A')} (no static current path)"
+        rows += [[label, goal, fmt(held(res, cell, proc, st, last), "A"), f"{cell}/{proc}_{where}"]
+                 for proc in HOLD_PROCESS if held(res, cell, proc, st, last) > HOLD_LIMIT_A]
+        over = held_over(res, cell, st)
+        if over:
+            rows.append([f"{label}, mismatch samples over {fmt(HOLD_LIMIT_A, 'A')}", f"0 of {HOLD_MC_N}",
+                         f"{len(over)} of {HOLD_MC_N}", f"{cell}/tt_mismatch_{where}"])
     return rows
 
 

@@ -70,6 +70,26 @@ REFERENCE = Transient("0.25 ps fixed", "reltol=3e-5 chgtol=1e-20", 0.00025, 0.00
 # steps (KIT_NOTES.md): every run goes this little past its last measure.
 STOP_MARGIN_NS = 0.1013
 
+# Long transients (flow/report.py: an input level held for seconds): Gear
+# integration (the trapezoidal rule rang by +-0.9 nA step to step on pA currents,
+# KIT_NOTES.md), abstol 1e-15 A for pA currents, and a step ceiling of the run's
+# length / LONG_STEPS (a count, not seconds).  chgtol 1e-20 ended a hold in
+# "Timestep too small" at the input ramp under a 0.1-10 ms ceiling; a held current
+# needs no edge charge, so the hold keeps the default.  Measured against finer
+# steps in README.md ("Held input").
+LONG_STEPS = 1000
+HOLD = "method=gear reltol=1e-4 trtol=0.1 abstol=1e-15"
+LONG_MARGIN = 1.3e-4
+
+
+def long_transient(options, length_ns):
+    """(Transient, stop ns) of a run whose last measure lies at length_ns: `options`
+    (HOLD), the step ceiling length_ns / LONG_STEPS, the stop LONG_MARGIN past it
+    (a margin of STOP_MARGIN_NS would vanish in the printed stop time of a long run)."""
+    return (Transient(f"long, {LONG_STEPS} steps", options, STEP_CONTROL.step_ns, length_ns / LONG_STEPS),
+            length_ns * (1 + LONG_MARGIN))
+
+
 MEASURE_RE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)", re.M)
 # A failed .meas is reported per measure (absent from the result); anything
 # else that ngspice calls an error, or an aborted analysis, fails the run.
@@ -97,11 +117,17 @@ def header(corner_name, mismatch_seed=None):
     """Model and temperature lines for a corner; with mismatch_seed, the kit's
     mos_*_mismatch sections and `.option seed` (the one way to repeat the draws)."""
     c = corner(corner_name)
-    mos = c["mos"] + ("_mismatch" if mismatch_seed is not None else "")
-    seed = f".option seed={int(mismatch_seed)}\n" if mismatch_seed is not None else ""
+    return models(c["mos"], c["temp"], mismatch_seed is not None, mismatch_seed)
+
+
+def models(mos, temp, mismatch=False, seed=None):
+    """Model and temperature lines for one of the kit's MOS sections (mos_tt,
+    mos_ss, mos_ff, mos_sf, mos_fs) at `temp` C; with `mismatch` its _mismatch
+    section, and with `seed` also `.option seed` (see header())."""
+    mos += "_mismatch" if mismatch else ""
     return (f".lib cornerMOSlv.lib {mos}\n"
             f".lib cornerMOShv.lib {mos}\n"
-            f".temp {c['temp']}\n" + seed)
+            f".temp {temp}\n" + (f".option seed={int(seed)}\n" if seed is not None else ""))
 
 
 def simulate(deck, run_dir, name="deck"):

@@ -223,7 +223,7 @@ SI_TEXT = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, 
 
 
 def value(text):
-    m = re.fullmatch(r"([-+0-9.eE]+) ?([afpnum]?)(s|J|V)", text.strip())
+    m = re.fullmatch(r"([-+0-9.eE]+) ?([afpnum]?)(s|J|V|A)", text.strip())
     if not m:
         raise FlowError(f"report value '{text}' is not a number with a unit")
     return float(m.group(1)) * SI_TEXT[m.group(2)]

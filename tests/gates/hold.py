@@ -1,0 +1,354 @@
+"""Gates of the held input (issue 22): the reports' held VDDH currents (every cell,
+the kit's five MOS sections, both input states, 100 ms and 10 s after the edge)
+and their mismatch yield, re-simulated on tests/xcheck's own decks and read by its
+own reader (tests/xcheck/hold.py); the figures the reports derive (over-limit count,
+seeds, largest, the ranking's held columns) recomputed; and the case deck of
+../shared/cases/c-fb-held-current run as given on the build's netlist and set
+against the report's figure for its corner, state and time."""
+import copy
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import common
+from common import FlowError
+
+sys.path.insert(0, str(common.ROOT / "tests"))
+from xcheck import hold as xh      # noqa: E402
+from xcheck import report as xr    # noqa: E402
+from xcheck import sim             # noqa: E402
+
+# A held current against this path's: the reports' tolerance for static currents
+# (relative, absolute floor A); measured agreement 0.3 % (lsup_fb_x1 at fs, A high,
+# 100 ms, in the middle of its sag), under 0.05 % elsewhere.
+TOL = (0.03, 1e-16)
+MC_N = 40                          # the reports' mismatch samples per state
+CASE = "c-fb-held-current"
+CASE_TIME_TOL = 0.005              # a case's measure time against a held time of the reports
+
+
+def _tol(want):
+    return max(TOL[1], TOL[0] * abs(want))
+
+
+def _report(cell):
+    path = common.ROOT / "reports" / f"{cell}.md"
+    assert path.is_file(), f"missing report {path}"
+    return path.read_text()
+
+
+def _held(cell):
+    """(this path's report column of `cell`, the report's held-input tables)."""
+    col = xh.column(cell)
+    return col, xh.read_held(_report(cell), col.inp)
+
+
+def figure_problems(claims, measured):
+    """One line per claimed held current {key: A} outside TOL of this path's, or missing."""
+    bad = []
+    for key, want in measured.items():
+        got = claims.get(key)
+        if got is None or abs(got - want) > _tol(want):
+            bad.append(f"{key}: report {got}, cross-check {want:.6g} A")
+    bad += [f"{key}: reported, not re-simulated" for key in claims.keys() - measured.keys()]
+    return bad
+
+
+def _just_past(where, claims, measured):
+    """Every figure moved 1.5x its tolerance either way is caught, 0.5x is not; the
+    states swapped, the supplies swapped, every figure x2 and x0.5 are caught, and
+    the two hold times swapped wherever they differ by more than twice the tolerance."""
+    for key, want in measured.items():
+        for k in (1.5, -1.5, 0.5, -0.5):
+            caught = bool(figure_problems({**claims, key: want + k * _tol(want)}, measured))
+            assert caught == (abs(k) > 1), f"{where} {key} moved {k:+g}x its tolerance: " \
+                                           f"{'caught' if caught else 'not caught'}"
+    swap = {"hi": "lo", "lo": "hi"}
+    damaged = {"states swapped": {(p, st, h): claims[p, swap[st], h] for p, st, h in claims},
+               "every figure x2": {k: 2 * v for k, v in claims.items()},
+               "every figure x0.5": {k: 0.5 * v for k, v in claims.items()}}
+    for what, damage in damaged.items():
+        assert figure_problems(damage, measured), f"{where} with {what}: not caught"
+    times = sorted({h for _, _, h in claims})
+    for p, st, h in measured:
+        other = (p, st, times[1 - times.index(h)])
+        if abs(measured[p, st, h] - measured[other]) > 2 * _tol(measured[p, st, h]):
+            assert figure_problems({**claims, (p, st, h): claims[other]}, measured), \
+                f"{where} {p} {st}: the {other[2]:g} s figure as the {h:g} s one not caught"
+
+
+def gate_hold_corners(run_dir):
+    """Each report's held VDDH current at every kit MOS section, both input states,
+    both hold times, re-simulated on this path's deck (one transient per state to
+    10 s, read at both times) within TOL.  Just past: every figure 1.5x its tolerance
+    either way (0.5x passes), the states swapped, the VDD current in place of the
+    VDDH one, every figure x2 and x0.5, the two times swapped where they differ."""
+    for cell in common.cells():
+        col, held = _held(cell)
+        keys = [(p, st) for p in xh.PROCESS for st in xh.STATES]
+        with ThreadPoolExecutor(max_workers=sim.SLOTS) as pool:
+            runs = dict(zip(keys, pool.map(lambda k: xh.hold(col, *k, Path(run_dir) / cell / f"{k[0]}_{k[1]}"), keys)))
+        measured = {(p, st, h): runs[p, st][h, "VDDH"] for p, st in keys for h in xh.HOLD_S}
+        bad = figure_problems(held["corners"], measured)
+        assert not bad, f"{cell}.md held input: {bad[0]}" + (f" (+{len(bad) - 1} more)" if len(bad) > 1 else "")
+        _just_past(f"{cell}.md held input", held["corners"], measured)
+        vdd = {(p, st, h): runs[p, st][h, "VDD"] for p, st in keys for h in xh.HOLD_S}
+        assert figure_problems(vdd, measured), f"{cell}.md held input with the VDD currents: not caught"
+
+
+def mismatch_problems(held, state, rerun):
+    """The re-run seeds' verdicts (over LIMIT_A or not) against the report's seed
+    table, and their currents where the report has them over the limit (a state with
+    a static current path is settled; under it the level of a node held by fA
+    currents depends on the solver's path: lsup_fb_x1 seed 18, A low, 142 pA in the
+    flow's deck, 0.92 pA in this path's and at its operating point)."""
+    bad = []
+    for seed, want in rerun.items():
+        got = held["seeds"][seed][state]
+        if (got > xh.LIMIT_A) != (want > xh.LIMIT_A):
+            bad.append(f"seed {seed} {state}: report {got:.4g} A, cross-check {want:.4g} A (limit {xh.LIMIT_A:g} A)")
+        elif got > xh.LIMIT_A and abs(got - want) > _tol(want):
+            bad.append(f"seed {seed} {state}: report {got:.4g} A, cross-check {want:.6g} A")
+    return bad
+
+
+def _with_seed(held, seed, state, value):
+    h = copy.deepcopy(held)
+    h["seeds"][seed][state] = value
+    return h
+
+
+def gate_hold_mismatch(run_dir):
+    """Each report's mismatch samples nearest the limit (xh.rerun_seeds: the 3
+    smallest over 1 nA and the 3 largest under it, per state) re-run on this path's
+    deck (same seed, same netlist: the same drawn cell): the same verdict, and over
+    the limit the same current within TOL.  Just past: each re-run seed's value moved
+    across the limit (its verdict flipped) is caught; each over-limit value 1.5x its
+    tolerance either way is caught, 0.5x is not."""
+    for cell in common.cells():
+        col, held = _held(cell)
+        jobs = [(st, s) for st in xh.STATES for s in xh.rerun_seeds(held, st)]
+        with ThreadPoolExecutor(max_workers=sim.SLOTS) as pool:
+            got = pool.map(lambda j: xh.hold(col, "tt", j[0], Path(run_dir) / cell / f"{j[0]}_seed{j[1]}", j[1],
+                                             xh.MC_STEP_COUNT), jobs)
+            reruns = {j: r[xh.HOLD_S[-1], "VDDH"] for j, r in zip(jobs, got)}
+        for st in xh.STATES:
+            rerun = {s: v for (x, s), v in reruns.items() if x == st}
+            bad = mismatch_problems(held, st, rerun)
+            assert not bad, f"{cell}.md held input, mismatch: {bad[0]}"
+            for seed, want in rerun.items():
+                flipped = xh.LIMIT_A / 10 if held["seeds"][seed][st] > xh.LIMIT_A else xh.LIMIT_A * 10
+                assert mismatch_problems(_with_seed(held, seed, st, flipped), st, rerun), \
+                    f"{cell}.md mismatch seed {seed} {st} moved across the limit: not caught"
+                if want > xh.LIMIT_A:
+                    for k in (1.5, -1.5, 0.5, -0.5):
+                        caught = bool(mismatch_problems(_with_seed(held, seed, st, want + k * _tol(want)), st, rerun))
+                        assert caught == (abs(k) > 1), f"{cell}.md mismatch seed {seed} {st} moved {k:+g}x: " \
+                                                       f"{'caught' if caught else 'not caught'}"
+
+
+def ranking_problems(ranking, helds):
+    """reports/README.md's held columns against each cell's report: the worst kit
+    corner at the last hold time (the largest of both states) and the mismatch
+    samples over the limit (both states); {cell: read_held()}."""
+    columns, rows = xr.read_ranking(ranking)
+    worst = next((j for j, c in enumerate(columns) if c.startswith("held VDDH") and "worst" in c), None)
+    over = next((j for j, c in enumerate(columns) if c.startswith("held VDDH over")), None)
+    if worst is None or over is None:
+        return [f"ranking has no held columns (columns: {', '.join(columns)})"]
+    bad = []
+    for cell, held in helds.items():
+        if cell not in rows:
+            bad.append(f"{cell}: not ranked")
+            continue
+        last = max(h for _, _, h in held["corners"])
+        want = max(v for (p, st, h), v in held["corners"].items() if h == last)
+        if rows[cell][worst][0] != want:
+            bad.append(f"{cell}: ranking's worst held current {rows[cell][worst][0]}, its report's {want}")
+        count = sum(len(xh.seeds_over(held, st)) for st in xh.STATES)
+        if rows[cell][over][0] != count:
+            bad.append(f"{cell}: ranking's samples over the limit {rows[cell][over][0]}, its report's {count}")
+    return bad
+
+
+def gate_hold_derived(run_dir):
+    """The figures the reports derive from their held-input tables, recomputed by
+    this path: the summary (samples 1..40, the count and the seeds over 1 nA, the
+    largest and its seed, per state) from the seed table; reports/README.md's held
+    columns (worst kit corner after 10 s, samples over 1 nA) from each cell's
+    report.  Just past: the count one up and one down, a seed over the limit left
+    out of the list and one under it added (where the state has one), the largest written as the second
+    largest's value and its seed as the second largest's, the ranking's worst current x2 and its count one up: each caught."""
+    helds = {}
+    for cell in common.cells():
+        helds[cell] = held = _held(cell)[1]
+        bad = xh.summary_problems(held, MC_N)
+        assert not bad, f"{cell}.md held input: {bad[0]}"
+        for st in xh.STATES:
+            rows = {lab: v for (lab, s), v in held["summary"].items() if s == st}
+            count = next(lab for lab in rows if lab.startswith("over "))
+            listed = next(lab for lab in rows if lab.startswith("seeds over"))
+            over = xh.seeds_over(held, st)
+            under = [s for s in held["seeds"] if s not in over]
+            damages = [("count +1", count, str(len(over) + 1)), ("count -1", count, str(len(over) - 1)),
+                       ("largest as the second largest", "largest",
+                        f"{sorted(v[st] for v in held['seeds'].values())[-2]:.6g} A"),
+                       ("the second largest's seed", "seed of the largest",
+                        str(sorted(held["seeds"], key=lambda s: held["seeds"][s][st])[-2]))]
+            if over:
+                damages.append(("an over-limit seed left out", listed, " ".join(map(str, over[1:])) or "none"))
+            if under:
+                damages.append(("an under-limit seed listed", listed, " ".join(map(str, sorted(over + under[:1])))))
+            for what, label, text in damages:
+                damaged = copy.deepcopy(held)
+                damaged["summary"][label, st] = text
+                assert xh.summary_problems(damaged, MC_N), f"{cell}.md held input {st} with {what}: not caught"
+    ranking = (common.ROOT / "reports" / "README.md").read_text()
+    bad = ranking_problems(ranking, helds)
+    assert not bad, f"reports/README.md: {bad[0]}"
+    columns, _ = xr.read_ranking(ranking)
+    cell = next(iter(helds))
+    line = next(ln for ln in ranking.splitlines() if ln.startswith(f"| {cell} |"))
+    cells = [c.strip() for c in line.strip().strip("|").split("|")]
+    for name, x2 in (("worst", True), ("over", False)):
+        j = 1 + next(i for i, c in enumerate(columns) if c.startswith("held VDDH") and (name in c))
+        m = re.fullmatch(r"(.*) \((\d+)\)", cells[j])
+        value = m.group(1)
+        if x2:
+            num = re.fullmatch(r"([-+0-9.eE]+) ?(.*)", value)
+            value = f"{2 * float(num.group(1)):.4g} {num.group(2)}"
+        else:
+            value = str(int(value) + 1)
+        damaged_cells = cells[:j] + [f"{value} ({m.group(2)})"] + cells[j + 1:]
+        damaged = ranking.replace(line, "| " + " | ".join(damaged_cells) + " |")
+        assert ranking_problems(damaged, helds), f"reports/README.md with {cell}'s held {name} column damaged: not caught"
+
+
+# ---------------------------------------------------------------- the issue's case deck
+CASE_LIB = re.compile(r"^\.lib\s+\S*cornerMOS(lv|hv)\.lib\s+mos_(\w+?)(_mismatch)?\s*$", re.M | re.I)
+CASE_SOURCE = re.compile(r"^(V\w+)\s+(\S+)\s+0\s+(.*)$", re.M | re.I)
+CASE_MEAS = re.compile(r"^\.meas\w*\s+tran\s+(\w+)\s+find\s+i\((\w+)\)\s+at=(\S+)", re.M | re.I)
+
+
+def case_claims(text, path):
+    """What a held-input case deck measures, in the reports' terms: [(measure name,
+    cell, process, state, hold s)] for each `.meas ... find i(V...) at=T` of the
+    VDDH source; FlowError (one line naming the deck) when it holds what the reports
+    do not (another temperature, supplies, a VDDL current, a hold time they lack)."""
+    def fail(why):
+        raise FlowError(f"case {path}: {why}")
+    libs = CASE_LIB.findall(text)
+    if len({(p.lower(), bool(mm)) for _, p, mm in libs}) != 1 or any(mm for _, _, mm in libs):
+        fail(f"model sections {libs}: the reports hold one of {', '.join(xh.PROCESS)} without mismatch")
+    process = libs[0][1].lower()
+    temp = re.search(r"^\.temp\s+(\S+)", text, re.M | re.I)
+    if process not in xh.PROCESS or not temp or xr.spice_number(temp.group(1)) != xh.TEMP_C:
+        fail(f"mos_{process} at {temp.group(1) if temp else 'no .temp'}: the reports hold "
+             f"{', '.join(xh.PROCESS)} at {xh.TEMP_C} C")
+    inc = re.search(r"^\.include\s+\"?([^\"\s]+)\"?", text, re.M | re.I)
+    cell = Path(inc.group(1)).stem if inc else None
+    if cell not in common.cells():
+        fail(f"includes {inc.group(1) if inc else 'no netlist'}, not a cell's extracted netlist")
+    col = xh.column(cell)
+    x = re.search(rf"^X\w*\s+(.*)\s+{re.escape(cell)}\s*$", text, re.M | re.I)
+    order = sim.subckt_ports(col.netlist, cell)
+    if not x or len(x.group(1).split()) != len(order):
+        fail(f"no instance of {cell} with its {len(order)} ports")
+    net_of = {port.lower(): net for port, net in zip(order, x.group(1).split())}
+    pin_net = {pin: net_of[port.lower()] for pin, port in col.ports.items()}
+    sources = {net.lower(): (name.lower(), val.strip()) for name, net, val in CASE_SOURCE.findall(text)}
+    pin_net = {pin: net.lower() for pin, net in pin_net.items()}
+    volts = sim.corner(xh.TYP)["supplies"]
+    for pin in ("VDD", "VDDH"):
+        name, val = sources.get(pin_net[pin], (None, ""))
+        if name is None or xr.spice_number(val) != volts[pin]:
+            fail(f"{pin} at {val or 'no source'}: the reports hold {volts[pin]:g} V")
+    src, wave = sources.get(pin_net[col.inp], (None, ""))
+    pwl = re.fullmatch(r"PWL\s*\((.*)\)", wave, re.I)
+    if not pwl:
+        fail(f"input {col.inp} not driven by a PWL edge")
+    pts = [xr.spice_number(v) for v in pwl.group(1).split()]
+    times, levels = pts[0::2], pts[1::2]
+    vin = volts[col.in_supply]
+    if len(set(levels)) != 2 or levels[0] != levels[1] or {levels[0], levels[-1]} != {0.0, vin}:
+        fail(f"input PWL {pwl.group(1)}: not one edge between 0 and {vin:g} V")
+    state = "hi" if levels[-1] == vin else "lo"
+    edge = times[1]
+    out = []
+    for name, source, at in CASE_MEAS.findall(text):
+        pin = next((p for p, n in pin_net.items() if sources.get(n, (None,))[0] == source.lower()), None)
+        if pin != "VDDH":
+            fail(f"measure {name} reads i({source}), not the VDDH source")
+        hold = xr.spice_number(at) - edge
+        near = [h for h in xh.HOLD_S if abs(hold - h) <= CASE_TIME_TOL * h]
+        if not near:
+            fail(f"measure {name} at {hold:g} s after the edge: the reports hold "
+                 f"{', '.join(f'{h:g} s' for h in xh.HOLD_S)}")
+        out.append((name.lower(), cell, process, state, near[0]))
+    if not out:
+        fail("no .meas of a supply current")
+    return out
+
+
+def case_problems(claims, results, reports):
+    """The case's currents (ngspice's measures {name: A, source current}) against
+    the reports' figures {cell: read_held()} within TOL."""
+    bad = []
+    for name, cell, process, state, hold in claims:
+        got = -results[name] if name in results else None
+        want = reports[cell]["corners"].get((process, state, hold))
+        if got is None or want is None or abs(got - want) > _tol(want):
+            bad.append(f"{name}: the case draws {got} A from VDDH ({cell}, mos_{process}, {state}, {hold:g} s), "
+                       f"the report {want} A")
+    return bad
+
+
+def gate_hold_case(run_dir):
+    """The case decks of ../shared/cases/c-fb-held-current run as given (ngspice in a
+    folder with the kit's .spiceinit, build/ reached as the deck names it), each
+    current measure set against the report's held figure for its cell, kit corner,
+    input state and hold time (the measure's time within 0.5 % of one) within TOL.
+    Just past: the report's figure 1.5x the tolerance either way from the case's
+    result (0.5x passes); the other state's, the other time's and the tt corner's
+    figure in its place; a case at a corner, time or temperature the reports do not
+    hold is one line naming the deck."""
+    decks = sorted(common.shared_case(CASE).glob("*.sp"))
+    assert decks, f"no .sp in {common.shared_case(CASE)}"
+    for path in decks:
+        text = path.read_text()
+        claims = case_claims(text, path)
+        folder = Path(run_dir) / path.stem
+        folder.mkdir(parents=True, exist_ok=True)
+        link = folder / "build"
+        if not link.exists():
+            link.symlink_to(common.BUILD)
+        log = sim.run_ngspice(text, folder, path.stem, [])
+        results = {k.lower(): float(v) for k, v in
+                   re.findall(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)", log.read_text(errors="replace"), re.M)}
+        reports = {c: _held(c)[1] for c in {cl[1] for cl in claims}}
+        bad = case_problems(claims, results, reports)
+        assert not bad, f"{path.name}: {bad[0]} (log: {log})"
+        for name, cell, process, state, hold in claims:
+            got = -results[name]
+            key = (process, state, hold)
+            for k in (1.5, -1.5, 0.5, -0.5):
+                moved = copy.deepcopy(reports)
+                moved[cell]["corners"][key] = got + k * _tol(got)
+                caught = bool(case_problems(claims, results, moved))
+                assert caught == (abs(k) > 1), f"{path.name}: the report's figure {k:+g}x the tolerance from the " \
+                                               f"case: {'caught' if caught else 'not caught'}"
+            other_time = next(h for h in xh.HOLD_S if h != hold)
+            for what, other in (("the other state's", (process, "lo" if state == "hi" else "hi", hold)),
+                                ("the other time's", (process, state, other_time)), ("tt's", ("tt", state, hold))):
+                moved = copy.deepcopy(reports)
+                moved[cell]["corners"][key] = reports[cell]["corners"][other]
+                assert case_problems(claims, results, moved), f"{path.name}: {what} figure in its place not caught"
+        for what, edit in (("at 125 C", lambda t: re.sub(r"^\.temp\s+\S+", ".temp 125", t, flags=re.M)),
+                           ("at 50 ms", lambda t: re.sub(r"at=\S+", "at=50m", t)),
+                           ("with mismatch", lambda t: re.sub(r"(mos_\w+)", r"\1_mismatch", t))):
+            try:
+                case_claims(edit(text), path)
+                raise AssertionError(f"{path.name} {what}: taken for a figure the reports hold")
+            except FlowError as e:
+                assert str(path) in str(e), f"{path.name} {what}: the error does not name the deck: {e}"

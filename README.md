@@ -51,12 +51,13 @@ and the projection to 12 and 25 cells).
 ## Cells
 | cell | function | width | status |
 |---|---|---|---|
-| lsup_cm_x1 | 1.2 V -> 3.3 V current-mirror up-shifter (LC.FIG3), X = A | 22 sites (10.56 um) | smallest, and fastest on the rise at typ (on the fall lsup_kp_x1 is faster: reports/README.md ranks it second); draws 27 uA from VDDH with A low; reports/lsup_cm_x1.md |
-| lsup_fb_x1 | lsup_cm_x1's mirror plus the feedback PMOS MP31 (gate X) that cuts the diode branch once X has switched (LC.FIG5), X = A | 24 sites (11.52 um) | no static mirror current (VDDH 0.92 / 0.44 pA typ, A low / high); MIR held high by the mirror of leakage (weak diode MP11 W0.3/L0.8, small MN12); slower than LevelUp at typ; works at the documents' 100 MHz pulse only down to VDDL 0.99 V at slow (the diode node recovers slowly after the feedback cut); reports/lsup_fb_x1.md |
-| lsup_kp_x1 | adds the mirror-disable PMOS MP42 and the keeper MP41 (LC.FIG7), X = A | 41 sites (19.68 um) | MIR (NM) held by the keeper; narrow, long keepers (0.15/1.0) so both input NMOS win down to VDDL 0.88 V at slow; VDDH 1.53 / 0.68 pA typ; reports/lsup_kp_x1.md |
+| lsup_cm_x1 | 1.2 V -> 3.3 V current-mirror up-shifter (LC.FIG3), X = A | 22 sites (10.56 um) | smallest, and fastest on the rise at typ (on the fall lsup_kp_x1 is faster: reports/README.md ranks it second); draws 27 uA from VDDH with A low (20-35 uA at the five kit corners, 25 C, and in every mismatch sample); reports/lsup_cm_x1.md |
+| lsup_fb_x1 | lsup_cm_x1's mirror plus the feedback PMOS MP31 (gate X) that cuts the diode branch once X has switched (LC.FIG5), X = A | 24 sites (11.52 um) | VDDH 0.92 / 0.44 pA typ (A low / high, operating point); with A high the feedback cut leaves MIR held only by the mirror of leakage (weak diode MP11 W0.3/L0.8, small MN12), which holds at the kit's tt, ss, ff and sf corners (under 10 pA, 25 C) but not at fs (25.4 uA from VDDH once settled, 9.6 uA 100 ms after A rose) nor in 3 of 40 tt mismatch samples (over 1 nA, up to 1.5 uA): no static mirror current only there (reports/lsup_fb_x1.md, Held input); slower than LevelUp at typ; works at the documents' 100 MHz pulse only down to VDDL 0.99 V at slow (the diode node recovers slowly after the feedback cut); reports/lsup_fb_x1.md |
+| lsup_kp_x1 | adds the mirror-disable PMOS MP42 and the keeper MP41 (LC.FIG7), X = A | 41 sites (19.68 um) | MIR (NM) held by the keeper; narrow, long keepers (0.15/1.0) so both input NMOS win down to VDDL 0.88 V at slow; VDDH 1.53 / 0.68 pA typ, held under 16 pA in both states at all five kit corners (25 C) and in all 40 tt mismatch samples; reports/lsup_kp_x1.md |
 
 reports/README.md ranks the three cells and the kit's sg13g2_LevelUp on area, delays, energy,
-static VDDH current, lowest working VDDL and Monte-Carlo failures.
+static VDDH current, the held VDDH current (worst kit corner; mismatch samples over 1 nA), lowest
+working VDDL and Monte-Carlo failures.
 
 ## How a figure is measured
 One definition, written twice on purpose: flow/ (char.py for the Liberty and the bench point;
@@ -94,6 +95,34 @@ committed file, and with tests/xcheck's own run).
   at the default 1e-3 a node held by fA currents (lsup_fb_x1's diode node with A high) left the
   VDDH current 0.2 % short of converged in one path and 0.05 % over in the other (0.4371 and
   0.4380 pA against 0.4378 pA at 3e-6); at 1e-6 ngspice returned a non-solution (uA).
+- **Held input** (reports/, every cell; issue 22). The Liberty's leakage is the operating point
+  at typ, slow and fast only. The report also holds the input: one instance takes the bench's
+  edge from the settled state it leaves and stays at the new level, and the VDDH current 100 ms
+  and 10 s after the edge starts is read at each of the kit's MOS sections (mos_tt, ss, ff, sf,
+  fs; 25 C, 1.2 V / 3.3 V) and, after 10 s, in 40 cells drawn from mos_tt_mismatch (seeds
+  1..40). flow/bench.py hold_deck: Gear (trapezoidal steps rang by +-0.9 nA on pA currents),
+  abstol 1e-15 A, a step ceiling of 1/1000 of the run; the 100 ms value of lsup_fb_x1 at fs
+  (mid-sag) is 9.635 uA against 9.63 uA with a 10 us ceiling, the ../shared/cases deck's
+  1 ms ceiling gives 9.769 uA. Over 1 nA a held state has a static current path: a row of
+  tests/unmet.tsv (goal: none, no mismatch sample either); held states without one draw under
+  16 pA at every kit corner (25 C), a conducting mirror 20-35 uA. Which figure the
+  10 s one is: at fs with A high the operating point at reltol 1e-3 or 1e-4 is 25.39 uA (MIR
+  1.22 V, DIO 3.264 V), the transient after 1 s, 10 s and 100 s 25.38 uA: one DC solution, which
+  the diode node DIO, charged by fA currents, reaches about 1 s after A rose (the issue's 100 ms
+  point lies on the way); the 27.2 uA of reltol 1e-5 has DIO at 3.10 V, a non-solution. Where
+  such a node is moved by too little current, the transient can also stall short of its DC state:
+  lsup_fb_x1's seeds 13, 16 and 18 with A low hold 140-200 pA after 10 s in the flow's deck
+  (13 and 16 in tests/xcheck's too, 18 there 0.92 pA) and 0.9-1.1 pA at their operating points,
+  so under 1 nA a mismatch value is a leakage level only, and the cross-check compares those
+  samples' verdicts; over 1 nA (a conducting state) it compares the currents. Cost: 300
+  transients, 118-124 core-s for the three cells (the 40 seeds of a state in one ngspice run: `setseed N` then the circuit sourced again,
+  the draws of `.option seed=N`, equal on all 240 samples compared; 165 core-s with a deck each).
+  Two extractions of one layout write the same capacitors in another order, which moves the
+  fA-level held currents by up to 0.5 % (inside the reports' 1 % freshness tolerance).
+  A sizing mend is in sight but not made: on the extracted netlist with MN12's L 1.0 um instead
+  of 0.45 (W 0.4), fs with A high draws 0.22 pA after 10 s and the seeds 13, 16, 23, 24, 31
+  under 0.4 pA; MN12 sits on chain 1's contact pitch, so it needs a new placement, DRC, LVS and
+  a new characterisation (its cost in fall delay and lowest VDDL is not measured).
 - **Limits.** max_transition of an input is the largest slew index (every point of the table must
   reach its rail, or char.py stops naming the point and its log); max_capacitance of an output is
   the largest load, inside the table, at which its worst transition over all slews stays within
@@ -277,6 +306,10 @@ Python, own Liberty reader, corner read from the library name; imports neither).
 | xcheck_report.gate_xcheck_report_mc | each report's Monte-Carlo table, our cell's column (the kit cell's: xcheck_report_kit, every seed): the 3 lowest passing and the 3 lowest failing seeds (xr.mc_rerun_seeds) re-run on tests/xcheck's own one-instance pulse deck at slow, VDDL 0.9 V (same seed, same netlist: the same draws) | the same verdict per seed; passing seeds' delays within 0.2 % (MC_DELAY_TOL) | the lowest passing seed listed as failing, the lowest failing seed listed as passing (count and list following); every listed rise delay x(1 +- 1.5 x 0.2 %) | every rise delay x(1 +- 0.5 x 0.2 %); the committed reports |
 | xcheck_report.gate_xcheck_report_derived | no simulation: what the reports derive, recomputed by tests/xcheck's own code from what they list: each Monte-Carlo column's failure count, failing seeds, mean, deviation, smallest and largest from its seed table; reports/README.md's ranks from its own values | mean and deviation within the print rounding; count, seeds, smallest, largest and ranks exact | the failure count +1 and -1; the largest written as the smallest and the reverse (also as a damaged copy of the report text: caught in every column with passing samples); mean and deviation 1.5x their bound either way; smallest and largest one printed digit off; every rank r written as n + 1 - r; each column's best and worst ranks exchanged | mean and deviation 0.5x their bound either way; the committed reports |
 | xcheck_report.gate_xcheck_report_estimates | the F7 dynamic and short-circuit energy per supply and corner, recomputed with its own netlist parser, operating-point deck and square-law fit | 0.5 % (+0.1 aJ) | each estimate +-1.5x | each estimate +-0.5x; the committed reports |
+| hold.gate_hold_corners | every report's held VDDH current (tests/xcheck/hold.py, its own deck: one transient per state to 10 s, Gear, 5000 steps, read at 100 ms and 10 s from `wrdata`; its own reader) at the kit's mos_tt, ss, ff, sf, fs, 25 C, both input states, both times | 3 % (+0.1 fA); measured 0.3 % worst (lsup_fb_x1 fs, A high, 100 ms) | every figure 1.5x its tolerance up and down; the states swapped; the VDD current in place of the VDDH one; every figure x2 and x0.5; the 10 s figure in the 100 ms one's place where they differ | every figure 0.5x its tolerance up and down; the committed reports |
+| hold.gate_hold_mismatch | every report's mismatch samples nearest 1 nA (the 3 smallest over it and the 3 largest under it, per state) re-run on this path's deck with the same seed (`.option seed=N`, one cell per deck) | the same verdict over / under 1 nA; over it the current within 3 % | each re-run sample moved across 1 nA (its verdict flipped); each over-limit current 1.5x its tolerance up and down | the over-limit currents 0.5x up and down; the committed reports |
+| hold.gate_hold_derived | no simulation: each report's held-input summary (samples 1..40, count and seeds over 1 nA, the largest and its seed) from its own seed table, and reports/README.md's held columns (worst kit corner after 10 s, samples over 1 nA) from each cell's report | counts, lists and seeds exact; values as printed | the count one up and one down; an over-limit seed left out and an under-limit one listed (where a state has them); the largest written as the second largest, its seed as the second largest's; the ranking's worst current x2 and its count one up | the committed reports |
+| hold.gate_hold_case | ../shared/cases/c-fb-held-current/*.sp run as given (a run folder with the kit's .spiceinit and build/ as the deck names it), each `.meas ... find i(VVDDH) at=T` set against the report's held figure for the deck's cell, kit corner, input state and time (read from the deck: .lib, .temp, supplies, the input's PWL, T within 0.5 % of 100 ms or 10 s) | 3 % (the case's 1 ms step ceiling gives 9.769 uA, the report 9.635 uA: 1.4 %) | the report's figure 1.5x the tolerance up and down from the case's result; the other state's, the 10 s and the tt figure in its place; the deck at 125 C, measured at 50 ms, with mismatch sections: one line naming the deck | the figure 0.5x up and down; the case against the committed report |
 | xcheck.gate_xcheck_waveform_math | crossing times (cubic through the two points either side) and charge of tests/xcheck against an RC circuit's analytic response, at the reference step control (0.25 ps) | 1e-4 of tau / of C V | the waveform delayed by 1.5e-4 tau either way; the current scaled so the charge moves 1.5x the tolerance either way | the waveform delayed and the charge moved 0.5x the tolerance; the undamaged RC response |
 | sim.gate_sim_typ, _slow, _fast | no simulation: every cell of the run in build/char/CORNER.bench.json (flow/char.py, `make lib`: the settled edges at the bench point 0.6 ns / 5 fF and one instance on the documents' pulse, extracted netlist): every figure present (delays, energy per supply per edge, static currents, pulse samples, crossings); every pulse sample a full-swing level equal to the Verilog view's (iverilog -gspecify on the same pulse); every output change of the view against the netlist's crossings of 50 % of the output supply: same count, values, order, each between the same two input edges; at typ each model change's delay from its input edge against the settled edge delay of that input edge, and the first one (the pulse's only edge from the operating point) against its pulse crossing too; the figures against the committed Liberty at the bench point | levels within 10 % of a rail; counts, values, order and windows exact; model delays 1 % (+1 ps, the Verilog step); energies 2 % (+0.5 aJ); currents 3 % | sim.gate_sim_damaged_copies_fail, sim.gate_sim_bad_input | the real cells |
 | sim.gate_sim_damaged_copies_fail | the check of sim.gate_sim_typ (sim.problems: the bench result against the Verilog view and the committed Liberty) on damaged copies of lsup_cm_x1: netlists through flow/bench.py, Verilog model copies, and copies of the build's bench result | as sim.gate_sim_typ: levels within 10 % of a rail; every output change of the model against the netlist's crossings; model delays 1 % (+1 ps); the Liberty figures within report.AGREE | netlists: A and the inner node swapped, VDD and VDDH swapped, 2x the delay, 2x the VDDH energy; models: inverted, the wrong level for 1 ns after each input edge, specify delays x(1 +- 1.5 %), x1.1 and x0.9; results: an output level 1 mV past 10 % of either rail, the pulse crossings one fewer, two more, one value flipped, two exchanged, one in the next window; each figure, the crossings and the samples absent | specify delays x(1 +- 0.5 %); levels exactly at 10 % of a rail; a crossing 1 ps before its window's end; the real cell (the build's bench JSON at typ) |

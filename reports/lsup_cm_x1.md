@@ -136,6 +136,84 @@ tests/xcheck recomputes them from it and re-runs a fixed few of its seeds on its
 | 49 | 2.173 ns | 1.794 ns | pass | - | - | fail |
 | 50 | 1.63 ns | 1.899 ns | pass | - | - | fail |
 
+## Held input: VDDH current at the kit's process corners and over mismatch
+
+A rises (or falls) once, the bench's 1 ns edge from the settled DC state of the level it
+leaves (5 fF load, one instance), and is then held; the table gives the current drawn from VDDH
+100 ms and 10 s after the edge starts, at each of the kit's
+MOS sections (mos_tt, mos_ss, mos_ff, mos_sf, mos_fs of cornerMOSlv.lib and cornerMOShv.lib),
+25 C, VDDL 1.2 V, VDDH 3.3 V (flow/bench.py hold_deck: Gear, abstol 1e-15 A, 1000 steps per run).
+After 10 s the transient has settled: a node held by fA currents can take a second to reach
+its DC state (the 100 ms value is on the way) and can stall short of it. A held current
+above 1 nA counts as a static current path (a row of tests/unmet.tsv); below it the value is a
+leakage level whose size, at such a node, depends on the solver's path (the same sample 1 pA at
+its operating point, 100-200 pA in a transient), so tests/gates/hold.py compares only the
+verdict of those samples. The static currents of the bench table above are the Liberty's
+operating points at typ, slow and fast.
+
+| kit corner (25 C, VDDL 1.2 V, VDDH 3.3 V) | A high, 100 ms | A high, 10 s | A low, 100 ms | A low, 10 s |
+| --- | --- | --- | --- | --- |
+| tt | 585.6 fA | 585 fA | 27.24 uA | 27.24 uA |
+| ss | 101 fA | 100.1 fA | 20.46 uA | 20.46 uA |
+| ff | 5.523 pA | 5.522 pA | 35.21 uA | 35.21 uA |
+| sf | 1.058 pA | 1.058 pA | 23.96 uA | 23.96 uA |
+| fs | 982.3 fA | 982.3 fA | 30.66 uA | 30.66 uA |
+
+Mismatch: the kit's mos_tt_mismatch sections, seeds 1..40 (the draws of `.option seed=N`), each
+sample one drawn cell, A held 10 s after the edge into each state (same seed: the same cell).
+tests/gates/hold.py re-simulates every corner and the samples nearest 1 nA on its own decks.
+
+| held VDDH current after 10 s, mismatch | A high | A low |
+| --- | --- | --- |
+| samples (seeds 1..40) | 40 | 40 |
+| over 1 nA | 0 | 40 |
+| seeds over 1 nA | none | 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 |
+| largest | 1.023 pA | 29.53 uA |
+| seed of the largest | 38 | 26 |
+
+| mismatch seed | A high | A low |
+| --- | --- | --- |
+| 1 | 586.5 fA | 25.85 uA |
+| 2 | 804.5 fA | 26.78 uA |
+| 3 | 489.1 fA | 26.56 uA |
+| 4 | 776.1 fA | 29.41 uA |
+| 5 | 525.8 fA | 27.28 uA |
+| 6 | 523.1 fA | 26.69 uA |
+| 7 | 842.3 fA | 28.88 uA |
+| 8 | 717.8 fA | 27.5 uA |
+| 9 | 645.9 fA | 28.61 uA |
+| 10 | 504.4 fA | 25.89 uA |
+| 11 | 573.4 fA | 26.1 uA |
+| 12 | 609.2 fA | 25.67 uA |
+| 13 | 576.7 fA | 27.07 uA |
+| 14 | 486.1 fA | 26.36 uA |
+| 15 | 483.5 fA | 26.7 uA |
+| 16 | 780.1 fA | 27.91 uA |
+| 17 | 783.8 fA | 29.12 uA |
+| 18 | 718.4 fA | 28.19 uA |
+| 19 | 626.5 fA | 26.9 uA |
+| 20 | 527 fA | 27.35 uA |
+| 21 | 486.4 fA | 27.3 uA |
+| 22 | 536.3 fA | 26.89 uA |
+| 23 | 611.7 fA | 27.52 uA |
+| 24 | 749.8 fA | 28.39 uA |
+| 25 | 634.4 fA | 28.04 uA |
+| 26 | 860.6 fA | 29.53 uA |
+| 27 | 810.4 fA | 28.85 uA |
+| 28 | 605.1 fA | 27.92 uA |
+| 29 | 642.3 fA | 26.79 uA |
+| 30 | 570.5 fA | 26.39 uA |
+| 31 | 551.3 fA | 25.69 uA |
+| 32 | 957.6 fA | 28.05 uA |
+| 33 | 643.8 fA | 28.06 uA |
+| 34 | 496.8 fA | 26.45 uA |
+| 35 | 638.1 fA | 26.54 uA |
+| 36 | 652.2 fA | 27.41 uA |
+| 37 | 752.5 fA | 28.07 uA |
+| 38 | 1.023 pA | 27.52 uA |
+| 39 | 545.4 fA | 26.44 uA |
+| 40 | 794.2 fA | 27.77 uA |
+
 ## Energy per cycle: estimates from the extracted capacitances (context only)
 
 Never a pass mark. Formulas from F7 (../shared/docs/003_*.txt), as flow/estimate.py applies them:
@@ -176,6 +254,6 @@ Nodes and pairs at typ:
 | OUTB -> X | VDDH | 77.46 uA/V2 | 459 mV |
 
 Worse than sg13g2_LevelUp by more than the measurement tolerance (also rows of tests/unmet.tsv):
-static current from VDDH, A high (fast), static current from VDDH, A high (slow), static current from VDDH, A low (fast), static current from VDDH, A low (slow), static current from VDDH, A low (typ).
+held current from VDDH, A low, 10 s after the edge (ff), held current from VDDH, A low, 10 s after the edge (fs), held current from VDDH, A low, 10 s after the edge (sf), held current from VDDH, A low, 10 s after the edge (ss), held current from VDDH, A low, 10 s after the edge (tt), held current from VDDH, A low, 10 s after the edge, mismatch samples over 1 nA (tt), static current from VDDH, A high (fast), static current from VDDH, A high (slow), static current from VDDH, A low (fast), static current from VDDH, A low (slow), static current from VDDH, A low (typ).
 
 Reference document, for context only (never a pass mark): LC.FIG3 (0.35 um process, the deck's sources VVDDH 3.3v, VVDDL 1.8v, VGND 0v, no load, the whole deck's average power): tr 241.6 ps, tf 393.8 ps, average power 203.3 uW, times the pulse period 10 ns: 2.033 pJ per cycle.

@@ -136,6 +136,84 @@ tests/xcheck recomputes them from it and re-runs a fixed few of its seeds on its
 | 49 | 1.797 ns | 2.454 ns | fail | - | - | fail |
 | 50 | 1.911 ns | 2.072 ns | fail | - | - | fail |
 
+## Held input: VDDH current at the kit's process corners and over mismatch
+
+A rises (or falls) once, the bench's 1 ns edge from the settled DC state of the level it
+leaves (5 fF load, one instance), and is then held; the table gives the current drawn from VDDH
+100 ms and 10 s after the edge starts, at each of the kit's
+MOS sections (mos_tt, mos_ss, mos_ff, mos_sf, mos_fs of cornerMOSlv.lib and cornerMOShv.lib),
+25 C, VDDL 1.2 V, VDDH 3.3 V (flow/bench.py hold_deck: Gear, abstol 1e-15 A, 1000 steps per run).
+After 10 s the transient has settled: a node held by fA currents can take a second to reach
+its DC state (the 100 ms value is on the way) and can stall short of it. A held current
+above 1 nA counts as a static current path (a row of tests/unmet.tsv); below it the value is a
+leakage level whose size, at such a node, depends on the solver's path (the same sample 1 pA at
+its operating point, 100-200 pA in a transient), so tests/gates/hold.py compares only the
+verdict of those samples. The static currents of the bench table above are the Liberty's
+operating points at typ, slow and fast.
+
+| kit corner (25 C, VDDL 1.2 V, VDDH 3.3 V) | A high, 100 ms | A high, 10 s | A low, 100 ms | A low, 10 s |
+| --- | --- | --- | --- | --- |
+| tt | 437.3 fA | 437.6 fA | 924.3 fA | 924.5 fA |
+| ss | 71.6 fA | 80.85 fA | 132.6 fA | 132.7 fA |
+| ff | 7.045 pA | 7.055 pA | 9.57 pA | 9.569 pA |
+| sf | 813.8 fA | 813.9 fA | 1.199 pA | 1.199 pA |
+| fs | 9.635 uA | 25.37 uA | 1.668 pA | 1.668 pA |
+
+Mismatch: the kit's mos_tt_mismatch sections, seeds 1..40 (the draws of `.option seed=N`), each
+sample one drawn cell, A held 10 s after the edge into each state (same seed: the same cell).
+tests/gates/hold.py re-simulates every corner and the samples nearest 1 nA on its own decks.
+
+| held VDDH current after 10 s, mismatch | A high | A low |
+| --- | --- | --- |
+| samples (seeds 1..40) | 40 | 40 |
+| over 1 nA | 3 | 0 |
+| seeds over 1 nA | 23 24 31 | none |
+| largest | 1.489 uA | 194.6 pA |
+| seed of the largest | 24 | 13 |
+
+| mismatch seed | A high | A low |
+| --- | --- | --- |
+| 1 | 522.3 fA | 915.8 fA |
+| 2 | 925 fA | 969.4 fA |
+| 3 | 354.8 fA | 836.3 fA |
+| 4 | 427.2 fA | 1.674 pA |
+| 5 | 386.3 fA | 1.028 pA |
+| 6 | 504.5 fA | 797.5 fA |
+| 7 | 354 fA | 1.504 pA |
+| 8 | 324 fA | 817.1 fA |
+| 9 | 271 fA | 1.153 pA |
+| 10 | 372.6 fA | 1.1 pA |
+| 11 | 326 fA | 1.064 pA |
+| 12 | 390 fA | 659.9 fA |
+| 13 | 812.1 pA | 194.6 pA |
+| 14 | 334.8 fA | 894.4 fA |
+| 15 | 420 fA | 1.065 pA |
+| 16 | 328.1 pA | 149.1 pA |
+| 17 | 393.4 fA | 1.582 pA |
+| 18 | 11.52 pA | 142.1 pA |
+| 19 | 556.6 fA | 974.5 fA |
+| 20 | 310.4 fA | 1.126 pA |
+| 21 | 425.2 fA | 868.5 fA |
+| 22 | 290.3 fA | 1.063 pA |
+| 23 | 41.79 nA | 880.7 fA |
+| 24 | 1.489 uA | 844.2 fA |
+| 25 | 357.8 fA | 959.1 fA |
+| 26 | 609.5 fA | 953.4 fA |
+| 27 | 383.9 fA | 1.901 pA |
+| 28 | 373.4 fA | 1.204 pA |
+| 29 | 339 fA | 1.006 pA |
+| 30 | 337.9 fA | 1.205 pA |
+| 31 | 726.6 nA | 601.3 fA |
+| 32 | 367.7 fA | 2.53 pA |
+| 33 | 357.1 fA | 1.378 pA |
+| 34 | 446.1 fA | 674.8 fA |
+| 35 | 471.7 fA | 1.003 pA |
+| 36 | 396.5 fA | 1.023 pA |
+| 37 | 342.4 fA | 1.503 pA |
+| 38 | 451.5 fA | 1.239 pA |
+| 39 | 322 fA | 758 fA |
+| 40 | 610.9 fA | 1.338 pA |
+
 ## Energy per cycle: estimates from the extracted capacitances (context only)
 
 Never a pass mark. Formulas from F7 (../shared/docs/003_*.txt), as flow/estimate.py applies them:
@@ -179,6 +257,6 @@ Nodes and pairs at typ:
 | XB -> X | VDDH | 38.73 uA/V2 | 456.6 mV |
 
 Worse than sg13g2_LevelUp by more than the measurement tolerance (also rows of tests/unmet.tsv):
-delay fall (A 50 % VDDL -> X 50 % VDDH) (slow), delay fall (A 50 % VDDL -> X 50 % VDDH) (typ), delay rise (A 50 % VDDL -> X 50 % VDDH) (fast), delay rise (A 50 % VDDL -> X 50 % VDDH) (typ), lowest working VDDL (slow) (slow), static current from VDDH, A high (fast).
+delay fall (A 50 % VDDL -> X 50 % VDDH) (slow), delay fall (A 50 % VDDL -> X 50 % VDDH) (typ), delay rise (A 50 % VDDL -> X 50 % VDDH) (fast), delay rise (A 50 % VDDL -> X 50 % VDDH) (typ), held current from VDDH, A high, 10 s after the edge (fs), held current from VDDH, A high, 10 s after the edge, mismatch samples over 1 nA (tt), lowest working VDDL (slow) (slow), static current from VDDH, A high (fast).
 
 Reference document, for context only (never a pass mark): LC.FIG5 (0.35 um process, the deck's sources V1 1.8V, V2 3.3V, VGND 0V, no load, the whole deck's average power): average power 44.56 uW, times the pulse period 10 ns: 445.6 fJ per cycle.

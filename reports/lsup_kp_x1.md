@@ -87,7 +87,7 @@ tests/xcheck recomputes them from it and re-runs a fixed few of its seeds on its
 | --- | --- | --- | --- | --- | --- | --- |
 | 1 | 1.674 ns | 2.855 ns | pass | - | - | fail |
 | 2 | 1.687 ns | 2.873 ns | pass | - | - | fail |
-| 3 | 1.693 ns | 2.945 ns | pass | - | - | fail |
+| 3 | 1.693 ns | 2.946 ns | pass | - | - | fail |
 | 4 | 1.676 ns | 2.806 ns | pass | - | - | fail |
 | 5 | 1.727 ns | 2.808 ns | pass | - | - | fail |
 | 6 | 1.7 ns | 2.771 ns | pass | - | - | fail |
@@ -121,7 +121,7 @@ tests/xcheck recomputes them from it and re-runs a fixed few of its seeds on its
 | 34 | 1.719 ns | 2.951 ns | pass | - | - | fail |
 | 35 | 1.687 ns | 2.549 ns | pass | - | - | fail |
 | 36 | 1.697 ns | 2.822 ns | pass | - | - | fail |
-| 37 | 1.725 ns | 2.562 ns | pass | - | - | fail |
+| 37 | 1.725 ns | 2.561 ns | pass | - | - | fail |
 | 38 | 1.718 ns | 2.606 ns | pass | - | - | fail |
 | 39 | 1.696 ns | 2.882 ns | pass | - | - | fail |
 | 40 | 1.708 ns | 2.938 ns | pass | - | - | fail |
@@ -135,6 +135,84 @@ tests/xcheck recomputes them from it and re-runs a fixed few of its seeds on its
 | 48 | 1.697 ns | 2.865 ns | pass | - | - | fail |
 | 49 | 1.681 ns | 2.862 ns | pass | - | - | fail |
 | 50 | 1.663 ns | 2.754 ns | pass | - | - | fail |
+
+## Held input: VDDH current at the kit's process corners and over mismatch
+
+A rises (or falls) once, the bench's 1 ns edge from the settled DC state of the level it
+leaves (5 fF load, one instance), and is then held; the table gives the current drawn from VDDH
+100 ms and 10 s after the edge starts, at each of the kit's
+MOS sections (mos_tt, mos_ss, mos_ff, mos_sf, mos_fs of cornerMOSlv.lib and cornerMOShv.lib),
+25 C, VDDL 1.2 V, VDDH 3.3 V (flow/bench.py hold_deck: Gear, abstol 1e-15 A, 1000 steps per run).
+After 10 s the transient has settled: a node held by fA currents can take a second to reach
+its DC state (the 100 ms value is on the way) and can stall short of it. A held current
+above 1 nA counts as a static current path (a row of tests/unmet.tsv); below it the value is a
+leakage level whose size, at such a node, depends on the solver's path (the same sample 1 pA at
+its operating point, 100-200 pA in a transient), so tests/gates/hold.py compares only the
+verdict of those samples. The static currents of the bench table above are the Liberty's
+operating points at typ, slow and fast.
+
+| kit corner (25 C, VDDL 1.2 V, VDDH 3.3 V) | A high, 100 ms | A high, 10 s | A low, 100 ms | A low, 10 s |
+| --- | --- | --- | --- | --- |
+| tt | 676.2 fA | 676.1 fA | 1.532 pA | 1.532 pA |
+| ss | 90.47 fA | 90.33 fA | 198.4 fA | 198.8 fA |
+| ff | 6.856 pA | 6.856 pA | 15.74 pA | 15.74 pA |
+| sf | 1.428 pA | 1.428 pA | 3.74 pA | 3.74 pA |
+| fs | 893.7 fA | 893.9 fA | 1.54 pA | 1.54 pA |
+
+Mismatch: the kit's mos_tt_mismatch sections, seeds 1..40 (the draws of `.option seed=N`), each
+sample one drawn cell, A held 10 s after the edge into each state (same seed: the same cell).
+tests/gates/hold.py re-simulates every corner and the samples nearest 1 nA on its own decks.
+
+| held VDDH current after 10 s, mismatch | A high | A low |
+| --- | --- | --- |
+| samples (seeds 1..40) | 40 | 40 |
+| over 1 nA | 0 | 0 |
+| seeds over 1 nA | none | none |
+| largest | 778 fA | 1.828 pA |
+| seed of the largest | 16 | 19 |
+
+| mismatch seed | A high | A low |
+| --- | --- | --- |
+| 1 | 711.2 fA | 1.606 pA |
+| 2 | 649.8 fA | 1.572 pA |
+| 3 | 662.6 fA | 1.507 pA |
+| 4 | 686.4 fA | 1.544 pA |
+| 5 | 646.5 fA | 1.476 pA |
+| 6 | 713.5 fA | 1.564 pA |
+| 7 | 719.3 fA | 1.517 pA |
+| 8 | 662.2 fA | 1.419 pA |
+| 9 | 704.4 fA | 1.449 pA |
+| 10 | 675 fA | 1.651 pA |
+| 11 | 698.1 fA | 1.401 pA |
+| 12 | 708.2 fA | 1.682 pA |
+| 13 | 617.6 fA | 1.505 pA |
+| 14 | 645.3 fA | 1.664 pA |
+| 15 | 712 fA | 1.485 pA |
+| 16 | 778 fA | 1.6 pA |
+| 17 | 700.2 fA | 1.668 pA |
+| 18 | 687.6 fA | 1.5 pA |
+| 19 | 744.9 fA | 1.828 pA |
+| 20 | 676.6 fA | 1.523 pA |
+| 21 | 621.9 fA | 1.628 pA |
+| 22 | 684.4 fA | 1.461 pA |
+| 23 | 704.3 fA | 1.508 pA |
+| 24 | 720.2 fA | 1.614 pA |
+| 25 | 695.4 fA | 1.583 pA |
+| 26 | 691.4 fA | 1.441 pA |
+| 27 | 717.2 fA | 1.493 pA |
+| 28 | 670.7 fA | 1.42 pA |
+| 29 | 693.5 fA | 1.487 pA |
+| 30 | 678.4 fA | 1.538 pA |
+| 31 | 667.3 fA | 1.657 pA |
+| 32 | 767.8 fA | 1.533 pA |
+| 33 | 671.9 fA | 1.556 pA |
+| 34 | 601.2 fA | 1.515 pA |
+| 35 | 733.8 fA | 1.547 pA |
+| 36 | 658.9 fA | 1.553 pA |
+| 37 | 754.1 fA | 1.44 pA |
+| 38 | 714.2 fA | 1.493 pA |
+| 39 | 701.7 fA | 1.561 pA |
+| 40 | 661.2 fA | 1.481 pA |
 
 ## Energy per cycle: estimates from the extracted capacitances (context only)
 
