@@ -177,7 +177,7 @@ def wire_instance(d, netlist, subckt, cdef, pins, v, arc, tag, load_pf):
 
 def deck(netlist, subckt, cdef, pins, corner_name, vddl=None, seed=None, *, arc=None,
          slew_ns=BENCH_SLEW_NS, loads_pf=(BENCH_LOAD_PF,), pulse=True, name="deck",
-         settings=spice.STEP_CONTROL):
+         settings=spice.STEP_CONTROL, tail_ns=None):
     """One transient of `subckt` in `netlist` (its ports mapped by `pins`) for
     `arc` (default: the shifter's one arc; side inputs held at their levels):
     per load in loads_pf (pF) a rising-input and a falling-input instance, each
@@ -187,7 +187,13 @@ def deck(netlist, subckt, cdef, pins, corner_name, vddl=None, seed=None, *, arc=
     instance has its own supplies.  Measures per edge instance (tag r0, f0, ...):
     delay, tr (20-80 %), xend (output at the window's end), qa (input charge), q
     and i per supply (charge over the window, operating-point current); pulse:
-    p_delay_rise/fall (first input rise / fall), p_s<k> (SAMPLE_TIMES)."""
+    p_delay_rise/fall (first input rise / fall), p_s<k> (SAMPLE_TIMES).  With
+    tail_ns (no pulse): the run goes on to tail_ns after the edge starts
+    (spice.TAIL steps, `settings` unused) and measures per edge instance and supply
+    ta (the energy drawn from the window's end to tail_ns) and td (from tail_ns / 10
+    to tail_ns), each less the static current of the state reached (the other edge
+    instance's operating point), subtracted inside ngspice: a .meas integral prints
+    6 digits, 33 fJ of the 8.9 nJ that 27 uA draw at 3.3 V over 100 us."""
     inp, out, _, side = arc or the_arc(cdef)
     v = levels(cdef, corner_name, vddl)
     vin, vout = v[cdef.supply_of(inp)], v[cdef.supply_of(out)]
@@ -224,6 +230,10 @@ def deck(netlist, subckt, cdef, pins, corner_name, vddl=None, seed=None, *, arc=
                              f".meas tran i{sup}{k} find i(v{sup}{k}) at=0"]
     waves = ()
     stop = EDGE_END_NS if loads_pf else 0.0
+    if tail_ns is not None:
+        settings, stop = spice.long_transient(spice.TAIL, EDGE_START_NS + tail_ns)
+        stop -= spice.STOP_MARGIN_NS
+        meas += tail_measures(cdef, v, loads_pf, tail_ns)
     if pulse:
         p = PULSE_TAG
         d.append(spice.pulse_source(f"Vin{p}", f"a{p}", vin))
@@ -236,6 +246,42 @@ def deck(netlist, subckt, cdef, pins, corner_name, vddl=None, seed=None, *, arc=
         stop = max(stop, spice.PULSE_STOP_NS)
     d += settings.lines(stop + spice.STOP_MARGIN_NS, waves, spice.wave_file(name))
     return "\n".join(d + meas + [".end", ""])
+
+
+def tail_measures(cdef, v, loads_pf, tail_ns):
+    """deck()'s tail measures (see deck()), times in seconds (ngspice 45's .meas reads
+    "at=1e+05n"-style times past the run)."""
+    end = (EDGE_START_NS + tail_ns) * 1e-9
+    windows = (("ta", EDGE_END_NS * 1e-9), ("td", (EDGE_START_NS + tail_ns / 10) * 1e-9))
+    meas = []
+    for j in range(len(loads_pf)):
+        for e, other in (("rise", "fall"), ("fall", "rise")):
+            k, o = edge_tag(e, j), edge_tag(other, j)
+            for sup in SUPPLY_NETS:
+                if not cdef.supply_pin(sup):
+                    continue
+                for q, begin in windows:
+                    meas += [f".meas tran {q}q{sup}{k} integ i(v{sup}{k}) from={begin:.12g} to={end:.12g}",
+                             f".meas tran {q}{sup}{k} param='{v[sup]:.9g}*(-{q}q{sup}{k} + i{sup}{o}*"
+                             f"{end - begin:.12g})'"]
+    return meas
+
+
+def tail(m, cdef, j=0):
+    """({tail_<supply>_<edge>: J from the window's end to the tail's, tailD_<supply>_<edge>:
+    J over its last decade}, missing measure names) of a deck(tail_ns=...) run."""
+    figs, missing = {}, []
+    for e in EDGES:
+        for sup in SUPPLY_NETS:
+            if not cdef.supply_pin(sup):
+                continue
+            for q, key in (("ta", f"tail_{sup}_{e}"), ("td", f"tailD_{sup}_{e}")):
+                name = f"{q}{sup}{edge_tag(e, j)}"
+                if name in m:
+                    figs[key] = m[name]
+                else:
+                    missing.append(name)
+    return figs, missing
 
 
 def settled(m, cdef, arc, v, j, slew_ns):
@@ -362,6 +408,22 @@ def measure_cell(cell, corner_name, run_dir, netlist=None, vddl=None, seed=None,
                        corner_name, run_dir, vddl, seed)
     return measure(netlist or BUILD / "pex" / f"{cell}.spice", cell, cdef, {p: p for p in cdef.names()},
                    corner_name, run_dir, vddl, seed)
+
+
+def measure_tail(netlist, subckt, cdef, pins, corner_name, run_dir):
+    """The settled edge pair at the bench point run on to spice.TAIL_NS (deck(tail_ns=)):
+    (tail() figures, the edge instances' static currents i_<supply>_lo/hi)."""
+    name = f"tail_{subckt}_{corner_name}"
+    m, _ = run(netlist, subckt, cdef, pins, corner_name, run_dir, name, pulse=False, tail_ns=spice.TAIL_NS)
+    figs, missing = tail(m, cdef)
+    statics = {k: val for k, val in settled(m, cdef, the_arc(cdef), levels(cdef, corner_name), 0, BENCH_SLEW_NS)[0].items()
+               if k.startswith("i_")}
+    missing += [f"i_{s}_{st}" for s in SUPPLY_NETS if cdef.supply_pin(s) for st in ("lo", "hi")
+                if f"i_{s}_{st}" not in statics]
+    if missing:
+        raise FlowError(f"tail of {subckt} at {corner_name}: measure {missing[0]} missing "
+                        f"(log: {Path(run_dir) / (name + '.log')})")
+    return figs, statics
 
 
 def measure_pulse(netlist, subckt, cdef, pins, corner_name, run_dir, vddl=None, seed=None):

@@ -29,6 +29,9 @@ Where each figure comes from:
                 anything.  The reports hold N = MC_N, every seed listed;
                 `--mc N CELL` writes N samples of the cell and its kit cell to
                 build/mc/CELL.md only.
+  tail          bench.measure_tail() on our cells: the bench point's settled edges run
+                on to spice.TAIL_NS; each supply's energy after the window and over
+                the tail's last decade, per edge and corner (beside the window figure).
   held input    bench.held() on our cells: the VDDH current HOLD_TIMES_NS after one
                 settled edge, the input then held, at every kit MOS section
                 (HOLD_PROCESS, HOLD_TEMP_C, the typ supplies) and over HOLD_MC_N
@@ -317,7 +320,7 @@ def measure_all(cells, run_dir, mc_n=MC_N, only_mc=False, views=BUILD / "views")
     subs = subjects(cells)
     run_dir = Path(run_dir)
     res = {"subjects": subs, "mc_n": mc_n, "bench": {}, "vddl": {}, "est": {}, "areas": {}, "mc": {},
-           "hold": {}, "kit_fixture": not only_mc}
+           "hold": {}, "tail": {}, "kit_fixture": not only_mc}
     jobs = {}
     fixture = None if only_mc else kitcells.load()
     for name, sj in subs.items():
@@ -344,6 +347,8 @@ def measure_all(cells, run_dir, mc_n=MC_N, only_mc=False, views=BUILD / "views")
                                                 list(range(1, HOLD_MC_N + 1))) for st, _, _ in HOLD_STATES})
         jobs.update({("est", name, c): (estimate.estimate, sj.netlist, name, sj.cdef, c, d / f"est_{c}")
                      for c in CORNERS})
+        jobs.update({("tail", name, c): (bench.measure_tail, sj.netlist, name, sj.cdef, sj.pins, c, d / f"tail_{c}")
+                     for c in CORNERS})
         for c in CORNERS:
             figs, _, bad = liberty_figures(name, c, Path(views) / f"coshift_{c}.lib")
             if bad:
@@ -361,6 +366,13 @@ def measure_all(cells, run_dir, mc_n=MC_N, only_mc=False, views=BUILD / "views")
             res["vddl"][key[1]] = r
         elif key[0] == "est":
             res["est"][key[1:]] = r
+        elif key[0] == "tail":
+            figs, statics = r
+            bad = [k for k, i in statics.items() if not close(i, res["bench"][key[1:]][k], AGREE["A"])]
+            if bad:
+                raise FlowError(f"tail of {key[1]} at {key[2]}: {bad[0]} {statics[bad[0]]:.4g} A at the operating "
+                                f"point, the Liberty's {res['bench'][key[1:]][bad[0]]:.4g} A (run: {run_dir / key[1]})")
+            res["tail"][key[1:]] = figs
         elif key[0] == "hold":
             res["hold"].setdefault(key[1], {}).update({tuple(x[:3]): x[3] for x in r})
     return res
@@ -372,6 +384,7 @@ def to_json(res, cells):
     return json.dumps({"cells": list(cells), "mc_n": res["mc_n"],
                        "bench": [[n, c, f] for (n, c), f in res["bench"].items()],
                        "est": [[n, c, e] for (n, c), e in res["est"].items()],
+                       "tail": [[n, c, f] for (n, c), f in res["tail"].items()],
                        "vddl": res["vddl"], "mc": res["mc"], "areas": res["areas"],
                        "hold": {n: [[*k, v] for k, v in h.items()] for n, h in res["hold"].items()}},
                       indent=0) + "\n"
@@ -383,6 +396,7 @@ def from_json(text):
     res = {"subjects": subjects(d["cells"]), "mc_n": d["mc_n"], "kit_fixture": True,
            "bench": {(n, c): f for n, c, f in d["bench"]},
            "est": {(n, c): e for n, c, e in d["est"]},
+           "tail": {(n, c): f for n, c, f in d["tail"]},
            "vddl": {n: dict(v, tried=[tuple(t) for t in v["tried"]]) for n, v in d["vddl"].items()},
            "mc": {n: [tuple(s) for s in v] for n, v in d["mc"].items()},
            "areas": {n: tuple(a) for n, a in d["areas"].items()},
@@ -610,6 +624,32 @@ def doc_line(cdef):
             f"average power): " + ", ".join(parts))
 
 
+def tail_section(cell, res):
+    cdef = res["subjects"][cell].cdef
+    inp = bench.shifter(cdef)[0]
+    window, end = fmt(spice.ENERGY_WINDOW_NS * 1e-9, "s"), fmt(spice.TAIL_NS * 1e-9, "s")
+    decade = fmt(spice.TAIL_NS * 1e-10, "s")
+    rows = [["energy after the window"] + [short(c) for c in CORNERS]]
+    for sup in bench.SUPPLY_NETS:
+        for e, word in (("rise", "rising"), ("fall", "falling")):
+            for key, span in (("tail", f"{window} to {end}"), ("tailD", f"{decade} to {end}")):
+                rows.append([f"energy from {sup.upper()}, {inp} {word}, {span}"]
+                            + [fmt(res["tail"][(cell, c)][f"{key}_{sup}_{e}"], "J") for c in CORNERS])
+    return f"""## Energy after the window
+
+What each edge of {cell} still draws after the {window} of the energy figures above: the bench's
+settled edges (same edge, load and corners) run on to {end} after the edge starts (flow/bench.py
+deck(tail_ns=...): Gear, chgtol 1e-20, abstol 1e-15 A, {spice.LONG_STEPS} steps), and each supply's energy
+from the window's end to {end}, and over its last decade ({decade} to {end}), less the settled static
+current of the state reached, as in the window figure. The window figure plus the first is the
+energy of an edge followed by {end} of rest; the last decade is what a 1/t tail still adds per decade
+at {end} (near zero: settled). Not run for {cdef.kit_cell['name']}. tests/gates/tail.py re-simulates every
+figure on its own deck.
+
+{table(rows)}
+"""
+
+
 def main_table(cell, res):
     cdef = res["subjects"][cell].cdef
     kitname = cdef.kit_cell["name"]
@@ -659,6 +699,7 @@ currents: operating point (settled DC). Area: bounding box of all drawn layers
 
 {main_table(cell, res)}
 
+{tail_section(cell, res)}
 {vddl_section(cell, res)}
 {mc_section(cell, res)}
 {hold_section(cell, res)}

@@ -19,6 +19,10 @@ SUPPLIES = ("vddl", "vddh")
 # a current-mirror node's 1/t settling tail (KIT_NOTES.md) makes any energy
 # figure depend on its window, so the window is part of the figure's definition.
 ENERGY_WINDOW_NS = 20.0
+# What an edge still draws after the window is reported beside it (flow/report.py,
+# issue 24): from the window's end to TAIL_NS after the edge starts, and over its
+# last decade (TAIL_NS / 10 to TAIL_NS), the settled static current taken out.
+TAIL_NS = 100000.0
 
 # The reference documents' pulse (000_*.txt, LC.FIG3: PULSE(0 V 5n 1n 1n 4n 10n),
 # 50 ns, 5 fF): the report bench (flow/bench.py) and the bench-point deck of the
@@ -70,21 +74,23 @@ REFERENCE = Transient("0.25 ps fixed", "reltol=3e-5 chgtol=1e-20", 0.00025, 0.00
 # steps (KIT_NOTES.md): every run goes this little past its last measure.
 STOP_MARGIN_NS = 0.1013
 
-# Long transients (flow/report.py: an input level held for seconds): Gear
-# integration (the trapezoidal rule rang by +-0.9 nA step to step on pA currents,
-# KIT_NOTES.md), abstol 1e-15 A for pA currents, and a step ceiling of the run's
-# length / LONG_STEPS (a count, not seconds).  chgtol 1e-20 ended a hold in
-# "Timestep too small" at the input ramp under a 0.1-10 ms ceiling; a held current
-# needs no edge charge, so the hold keeps the default.  Measured against finer
-# steps in README.md ("Held input").
+# Long transients (flow/report.py: an input level held for seconds, an edge's tail
+# over 100 us): Gear integration (the trapezoidal rule rang by +-0.9 nA step to step
+# on pA currents, KIT_NOTES.md), abstol 1e-15 A for pA currents, and a step ceiling
+# of the run's length / LONG_STEPS (a count, not seconds).  The tail needs chgtol
+# 1e-20 (at the default 1e-14 C lsup_cm_x1's VDDH tail came out 2.3 % low); a hold
+# with it ended in "Timestep too small" at the input ramp under a 0.1-10 ms
+# ceiling, and a held current needs no edge charge, so the hold keeps the default.
+# Measured against finer steps in README.md ("Held input", "Energy per edge").
 LONG_STEPS = 1000
 HOLD = "method=gear reltol=1e-4 trtol=0.1 abstol=1e-15"
+TAIL = HOLD + " chgtol=1e-20"
 LONG_MARGIN = 1.3e-4
 
 
 def long_transient(options, length_ns):
     """(Transient, stop ns) of a run whose last measure lies at length_ns: `options`
-    (HOLD), the step ceiling length_ns / LONG_STEPS, the stop LONG_MARGIN past it
+    (HOLD or TAIL), the step ceiling length_ns / LONG_STEPS, the stop LONG_MARGIN past it
     (a margin of STOP_MARGIN_NS would vanish in the printed stop time of a long run)."""
     return (Transient(f"long, {LONG_STEPS} steps", options, STEP_CONTROL.step_ns, length_ns / LONG_STEPS),
             length_ns * (1 + LONG_MARGIN))

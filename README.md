@@ -86,9 +86,26 @@ committed file, and with tests/xcheck's own run).
   (spice.ENERGY_WINDOW_NS) times its voltage, less the settled static current: that of the state
   left until the input's 50 % point, that of the state reached after it. The report keeps the
   load's charge (C V^2 from VDDH when X rises); the Liberty's internal_power drops 1/2 C V^2 of
-  the load from the output's supply, which OpenSTA adds back. The window is part of the definition:
-  after A rises, the mirror node of lsup_cm_x1 settles as 1/t (KIT_NOTES), about 2 fC (2 % of the
-  VDDH rise energy) per decade of time.
+  the load from the output's supply, which OpenSTA adds back. The window is part of the definition
+  (the Liberty's internal_power and the ranking's energy per cycle are window figures), and what
+  an edge still draws after it is reported beside it (issue 24): each report's table "Energy
+  after the window" gives, per supply, input edge and corner, the energy from the window's end to
+  100 us after the edge starts and over its last decade (10 to 100 us), less the settled static
+  current of the state reached: the bench's settled edges run on to 100 us (flow/bench.py
+  deck(tail_ns=...): Gear, chgtol 1e-20, abstol 1e-15 A, 1000 steps; within 0.2 % of a 2 ns-step
+  run at reltol 1e-6 where that run found the operating point; the static part subtracted
+  inside ngspice, since a .meas integral prints 6 digits, 33 fJ of the 8.9 nJ that 27 uA draw at
+  3.3 V over 100 us). An edge followed by 100 us
+  of rest draws the window figure plus the first; a last decade above zero is what a 1/t tail
+  still adds per decade at 100 us. Measured, typ / slow / fast (every VDDL tail is under 0.03 fJ):
+  lsup_cm_x1, VDDH, A rising: 14.57 / 12.63 / 15.13 fJ after the window (9.8 / 10.3 / 7.9 % of
+  the window figure), 3.87 / 1.43 / 3.94 fJ of it in the last decade (the mirror node's 1/t
+  settling, KIT_NOTES); A falling under 0.0001 fJ. lsup_fb_x1, VDDH, A falling: 39.61 / 27.92 /
+  68.90 fJ (27 / 23 / 37 %), 9.07 / 3.71 / 16.87 fJ in the last decade (the diode node DIO
+  creeping up after the feedback cut, see Held input; at 100 us the cell still draws 11.4 pA
+  above its static current, typ); A rising 0.28 / -0.30 / 0.27 fJ. lsup_kp_x1, VDDH,
+  A rising: 1.435 / 1.007 / 1.205 fJ (0.5 / 0.4 / 0.3 %); A falling under 0.001 fJ. Cost: 9
+  transients, 16 core-s for the three cells (8.6 s on 2 cores); tests/gates/tail.py 16 core-s.
 - **Leakage** per state and per supply is the operating point (before, the Liberty took the VDDH
   current 14-15 ns after the edge: 153474 pW for state A at typ against 1.93 pW settled). The
   operating point is solved at ngspice reltol 1e-5 (char.py's leakage deck, tests/xcheck's op):
@@ -310,6 +327,7 @@ Python, own Liberty reader, corner read from the library name; imports neither).
 | hold.gate_hold_mismatch | every report's mismatch samples nearest 1 nA (the 3 smallest over it and the 3 largest under it, per state) re-run on this path's deck with the same seed (`.option seed=N`, one cell per deck) | the same verdict over / under 1 nA; over it the current within 3 % | each re-run sample moved across 1 nA (its verdict flipped); each over-limit current 1.5x its tolerance up and down | the over-limit currents 0.5x up and down; the committed reports |
 | hold.gate_hold_derived | no simulation: each report's held-input summary (samples 1..40, count and seeds over 1 nA, the largest and its seed) from its own seed table, and reports/README.md's held columns (worst kit corner after 10 s, samples over 1 nA) from each cell's report | counts, lists and seeds exact; values as printed | the count one up and one down; an over-limit seed left out and an under-limit one listed (where a state has them); the largest written as the second largest, its seed as the second largest's; the ranking's worst current x2 and its count one up | the committed reports |
 | hold.gate_hold_case | ../shared/cases/c-fb-held-current/*.sp run as given (a run folder with the kit's .spiceinit and build/ as the deck names it), each `.meas ... find i(VVDDH) at=T` set against the report's held figure for the deck's cell, kit corner, input state and time (read from the deck: .lib, .temp, supplies, the input's PWL, T within 0.5 % of 100 ms or 10 s) | 3 % (the case's 1 ms step ceiling gives 9.769 uA, the report 9.635 uA: 1.4 %) | the report's figure 1.5x the tolerance up and down from the case's result; the other state's, the 10 s and the tt figure in its place; the deck at 125 C, measured at 50 ms, with mismatch sections: one line naming the deck | the figure 0.5x up and down; the case against the committed report |
+| tail.gate_tail_energy | every report's energy after the window (tests/xcheck/tail.py, its own deck: both settled edges run on to 100 us, Gear, chgtol 1e-20, 2000 steps; the supply currents from `wrdata` integrated on the simulator's points, the other instance's current at t = 0 as the static one; its own reader), every supply, input edge and corner, both spans | 1 % (+0.5 aJ); measured 0.1 % (0.04 aJ on the figures near zero) | every figure 1.5x its tolerance up and down; per corner the edges swapped, the supplies swapped, every figure x2 and x0.5 | every figure 0.5x up and down; the committed reports |
 | xcheck.gate_xcheck_waveform_math | crossing times (cubic through the two points either side) and charge of tests/xcheck against an RC circuit's analytic response, at the reference step control (0.25 ps) | 1e-4 of tau / of C V | the waveform delayed by 1.5e-4 tau either way; the current scaled so the charge moves 1.5x the tolerance either way | the waveform delayed and the charge moved 0.5x the tolerance; the undamaged RC response |
 | sim.gate_sim_typ, _slow, _fast | no simulation: every cell of the run in build/char/CORNER.bench.json (flow/char.py, `make lib`: the settled edges at the bench point 0.6 ns / 5 fF and one instance on the documents' pulse, extracted netlist): every figure present (delays, energy per supply per edge, static currents, pulse samples, crossings); every pulse sample a full-swing level equal to the Verilog view's (iverilog -gspecify on the same pulse); every output change of the view against the netlist's crossings of 50 % of the output supply: same count, values, order, each between the same two input edges; at typ each model change's delay from its input edge against the settled edge delay of that input edge, and the first one (the pulse's only edge from the operating point) against its pulse crossing too; the figures against the committed Liberty at the bench point | levels within 10 % of a rail; counts, values, order and windows exact; model delays 1 % (+1 ps, the Verilog step); energies 2 % (+0.5 aJ); currents 3 % | sim.gate_sim_damaged_copies_fail, sim.gate_sim_bad_input | the real cells |
 | sim.gate_sim_damaged_copies_fail | the check of sim.gate_sim_typ (sim.problems: the bench result against the Verilog view and the committed Liberty) on damaged copies of lsup_cm_x1: netlists through flow/bench.py, Verilog model copies, and copies of the build's bench result | as sim.gate_sim_typ: levels within 10 % of a rail; every output change of the model against the netlist's crossings; model delays 1 % (+1 ps); the Liberty figures within report.AGREE | netlists: A and the inner node swapped, VDD and VDDH swapped, 2x the delay, 2x the VDDH energy; models: inverted, the wrong level for 1 ns after each input edge, specify delays x(1 +- 1.5 %), x1.1 and x0.9; results: an output level 1 mV past 10 % of either rail, the pulse crossings one fewer, two more, one value flipped, two exchanged, one in the next window; each figure, the crossings and the samples absent | specify delays x(1 +- 0.5 %); levels exactly at 10 % of a rail; a crossing 1 ps before its window's end; the real cell (the build's bench JSON at typ) |

@@ -28,8 +28,8 @@ log an error names still exists after the run.
 | verilog.py --lib L | cells/*/CELL.v + Liberty | build/views/coshift.v (specify delays: the typ Liberty at the bench point, 0.6 ns / 5 fF) |
 | block.py [--library build] | block/spec + LIB/views (LEF, three corners' Liberty), LIB/gds, LIB/sch; masters and VDDH pins from the cells' definitions | build/block/: the SDC generated from block/spec, the ORFS run, OpenSTA per corner (typ, slow, fast) with the SPEF (block/sta.tcl), merged GDS with DRC and LVS, one LVS run of a VDDH-open copy per row and master beside an unchanged copy (each its own circuit), the VDDH Via2 cut count per VDDH master instance (vddh_cuts in result.json), OpenSTA in one session per corner (block/sta.tcl reads a case list), result.json |
 | libcheck.py FILE... | Liberty | one line per missing pg_pin, voltage_map, related_power_pin, level-shifter attribute or malformed table |
-| bench.py CELL [--kit] | build/pex (or, with --kit, the kit cell of the definition from the kit's netlist) | the one bench: the documents' pulse for the sampled output, and one settled rising and one settled falling 1 ns edge into 5 fF for delays, energy per supply per edge and static currents (operating point); runs the Verilog view with specify delays (iverilog -gspecify) on the same pulse; measure_pulse: one instance on the pulse (Monte-Carlo); one deck writer (deck()) for the Liberty's, the bench's, the pulse and Monte-Carlo decks; results carry `crossings`, every 50 % crossing of the pulse instance's output; hold_deck()/held(): one instance's edge from its settled state, then held (any kit MOS section, temperature, supplies), each supply's current a given time after the edge; with seeds, one ngspice run sourcing the circuit once per seed (`setseed N`) |
-| report.py CELL... (`make report`) | build/views/coshift_CORNER.lib (our bench figures at the index point), tests/fixtures/kit_cells.json (kit columns), build/pex (lowest VDDL, Monte-Carlo, estimates, held input: the kit's five MOS sections and 40 mismatch samples), build/gds (area), reports/CELL.md (the lowest-VDDL start) | build/reports/CELL.md, README.md (ranking), unmet.tsv (the cells' rows), report.json (the data the tables are rendered from); `--publish` copies them to reports/ and merges the rows into tests/unmet.tsv (`make`); `--check` compares build/reports with reports/ and tests/unmet.tsv; `--mc N` N samples of each cell and its kit cell to build/mc/CELL.md (`make mc`: 200) |
+| bench.py CELL [--kit] | build/pex (or, with --kit, the kit cell of the definition from the kit's netlist) | the one bench: the documents' pulse for the sampled output, and one settled rising and one settled falling 1 ns edge into 5 fF for delays, energy per supply per edge and static currents (operating point); runs the Verilog view with specify delays (iverilog -gspecify) on the same pulse; measure_pulse: one instance on the pulse (Monte-Carlo); one deck writer (deck()) for the Liberty's, the bench's, the pulse and Monte-Carlo decks; results carry `crossings`, every 50 % crossing of the pulse instance's output; deck(tail_ns=...)/measure_tail(): the settled edges run on to spice.TAIL_NS, each supply's energy after the window and over the tail's last decade; hold_deck()/held(): one instance's edge from its settled state, then held (any kit MOS section, temperature, supplies), each supply's current a given time after the edge; with seeds, one ngspice run sourcing the circuit once per seed (`setseed N`) |
+| report.py CELL... (`make report`) | build/views/coshift_CORNER.lib (our bench figures at the index point), tests/fixtures/kit_cells.json (kit columns), build/pex (lowest VDDL, Monte-Carlo, estimates, energy after the window, held input: the kit's five MOS sections and 40 mismatch samples), build/gds (area), reports/CELL.md (the lowest-VDDL start) | build/reports/CELL.md, README.md (ranking), unmet.tsv (the cells' rows), report.json (the data the tables are rendered from); `--publish` copies them to reports/ and merges the rows into tests/unmet.tsv (`make`); `--check` compares build/reports with reports/ and tests/unmet.tsv; `--mc N` N samples of each cell and its kit cell to build/mc/CELL.md (`make mc`: 200) |
 | kitcells.py (`make kit-fixture`) | the kit cells named by cells/*/CELL.json "kit_cell", the kit's netlist and GDS | tests/fixtures/kit_cells.json: per kit cell bench figures at every corner, lowest VDDL (bisection, every point), 50 Monte-Carlo samples, area; origin (kit CHANGELOG heading and versions.txt sha256, ngspice version, the bench and Monte-Carlo decks' settings lines, netlist/GDS paths and sha256, command, date); sample()/sample_problems(): the fixed sample CI re-simulates |
 | estimate.py (module) | build/pex + operating points | alpha C V^2 f and short-circuit (F7) energy per cycle per supply, context for reports/ |
 | xor_kit.py | build/gds | Activ/GatPoly/Metal1 XOR against every kit cell; exit 1 if one is equal |
@@ -37,7 +37,7 @@ log an error names still exists after the run.
 | roadmap.py [--source PATH] \| --unmet \| --check (make roadmap) | ../shared/ROADMAP.md; the tree; tests/roadmap_evidence.tsv | tests/fixtures/roadmap.tsv (the deliverables table with source, sha256, command, date); the roadmap/ rows of tests/unmet.tsv, one per ID whose evidence does not hold (RULES: check and damages per rule kind) |
 | accuracy.py [--corner C]... [CELL...] (make accuracy) | build/pex, reports/CELL.md (lowest VDDL) | build/accuracy/accuracy.md: worst error per entry type and ngspice time of spice.STEP_CONTROL and the former fixed 2 ps against spice.REFERENCE (0.25 ps), references kept by deck checksum |
 | cost.py step NAME [CELL] -- CMD \| --total START \| [--log F] [--against F2] [--write] (make cost) | build/cost/records.jsonl (every make recipe, gate and tool run: wall time, core-seconds from wait4, the gate's verdict, the run's cells) | the table per step and gate (fixed part, per-cell part: a tool run belongs to the cell its command or folder names; with --against another run's records, measured as the difference of the two runs), projected to the roadmap's 12 and 25 cells on 2 cores; --write: tests/cost.tsv (the gate times tests/run.py schedules by) and the ci/ rows of tests/unmet.tsv (a 2-core run's cell over 2.5 min, a projection over 60 min) |
-| spice.py (module) | a deck | the one ngspice runner: private folder, kit .spiceinit, one thread; the corners, the step controls (STEP_CONTROL; HOLD, long_transient(): Gear, abstol 1e-15, a step ceiling by count) |
+| spice.py (module) | a deck | the one ngspice runner: private folder, kit .spiceinit, one thread; the corners, the step controls (STEP_CONTROL; HOLD and TAIL, long_transient(): Gear, abstol 1e-15, a step ceiling by count), ENERGY_WINDOW_NS, TAIL_NS |
 | celldef.py [CELL... \| --file PATH] (module) | cells/CELL/CELL.json | the checked definition; the CLI prints each cell's pins and arcs |
 | common.py (module) | | kit lookup (NoKit), one-line errors (FlowError), tool runs, publish() |
 

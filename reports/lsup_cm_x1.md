@@ -42,6 +42,28 @@ currents: operating point (settled DC). Area: bounding box of all drawn layers
 | static current from VDDH, A high | 585 fA | 575.3 fA | 44.9 pA | 41.23 pA | 1.575 pA | 564.7 fA |
 | static current from VDDH, A low | 27.24 uA | 1.188 pA | 11.36 uA | 91.76 pA | 56.59 uA | 7.414 pA |
 
+## Energy after the window
+
+What each edge of lsup_cm_x1 still draws after the 20 ns of the energy figures above: the bench's
+settled edges (same edge, load and corners) run on to 100 us after the edge starts (flow/bench.py
+deck(tail_ns=...): Gear, chgtol 1e-20, abstol 1e-15 A, 1000 steps), and each supply's energy
+from the window's end to 100 us, and over its last decade (10 us to 100 us), less the settled static
+current of the state reached, as in the window figure. The window figure plus the first is the
+energy of an edge followed by 100 us of rest; the last decade is what a 1/t tail still adds per decade
+at 100 us (near zero: settled). Not run for sg13g2_LevelUp. tests/gates/tail.py re-simulates every
+figure on its own deck.
+
+| energy after the window | typ | slow | fast |
+| --- | --- | --- | --- |
+| energy from VDDL, A rising, 20 ns to 100 us | -2.351 aJ | -2.435 aJ | -1.975 aJ |
+| energy from VDDL, A rising, 10 us to 100 us | -0.6143 aJ | -0.3109 aJ | -0.5143 aJ |
+| energy from VDDL, A falling, 20 ns to 100 us | 0.0001926 aJ | -6.093e-05 aJ | -0.000343 aJ |
+| energy from VDDL, A falling, 10 us to 100 us | 0.0001739 aJ | -5.939e-05 aJ | -0.0003051 aJ |
+| energy from VDDH, A rising, 20 ns to 100 us | 14.57 fJ | 12.63 fJ | 15.13 fJ |
+| energy from VDDH, A rising, 10 us to 100 us | 3.872 fJ | 1.429 fJ | 3.936 fJ |
+| energy from VDDH, A falling, 20 ns to 100 us | 0.02945 aJ | 0.01533 aJ | -0.03158 aJ |
+| energy from VDDH, A falling, 10 us to 100 us | 0.02679 aJ | 0.01415 aJ | -0.02861 aJ |
+
 ## Lowest working VDDL (slow corner, VDDH 3 V)
 
 The full bench (both settled edges and the pulse) at mos_ss, 125 C, VDDH 3 V,

@@ -42,6 +42,28 @@ currents: operating point (settled DC). Area: bounding box of all drawn layers
 | static current from VDDH, A high | 437.8 fA | 575.3 fA | 28.61 pA | 41.23 pA | 1.42 pA | 564.7 fA |
 | static current from VDDH, A low | 924.4 fA | 1.188 pA | 55.63 pA | 91.76 pA | 1.694 pA | 7.414 pA |
 
+## Energy after the window
+
+What each edge of lsup_fb_x1 still draws after the 20 ns of the energy figures above: the bench's
+settled edges (same edge, load and corners) run on to 100 us after the edge starts (flow/bench.py
+deck(tail_ns=...): Gear, chgtol 1e-20, abstol 1e-15 A, 1000 steps), and each supply's energy
+from the window's end to 100 us, and over its last decade (10 us to 100 us), less the settled static
+current of the state reached, as in the window figure. The window figure plus the first is the
+energy of an edge followed by 100 us of rest; the last decade is what a 1/t tail still adds per decade
+at 100 us (near zero: settled). Not run for sg13g2_LevelUp. tests/gates/tail.py re-simulates every
+figure on its own deck.
+
+| energy after the window | typ | slow | fast |
+| --- | --- | --- | --- |
+| energy from VDDL, A rising, 20 ns to 100 us | -1.79 aJ | -1.776 aJ | -1.504 aJ |
+| energy from VDDL, A rising, 10 us to 100 us | -0.4599 aJ | -0.1195 aJ | -0.3822 aJ |
+| energy from VDDL, A falling, 20 ns to 100 us | -24.12 aJ | -26.65 aJ | -20.1 aJ |
+| energy from VDDL, A falling, 10 us to 100 us | -6.085 aJ | -4.307 aJ | -5.081 aJ |
+| energy from VDDH, A rising, 20 ns to 100 us | 282.4 aJ | -300 aJ | 274.1 aJ |
+| energy from VDDH, A rising, 10 us to 100 us | 44.99 aJ | -404.6 aJ | 71.91 aJ |
+| energy from VDDH, A falling, 20 ns to 100 us | 39.61 fJ | 27.92 fJ | 68.9 fJ |
+| energy from VDDH, A falling, 10 us to 100 us | 9.068 fJ | 3.712 fJ | 16.87 fJ |
+
 ## Lowest working VDDL (slow corner, VDDH 3 V)
 
 The full bench (both settled edges and the pulse) at mos_ss, 125 C, VDDH 3 V,

@@ -42,6 +42,28 @@ currents: operating point (settled DC). Area: bounding box of all drawn layers
 | static current from VDDH, A high | 676.2 fA | 575.3 fA | 47.35 pA | 41.23 pA | 2.779 pA | 564.7 fA |
 | static current from VDDH, A low | 1.532 pA | 1.188 pA | 123.5 pA | 91.76 pA | 6.743 pA | 7.414 pA |
 
+## Energy after the window
+
+What each edge of lsup_kp_x1 still draws after the 20 ns of the energy figures above: the bench's
+settled edges (same edge, load and corners) run on to 100 us after the edge starts (flow/bench.py
+deck(tail_ns=...): Gear, chgtol 1e-20, abstol 1e-15 A, 1000 steps), and each supply's energy
+from the window's end to 100 us, and over its last decade (10 us to 100 us), less the settled static
+current of the state reached, as in the window figure. The window figure plus the first is the
+energy of an edge followed by 100 us of rest; the last decade is what a 1/t tail still adds per decade
+at 100 us (near zero: settled). Not run for sg13g2_LevelUp. tests/gates/tail.py re-simulates every
+figure on its own deck.
+
+| energy after the window | typ | slow | fast |
+| --- | --- | --- | --- |
+| energy from VDDL, A rising, 20 ns to 100 us | -20.85 aJ | -24.03 aJ | -17.5 aJ |
+| energy from VDDL, A rising, 10 us to 100 us | -5.066 aJ | -4.16 aJ | -4.211 aJ |
+| energy from VDDL, A falling, 20 ns to 100 us | 0.0005762 aJ | -0.0003301 aJ | -0.0004935 aJ |
+| energy from VDDL, A falling, 10 us to 100 us | 0.0005283 aJ | -0.0002696 aJ | -0.0004459 aJ |
+| energy from VDDH, A rising, 20 ns to 100 us | 1.435 fJ | 1.007 fJ | 1.205 fJ |
+| energy from VDDH, A rising, 10 us to 100 us | 340.9 aJ | -194.4 aJ | 290.1 aJ |
+| energy from VDDH, A falling, 20 ns to 100 us | 0.1241 aJ | 0.06403 aJ | -0.1347 aJ |
+| energy from VDDH, A falling, 10 us to 100 us | 0.1126 aJ | 0.04504 aJ | -0.122 aJ |
+
 ## Lowest working VDDL (slow corner, VDDH 3 V)
 
 The full bench (both settled edges and the pulse) at mos_ss, 125 C, VDDH 3 V,
