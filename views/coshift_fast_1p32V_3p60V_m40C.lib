@@ -130,7 +130,7 @@ library (coshift_fast_1p32V_3p60V_m40C) {
             "0.343208, 0.372839, 0.471581, 0.552515, 0.686975, 0.912197", \
             "0.459179, 0.489588, 0.587004, 0.666891, 0.800457, 1.02502", \
             "0.666718, 0.70299, 0.80811, 0.885938, 1.01715, 1.23961", \
-            "0.930842, 0.974235, 1.09442, 1.17381, 1.30176, 1.52098" \
+            "0.930842, 0.974234, 1.09442, 1.17381, 1.30176, 1.52098" \
           );
         }
         rise_transition (coshift_delay_6x6) {
@@ -142,7 +142,7 @@ library (coshift_fast_1p32V_3p60V_m40C) {
             "0.0409342, 0.0667924, 0.185518, 0.296349, 0.482586, 0.794755", \
             "0.0454878, 0.0704812, 0.185946, 0.296041, 0.482233, 0.794504", \
             "0.0627245, 0.0897652, 0.197726, 0.300694, 0.482818, 0.794491", \
-            "0.0870496, 0.118145, 0.224517, 0.318105, 0.489342, 0.795796" \
+            "0.0870498, 0.118144, 0.224518, 0.318105, 0.489341, 0.795794" \
           );
         }
         cell_fall (coshift_delay_6x6) {
@@ -207,7 +207,7 @@ library (coshift_fast_1p32V_3p60V_m40C) {
           values ( \
             "0.153233, 0.172897, 0.285955, 0.38566, 0.551951, 0.831355", \
             "0.147736, 0.167543, 0.280957, 0.380814, 0.547227, 0.82671", \
-            "0.137065, 0.157462, 0.271668, 0.371762, 0.538388, 0.818058", \
+            "0.137064, 0.157462, 0.271668, 0.371762, 0.538388, 0.818058", \
             "0.139633, 0.158936, 0.270692, 0.369761, 0.535505, 0.81453", \
             "0.154637, 0.169872, 0.27555, 0.372182, 0.535514, 0.812447", \
             "0.178634, 0.190561, 0.286951, 0.380368, 0.540164, 0.81357" \
@@ -300,7 +300,7 @@ library (coshift_fast_1p32V_3p60V_m40C) {
             "0.438117, 0.480154, 0.672733, 0.836804, 1.10845, 1.5622", \
             "0.5181, 0.560386, 0.753329, 0.917173, 1.18839, 1.64173", \
             "0.581907, 0.624296, 0.817577, 0.98141, 1.25238, 1.70539", \
-            "0.687261, 0.729798, 0.923681, 1.08761, 1.35828, 1.81074", \
+            "0.687261, 0.729798, 0.923681, 1.08761, 1.35828, 1.81073", \
             "0.803295, 0.846386, 1.04006, 1.2037, 1.47379, 1.92546" \
           );
         }
@@ -311,8 +311,8 @@ library (coshift_fast_1p32V_3p60V_m40C) {
             "0.0595029, 0.115219, 0.379848, 0.605142, 0.977962, 1.60256", \
             "0.0595043, 0.115219, 0.37985, 0.605144, 0.977962, 1.60255", \
             "0.059508, 0.115223, 0.37985, 0.605144, 0.97796, 1.60259", \
-            "0.0595171, 0.115228, 0.37985, 0.605152, 0.977962, 1.60259", \
-            "0.0596029, 0.115277, 0.379863, 0.605175, 0.977969, 1.60257", \
+            "0.0595166, 0.115228, 0.379849, 0.605153, 0.977963, 1.60257", \
+            "0.0596029, 0.115277, 0.379863, 0.605175, 0.977968, 1.60257", \
             "0.0611253, 0.116363, 0.379993, 0.605216, 0.977989, 1.60258" \
           );
         }
@@ -335,8 +335,8 @@ library (coshift_fast_1p32V_3p60V_m40C) {
             "0.0486829, 0.0726248, 0.191469, 0.299304, 0.480612, 0.785703", \
             "0.0486466, 0.0725883, 0.191422, 0.299254, 0.480565, 0.78567", \
             "0.0486286, 0.0725755, 0.191399, 0.299227, 0.480535, 0.785624", \
-            "0.0486935, 0.0726147, 0.191402, 0.299229, 0.480529, 0.785618", \
-            "0.0488384, 0.0727541, 0.191465, 0.299241, 0.480494, 0.785591", \
+            "0.0486935, 0.0726147, 0.191401, 0.299229, 0.480529, 0.785616", \
+            "0.0488384, 0.0727541, 0.191465, 0.299241, 0.480494, 0.785592", \
             "0.0492388, 0.0731226, 0.191638, 0.29936, 0.480593, 0.785623" \
           );
         }
@@ -348,7 +348,7 @@ library (coshift_fast_1p32V_3p60V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.0234, 0.039, 0.0648, 0.108");
           values ( \
-            "-0.0015993, -0.00159649, -0.00159256, -0.00159169, -0.00159108, -0.00159069", \
+            "-0.00159928, -0.00159645, -0.00159253, -0.00159166, -0.00159105, -0.00159066", \
             "-0.00157196, -0.00157288, -0.00157357, -0.00157353, -0.00157342, -0.00157332", \
             "0.000209454, 0.000208583, 0.000206723, 0.000206121, 0.000205664, 0.000205355", \
             "0.00277653, 0.00277591, 0.00277418, 0.00277344, 0.00277278, 0.00277224", \
@@ -360,7 +360,7 @@ library (coshift_fast_1p32V_3p60V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.0234, 0.039, 0.0648, 0.108");
           values ( \
-            "0.0133719, 0.013376, 0.01338, 0.0133808, 0.0133813, 0.0133815", \
+            "0.013372, 0.0133761, 0.01338, 0.0133808, 0.0133813, 0.0133817", \
             "0.013604, 0.013603, 0.0136026, 0.0136026, 0.0136028, 0.0136028", \
             "0.0155812, 0.01558, 0.0155783, 0.0155779, 0.0155776, 0.0155775", \
             "0.0182418, 0.0182409, 0.018239, 0.0182385, 0.0182382, 0.018238", \
@@ -388,7 +388,7 @@ library (coshift_fast_1p32V_3p60V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.0234, 0.039, 0.0648, 0.108");
           values ( \
-            "0.179692, 0.152988, 0.0337582, -0.0669767, -0.23367, -0.513003", \
+            "0.179692, 0.152988, 0.0337585, -0.0669767, -0.23367, -0.513003", \
             "0.17919, 0.152539, 0.0334198, -0.0672575, -0.23389, -0.51317", \
             "0.178923, 0.152277, 0.0331404, -0.0675253, -0.234129, -0.513372", \
             "0.17813, 0.151718, 0.032897, -0.0677698, -0.234366, -0.513596", \
@@ -479,12 +479,12 @@ library (coshift_fast_1p32V_3p60V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.0234, 0.039, 0.0648, 0.108");
           values ( \
-            "0.0447707, 0.0705022, 0.197075, 0.305862, 0.485756, 0.78707", \
-            "0.0447736, 0.0705054, 0.197075, 0.305861, 0.485756, 0.787064", \
-            "0.0447784, 0.0705066, 0.197075, 0.305861, 0.485754, 0.787077", \
+            "0.0447703, 0.070503, 0.197075, 0.305861, 0.485752, 0.787069", \
+            "0.0447742, 0.0705052, 0.197075, 0.305862, 0.485752, 0.787064", \
+            "0.0447788, 0.0705087, 0.197075, 0.30586, 0.485754, 0.787077", \
             "0.0447592, 0.0705014, 0.197077, 0.305861, 0.485753, 0.787076", \
             "0.0447574, 0.0704507, 0.196874, 0.305544, 0.485513, 0.786927", \
-            "0.0449975, 0.0705956, 0.196992, 0.305729, 0.485536, 0.786659" \
+            "0.0449972, 0.0705961, 0.196991, 0.305728, 0.48554, 0.786664" \
           );
         }
         cell_fall (coshift_delay_6x6) {
@@ -492,8 +492,8 @@ library (coshift_fast_1p32V_3p60V_m40C) {
           index_2 ("0.001, 0.005, 0.0234, 0.039, 0.0648, 0.108");
           values ( \
             "0.294984, 0.316112, 0.396025, 0.459896, 0.565195, 0.741996", \
-            "0.322992, 0.344117, 0.424055, 0.487951, 0.59327, 0.770079", \
-            "0.36811, 0.389228, 0.469155, 0.533082, 0.638454, 0.815311", \
+            "0.322991, 0.344117, 0.424055, 0.487951, 0.59327, 0.770079", \
+            "0.36811, 0.389228, 0.469156, 0.533082, 0.638454, 0.815311", \
             "0.40152, 0.422613, 0.502477, 0.566463, 0.671905, 0.848831", \
             "0.458665, 0.479777, 0.559746, 0.623709, 0.729116, 0.905959", \
             "0.531805, 0.552925, 0.632971, 0.696989, 0.802466, 0.979406" \
@@ -503,12 +503,12 @@ library (coshift_fast_1p32V_3p60V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.0234, 0.039, 0.0648, 0.108");
           values ( \
-            "0.0515992, 0.0704578, 0.160206, 0.241292, 0.378821, 0.612591", \
-            "0.0515961, 0.0704541, 0.160199, 0.241285, 0.378823, 0.612618", \
-            "0.0516004, 0.0704699, 0.160213, 0.241289, 0.378836, 0.612695", \
+            "0.0515988, 0.0704576, 0.160206, 0.241292, 0.378818, 0.612591", \
+            "0.0515954, 0.0704544, 0.160199, 0.241285, 0.378824, 0.612618", \
+            "0.0516007, 0.0704699, 0.160214, 0.241289, 0.378836, 0.612695", \
             "0.051595, 0.0704146, 0.160113, 0.241224, 0.378845, 0.612728", \
             "0.0517388, 0.0705541, 0.160102, 0.241083, 0.378516, 0.612392", \
-            "0.052013, 0.0707868, 0.160239, 0.24123, 0.378771, 0.61264" \
+            "0.052013, 0.0707869, 0.160239, 0.24123, 0.37877, 0.612641" \
           );
         }
       }
@@ -519,9 +519,9 @@ library (coshift_fast_1p32V_3p60V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.0234, 0.039, 0.0648, 0.108");
           values ( \
-            "-0.0029921, -0.00299066, -0.00298817, -0.0029875, -0.00298698, -0.00298664", \
-            "-0.00310446, -0.00310466, -0.00310499, -0.00310502, -0.00310502, -0.00310498", \
-            "-0.00162798, -0.00162805, -0.00162821, -0.00162828, -0.00162835, -0.00162841", \
+            "-0.00299212, -0.00299069, -0.00298818, -0.00298751, -0.00298699, -0.00298665", \
+            "-0.00310445, -0.00310466, -0.00310499, -0.00310503, -0.00310502, -0.00310498", \
+            "-0.00162798, -0.00162804, -0.00162821, -0.00162828, -0.00162834, -0.00162841", \
             "0.000699497, 0.000699477, 0.000699402, 0.000699358, 0.000699311, 0.000699257", \
             "0.00716311, 0.00716311, 0.00716309, 0.00716309, 0.00716308, 0.00716305", \
             "0.0201524, 0.0201524, 0.0201524, 0.0201524, 0.0201524, 0.0201524" \
@@ -531,7 +531,7 @@ library (coshift_fast_1p32V_3p60V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.0234, 0.039, 0.0648, 0.108");
           values ( \
-            "0.0192548, 0.0192559, 0.0192577, 0.0192581, 0.0192583, 0.0192586", \
+            "0.0192546, 0.0192559, 0.0192577, 0.0192581, 0.0192583, 0.0192586", \
             "0.0193868, 0.0193868, 0.019387, 0.0193872, 0.0193873, 0.0193874", \
             "0.0212695, 0.0212695, 0.0212695, 0.0212695, 0.0212695, 0.0212695", \
             "0.023855, 0.023855, 0.023855, 0.023855, 0.023855, 0.023855", \

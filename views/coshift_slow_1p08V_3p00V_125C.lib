@@ -129,8 +129,8 @@ library (coshift_slow_1p08V_3p00V_125C) {
             "0.801831, 0.891833, 1.16153, 1.35167, 1.66492, 2.19138", \
             "0.881441, 0.971103, 1.2403, 1.43051, 1.74392, 2.27052", \
             "0.997868, 1.08695, 1.35517, 1.54538, 1.85896, 2.38569", \
-            "1.33235, 1.42008, 1.68541, 1.8752, 2.18873, 2.71551", \
-            "1.99505, 2.08418, 2.34566, 2.53247, 2.84305, 3.3674" \
+            "1.33235, 1.42008, 1.68541, 1.8752, 2.18874, 2.71551", \
+            "1.99505, 2.08418, 2.34566, 2.53247, 2.84304, 3.3674" \
           );
         }
         rise_transition (coshift_delay_6x6) {
@@ -139,10 +139,10 @@ library (coshift_slow_1p08V_3p00V_125C) {
           values ( \
             "0.140605, 0.214308, 0.48867, 0.734586, 1.16979, 1.91846", \
             "0.140383, 0.214113, 0.488496, 0.734475, 1.16974, 1.91843", \
-            "0.139053, 0.212678, 0.487201, 0.73365, 1.16939, 1.91827", \
-            "0.136842, 0.21035, 0.48513, 0.732311, 1.16881, 1.91797", \
-            "0.132136, 0.2053, 0.480608, 0.729412, 1.16741, 1.91718", \
-            "0.145333, 0.215514, 0.483075, 0.729532, 1.16626, 1.91604" \
+            "0.139053, 0.212678, 0.4872, 0.73365, 1.16939, 1.91827", \
+            "0.136843, 0.21035, 0.485131, 0.732311, 1.16881, 1.91797", \
+            "0.132136, 0.205298, 0.480592, 0.729393, 1.16742, 1.91716", \
+            "0.145349, 0.215522, 0.483075, 0.729532, 1.16626, 1.91606" \
           );
         }
         cell_fall (coshift_delay_6x6) {
@@ -153,7 +153,7 @@ library (coshift_slow_1p08V_3p00V_125C) {
             "1.07065, 1.14554, 1.34985, 1.47807, 1.67552, 2.00289", \
             "1.13696, 1.21177, 1.41602, 1.54423, 1.74167, 2.06905", \
             "1.18491, 1.25972, 1.46393, 1.59212, 1.78954, 2.11692", \
-            "1.26393, 1.33877, 1.54298, 1.67115, 1.86854, 2.19589", \
+            "1.26393, 1.33877, 1.54297, 1.67115, 1.86854, 2.19589", \
             "1.35877, 1.43395, 1.63904, 1.76756, 1.96518, 2.2927" \
           );
         }
@@ -164,9 +164,9 @@ library (coshift_slow_1p08V_3p00V_125C) {
             "0.120049, 0.173495, 0.333383, 0.46625, 0.708918, 1.14344", \
             "0.120113, 0.173555, 0.333432, 0.46629, 0.708927, 1.14344", \
             "0.120201, 0.17365, 0.333522, 0.466365, 0.708962, 1.14345", \
-            "0.120241, 0.173701, 0.333578, 0.466407, 0.708978, 1.14345", \
-            "0.120534, 0.174026, 0.333846, 0.466584, 0.709056, 1.14346", \
-            "0.121542, 0.17525, 0.335336, 0.4679, 0.710008, 1.144" \
+            "0.12024, 0.1737, 0.333578, 0.466407, 0.708978, 1.14345", \
+            "0.120535, 0.174025, 0.333841, 0.466589, 0.709065, 1.14347", \
+            "0.121542, 0.175248, 0.335337, 0.46789, 0.710012, 1.144" \
           );
         }
       }
@@ -180,7 +180,7 @@ library (coshift_slow_1p08V_3p00V_125C) {
             "-0.000521582, -0.000521544, -0.00052151, -0.000521506, -0.000521504, -0.000521506", \
             "-0.000780201, -0.000780203, -0.000780203, -0.000780202, -0.000780203, -0.000780207", \
             "-0.000704832, -0.000704833, -0.000704835, -0.000704836, -0.000704838, -0.000704844", \
-            "-0.000446975, -0.000446975, -0.000446976, -0.000446977, -0.00044698, -0.000446985", \
+            "-0.000446975, -0.000446975, -0.000446976, -0.000446978, -0.00044698, -0.000446985", \
             "0.000351021, 0.000351021, 0.000351019, 0.000351018, 0.000351015, 0.000351009", \
             "0.00205947, 0.00205947, 0.00205946, 0.00205946, 0.00205946, 0.00205945" \
           );
@@ -221,7 +221,7 @@ library (coshift_slow_1p08V_3p00V_125C) {
             "0.0478454, 0.0254744, -0.0625336, -0.133862, -0.250841, -0.445946", \
             "0.0449766, 0.0225936, -0.0654414, -0.136784, -0.253769, -0.448871", \
             "0.0430198, 0.0206338, -0.0674222, -0.138777, -0.255768, -0.45087", \
-            "0.0400888, 0.0176818, -0.0704522, -0.141837, -0.258846, -0.453951", \
+            "0.0400888, 0.0176848, -0.0704522, -0.141837, -0.258846, -0.453951", \
             "0.0365553, 0.0141093, -0.0741207, -0.145539, -0.262572, -0.457689" \
           );
         }
@@ -348,11 +348,11 @@ library (coshift_slow_1p08V_3p00V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.0234, 0.039, 0.0648, 0.108");
           values ( \
-            "-0.000667679, -0.000664756, -0.000662072, -0.000661583, -0.000661266, -0.00066108", \
+            "-0.000667682, -0.000664755, -0.000662071, -0.000661582, -0.000661265, -0.000661079", \
             "-0.000937577, -0.00093729, -0.000936226, -0.000935878, -0.000935619, -0.000935452", \
             "-0.000895474, -0.000895699, -0.000895905, -0.000895883, -0.000895831, -0.000895783", \
             "-0.000656889, -0.000657099, -0.000657457, -0.000657544, -0.000657593, -0.000657617", \
-            "0.000109409, 0.000109256, 0.000108902, 0.000108757, 0.000108623, 0.000108518", \
+            "0.000109407, 0.000109255, 0.000108902, 0.000108757, 0.000108623, 0.000108518", \
             "0.00177856, 0.00177845, 0.00177819, 0.00177804, 0.00177789, 0.00177775" \
           );
         }
@@ -479,10 +479,10 @@ library (coshift_slow_1p08V_3p00V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.0234, 0.039, 0.0648, 0.108");
           values ( \
-            "0.106193, 0.167703, 0.471589, 0.733144, 1.16551, 1.88918", \
+            "0.106193, 0.167703, 0.471589, 0.733143, 1.16551, 1.88918", \
             "0.106191, 0.167702, 0.471594, 0.733148, 1.1655, 1.88921", \
             "0.106193, 0.167702, 0.47159, 0.73315, 1.16552, 1.88918", \
-            "0.106195, 0.167707, 0.471597, 0.733155, 1.16551, 1.88919", \
+            "0.106196, 0.167705, 0.471602, 0.733165, 1.16551, 1.8892", \
             "0.106201, 0.167708, 0.471605, 0.733142, 1.16551, 1.88924", \
             "0.106163, 0.167691, 0.471599, 0.733154, 1.16552, 1.88923" \
           );
@@ -503,10 +503,10 @@ library (coshift_slow_1p08V_3p00V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.0234, 0.039, 0.0648, 0.108");
           values ( \
-            "0.112623, 0.149862, 0.319735, 0.472241, 0.732857, 1.17731", \
+            "0.112623, 0.149862, 0.319736, 0.472241, 0.732857, 1.17731", \
             "0.112622, 0.149862, 0.319738, 0.472236, 0.732848, 1.17731", \
             "0.11262, 0.149859, 0.319729, 0.472232, 0.732846, 1.17733", \
-            "0.112619, 0.149863, 0.319731, 0.472229, 0.732839, 1.17733", \
+            "0.112619, 0.149863, 0.319732, 0.472229, 0.732843, 1.17733", \
             "0.112593, 0.149862, 0.319754, 0.472243, 0.732848, 1.17734", \
             "0.112916, 0.150113, 0.319671, 0.471938, 0.732507, 1.1771" \
           );
@@ -519,10 +519,10 @@ library (coshift_slow_1p08V_3p00V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.0234, 0.039, 0.0648, 0.108");
           values ( \
-            "-0.00163902, -0.0016376, -0.00163582, -0.00163541, -0.00163512, -0.00163495", \
+            "-0.00163903, -0.00163761, -0.00163584, -0.00163543, -0.00163513, -0.00163496", \
             "-0.00192796, -0.00192777, -0.00192707, -0.00192678, -0.00192653, -0.00192636", \
             "-0.00193564, -0.00193566, -0.00193573, -0.00193574, -0.00193572, -0.00193571", \
-            "-0.00173845, -0.00173845, -0.00173844, -0.00173844, -0.00173844, -0.00173847", \
+            "-0.00173845, -0.00173845, -0.00173844, -0.00173844, -0.00173844, -0.00173845", \
             "-0.00105815, -0.00105814, -0.00105812, -0.00105811, -0.00105809, -0.00105811", \
             "0.000492018, 0.000492031, 0.000492061, 0.000492079, 0.000492098, 0.000492084" \
           );
@@ -547,7 +547,7 @@ library (coshift_slow_1p08V_3p00V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.0234, 0.039, 0.0648, 0.108");
           values ( \
-            "0.193319, 0.211729, 0.29631, 0.36801, 0.486819, 0.685659", \
+            "0.19332, 0.211729, 0.29631, 0.36801, 0.486819, 0.685659", \
             "0.193632, 0.212067, 0.296682, 0.368385, 0.487197, 0.686049", \
             "0.192811, 0.211249, 0.29589, 0.367605, 0.486444, 0.685329", \
             "0.192781, 0.211222, 0.295875, 0.367587, 0.486411, 0.68529", \
@@ -562,7 +562,7 @@ library (coshift_slow_1p08V_3p00V_125C) {
             "0.22038, 0.198692, 0.103693, 0.025273, -0.101672, -0.308821", \
             "0.219859, 0.198216, 0.103347, 0.0250036, -0.101853, -0.308911", \
             "0.218317, 0.196745, 0.102126, 0.02396, -0.102667, -0.309463", \
-            "0.217473, 0.195923, 0.101399, 0.0233165, -0.103184, -0.309818", \
+            "0.217473, 0.195923, 0.101399, 0.0233168, -0.103184, -0.309818", \
             "0.216831, 0.195287, 0.100811, 0.0228108, -0.103536, -0.309956", \
             "0.216379, 0.194965, 0.100883, 0.0230337, -0.103139, -0.309339" \
           );

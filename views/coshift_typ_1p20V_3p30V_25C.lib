@@ -127,10 +127,10 @@ library (coshift_typ_1p20V_3p30V_25C) {
           values ( \
             "0.386478, 0.435659, 0.588849, 0.706746, 0.902719, 1.23132", \
             "0.411241, 0.460339, 0.613477, 0.731433, 0.927462, 1.2561", \
-            "0.501522, 0.550115, 0.702731, 0.820869, 1.01707, 1.34583", \
+            "0.501522, 0.550115, 0.702731, 0.82087, 1.01707, 1.34583", \
             "0.629894, 0.677852, 0.829359, 0.94742, 1.14359, 1.47237", \
-            "0.951711, 1.00175, 1.15254, 1.2685, 1.46274, 1.79005", \
-            "1.42292, 1.48266, 1.65364, 1.76883, 1.95904, 2.28255" \
+            "0.951711, 1.00175, 1.15254, 1.26849, 1.46274, 1.79005", \
+            "1.42292, 1.48267, 1.65364, 1.76883, 1.95904, 2.28255" \
           );
         }
         rise_transition (coshift_delay_6x6) {
@@ -139,10 +139,10 @@ library (coshift_typ_1p20V_3p30V_25C) {
           values ( \
             "0.0722824, 0.11394, 0.284403, 0.443594, 0.717631, 1.17998", \
             "0.0719512, 0.113596, 0.284156, 0.443462, 0.717567, 1.17995", \
-            "0.0699965, 0.111612, 0.282754, 0.442728, 0.717205, 1.17972", \
-            "0.0678634, 0.109402, 0.281225, 0.441883, 0.716727, 1.1794", \
-            "0.0783443, 0.118761, 0.284123, 0.441973, 0.715978, 1.17879", \
-            "0.109827, 0.154268, 0.31509, 0.459146, 0.719904, 1.17902" \
+            "0.0699969, 0.111612, 0.282754, 0.442728, 0.717204, 1.17972", \
+            "0.0678629, 0.109401, 0.281231, 0.441884, 0.716722, 1.17939", \
+            "0.0783442, 0.118761, 0.284118, 0.441968, 0.715991, 1.17878", \
+            "0.109826, 0.154263, 0.315088, 0.459166, 0.719907, 1.17902" \
           );
         }
         cell_fall (coshift_delay_6x6) {
@@ -152,7 +152,7 @@ library (coshift_typ_1p20V_3p30V_25C) {
             "0.525626, 0.569193, 0.693652, 0.778704, 0.915681, 1.14495", \
             "0.552691, 0.596207, 0.720657, 0.805706, 0.942682, 1.17196", \
             "0.59766, 0.641159, 0.765544, 0.850564, 0.987523, 1.2168", \
-            "0.629592, 0.673109, 0.797485, 0.882485, 1.01943, 1.24869", \
+            "0.629591, 0.673109, 0.797485, 0.882485, 1.01943, 1.24869", \
             "0.680364, 0.72407, 0.848882, 0.934, 1.07104, 1.30033", \
             "0.751927, 0.795762, 0.920739, 1.00583, 1.14278, 1.3721" \
           );
@@ -161,12 +161,12 @@ library (coshift_typ_1p20V_3p30V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.0234, 0.039, 0.0648, 0.108");
           values ( \
-            "0.0639884, 0.0958518, 0.20406, 0.301612, 0.475837, 0.778469", \
+            "0.0639884, 0.0958519, 0.20406, 0.301612, 0.475837, 0.778469", \
             "0.0640637, 0.0959326, 0.204124, 0.301641, 0.475848, 0.77847", \
-            "0.0641538, 0.0960293, 0.204189, 0.301694, 0.475859, 0.778469", \
-            "0.064315, 0.096202, 0.204326, 0.301767, 0.475885, 0.778475", \
-            "0.0648864, 0.0968837, 0.205026, 0.302332, 0.476241, 0.778662", \
-            "0.0654674, 0.0974977, 0.205405, 0.302481, 0.476295, 0.778823" \
+            "0.0641536, 0.0960288, 0.204192, 0.301695, 0.47586, 0.77847", \
+            "0.0643137, 0.0962043, 0.204328, 0.301763, 0.475891, 0.77848", \
+            "0.0648864, 0.0968837, 0.205025, 0.302333, 0.476239, 0.778658", \
+            "0.0654672, 0.0974977, 0.205405, 0.302479, 0.476295, 0.778825" \
           );
         }
       }
@@ -180,7 +180,7 @@ library (coshift_typ_1p20V_3p30V_25C) {
             "-0.000897431, -0.000897403, -0.000897366, -0.00089736, -0.000897355, -0.000897355", \
             "-0.00112484, -0.00112485, -0.00112485, -0.00112485, -0.00112485, -0.00112485", \
             "-0.00068835, -0.000688351, -0.000688351, -0.000688353, -0.000688354, -0.000688356", \
-            "7.04406e-05, 7.04404e-05, 7.04397e-05, 7.04389e-05, 7.04375e-05, 7.04345e-05", \
+            "7.04407e-05, 7.04405e-05, 7.04395e-05, 7.04389e-05, 7.04375e-05, 7.04345e-05", \
             "0.00222783, 0.00222783, 0.00222783, 0.00222783, 0.00222783, 0.00222782", \
             "0.00663351, 0.00663351, 0.00663351, 0.00663351, 0.00663351, 0.00663351" \
           );
@@ -208,7 +208,7 @@ library (coshift_typ_1p20V_3p30V_25C) {
             "0.119835, 0.135869, 0.230448, 0.314093, 0.453729, 0.688452", \
             "0.117316, 0.133397, 0.228097, 0.311805, 0.451487, 0.686239", \
             "0.109276, 0.12564, 0.220928, 0.304864, 0.444734, 0.679618", \
-            "0.104083, 0.120746, 0.216363, 0.300375, 0.440321, 0.675288", \
+            "0.104082, 0.120746, 0.216363, 0.300375, 0.440321, 0.675288", \
             "0.106766, 0.122094, 0.214949, 0.297763, 0.436643, 0.670805", \
             "0.120882, 0.132596, 0.219528, 0.300074, 0.436621, 0.668674" \
           );
@@ -313,7 +313,7 @@ library (coshift_typ_1p20V_3p30V_25C) {
             "0.0892294, 0.171348, 0.563045, 0.896935, 1.44947, 2.37518", \
             "0.0892336, 0.171357, 0.563045, 0.89695, 1.44947, 2.37517", \
             "0.0892463, 0.171357, 0.563047, 0.896956, 1.44951, 2.37514", \
-            "0.089384, 0.17144, 0.563058, 0.896945, 1.44953, 2.37523" \
+            "0.089384, 0.17144, 0.563058, 0.896947, 1.44953, 2.37522" \
           );
         }
         cell_fall (coshift_delay_6x6) {
@@ -348,7 +348,7 @@ library (coshift_typ_1p20V_3p30V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.0234, 0.039, 0.0648, 0.108");
           values ( \
-            "-0.00107004, -0.00106679, -0.00106326, -0.00106255, -0.00106209, -0.00106179", \
+            "-0.00107004, -0.00106679, -0.00106326, -0.00106255, -0.00106208, -0.00106179", \
             "-0.00133252, -0.00133269, -0.00133224, -0.00133196, -0.00133172, -0.00133155", \
             "-0.000944776, -0.000945115, -0.000945685, -0.000945805, -0.000945859, -0.000945877", \
             "-0.000220101, -0.000220382, -0.000221024, -0.000221252, -0.000221433, -0.000221562", \
@@ -479,21 +479,21 @@ library (coshift_typ_1p20V_3p30V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.0234, 0.039, 0.0648, 0.108");
           values ( \
-            "0.0658467, 0.103809, 0.29136, 0.452699, 0.719372, 1.16583", \
-            "0.065849, 0.10381, 0.291361, 0.452699, 0.719372, 1.16583", \
+            "0.0658463, 0.103809, 0.29136, 0.452699, 0.719371, 1.16583", \
+            "0.0658494, 0.10381, 0.291359, 0.452694, 0.719369, 1.16582", \
             "0.0658508, 0.103812, 0.291364, 0.452705, 0.719372, 1.16583", \
-            "0.0658544, 0.103814, 0.291361, 0.452697, 0.719372, 1.16583", \
-            "0.0658332, 0.103801, 0.291363, 0.452705, 0.71938, 1.16582", \
-            "0.0658352, 0.103751, 0.291137, 0.45235, 0.719094, 1.16563" \
+            "0.0658542, 0.103813, 0.291361, 0.452697, 0.719369, 1.16581", \
+            "0.0658332, 0.103801, 0.291364, 0.452705, 0.719379, 1.16582", \
+            "0.0658352, 0.103751, 0.291137, 0.45235, 0.719093, 1.16563" \
           );
         }
         cell_fall (coshift_delay_6x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.0234, 0.039, 0.0648, 0.108");
           values ( \
-            "0.481981, 0.511075, 0.61786, 0.701394, 0.838214, 1.06745", \
+            "0.481982, 0.511075, 0.617861, 0.701394, 0.838214, 1.06745", \
             "0.515381, 0.544473, 0.651283, 0.734838, 0.871678, 1.10092", \
-            "0.582381, 0.611466, 0.718288, 0.80188, 0.938766, 1.16804", \
+            "0.582381, 0.611466, 0.718288, 0.80188, 0.938767, 1.16804", \
             "0.632308, 0.661384, 0.768181, 0.851789, 0.988719, 1.21804", \
             "0.717146, 0.746226, 0.853029, 0.936625, 1.07354, 1.30298", \
             "0.827181, 0.856312, 0.963265, 1.04695, 1.18396, 1.41334" \
@@ -503,12 +503,12 @@ library (coshift_typ_1p20V_3p30V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.0234, 0.039, 0.0648, 0.108");
           values ( \
-            "0.071237, 0.0964035, 0.213728, 0.319361, 0.499057, 0.804418", \
-            "0.0712317, 0.0964016, 0.213721, 0.319354, 0.499053, 0.804435", \
-            "0.0712258, 0.0963986, 0.21372, 0.319349, 0.499056, 0.804487", \
-            "0.0712408, 0.0964245, 0.213742, 0.319362, 0.499061, 0.804518", \
-            "0.0713606, 0.0964805, 0.213547, 0.319095, 0.498856, 0.804436", \
-            "0.0716794, 0.0967576, 0.213749, 0.319231, 0.498795, 0.804138" \
+            "0.0712368, 0.0964035, 0.213728, 0.319361, 0.499057, 0.804418", \
+            "0.0712323, 0.0964018, 0.21372, 0.319353, 0.499055, 0.804434", \
+            "0.0712278, 0.096399, 0.21372, 0.319349, 0.499056, 0.804487", \
+            "0.0712407, 0.0964247, 0.213742, 0.319362, 0.499061, 0.804517", \
+            "0.0713606, 0.0964805, 0.213547, 0.319095, 0.498856, 0.804437", \
+            "0.0716773, 0.0967574, 0.213746, 0.319229, 0.498795, 0.804138" \
           );
         }
       }
@@ -519,11 +519,11 @@ library (coshift_typ_1p20V_3p30V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.0234, 0.039, 0.0648, 0.108");
           values ( \
-            "-0.00223851, -0.00223688, -0.00223455, -0.00223399, -0.00223358, -0.0022333", \
+            "-0.00223843, -0.0022368, -0.00223447, -0.0022339, -0.00223348, -0.00223322", \
             "-0.00254854, -0.00254866, -0.00254859, -0.00254846, -0.00254833, -0.00254822", \
             "-0.00227432, -0.00227433, -0.00227438, -0.00227439, -0.0022744, -0.00227443", \
-            "-0.0016552, -0.00165521, -0.00165522, -0.00165523, -0.00165523, -0.00165526", \
-            "0.000253075, 0.000253076, 0.000253076, 0.000253077, 0.000253076, 0.000253058", \
+            "-0.00165519, -0.0016552, -0.00165522, -0.00165523, -0.00165523, -0.00165526", \
+            "0.000253074, 0.000253076, 0.000253075, 0.000253076, 0.000253075, 0.000253057", \
             "0.00437064, 0.00437065, 0.00437066, 0.00437067, 0.00437067, 0.00437066" \
           );
         }
@@ -531,10 +531,10 @@ library (coshift_typ_1p20V_3p30V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.0234, 0.039, 0.0648, 0.108");
           values ( \
-            "0.0153741, 0.0153754, 0.015377, 0.0153772, 0.0153774, 0.0153777", \
-            "0.015159, 0.0151592, 0.0151596, 0.0151599, 0.01516, 0.0151601", \
-            "0.0155768, 0.0155768, 0.0155768, 0.0155769, 0.0155769, 0.0155769", \
-            "0.0163059, 0.0163059, 0.0163059, 0.0163059, 0.0163059, 0.0163059", \
+            "0.0153742, 0.0153754, 0.015377, 0.0153773, 0.0153776, 0.0153777", \
+            "0.0151589, 0.0151592, 0.0151596, 0.0151598, 0.01516, 0.01516", \
+            "0.0155769, 0.0155768, 0.0155769, 0.0155769, 0.0155769, 0.015577", \
+            "0.0163058, 0.0163059, 0.0163059, 0.0163059, 0.0163059, 0.0163059", \
             "0.0183838, 0.0183838, 0.0183838, 0.0183838, 0.0183838, 0.0183838", \
             "0.0226549, 0.0226549, 0.0226549, 0.0226549, 0.0226549, 0.0226549" \
           );
@@ -547,10 +547,10 @@ library (coshift_typ_1p20V_3p30V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.0234, 0.039, 0.0648, 0.108");
           values ( \
-            "0.242919, 0.265152, 0.367696, 0.45476, 0.599006, 0.840295", \
+            "0.242919, 0.265153, 0.367696, 0.45476, 0.599009, 0.840295", \
             "0.241796, 0.264051, 0.36666, 0.45375, 0.598039, 0.839371", \
             "0.240908, 0.263168, 0.365795, 0.452889, 0.597171, 0.838513", \
-            "0.24184, 0.264108, 0.366755, 0.453836, 0.598066, 0.839338", \
+            "0.241841, 0.264108, 0.366755, 0.453836, 0.598062, 0.839338", \
             "0.245475, 0.267744, 0.370405, 0.457489, 0.601633, 0.842741", \
             "0.253475, 0.275763, 0.378622, 0.465835, 0.609988, 0.850905" \
           );
@@ -563,7 +563,7 @@ library (coshift_typ_1p20V_3p30V_25C) {
             "0.251434, 0.225399, 0.110786, 0.0161861, -0.136693, -0.385655", \
             "0.249641, 0.223625, 0.109184, 0.0147773, -0.137807, -0.386391", \
             "0.249248, 0.223215, 0.108781, 0.0144536, -0.137981, -0.38636", \
-            "0.248933, 0.223063, 0.109016, 0.0148555, -0.137357, -0.385465", \
+            "0.248933, 0.223063, 0.109016, 0.0148555, -0.137357, -0.385466", \
             "0.247036, 0.221331, 0.108316, 0.0149713, -0.13625, -0.383455" \
           );
         }

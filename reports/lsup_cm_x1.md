@@ -7,7 +7,9 @@ tests/unmet.tsv disagree with the build's, and when lsup_cm_x1's figures disagre
 Liberty at the bench point (0.6 ns, 0.005 pF); tests/gates/xcheck.py and
 tests/gates/xcheck_report.py re-simulate lsup_cm_x1's bench figures, its lowest VDDL, a fixed few
 Monte-Carlo seeds and the estimates on their own decks and recompute the Monte-Carlo statistics;
-sg13g2_LevelUp's figures are re-simulated in a fixed sample of tests/fixtures/kit_cells.json by both paths.
+every figure of sg13g2_LevelUp this file takes from tests/fixtures/kit_cells.json is re-simulated by
+tests/gates/xcheck_report.py's own decks, and a fixed sample of it by the flow's bench (report_kit);
+tests/gates/hold.py and tests/gates/tail.py re-simulate the held currents and the energy after the window.
 
 Bench, the same definition for both cells: the input from an ideal source with the
 reference documents' 1 ns edge (0.6 ns 20-80 %), starting from the settled DC state of the
