@@ -44,26 +44,32 @@ def _held(cell):
     return col, xh.read_held(_report(cell), col.inp)
 
 
-def figure_problems(claims, measured):
-    """One line per claimed held current {key: A} outside TOL of this path's, or missing."""
-    bad = []
+def figure_problems(claims, measured, tol=TOL, unit="A"):
+    """One line per claimed figure {key: value} outside `tol` (relative, absolute
+    floor) of this path's, missing, or not re-simulated (also tests/gates/tail.py's)."""
+    def off(want, got):
+        return got is None or abs(got - want) > max(tol[1], tol[0] * abs(want))
+    bad = [f"{key}: report {claims.get(key)}, cross-check {want:.6g} {unit}"
+           for key, want in measured.items() if off(want, claims.get(key))]
+    return bad + [f"{key}: reported, not re-simulated" for key in claims.keys() - measured.keys()]
+
+
+def tolerance_edges(where, claims, measured, tol=TOL, unit="A"):
+    """Every figure moved 1.5x its tolerance either way is caught by
+    figure_problems, 0.5x is not."""
     for key, want in measured.items():
-        got = claims.get(key)
-        if got is None or abs(got - want) > _tol(want):
-            bad.append(f"{key}: report {got}, cross-check {want:.6g} A")
-    bad += [f"{key}: reported, not re-simulated" for key in claims.keys() - measured.keys()]
-    return bad
+        step = max(tol[1], tol[0] * abs(want))
+        for k in (1.5, -1.5, 0.5, -0.5):
+            caught = bool(figure_problems({**claims, key: want + k * step}, measured, tol, unit))
+            assert caught == (abs(k) > 1), f"{where} {key} moved {k:+g}x its tolerance: " \
+                                           f"{'caught' if caught else 'not caught'}"
 
 
 def _just_past(where, claims, measured):
     """Every figure moved 1.5x its tolerance either way is caught, 0.5x is not; the
     states swapped, the supplies swapped, every figure x2 and x0.5 are caught, and
     the two hold times swapped wherever they differ by more than twice the tolerance."""
-    for key, want in measured.items():
-        for k in (1.5, -1.5, 0.5, -0.5):
-            caught = bool(figure_problems({**claims, key: want + k * _tol(want)}, measured))
-            assert caught == (abs(k) > 1), f"{where} {key} moved {k:+g}x its tolerance: " \
-                                           f"{'caught' if caught else 'not caught'}"
+    tolerance_edges(where, claims, measured)
     swap = {"hi": "lo", "lo": "hi"}
     damaged = {"states swapped": {(p, st, h): claims[p, swap[st], h] for p, st, h in claims},
                "every figure x2": {k: 2 * v for k, v in claims.items()},

@@ -10,6 +10,7 @@ import common
 from spice import CORNERS            # the corner names only
 
 sys.path.insert(0, str(common.ROOT / "tests"))
+from gates.hold import figure_problems, tolerance_edges  # noqa: E402  (one comparison, one probe)
 from xcheck import hold as xh        # noqa: E402  (report columns of our cells)
 from xcheck import sim               # noqa: E402
 from xcheck import tail as xt        # noqa: E402
@@ -17,18 +18,6 @@ from xcheck import tail as xt        # noqa: E402
 # The report bench table's energy tolerance (relative, absolute floor J); measured
 # agreement 0.1 % (0.04 aJ on the figures near zero).
 TOL = (0.01, 5e-19)
-
-
-def _tol(want):
-    return max(TOL[1], TOL[0] * abs(want))
-
-
-def tail_problems(claims, measured):
-    """One line per claimed figure {(supply, edge, window, corner word): J} outside
-    TOL of this path's, missing, or not re-simulated."""
-    bad = [f"{key}: report {claims.get(key)}, cross-check {want:.6g} J" for key, want in measured.items()
-           if claims.get(key) is None or abs(claims[key] - want) > _tol(want)]
-    return bad + [f"{key}: reported, not re-simulated" for key in claims.keys() - measured.keys()]
 
 
 def gate_tail_energy(run_dir):
@@ -43,14 +32,10 @@ def gate_tail_energy(run_dir):
         with ThreadPoolExecutor(max_workers=sim.SLOTS) as pool:
             runs = dict(zip(words, pool.map(lambda w: xt.tail(col, words[w], Path(run_dir) / cell / w), words)))
         measured = {(*k, w): v for w, r in runs.items() for k, v in r.items()}
-        bad = tail_problems(claims, measured)
+        bad = figure_problems(claims, measured, TOL, "J")
         assert not bad, f"{cell}.md energy after the window: {bad[0]}" + (
             f" (+{len(bad) - 1} more)" if len(bad) > 1 else "")
-        for key, want in measured.items():
-            for k in (1.5, -1.5, 0.5, -0.5):
-                caught = bool(tail_problems({**claims, key: want + k * _tol(want)}, measured))
-                assert caught == (abs(k) > 1), f"{cell}.md tail {key} moved {k:+g}x its tolerance: " \
-                                               f"{'caught' if caught else 'not caught'}"
+        tolerance_edges(f"{cell}.md tail", claims, measured, TOL, "J")
         swap_edge = {"rise": "fall", "fall": "rise"}
         swap_sup = {"VDD": "VDDH", "VDDH": "VDD"}
         for w in words:
@@ -59,4 +44,4 @@ def gate_tail_energy(run_dir):
                     ("edges swapped", {(s, e, x, c): claims[s, swap_edge[e], x, c] for s, e, x, c in mine}),
                     ("supplies swapped", {(s, e, x, c): claims[swap_sup[s], e, x, c] for s, e, x, c in mine}),
                     ("x2", {k: 2 * v for k, v in mine.items()}), ("x0.5", {k: 0.5 * v for k, v in mine.items()})):
-                assert tail_problems({**claims, **damaged}, measured), f"{cell}.md tail at {w} with {what}: not caught"
+                assert figure_problems({**claims, **damaged}, measured, TOL, "J"), f"{cell}.md tail at {w} with {what}: not caught"
