@@ -391,59 +391,62 @@ grows to 25 cells. Everything runs one thread per tool (`--density_thr=1 --mp=1`
 in its own folder under build/tests/, longest first.
 
 Measured 2026-12-17 on this machine, pinned to 2 cores (`taskset -c 4,5`), three cells, three
-corners: **9 min 8 s** (53 gates; `make cost` on the run). The same command on the tree before
-issue 14 (9d15f0e): 23 min 35 s on this machine (55 gates; 35.9 min when measured by the issue).
-Where the time went:
+corners, fresh clones with an empty HOME, the two trees one after the other on the same idle
+machine (`make cost` on each run's records):
 
-| gates | before: wall s (2 cores, 9d15f0e) | after: wall s / core-s (2 cores) |
+| tree | `make test` wall (2 cores) | gates | core-s | per logic cell (2-core min) | projected: 25 cells (20 logic, 5 physical-only) |
+|---|---|---|---|---|---|
+| before issues 20-25 (ccf5eb5) | 12.1 min (726 s) | 53 | 1423 | 2.7 | 59.7 min |
+| after (this tree) | 14.2 min (850 s) | 63 | 1675 | 3.4 | **73.8 min: over the budget** |
+
+The same tree ccf5eb5 took 9 min 8 s when issue 14 measured it on this machine; today's machine
+is about a third slower, so only runs of one day are compared here. What the issues added
+(2-core run, wall s / core-s):
+
+| added by | build (report step) | gates |
 |---|---|---|
-| sim.gate_sim_report_fresh | 494 | 10 / 9 |
-| block.gate_block_signoff | 318 | 152 / 152 |
-| Monte-Carlo cross-check | 223 | 14 / 14 |
-| DRC (12 gates -> 3) | 485 | 81 / 76 |
-| corner cross-checks + report bench table | 248 | 59 / 65 |
-| lowest-VDDL cross-check | 60 | 11 / 11 |
-| sim gates (typ/slow/fast, damaged copies) | 157 | 6 / 6 |
-| kit fixture sample (new, both paths) | 0 | 12 / 9 |
-| LVS and fault gates | 66 | 75 / 72 |
-| all other gates (25 before, 31 after) | 20 | 28 / 25 |
-| sum of gate wall times | 2072 | 447 / 438 |
+| issue 20: port order in LVS | - | lvs.gate_lvs_match_port_swaps_caught 39 / 37 (two more LVS runs per cell; the former gate_lvs_match 14 / 13), lvs.gate_lvs_port_order_case 29 / 18 |
+| issue 21: every kit figure re-simulated | - | xcheck_report.gate_xcheck_report_kit 12 / 17 (5 / 5 before: every seed batched in one ngspice run) |
+| issue 22: held input at five kit corners and 40 mismatch samples per state | 94 core-s (3 cells: 60 decks of the corners 24, 6 mismatch runs of 40 seeds 70) | hold.gate_hold_corners 28 / 33, hold.gate_hold_mismatch 13 / 14, hold.gate_hold_case and _derived under 1 s |
+| issue 23: second extraction | - | parasitics.* under 1 s each |
+| issue 24: energy after the window | 16 core-s (one 100 us deck per cell and corner) | tail.gate_tail_energy 13 / 17 |
+| issue 25: the gate table read | - | readme.gate_readme_describes_every_gate 0.1 s |
 
 | build step (2 cores, after) | wall s | core-s |
 |---|---|---|
-| report | 151 | 296 |
-| lib_typ_1p20V_3p30V_25C | 119 | 118 |
-| lib_fast_1p32V_3p60V_m40C | 71 | 117 |
-| lib_slow_1p08V_3p00V_125C | 98 | 99 |
-| gds | 1 | 1 |
-| pex | 1 | 1 |
-| netlist | 1 | 0 |
-| lef | 0 | 0 |
-| verilog | 0 | 0 |
+| report | 242 | 482 |
+| lib_typ_1p20V_3p30V_25C | 161 | 164 |
+| lib_fast_1p32V_3p60V_m40C | 86 | 150 |
+| lib_slow_1p08V_3p00V_125C | 144 | 141 |
+| gds, pex, netlist, lef, verilog | 4 | 4 |
 
 What a cell adds (`make cost`: each tool run belongs to the cell its command or folder names;
-batched runs, the DRC and the block, count as fixed): lsup_cm_x1 1.47 min, lsup_fb_x1 1.68 min,
-lsup_kp_x1 3.31 min of 2-core time, 2.2 min on average; the fixed part 2.7 min. Measured
-directly, the three-cell run against a two-cell run (`COSHIFT_CELLS="lsup_cm_x1 lsup_fb_x1"
-make test`, then `make cost --against`) gives 3.4 min for lsup_kp_x1 (its 22 extracted devices
-against 10 and 11 make every deck 2-3 times slower: a Monte-Carlo sample 2.9 s against 1.1 s,
-a Liberty slew deck 10 s against 3 s). lsup_kp_x1 is over the 2.5 min a logic cell may add: it
-is a row of tests/unmet.tsv (ci/lsup_kp_x1, written by `make cost --write` from a 2-core run).
-A physical-only cell (tie, fill, tap) goes through the layout steps and gates only: 0.1 min by
-the same attribution (no such cell exists yet to measure).
+batched runs, the DRC and the block, count as fixed; gates that work on lsup_cm_x1 alone, such
+as the LVS damage and port-order case gates, are counted as that cell's): lsup_cm_x1 2.4 min,
+lsup_fb_x1 2.6 min, lsup_kp_x1 5.2 min of 2-core time (the report's 50 Monte-Carlo samples 175
+core-s and the Liberty 277 core-s of its 615: its 22 extracted devices against 10 and 11 make
+every deck 2-3 times slower), 3.4 min on average; the fixed part 3.9 min. lsup_fb_x1 and
+lsup_kp_x1 are over the 2.5 min a logic cell may add, and the projection to 25 cells is over 60
+min: rows of tests/unmet.tsv (ci/, written by `make cost --write` from this 2-core run). A
+physical-only cell (tie, fill, tap) goes through the layout steps and gates only: 0.3 min by the
+same attribution (no such cell exists yet to measure).
 
-| projection (2 cores, as the measured run packed its core-seconds: 0.512 s per core-s) | minutes |
+| projection (2 cores, as the measured run packed its core-seconds: 0.508 s per core-s) | minutes |
 |---|---|
-| 12 cells, release 1 (7 logic, 5 physical-only) | 18.4 |
-| 25 cells, release 2 (20 logic, 5 physical-only) | 46.4 |
-| 12 cells, all logic | 28.5 |
-| 25 cells, all logic | 56.5 |
-| 25 cells, all as costly as lsup_kp_x1 | 85 |
+| 12 cells, release 1 (7 logic, 5 physical-only) | 29.3 |
+| 25 cells, release 2 (20 logic, 5 physical-only) | 73.8 |
+| 12 cells, all logic | 45.0 |
+| 25 cells, all logic | 89.5 |
 
-The block gate (152 s, one ORFS run) is the longest single gate and fixed: its design
-(block/coshift_block.v) holds two of each cell. ngspice is the rest: the Liberty (334 core-s,
-the three corners in parallel), the report's Monte-Carlo (50 samples per cell, 277 core-s) and
-the cross-checks.
+The block gate (217 s, one ORFS run) is the longest single gate and fixed: its design
+(block/coshift_block.v) holds two of each cell. ngspice is the rest: the Liberty (455 core-s,
+the three corners in parallel), the report's Monte-Carlo (50 samples per cell, 348 core-s), the
+held input (94 core-s) and the cross-checks. Where the 60 minutes can come back from, measured
+but not done here: an ngspice start costs 0.15 s against 1.4-3.5 s for a Monte-Carlo sample, so
+batching the report's samples (as tests/xcheck and the held input already do) saves under 10 %
+of them; the per-cell cost is the simulation itself, so the budget for 20 more logic cells needs
+cheaper decks (a looser step control, proven by `make accuracy`) or fewer decks per figure (the
+Liberty runs one deck per slew: 18 per cell).
 
 ## Decisions worth knowing
 - **Compute once, compare twice.** Each simulated figure is computed once by the build and
