@@ -4,8 +4,14 @@ and their mismatch yield, re-simulated on tests/xcheck's own decks and read by i
 own reader (tests/xcheck/hold.py); the figures the reports derive (over-limit count,
 seeds, largest, the ranking's held columns) recomputed; and the case deck of
 ../shared/cases/c-fb-held-current run as given on the build's netlist and set
-against the report's figure for its corner, state and time."""
+against the report's figure for its corner, state and time.  Each gate also damages
+a copy of the table it reads (tests/cases/report_damage.py: removed, garbled, a row
+deleted, a header written backwards; input_probes) and writes the least figure where
+the greatest belongs, in both orders of the figures (the summary's largest, the
+ranking's worst kit corner, the samples re-run nearest the limit); all in memory on
+the figures the gate has."""
 import copy
+import math
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -15,6 +21,7 @@ import common
 from common import FlowError
 
 sys.path.insert(0, str(common.ROOT / "tests"))
+from cases import report_damage as rd   # noqa: E402
 from xcheck import hold as xh      # noqa: E402
 from xcheck import report as xr    # noqa: E402
 from xcheck import sim             # noqa: E402
@@ -46,12 +53,53 @@ def _held(cell):
 
 def figure_problems(claims, measured, tol=TOL, unit="A"):
     """One line per claimed figure {key: value} outside `tol` (relative, absolute
-    floor) of this path's, missing, or not re-simulated (also tests/gates/tail.py's)."""
-    def off(want, got):
-        return got is None or abs(got - want) > max(tol[1], tol[0] * abs(want))
-    bad = [f"{key}: report {claims.get(key)}, cross-check {want:.6g} {unit}"
-           for key, want in measured.items() if off(want, claims.get(key))]
+    floor) of this path's or not a number, missing (xr.missing), or not re-simulated
+    (also tests/gates/tail.py's)."""
+    bad = []
+    for key, want in measured.items():
+        got = claims.get(key)
+        if got is None:
+            bad.append(xr.missing(key))
+        elif not abs(got - want) <= max(tol[1], tol[0] * abs(want)):      # a NaN is off too
+            bad.append(f"{key}: report {got}, cross-check {want:.6g} {unit}")
     return bad + [f"{key}: reported, not re-simulated" for key in claims.keys() - measured.keys()]
+
+
+def _judged(judge, text):
+    """judge(text)'s problem lines; a reader's refusal (FlowError) is one."""
+    try:
+        return judge(text)
+    except FlowError as e:
+        return [f"FlowError: {e}"]
+
+
+def input_probes(where, text, first, read, judge, at, rows):
+    """The report's table `first` (the start of its header's first cell) removed;
+    each cell of `at` [(row label, column header)] garbled (its value without its
+    unit, `nan` with its unit, `-`); the header's first cell and each `at` column's
+    header written backwards: each caught, judge(copy) naming a problem or a reader
+    refusing the copy (FlowError).  Each row of `rows` (labels) deleted: the figures
+    it held (read(text)'s keys less read(copy)'s: never none) each named missing by
+    judge(copy) (xr.missing).  read(text) -> {key: figure}, judge(text) -> problem
+    lines; the clean text passes.  Also tests/gates/tail.py's."""
+    bad = judge(text)
+    assert not bad, f"{where}: {bad[0]}"
+    copies = [("the table removed", rd.table_removed(text, first)),
+              ("the header's first cell backwards", rd.header_backwards(text, first))]
+    for label, column in at:
+        copies += rd.garbled(text, first, label, column)
+    copies += [(f"column '{c}' header backwards", rd.header_backwards(text, first, c)) for c in {c for _, c in at}]
+    for what, damaged in copies:
+        assert damaged != text, f"{where} with {what}: the copy is not damaged"
+        assert _judged(judge, damaged), f"{where} with {what}: not caught"
+    for label in rows:
+        damaged = rd.row_deleted(text, first, label)
+        lost = read(text).keys() - read(damaged).keys()
+        assert lost, f"{where} with row '{label}' deleted: the reader still holds every figure"
+        bad = _judged(judge, damaged)
+        unnamed = [k for k in lost if xr.missing(k) not in bad]
+        assert not unnamed, f"{where} with row '{label}' deleted: {unnamed[0]} not named missing " \
+                            f"({bad[0] if bad else 'no problem'})"
 
 
 def tolerance_edges(where, claims, measured, tol=TOL, unit="A"):
@@ -89,7 +137,12 @@ def gate_hold_corners(run_dir):
     both hold times, re-simulated on this path's deck (one transient per state to
     10 s, read at both times) within TOL.  Just past: every figure 1.5x its tolerance
     either way (0.5x passes), the states swapped, the VDD current in place of the
-    VDDH one, every figure x2 and x0.5, the two times swapped where they differ."""
+    VDDH one, every figure x2 and x0.5, the two times swapped where they differ; the
+    corner table removed, its first figure garbled, each row deleted (its figures
+    named missing), its header's first cell and first column's written backwards
+    (input_probes).  The table has no worst or least figure (the ranking's worst
+    kit corner: gate_hold_derived)."""
+    first = xh.TABLES["corners"]
     for cell in common.cells():
         col, held = _held(cell)
         keys = [(p, st) for p in xh.PROCESS for st in xh.STATES]
@@ -101,6 +154,11 @@ def gate_hold_corners(run_dir):
         _just_past(f"{cell}.md held input", held["corners"], measured)
         vdd = {(p, st, h): runs[p, st][h, "VDD"] for p, st in keys for h in xh.HOLD_S}
         assert figure_problems(vdd, measured), f"{cell}.md held input with the VDD currents: not caught"
+        text = _report(cell)
+        head, rows = rd.table(text, first)
+        read = lambda t: xh.read_held(t, col.inp)["corners"]    # noqa: E731
+        input_probes(f"{cell}.md held input", text, first, read, lambda t: figure_problems(read(t), measured),
+                     [(rows[0][0], head[1])], [r[0] for r in rows])
 
 
 def mismatch_problems(held, state, rerun):
@@ -111,8 +169,12 @@ def mismatch_problems(held, state, rerun):
     flow's deck, 0.92 pA in this path's and at its operating point)."""
     bad = []
     for seed, want in rerun.items():
-        got = held["seeds"][seed][state]
-        if (got > xh.LIMIT_A) != (want > xh.LIMIT_A):
+        got = held["seeds"].get(seed, {}).get(state)
+        if got is None:
+            bad.append(xr.missing((seed, state)))
+        elif not math.isfinite(got):
+            bad.append(f"seed {seed} {state}: report {got} A is not a current")
+        elif (got > xh.LIMIT_A) != (want > xh.LIMIT_A):
             bad.append(f"seed {seed} {state}: report {got:.4g} A, cross-check {want:.4g} A (limit {xh.LIMIT_A:g} A)")
         elif got > xh.LIMIT_A and abs(got - want) > _tol(want):
             bad.append(f"seed {seed} {state}: report {got:.4g} A, cross-check {want:.6g} A")
@@ -125,13 +187,49 @@ def _with_seed(held, seed, state, value):
     return h
 
 
+def _seeds_mirror(held):
+    """{seed: its mirror}: the seed table's seeds in reverse order."""
+    seeds = sorted(held["seeds"])
+    return dict(zip(seeds, reversed(seeds)))
+
+
+def nearest_probes(where, held, reruns):
+    """The samples nearest the limit decide the count over it: the least sample over
+    the limit moved under it and the greatest under it moved over it, each caught by
+    mismatch_problems on the seeds xh.rerun_seeds chooses, in the seed order given
+    and reversed (every sample moved to its mirror seed, the re-runs with it): a
+    choice made with max for min, or by seed order, leaves one out.  reruns: {(state,
+    seed): A} of the gate's re-runs."""
+    mirror = _seeds_mirror(held)
+    orders = (("", held, reruns),
+              (", the seed order reversed", {**held, "seeds": {s: held["seeds"][mirror[s]] for s in mirror}},
+               {(st, mirror[s]): v for (st, s), v in reruns.items()}))
+    for order, h, r in orders:
+        for st in xh.STATES:
+            chosen = {s: r[st, s] for s in xh.rerun_seeds(h, st) if (st, s) in r}
+            vals = {s: d[st] for s, d in h["seeds"].items()}
+            over = [s for s in vals if vals[s] > xh.LIMIT_A]
+            under = [s for s in vals if s not in over]
+            for what, pick, among, moved in (("least over the limit", min, over, xh.LIMIT_A / 10),
+                                             ("greatest under the limit", max, under, xh.LIMIT_A * 10)):
+                if among:
+                    seed = pick(among, key=vals.get)
+                    assert mismatch_problems(_with_seed(h, seed, st, moved), st, chosen), \
+                        f"{where}{order}: the {what} ({st}, seed {seed}) moved across it: not caught"
+
+
 def gate_hold_mismatch(run_dir):
     """Each report's mismatch samples nearest the limit (xh.rerun_seeds: the 3
     smallest over 1 nA and the 3 largest under it, per state) re-run on this path's
     deck (same seed, same netlist: the same drawn cell): the same verdict, and over
     the limit the same current within TOL.  Just past: each re-run seed's value moved
     across the limit (its verdict flipped) is caught; each over-limit value 1.5x its
-    tolerance either way is caught, 0.5x is not."""
+    tolerance either way is caught, 0.5x is not; the least sample over the limit and
+    the greatest under it moved across it, in the seed order given and reversed
+    (nearest_probes); the seed table removed, a re-run sample garbled, each re-run
+    seed's row deleted (its figures named missing), the header's first cell and the
+    garbled column's written backwards (input_probes)."""
+    first = xh.TABLES["seeds"]
     for cell in common.cells():
         col, held = _held(cell)
         jobs = [(st, s) for st in xh.STATES for s in xh.rerun_seeds(held, st)]
@@ -152,21 +250,45 @@ def gate_hold_mismatch(run_dir):
                         caught = bool(mismatch_problems(_with_seed(held, seed, st, want + k * _tol(want)), st, rerun))
                         assert caught == (abs(k) > 1), f"{cell}.md mismatch seed {seed} {st} moved {k:+g}x: " \
                                                        f"{'caught' if caught else 'not caught'}"
+        nearest_probes(f"{cell}.md mismatch", held, reruns)
+        text = _report(cell)
+
+        def judge(t, col=col, reruns=reruns):
+            h = xh.read_held(t, col.inp)
+            return [p for st in xh.STATES
+                    for p in mismatch_problems(h, st, {s: v for (x, s), v in reruns.items() if x == st})]
+        # a re-run sample over the limit where there is one (its figure is compared, not only its verdict)
+        st, seed = max(jobs, key=lambda j: held["seeds"][j[1]][j[0]] > xh.LIMIT_A)
+        input_probes(f"{cell}.md mismatch", text, first,       # the figures it reads: the re-run ones
+                     lambda t: {(s, x): v for s, d in xh.read_held(t, col.inp)["seeds"].items()
+                                for x, v in d.items() if (x, s) in reruns},
+                     judge, [(str(seed), f"{col.inp} {xh.STATES[st]}")], sorted({str(s) for _, s in jobs}, key=int))
+
+
+RANKING = "cell"                       # reports/README.md's table, its header's first cell
+
+
+def held_columns(columns):
+    """(worst kit corner, samples over the limit): the ranking's held column headers, or None."""
+    worst = next((c for c in columns if c.startswith("held VDDH") and "worst" in c), None)
+    over = next((c for c in columns if c.startswith("held VDDH over")), None)
+    return worst, over
 
 
 def ranking_problems(ranking, helds):
     """reports/README.md's held columns against each cell's report: the worst kit
     corner at the last hold time (the largest of both states) and the mismatch
-    samples over the limit (both states); {cell: read_held()}."""
+    samples over the limit (both states); {cell: read_held()}; a cell not ranked is
+    named missing (xr.missing)."""
     columns, rows = xr.read_ranking(ranking)
-    worst = next((j for j, c in enumerate(columns) if c.startswith("held VDDH") and "worst" in c), None)
-    over = next((j for j, c in enumerate(columns) if c.startswith("held VDDH over")), None)
-    if worst is None or over is None:
+    names = held_columns(columns)
+    if None in names:
         return [f"ranking has no held columns (columns: {', '.join(columns)})"]
+    worst, over = (columns.index(c) for c in names)
     bad = []
     for cell, held in helds.items():
         if cell not in rows:
-            bad.append(f"{cell}: not ranked")
+            bad.append(xr.missing(cell))
             continue
         last = max(h for _, _, h in held["corners"])
         want = max(v for (p, st, h), v in held["corners"].items() if h == last)
@@ -178,57 +300,163 @@ def ranking_problems(ranking, helds):
     return bad
 
 
+def _seeds_reversed(text, inp):
+    """The report text with its seed table's samples in reverse seed order (each row
+    holds its mirror seed's figures, _seeds_mirror) and the summary's seeds mapped
+    alike: the same samples, the other order."""
+    seeds, summary = xh.TABLES["seeds"], xh.TABLES["summary"]
+    mirror = _seeds_mirror(xh.read_held(text, inp))
+    head, rows = rd.table(text, seeds)
+    row = {r[0]: r for r in rows}
+    out = rd.with_cells(text, seeds, {(str(s), c): row[str(mirror[s])][j] for s in mirror
+                                      for j, c in enumerate(head) if j})
+    labels = xh.summary_labels(MC_N)
+    edits = {}
+    for w in xh.STATES.values():
+        column = f"{inp} {w}"
+        edits[labels["seed"], column] = str(mirror[int(rd.cell(text, summary, labels["seed"], column))])
+        listed = rd.cell(text, summary, labels["seeds"], column)
+        edits[labels["seeds"], column] = "none" if listed == "none" else \
+            " ".join(map(str, sorted(mirror[int(s)] for s in listed.split())))
+    return rd.with_cells(out, summary, edits)
+
+
+def largest_probes(where, text, inp):
+    """The summary's largest sample per state, in the seed order given and reversed
+    (_seeds_reversed): the clean copy passes; the least sample written as the largest
+    (its value and seed, as a min in place of the max writes them; its value alone;
+    its seed alone) is caught in each state whose least and largest differ.  Returns
+    the number of (order, state) tried."""
+    seeds, summary = xh.TABLES["seeds"], xh.TABLES["summary"]
+    labels = xh.summary_labels(MC_N)
+    tried = 0
+    for order, t in (("", text), (", the seed order reversed", _seeds_reversed(text, inp))):
+        held = xh.read_held(t, inp)
+        bad = xh.summary_problems(held, MC_N)
+        assert not bad, f"{where}{order}: {bad[0]}"
+        for st, w in xh.STATES.items():
+            column = f"{inp} {w}"
+            vals = {s: d[st] for s, d in held["seeds"].items()}
+            least = min(vals, key=vals.get)
+            if vals[least] == max(vals.values()):
+                continue
+            printed = rd.cell(t, seeds, str(least), column)
+            for what, edits in (("value and seed", {labels["largest"]: printed, labels["seed"]: str(least)}),
+                                ("value", {labels["largest"]: printed}), ("seed", {labels["seed"]: str(least)})):
+                damaged = rd.with_cells(t, summary, {(lab, column): v for lab, v in edits.items()})
+                assert xh.summary_problems(xh.read_held(damaged, inp), MC_N), \
+                    f"{where}{order}, {column}: the least sample's {what} written as the largest's: not caught"
+            tried += 1
+    return tried
+
+
+def worst_probes(ranking, texts, helds):
+    """reports/README.md's worst kit corner of each cell, its report's corner figures
+    in the reading order given and reversed (at each hold time, the figure of each
+    (corner, state) moved to its mirror): the clean ranking passes; the least figure
+    at the last hold time written as the worst, and the worst at the first hold time
+    where it differs from the last one's, are caught.  Returns the number of cells
+    tried."""
+    worst = held_columns(xr.read_ranking(ranking)[0])[0]
+    tried = 0
+    for cell, held in helds.items():
+        corners = held["corners"]
+        times = sorted({h for _, _, h in corners})
+        at = {h: [k for k in corners if k[2] == h] for h in times}
+        mirrored = {k: corners[m] for h in times for k, m in zip(at[h], reversed(at[h]))}
+        last = [corners[k] for k in at[times[-1]]]
+        candidates = (("the least figure at the last hold time", min(last)),
+                      ("the worst at the first hold time", max(corners[k] for k in at[times[0]])))
+        damages = [(what, v) for what, v in candidates if v != max(last)]
+        _, rows = rd.table(texts[cell], xh.TABLES["corners"])
+        rank = re.fullmatch(r".* \((\d+)\)", rd.cell(ranking, RANKING, cell, worst)).group(1)
+        for order, c in (("", corners), (", its corners in reverse order", mirrored)):
+            reordered = {**helds, cell: {**held, "corners": c}}
+            bad = ranking_problems(ranking, reordered)
+            assert not bad, f"reports/README.md{order}: {bad[0]}"
+            for what, v in damages:
+                printed = next(x for r in rows for x in r[1:] if xr.value(x) == v)
+                damaged = rd.with_cells(ranking, RANKING, {(cell, worst): f"{printed} ({rank})"})
+                assert ranking_problems(damaged, reordered), \
+                    f"reports/README.md{order}: {cell}'s {what} ({printed}) written as its worst kit corner: not caught"
+        tried += bool(damages)
+    return tried
+
+
 def gate_hold_derived(run_dir):
     """The figures the reports derive from their held-input tables, recomputed by
     this path: the summary (samples 1..40, the count and the seeds over 1 nA, the
     largest and its seed, per state) from the seed table; reports/README.md's held
     columns (worst kit corner after 10 s, samples over 1 nA) from each cell's
     report.  Just past: the count one up and one down, a seed over the limit left
-    out of the list and one under it added (where the state has one), the largest written as the second
-    largest's value and its seed as the second largest's, the ranking's worst current x2 and its count one up: each caught."""
-    helds = {}
+    out of the list and one under it added (where the state has one), the largest
+    written as the second largest's value and its seed as the second largest's
+    (where they differ), the ranking's worst current x2 and its count one up: each
+    caught.  Least for greatest, in both orders: the least sample written as the
+    largest (largest_probes), the least corner figure and the first hold time's
+    worst written as the ranking's worst kit corner (worst_probes).  Removed and
+    garbled (input_probes): the summary, the seed table and the ranking each
+    removed; the summary's largest (A high), the largest sample's seed-table figure
+    and the ranking's two held figures of the first cell garbled; every summary row,
+    every seed row and every cell's ranking row deleted (their figures named
+    missing); the headers' first cells and the garbled columns' written backwards."""
+    texts, helds = {}, {}
+    largest_tried = 0
+    labels = xh.summary_labels(MC_N)
     for cell in common.cells():
-        helds[cell] = held = _held(cell)[1]
+        col = xh.column(cell)
+        texts[cell] = text = _report(cell)
+        helds[cell] = held = xh.read_held(text, col.inp)
         bad = xh.summary_problems(held, MC_N)
         assert not bad, f"{cell}.md held input: {bad[0]}"
         for st in xh.STATES:
-            rows = {lab: v for (lab, s), v in held["summary"].items() if s == st}
-            count = next(lab for lab in rows if lab.startswith("over "))
-            listed = next(lab for lab in rows if lab.startswith("seeds over"))
             over = xh.seeds_over(held, st)
             under = [s for s in held["seeds"] if s not in over]
-            damages = [("count +1", count, str(len(over) + 1)), ("count -1", count, str(len(over) - 1)),
-                       ("largest as the second largest", "largest",
-                        f"{sorted(v[st] for v in held['seeds'].values())[-2]:.6g} A"),
-                       ("the second largest's seed", "seed of the largest",
-                        str(sorted(held["seeds"], key=lambda s: held["seeds"][s][st])[-2]))]
+            by_size = sorted(held["seeds"], key=lambda s: held["seeds"][s][st])
+            damages = [("count +1", labels["count"], str(len(over) + 1)),
+                       ("count -1", labels["count"], str(len(over) - 1))]
+            if held["seeds"][by_size[-2]][st] != held["seeds"][by_size[-1]][st]:
+                damages += [("largest as the second largest", labels["largest"],
+                             f"{held['seeds'][by_size[-2]][st]:.6g} A"),
+                            ("the second largest's seed", labels["seed"], str(by_size[-2]))]
             if over:
-                damages.append(("an over-limit seed left out", listed, " ".join(map(str, over[1:])) or "none"))
+                damages.append(("an over-limit seed left out", labels["seeds"], " ".join(map(str, over[1:])) or "none"))
             if under:
-                damages.append(("an under-limit seed listed", listed, " ".join(map(str, sorted(over + under[:1])))))
-            for what, label, text in damages:
+                damages.append(("an under-limit seed listed", labels["seeds"],
+                                " ".join(map(str, sorted(over + under[:1])))))
+            for what, label, value in damages:
                 damaged = copy.deepcopy(held)
-                damaged["summary"][label, st] = text
+                damaged["summary"][label, st] = value
                 assert xh.summary_problems(damaged, MC_N), f"{cell}.md held input {st} with {what}: not caught"
+        largest_tried += largest_probes(f"{cell}.md held input", text, col.inp)
+        judge = lambda t, col=col: xh.summary_problems(xh.read_held(t, col.inp), MC_N)   # noqa: E731
+        high = f"{col.inp} {xh.STATES['hi']}"
+        input_probes(f"{cell}.md held summary", text, xh.TABLES["summary"],
+                     lambda t, col=col: xh.read_held(t, col.inp)["summary"], judge,
+                     [(labels["largest"], high)], list(labels.values()))
+        top = max(held["seeds"], key=lambda s: held["seeds"][s]["hi"])
+        input_probes(f"{cell}.md held seed table", text, xh.TABLES["seeds"],
+                     lambda t, col=col: {(s, x): v for s, d in xh.read_held(t, col.inp)["seeds"].items()
+                                         for x, v in d.items()},
+                     judge, [(str(top), high)], [str(s) for s in sorted(held["seeds"])])
+    assert largest_tried, "no state's least and largest samples differ: the least-for-largest copies were never tried"
     ranking = (common.ROOT / "reports" / "README.md").read_text()
     bad = ranking_problems(ranking, helds)
     assert not bad, f"reports/README.md: {bad[0]}"
-    columns, _ = xr.read_ranking(ranking)
+    worst, over = held_columns(xr.read_ranking(ranking)[0])
     cell = next(iter(helds))
-    line = next(ln for ln in ranking.splitlines() if ln.startswith(f"| {cell} |"))
-    cells = [c.strip() for c in line.strip().strip("|").split("|")]
-    for name, x2 in (("worst", True), ("over", False)):
-        j = 1 + next(i for i, c in enumerate(columns) if c.startswith("held VDDH") and (name in c))
-        m = re.fullmatch(r"(.*) \((\d+)\)", cells[j])
-        value = m.group(1)
-        if x2:
-            num = re.fullmatch(r"([-+0-9.eE]+) ?(.*)", value)
-            value = f"{2 * float(num.group(1)):.4g} {num.group(2)}"
-        else:
-            value = str(int(value) + 1)
-        damaged_cells = cells[:j] + [f"{value} ({m.group(2)})"] + cells[j + 1:]
-        damaged = ranking.replace(line, "| " + " | ".join(damaged_cells) + " |")
-        assert ranking_problems(damaged, helds), f"reports/README.md with {cell}'s held {name} column damaged: not caught"
+    for name, column in (("worst", worst), ("over", over)):
+        was = rd.cell(ranking, RANKING, cell, column)
+        m = re.fullmatch(r"([-+0-9.eE]+)(.*) \((\d+)\)", was)
+        value = f"{2 * float(m.group(1)):.4g}" if name == "worst" else str(int(m.group(1)) + 1)
+        damaged = rd.with_cells(ranking, RANKING, {(cell, column): f"{value}{m.group(2)} ({m.group(3)})"})
+        assert ranking_problems(damaged, helds), \
+            f"reports/README.md with {cell}'s held {name} column damaged: not caught"
+    assert worst_probes(ranking, texts, helds), \
+        "no cell's least and worst kit-corner figures differ: the least-for-worst copies were never tried"
+    input_probes("reports/README.md held columns", ranking, RANKING,
+                 lambda t: {c: r for c, r in xr.read_ranking(t)[1].items() if c in helds},
+                 lambda t: ranking_problems(t, helds), [(cell, worst), (cell, over)], list(helds))
 
 
 # ---------------------------------------------------------------- the issue's case deck

@@ -14,13 +14,14 @@ One transient per state to the last hold time (Gear, abstol 1e-15 A, a step
 ceiling of STEP_COUNT steps over the run), both supply currents written by
 `wrdata` and read at each hold time here (the flow runs one transient per hold
 time and reads ngspice's .meas)."""
+import math
 import re
 from pathlib import Path
 
 from common import FlowError
 
 from . import sim
-from .report import Column, SI_TEXT, tables, value
+from .report import Column, SI_TEXT, missing, tables, value
 
 T0 = 1e-9
 RAMP = 1e-9
@@ -29,7 +30,8 @@ HOLD_S = (0.1, 10.0)
 PROCESS = ("tt", "ss", "ff", "sf", "fs")
 TEMP_C = 25
 TYP = "typ_1p20V_3p30V_25C"          # the corner whose supplies the holds use
-LIMIT_A = 1e-9
+LIMIT_TEXT = "1 nA"                  # as the summary's rows name it
+LIMIT_A = value(LIMIT_TEXT)
 STATES = {"hi": "high", "lo": "low"}
 STEP_COUNT = 5000         # the 100 ms value of a sagging node within 0.3 % of a 10 us-step run
 MC_STEP_COUNT = 1000      # the last time only: within 0.8 % of STEP_COUNT's (fb seeds 13 23 24 31 A high)
@@ -70,21 +72,22 @@ def column(cell):
 
 
 # ---------------------------------------------------------------- the report's tables
+# The held-input tables by their header's first cell: its start (the seed table's: the whole cell)
+TABLES = {"corners": "kit corner", "seeds": "mismatch seed", "summary": "held VDDH current after"}
+
+
 def read_held(text, inp):
     """{'corners': {(process, state, hold s): A}, 'seeds': {seed: {state: A}},
     'summary': {(row label, state): text}, 'limit': A} from a report's held-input
     tables (column headers '<inp> high, 100 ms', ...; the input pin `inp`)."""
     found = {}
     for head, rows in tables(text):
-        if head[0].startswith("kit corner"):
-            found["corners"] = (head, rows)
-        elif head[0] == "mismatch seed":
-            found["seeds"] = (head, rows)
-        elif head[0].startswith("held VDDH current after"):
-            found["summary"] = (head, rows)
-    missing = [k for k in ("corners", "seeds", "summary") if k not in found]
-    if missing:
-        raise FlowError(f"report has no held-input table ({', '.join(missing)})")
+        for name, start in TABLES.items():
+            if head[0] == start or (name != "seeds" and head[0].startswith(start)):
+                found[name] = (head, rows)
+    absent = [k for k in TABLES if k not in found]
+    if absent:
+        raise FlowError(f"report has no held-input table ({', '.join(absent)})")
     words = {f"{inp} {w}": st for st, w in STATES.items()}
     out = {"corners": {}, "seeds": {}, "summary": {}}
     head, rows = found["corners"]
@@ -115,7 +118,7 @@ def read_held(text, inp):
 
 def seeds_over(held, state, limit=LIMIT_A):
     """Seeds of the seed table whose held current (state) is over the limit, in order."""
-    return [s for s, v in sorted(held["seeds"].items()) if v[state] > limit]
+    return [s for s, v in sorted(held["seeds"].items()) if v.get(state, 0.0) > limit]
 
 
 def rerun_seeds(held, state, count=3):
@@ -126,29 +129,45 @@ def rerun_seeds(held, state, count=3):
     return sorted(over[:count] + under[:count])
 
 
+def summary_labels(n):
+    """{what: row label} of the held-input summary of n samples per state."""
+    return {"samples": f"samples (seeds 1..{n})", "count": f"over {LIMIT_TEXT}",
+            "seeds": f"seeds over {LIMIT_TEXT}", "largest": "largest", "seed": "seed of the largest"}
+
+
 def summary_problems(held, n):
     """The summary table of a report's held-input section against its own seed
-    table: samples n (seeds 1..n all listed), the count and the seeds over the
-    limit, the largest and its seed, per state."""
-    bad = []
-    if sorted(held["seeds"]) != list(range(1, n + 1)):
-        bad.append(f"seed table lists {len(held['seeds'])} seeds, not 1..{n}")
+    table: samples n (seeds 1..n all listed, each a finite current per state), the
+    count and the seeds over the limit, the largest and its seed, per state; a row
+    or seed the report lacks is named missing (report.missing: (row label, state),
+    (seed, state))."""
+    seeds = held["seeds"]
+    bad = [f"seed {s}: not one of 1..{n}" for s in sorted(set(seeds) - set(range(1, n + 1)))]
+    bad += [missing((s, st)) for s in range(1, n + 1) for st in STATES if st not in seeds.get(s, {})]
+    bad += [f"seed {s} {st}: {v} A is not a current" for s, d in sorted(seeds.items()) for st, v in d.items()
+            if not math.isfinite(v)]
     if held["limit"] != LIMIT_A:
         bad.append(f"summary limit {held['limit']} A, this path's {LIMIT_A} A")
+    labels = summary_labels(n)
     for st in STATES:
-        rows = {lab: held["summary"].get((lab, st)) for lab, s in held["summary"] if s == st}
+        rows = {lab: v for (lab, s), v in held["summary"].items() if s == st}
+        bad += [missing((lab, st)) for lab in labels.values() if lab not in rows]
         over = seeds_over(held, st)
-        label = next((lab for lab in rows if lab.startswith("samples")), None)
-        if label is None or rows[label] != str(n):
-            bad.append(f"{st}: samples {rows.get(label)}, expected {n}")
-        count = next((v for lab, v in rows.items() if lab.startswith("over ")), None)
-        if count != str(len(over)):
-            bad.append(f"{st}: {count} over the limit, the seed table has {len(over)}")
-        listed = next((v for lab, v in rows.items() if lab.startswith("seeds over")), None)
-        if listed != (" ".join(map(str, over)) or "none"):
-            bad.append(f"{st}: seeds over the limit '{listed}', the seed table's {over}")
-        top = max(held["seeds"], key=lambda s: held["seeds"][s][st])
-        if rows.get("seed of the largest") != str(top) or value(rows.get("largest") or "-") != held["seeds"][top][st]:
-            bad.append(f"{st}: largest {rows.get('largest')} (seed {rows.get('seed of the largest')}), the seed "
-                       f"table's {held['seeds'][top][st]:.4g} A (seed {top})")
+        if rows.get(labels["samples"], str(n)) != str(n):
+            bad.append(f"{st}: samples {rows[labels['samples']]}, expected {n}")
+        if rows.get(labels["count"], str(len(over))) != str(len(over)):
+            bad.append(f"{st}: {rows[labels['count']]} over the limit, the seed table has {len(over)}")
+        listed = " ".join(map(str, over)) or "none"
+        if rows.get(labels["seeds"], listed) != listed:
+            bad.append(f"{st}: seeds over the limit '{rows[labels['seeds']]}', the seed table's {over}")
+        vals = {s: d[st] for s, d in seeds.items() if st in d and math.isfinite(d[st])}
+        if not vals:
+            continue
+        top = max(vals.values())
+        tops = [str(s) for s, v in vals.items() if v == top]      # samples printed alike: any of them
+        if labels["largest"] in rows and value(rows[labels["largest"]]) != top:
+            bad.append(f"{st}: largest {rows[labels['largest']]}, the seed table's {top:.4g} A (seed {tops[0]})")
+        if rows.get(labels["seed"], tops[0]) not in tops:
+            bad.append(f"{st}: seed of the largest {rows[labels['seed']]}, the seed table's {' or '.join(tops)} "
+                       f"({top:.4g} A)")
     return bad

@@ -222,6 +222,14 @@ def find_table(text, first):
 SI_TEXT = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 
 
+MISSING = "missing from the report"
+
+
+def missing(key):
+    """The problem line of a figure (key) the report's table does not hold."""
+    return f"{key}: {MISSING}"
+
+
 def value(text):
     m = re.fullmatch(r"([-+0-9.eE]+) ?([afpnum]?)(s|J|V|A)", text.strip())
     if not m:

@@ -25,6 +25,7 @@ OPTIONS = "method=gear reltol=1e-4 trtol=0.3 chgtol=1e-20 abstol=1e-15"
 WINDOWS = {"after": sim.T0 + sim.WINDOW, "decade": sim.T0 + TAIL / 10}
 SUPPLIES = ("VDD", "VDDH")
 SUPPLY_WORD = {"VDD": "VDDL", "VDDH": "VDDH"}      # the reports' names of the library's supplies
+TABLE = "energy after the window"                   # the report table's header, first cell
 
 
 def tail(col, corner, run_dir):
@@ -68,9 +69,9 @@ def tail(col, corner, run_dir):
 def read_tail(text, inp):
     """{(supply 'VDD'|'VDDH', edge, 'after'|'decade', corner word): J} of a report's
     table 'energy after the window' (rows 'energy from VDDH, A falling, 20 ns to 100 us')."""
-    found = [(h, rows) for h, rows in tables(text) if h[0] == "energy after the window"]
+    found = [(h, rows) for h, rows in tables(text) if h[0] == TABLE]
     if len(found) != 1:
-        raise FlowError("report has no table 'energy after the window'")
+        raise FlowError(f"report has no table '{TABLE}'")
     head, rows = found[0]
     word_of = {v: k for k, v in SUPPLY_WORD.items()}
     out = {}
