@@ -1,3 +1,4 @@
+# DELIBERATE TEST BUG (tests/cases, sourced after cells/lsup_cm_x1/lsup_cm_x1.tcl by flow/layout.py --edit into a copy of the cell): MN2's gate poly ends Cnt.d + EDIT(offset) nm below its contact: a Cnt.d violation at offset -5, at the rule (clean) at 0
 # Limit copy of lsup_cm_x1 (sourced after cells/lsup_cm_x1/lsup_cm_x1.tcl):
 # Cnt.d (GatPoly enclosure of Cont 0.07).  MN2's gate poly below its contact
 # (drawn Cnt.d) is redrawn to end Cnt.d + EDIT(offset) nm below the contact.

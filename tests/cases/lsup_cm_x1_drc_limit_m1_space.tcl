@@ -1,3 +1,4 @@
+# DELIBERATE TEST BUG (tests/cases, sourced after cells/lsup_cm_x1/lsup_cm_x1.tcl by flow/layout.py --edit into a copy of the cell): the OUTB Metal1 lane drawn M1.b + EDIT(offset) nm from the X strap: an M1.b violation at offset -5, at the rule (clean) at 0
 # Limit copy of lsup_cm_x1 (sourced after cells/lsup_cm_x1/lsup_cm_x1.tcl):
 # M1.b (Metal1 space 0.18).  The OUTB Metal1 lane is extended left until it is
 # M1.b + EDIT(offset) nm from the X strap (drawn: 0.205).  EDIT(offset), set by

@@ -1,3 +1,4 @@
+# DELIBERATE TEST BUG (tests/cases, sourced after cells/lsup_cm_x1/lsup_cm_x1.tcl by flow/layout.py --edit into a copy of the cell): the VSS bus drawn M1.a + EDIT(offset) nm wide: an M1.a violation at offset -5, at the rule (clean) at 0
 # Limit copy of lsup_cm_x1 (sourced after cells/lsup_cm_x1/lsup_cm_x1.tcl):
 # M1.a (Metal1 width 0.16).  The VSS bus under the VDD rail (drawn M1.a wide)
 # is redrawn between its MN1 and MN3 straps M1.a + EDIT(offset) nm wide, its

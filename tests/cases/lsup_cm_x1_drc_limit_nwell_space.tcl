@@ -1,3 +1,4 @@
+# DELIBERATE TEST BUG (tests/cases, sourced after cells/lsup_cm_x1/lsup_cm_x1.tcl by flow/layout.py --edit into a copy of the cell): the 3.3 V NWell drawn NW.b1 + EDIT(offset) nm below the 1.2 V strip: an NW.b1 violation at offset -5, at the rule (clean) at 0
 # Limit copy of lsup_cm_x1 (sourced after cells/lsup_cm_x1/lsup_cm_x1.tcl):
 # NW.b1 (NWell space, different net, 1.80), caught only by flow/drc.py's
 # NW.b1.nets.  The 3.3 V NWell's top edge (drawn NW.b1 below the 1.2 V strip)

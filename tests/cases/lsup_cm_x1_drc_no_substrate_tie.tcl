@@ -1,3 +1,4 @@
+# DELIBERATE TEST BUG (tests/cases, sourced after cells/lsup_cm_x1/lsup_cm_x1.tcl by flow/layout.py --edit into a copy of the cell): the substrate tie under the VSS rail erased: an LU.b violation
 # Damaged copy of lsup_cm_x1 (sourced after cells/lsup_cm_x1/lsup_cm_x1.tcl):
 # the substrate tie under the VSS rail (its P+ Activ and contacts) erased and
 # the rail's Metal1 (erased with the contacts) drawn again, so alone the

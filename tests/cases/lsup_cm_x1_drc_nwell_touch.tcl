@@ -1,3 +1,4 @@
+# DELIBERATE TEST BUG (tests/cases, sourced after cells/lsup_cm_x1/lsup_cm_x1.tcl by flow/layout.py --edit into a copy of the cell): the 3.3 V NWell drawn touching the 1.2 V NWell: an NW.b1.merged violation
 # Damaged copy of lsup_cm_x1 (sourced after cells/lsup_cm_x1/lsup_cm_x1.tcl):
 # the 3.3 V NWell drawn touching the 1.2 V NWell (LV column and strip).  The
 # 3.3 V NWell is widened left to the LV column's edge, and a riser joins it

@@ -1,3 +1,4 @@
+# DELIBERATE TEST BUG (tests/cases, sourced after cells/lsup_cm_x1/lsup_cm_x1.tcl by flow/layout.py --edit into a copy of the cell): the touching NWells without the VDDH NWell tie: an NW.b1.merged violation by the PMOS kinds alone
 # Damaged copy of lsup_cm_x1: the touching NWells of lsup_cm_x1_drc_nwell_touch.tcl
 # without the VDDH NWell tie (hvntap's Activ and contact erased), so the merged
 # well has only VDD ties but holds both a 1.2 V and a 3.3 V PMOS: NW.b1.merged

@@ -1,3 +1,4 @@
+# DELIBERATE TEST BUG (tests/cases, sourced after cells/lsup_cm_x1/lsup_cm_x1.tcl by flow/layout.py --edit into a copy of the cell): MN1 redrawn as an sg13_lv_nmos (EDIT(mn1) lv) or erased (none): a device LVS must report
 # Damaged copy of lsup_cm_x1 (sourced after cells/lsup_cm_x1/lsup_cm_x1.tcl):
 # MN1 (hv_nmos NET AN VSS, W 0.5) redrawn.  Parameter, set by the gate before
 # this file:

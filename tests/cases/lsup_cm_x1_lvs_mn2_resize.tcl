@@ -1,3 +1,4 @@
+# DELIBERATE TEST BUG (tests/cases, sourced after cells/lsup_cm_x1/lsup_cm_x1.tcl by flow/layout.py --edit into a copy of the cell): MN2 EDIT(dw) nm wider and EDIT(dl) nm longer than drawn: a size LVS must report
 # Just-past copy of lsup_cm_x1 (sourced after cells/lsup_cm_x1/lsup_cm_x1.tcl):
 # MN2 (hv_nmos OUTB A VSS, W 1.0, the one device whose 1 % is 10 nm, on the
 # kit's 5 nm grid) resized.  Parameters, set by the gate before this file:

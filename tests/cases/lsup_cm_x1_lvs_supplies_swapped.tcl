@@ -1,3 +1,4 @@
+# DELIBERATE TEST BUG (tests/cases, sourced after cells/lsup_cm_x1/lsup_cm_x1.tcl by flow/layout.py --edit into a copy of the cell): the VDD and VDDH labels swapped: a port mismatch LVS must report
 # Damaged copy of lsup_cm_x1 (sourced after cells/lsup_cm_x1/lsup_cm_x1.tcl):
 # the two supplies swapped: the 1.2 V rail is labelled VDDH and the Metal2
 # 3.3 V track VDD.  LVS must report a mismatch.

@@ -1,3 +1,4 @@
+# DELIBERATE TEST BUG (tests/cases, sourced after cells/lsup_fb_x1/lsup_fb_x1.tcl by flow/layout.py --edit into a copy of the cell): the user's planted fault, MP31's gate moved from X to the mirror node MIR (one Via1 moved)
 # Damaged copy of lsup_fb_x1 (sourced after cells/lsup_fb_x1/lsup_fb_x1.tcl):
 # the feedback PMOS MP31's gate is moved from the output X to the mirror node
 # MIR (MP12's drain, the node the output buffer reads).  Only the connection

@@ -1,12 +1,16 @@
 """Bad-input gates: a missing kit, an unknown cell, a missing tool and a netlist
 that does not parse each give one clear line and leave no output behind."""
 import os
+import re
 import shutil
 import subprocess
 import sys
 from pathlib import Path
 
 import common
+
+sys.path.insert(0, str(common.ROOT / "tests"))
+from cases import planted_bug  # noqa: E402  (the one way a bug is planted in a copy of code)
 
 FLOW = common.ROOT / "flow"
 CORNER = "typ_1p20V_3p30V_25C"
@@ -177,7 +181,6 @@ CI_RUN = common.ROOT / ".ci" / "run"
 
 def ci_tools():
     """The TOOLS list of .ci/run (the one list of programs CI checks)."""
-    import re
     m = re.search(r'^TOOLS="([^"]+)"', CI_RUN.read_text(), re.M)
     assert m, f"{CI_RUN} has no TOOLS list"
     return m.group(1).split()
@@ -250,9 +253,11 @@ def gate_input_make_test_fails_on_build_error(run_dir):
     shutil.copytree(common.ROOT, copy, symlinks=True,
                     ignore=shutil.ignore_patterns(".git", "build", "__pycache__"))
     # the copy's runner only says it ran (no recursion into this gate)
-    (copy / "tests" / "run.py").write_text('print("GATES RAN")\nprint("1 passed, 0 failed")\n')
-    pex_tcl = copy / "flow" / "pex.tcl"
-    pex_tcl.write_text('error "planted failure: extraction broken"\n' + pex_tcl.read_text())
+    planted_bug.plant(copy / "tests" / "run.py", re.compile(r"\A.*\Z", re.S),
+                      'print("GATES RAN")\nprint("1 passed, 0 failed")\n',
+                      "the runner replaced by two prints, GATES RAN and a passing summary: it runs no gate")
+    planted_bug.plant(copy / "flow" / "pex.tcl", re.compile(r"\A"), 'error "planted failure: extraction broken"\n',
+                      "an error raised before anything else: the extraction always fails")
     stale = copy / "build" / "pex" / f"{name}.spice"
     stale.parent.mkdir(parents=True)
     stale.write_text(f".subckt {name} stale\n.ends\n")
@@ -262,7 +267,6 @@ def gate_input_make_test_fails_on_build_error(run_dir):
     assert out and out[-1] == "0 passed, 1 failed", f"make test's output ended with {out[-1:]}"
     lines = out + err
     assert "GATES RAN" not in lines, "make test ran the gates after a failed build"
-    import re
     logs = [Path(m) for l in lines for m in re.findall(r"\(log: ([^)]+)\)", l)]
     assert logs, f"no error names a log: {[l for l in lines if 'rror' in l][:2]}"
     gone = [str(p) for p in logs if not p.is_file()]

@@ -10,8 +10,9 @@ per pair of nets; the case ../shared/cases/c-pex-no-parasitics and the damaged
 copies of tests/cases/pex_damage.py must fail, each naming what it damaged; the
 copies half a tolerance off must pass.
 gate_parasitics_pex_refuses_none: flow/pex.py itself refuses to publish a netlist
-without capacitors (one line naming its log), in a copy of the flow with issue 23's
-change to flow/pex.tcl.
+without capacitors (one line naming its log), in a copy of the flow whose
+flow/pex.tcl has a bug planted (tests/cases/planted_bug.py): cthresh infinite, the
+cause issue 23's case names.
 gate_parasitics_bad_input: the cross-check's readers and extraction on bad input,
 one line naming the file."""
 import re
@@ -23,6 +24,7 @@ import common
 
 sys.path.insert(0, str(common.ROOT / "tests"))
 from cases import pex_damage as damage  # noqa: E402
+from cases import planted_bug           # noqa: E402  (the one way a bug is planted in a copy of code)
 from gates import input as bad_input    # noqa: E402  (the flow scripts' one-line error check)
 from xcheck import parasitics as xp     # noqa: E402
 
@@ -144,7 +146,8 @@ def gate_parasitics_match_layout(run_dir):
 def gate_parasitics_pex_refuses_none(run_dir):
     """flow/pex.py refuses a netlist without capacitors.  In a copy of flow/, the
     definitions and the run cells' built layouts, with flow/pex.tcl's `ext2spice
-    cthresh 0` made `cthresh infinite` (no capacitor written) and each cell's built
+    cthresh 0` made `cthresh infinite` (no capacitor written; planted_bug.plant,
+    which marks the copy as a deliberate test bug) and each cell's built
     netlist planted as an earlier output: exit 2, one line naming the missing
     capacitors and a log that exists, the refused cell's netlist gone.  The other
     side is the build itself: flow/pex.py published every run cell's netlist, each
@@ -161,10 +164,9 @@ def gate_parasitics_pex_refuses_none(run_dir):
         for sub, ext in (("gds", "gds"), ("mag", "mag"), ("pex", "spice")):
             (copy / "build" / sub).mkdir(parents=True, exist_ok=True)
             shutil.copy2(common.BUILD / sub / f"{cell}.{ext}", copy / "build" / sub)
-    tcl = copy / "flow" / "pex.tcl"
-    text, n = re.subn(r"^ext2spice cthresh 0$", "ext2spice cthresh infinite", tcl.read_text(), flags=re.M)
-    assert n == 1, f"flow/pex.tcl has {n} lines `ext2spice cthresh 0`, expected one to change"
-    tcl.write_text(text)
+    planted_bug.plant(copy / "flow" / "pex.tcl", re.compile(r"^ext2spice cthresh 0$", re.M),
+                      "ext2spice cthresh infinite",
+                      "ext2spice cthresh 0 made cthresh infinite, so ext2spice writes no capacitor")
     rc, lines = bad_input.run_script(copy / "flow" / "pex.py", cells, None)
     bad_input.one_line("pex.py", rc, lines, f"error: extraction of {cells[0]}", "no parasitic capacitor")
     logs = re.findall(r"\(log: ([^)]+)\)", lines[0])

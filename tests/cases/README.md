@@ -19,6 +19,13 @@ the case, so each kind of damage is written once:
   there, LVS must mismatch, the VDDH current held 1 us after A rises must exceed the
   clean cell's.
 
+Each layout script here plants a bug in a copy of a cell (a limit script: past the rule at EDIT(offset)
+-5, at it at 0), so its first line says so: `# DELIBERATE TEST BUG (tests/cases, sourced after cells/CELL/CELL.tcl ...): what`.
+`planted_bug.py` plant() is the one way a test plants a bug in a copy of the project's code (flow/,
+the Makefile, .ci/run, cell scripts, tests/ code): the patch must match as often as asked, and the
+copy then starts with the same marker in its own comment syntax; tests/gates/code_bugs.py holds
+every planting site and every script here to it.
+
 Every damaged layout meant for LVS or simulation is kit-DRC clean (run_drc.py, all
 decks, plus NW.b1.nets and NW.b1.merged): it carries its damage and nothing a DRC run
 would flag, so LVS alone has to catch it.  Magic erases a contact (pc, via1, hvndc) from
