@@ -307,7 +307,7 @@ smallest figure it guards).
 | gate | checks | limit | just past: must fail | must pass |
 |---|---|---|---|---|
 | parasitics.gate_parasitics_match_layout | build/pex/CELL.spice of every run cell (Magic, flow/pex.tcl, ext2spice) against tests/xcheck's extraction of build/gds/CELL.gds (one Magic run for all cells: its own script, style ngspice() and capacitance/coupling named; its own .ext reader, no ext2spice; its own SPICE reader): each net's total capacitance to every other net and the substrate, each pair of nets' coupling, no net the layout lacks; the case ../shared/cases/c-pex-no-parasitics (its cell from its subcircuit) and the damaged copies (tests/cases/pex_damage.py) against the same extraction | net totals 1 %; pairs 1 % + 1 aF. Measured: ext2spice writes 0.01 aF steps and a capacitor under 1 aF as 0, worst net 0.24 % (lsup_cm_x1's X: 0.89 aF of 373 aF; lsup_fb_x1 0.13 %, lsup_kp_x1 0.055 %), worst pair 0.89 aF | the case (lsup_cm_x1 without its 27 capacitors): its first line "no parasitic capacitor at all" naming the file, then every net and pair with both values; per run cell: every capacitor removed; each net's capacitors removed (each net named with 0 fF); every capacitor x2, x0.5, x1.015 and x0.985 (1.5x the net tolerance: every net named); only the first capacitor kept (what flow/pex.py's own check lets through); the largest capacitor with either end moved to another net (both nets and both pairs named); an extra net on a 0.5 aF capacitor (named as not in the layout); the smallest pair (one the layout lacks, where there is one) +1.5x its tolerance, the largest pair -1.5x | the built netlists; every capacitor x1.005 and x0.995; the smallest pair +0.5x, the largest -0.5x (0.5 s, 0.4 core-s) |
-| parasitics.gate_parasitics_pex_refuses_none | flow/pex.py refuses to publish a netlist without capacitors, in a copy of flow/, the definitions and the built layouts | at least one capacitor | flow/pex.tcl's `ext2spice cthresh 0` made `cthresh infinite` (issue 23's change), the built netlists planted as earlier outputs: exit 2, one line naming the missing capacitors and an existing log, the refused cell's netlist gone | every run cell's build/pex netlist, published by the build, has capacitors (0.6 s, 0.5 core-s) |
+| parasitics.gate_parasitics_pex_refuses_none | flow/pex.py refuses to publish a netlist without capacitors, in a copy of flow/, the definitions and the built layouts | at least one capacitor | flow/pex.tcl's `ext2spice cthresh 0` made `cthresh infinite` (the cause ../shared/cases/c-pex-no-parasitics names; a bug planted by tests/cases/planted_bug.py plant(), the copy's first line saying so), the built netlists planted as earlier outputs: exit 2, one line naming the missing capacitors and an existing log, the refused cell's netlist gone | every run cell's build/pex netlist, published by the build, has capacitors (0.6 s, 0.5 core-s) |
 | parasitics.gate_parasitics_bad_input | tests/xcheck/parasitics.py's readers and extraction on bad input | one line naming the file (and the Magic log) | a missing netlist; a capacitor line without its value; a netlist without .subckt; a missing layout; another cell's layout (Magic writes no .ext: named with its log); a hierarchical .ext (`use` line) | the built netlists and layouts (read in parasitics.gate_parasitics_match_layout) (0.4 s, 0.3 core-s) |
 
 **Characterisation (Liberty, report, Verilog)** — one definition, three code paths: flow/char.py
@@ -357,6 +357,12 @@ Python, own Liberty reader, corner read from the library name; imports neither).
 | unmet.gate_unmet_evidence | in a copy of the working tree (no build/, no .git), each damage of each evidence line of each built ID (flow/roadmap.py RULES damages) | the damaged ID turns unbuilt and the gate fails on its missing row | 59 damages over the 10 built IDs: a file removed (template, case files); a gate function renamed; a cell's definition removed, its LEF macro, its cell in each corner's Liberty, its Verilog module renamed, its report removed; a string literal changed (the libcheck probe); report rows removed, one corner's value removed (each label, each corner); one cell's block instances removed (each cell) | the copy before and after: same status as the tree, no problem |
 | unmet.gate_unmet_evidence_planted | the other side: for each unbuilt ID and each set of its evidence lines, a copy of the tree with that evidence planted (tests/cases/roadmap_plant.py: cells copied under the deliverable's name into every view, tie/fill/tap cells made from a real cell's definition, files, gate functions, report rows, power_down_function, CDL/PG-Verilog lines) | the planted ID turns built and the gate fails on the row it keeps; each damage of the planted evidence turns it unbuilt again | 19 plantings (C10 both ways: a tap cell, and the tapless DRC gate), 141 damages of planted evidence | (R2 is not planted: flow/celldef.py allows a level shifter only one input, so no enable-gated shifter can be defined yet; roadmap_plant.UNPLANTABLE = kind_inputs) |
 
+**Planted bugs** (no simulation). A bug planted in code is a patch a test applies to a copy of a code file and then runs; damaged copies of data (Liberty, LEF, views, netlists, reports, SDC, SPEF, logs, definitions, the roadmap evidence of tests/cases/roadmap_plant.py) are handed to a checker to be rejected and carry no marker. A file without comment syntax (a JSON definition, an xschem schematic) cannot say it was patched, so plant() refuses it: no bug is planted in one. The scan follows a path through names assigned in the same function and through parameters into the callers; a path it cannot follow (built from a loop variable or a table entry, as the roadmap damages of flow/roadmap.py are) is not seen, so a bypass written that way would pass the scan.
+
+| gate | checks | limit | just past: must fail | must pass |
+|---|---|---|---|---|
+| code_bugs.gate_code_bugs_marked | every bug a test plants in a copy of the project's code (flow/, template/, cells/ scripts and models, block/ scripts, the Makefile, .ci/run, tests/ code) goes through tests/cases/planted_bug.py plant(), the one way: the patch must match exactly as often as asked, and the copy then starts (after a `#!` line) with `DELIBERATE TEST BUG (who): what` in its own comment syntax; a static scan of tests/ for any other write into a code file's path (write_text/write_bytes, open for writing, shutil/os copies and moves of anything but the original, `sed -i` or `patch`, helper functions followed into their callers); the committed layout damage scripts tests/cases/*.tcl start with the same marker | no bypass; every marker on the first line it may take, in the file's comment syntax, naming who planted it and what | the gates' planting sites as they were written before (parasitics' re.subn + write_text of flow/pex.tcl, input.py's prepend to flow/pex.tcl and its stub tests/run.py), a helper writing cells/CELL/CELL.tcl, open(Makefile, "a"), `sed -i` on flow/pex.tcl, a patched file copied over flow/pex.py, .ci/run rewritten by write_bytes: each flagged; a patched copy without marker, the marker one line past the first it may take (line 2; line 3 below a `#!` line), a `//` marker in Tcl, `#` in Verilog, `*` in Python, the marker above the `#!` line, a marker without what it plants, an unclosed `/*` in Liberty: each reported; plant() with no match, more matches than asked, on a JSON file (no comment syntax), with a two-line reason or one ending in a backslash: refused, the file untouched | the tree (3 plant() sites: parasitics 1, input 2; 14 layout damage scripts); plant() on copies of flow/pex.tcl, tests/run.py (`#!` kept first, compiles), a cell's Verilog, .ci/run (bash -n) and the Makefile: marked, nothing else changed; plant() itself, new test files and data copies (tests/cost.tsv, a LEF) and the runner copied unchanged: not flagged |
+
 **This table** (no simulation)
 
 | gate | checks | limit | just past: must fail | must pass |
@@ -370,7 +376,7 @@ Python, own Liberty reader, corner read from the library name; imports neither).
 | input.gate_input_no_kit | every flow script that needs the kit, run without it | `nokit:` in one line, nothing written | PDK_ROOT unset; PDK_ROOT an empty folder | the same scripts with the kit in place (every build step of the run) |
 | input.gate_input_unknown_cell, input.gate_input_make_unknown_cell | every flow script, and `make lvs CELLS=...` | the flow's `error: unknown cell 'NAME' (cells: ...)`, nothing built | 'no_such_cell'; a real name one character short and one long; a good cell beside a bad one (make) | a known cell |
 | input.gate_input_missing_tool, input.gate_input_ci_missing_tool | flow scripts without their tool; `.ci/run --check-tools` | one line naming the tool | PATH without magic / ngspice / xschem; each tool of .ci/run's TOOLS missing in turn; FLOW_HOME without ORFS | every tool present |
-| input.gate_input_make_test_fails_on_build_error | `make test` in a copy of the tree whose extraction fails | exit non-zero, `0 passed, 1 failed`, no gate run, the error's log exists, no stale output | flow/pex.tcl raising first, with an old extracted netlist planted | (the real `make test`) |
+| input.gate_input_make_test_fails_on_build_error | `make test` in a copy of the tree whose extraction fails | exit non-zero, `0 passed, 1 failed`, no gate run, the error's log exists, no stale output | flow/pex.tcl raising first, and the copy's tests/run.py two prints that run no gate (each a bug planted by planted_bug.plant(), its first line saying so), with an old extracted netlist planted | (the real `make test`) |
 | input.gate_input_bad_netlist, xcheck.gate_xcheck_bad_input, sim.gate_sim_bad_input | a netlist ngspice rejects, a missing Liberty, LEF or netlist; the build's bench JSON (sim.char_bench) | one line naming the file and the fault (and an existing log) | each bad input; the JSON missing, not JSON, without its cells table, of another corner, one cell short, one extra cell | the run's cells exactly |
 | input.gate_input_bad_definition | flow/celldef.py on damaged copies of every cell's CELL.json (`celldef.py --file PATH`) | one line `error: bad cell definition PATH: ...` naming the fault, exit 2 | a key missing and an unknown key; the cell name not the folder's; an unknown kind; a signal pin without related_power, with an unknown one, with a ground pin as related_power; related_ground missing and a power pin as related_ground; an output without function, naming an unknown pin, with a bad character; a pin listed twice; an unknown direction; a power pin without supply and with an unknown one; no ground pin; the two supplies swapped (LH needs the input on vddl); a kit_cell pin map one short and one long; not JSON | the cell's own definition |
 | input.gate_input_runner_reports_nokit, input.gate_input_checks_fire | tests/run.py counts NOKIT as failed; the one-line and leftover checks themselves | a NOKIT gate printed, counted failed (`0 passed, 1 failed`) and a non-zero exit; one line with the right first word and exit 2, no file left | a traceback, exit 0, a wrong first word, a file left in build/, an output left in the run folder | a real kit script's one line (gate_input_no_kit, gate_input_unknown_cell) |
