@@ -93,8 +93,9 @@ HOLD_LIMIT_A = 1e-9
 HOLD_MC_N = 40
 HOLD_STATES = (("hi", "rise", "high"), ("lo", "fall", "low"))   # state, the edge into it, word
 # Two tolerances per kind of figure (unit), each (relative, absolute floor):
-# FRESH: a committed figure against a fresh run of the same code (deterministic;
-#   the report prints 4 digits); each floor below 1 % of the smallest figure of its
+# FRESH: a committed figure against a fresh run of the same code (deterministic: one
+#   ngspice thread, fixed seeds, and one layout extracts to one netlist, pex.canonical(),
+#   byte for byte; the report prints 4 digits); each floor below 1 % of the smallest figure of its
 #   kind; volts: 1 mV (the lowest-VDDL grid is 10 mV).
 # AGREE: a figure against the same figure from another code path (flow/char.py's
 #   Liberty, the Verilog model, tests/xcheck); also the measurement tolerance: a

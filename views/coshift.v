@@ -13,7 +13,7 @@ module lsup_cm_x1 (X, A);
 
 	buf (X, A);
   specify
-    (A => X) = (0.677852, 0.673109);
+    (A => X) = (0.677853, 0.673108);
   endspecify
 endmodule
 `endcelldefine
@@ -28,7 +28,7 @@ module lsup_fb_x1 (X, A);
 
 	buf (X, A);
   specify
-    (A => X) = (0.988462, 0.730453);
+    (A => X) = (0.988464, 0.730454);
   endspecify
 endmodule
 `endcelldefine

@@ -142,7 +142,7 @@ library (coshift_fast_1p32V_3p60V_m40C) {
             "0.0409342, 0.0667924, 0.185518, 0.296349, 0.482586, 0.794755", \
             "0.0454878, 0.0704812, 0.185946, 0.296041, 0.482233, 0.794504", \
             "0.0627245, 0.0897652, 0.197726, 0.300694, 0.482818, 0.794491", \
-            "0.0870498, 0.118144, 0.224518, 0.318105, 0.489341, 0.795794" \
+            "0.0870505, 0.118144, 0.22452, 0.318106, 0.489336, 0.795795" \
           );
         }
         cell_fall (coshift_delay_6x6) {
@@ -300,7 +300,7 @@ library (coshift_fast_1p32V_3p60V_m40C) {
             "0.438117, 0.480154, 0.672733, 0.836804, 1.10845, 1.5622", \
             "0.5181, 0.560386, 0.753329, 0.917173, 1.18839, 1.64173", \
             "0.581907, 0.624296, 0.817577, 0.98141, 1.25238, 1.70539", \
-            "0.687261, 0.729798, 0.923681, 1.08761, 1.35828, 1.81073", \
+            "0.687261, 0.729798, 0.923681, 1.08761, 1.35828, 1.81074", \
             "0.803295, 0.846386, 1.04006, 1.2037, 1.47379, 1.92546" \
           );
         }
@@ -312,7 +312,7 @@ library (coshift_fast_1p32V_3p60V_m40C) {
             "0.0595043, 0.115219, 0.37985, 0.605144, 0.977962, 1.60255", \
             "0.059508, 0.115223, 0.37985, 0.605144, 0.97796, 1.60259", \
             "0.0595166, 0.115228, 0.379849, 0.605153, 0.977963, 1.60257", \
-            "0.0596029, 0.115277, 0.379863, 0.605175, 0.977968, 1.60257", \
+            "0.0596029, 0.115277, 0.379863, 0.605175, 0.977969, 1.60257", \
             "0.0611253, 0.116363, 0.379993, 0.605216, 0.977989, 1.60258" \
           );
         }
@@ -336,7 +336,7 @@ library (coshift_fast_1p32V_3p60V_m40C) {
             "0.0486466, 0.0725883, 0.191422, 0.299254, 0.480565, 0.78567", \
             "0.0486286, 0.0725755, 0.191399, 0.299227, 0.480535, 0.785624", \
             "0.0486935, 0.0726147, 0.191401, 0.299229, 0.480529, 0.785616", \
-            "0.0488384, 0.0727541, 0.191465, 0.299241, 0.480494, 0.785592", \
+            "0.0488384, 0.0727542, 0.191465, 0.299241, 0.480494, 0.785592", \
             "0.0492388, 0.0731226, 0.191638, 0.29936, 0.480593, 0.785623" \
           );
         }
@@ -350,7 +350,7 @@ library (coshift_fast_1p32V_3p60V_m40C) {
           values ( \
             "-0.00159928, -0.00159645, -0.00159253, -0.00159166, -0.00159105, -0.00159066", \
             "-0.00157196, -0.00157288, -0.00157357, -0.00157353, -0.00157342, -0.00157332", \
-            "0.000209454, 0.000208583, 0.000206723, 0.000206121, 0.000205664, 0.000205355", \
+            "0.000209449, 0.000208585, 0.000206724, 0.000206121, 0.000205666, 0.000205357", \
             "0.00277653, 0.00277591, 0.00277418, 0.00277344, 0.00277278, 0.00277224", \
             "0.00959676, 0.00959646, 0.0095953, 0.00959463, 0.00959389, 0.00959317", \
             "0.0229571, 0.0229585, 0.0229611, 0.0229614, 0.0229614, 0.0229612" \
@@ -448,7 +448,7 @@ library (coshift_fast_1p32V_3p60V_m40C) {
       level_shifter_data_pin : true;
       max_transition : 2.5074;
       capacitance : 0.0147647;
-      rise_capacitance : 0.0147719;
+      rise_capacitance : 0.014772;
       fall_capacitance : 0.0147575;
     }
     pin (X) {
@@ -467,8 +467,8 @@ library (coshift_fast_1p32V_3p60V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.0234, 0.039, 0.0648, 0.108");
           values ( \
-            "0.396062, 0.416239, 0.507764, 0.586369, 0.717077, 0.936034", \
-            "0.423563, 0.443795, 0.535299, 0.613879, 0.744598, 0.96358", \
+            "0.396062, 0.41624, 0.507764, 0.58637, 0.717078, 0.936035", \
+            "0.423563, 0.443794, 0.535298, 0.613878, 0.744598, 0.96358", \
             "0.493967, 0.514412, 0.606037, 0.684327, 0.814602, 1.03318", \
             "0.555545, 0.576102, 0.668025, 0.746301, 0.876363, 1.09462", \
             "0.671136, 0.691832, 0.784288, 0.862722, 0.992621, 1.21048", \
@@ -479,36 +479,36 @@ library (coshift_fast_1p32V_3p60V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.0234, 0.039, 0.0648, 0.108");
           values ( \
-            "0.0447703, 0.070503, 0.197075, 0.305861, 0.485752, 0.787069", \
-            "0.0447742, 0.0705052, 0.197075, 0.305862, 0.485752, 0.787064", \
-            "0.0447788, 0.0705087, 0.197075, 0.30586, 0.485754, 0.787077", \
-            "0.0447592, 0.0705014, 0.197077, 0.305861, 0.485753, 0.787076", \
-            "0.0447574, 0.0704507, 0.196874, 0.305544, 0.485513, 0.786927", \
-            "0.0449972, 0.0705961, 0.196991, 0.305728, 0.48554, 0.786664" \
+            "0.0447706, 0.0705026, 0.197074, 0.305864, 0.485758, 0.787063", \
+            "0.0447741, 0.0705052, 0.197075, 0.305862, 0.485752, 0.787064", \
+            "0.0447788, 0.0705086, 0.197075, 0.30586, 0.485754, 0.787077", \
+            "0.0447602, 0.0705014, 0.197077, 0.305866, 0.485753, 0.787075", \
+            "0.0447573, 0.0704507, 0.196875, 0.305544, 0.485513, 0.78692", \
+            "0.0449969, 0.070597, 0.196991, 0.305733, 0.485541, 0.786659" \
           );
         }
         cell_fall (coshift_delay_6x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.0234, 0.039, 0.0648, 0.108");
           values ( \
-            "0.294984, 0.316112, 0.396025, 0.459896, 0.565195, 0.741996", \
-            "0.322991, 0.344117, 0.424055, 0.487951, 0.59327, 0.770079", \
-            "0.36811, 0.389228, 0.469156, 0.533082, 0.638454, 0.815311", \
-            "0.40152, 0.422613, 0.502477, 0.566463, 0.671905, 0.848831", \
+            "0.294984, 0.316112, 0.396025, 0.459897, 0.565196, 0.741997", \
+            "0.322991, 0.344117, 0.424055, 0.48795, 0.59327, 0.770078", \
+            "0.368109, 0.389228, 0.469156, 0.533082, 0.638454, 0.815311", \
+            "0.40152, 0.422613, 0.502477, 0.566462, 0.671905, 0.848831", \
             "0.458665, 0.479777, 0.559746, 0.623709, 0.729116, 0.905959", \
-            "0.531805, 0.552925, 0.632971, 0.696989, 0.802466, 0.979406" \
+            "0.531804, 0.552925, 0.632971, 0.696989, 0.802466, 0.979406" \
           );
         }
         fall_transition (coshift_delay_6x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.0234, 0.039, 0.0648, 0.108");
           values ( \
-            "0.0515988, 0.0704576, 0.160206, 0.241292, 0.378818, 0.612591", \
-            "0.0515954, 0.0704544, 0.160199, 0.241285, 0.378824, 0.612618", \
+            "0.0515989, 0.0704575, 0.160206, 0.241292, 0.378822, 0.612591", \
+            "0.0515967, 0.0704544, 0.160199, 0.241285, 0.378823, 0.612618", \
             "0.0516007, 0.0704699, 0.160214, 0.241289, 0.378836, 0.612695", \
-            "0.051595, 0.0704146, 0.160113, 0.241224, 0.378845, 0.612728", \
-            "0.0517388, 0.0705541, 0.160102, 0.241083, 0.378516, 0.612392", \
-            "0.052013, 0.0707869, 0.160239, 0.24123, 0.37877, 0.612641" \
+            "0.0515954, 0.0704145, 0.160113, 0.241223, 0.378847, 0.612728", \
+            "0.0517388, 0.0705539, 0.160102, 0.241083, 0.378518, 0.612392", \
+            "0.0520129, 0.0707866, 0.160239, 0.24123, 0.37877, 0.612641" \
           );
         }
       }
@@ -519,10 +519,10 @@ library (coshift_fast_1p32V_3p60V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.0234, 0.039, 0.0648, 0.108");
           values ( \
-            "-0.00299212, -0.00299069, -0.00298818, -0.00298751, -0.00298699, -0.00298665", \
-            "-0.00310445, -0.00310466, -0.00310499, -0.00310503, -0.00310502, -0.00310498", \
-            "-0.00162798, -0.00162804, -0.00162821, -0.00162828, -0.00162834, -0.00162841", \
-            "0.000699497, 0.000699477, 0.000699402, 0.000699358, 0.000699311, 0.000699257", \
+            "-0.00299213, -0.0029907, -0.00298821, -0.00298752, -0.00298701, -0.00298666", \
+            "-0.00310445, -0.00310466, -0.00310499, -0.00310502, -0.003105, -0.00310498", \
+            "-0.00162798, -0.00162805, -0.00162821, -0.00162829, -0.00162835, -0.00162841", \
+            "0.000699493, 0.000699474, 0.000699399, 0.000699357, 0.000699309, 0.000699255", \
             "0.00716311, 0.00716311, 0.00716309, 0.00716309, 0.00716308, 0.00716305", \
             "0.0201524, 0.0201524, 0.0201524, 0.0201524, 0.0201524, 0.0201524" \
           );
@@ -531,8 +531,8 @@ library (coshift_fast_1p32V_3p60V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.0234, 0.039, 0.0648, 0.108");
           values ( \
-            "0.0192546, 0.0192559, 0.0192577, 0.0192581, 0.0192583, 0.0192586", \
-            "0.0193868, 0.0193868, 0.019387, 0.0193872, 0.0193873, 0.0193874", \
+            "0.0192546, 0.0192558, 0.0192575, 0.0192581, 0.0192583, 0.0192584", \
+            "0.019387, 0.019387, 0.0193873, 0.0193874, 0.0193875, 0.0193877", \
             "0.0212695, 0.0212695, 0.0212695, 0.0212695, 0.0212695, 0.0212695", \
             "0.023855, 0.023855, 0.023855, 0.023855, 0.023855, 0.023855", \
             "0.0306312, 0.0306312, 0.0306312, 0.0306312, 0.0306312, 0.0306312", \
@@ -547,10 +547,10 @@ library (coshift_fast_1p32V_3p60V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.0234, 0.039, 0.0648, 0.108");
           values ( \
-            "0.300908, 0.327347, 0.449985, 0.554378, 0.7272, 1.01607", \
-            "0.297847, 0.324282, 0.446983, 0.55143, 0.724331, 1.01327", \
+            "0.300908, 0.327348, 0.449985, 0.554378, 0.7272, 1.01607", \
+            "0.297848, 0.324282, 0.446983, 0.55143, 0.724331, 1.01327", \
             "0.297753, 0.324191, 0.446889, 0.5513, 0.724122, 1.013", \
-            "0.299848, 0.326284, 0.448967, 0.553345, 0.726066, 1.01483", \
+            "0.299849, 0.326284, 0.448967, 0.553345, 0.726066, 1.01483", \
             "0.306719, 0.333176, 0.456098, 0.560603, 0.733291, 1.02184", \
             "0.321961, 0.348469, 0.471668, 0.576295, 0.748919, 1.03711" \
           );
@@ -559,12 +559,12 @@ library (coshift_fast_1p32V_3p60V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.0234, 0.039, 0.0648, 0.108");
           values ( \
-            "0.30508, 0.273274, 0.134505, 0.0207881, -0.162134, -0.458711", \
-            "0.304207, 0.272475, 0.133932, 0.0203615, -0.162386, -0.458773", \
-            "0.303186, 0.271407, 0.132856, 0.019442, -0.163003, -0.458967", \
-            "0.303021, 0.271355, 0.133062, 0.019802, -0.162429, -0.45813", \
-            "0.300934, 0.269697, 0.13322, 0.021034, -0.160225, -0.455475", \
-            "0.30228, 0.270929, 0.134541, 0.0226792, -0.1578, -0.451593" \
+            "0.305082, 0.273274, 0.134504, 0.0207884, -0.162133, -0.45871", \
+            "0.304209, 0.272475, 0.13393, 0.0203611, -0.162386, -0.458773", \
+            "0.303189, 0.271407, 0.132854, 0.0194417, -0.163003, -0.458967", \
+            "0.303023, 0.271355, 0.133061, 0.019802, -0.162429, -0.458129", \
+            "0.300936, 0.269697, 0.133218, 0.021034, -0.160225, -0.455475", \
+            "0.302283, 0.270929, 0.134539, 0.0226792, -0.1578, -0.451593" \
           );
         }
       }

@@ -125,24 +125,24 @@ library (coshift_slow_1p08V_3p00V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.0234, 0.039, 0.0648, 0.108");
           values ( \
-            "0.774521, 0.864569, 1.13434, 1.32446, 1.63767, 2.16411", \
-            "0.801831, 0.891833, 1.16153, 1.35167, 1.66492, 2.19138", \
+            "0.774527, 0.864569, 1.13434, 1.32446, 1.63767, 2.16411", \
+            "0.801829, 0.891832, 1.16153, 1.35167, 1.66492, 2.19138", \
             "0.881441, 0.971103, 1.2403, 1.43051, 1.74392, 2.27052", \
-            "0.997868, 1.08695, 1.35517, 1.54538, 1.85896, 2.38569", \
-            "1.33235, 1.42008, 1.68541, 1.8752, 2.18874, 2.71551", \
-            "1.99505, 2.08418, 2.34566, 2.53247, 2.84304, 3.3674" \
+            "0.997863, 1.08695, 1.35517, 1.54538, 1.85895, 2.38569", \
+            "1.33235, 1.42008, 1.68541, 1.8752, 2.18873, 2.71551", \
+            "1.99505, 2.08418, 2.34566, 2.53247, 2.84305, 3.3674" \
           );
         }
         rise_transition (coshift_delay_6x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.0234, 0.039, 0.0648, 0.108");
           values ( \
-            "0.140605, 0.214308, 0.48867, 0.734586, 1.16979, 1.91846", \
-            "0.140383, 0.214113, 0.488496, 0.734475, 1.16974, 1.91843", \
+            "0.140591, 0.2143, 0.488669, 0.734588, 1.16979, 1.91846", \
+            "0.140421, 0.21411, 0.488494, 0.734472, 1.16974, 1.91843", \
             "0.139053, 0.212678, 0.4872, 0.73365, 1.16939, 1.91827", \
-            "0.136843, 0.21035, 0.485131, 0.732311, 1.16881, 1.91797", \
-            "0.132136, 0.205298, 0.480592, 0.729393, 1.16742, 1.91716", \
-            "0.145349, 0.215522, 0.483075, 0.729532, 1.16626, 1.91606" \
+            "0.13683, 0.210349, 0.485131, 0.732314, 1.16881, 1.91797", \
+            "0.132132, 0.205303, 0.480608, 0.729413, 1.16741, 1.91718", \
+            "0.145336, 0.215517, 0.483074, 0.729531, 1.16625, 1.91603" \
           );
         }
         cell_fall (coshift_delay_6x6) {
@@ -161,12 +161,12 @@ library (coshift_slow_1p08V_3p00V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.0234, 0.039, 0.0648, 0.108");
           values ( \
-            "0.120049, 0.173495, 0.333383, 0.46625, 0.708918, 1.14344", \
-            "0.120113, 0.173555, 0.333432, 0.46629, 0.708927, 1.14344", \
+            "0.120052, 0.173496, 0.333382, 0.466248, 0.708918, 1.14344", \
+            "0.120091, 0.173553, 0.333422, 0.466299, 0.708917, 1.14344", \
             "0.120201, 0.17365, 0.333522, 0.466365, 0.708962, 1.14345", \
-            "0.12024, 0.1737, 0.333578, 0.466407, 0.708978, 1.14345", \
-            "0.120535, 0.174025, 0.333841, 0.466589, 0.709065, 1.14347", \
-            "0.121542, 0.175248, 0.335337, 0.46789, 0.710012, 1.144" \
+            "0.120238, 0.173699, 0.333577, 0.466407, 0.70898, 1.14345", \
+            "0.120531, 0.174021, 0.333846, 0.466581, 0.709054, 1.14346", \
+            "0.121542, 0.175251, 0.335326, 0.4679, 0.710008, 1.144" \
           );
         }
       }
@@ -177,9 +177,9 @@ library (coshift_slow_1p08V_3p00V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.0234, 0.039, 0.0648, 0.108");
           values ( \
-            "-0.000521582, -0.000521544, -0.00052151, -0.000521506, -0.000521504, -0.000521506", \
-            "-0.000780201, -0.000780203, -0.000780203, -0.000780202, -0.000780203, -0.000780207", \
-            "-0.000704832, -0.000704833, -0.000704835, -0.000704836, -0.000704838, -0.000704844", \
+            "-0.000521584, -0.000521545, -0.000521511, -0.000521506, -0.000521505, -0.000521507", \
+            "-0.000780198, -0.000780201, -0.000780201, -0.000780201, -0.000780202, -0.000780205", \
+            "-0.000704833, -0.000704833, -0.000704835, -0.000704836, -0.000704838, -0.000704844", \
             "-0.000446975, -0.000446975, -0.000446976, -0.000446978, -0.00044698, -0.000446985", \
             "0.000351021, 0.000351021, 0.000351019, 0.000351018, 0.000351015, 0.000351009", \
             "0.00205947, 0.00205947, 0.00205946, 0.00205946, 0.00205946, 0.00205945" \
@@ -190,7 +190,7 @@ library (coshift_slow_1p08V_3p00V_125C) {
           index_2 ("0.001, 0.005, 0.0234, 0.039, 0.0648, 0.108");
           values ( \
             "0.00545252, 0.00545263, 0.00545271, 0.00545272, 0.00545273, 0.00545273", \
-            "0.00525547, 0.00525547, 0.0052555, 0.00525551, 0.00525551, 0.00525552", \
+            "0.00525547, 0.00525548, 0.0052555, 0.00525551, 0.00525552, 0.00525552", \
             "0.00535754, 0.00535754, 0.00535754, 0.00535754, 0.00535755, 0.00535755", \
             "0.0056143, 0.0056143, 0.0056143, 0.0056143, 0.0056143, 0.0056143", \
             "0.00640002, 0.00640002, 0.00640002, 0.00640002, 0.00640002, 0.00640002", \
@@ -208,7 +208,7 @@ library (coshift_slow_1p08V_3p00V_125C) {
             "0.0966214, 0.108779, 0.185436, 0.254055, 0.368997, 0.562632", \
             "0.0959518, 0.10812, 0.184806, 0.253441, 0.368401, 0.562048", \
             "0.0919425, 0.104189, 0.181077, 0.249808, 0.364855, 0.558565", \
-            "0.0882761, 0.10065, 0.177824, 0.246677, 0.361826, 0.555617", \
+            "0.0882764, 0.10065, 0.177824, 0.246677, 0.361826, 0.555617", \
             "0.0829247, 0.0955715, 0.173177, 0.242144, 0.357398, 0.551294", \
             "0.0846888, 0.0966981, 0.172475, 0.240533, 0.354923, 0.548123" \
           );
@@ -221,7 +221,7 @@ library (coshift_slow_1p08V_3p00V_125C) {
             "0.0478454, 0.0254744, -0.0625336, -0.133862, -0.250841, -0.445946", \
             "0.0449766, 0.0225936, -0.0654414, -0.136784, -0.253769, -0.448871", \
             "0.0430198, 0.0206338, -0.0674222, -0.138777, -0.255768, -0.45087", \
-            "0.0400888, 0.0176848, -0.0704522, -0.141837, -0.258846, -0.453951", \
+            "0.0400888, 0.0176818, -0.0704522, -0.141837, -0.258846, -0.453951", \
             "0.0365553, 0.0141093, -0.0741207, -0.145539, -0.262572, -0.457689" \
           );
         }
@@ -310,7 +310,7 @@ library (coshift_slow_1p08V_3p00V_125C) {
           values ( \
             "0.145969, 0.278658, 0.914056, 1.45606, 2.35314, 3.85592", \
             "0.145971, 0.278661, 0.914069, 1.45607, 2.35315, 3.85603", \
-            "0.145972, 0.278671, 0.91407, 1.45607, 2.35312, 3.85604", \
+            "0.145972, 0.278671, 0.914071, 1.45607, 2.35312, 3.85604", \
             "0.145978, 0.278672, 0.914057, 1.45607, 2.35317, 3.85602", \
             "0.145987, 0.278674, 0.914067, 1.4561, 2.35318, 3.85599", \
             "0.146014, 0.278692, 0.914068, 1.45608, 2.3532, 3.85605" \
@@ -334,9 +334,9 @@ library (coshift_slow_1p08V_3p00V_125C) {
           values ( \
             "0.116527, 0.165431, 0.389932, 0.59299, 0.93879, 1.52636", \
             "0.116487, 0.165396, 0.389891, 0.592944, 0.938751, 1.52632", \
-            "0.116418, 0.165349, 0.389848, 0.592901, 0.938704, 1.52627", \
+            "0.116418, 0.165349, 0.389849, 0.5929, 0.938705, 1.52627", \
             "0.116395, 0.165334, 0.389842, 0.592885, 0.938687, 1.52626", \
-            "0.116431, 0.165379, 0.389867, 0.592901, 0.938701, 1.52625", \
+            "0.116429, 0.165379, 0.389867, 0.592901, 0.938701, 1.52625", \
             "0.116678, 0.165608, 0.389991, 0.592962, 0.938716, 1.52625" \
           );
         }
@@ -351,8 +351,8 @@ library (coshift_slow_1p08V_3p00V_125C) {
             "-0.000667682, -0.000664755, -0.000662071, -0.000661582, -0.000661265, -0.000661079", \
             "-0.000937577, -0.00093729, -0.000936226, -0.000935878, -0.000935619, -0.000935452", \
             "-0.000895474, -0.000895699, -0.000895905, -0.000895883, -0.000895831, -0.000895783", \
-            "-0.000656889, -0.000657099, -0.000657457, -0.000657544, -0.000657593, -0.000657617", \
-            "0.000109407, 0.000109255, 0.000108902, 0.000108757, 0.000108623, 0.000108518", \
+            "-0.000656888, -0.000657099, -0.000657457, -0.000657544, -0.000657593, -0.000657617", \
+            "0.000109409, 0.000109255, 0.000108902, 0.000108757, 0.000108623, 0.000108518", \
             "0.00177856, 0.00177845, 0.00177819, 0.00177804, 0.00177789, 0.00177775" \
           );
         }
@@ -362,7 +362,7 @@ library (coshift_slow_1p08V_3p00V_125C) {
           values ( \
             "0.00881759, 0.00882178, 0.00882494, 0.00882553, 0.00882597, 0.00882637", \
             "0.00859986, 0.00860117, 0.00860281, 0.0086032, 0.00860354, 0.00860388", \
-            "0.00867515, 0.00867492, 0.008675, 0.00867513, 0.00867529, 0.00867552", \
+            "0.00867516, 0.00867492, 0.008675, 0.00867513, 0.00867529, 0.00867552", \
             "0.00891231, 0.00891185, 0.00891146, 0.00891146, 0.00891154, 0.00891172", \
             "0.00965959, 0.00965907, 0.00965831, 0.00965817, 0.00965814, 0.00965825", \
             "0.0112963, 0.0112958, 0.011295, 0.0112948, 0.0112946, 0.0112946" \
@@ -425,7 +425,7 @@ library (coshift_slow_1p08V_3p00V_125C) {
     leakage_power () {
       when : "A";
       related_pg_pin : VDDH;
-      value : 142.043;
+      value : 142.042;
     }
     pg_pin (VDD) {
       pg_type : primary_power;
@@ -469,7 +469,7 @@ library (coshift_slow_1p08V_3p00V_125C) {
           values ( \
             "1.03852, 1.08673, 1.30049, 1.48317, 1.78718, 2.29751", \
             "1.08387, 1.13224, 1.34609, 1.52873, 1.83275, 2.34315", \
-            "1.20502, 1.25349, 1.46762, 1.65024, 1.95422, 2.46468", \
+            "1.20502, 1.25349, 1.46762, 1.65024, 1.95422, 2.46467", \
             "1.34825, 1.39688, 1.61145, 1.79404, 2.09777, 2.60793", \
             "1.67258, 1.72154, 1.93702, 2.1197, 2.42297, 2.93226", \
             "2.19424, 2.24345, 2.45995, 2.64306, 2.9463, 3.45486" \
@@ -479,11 +479,11 @@ library (coshift_slow_1p08V_3p00V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.0234, 0.039, 0.0648, 0.108");
           values ( \
-            "0.106193, 0.167703, 0.471589, 0.733143, 1.16551, 1.88918", \
-            "0.106191, 0.167702, 0.471594, 0.733148, 1.1655, 1.88921", \
-            "0.106193, 0.167702, 0.47159, 0.73315, 1.16552, 1.88918", \
-            "0.106196, 0.167705, 0.471602, 0.733165, 1.16551, 1.8892", \
-            "0.106201, 0.167708, 0.471605, 0.733142, 1.16551, 1.88924", \
+            "0.106188, 0.1677, 0.471592, 0.733151, 1.16552, 1.88921", \
+            "0.106189, 0.167697, 0.471597, 0.733145, 1.16551, 1.88918", \
+            "0.106194, 0.167698, 0.471592, 0.73315, 1.16552, 1.88922", \
+            "0.106196, 0.167698, 0.471602, 0.733161, 1.16551, 1.88922", \
+            "0.1062, 0.167708, 0.471605, 0.733142, 1.16551, 1.88923", \
             "0.106163, 0.167691, 0.471599, 0.733154, 1.16552, 1.88923" \
           );
         }
@@ -495,7 +495,7 @@ library (coshift_slow_1p08V_3p00V_125C) {
             "0.955176, 0.999827, 1.15866, 1.27976, 1.47631, 1.80453", \
             "1.04617, 1.09082, 1.24967, 1.37081, 1.56741, 1.89565", \
             "1.11734, 1.16197, 1.32081, 1.44197, 1.6386, 1.96688", \
-            "1.23933, 1.28394, 1.44272, 1.56389, 1.76059, 2.08896", \
+            "1.23933, 1.28394, 1.44272, 1.56389, 1.76059, 2.08897", \
             "1.39749, 1.44216, 1.60106, 1.72225, 1.91894, 2.24736" \
           );
         }
@@ -503,11 +503,11 @@ library (coshift_slow_1p08V_3p00V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.0234, 0.039, 0.0648, 0.108");
           values ( \
-            "0.112623, 0.149862, 0.319736, 0.472241, 0.732857, 1.17731", \
-            "0.112622, 0.149862, 0.319738, 0.472236, 0.732848, 1.17731", \
-            "0.11262, 0.149859, 0.319729, 0.472232, 0.732846, 1.17733", \
-            "0.112619, 0.149863, 0.319732, 0.472229, 0.732843, 1.17733", \
-            "0.112593, 0.149862, 0.319754, 0.472243, 0.732848, 1.17734", \
+            "0.112623, 0.149862, 0.319737, 0.472244, 0.73285, 1.17732", \
+            "0.112622, 0.149862, 0.319738, 0.472238, 0.732844, 1.17732", \
+            "0.112621, 0.149859, 0.319729, 0.472231, 0.732846, 1.17733", \
+            "0.112617, 0.149863, 0.319734, 0.472228, 0.732842, 1.17734", \
+            "0.112594, 0.149861, 0.319754, 0.472242, 0.732847, 1.17735", \
             "0.112916, 0.150113, 0.319671, 0.471938, 0.732507, 1.1771" \
           );
         }
@@ -519,10 +519,10 @@ library (coshift_slow_1p08V_3p00V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.0234, 0.039, 0.0648, 0.108");
           values ( \
-            "-0.00163903, -0.00163761, -0.00163584, -0.00163543, -0.00163513, -0.00163496", \
+            "-0.00163902, -0.0016376, -0.00163582, -0.00163541, -0.00163512, -0.00163495", \
             "-0.00192796, -0.00192777, -0.00192707, -0.00192678, -0.00192653, -0.00192636", \
             "-0.00193564, -0.00193566, -0.00193573, -0.00193574, -0.00193572, -0.00193571", \
-            "-0.00173845, -0.00173845, -0.00173844, -0.00173844, -0.00173844, -0.00173845", \
+            "-0.00173845, -0.00173844, -0.00173844, -0.00173844, -0.00173844, -0.00173845", \
             "-0.00105815, -0.00105814, -0.00105812, -0.00105811, -0.00105809, -0.00105811", \
             "0.000492018, 0.000492031, 0.000492061, 0.000492079, 0.000492098, 0.000492084" \
           );
@@ -547,7 +547,7 @@ library (coshift_slow_1p08V_3p00V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.0234, 0.039, 0.0648, 0.108");
           values ( \
-            "0.19332, 0.211729, 0.29631, 0.36801, 0.486819, 0.685659", \
+            "0.193319, 0.211729, 0.29631, 0.36801, 0.486819, 0.685659", \
             "0.193632, 0.212067, 0.296682, 0.368385, 0.487197, 0.686049", \
             "0.192811, 0.211249, 0.29589, 0.367605, 0.486444, 0.685329", \
             "0.192781, 0.211222, 0.295875, 0.367587, 0.486411, 0.68529", \
@@ -560,10 +560,10 @@ library (coshift_slow_1p08V_3p00V_125C) {
           index_2 ("0.001, 0.005, 0.0234, 0.039, 0.0648, 0.108");
           values ( \
             "0.22038, 0.198692, 0.103693, 0.025273, -0.101672, -0.308821", \
-            "0.219859, 0.198216, 0.103347, 0.0250036, -0.101853, -0.308911", \
+            "0.219859, 0.198217, 0.103347, 0.0250036, -0.101853, -0.308911", \
             "0.218317, 0.196745, 0.102126, 0.02396, -0.102667, -0.309463", \
-            "0.217473, 0.195923, 0.101399, 0.0233168, -0.103184, -0.309818", \
-            "0.216831, 0.195287, 0.100811, 0.0228108, -0.103536, -0.309956", \
+            "0.217472, 0.195922, 0.101399, 0.0233168, -0.103184, -0.309818", \
+            "0.21683, 0.195287, 0.100811, 0.0228108, -0.103536, -0.309956", \
             "0.216379, 0.194965, 0.100883, 0.0230337, -0.103139, -0.309339" \
           );
         }

@@ -15,6 +15,7 @@ flow/pex.tcl has a bug planted (tests/cases/planted_bug.py): cthresh infinite, t
 cause issue 23's case names.
 gate_parasitics_bad_input: the cross-check's readers and extraction on bad input,
 one line naming the file."""
+import random
 import re
 import shutil
 import sys
@@ -212,3 +213,116 @@ def gate_parasitics_bad_input(run_dir):
                 if not Path(log).is_file():
                     wrong.append(f"{path.name}: {msg!r} names a log that does not exist")
     assert not wrong, f"{len(wrong)} problem(s): " + " | ".join(wrong)
+
+
+# ../shared/cases/ORDER_CASE: lsup_fb_x1 as two `make` runs extracted it (the same
+# capacitors in two orders) and the report's held computation its README names:
+# mos_tt_mismatch, seed 23, A risen and held, the VDDH current 10 s after the edge.
+ORDER_CASE = "c-cap-order"
+ORDER_CASE_HELD = ("mos_tt", "hi", 23)
+SHUFFLES = 3                                   # reorderings of each cell's netlist
+
+
+def canonical_problems(text, where):
+    """This gate's own reading of the capacitor order flow/pex.py promises: the
+    capacitors named C0, C1, ... in file order, each one's nodes in name order,
+    the lines sorted by (node, node, value as written)."""
+    caps = [ln.split() for ln in text.splitlines() if re.match(r"C\S*\s", ln, re.I)]
+    bad = [f"{where}: {c[0]} is not C{i}" for i, c in enumerate(caps) if c[0] != f"C{i}"][:1]
+    bad += [f"{where}: {c[0]}'s nodes {c[1]} {c[2]} not in name order" for c in caps if c[1] > c[2]][:1]
+    keys = [tuple(c[1:4]) for c in caps]
+    bad += [f"{where}: {caps[i + 1][0]} sorts before {caps[i][0]}"
+            for i in range(len(keys) - 1) if keys[i + 1] < keys[i]][:1]
+    return bad
+
+
+def reordered(text, rng):
+    """`text` with its capacitor lines shuffled, renamed and about half of them
+    with their nodes the other way round: what another Magic run may write."""
+    lines = text.splitlines()
+    at = [i for i, ln in enumerate(lines) if re.match(r"C\S*\s", ln, re.I)]
+    caps = [lines[i].split() for i in at]
+    rng.shuffle(caps)
+    for i, c in zip(at, caps):
+        a, b = (c[2], c[1]) if rng.random() < 0.5 else (c[1], c[2])
+        lines[i] = f"C{rng.randrange(10 ** 6)}x {a} {b} {c[3]}"
+    return "\n".join(lines) + "\n"
+
+
+def _held_case(netlist, run_dir):
+    """The report's held computation (flow/report.py hold_currents) of ORDER_CASE_HELD on `netlist`."""
+    import celldef, report
+    subj = report.Subject("lsup_fb_x1", celldef.load("lsup_fb_x1"), False)
+    subj.netlist = Path(netlist)
+    mos, state, seed = ORDER_CASE_HELD
+    return report.hold_currents(subj, mos, state, report.HOLD_TIMES_NS[-1], run_dir, [seed])[0][3]
+
+
+def gate_parasitics_canonical_order(run_dir):
+    """flow/pex.py publishes each layout's one netlist (issue 28): Magic writes the
+    capacitors in another order and under other names on every run, and the
+    simulator's path follows element order.  Every run cell's build/pex netlist
+    reads as canonical to this gate's own check (canonical_problems); SHUFFLES
+    reorderings of it (capacitors shuffled, renamed, nodes turned) come back from
+    pex.canonical() byte-equal and fail the check; a capacitor's value one unit off
+    in its last digit, a capacitor removed, a second one like one, two devices' order swapped
+    (it decides which mismatch draw each device gets) do not come back equal; a
+    foreign element, a missing .ends, an element after it are refused in one line.
+    The case's two netlists come back as one, and the report's held computation
+    on each gives the same figure to the last digit ngspice prints (the raw pair's
+    figures, which differ, are printed beside it)."""
+    import pex
+    run_dir = Path(run_dir)
+    wrong = []
+    for k, cell in enumerate(common.cells()):
+        text = netlist(cell).read_text()
+        wrong += canonical_problems(text, str(netlist(cell)))
+        rng = random.Random(k)
+        for i in range(SHUFFLES):
+            shuffled = reordered(text, rng)
+            if not canonical_problems(shuffled, "x"):
+                wrong.append(f"{cell}: reordering {i} reads as canonical")
+            if pex.canonical(shuffled, cell) != text:
+                wrong.append(f"{cell}: reordering {i} does not come back as the published netlist")
+        lines = text.splitlines()
+        caps = [i for i, ln in enumerate(lines) if re.match(r"C\S*\s", ln)]
+        devs = [i for i, ln in enumerate(lines) if re.match(r"X\S*\s", ln)]
+        c = caps[len(caps) // 2]
+        name, a, b, value = lines[c].split()
+        last = re.search(r"\d(?=\D*$)", value)
+        bumped = value[:last.start()] + str((int(last.group()) + 1) % 10) + value[last.end():]
+        edits = {"a value one unit off in its last digit": {c: f"{name} {a} {b} {bumped}"},
+                 "a capacitor removed": {c: None},
+                 "a second capacitor like one": {c: lines[c] + f"\nC{len(caps)} {b} {a} {value}"},
+                 "two devices swapped": {devs[0]: lines[devs[1]], devs[1]: lines[devs[0]]}}
+        for what, edit in edits.items():
+            damaged = "\n".join(x for i, ln in enumerate(lines)
+                                if (x := edit.get(i, ln)) is not None) + "\n"
+            if pex.canonical(damaged, cell) == text:
+                wrong.append(f"{cell}: {what}: comes back as the published netlist")
+        bad = {"a resistor": text.replace("\n.ends", "\nR1 A X 1k\n.ends"),
+               "no .ends": re.sub(r"^\.ends.*$", "", text, flags=re.M),
+               "an element after .ends": text + "C99 A X 1f\n"}
+        for what, damaged in bad.items():
+            try:
+                pex.canonical(damaged, f"{cell} with {what}")
+                wrong.append(f"{cell} with {what}: accepted")
+            except common.FlowError as e:
+                if "\n" in str(e) or f"{cell} with {what}" not in str(e):
+                    wrong.append(f"{cell} with {what}: {e!r} is not one line naming it")
+    paths = sorted(common.shared_case(ORDER_CASE).glob("*.spice"))
+    assert len(paths) == 2, f"{common.shared_case(ORDER_CASE)}: {len(paths)} netlists, the case has two"
+    same = [pex.canonical(p.read_text(), str(p)) for p in paths]
+    if same[0] != same[1]:
+        wrong.append(f"case {ORDER_CASE}: its two netlists do not come back as one")
+    held = {}
+    for i, p in enumerate(paths):
+        (run_dir / f"canonical_{i}.spice").write_text(same[i])
+        held["canonical", p.name] = _held_case(run_dir / f"canonical_{i}.spice", run_dir / f"canonical_{i}")
+        held["as written", p.name] = _held_case(p, run_dir / f"raw_{i}")
+    print(f"case {ORDER_CASE}, " + ", ".join(f"{p} {form}: {v * 1e9:.4f} nA" for (form, p), v in held.items()))
+    pair = [v for (form, _), v in held.items() if form == "canonical"]
+    if pair[0] != pair[1]:
+        wrong.append(f"case {ORDER_CASE}: the held current of the one canonical netlist differs "
+                     f"between runs: {pair[0]:.6g} and {pair[1]:.6g} A")
+    assert not wrong, f"{len(wrong)} problem(s): " + " | ".join(wrong[:SHOWN])

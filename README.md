@@ -74,7 +74,16 @@ committed file, and with tests/xcheck's own run).
   named, its own reader of Magic's .ext, no ext2spice) and each net's total capacitance and
   each pair's coupling compared with the netlist (parasitics gates below). The two agree within
   ext2spice's writing (0.01 aF steps, a capacitor under 1 aF written as 0): 0.24 % at worst; the
-  kit's high- and low-C extraction styles move the totals by 7-12 %.
+  kit's high- and low-C extraction styles move the totals by 7-12 %. Magic writes the same
+  capacitors of one layout in another order, under other names and with their nodes either way
+  round on every run (its node hash), and the simulator's path follows element order, so
+  flow/pex.py publishes them in one order (pex.canonical(): nodes in name order, sorted, named
+  C0..); two builds of one layout now give byte-equal netlists, Liberty and reports (issue 28;
+  before, the Liberty moved in its 6th digit and one held current 1.5 %). The devices keep
+  Magic's order, which follows the layout and is the same on every run: it decides which
+  mismatch draw of a Monte-Carlo seed each device gets (sorted by nodes instead, lsup_fb_x1's
+  seed 23 becomes another cell, 0.4 pA held instead of 42 nA), so a layout edit that reorders
+  devices renumbers the samples.
 - **Settled states.** Every edge starts from the DC operating point of the level it leaves (each
   edge is its own instance with its own supplies). Before this, the fall was taken after a 15 ns
   high phase while the mirror node was still settling: cell_fall was 4-12 % too fast (typ, fastest
@@ -134,8 +143,15 @@ committed file, and with tests/xcheck's own run).
   samples' verdicts; over 1 nA (a conducting state) it compares the currents. Cost: 300
   transients, 118-124 core-s for the three cells (the 40 seeds of a state in one ngspice run: `setseed N` then the circuit sourced again,
   the draws of `.option seed=N`, equal on all 240 samples compared; 165 core-s with a deck each).
-  Two extractions of one layout write the same capacitors in another order, which moves the
-  fA-level held currents by up to 0.5 % (inside the reports' 1 % freshness tolerance).
+  A held state's level depends on the solver's path more than its settling suggests (issue 28):
+  lsup_fb_x1's seed 23 with A high settles about 1 s after the edge (41.05-41.07 nA from 1 s to
+  10 s with a 1 ms step ceiling), yet the 10 s figure is 42.06 / 41.31 / 41.07 / 41.06 / 40.58 nA
+  with 1000 / 3000 / 10 000 / 30 000 / 100 000 steps (reltol 1e-4), 41.69 nA at reltol 1e-5, and
+  the operating point is 42.53 nA at reltol 1e-4 (at 1e-5 and tighter it lands on another
+  solution, 10-11 uA); the capacitors' order alone moved it 1.5 % (c-cap-order: 42.06 / 41.44
+  nA, 42.05 nA from the one published order), seeds 24 and 31 0.03 %. So a held current is this
+  deck's figure, reproducible to its last digit (the 1 % freshness gate holds it), and as a
+  physical figure good to about 3 %, the tolerance against tests/xcheck's own deck.
   A sizing mend is in sight but not made: on the extracted netlist with MN12's L 1.0 um instead
   of 0.45 (W 0.4), fs with A high draws 0.22 pA after 10 s and the seeds 13, 16, 23, 24, 31
   under 0.4 pA; MN12 sits on chain 1's contact pitch, so it needs a new placement, DRC, LVS and
@@ -309,6 +325,7 @@ smallest figure it guards).
 | parasitics.gate_parasitics_match_layout | build/pex/CELL.spice of every run cell (Magic, flow/pex.tcl, ext2spice) against tests/xcheck's extraction of build/gds/CELL.gds (one Magic run for all cells: its own script, style ngspice() and capacitance/coupling named; its own .ext reader, no ext2spice; its own SPICE reader): each net's total capacitance to every other net and the substrate, each pair of nets' coupling, no net the layout lacks; the case ../shared/cases/c-pex-no-parasitics (its cell from its subcircuit) and the damaged copies (tests/cases/pex_damage.py) against the same extraction | net totals 1 %; pairs 1 % + 1 aF. Measured: ext2spice writes 0.01 aF steps and a capacitor under 1 aF as 0, worst net 0.24 % (lsup_cm_x1's X: 0.89 aF of 373 aF; lsup_fb_x1 0.13 %, lsup_kp_x1 0.055 %), worst pair 0.89 aF | the case (lsup_cm_x1 without its 27 capacitors): its first line "no parasitic capacitor at all" naming the file, then every net and pair with both values; per run cell: every capacitor removed; each net's capacitors removed (each net named with 0 fF); every capacitor x2, x0.5, x1.015 and x0.985 (1.5x the net tolerance: every net named); only the first capacitor kept (what flow/pex.py's own check lets through); the largest capacitor with either end moved to another net (both nets and both pairs named); an extra net on a 0.5 aF capacitor (named as not in the layout); the smallest pair (one the layout lacks, where there is one) +1.5x its tolerance, the largest pair -1.5x | the built netlists; every capacitor x1.005 and x0.995; the smallest pair +0.5x, the largest -0.5x (0.5 s, 0.4 core-s) |
 | parasitics.gate_parasitics_pex_refuses_none | flow/pex.py refuses to publish a netlist without capacitors, in a copy of flow/, the definitions and the built layouts | at least one capacitor | flow/pex.tcl's `ext2spice cthresh 0` made `cthresh infinite` (the cause ../shared/cases/c-pex-no-parasitics names; a bug planted by tests/cases/planted_bug.py plant(), the copy's first line saying so), the built netlists planted as earlier outputs: exit 2, one line naming the missing capacitors and an existing log, the refused cell's netlist gone | every run cell's build/pex netlist, published by the build, has capacitors (0.6 s, 0.5 core-s) |
 | parasitics.gate_parasitics_bad_input | tests/xcheck/parasitics.py's readers and extraction on bad input | one line naming the file (and the Magic log) | a missing netlist; a capacitor line without its value; a netlist without .subckt; a missing layout; another cell's layout (Magic writes no .ext: named with its log); a hierarchical .ext (`use` line) | the built netlists and layouts (read in parasitics.gate_parasitics_match_layout) (0.4 s, 0.3 core-s) |
+| parasitics.gate_parasitics_canonical_order | every run cell's build/pex netlist is in the one order flow/pex.py promises, read by this gate's own check (capacitors named C0.. in file order, each one's nodes in name order, lines sorted); pex.canonical() gives the published netlist back from any reordering of it and nothing else; ../shared/cases/c-cap-order (two `make` runs' netlists of lsup_fb_x1) comes back as one netlist, and the report's held computation (mos_tt_mismatch seed 23, A high, 10 s) on it twice gives one figure | byte-equal netlists; the held figure equal to the last digit ngspice prints | 3 reorderings per cell (capacitors shuffled, renamed, about half with their nodes turned) read as canonical; a capacitor value one unit off in its last digit, a capacitor removed, a second one like one, two devices swapped (their order decides the mismatch draws) coming back as the published netlist; a resistor, a missing .ends, an element after .ends accepted, or refused in more than one line | the built netlists; each reordering back to them; the case's two netlists as one (raw, they give 42.06 and 41.44 nA; the one order 42.05 nA) |
 
 **Characterisation (Liberty, report, Verilog)** — one definition, three code paths: flow/char.py
 (Liberty), flow/bench.py (report) and tests/xcheck (own decks, `wrdata` waveforms measured in

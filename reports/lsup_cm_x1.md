@@ -59,12 +59,12 @@ figure on its own deck.
 | --- | --- | --- | --- |
 | energy from VDDL, A rising, 20 ns to 100 us | -2.351 aJ | -2.435 aJ | -1.975 aJ |
 | energy from VDDL, A rising, 10 us to 100 us | -0.6143 aJ | -0.3109 aJ | -0.5143 aJ |
-| energy from VDDL, A falling, 20 ns to 100 us | 0.0001926 aJ | -6.093e-05 aJ | -0.000343 aJ |
-| energy from VDDL, A falling, 10 us to 100 us | 0.0001739 aJ | -5.939e-05 aJ | -0.0003051 aJ |
-| energy from VDDH, A rising, 20 ns to 100 us | 14.57 fJ | 12.63 fJ | 15.13 fJ |
-| energy from VDDH, A rising, 10 us to 100 us | 3.872 fJ | 1.429 fJ | 3.936 fJ |
-| energy from VDDH, A falling, 20 ns to 100 us | 0.02945 aJ | 0.01533 aJ | -0.03158 aJ |
-| energy from VDDH, A falling, 10 us to 100 us | 0.02679 aJ | 0.01415 aJ | -0.02861 aJ |
+| energy from VDDL, A falling, 20 ns to 100 us | 0.0001268 aJ | 4.185e-05 aJ | -0.00034 aJ |
+| energy from VDDL, A falling, 10 us to 100 us | 0.0001132 aJ | 3.688e-05 aJ | -0.0003053 aJ |
+| energy from VDDH, A rising, 20 ns to 100 us | 14.57 fJ | 12.62 fJ | 15.13 fJ |
+| energy from VDDH, A rising, 10 us to 100 us | 3.873 fJ | 1.429 fJ | 3.936 fJ |
+| energy from VDDH, A falling, 20 ns to 100 us | 0.02848 aJ | 0.02414 aJ | -0.03203 aJ |
+| energy from VDDH, A falling, 10 us to 100 us | 0.02603 aJ | 0.02196 aJ | -0.02908 aJ |
 
 ## Lowest working VDDL (slow corner, VDDH 3 V)
 
@@ -177,11 +177,11 @@ operating points at typ, slow and fast.
 
 | kit corner (25 C, VDDL 1.2 V, VDDH 3.3 V) | A high, 100 ms | A high, 10 s | A low, 100 ms | A low, 10 s |
 | --- | --- | --- | --- | --- |
-| tt | 585.6 fA | 585 fA | 27.24 uA | 27.24 uA |
-| ss | 101 fA | 100.1 fA | 20.46 uA | 20.46 uA |
+| tt | 585.6 fA | 585.4 fA | 27.24 uA | 27.24 uA |
+| ss | 101 fA | 100.3 fA | 20.46 uA | 20.46 uA |
 | ff | 5.523 pA | 5.522 pA | 35.21 uA | 35.21 uA |
 | sf | 1.058 pA | 1.058 pA | 23.96 uA | 23.96 uA |
-| fs | 982.3 fA | 982.3 fA | 30.66 uA | 30.66 uA |
+| fs | 982.3 fA | 982.5 fA | 30.66 uA | 30.66 uA |
 
 Mismatch: the kit's mos_tt_mismatch sections, seeds 1..40 (the draws of `.option seed=N`), each
 sample one drawn cell, A held 10 s after the edge into each state (same seed: the same cell).
@@ -197,46 +197,46 @@ tests/gates/hold.py re-simulates every corner and the samples nearest 1 nA on it
 
 | mismatch seed | A high | A low |
 | --- | --- | --- |
-| 1 | 586.5 fA | 25.85 uA |
-| 2 | 804.5 fA | 26.78 uA |
-| 3 | 489.1 fA | 26.56 uA |
-| 4 | 776.1 fA | 29.41 uA |
-| 5 | 525.8 fA | 27.28 uA |
-| 6 | 523.1 fA | 26.69 uA |
-| 7 | 842.3 fA | 28.88 uA |
-| 8 | 717.8 fA | 27.5 uA |
-| 9 | 645.9 fA | 28.61 uA |
+| 1 | 586.8 fA | 25.85 uA |
+| 2 | 805.1 fA | 26.78 uA |
+| 3 | 489 fA | 26.56 uA |
+| 4 | 776.2 fA | 29.41 uA |
+| 5 | 525.7 fA | 27.28 uA |
+| 6 | 523.3 fA | 26.69 uA |
+| 7 | 842.5 fA | 28.88 uA |
+| 8 | 717.4 fA | 27.5 uA |
+| 9 | 645.8 fA | 28.61 uA |
 | 10 | 504.4 fA | 25.89 uA |
-| 11 | 573.4 fA | 26.1 uA |
-| 12 | 609.2 fA | 25.67 uA |
-| 13 | 576.7 fA | 27.07 uA |
-| 14 | 486.1 fA | 26.36 uA |
+| 11 | 573.8 fA | 26.1 uA |
+| 12 | 608.9 fA | 25.67 uA |
+| 13 | 576.9 fA | 27.07 uA |
+| 14 | 486 fA | 26.36 uA |
 | 15 | 483.5 fA | 26.7 uA |
-| 16 | 780.1 fA | 27.91 uA |
-| 17 | 783.8 fA | 29.12 uA |
-| 18 | 718.4 fA | 28.19 uA |
-| 19 | 626.5 fA | 26.9 uA |
-| 20 | 527 fA | 27.35 uA |
-| 21 | 486.4 fA | 27.3 uA |
-| 22 | 536.3 fA | 26.89 uA |
-| 23 | 611.7 fA | 27.52 uA |
-| 24 | 749.8 fA | 28.39 uA |
-| 25 | 634.4 fA | 28.04 uA |
-| 26 | 860.6 fA | 29.53 uA |
-| 27 | 810.4 fA | 28.85 uA |
-| 28 | 605.1 fA | 27.92 uA |
-| 29 | 642.3 fA | 26.79 uA |
+| 16 | 780.2 fA | 27.91 uA |
+| 17 | 784 fA | 29.12 uA |
+| 18 | 718 fA | 28.19 uA |
+| 19 | 626.3 fA | 26.9 uA |
+| 20 | 526.9 fA | 27.35 uA |
+| 21 | 486.8 fA | 27.3 uA |
+| 22 | 536.4 fA | 26.89 uA |
+| 23 | 612 fA | 27.52 uA |
+| 24 | 749.6 fA | 28.39 uA |
+| 25 | 634.6 fA | 28.04 uA |
+| 26 | 860.9 fA | 29.53 uA |
+| 27 | 810.2 fA | 28.85 uA |
+| 28 | 604.9 fA | 27.92 uA |
+| 29 | 642.6 fA | 26.79 uA |
 | 30 | 570.5 fA | 26.39 uA |
-| 31 | 551.3 fA | 25.69 uA |
-| 32 | 957.6 fA | 28.05 uA |
-| 33 | 643.8 fA | 28.06 uA |
-| 34 | 496.8 fA | 26.45 uA |
-| 35 | 638.1 fA | 26.54 uA |
+| 31 | 551 fA | 25.69 uA |
+| 32 | 957.5 fA | 28.05 uA |
+| 33 | 643.7 fA | 28.06 uA |
+| 34 | 496.5 fA | 26.45 uA |
+| 35 | 638.3 fA | 26.54 uA |
 | 36 | 652.2 fA | 27.41 uA |
-| 37 | 752.5 fA | 28.07 uA |
+| 37 | 752.9 fA | 28.07 uA |
 | 38 | 1.023 pA | 27.52 uA |
-| 39 | 545.4 fA | 26.44 uA |
-| 40 | 794.2 fA | 27.77 uA |
+| 39 | 545.3 fA | 26.44 uA |
+| 40 | 793.9 fA | 27.77 uA |
 
 ## Energy per cycle: estimates from the extracted capacitances (context only)
 

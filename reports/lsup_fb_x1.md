@@ -41,8 +41,8 @@ currents: operating point (settled DC). Area: bounding box of all drawn layers
 | energy from VDDH, full cycle | 304 fJ | 758.9 fJ | 247.9 fJ | 689.6 fJ | 375.4 fJ | 936 fJ |
 | static current from VDDL, A high | 39.87 pA | 154.3 pA | 374.3 pA | 1.761 nA | 20.2 pA | 62.56 pA |
 | static current from VDDL, A low | 28.37 pA | 169.7 pA | 101.1 pA | 713.1 pA | 48.32 pA | 260.8 pA |
-| static current from VDDH, A high | 437.8 fA | 575.3 fA | 28.61 pA | 41.23 pA | 1.42 pA | 564.7 fA |
-| static current from VDDH, A low | 924.4 fA | 1.188 pA | 55.63 pA | 91.76 pA | 1.694 pA | 7.414 pA |
+| static current from VDDH, A high | 437.9 fA | 575.3 fA | 28.61 pA | 41.23 pA | 1.42 pA | 564.7 fA |
+| static current from VDDH, A low | 924.2 fA | 1.188 pA | 55.63 pA | 91.76 pA | 1.694 pA | 7.414 pA |
 
 ## Energy after the window
 
@@ -59,10 +59,10 @@ figure on its own deck.
 | --- | --- | --- | --- |
 | energy from VDDL, A rising, 20 ns to 100 us | -1.79 aJ | -1.776 aJ | -1.504 aJ |
 | energy from VDDL, A rising, 10 us to 100 us | -0.4599 aJ | -0.1195 aJ | -0.3822 aJ |
-| energy from VDDL, A falling, 20 ns to 100 us | -24.12 aJ | -26.65 aJ | -20.1 aJ |
+| energy from VDDL, A falling, 20 ns to 100 us | -24.11 aJ | -26.65 aJ | -20.1 aJ |
 | energy from VDDL, A falling, 10 us to 100 us | -6.085 aJ | -4.307 aJ | -5.081 aJ |
-| energy from VDDH, A rising, 20 ns to 100 us | 282.4 aJ | -300 aJ | 274.1 aJ |
-| energy from VDDH, A rising, 10 us to 100 us | 44.99 aJ | -404.6 aJ | 71.91 aJ |
+| energy from VDDH, A rising, 20 ns to 100 us | 282.2 aJ | -300 aJ | 274.1 aJ |
+| energy from VDDH, A rising, 10 us to 100 us | 44.85 aJ | -404.7 aJ | 71.91 aJ |
 | energy from VDDH, A falling, 20 ns to 100 us | 39.61 fJ | 27.92 fJ | 68.9 fJ |
 | energy from VDDH, A falling, 10 us to 100 us | 9.068 fJ | 3.712 fJ | 16.87 fJ |
 
@@ -177,11 +177,11 @@ operating points at typ, slow and fast.
 
 | kit corner (25 C, VDDL 1.2 V, VDDH 3.3 V) | A high, 100 ms | A high, 10 s | A low, 100 ms | A low, 10 s |
 | --- | --- | --- | --- | --- |
-| tt | 437.3 fA | 437.6 fA | 924.3 fA | 924.5 fA |
-| ss | 71.6 fA | 80.85 fA | 132.6 fA | 132.7 fA |
-| ff | 7.045 pA | 7.055 pA | 9.57 pA | 9.569 pA |
-| sf | 813.8 fA | 813.9 fA | 1.199 pA | 1.199 pA |
-| fs | 9.635 uA | 25.37 uA | 1.668 pA | 1.668 pA |
+| tt | 437.3 fA | 437.8 fA | 924.3 fA | 923.9 fA |
+| ss | 71.56 fA | 80.96 fA | 132.6 fA | 132.6 fA |
+| ff | 7.045 pA | 7.047 pA | 9.57 pA | 9.57 pA |
+| sf | 813.8 fA | 813.8 fA | 1.199 pA | 1.199 pA |
+| fs | 9.635 uA | 25.38 uA | 1.668 pA | 1.668 pA |
 
 Mismatch: the kit's mos_tt_mismatch sections, seeds 1..40 (the draws of `.option seed=N`), each
 sample one drawn cell, A held 10 s after the edge into each state (same seed: the same cell).
@@ -192,51 +192,51 @@ tests/gates/hold.py re-simulates every corner and the samples nearest 1 nA on it
 | samples (seeds 1..40) | 40 | 40 |
 | over 1 nA | 3 | 0 |
 | seeds over 1 nA | 23 24 31 | none |
-| largest | 1.489 uA | 194.6 pA |
-| seed of the largest | 24 | 13 |
+| largest | 1.489 uA | 2.53 pA |
+| seed of the largest | 24 | 32 |
 
 | mismatch seed | A high | A low |
 | --- | --- | --- |
-| 1 | 522.3 fA | 915.8 fA |
-| 2 | 925 fA | 969.4 fA |
-| 3 | 354.8 fA | 836.3 fA |
-| 4 | 427.2 fA | 1.674 pA |
-| 5 | 386.3 fA | 1.028 pA |
-| 6 | 504.5 fA | 797.5 fA |
-| 7 | 354 fA | 1.504 pA |
-| 8 | 324 fA | 817.1 fA |
+| 1 | 521.8 fA | 916.1 fA |
+| 2 | 928.8 fA | 969.4 fA |
+| 3 | 354.7 fA | 836.3 fA |
+| 4 | 427.3 fA | 1.674 pA |
+| 5 | 386.3 fA | 1.027 pA |
+| 6 | 504.1 fA | 797.5 fA |
+| 7 | 353.9 fA | 1.505 pA |
+| 8 | 323.9 fA | 816.9 fA |
 | 9 | 271 fA | 1.153 pA |
-| 10 | 372.6 fA | 1.1 pA |
-| 11 | 326 fA | 1.064 pA |
-| 12 | 390 fA | 659.9 fA |
-| 13 | 812.1 pA | 194.6 pA |
-| 14 | 334.8 fA | 894.4 fA |
-| 15 | 420 fA | 1.065 pA |
-| 16 | 328.1 pA | 149.1 pA |
+| 10 | 372.9 fA | 1.1 pA |
+| 11 | 326 fA | 1.065 pA |
+| 12 | 389.9 fA | 659.8 fA |
+| 13 | 801.5 pA | 1.071 pA |
+| 14 | 334.8 fA | 894.3 fA |
+| 15 | 419.8 fA | 1.064 pA |
+| 16 | 328.8 pA | 955.6 fA |
 | 17 | 393.4 fA | 1.582 pA |
-| 18 | 11.52 pA | 142.1 pA |
-| 19 | 556.6 fA | 974.5 fA |
-| 20 | 310.4 fA | 1.126 pA |
-| 21 | 425.2 fA | 868.5 fA |
+| 18 | 11.55 pA | 915.7 fA |
+| 19 | 556.6 fA | 974.8 fA |
+| 20 | 310.3 fA | 1.126 pA |
+| 21 | 425.2 fA | 868.4 fA |
 | 22 | 290.3 fA | 1.063 pA |
-| 23 | 41.79 nA | 880.7 fA |
-| 24 | 1.489 uA | 844.2 fA |
-| 25 | 357.8 fA | 959.1 fA |
-| 26 | 609.5 fA | 953.4 fA |
+| 23 | 42.05 nA | 880.7 fA |
+| 24 | 1.489 uA | 844.1 fA |
+| 25 | 357.8 fA | 959 fA |
+| 26 | 608.6 fA | 953.5 fA |
 | 27 | 383.9 fA | 1.901 pA |
-| 28 | 373.4 fA | 1.204 pA |
-| 29 | 339 fA | 1.006 pA |
-| 30 | 337.9 fA | 1.205 pA |
-| 31 | 726.6 nA | 601.3 fA |
+| 28 | 373.3 fA | 1.204 pA |
+| 29 | 339.1 fA | 1.005 pA |
+| 30 | 337.8 fA | 1.205 pA |
+| 31 | 726.8 nA | 601.2 fA |
 | 32 | 367.7 fA | 2.53 pA |
-| 33 | 357.1 fA | 1.378 pA |
-| 34 | 446.1 fA | 674.8 fA |
-| 35 | 471.7 fA | 1.003 pA |
+| 33 | 357 fA | 1.378 pA |
+| 34 | 446.2 fA | 674.6 fA |
+| 35 | 472.7 fA | 1.003 pA |
 | 36 | 396.5 fA | 1.023 pA |
-| 37 | 342.4 fA | 1.503 pA |
-| 38 | 451.5 fA | 1.239 pA |
-| 39 | 322 fA | 758 fA |
-| 40 | 610.9 fA | 1.338 pA |
+| 37 | 342.4 fA | 1.504 pA |
+| 38 | 451.7 fA | 1.239 pA |
+| 39 | 322 fA | 757.9 fA |
+| 40 | 611 fA | 1.338 pA |
 
 ## Energy per cycle: estimates from the extracted capacitances (context only)
 

@@ -41,7 +41,7 @@ currents: operating point (settled DC). Area: bounding box of all drawn layers
 | energy from VDDH, full cycle | 541.8 fJ | 758.9 fJ | 452.1 fJ | 689.6 fJ | 662.4 fJ | 936 fJ |
 | static current from VDDL, A high | 39.87 pA | 154.3 pA | 374.3 pA | 1.761 nA | 20.2 pA | 62.56 pA |
 | static current from VDDL, A low | 28.37 pA | 169.7 pA | 101.1 pA | 713.1 pA | 48.32 pA | 260.8 pA |
-| static current from VDDH, A high | 676.2 fA | 575.3 fA | 47.35 pA | 41.23 pA | 2.779 pA | 564.7 fA |
+| static current from VDDH, A high | 676.1 fA | 575.3 fA | 47.35 pA | 41.23 pA | 2.779 pA | 564.7 fA |
 | static current from VDDH, A low | 1.532 pA | 1.188 pA | 123.5 pA | 91.76 pA | 6.743 pA | 7.414 pA |
 
 ## Energy after the window
@@ -59,12 +59,12 @@ figure on its own deck.
 | --- | --- | --- | --- |
 | energy from VDDL, A rising, 20 ns to 100 us | -20.85 aJ | -24.03 aJ | -17.5 aJ |
 | energy from VDDL, A rising, 10 us to 100 us | -5.066 aJ | -4.16 aJ | -4.211 aJ |
-| energy from VDDL, A falling, 20 ns to 100 us | 0.0005762 aJ | -0.0003301 aJ | -0.0004935 aJ |
-| energy from VDDL, A falling, 10 us to 100 us | 0.0005283 aJ | -0.0002696 aJ | -0.0004459 aJ |
-| energy from VDDH, A rising, 20 ns to 100 us | 1.435 fJ | 1.007 fJ | 1.205 fJ |
-| energy from VDDH, A rising, 10 us to 100 us | 340.9 aJ | -194.4 aJ | 290.1 aJ |
-| energy from VDDH, A falling, 20 ns to 100 us | 0.1241 aJ | 0.06403 aJ | -0.1347 aJ |
-| energy from VDDH, A falling, 10 us to 100 us | 0.1126 aJ | 0.04504 aJ | -0.122 aJ |
+| energy from VDDL, A falling, 20 ns to 100 us | 0.0004676 aJ | -0.0003913 aJ | -0.0007209 aJ |
+| energy from VDDL, A falling, 10 us to 100 us | 0.0004284 aJ | -0.0003264 aJ | -0.0006521 aJ |
+| energy from VDDH, A rising, 20 ns to 100 us | 1.435 fJ | 1.006 fJ | 1.205 fJ |
+| energy from VDDH, A rising, 10 us to 100 us | 340.9 aJ | -194.4 aJ | 290.2 aJ |
+| energy from VDDH, A falling, 20 ns to 100 us | 0.12 aJ | 0.1158 aJ | -0.08573 aJ |
+| energy from VDDH, A falling, 10 us to 100 us | 0.1088 aJ | 0.0913 aJ | -0.07819 aJ |
 
 ## Lowest working VDDL (slow corner, VDDH 3 V)
 
@@ -111,7 +111,7 @@ tests/xcheck recomputes them from it and re-runs a fixed few of its seeds on its
 | --- | --- | --- | --- | --- | --- | --- |
 | 1 | 1.674 ns | 2.855 ns | pass | - | - | fail |
 | 2 | 1.687 ns | 2.873 ns | pass | - | - | fail |
-| 3 | 1.693 ns | 2.946 ns | pass | - | - | fail |
+| 3 | 1.693 ns | 2.945 ns | pass | - | - | fail |
 | 4 | 1.676 ns | 2.806 ns | pass | - | - | fail |
 | 5 | 1.727 ns | 2.808 ns | pass | - | - | fail |
 | 6 | 1.7 ns | 2.771 ns | pass | - | - | fail |
@@ -145,7 +145,7 @@ tests/xcheck recomputes them from it and re-runs a fixed few of its seeds on its
 | 34 | 1.719 ns | 2.951 ns | pass | - | - | fail |
 | 35 | 1.687 ns | 2.549 ns | pass | - | - | fail |
 | 36 | 1.697 ns | 2.822 ns | pass | - | - | fail |
-| 37 | 1.725 ns | 2.561 ns | pass | - | - | fail |
+| 37 | 1.725 ns | 2.562 ns | pass | - | - | fail |
 | 38 | 1.718 ns | 2.606 ns | pass | - | - | fail |
 | 39 | 1.696 ns | 2.882 ns | pass | - | - | fail |
 | 40 | 1.708 ns | 2.938 ns | pass | - | - | fail |
@@ -177,11 +177,11 @@ operating points at typ, slow and fast.
 
 | kit corner (25 C, VDDL 1.2 V, VDDH 3.3 V) | A high, 100 ms | A high, 10 s | A low, 100 ms | A low, 10 s |
 | --- | --- | --- | --- | --- |
-| tt | 676.2 fA | 676.1 fA | 1.532 pA | 1.532 pA |
-| ss | 90.47 fA | 90.33 fA | 198.4 fA | 198.8 fA |
+| tt | 676.1 fA | 676.2 fA | 1.532 pA | 1.532 pA |
+| ss | 90.43 fA | 90.63 fA | 198.3 fA | 198.3 fA |
 | ff | 6.856 pA | 6.856 pA | 15.74 pA | 15.74 pA |
 | sf | 1.428 pA | 1.428 pA | 3.74 pA | 3.74 pA |
-| fs | 893.7 fA | 893.9 fA | 1.54 pA | 1.54 pA |
+| fs | 893.7 fA | 893.6 fA | 1.54 pA | 1.54 pA |
 
 Mismatch: the kit's mos_tt_mismatch sections, seeds 1..40 (the draws of `.option seed=N`), each
 sample one drawn cell, A held 10 s after the edge into each state (same seed: the same cell).
@@ -192,50 +192,50 @@ tests/gates/hold.py re-simulates every corner and the samples nearest 1 nA on it
 | samples (seeds 1..40) | 40 | 40 |
 | over 1 nA | 0 | 0 |
 | seeds over 1 nA | none | none |
-| largest | 778 fA | 1.828 pA |
+| largest | 777.9 fA | 1.827 pA |
 | seed of the largest | 16 | 19 |
 
 | mismatch seed | A high | A low |
 | --- | --- | --- |
-| 1 | 711.2 fA | 1.606 pA |
-| 2 | 649.8 fA | 1.572 pA |
-| 3 | 662.6 fA | 1.507 pA |
+| 1 | 711.1 fA | 1.606 pA |
+| 2 | 649.9 fA | 1.572 pA |
+| 3 | 662.5 fA | 1.507 pA |
 | 4 | 686.4 fA | 1.544 pA |
 | 5 | 646.5 fA | 1.476 pA |
 | 6 | 713.5 fA | 1.564 pA |
 | 7 | 719.3 fA | 1.517 pA |
 | 8 | 662.2 fA | 1.419 pA |
-| 9 | 704.4 fA | 1.449 pA |
-| 10 | 675 fA | 1.651 pA |
-| 11 | 698.1 fA | 1.401 pA |
+| 9 | 704.5 fA | 1.449 pA |
+| 10 | 675.1 fA | 1.651 pA |
+| 11 | 698.2 fA | 1.401 pA |
 | 12 | 708.2 fA | 1.682 pA |
-| 13 | 617.6 fA | 1.505 pA |
-| 14 | 645.3 fA | 1.664 pA |
-| 15 | 712 fA | 1.485 pA |
-| 16 | 778 fA | 1.6 pA |
+| 13 | 617.6 fA | 1.504 pA |
+| 14 | 645.1 fA | 1.664 pA |
+| 15 | 711.9 fA | 1.485 pA |
+| 16 | 777.9 fA | 1.6 pA |
 | 17 | 700.2 fA | 1.668 pA |
 | 18 | 687.6 fA | 1.5 pA |
-| 19 | 744.9 fA | 1.828 pA |
+| 19 | 744.9 fA | 1.827 pA |
 | 20 | 676.6 fA | 1.523 pA |
-| 21 | 621.9 fA | 1.628 pA |
+| 21 | 622 fA | 1.628 pA |
 | 22 | 684.4 fA | 1.461 pA |
-| 23 | 704.3 fA | 1.508 pA |
+| 23 | 704.4 fA | 1.508 pA |
 | 24 | 720.2 fA | 1.614 pA |
 | 25 | 695.4 fA | 1.583 pA |
 | 26 | 691.4 fA | 1.441 pA |
 | 27 | 717.2 fA | 1.493 pA |
 | 28 | 670.7 fA | 1.42 pA |
-| 29 | 693.5 fA | 1.487 pA |
-| 30 | 678.4 fA | 1.538 pA |
-| 31 | 667.3 fA | 1.657 pA |
-| 32 | 767.8 fA | 1.533 pA |
+| 29 | 693.4 fA | 1.487 pA |
+| 30 | 678.3 fA | 1.538 pA |
+| 31 | 667.2 fA | 1.657 pA |
+| 32 | 767.9 fA | 1.533 pA |
 | 33 | 671.9 fA | 1.556 pA |
-| 34 | 601.2 fA | 1.515 pA |
+| 34 | 601.1 fA | 1.515 pA |
 | 35 | 733.8 fA | 1.547 pA |
 | 36 | 658.9 fA | 1.553 pA |
-| 37 | 754.1 fA | 1.44 pA |
-| 38 | 714.2 fA | 1.493 pA |
-| 39 | 701.7 fA | 1.561 pA |
+| 37 | 754 fA | 1.44 pA |
+| 38 | 714.3 fA | 1.493 pA |
+| 39 | 701.7 fA | 1.562 pA |
 | 40 | 661.2 fA | 1.481 pA |
 
 ## Energy per cycle: estimates from the extracted capacitances (context only)
