@@ -5,8 +5,10 @@ V {}
 S {}
 E {}
 T {lsup_fb_x1: current-mirror level shifter VDD (1.2 V) -> VDDH (3.3 V) with feedback PMOS (LC.FIG5), X = A.
-MN11 pulls the diode MP11 through MP31 until X is high; then MP31 (gate X) cuts the diode branch,
-so neither input state draws a static mirror current. MP12/MN12 drive MIR, read by the two inverters
+MN11 pulls the diode MP11 through MP31 until X is high; then MP31 (gate X) cuts the diode branch and
+MIR is held only by the mirror of leakage: no static mirror current at the kit's tt, ss, ff and sf
+sections, but with A high a static path at fs and in some tt mismatch samples (reports/lsup_fb_x1.md,
+Held input). MP12/MN12 drive MIR, read by the two inverters
 MP21/MN21 and MP22/MN22. MP11 is weak (W 0.3 L 0.8) so MIR stays within 0.1*VDDH of VDDH with A high.} -60 -420 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=MP2
 l=0.13u

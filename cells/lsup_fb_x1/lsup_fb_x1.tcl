@@ -4,7 +4,9 @@
 # Circuit (same as cells/lsup_fb_x1/lsup_fb_x1.sch):
 #   MP2  lv_pmos AN A VDD W0.96   MN2 lv_nmos AN A VSS W0.64  (L 0.13)
 #   MN11 hv_nmos FB A VSS W0.9    MP31 hv_pmos FB X DIO W0.5   (feedback: cuts
-#        the diode branch once X is high, so no static mirror current)
+#        the diode branch once X is high; no static mirror current at the kit's
+#        tt, ss, ff and sf sections, but with A high a static path at fs and in
+#        some tt mismatch samples: reports/lsup_fb_x1.md, Held input)
 #   MP11 hv_pmos DIO DIO VDDH W0.3 L0.8 (weak diode: DIO sits lower, MP12 mirrors
 #        more, and with MP31 off it still leaves MP12 enough leakage to hold MIR)
 #   MP12 hv_pmos MIR DIO VDDH W0.5      MN12 hv_nmos MIR AN VSS W0.4

@@ -586,3 +586,120 @@ def gate_hold_case(run_dir):
                 raise AssertionError(f"{path.name} {what}: taken for a figure the reports hold")
             except FlowError as e:
                 assert str(path) in str(e), f"{path.name} {what}: the error does not name the deck: {e}"
+
+
+# ------------------------------------------------------- what the texts claim (issue 30)
+# A clause of a cell's own texts that denies a static current: "no static mirror
+# current", "neither input state draws a static ...", "without a static ...".
+DENIAL = re.compile(r"\b(no|neither|without|never)\b[^.;:()]*?\bstatic\b", re.I)
+CLAUSE = re.compile(r"(?<=[.;])\s+|\n\s*\n|\s*\|\s*")      # sentences, clauses, table cells
+OLD_FB_CLAIM = "so neither input state draws a static mirror current."   # issue 30's case, lsup_fb_x1.sch
+
+
+def cell_texts(cell, readme=None):
+    """{where: text} of what a cell's sources and the README (`readme`: its text,
+    default README.md) say in words: the schematic's text blocks, the layout
+    script's comments, the definition's title, the model's comments, the README's
+    row of the cell."""
+    import celldef
+    d = common.CELLS_DIR / cell
+    sch, tcl, v = (d / f"{cell}.{ext}" for ext in ("sch", "tcl", "v"))
+    readme = (common.ROOT / "README.md").read_text() if readme is None else readme
+    row = [ln for ln in readme.splitlines() if ln.startswith(f"| {cell} |")]
+    if len(row) != 1:
+        raise FlowError(f"README.md: {len(row)} rows of cell {cell}, not one")
+    return {str(sch): "\n\n".join(re.findall(r"^T \{(.*?)\}", sch.read_text(), re.S | re.M)),
+            str(tcl): " ".join(ln.lstrip("#").strip() for ln in tcl.read_text().splitlines() if ln.startswith("#")),
+            f"{d / cell}.json title": celldef.load(cell).title,
+            str(v): " ".join(re.findall(r"//(.*)", v.read_text())),
+            "README.md cell row": row[0]}
+
+
+def static_paths(held):
+    """The held-input tables' exceptions to 'no static current': the kit sections
+    with a held current over the limit (either state, either time) and 'mismatch'
+    when any sample is."""
+    out = {proc for (proc, _, _), a in held["corners"].items() if not a <= xh.LIMIT_A}
+    if any(not a <= xh.LIMIT_A for d in held["seeds"].values() for a in d.values()):
+        out.add("mismatch")
+    return out
+
+
+def claim_problems(texts, paths):
+    """Each clause of `texts` ({where: text}) that denies a static current must name
+    every exception in `paths` (a kit section by its name, 'mismatch'): a denial
+    is true only where the report's held input bears it out."""
+    bad = []
+    for where, text in texts.items():
+        for clause in CLAUSE.split(text):
+            if m := DENIAL.search(clause):
+                unnamed = sorted(p for p in paths if not re.search(rf"\b{p}\b", clause, re.I))
+                if unnamed:
+                    said = " ".join(clause[max(0, m.start() - 60):m.end() + 60].split())
+                    bad.append(f"{where}: '...{said}...' denies a static current, "
+                               f"and the held input has one at {', '.join(unnamed)}")
+    return bad
+
+
+def gate_hold_claims(run_dir):
+    """What each cell's schematic text, layout-script comments, definition title,
+    model comments and README row say of static current agrees with its report's
+    held input: a clause that denies a static current names every kit section
+    where a held current is over 1 nA and, if a mismatch sample is, the mismatch
+    samples.  Just past: issue 30's old lsup_fb_x1 sentence put back in its
+    schematic text; each exception a denial names taken out of it in turn; a cell
+    whose texts deny a static current with a report that has none given, in a copy
+    of that report, one kit section's figure and then one mismatch sample just over
+    the limit (1.01 nA; at 1.00 nA it still passes); the held tables removed and a
+    cell's README row removed (one line naming it)."""
+    wrong = []
+    reports, denying = {}, []
+    for cell in common.cells():
+        col, held = _held(cell)
+        texts, paths = cell_texts(cell), static_paths(held)
+        reports[cell] = (col, held, texts)
+        wrong += claim_problems(texts, paths)
+        clauses = [(w, c) for w, t in texts.items() for c in CLAUSE.split(t) if DENIAL.search(c)]
+        if clauses and not paths:
+            denying.append(cell)
+        for where, clause in clauses:
+            for p in sorted(paths):          # each exception taken out of the clause
+                cut = re.sub(rf"\b{p}\b", "", clause, flags=re.I)
+                if not claim_problems({where: cut}, paths):
+                    wrong.append(f"{where}: its denial without '{p}' not caught")
+    fb = "lsup_fb_x1"
+    if fb in reports:
+        _, held, texts = reports[fb]
+        sch = next(w for w in texts if w.endswith(".sch"))
+        old = {sch: re.sub(r"then MP31 \(gate X\) cuts the diode branch.*?\(reports/lsup_fb_x1\.md,\s*Held input\)\.",
+                           "then MP31 (gate X) cuts the diode branch, " + OLD_FB_CLAIM, texts[sch], flags=re.S)}
+        if old[sch] == texts[sch] or not claim_problems(old, static_paths(held)):
+            wrong.append(f"{sch} with issue 30's old sentence: not caught")
+    for cell in denying:                      # a report that gains a static path
+        col, held, texts = reports[cell]
+        proc, st, h = next(iter(held["corners"]))
+        seed = next(iter(held["seeds"]))
+        for what, at in (("kit section", ("corners", (proc, st, h))), ("mismatch sample", ("seeds", seed))):
+            for value, caught in ((1.01 * xh.LIMIT_A, True), (1.00 * xh.LIMIT_A, False)):
+                h2 = copy.deepcopy(held)
+                if at[0] == "corners":
+                    h2["corners"][at[1]] = value
+                else:
+                    h2["seeds"][at[1]][st] = value
+                got = bool(claim_problems(texts, static_paths(h2)))
+                if got != caught:
+                    wrong.append(f"{cell}: a {what} at {value:.3g} A under its denial: "
+                                 f"{'caught' if got else 'not caught'}")
+    cell = common.cells()[0]
+    readme = (common.ROOT / "README.md").read_text()
+    for what, call in (("held tables removed", lambda: xh.read_held(
+                            rd.table_removed(_report(cell), xh.TABLES["corners"]), reports[cell][0].inp)),
+                       ("README row removed", lambda: cell_texts(cell, "\n".join(
+                           ln for ln in readme.splitlines() if not ln.startswith(f"| {cell} |"))))):
+        try:
+            call()
+            wrong.append(f"{cell}: {what}: accepted")
+        except FlowError as e:
+            if "\n" in str(e):
+                wrong.append(f"{cell}: {what}: '{e}' is not one line")
+    assert not wrong, f"{len(wrong)} problem(s): " + " | ".join(wrong[:8])

@@ -344,6 +344,7 @@ Python, own Liberty reader, corner read from the library name; imports neither).
 | hold.gate_hold_mismatch | every report's mismatch samples nearest 1 nA (the 3 smallest over it and the 3 largest under it, per state) re-run on this path's deck with the same seed (`.option seed=N`, one cell per deck) | the same verdict over / under 1 nA; over it the current within 3 % | each re-run sample moved across 1 nA (its verdict flipped); each over-limit current 1.5x its tolerance up and down; the least sample over 1 nA and the greatest under it moved across it, with the seed order as given and reversed (a re-run choice by max for min or by seed order leaves one out); copies of the report text: the seed table removed, a re-run sample (over 1 nA where one is) without its unit, `nan` with it and `-`, each re-run seed's row deleted (its figures named missing), the header's first cell and that column's written backwards | the over-limit currents 0.5x up and down; the committed reports |
 | hold.gate_hold_derived | no simulation: each report's held-input summary (samples 1..40, count and seeds over 1 nA, the largest and its seed) from its own seed table, and reports/README.md's held columns (worst kit corner after 10 s, samples over 1 nA) from each cell's report | counts, lists and seeds exact; values as printed | the count one up and one down; an over-limit seed left out and an under-limit one listed (where a state has them); the largest written as the second largest, its seed as the second largest's (where they differ); the ranking's worst current x2 and its count one up; least for greatest, with the samples in seed order and reversed, the corners in reading order and reversed: the least sample written as the largest (value and seed, value, seed; each state whose least and largest differ), the least corner figure after 10 s and the worst after 100 ms (where it differs) written as the ranking's worst kit corner; copies of the texts: the summary, the seed table and the ranking each removed; the summary's largest, the largest sample's figure and the first cell's two ranking figures without their unit, `nan` with it and `-`; every summary row, every seed row and every cell's ranking row deleted (figures named missing); each table's header first cell and the garbled columns' headers written backwards | the committed reports; the same in reverse seed order and reverse corner order |
 | hold.gate_hold_case | ../shared/cases/c-fb-held-current/*.sp run as given (a run folder with the kit's .spiceinit and build/ as the deck names it), each `.meas ... find i(VVDDH) at=T` set against the report's held figure for the deck's cell, kit corner, input state and time (read from the deck: .lib, .temp, supplies, the input's PWL, T within 0.5 % of 100 ms or 10 s) | 3 % (the case's 1 ms step ceiling gives 9.769 uA, the report 9.635 uA: 1.4 %) | the report's figure 1.5x the tolerance up and down from the case's result; the other state's, the 10 s and the tt figure in its place; the deck at 125 C, measured at 50 ms, with mismatch sections: one line naming the deck | the figure 0.5x up and down; the case against the committed report |
+| hold.gate_hold_claims | what each cell's schematic text, layout-script comments, definition title, model comments and README row say of static current, against its report's held input: a clause that denies a static current (no / neither / without ... static) must name every kit section with a held current over 1 nA (either state, either time) and, if any mismatch sample is over it, the mismatch samples | every exception named in the denying clause | issue 30's old lsup_fb_x1 sentence put back in its schematic text; each exception a denial names taken out in turn; for a cell whose texts deny a static current and whose report has none, one kit section's figure and then one mismatch sample at 1.01 nA; the held tables removed; the cell's README row removed (one line naming it) | the cells' texts as committed; the same report figures at 1.00 nA |
 | tail.gate_tail_energy | every report's energy after the window (tests/xcheck/tail.py, its own deck: both settled edges run on to 100 us, Gear, chgtol 1e-20, 2000 steps; the supply currents from `wrdata` integrated on the simulator's points, the other instance's current at t = 0 as the static one; its own reader), every supply, input edge and corner, both spans | 1 % (+0.5 aJ); measured 0.1 % (0.04 aJ on the figures near zero) | every figure 1.5x its tolerance up and down; per corner the edges swapped, the supplies swapped, every figure x2 and x0.5; copies of the report text (hold.py's input_probes): the table removed, its first figure without its unit, `nan` with its unit and `-`, each row deleted (its figures named missing), its header's first cell and first corner's written backwards (the table holds no worst or least figure: no least-for-greatest copy) | every figure 0.5x up and down; the committed reports |
 | xcheck.gate_xcheck_waveform_math | crossing times (cubic through the two points either side) and charge of tests/xcheck against an RC circuit's analytic response, at the reference step control (0.25 ps) | 1e-4 of tau / of C V | the waveform delayed by 1.5e-4 tau either way; the current scaled so the charge moves 1.5x the tolerance either way | the waveform delayed and the charge moved 0.5x the tolerance; the undamaged RC response |
 | sim.gate_sim_typ, _slow, _fast | no simulation: every cell of the run in build/char/CORNER.bench.json (flow/char.py, `make lib`: the settled edges at the bench point 0.6 ns / 5 fF and one instance on the documents' pulse, extracted netlist): every figure present (delays, energy per supply per edge, static currents, pulse samples, crossings); every pulse sample a full-swing level equal to the Verilog view's (iverilog -gspecify on the same pulse); every output change of the view against the netlist's crossings of 50 % of the output supply: same count, values, order, each between the same two input edges; at typ each model change's delay from its input edge against the settled edge delay of that input edge, and the first one (the pulse's only edge from the operating point) against its pulse crossing too; the figures against the committed Liberty at the bench point | levels within 10 % of a rail; counts, values, order and windows exact; model delays 1 % (+1 ps, the Verilog step); energies 2 % (+0.5 aJ); currents 3 % | sim.gate_sim_damaged_copies_fail, sim.gate_sim_bad_input | the real cells |
