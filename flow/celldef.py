@@ -153,6 +153,27 @@ class CellDef:
         return found
 
 
+def order_difference(want, got, key=str):
+    """What differs between a view's port list `got` and the definition's `want`
+    (names compared through `key`, e.g. str.upper for a case-blind netlist): ""
+    when they are the same in the same order, else "missing P", "extra Q",
+    "P listed twice", "ports P and Q swapped" or "Q in P's place, ..."."""
+    want_k, got_k = [key(p) for p in want], [key(g) for g in got]
+    if got_k == want_k:
+        return ""
+    missing = [p for p in want if key(p) not in got_k]
+    extra = [g for g in got if key(g) not in want_k]
+    twice = [g for k, g in enumerate(got) if got_k[k] in got_k[:k]]
+    if missing or extra or twice:
+        return "; ".join(s for s in (missing and "missing " + " ".join(missing),
+                                     extra and "extra " + " ".join(extra),
+                                     twice and " ".join(twice) + " listed twice") if s)
+    moved = [k for k in range(len(want)) if got_k[k] != want_k[k]]
+    if len(moved) == 2 and got_k[moved[0]] == want_k[moved[1]] and got_k[moved[1]] == want_k[moved[0]]:
+        return f"ports {want[moved[0]]} and {want[moved[1]]} swapped"
+    return ", ".join(f"{got[k]} in {want[k]}'s place" for k in moved)
+
+
 def _fail(path, why):
     raise common.FlowError(f"bad cell definition {path}: {why}")
 

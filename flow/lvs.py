@@ -121,28 +121,19 @@ def subckt_ports(cdl, cell):
 
 
 def port_order_reasons(cell, cdl):
-    """The netlist's port order against the definition's (which the extracted
-    netlist, LEF and Verilog follow): a difference connects A to X, or VDD to
-    VDDH, for every user who instantiates the cell by position."""
+    """The netlist's port order against the definition's (which every view
+    follows, tests/gates/lvs.py gate_lvs_views_port_order): a difference connects
+    A to X, or VDD to VDDH, for every user who instantiates the cell by position."""
     ports = definition_ports(cell)
     if ports is None:
         return []
     got = subckt_ports(cdl, cell)
     if got is None:
         return [f"port order: no .subckt {cell} line in {cdl}"]
-    want_u, got_u = [p.upper() for p in ports], [g.upper() for g in got]
-    if got_u == want_u:
+    import celldef
+    detail = celldef.order_difference(ports, got, key=str.upper)
+    if not detail:
         return []
-    missing = [p for p in ports if p.upper() not in got_u]
-    extra = [g for g in got if g.upper() not in want_u]
-    moved = [k for k in range(min(len(got), len(ports))) if got_u[k] != want_u[k]]
-    if missing or extra:
-        detail = "; ".join(s for s in (missing and "missing " + " ".join(missing),
-                                       extra and "extra " + " ".join(extra)) if s)
-    elif len(moved) == 2 and got_u[moved[0]] == want_u[moved[1]] and got_u[moved[1]] == want_u[moved[0]]:
-        detail = f"ports {ports[moved[0]]} and {ports[moved[1]]} swapped"
-    else:
-        detail = ", ".join(f"{got[k]} in {ports[k]}'s place" for k in moved)
     where = (common.CELLS_DIR / cell / f"{cell}.json").relative_to(common.ROOT)
     return [f"port order: {cdl} .subckt {cell} {' '.join(got)}, definition {where} "
             f"{' '.join(ports)}: {detail}"]

@@ -65,16 +65,39 @@ def model_ports(text):
     return ports
 
 
-def module_text(cell):
-    """The model's module, without a specify block; its ports must be the
-    definition's signal pins with their directions."""
-    src = CELLS_DIR / cell / f"{cell}.v"
+def header_ports(module):
+    """The port names of a module's header `module NAME (P, Q);` in order ([] for
+    `module NAME;`), or None when the header is not of that form."""
+    body = re.sub(r"//[^\n]*|/\*.*?\*/", " ", module, flags=re.S)
+    m = re.match(r"\s*module\s+\w+\s*(?:\((.*?)\))?\s*;", body, re.S)
+    if m is None:
+        return None
+    if m.group(1) is None or not m.group(1).strip():
+        return []
+    names = [re.fullmatch(r"\s*(\w+)\s*", item) for item in m.group(1).split(",")]
+    return None if None in names else [n.group(1) for n in names]
+
+
+def module_text(cell, src=None):
+    """The model's module (cells/CELL/CELL.v, or the file `src`), without a
+    specify block; its header must list the definition's signal pins in the
+    definition's order (a user may connect the cell by position), declared
+    with their directions."""
+    src = Path(src) if src else CELLS_DIR / cell / f"{cell}.v"
     if not src.is_file():
         raise FlowError(f"missing Verilog model {src}")
     m = next((m for m in MODULE_RE.finditer(src.read_text()) if m.group(1) == cell), None)
     if m is None:
         raise FlowError(f"unparsable Verilog model {src}: no module {cell}")
     cdef = celldef.load(cell)
+    header, order = header_ports(m.group(0)), cdef.names("input", "output")
+    if header is None:
+        raise FlowError(f"unparsable Verilog model {src}: module {cell} header is not "
+                        f"`module {cell} ({', '.join(order)});`")
+    differs = celldef.order_difference(order, header)
+    if differs:
+        raise FlowError(f"Verilog model {src}: module {cell} ({', '.join(header)}) is not the "
+                        f"definition's signal pins in its order ({', '.join(order)}, {cdef.path.name}): {differs}")
     want = {p.name: p.direction for p in cdef.pins if p.is_signal}
     got = model_ports(m.group(0))
     if got != want:

@@ -4,10 +4,10 @@
 `timescale 1ns/1ps
 
 `celldefine
-module lsup_cm_x1 (X, A);
+module lsup_cm_x1 (A, X);
 
-	output X;
 	input A;
+	output X;
 
 	// Function
 
@@ -19,10 +19,10 @@ endmodule
 `endcelldefine
 
 `celldefine
-module lsup_fb_x1 (X, A);
+module lsup_fb_x1 (A, X);
 
-	output X;
 	input A;
+	output X;
 
 	// Function
 
@@ -34,10 +34,10 @@ endmodule
 `endcelldefine
 
 `celldefine
-module lsup_kp_x1 (X, A);
+module lsup_kp_x1 (A, X);
 
-	output X;
 	input A;
+	output X;
 
 	// Function
 
