@@ -351,50 +351,66 @@ def cell_text(cell, data, corner_name):
         for pg, value in per_pin.items():
             s.append(f"    leakage_power () {{\n      when : \"{when}\";\n"
                      f"      related_pg_pin : {pg};\n      value : {fmt(value)};\n    }}\n")
-    for p in cdef.powers:
+    # pg_pins, then pins, each in the definition's order (tests/gates/lvs.py gate_lvs_views_port_order)
+    for p in cdef.pins:
+        if p.is_signal:
+            continue
+        kind = "primary_power" if p.direction == "power" else "primary_ground"
         main = "      std_cell_main_rail : true;\n" if p.supply == ROW_SUPPLY else ""
-        s.append(f"    pg_pin ({p.name}) {{\n      pg_type : primary_power;\n"
+        s.append(f"    pg_pin ({p.name}) {{\n      pg_type : {kind};\n"
                  f"      voltage_name : {p.name};\n{main}    }}\n")
-    g = cdef.ground.name
-    s.append(f"    pg_pin ({g}) {{\n      pg_type : primary_ground;\n      voltage_name : {g};\n    }}\n")
-    for p in cdef.inputs:
-        rows = [row for (i, _), grid in grids.items() if i == p.name for rs in grid for row in rs]
-        mean = lambda k: sum(row[k] for row in rows) / len(rows)   # noqa: E731
-        s += [f"    pin ({p.name}) {{\n", '      direction : input;\n',
-              f"      related_power_pin : {p.related_power};\n      related_ground_pin : {p.related_ground};\n"]
-        if shifter:
-            s.append(f"      input_signal_level : {p.related_power};\n      level_shifter_data_pin : true;\n")
-        s += [f"      max_transition : {fmt(data['max_transition'][p.name])};\n",
-              f"      capacitance : {fmt((mean('cap_rise') + mean('cap_fall')) / 2)};\n",
-              f"      rise_capacitance : {fmt(mean('cap_rise'))};\n",
-              f"      fall_capacitance : {fmt(mean('cap_fall'))};\n    }}\n"]
-    down = " + ".join([f"!{p.name}" for p in cdef.powers] + [g])
-    for o in cdef.outputs:
-        s += [f"    pin ({o.name}) {{\n", "      direction : output;\n", f'      function : "{o.function}";\n',
-              f"      related_power_pin : {o.related_power};\n      related_ground_pin : {o.related_ground};\n",
-              f'      power_down_function : "{down}";\n',
-              f"      min_capacitance : {fmt(LOADS[0])};\n"
-              f"      max_capacitance : {fmt(data['max_capacitance'][o.name])};\n"]
-        for arc, grid in data["arcs"]:
-            if arc[1] != o.name:
-                continue
-            s += ["      timing () {\n", f'        related_pin : "{arc[0]}";\n',
-                  f"        timing_sense : {arc[2]};\n        timing_type : combinational;\n"]
-            for key in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-                s.append(table(key, DELAY_TEMPLATE, grid, key, "        "))
-            s.append("      }\n")
-        for arc, grid in data["arcs"]:
-            if arc[1] != o.name:
-                continue
-            for p in cdef.powers:
-                s.append(f'      internal_power () {{\n        related_pin : "{arc[0]}";\n'
-                         f"        related_pg_pin : {p.name};\n")
-                for edge in ("rise", "fall"):
-                    s.append(table(f"{edge}_power", ENERGY_TEMPLATE, grid, f"{edge}_power_{p.name}", "        "))
-                s.append("      }\n")
-        s.append("    }\n")
+    for p in cdef.pins:
+        if p.direction == "input":
+            s += input_text(p, data, grids, shifter)
+        elif p.direction == "output":
+            s += output_text(p, data)
     s.append("  }\n")
     return "".join(s)
+
+
+def input_text(p, data, grids, shifter):
+    """The Liberty lines of input pin `p`: its group with the capacitances."""
+    rows = [row for (i, _), grid in grids.items() if i == p.name for rs in grid for row in rs]
+    mean = lambda k: sum(row[k] for row in rows) / len(rows)   # noqa: E731
+    s = [f"    pin ({p.name}) {{\n", '      direction : input;\n',
+         f"      related_power_pin : {p.related_power};\n      related_ground_pin : {p.related_ground};\n"]
+    if shifter:
+        s.append(f"      input_signal_level : {p.related_power};\n      level_shifter_data_pin : true;\n")
+    s += [f"      max_transition : {fmt(data['max_transition'][p.name])};\n",
+          f"      capacitance : {fmt((mean('cap_rise') + mean('cap_fall')) / 2)};\n",
+          f"      rise_capacitance : {fmt(mean('cap_rise'))};\n",
+          f"      fall_capacitance : {fmt(mean('cap_fall'))};\n    }}\n"]
+    return s
+
+
+def output_text(o, data):
+    """The Liberty lines of output pin `o`: its group with timing and internal_power."""
+    cdef = data["cdef"]
+    down = " + ".join([f"!{p.name}" for p in cdef.powers] + [cdef.ground.name])
+    s = [f"    pin ({o.name}) {{\n", "      direction : output;\n", f'      function : "{o.function}";\n',
+         f"      related_power_pin : {o.related_power};\n      related_ground_pin : {o.related_ground};\n",
+         f'      power_down_function : "{down}";\n',
+         f"      min_capacitance : {fmt(LOADS[0])};\n"
+         f"      max_capacitance : {fmt(data['max_capacitance'][o.name])};\n"]
+    for arc, grid in data["arcs"]:
+        if arc[1] != o.name:
+            continue
+        s += ["      timing () {\n", f'        related_pin : "{arc[0]}";\n',
+              f"        timing_sense : {arc[2]};\n        timing_type : combinational;\n"]
+        for key in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+            s.append(table(key, DELAY_TEMPLATE, grid, key, "        "))
+        s.append("      }\n")
+    for arc, grid in data["arcs"]:
+        if arc[1] != o.name:
+            continue
+        for p in cdef.powers:
+            s.append(f'      internal_power () {{\n        related_pin : "{arc[0]}";\n'
+                     f"        related_pg_pin : {p.name};\n")
+            for edge in ("rise", "fall"):
+                s.append(table(f"{edge}_power", ENERGY_TEMPLATE, grid, f"{edge}_power_{p.name}", "        "))
+            s.append("      }\n")
+    s.append("    }\n")
+    return s
 
 
 def library_text(corner_name, cells_data):
