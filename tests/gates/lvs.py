@@ -16,10 +16,16 @@ The kit deck compares MOS W and L with KLayout's default tolerance (relative
 - port order (every cell of the run): its CDL with two signal ports, and with
   two supply ports, exchanged in the .subckt line; a port missing from it and
   one extra; and the netlists of ../shared/cases/c-lvs-port-swap.
+Every view that lists a cell's ports as built or committed (build/sch's SPICE and
+CDL, the extracted netlist, LEF, Verilog and its model, each corner's Liberty) is held to
+the definition's order by readers of this file's own (gate_lvs_views_port_order),
+and flow/verilog.py must refuse a model out of order
+(gate_lvs_verilog_model_port_order); no LVS run in either.
 Each reason is checked: the device or net named with its sizes, not a crash."""
 import json
 import re
 import shutil
+import sys
 from pathlib import Path
 
 # flow/ is on sys.path (tests/run.py)
@@ -27,9 +33,13 @@ import celldef
 import layout as flow_layout
 import lvs as flow_lvs
 import netlist as flow_netlist
+from spice import CORNERS            # the corner names only
 
 ROOT = Path(__file__).resolve().parents[2]
 CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "tests"))
+from cases import port_damage             # noqa: E402
+from xcheck import liberty as xliberty    # noqa: E402
 common = flow_lvs.common
 CELL = "lsup_cm_x1"
 # Every caught mismatch must also carry the deck's own verdict from the run log.
@@ -309,3 +319,256 @@ def gate_lvs_verdict_reads_log_and_lvsdb(run_dir):
             bad.append(f"{name}: expected one reason '{kind} {named}: ...{want}', got {why}")
     assert not bad, " | ".join(bad)
 
+
+
+# ------------------------------------------------------------ every view's port order
+# Each view that lists a cell's ports, read by a reader of its own here (not the
+# flow's writer): {kind of port: [(name, (start, end))]} in file order, or
+# ValueError when the port list cannot be read.  The spans let
+# tests/cases/port_damage.py damage exactly one port list.
+def _blanked(text, comment):
+    """text with every match of `comment` turned into spaces (newlines kept): spans stay."""
+    return re.sub(comment, lambda m: re.sub(r"[^\n]", " ", m.group()), text, flags=re.S)
+
+
+def read_subckt(text, cell):
+    """The .subckt line of `cell` (+ continuation lines; parameters end it)."""
+    m = re.search(rf"^\.subckt[ \t]+{re.escape(cell)}(?=\s)(.*(?:\n\+.*)*)", text, re.M | re.I)
+    if not m:
+        raise ValueError(f"no .subckt {cell} line")
+    ports = []
+    for t in re.finditer(r"\S+", re.sub(r"\n\+", "\n ", m.group(1))):
+        if "=" in t.group() or t.group().upper() == "PARAMS:":
+            break
+        if not celldef.NAME_RE.match(t.group()):
+            raise ValueError(f".subckt {cell}: {t.group()!r} is not a port name")
+        ports.append((t.group(), (m.start(1) + t.start(), m.start(1) + t.end())))
+    return {".subckt ports": ports}
+
+
+VERILOG_PORT = re.compile(r"\s*(?:(?:input|output|inout)\s+)?(?:(?:wire|reg)\s+)?([A-Za-z_][A-Za-z0-9_]*)\s*")
+
+
+def read_module(text, cell):
+    """The header `module CELL (P, Q);` of `cell` (`module CELL;`: no port)."""
+    body = _blanked(text, r"//[^\n]*|/\*.*?\*/")
+    m = re.search(rf"\bmodule\s+{re.escape(cell)}\b", body)
+    if not m:
+        raise ValueError(f"no module {cell}")
+    h = re.compile(r"\s*(?:\(([^()]*)\))?\s*;").match(body, m.end())
+    if not h:
+        raise ValueError(f"module {cell}: no `(ports);` after its name")
+    ports, pos = [], h.start(1)
+    if h.group(1) is not None and h.group(1).strip():
+        for item in h.group(1).split(","):
+            p = VERILOG_PORT.fullmatch(item)
+            if not p:
+                raise ValueError(f"module {cell}: {item.strip()!r} is not a port")
+            ports.append((p.group(1), (pos + p.start(1), pos + p.end(1))))
+            pos += len(item) + 1
+    return {"module ports": ports}
+
+
+def read_macro(text, cell):
+    """The PINs of MACRO `cell`, each from its PIN line to its END line."""
+    body = _blanked(text, r"#[^\n]*")
+    m = re.search(rf"^[ \t]*MACRO[ \t]+{re.escape(cell)}[ \t]*\n(.*?)^[ \t]*END[ \t]+{re.escape(cell)}[ \t]*$",
+                  body, re.M | re.S)
+    if not m:
+        raise ValueError(f"no MACRO {cell} ... END {cell}")
+    ports, open_pin = [], None
+    for ln in re.finditer(r"[^\n]*\n?", m.group(1)):
+        words, at = ln.group().split(), m.start(1) + ln.start()
+        if words[:1] == ["PIN"]:
+            if open_pin or len(words) != 2:
+                raise ValueError(f"MACRO {cell}: {ln.group().strip()!r} inside PIN {open_pin[0]}" if open_pin
+                                 else f"MACRO {cell}: {ln.group().strip()!r} is not `PIN NAME`")
+            open_pin = (words[1], at)
+        elif open_pin and words == ["END", open_pin[0]]:
+            ports.append((open_pin[0], (open_pin[1], at + len(ln.group()))))
+            open_pin = None
+        elif open_pin and words[:1] in (["OBS"], ["MACRO"]):
+            raise ValueError(f"MACRO {cell}: {words[0]} inside PIN {open_pin[0]}")
+    if open_pin:
+        raise ValueError(f"MACRO {cell}: PIN {open_pin[0]} has no END {open_pin[0]}")
+    return {"PINs": ports}
+
+
+def read_liberty_cell(text, cell):
+    """The pg_pin and pin groups of cell `cell` (tests/xcheck's Liberty reader)."""
+    try:
+        cells = xliberty.parse_text(text, "Liberty line").sub("cell", cell)
+    except xliberty.LibertyError as e:
+        raise ValueError(str(e)) from None
+    if len(cells) != 1:
+        raise ValueError(f"{len(cells)} cell groups named {cell}")
+    return {kind + "s": [(g.name, g.span) for g in cells[0].sub(kind)] for kind in ("pg_pin", "pin")}
+
+
+class PortView:
+    """A view that lists a cell's ports: label, file of a cell, reader, the
+    definition's names each kind of port must list, the kind of port whose list
+    `garble` (tests/cases/port_damage.py, on its first two ports) makes
+    unreadable, and the key names compare by (a netlist is case-blind)."""
+
+    def __init__(self, label, path, read, want, garble_kind, garble, key=str):
+        self.label, self.path, self.read, self.want = label, path, read, want
+        self.garble_kind, self.garble, self.key = garble_kind, garble, key
+
+
+def port_views():
+    """Every view that lists a cell's ports: the schematic netlists (build/sch:
+    xschem's SPICE and CDL), the extracted netlist, the library views (LEF,
+    Verilog, each corner's Liberty) and the Verilog model they are made from."""
+    subckt = lambda label, path: PortView(  # noqa: E731
+        label, path, read_subckt, lambda d: {".subckt ports": d.names()},
+        ".subckt ports", lambda t, ps: port_damage.separator_made(t, ps, ","), key=str.upper)
+    liberty = lambda corner: PortView(  # noqa: E731
+        f"Liberty {corner}", lambda c: common.VIEWS / f"coshift_{corner}.lib", read_liberty_cell,
+        lambda d: {"pg_pins": d.names("power", "ground"), "pins": d.names("input", "output")},
+        "pins", lambda t, ps: port_damage.closing_removed(t, ps, r"\}"))
+    verilog = lambda label, path: PortView(  # noqa: E731
+        label, path, read_module, lambda d: {"module ports": d.names("input", "output")},
+        "module ports", lambda t, ps: port_damage.separator_made(t, ps, " "))
+    return [subckt("schematic SPICE", lambda c: common.BUILD / "sch" / f"{c}.spice"),
+            subckt("schematic CDL", lambda c: common.BUILD / "sch" / f"{c}.cdl"),
+            subckt("extracted netlist", lambda c: common.BUILD / "pex" / f"{c}.spice"),
+            PortView("LEF", lambda c: common.VIEWS / "coshift.lef", read_macro, lambda d: {"PINs": d.names()},
+                     "PINs", lambda t, ps: port_damage.closing_removed(t, ps, r"[ \t]*END[ \t]+\w+[ \t]*\n?")),
+            verilog("Verilog", lambda c: common.VIEWS / "coshift.v"),
+            verilog("Verilog model", lambda c: common.CELLS_DIR / c / f"{c}.v")] \
+        + [liberty(corner) for corner in CORNERS]
+
+
+def view_port_problems(view, cell, path=None):
+    """One line per kind of port of `cell` that `view` (the file, or `path`) does
+    not list exactly as the definition does, in its order; each names the view,
+    the file and the cell."""
+    path = Path(path) if path else view.path(cell)
+    where = f"{view.label} {path}, cell {cell}"
+    if not path.is_file():
+        return [f"{where}: no such file"]
+    try:
+        got = view.read(path.read_text(errors="replace"), cell)
+    except ValueError as e:
+        return [f"{where}: port list unparsable: {e}"]
+    d = celldef.load(cell)
+    out = []
+    for kind, want in view.want(d).items():
+        listed = [n for n, _ in got.get(kind, [])]
+        differs = celldef.order_difference(want, listed, key=view.key)
+        if differs:
+            out.append(f"{where}: {kind} {' '.join(listed) or '(none)'}, definition "
+                       f"{d.path.relative_to(common.ROOT)} {' '.join(want)}: {differs}")
+    return out
+
+
+EXTRA_PORT = "EXTRA"
+DAMAGES = ("signal ports swapped", "supply ports swapped", "port missing", "extra port", "garbled", "removed")
+
+
+def possible_damages(view, d):
+    """The DAMAGES a copy of `view` can carry for definition `d`: a swap where a
+    kind of port holds two pins of that class, a missing port where it holds
+    one, an extra one (after the last, separated as the last two are) and the
+    garbling where it holds two."""
+    wants = view.want(d)
+    sizes = lambda pins: max(len([p for p in w if p in pins]) for w in wants.values())  # noqa: E731
+    return {DAMAGES[0]: sizes(d.names("input", "output")) >= 2, DAMAGES[1]: sizes(d.names("power", "ground")) >= 2,
+            DAMAGES[2]: sizes(d.names()) >= 1, DAMAGES[3]: sizes(d.names()) >= 2,
+            DAMAGES[4]: len(wants[view.garble_kind]) >= 2, DAMAGES[5]: True}
+
+
+def damaged_port_lists(view, text, cell):
+    """[(damage (one of DAMAGES), name, damaged text or None for the file removed,
+    what the problem line must say)]: the first two signal ports exchanged, the
+    first two supply ports exchanged (in the kind of port that holds them), for
+    each kind of port its first port missing and an extra one after its last;
+    the garble_kind list garbled; the file removed."""
+    d = celldef.load(cell)
+    got = view.read(text, cell)
+    out = []
+    for kind, ports in got.items():
+        names = [n for n, _ in ports]
+        for damage, pins in ((DAMAGES[0], d.names("input", "output")), (DAMAGES[1], d.names("power", "ground"))):
+            pair = [p for p in pins if p in names][:2]
+            if len(pair) == 2:
+                out.append((damage, f"{kind} {pair[0]} {pair[1]} swapped", port_damage.swapped(text, ports, *pair),
+                            f"ports {pair[0]} and {pair[1]} swapped"))
+        if ports:
+            out.append((DAMAGES[2], f"{kind} {names[0]} missing", port_damage.without(text, ports, names[0]),
+                        f"missing {names[0]}"))
+        if len(ports) >= 2:
+            out.append((DAMAGES[3], f"{kind} {EXTRA_PORT} extra", port_damage.with_extra(text, ports, EXTRA_PORT),
+                        f"extra {EXTRA_PORT}"))
+    if len(got[view.garble_kind]) >= 2:
+        out.append((DAMAGES[4], "garbled", view.garble(text, got[view.garble_kind]), "port list unparsable"))
+    out.append((DAMAGES[5], "removed", None, "no such file"))
+    return out
+
+
+def _caught(problems, view, cell, expect):
+    """A problem line names the view, the cell and says `expect`."""
+    return any(p.startswith(f"{view.label} ") and f", cell {cell}: " in p and expect in p for p in problems)
+
+
+def gate_lvs_views_port_order(run_dir):
+    """Every view that lists a run cell's ports (port_views()) lists exactly the
+    definition's, in its order (a Liberty: its pg_pins and its pins each in the
+    definition's order); each damaged copy (damaged_port_lists()) fails naming
+    the view and the cell; every damage a view can carry (possible_damages())
+    for some run cell is made for one at least."""
+    run_dir, bad = Path(run_dir), []
+    for view in port_views():
+        made, possible = set(), set()
+        for cell in common.cells():
+            possible |= {k for k, can in possible_damages(view, celldef.load(cell)).items() if can}
+            clean = view.path(cell)
+            problems = view_port_problems(view, cell)
+            if problems:
+                bad.append(problems[0])
+                continue
+            text = clean.read_text()
+            for damage, name, damaged, expect in damaged_port_lists(view, text, cell):
+                path = run_dir / re.sub(r"\W+", "_", f"{view.label}_{cell}_{name}") / clean.name
+                if damaged is not None:
+                    assert damaged != text, f"{view.label} {cell} {name}: the copy is unchanged"
+                    path.parent.mkdir(parents=True)
+                    path.write_text(damaged)
+                made.add(damage)
+                got = view_port_problems(view, cell, path)
+                if not _caught(got, view, cell, expect):
+                    bad.append(f"{view.label} {cell} {name}: not caught as '{expect}' (got {got[:2]})")
+        lacking = [d for d in DAMAGES if d in possible and d not in made]
+        if lacking:
+            bad.append(f"{view.label}: no {', '.join(lacking)} copy for any run cell")
+    assert not bad, f"{len(bad)} port-order problem(s): " + " | ".join(bad[:6])
+
+
+def gate_lvs_verilog_model_port_order(run_dir):
+    """flow/verilog.py (module_text) takes a cell's model cells/CELL/CELL.v only
+    when its header lists the definition's signal pins in the definition's
+    order: every run cell's model is taken, and each damaged copy of it
+    (damaged_port_lists() on the "Verilog model" view) is refused with one line
+    naming the copy and what differs."""
+    import verilog as flow_verilog
+    view = next(v for v in port_views() if v.label == "Verilog model")
+    flow_says = {"garbled": "unparsable Verilog model", "removed": "missing Verilog model"}
+    run_dir, bad = Path(run_dir), []
+    for cell in common.cells():
+        flow_verilog.module_text(cell)
+        src = view.path(cell)
+        text = src.read_text()
+        for damage, name, damaged, expect in damaged_port_lists(view, text, cell):
+            path = run_dir / re.sub(r"\W+", "_", f"{cell}_{name}") / src.name
+            if damaged is not None:
+                path.parent.mkdir(parents=True)
+                path.write_text(damaged)
+            want = flow_says.get(damage, expect)
+            try:
+                flow_verilog.module_text(cell, path)
+                bad.append(f"{cell} {name}: taken")
+            except common.FlowError as e:
+                if "\n" in str(e) or str(path) not in str(e) or want not in str(e):
+                    bad.append(f"{cell} {name}: refused, but not in one line naming {path} and '{want}': {e}")
+    assert not bad, f"flow/verilog.py judged {len(bad)} model copies wrong: " + " | ".join(bad[:6])

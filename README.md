@@ -309,6 +309,8 @@ smallest figure it guards).
 | drc.gate_drc_damaged_copies_clean | every layout copy the LVS and fault gates compare or simulate (built by their one builder, tests/gates/lvs.py build_copy, from lvs.damaged_layouts and fault.damaged_layouts, with their parameters; and the clean lsup_cm_x1 and lsup_fb_x1), alone, in one kit-deck run + NW.b1.nets + NW.b1.merged, so that only its meant damage differs from the clean cell | 0 violations on each copy; a dirty copy named with its rule counts | in the same run, lsup_cm_x1 with its M1.b edit 5 nm under the rule: must be reported with M1.b and no other rule | each of the 11 copies (8 LVS, the planted fault, the two clean cells): 0 violations |
 | lvs.gate_lvs_match_port_swaps_caught | every cell's layout against its xschem CDL, kit run_lvs.py deep; and the CDL's .subckt line against the definition's pin order (flow/lvs.py reads it from the netlist file: the deck pairs pins by their nets and drops a port no device uses) | every circuit, net, pin pair matched, device pairs exact (the kit deck compares W/L with KLayout's default 1e-6), every pin on the same-name layout net, no error entry in the lvsdb, the log says match, the .subckt ports exactly the definition's pins in its order | each cell's CDL with its first two signal ports exchanged in the .subckt line (A, X) and with its first two supply ports exchanged (VDD, VDDH), every device line unchanged: each must fail with `ports P and Q swapped` naming both (the kit deck itself says match) | clean cell, same layout |
 | lvs.gate_lvs_port_order_case | ../shared/cases/c-lvs-port-swap: every .cdl there against a clean layout of the cell its .subckt line names; that cell's own CDL with a port missing and with one extra | the .subckt ports the definition's, in order | each case netlist (`X A VDD VDDH VSS`, `A X VDDH VDD VSS`): `ports A and X swapped`, `ports VDD and VDDH swapped`; the first port left out of the line: `missing A`; a port EXTRA added: `extra EXTRA` | (the clean CDL, in the gate above) |
+| lvs.gate_lvs_views_port_order | every file that lists a run cell's ports, each read by a reader of the gate's own (not the flow's writer; the Liberty by tests/xcheck's): build/sch/CELL.spice and CELL.cdl and build/pex/CELL.spice (.subckt line), views/coshift.lef (the MACRO's PINs), views/coshift.v and cells/CELL/CELL.v (module header), views/coshift_CORNER.lib of every corner (the cell's pg_pins, and its pins) | exactly the definition's pins in its order (Verilog: the signal pins; Liberty: pg_pins the supply pins, pins the signal pins, each in the definition's order); netlist names compared case-blind | for every view and cell (tests/cases/port_damage.py on the reader's spans): the first two signal ports exchanged (A, X), the first two supply ports exchanged (VDD, VDDH) where the view lists supplies, the first port removed (each Liberty kind: VDD, A), an extra port EXTRA after the last, the port list garbled (`A,X` in the .subckt line, `(A X)` in the header, the first PIN's END line, the first pin group's `}`), the file removed: each a line naming the view, the file and the cell with `ports A and X swapped`, `ports VDD and VDDH swapped`, `missing A`, `extra EXTRA`, `port list unparsable`, `no such file`; every damage a view can carry made for one run cell at least | every built and committed view of every run cell |
+| lvs.gate_lvs_verilog_model_port_order | flow/verilog.py's model check (module_text) on every run cell's cells/CELL/CELL.v and on the damaged copies of it that the gate above makes | the header `module CELL (A, X);`: the definition's signal pins in its order | the model with A and X exchanged in its header, A removed, EXTRA added, the comma between A and X removed, the file removed: each refused with one line naming the copy and `ports A and X swapped`, `missing A`, `extra EXTRA`, `unparsable Verilog model`, `missing Verilog model` | every run cell's model |
 | lvs.gate_lvs_device_just_past_caught | device size and class | W and L exact, class exact | MN2 W +1 % (1.01 um) and -1 % (0.99 um), MN2 L + 5 nm (0.455 um; its source column moves with the gate, so the copy stays DRC clean), MN1 drawn as sg13_lv_nmos (ThickGateOx gone); each reason names the device with both sides' values | clean cell, same run |
 | lvs.gate_lvs_connectivity_caught | devices, nets and pins of lsup_cm_x1's layout against its CDL | every device and net paired | an extra device (MN1 out of the CDL), a missing device (MN1 erased), A shorted to AN (Metal1 bridge), an open (the only contact to the MP1/MP2 gates removed, its poly and Metal1 kept: only the Cont cut differs), supplies swapped | clean cell |
 | lvs.gate_lvs_verdict_reads_log_and_lvsdb | each reader of the verdict alone (flow/lvs.py) | a clean lvsdb and log | one compare error ("Port mismatch" kind) injected into a matching lvsdb; one extraction error injected; the log's match line replaced by "Netlists don't match"; the log's verdict removed; each gives one reason naming its file | the clean pair |
@@ -515,8 +517,18 @@ Liberty runs one deck per slew: 18 per cell).
   line lists A and X (or VDD and VDDH) in each other's place still matches in the kit deck, yet
   connects A to X for every user who instantiates the cell by position. flow/lvs.py reads the
   `.subckt` line from the netlist file (the deck's own copy drops a port that no device uses) and
-  requires exactly the definition's pins in its order, which the extracted netlist, LEF and
-  Verilog follow.
+  requires exactly the definition's pins in its order (cells/CELL/CELL.json: `A X VDD VDDH VSS`).
+  Every view that lists the ports follows that order: the schematic SPICE and CDL, the extracted
+  netlist and the LEF's PINs list `A X VDD VDDH VSS`; the Verilog view and the models it is made
+  from have the signal pins only, `module lsup_cm_x1 (A, X);` (unlike the kit, whose
+  sg13g2_stdcell.v lists the output first, `(Y, A)`, as its CDL does); each corner's Liberty lists
+  its pg_pins `VDD VDDH VSS`, then its pins `A X`. The LEF and Liberty writers take the order from
+  the definition; flow/netlist.py, flow/pex.py and flow/verilog.py refuse a symbol, a layout's port
+  numbers or a model header out of order (one line naming the file); and
+  lvs.gate_lvs_views_port_order reads every one of these files with readers of its own and fails
+  on two ports exchanged, a port missing or extra, an unreadable port list or a missing file.
+  (Until issue 29 the Verilog view listed `(X, A)` while this paragraph said it followed the
+  definition.)
 - **A cell is its folder.** cells/CELL/CELL.json is the one description of a cell's ports
   (flow/celldef.py checks it; a bad one is one line naming the file and the fault). flow/ names
   no cell and no pin of one cell: the Liberty's pins, pg_pins, voltage_map, arcs, timing sense,

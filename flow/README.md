@@ -6,7 +6,9 @@ each power pin carries, each output's function, the kind LH/HL/iso/tie/fill/tap,
 it is compared with and the reference document's netlist label), the xschem schematic and
 symbol, the Magic layout script and the functional Verilog.  Nothing in flow/ names a cell or
 one cell's pins: LEF, Liberty, Verilog, benches, reports and the block read the definition;
-the symbol, the extracted netlist and the Verilog model are checked against it.  A bad
+the symbol, the extracted netlist and the Verilog model are checked against it.  Every view
+that lists a cell's ports lists them in the definition's order (the Liberty its pg_pins, then its
+pins, each in that order; tests/gates/lvs.py gate_lvs_views_port_order).  A bad
 definition is one line, `error: bad cell definition PATH: ...` (exit 2).
 
 Every script takes cell names (checked against cells/, unknown name = one-line error, exit 2),
@@ -24,8 +26,8 @@ log an error names still exists after the run.
 | drc.py CELL... | build/gds | one kit run_drc.py over all cells x contexts (check_batch: each placement with its own cell copies, 2 x LU.a apart, markers mapped back to cell and context); contexts: cell alone, between kit cells (row, flipped, mirrored, stacked between flipped kit rows), 2x3 array, two rows on a shared VSS rail with one VDDH net (shared_vss; with two VDDH nets it must fail, gates only); adds NW.b1.nets and NW.b1.merged (touching NWells) from one net extraction (see its docstring); output build/drc/batch.gds, build/drc/run/ |
 | lvs.py CELL... | build/gds + build/sch/CELL.cdl | kit run_lvs.py (deep), result read from the lvsdb; the CDL's .subckt line against the definition's pin order (the deck does not see the order) |
 | lef.py | build/gds | build/views/coshift.lef |
-| char.py --corner C | build/pex + definitions | build/views/coshift_C.lib: one 6x6 NLDM timing and power group per arc of the definition (an output and each input of its function, the other inputs held where it switches), every edge from the settled DC state it leaves, energy over spice.ENERGY_WINDOW_NS, leakage per input state from an operating-point deck; max_transition / max_capacitance from the characterisation (limits()); beside the slew decks one deck with the bench's pulse instance; writes build/char/C.bench.json (the bench's result per cell, the keys of bench.measure()) after the Liberty; every transient's operating point checked against the leakage deck (1 %) |
-| verilog.py --lib L | cells/*/CELL.v + Liberty | build/views/coshift.v (specify delays: the typ Liberty at the bench point, 0.6 ns / 5 fF) |
+| char.py --corner C | build/pex + definitions | build/views/coshift_C.lib: one 6x6 NLDM timing and power group per arc of the definition (an output and each input of its function, the other inputs held where it switches), every edge from the settled DC state it leaves, energy over spice.ENERGY_WINDOW_NS, leakage per input state from an operating-point deck; pg_pins and pins in the definition's order; max_transition / max_capacitance from the characterisation (limits()); beside the slew decks one deck with the bench's pulse instance; writes build/char/C.bench.json (the bench's result per cell, the keys of bench.measure()) after the Liberty; every transient's operating point checked against the leakage deck (1 %) |
+| verilog.py --lib L | cells/*/CELL.v + Liberty | build/views/coshift.v (specify delays: the typ Liberty at the bench point, 0.6 ns / 5 fF); a model whose header `module CELL (...)` is not the definition's signal pins in its order, or that declares them with other directions, is refused (one line naming the file) |
 | block.py [--library build] | block/spec + LIB/views (LEF, three corners' Liberty), LIB/gds, LIB/sch; masters and VDDH pins from the cells' definitions | build/block/: the SDC generated from block/spec, the ORFS run, OpenSTA per corner (typ, slow, fast) with the SPEF (block/sta.tcl), merged GDS with DRC and LVS, one LVS run of a VDDH-open copy per row and master beside an unchanged copy (each its own circuit), the VDDH Via2 cut count per VDDH master instance (vddh_cuts in result.json), OpenSTA in one session per corner (block/sta.tcl reads a case list), result.json |
 | libcheck.py FILE... | Liberty | one line per missing pg_pin, voltage_map, related_power_pin, level-shifter attribute or malformed table |
 | bench.py CELL [--kit] | build/pex (or, with --kit, the kit cell of the definition from the kit's netlist) | the one bench: the documents' pulse for the sampled output, and one settled rising and one settled falling 1 ns edge into 5 fF for delays, energy per supply per edge and static currents (operating point); runs the Verilog view with specify delays (iverilog -gspecify) on the same pulse; measure_pulse: one instance on the pulse (Monte-Carlo); one deck writer (deck()) for the Liberty's, the bench's, the pulse and Monte-Carlo decks; results carry `crossings`, every 50 % crossing of the pulse instance's output; deck(tail_ns=...)/measure_tail(): the settled edges run on to spice.TAIL_NS, each supply's energy after the window and over the tail's last decade; hold_deck()/held(): one instance's edge from its settled state, then held (any kit MOS section, temperature, supplies), each supply's current a given time after the edge; with seeds, one ngspice run sourcing the circuit once per seed (`setseed N`) |

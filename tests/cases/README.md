@@ -36,8 +36,10 @@ fault gate builds it.
 `liberty_damage.py` and `sim_damage.py` edit the built Liberty / netlists / Verilog in Python;
 `pex_damage.py` the capacitors of an extracted netlist (tests/gates/parasitics.py: removed, one
 net's removed, scaled, moved to another net, added on another pair or a net the layout lacks);
-`block_damage.py` the block's SDC, routed netlist and VDDH cuts. `report_damage.py` a report's
-markdown tables (removed, a cell garbled, a row deleted, a header written backwards, cells
-replaced: tests/gates/hold.py and tail.py). `roadmap_plant.py` plants an
+`block_damage.py` the block's SDC, routed netlist and VDDH cuts; `port_damage.py` the port list of any
+view that lists a cell's ports (.subckt line, Verilog header, LEF PINs, Liberty pg_pins and pins),
+on the spans tests/gates/lvs.py's readers give: two ports exchanged, one missing, one extra, the list
+garbled. `report_damage.py` a report's markdown tables (removed, a cell garbled, a row deleted, a
+header written backwards, cells replaced: tests/gates/hold.py and tail.py). `roadmap_plant.py` plants an
 unbuilt roadmap ID's evidence in a copy of the tree, one function per evidence rule
 (tests/gates/unmet.py).
