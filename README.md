@@ -145,8 +145,10 @@ committed file, and with tests/xcheck's own run).
   the draws of `.option seed=N`, equal on all 240 samples compared; 165 core-s with a deck each).
   A held state's level depends on the solver's path more than its settling suggests (issue 28):
   lsup_fb_x1's seed 23 with A high settles about 1 s after the edge (41.05-41.07 nA from 1 s to
-  10 s with a 1 ms step ceiling), yet the 10 s figure is 42.06 / 41.31 / 41.07 / 41.06 / 40.58 nA
-  with 1000 / 3000 / 10 000 / 30 000 / 100 000 steps (reltol 1e-4), 41.69 nA at reltol 1e-5, and
+  10 s with a 1 ms step ceiling; 40.98-41.76 nA from 10 s to 10 000 s with a 0.1 s ceiling: a
+  held state, not a drift to the other solution), yet the 10 s figure is 42.06 / 41.31 / 41.07 /
+  41.06 / 40.58 nA with 1000 / 3000 / 10 000 / 30 000 / 100 000 steps (reltol 1e-4), 41.69 nA at
+  reltol 1e-5, and
   the operating point is 42.53 nA at reltol 1e-4 (at 1e-5 and tighter it lands on another
   solution, 10-11 uA); the capacitors' order alone moved it 1.5 % (c-cap-order: 42.06 / 41.44
   nA, 42.05 nA from the one published order), seeds 24 and 31 0.03 %. So a held current is this
