@@ -425,7 +425,8 @@ machine (`make cost` on each run's records):
 | tree | `make test` wall (2 cores) | gates | core-s | per logic cell (2-core min) | projected: 25 cells (20 logic, 5 physical-only) |
 |---|---|---|---|---|---|
 | before issues 20-25 (ccf5eb5) | 12.1 min (726 s) | 53 | 1423 | 2.7 | 59.7 min |
-| after (this tree) | 14.2 min (850 s) | 63 | 1675 | 3.4 | **73.8 min: over the budget** |
+| after issues 20-25 (3003ac8) | 14.2 min (850 s) | 63 | 1675 | 3.4 | **73.8 min: over the budget** |
+| after issues 28-32 (this tree, 1f66181; `taskset -c 0,1`, a later hour) | 13.6 min (817 s) | 68 | 1606 | 3.3 | **71.6 min: over the budget** |
 
 The same tree ccf5eb5 took 9 min 8 s when issue 14 measured it on this machine; today's machine
 is about a third slower, so only runs of one day are compared here. What the issues added
@@ -439,6 +440,7 @@ is about a third slower, so only runs of one day are compared here. What the iss
 | issue 23: second extraction | - | parasitics.* under 1 s each |
 | issue 24: energy after the window | 16 core-s (one 100 us deck per cell and corner) | tail.gate_tail_energy 13 / 17 |
 | issue 25: the gate table read | - | readme.gate_readme_describes_every_gate 0.1 s |
+| issues 28-32: one netlist per layout, views' port order, texts' claims, probes, planted-bug markers | - (sorting the capacitors: under 0.1 s) | parasitics.gate_parasitics_canonical_order 7 / 7 (four held decks of one seed), code_bugs.gate_code_bugs_marked 1 / 1, lvs.gate_lvs_views_port_order and _verilog_model_port_order, hold.gate_hold_claims under 1 s; the hold and tail probes under 1 s in all |
 
 | build step (2 cores, after) | wall s | core-s |
 |---|---|---|
@@ -451,20 +453,21 @@ is about a third slower, so only runs of one day are compared here. What the iss
 What a cell adds (`make cost`: each tool run belongs to the cell its command or folder names;
 batched runs, the DRC and the block, count as fixed; gates that work on lsup_cm_x1 alone, such
 as the LVS damage and port-order case gates, are counted as that cell's): lsup_cm_x1 2.4 min,
-lsup_fb_x1 2.6 min, lsup_kp_x1 5.2 min of 2-core time (the report's 50 Monte-Carlo samples 175
-core-s and the Liberty 277 core-s of its 615: its 22 extracted devices against 10 and 11 make
-every deck 2-3 times slower), 3.4 min on average; the fixed part 3.9 min. lsup_fb_x1 and
+lsup_fb_x1 2.6 min, lsup_kp_x1 5.0 min of 2-core time in the 1f66181 run (5.2 in 3003ac8's: the
+report's 50 Monte-Carlo samples 175 core-s and the Liberty 277 core-s of its 615; its 22
+extracted devices against 10 and 11 make every deck 2-3 times slower), 3.3 min on average; the
+fixed part 3.6 min. lsup_fb_x1 and
 lsup_kp_x1 are over the 2.5 min a logic cell may add, and the projection to 25 cells is over 60
-min: rows of tests/unmet.tsv (ci/, written by `make cost --write` from this 2-core run). A
+min: rows of tests/unmet.tsv (ci/, written by `make cost --write` from the 1f66181 2-core run). A
 physical-only cell (tie, fill, tap) goes through the layout steps and gates only: 0.3 min by the
 same attribution (no such cell exists yet to measure).
 
-| projection (2 cores, as the measured run packed its core-seconds: 0.508 s per core-s) | minutes |
+| projection (2 cores, as the 1f66181 run packed its core-seconds: 0.509 s per core-s) | minutes |
 |---|---|
-| 12 cells, release 1 (7 logic, 5 physical-only) | 29.3 |
-| 25 cells, release 2 (20 logic, 5 physical-only) | 73.8 |
-| 12 cells, all logic | 45.0 |
-| 25 cells, all logic | 89.5 |
+| 12 cells, release 1 (7 logic, 5 physical-only) | 28.3 |
+| 25 cells, release 2 (20 logic, 5 physical-only) | 71.6 |
+| 12 cells, all logic | 43.6 |
+| 25 cells, all logic | 86.9 |
 
 The block gate (217 s, one ORFS run) is the longest single gate and fixed: its design
 (block/coshift_block.v) holds two of each cell. ngspice is the rest: the Liberty (455 core-s,
