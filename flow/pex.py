@@ -49,7 +49,7 @@ def canonical(text, where):
     order, sorted by nodes and value, named C0...  Magic writes the capacitors of
     one layout in another order, under other names, their nodes either way round,
     on every run (its node hash); the simulator's path follows element order, and
-    a held state still creeping 10 s after its edge moved 1.5 % with it (issue 28).
+    a held current 10 s after its edge moved 1.5 % with it (issue 28).
     The devices keep Magic's order and names, which follow the layout and are the
     same on every run: that order decides which mismatch draw of a Monte-Carlo
     seed each device gets (sorted, seed 23 of lsup_fb_x1 is another cell: 0.4 pA
