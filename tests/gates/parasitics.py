@@ -223,11 +223,17 @@ ORDER_CASE_HELD = ("mos_tt", "hi", 23)
 SHUFFLES = 3                                   # reorderings of each cell's netlist
 
 
+def element_lines(lines, letter):
+    """Indices of the lines of `lines` that are elements starting with `letter` (C, X)."""
+    return [i for i, ln in enumerate(lines) if re.match(rf"{letter}\S*\s", ln, re.I)]
+
+
 def canonical_problems(text, where):
     """This gate's own reading of the capacitor order flow/pex.py promises: the
     capacitors named C0, C1, ... in file order, each one's nodes in name order,
     the lines sorted by (node, node, value as written)."""
-    caps = [ln.split() for ln in text.splitlines() if re.match(r"C\S*\s", ln, re.I)]
+    lines = text.splitlines()
+    caps = [lines[i].split() for i in element_lines(lines, "C")]
     bad = [f"{where}: {c[0]} is not C{i}" for i, c in enumerate(caps) if c[0] != f"C{i}"][:1]
     bad += [f"{where}: {c[0]}'s nodes {c[1]} {c[2]} not in name order" for c in caps if c[1] > c[2]][:1]
     keys = [tuple(c[1:4]) for c in caps]
@@ -240,7 +246,7 @@ def reordered(text, rng):
     """`text` with its capacitor lines shuffled, renamed and about half of them
     with their nodes the other way round: what another Magic run may write."""
     lines = text.splitlines()
-    at = [i for i, ln in enumerate(lines) if re.match(r"C\S*\s", ln, re.I)]
+    at = element_lines(lines, "C")
     caps = [lines[i].split() for i in at]
     rng.shuffle(caps)
     for i, c in zip(at, caps):
@@ -285,8 +291,7 @@ def gate_parasitics_canonical_order(run_dir):
             if pex.canonical(shuffled, cell) != text:
                 wrong.append(f"{cell}: reordering {i} does not come back as the published netlist")
         lines = text.splitlines()
-        caps = [i for i, ln in enumerate(lines) if re.match(r"C\S*\s", ln)]
-        devs = [i for i, ln in enumerate(lines) if re.match(r"X\S*\s", ln)]
+        caps, devs = element_lines(lines, "C"), element_lines(lines, "X")
         c = caps[len(caps) // 2]
         name, a, b, value = lines[c].split()
         last = re.search(r"\d(?=\D*$)", value)
